@@ -1,0 +1,146 @@
+#!/usr/bin/env tclsh
+# figures of the levels bench from the levels.dat of one run
+
+set rows 8
+set levels {}
+for {set ohm 5000} {$ohm <= 20000} {incr ohm 1000} {
+    lappend levels $ohm
+}
+set columns {res-sweep row v_supply i_supply i_bitline}
+set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
+proc read_levels {path} {
+    global rows levels columns number
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {$text eq ""} {
+        error "$path is empty"
+    }
+    if {[string index $text end] ne "\n"} {
+        error "$path ends inside a line, so it was cut short"
+    }
+
+    set table [dict create]
+    set header 0
+    set row ""
+    set count 0
+    foreach line [split [string range $text 0 end-1] \n] {
+        incr count
+        set where "$path line $count"
+        if {[string index $line 0] eq "*"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {$fields eq $columns} {
+            set header 1
+            set row ""
+            continue
+        }
+        if {[llength $fields] != [llength $columns]} {
+            error "$where is not a header or a data line: '$line'"
+        }
+        if {!$header} {
+            error "$where comes before the first header"
+        }
+        foreach field $fields {
+            if {![regexp $number $field] || abs($field) > 1.7976931348623157e308} {
+                error "$where holds '$field', which is not a number"
+            }
+        }
+        lassign $fields ohm index supply current bitline
+
+        if {$row eq ""} {
+            if {$index != round($index) || $index < 0 || $index >= $rows} {
+                error "$where names row $index, outside 0 to [expr {$rows - 1}]"
+            }
+            set row [expr {int(round($index))}]
+            if {[dict exists $table $row]} {
+                error "$where starts row $row a second time"
+            }
+            dict set table $row {}
+        } elseif {$index != $row} {
+            error "$where names row $index inside the block of row $row"
+        }
+
+        set position [llength [dict get $table $row]]
+        if {$position >= [llength $levels]} {
+            error "$where is level [expr {$position + 1}] of row $row, which has only [llength $levels]"
+        }
+        set expected [lindex $levels $position]
+        if {abs($ohm - $expected) > 1e-6 * $expected} {
+            error "$where holds level $ohm ohm where $expected ohm belongs"
+        }
+        if {$supply <= 0} {
+            error "$where gives a supply of $supply V"
+        }
+        dict lappend table $row [list $supply $current $bitline]
+    }
+
+    if {[dict size $table] != $rows} {
+        error "$path holds [dict size $table] rows, not $rows"
+    }
+    dict for {row entries} $table {
+        if {[llength $entries] != [llength $levels]} {
+            error "row $row of $path holds [llength $entries] levels, not [llength $levels]"
+        }
+    }
+    return $table
+}
+
+proc figures {table} {
+    global levels
+    set smallest ""
+    set rising 0
+    set falling 0
+    set power ""
+    dict for {row entries} $table {
+        for {set k 0} {$k < [llength $entries] - 1} {incr k} {
+            set step [expr {[lindex $entries $k 2] - [lindex $entries $k+1 2]}]
+            if {$step > 0} {
+                incr falling
+            } elseif {$step < 0} {
+                incr rising
+            }
+            if {$smallest eq "" || abs($step) < $smallest} {
+                set smallest [expr {abs($step)}]
+                set where "row $row, [expr {[lindex $levels $k] / 1000}] to [expr {[lindex $levels $k+1] / 1000}] kOhm"
+            }
+        }
+
+        lassign [lindex $entries 0] supply current bitline
+        set drawn [expr {$supply * ($current + $bitline)}]
+        if {$power eq "" || $drawn > $power} {
+            set power $drawn
+            set busiest $row
+        }
+    }
+
+    set total [expr {[dict size $table] * ([llength $levels] - 1)}]
+    return [dict create \
+        min_step_na [expr {$smallest * 1e9}] \
+        same_sign [expr {$falling == $total || $rising == $total}] \
+        read_power_uw [expr {$power * 1e6}] \
+        i_read_5k_na [expr {[lindex [dict get $table 0] 0 2] * 1e9}] \
+        smallest_at $where \
+        power_row $busiest]
+}
+
+if {[info script] eq $argv0} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh benches/levels.tcl levels.dat"
+        exit 2
+    }
+    if {[catch {figures [read_levels [lindex $argv 0]]} result]} {
+        puts stderr "levels: $result"
+        exit 1
+    }
+    puts "smallest step in [dict get $result smallest_at], largest power in row [dict get $result power_row]"
+    foreach name {min_step_na read_power_uw i_read_5k_na} {
+        puts [format "%s = %.8g" $name [dict get $result $name]]
+    }
+    puts [format "same_sign = %d" [dict get $result same_sign]]
+}

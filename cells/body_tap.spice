@@ -1,0 +1,3 @@
+* body_tap, written by cells/netlist.tcl from design/sizing.tcl
+.subckt body_tap vdd_read body
+.ends body_tap

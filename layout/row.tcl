@@ -1,0 +1,51 @@
+# geometry that the row driver, the read stage and the tiling share; um
+
+namespace eval row {}
+
+proc row::setup {sizing} {
+    variable geometry
+    dict with sizing {}
+
+    # rails are centred on the cell edges, so mirrored rows share them
+    set rail 0.25
+
+    # pocket of MN2: active area, guard ring, nBuLay. Mirrored rows merge their
+    # rings, and the merged band must stay under 2.99 um, because the kit's deck
+    # generates nBuLay under wider NWell and that breaks NBL.b between the pockets.
+    set ring_inner 0.62
+    set buried 1.24
+    set ring_outer 2.0
+    set tap_band 2.16
+    set active_width [expr {$mn2_l + 0.8 + 0.5 + 0.3}]
+    set active_height [expr {0.25 + $mn2_w + 0.55}]
+    set height [expr {2 * $ring_outer + $active_height}]
+    set height [expr {max($height, 7.0)}]
+
+    # horizontal metal3 tracks that carry v_readb and mn1_gate across the row
+    set gate_track {0.50 0.80}
+    set enable_track {1.50 1.80}
+
+    set geometry [dict create rail $rail ring_inner $ring_inner buried $buried \
+        ring_outer $ring_outer tap_band $tap_band active_width $active_width active_height $active_height \
+        height $height gate_track $gate_track enable_track $enable_track]
+    return $geometry
+}
+
+proc row::get {key} {
+    variable geometry
+    return [dict get $geometry $key]
+}
+
+# via1 and via2 stacked, metal1 to metal3
+proc row::stack {x y} {
+    draw::via1 $x $y
+    draw::via2 $x $y
+    draw::rect m2 [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]
+}
+
+proc row::rails {width} {
+    set rail [get rail]
+    set height [get height]
+    draw::rect m1 0 -$rail $width $rail
+    draw::rect m1 0 [expr {$height - $rail}] $width [expr {$height + $rail}]
+}

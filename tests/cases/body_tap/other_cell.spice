@@ -1,0 +1,3 @@
+* wrong subcircuit
+.subckt read_stage a b
+.ends

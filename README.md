@@ -1,0 +1,69 @@
+# pausense
+
+pausense sizes and signs off the read path of a 4-bit resistive synaptic memory on IHP SG13G2. The cell is the current-controlled 3T1R read stage of "Enhanced Read Resolution in Reconfigurable Memristive Synapses for Spiking Neural Networks" (section "Current-Controlled Memristive Synapse"), built from thick-oxide sg13_hv_pmos and sg13_hv_nmos devices.
+
+## Design
+
+MP1 connects vdd_read to node A while the row enable v_readb is asserted (low). The stored resistance, one of 16 levels from 5 to 20 kOhm, lies between node A (pin mem_a) and node B (pin mem_b). MN1 sinks the first-stage current from node B with its gate at v_read. MN2 has its gate on node B, its source on vss and its drain on the bitline bl, and it sits in an isolated p-well pocket (nBuLay under the pocket, an NWell guard ring tied to vdd_read) whose body is the separate terminal body. A larger resistance lowers node B, so the bitline current falls by one step for each 1 kOhm level.
+
+Each row has a row driver that puts vdd_read on MN1's gate while the row is deasserted and v_read while it is asserted. A deasserted row therefore holds nodes A and B at vss and MN2 off, also when v_read is 0 V at power-up. The column read_column holds eight rows on one bitline. The replica column that times the strobe is not built yet.
+
+| port | direction | function |
+|---|---|---|
+| vdd_read | supply | read supply, 1.2 V +/- 5 % |
+| vss | ground | |
+| v_read | analog input | MN1 gate bias of the selected row (0.9 V at the present sizing) |
+| v_readb0 to v_readb7 | input | row enables, active low |
+| mem_a0 to mem_a7, mem_b0 to mem_b7 | analog | the two pins of each row's stored resistance |
+| bl | analog output | bitline, terminated by the quantiser input (0.3 V behind 10 kOhm in every testbench) |
+| body | analog input | MN2 body of every row, 0 V unless trimmed |
+
+The present sizing is the probe sizing of the plan (MP1 2/0.5 um, MN1 2/2 um, MN2 2/2 um, V_READ 0.9 V), kept in design/sizing.tcl until the sizing tool writes it.
+
+## Layout
+
+Every leaf cell is drawn in Magic Tcl from the sizing, and the column is tiled by layout/read_column.tcl.
+
+| cell | contents | script |
+|---|---|---|
+| body_tap | MN2's pocket: nBuLay, NWell guard ring with its tap to vdd_read, P+ tap to body | layout/body_tap.tcl |
+| read_stage | MP1 in its own NWell, MN1 on the substrate, MN2 in a body_tap pocket | layout/read_stage.tcl |
+| row_driver | inverter, pull-up and transmission gate onto MN1's gate | layout/row_driver.tcl |
+| read_column | eight rows of row driver and read stage, odd rows mirrored so that rails and rings are shared | layout/read_column.tcl |
+
+Neighbouring rows merge their guard rings. The merged NWell band is kept under 2.99 um, because the kit's DRC deck generates nBuLay under wider NWell, which would then sit closer than 1.5 um to the pockets (NBL.b).
+
+## Running
+
+A fresh machine needs tclsh 8.6, GNU make, Magic, ngspice, KLayout, the IHP SG13G2 kit under $PDK_ROOT and the sign-off command `signoff`, which the project needs and does not contain. Then, from the project's root:
+
+    make         # netlists and layouts from source, then signoff on the column
+    make test    # the tests, then signoff
+
+The Makefile sets PDK=ihp-sg13g2, because the kit's ngspice start-up file reads it, and one OpenMP thread for every ngspice run. Built files go to build/. `.ci/run` installs what it needs, runs `make test` with an empty HOME and prints signoff/pending.
+
+Only SIGNOFF PASS from `signoff run signoff/read_column.toml` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row of the specification, cell, view and fault not yet met or built.
+
+## Verification
+
+signoff/read_column.toml includes the specification, signoff/read_column.limits.toml, lists the four cells and names the testbenches. signoff runs the kit's DRC and LVS, extracts the layouts and runs the testbenches on the extracted column at the typical, slow and fast corners and at 0, 27 and 85 C, and in 40 fixed-seed mismatch samples.
+
+| testbench | deck | figures |
+|---|---|---|
+| levels | benches/levels.sp, one DC sweep of each row's level resistor, with benches/levels.tcl | min_step_na, same_sign, read_power_uw, i_read_5k_na |
+| standby | benches/standby.sp, every enable deasserted, v_read at its bias and at 0 V, with benches/standby.tcl | supply_na |
+
+The figure scripts and the port check of body_tap have tcltest tests in tests/, run by `tclsh tests/all.tcl`.
+
+Figures of `signoff run signoff/read_column.toml` on the extracted column, 2026-12-24:
+
+| row | limit | worst figure | where |
+|---|---|---|---|
+| min_step | at least 40 nA | 76.2 nA | slow, 85 C |
+| step_sign | 1 | 1 | every corner and temperature |
+| step_sign_mc | 1 | 1 | 40 samples |
+| read_power | at most 40 uW | 24.3 uW | fast, 0 C |
+| standby_current | at most 100 nA | 0.57 nA | fast, 85 C |
+| stage_area (stretch) | at most 400 um2 | 117.6 um2 | read_stage bounding box |
+
+The mismatch spacing is 1.31 sigma (mean smallest step 97.0 nA over a 5 kOhm current sigma of 74.3 nA, 40 samples at typical) against the stretch target of 3.
