@@ -6,78 +6,44 @@ set levels {}
 for {set ohm 5000} {$ohm <= 20000} {incr ohm 1000} {
     lappend levels $ohm
 }
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 set columns {res-sweep row v_supply i_supply i_bitline}
-set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
 proc read_levels {path} {
-    global rows levels columns number
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {$text eq ""} {
-        error "$path is empty"
-    }
-    if {[string index $text end] ne "\n"} {
-        error "$path ends inside a line, so it was cut short"
-    }
+    global rows levels columns
 
     set table [dict create]
-    set header 0
-    set row ""
-    set count 0
-    foreach line [split [string range $text 0 end-1] \n] {
-        incr count
-        set where "$path line $count"
-        if {[string index $line 0] eq "*"} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {$fields eq $columns} {
-            set header 1
-            set row ""
-            continue
-        }
-        if {[llength $fields] != [llength $columns]} {
-            error "$where is not a header or a data line: '$line'"
-        }
-        if {!$header} {
-            error "$where comes before the first header"
-        }
-        foreach field $fields {
-            if {![regexp $number $field] || abs($field) > 1.7976931348623157e308} {
-                error "$where holds '$field', which is not a number"
+    foreach block [wrdata::read $path $columns] {
+        set row ""
+        foreach entry $block {
+            lassign $entry where ohm index supply current bitline
+            if {$row eq ""} {
+                if {$index != round($index) || $index < 0 || $index >= $rows} {
+                    error "$where names row $index, outside 0 to [expr {$rows - 1}]"
+                }
+                set row [expr {int(round($index))}]
+                if {[dict exists $table $row]} {
+                    error "$where starts row $row a second time"
+                }
+                dict set table $row {}
+            } elseif {$index != $row} {
+                error "$where names row $index inside the block of row $row"
             }
-        }
-        lassign $fields ohm index supply current bitline
 
-        if {$row eq ""} {
-            if {$index != round($index) || $index < 0 || $index >= $rows} {
-                error "$where names row $index, outside 0 to [expr {$rows - 1}]"
+            set position [llength [dict get $table $row]]
+            if {$position >= [llength $levels]} {
+                error "$where is level [expr {$position + 1}] of row $row, which has only [llength $levels]"
             }
-            set row [expr {int(round($index))}]
-            if {[dict exists $table $row]} {
-                error "$where starts row $row a second time"
+            set expected [lindex $levels $position]
+            if {abs($ohm - $expected) > 1e-6 * $expected} {
+                error "$where holds level $ohm ohm where $expected ohm belongs"
             }
-            dict set table $row {}
-        } elseif {$index != $row} {
-            error "$where names row $index inside the block of row $row"
+            if {$supply <= 0} {
+                error "$where gives a supply of $supply V"
+            }
+            dict lappend table $row [list $supply $current $bitline]
         }
-
-        set position [llength [dict get $table $row]]
-        if {$position >= [llength $levels]} {
-            error "$where is level [expr {$position + 1}] of row $row, which has only [llength $levels]"
-        }
-        set expected [lindex $levels $position]
-        if {abs($ohm - $expected) > 1e-6 * $expected} {
-            error "$where holds level $ohm ohm where $expected ohm belongs"
-        }
-        if {$supply <= 0} {
-            error "$where gives a supply of $supply V"
-        }
-        dict lappend table $row [list $supply $current $bitline]
     }
 
     if {[dict size $table] != $rows} {

@@ -1,47 +1,19 @@
 #!/usr/bin/env tclsh
 # supply_na of the standby bench from the standby.dat of one run
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 set columns {v-sweep i_supply i_bitline}
-set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
 proc read_standby {path} {
-    global columns number
-    if {![file readable $path]} {
-        error "cannot read $path"
+    global columns
+    set blocks [wrdata::read $path $columns]
+    if {[llength $blocks] != 1} {
+        error "$path holds [llength $blocks] tables, not 1"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    if {$text eq ""} {
-        error "$path is empty"
-    }
-    if {[string index $text end] ne "\n"} {
-        error "$path ends inside a line, so it was cut short"
-    }
-
     set points {}
-    set header 0
-    set count 0
-    foreach line [split [string range $text 0 end-1] \n] {
-        incr count
-        set where "$path line $count"
-        if {[string index $line 0] eq "*"} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {$fields eq $columns && !$header} {
-            set header 1
-            continue
-        }
-        if {!$header || [llength $fields] != [llength $columns]} {
-            error "$where is not the header or a data line: '$line'"
-        }
-        foreach field $fields {
-            if {![regexp $number $field] || abs($field) > 1.7976931348623157e308} {
-                error "$where holds '$field', which is not a number"
-            }
-        }
-        lappend points $fields
+    foreach entry [lindex $blocks 0] {
+        lappend points [lrange $entry 1 end]
     }
 
     if {[llength $points] != 2} {

@@ -144,7 +144,7 @@ While a row is deasserted, the row driver holds MN1's gate at vdd_read. Assertin
      - -0.62
      - -0.33
 
-The two-stage row stands in for a row asserted together with a replica of the same MN1 and driver. Against the ideal v_read, the kickback alone costs the row driver 2.1, 2.5 and 1.7 steps at 3, 5 and 10 ns, and the alternative 0.6, 0.5 and 0.3 steps. In a pattern of reads the row driver moves the same charge from vdd_read into v_read on every read, and the source must carry it as a mean current. v_read then sits about Q R / T above its bias, where Q is the charge, R the source resistance and T the read period. At 20 kOhm and an assumed read period of 20 ns that is 9.3 mV for a row alone and 18.6 mV with the replica (1.7 and 3.5 steps). This is an estimate from the charge in the run and was not simulated. The alternative should draw no mean current from v_read, because its MN1 gate returns to the same state after every read, and that was not simulated either.
+As a hand check, 9.3 fC on 0.5 pF would lift v_read by 18.6 mV if none of it left through the 20 kOhm during the transfer, against the 15.0 mV seen. The two-stage row stands in for a row asserted together with a replica of the same MN1 and driver. Against the ideal v_read, the kickback alone costs the row driver 2.1, 2.5 and 1.7 steps at 3, 5 and 10 ns, and the alternative 0.6, 0.5 and 0.3 steps. In a pattern of reads the row driver moves the same charge from vdd_read into v_read on every read, and the source must carry it as a mean current. v_read then sits about Q R / T above its bias, where Q is the charge, R the source resistance and T the read period. At 20 kOhm and an assumed read period of 20 ns that is 9.3 mV for a row alone and 18.6 mV with the replica (1.7 and 3.5 steps). This is an estimate from the charge in the run and was not simulated. The alternative should draw no mean current from v_read, because its MN1 gate returns to the same state after every read, and that was not simulated either.
 
 Replica recovery
 ~~~~~~~~~~~~~~~~

@@ -1,4 +1,4 @@
-# drawing helpers shared by the leaf cells; coordinates in um
+# drawing helpers of the leaf cells, um
 
 namespace eval draw {
     variable grid 0.005

@@ -5,10 +5,7 @@ proc read_stage::draw {sizing} {
     dict with sizing {}
     set height [row::get height]
     set rail [row::get rail]
-    lassign [row::get gate_track] gate_y0 gate_y1
-    lassign [row::get enable_track] enable_y0 enable_y1
-    set gate_y [expr {($gate_y0 + $gate_y1) / 2.0}]
-    set enable_y [expr {($enable_y0 + $enable_y1) / 2.0}]
+    lassign [row::tracks] gate_y0 gate_y1 gate_y enable_y0 enable_y1 enable_y
 
     # MP1, gate contact below towards the enable track
     set mp1_x 0.62

@@ -36,6 +36,16 @@ proc row::get {key} {
     return [dict get $geometry $key]
 }
 
+# bottom, top and middle of the gate track, then of the enable track
+proc row::tracks {} {
+    set result {}
+    foreach track {gate_track enable_track} {
+        lassign [get $track] y0 y1
+        lappend result $y0 $y1 [expr {($y0 + $y1) / 2.0}]
+    }
+    return $result
+}
+
 # via1 and via2 stacked, metal1 to metal3
 proc row::stack {x y} {
     draw::via1 $x $y

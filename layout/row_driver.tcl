@@ -4,10 +4,7 @@ namespace eval row_driver {}
 proc row_driver::draw {sizing} {
     dict with sizing {}
     set height [row::get height]
-    lassign [row::get gate_track] gate_y0 gate_y1
-    lassign [row::get enable_track] enable_y0 enable_y1
-    set gate_y [expr {($gate_y0 + $gate_y1) / 2.0}]
-    set enable_y [expr {($enable_y0 + $enable_y1) / 2.0}]
+    lassign [row::tracks] gate_y0 gate_y1 gate_y enable_y0 enable_y1 enable_y
 
     # PMOS strip: read | vdd_read | mn1_gate | v_read
     set pmos_x 1.62

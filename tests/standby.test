@@ -57,9 +57,10 @@ foreach {number name message} {
     4 one_point.dat "holds 1 operating points, not 2"
     5 three_points.dat "holds 3 operating points, not 2"
     6 not_a_number.dat "'nan', which is not a number"
-    7 dropped_column.dat "not the header or a data line"
-    8 no_header.dat "not the header or a data line"
+    7 dropped_column.dat "not a header or a data line"
+    8 no_header.dat "comes before the first header"
     9 bias_first.dat "not at 0 V and then at its bias"
+    10 two_headers.dat "holds 2 tables, not 1"
 } {
     test standby-2.$number "$name fails" -body {
         lassign [standby $name] status output
