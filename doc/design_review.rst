@@ -226,5 +226,5 @@ Results
      - not built yet
    * - Bitline capacitance
      - bitline.sp, tt at 27 C and ff at 0 C. The case holds. 20 fF lengthens the settling by about 5 % and 100 fF by 43 to 45 % at both corners, and the replica sees neither.
-     - Bitline capacitance that the strobe was not sized with comes straight out of the margin, and 20 fF takes about half of the specification's 10 %. pausense strobe sizes on the extracted column (R6). The termination model has no capacitance, so the quantiser's input capacitance is in no figure until the release that adds the quantiser reruns the strobe bench with it.
-     - already handled
+     - Bitline capacitance that the strobe was not sized with comes straight out of the margin, and 20 fF takes about half of the specification's 10 %. pausense strobe sizes on the extracted column (R6), which covers the wiring. The termination model has no capacitance, so the strobe bench and pausense strobe must also load bl with a stated maximum input capacitance of the quantiser, which the port table and the datasheet then give.
+     - not built yet
