@@ -1,13 +1,13 @@
 #!/usr/bin/env tclsh
 # figures of the levels bench from the levels.dat of one run
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 set rows 8
 set levels {}
 for {set ohm 5000} {$ohm <= 20000} {incr ohm 1000} {
     lappend levels $ohm
 }
-source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
-
 set columns {res-sweep row v_supply i_supply i_bitline}
 
 proc read_levels {path} {

@@ -30,11 +30,6 @@ proc draw::rect {type x0 y0 x1 y1} {
     paint $type
 }
 
-proc draw::erase_rect {type x0 y0 x1 y1} {
-    box [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
-    erase $type
-}
-
 # ring of width between an outer and an inner rectangle
 proc draw::ring {type outer inner} {
     lassign $outer ox0 oy0 ox1 oy1

@@ -4,7 +4,6 @@ namespace eval read_stage {}
 proc read_stage::draw {sizing} {
     dict with sizing {}
     set height [row::get height]
-    set rail [row::get rail]
     lassign [row::tracks] gate_y0 gate_y1 gate_y enable_y0 enable_y1 enable_y
 
     # MP1, gate contact below towards the enable track

@@ -19,6 +19,7 @@ proc row::setup {sizing} {
     set active_width [expr {$mn2_l + 0.8 + 0.5 + 0.3}]
     set active_height [expr {0.25 + $mn2_w + 0.55}]
     set height [expr {2 * $ring_outer + $active_height}]
+    # the row driver needs 7 um however small MN2 is
     set height [expr {max($height, 7.0)}]
 
     # horizontal metal3 tracks that carry v_readb and mn1_gate across the row
