@@ -91,6 +91,7 @@ proc figures {table} {
         same_sign [expr {$falling == $total || $rising == $total}] \
         read_power_uw [expr {$power * 1e6}] \
         i_read_5k_na [expr {[lindex [dict get $table 0] 0 2] * 1e9}] \
+        i_read_20k_na [expr {[lindex [dict get $table 0] end 2] * 1e9}] \
         smallest_at $where \
         power_row $busiest]
 }
@@ -105,7 +106,7 @@ if {[info script] eq $argv0} {
         exit 1
     }
     puts "smallest step in [dict get $result smallest_at], largest power in row [dict get $result power_row]"
-    foreach name {min_step_na read_power_uw i_read_5k_na} {
+    foreach name {min_step_na read_power_uw i_read_5k_na i_read_20k_na} {
         puts [format "%s = %.8g" $name [dict get $result $name]]
     }
     puts [format "same_sign = %d" [dict get $result same_sign]]

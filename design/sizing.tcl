@@ -6,6 +6,6 @@ set sizing [dict create \
     mn1_w 2.0  mn1_l 2.0 \
     mn2_w 2.0  mn2_l 2.0 \
     v_read 0.9 \
-    drv_wn 1.0 drv_ln 0.45 \
-    drv_wp 1.0 drv_lp 0.4 \
+    clear_w 1.0 clear_l 0.45 \
+    comp_w 0.67 comp_l 2.0 \
     rows 8]

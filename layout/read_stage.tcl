@@ -4,7 +4,7 @@ namespace eval read_stage {}
 proc read_stage::draw {sizing} {
     dict with sizing {}
     set height [row::get height]
-    lassign [row::tracks] gate_y0 gate_y1 gate_y enable_y0 enable_y1 enable_y
+    lassign [row::tracks] gate_y0 gate_y1 gate_y enable_y0 enable_y1 enable_y node_y0 node_y1 node_y
 
     # MP1, gate contact below towards the enable track
     set mp1_x 0.62
@@ -59,6 +59,9 @@ proc read_stage::draw {sizing} {
     draw::rect m1 $bx0 $by1 $bx1 $gy1
     draw::rect m1 $bx0 $gy0 $gx1 $gy1
     draw::pin mem_b m1 [list $bx0 $gy0 [expr {$bx0 + 0.6}] $gy1]
+    set node_x [expr {($bx0 + $bx1) / 2.0}]
+    row::stack $node_x $node_y
+    draw::rect m3 0 $node_y0 [expr {$node_x + 0.15}] $node_y1
 
     # vertical metal2 buses
     set width [expr {$pocket_x + $ring_outer + [row::get active_width] + [row::get tap_band]}]
@@ -82,7 +85,7 @@ proc read_stage::draw {sizing} {
     draw::pin vdd_read m2 [list 0.2 [expr {$height - 1.0}] 0.5 $height] inout power
     draw::pin vss m2 [list [expr {$vss_x - 0.15}] 0 [expr {$vss_x + 0.15}] 1.0] inout ground
     draw::pin v_readb m3 [list 0 $enable_y0 0.5 $enable_y1] input
-    draw::pin mn1_gate m3 [list 0 $gate_y0 0.5 $gate_y1] input
+    draw::pin v_read m3 [list 0 $gate_y0 0.5 $gate_y1] input
     draw::pin bl m2 [list [expr {$bl_x - 0.15}] 0 [expr {$bl_x + 0.15}] 1.0] output
     draw::pin body m2 [list [expr {$body_x - 0.15}] 0 [expr {$body_x + 0.15}] 1.0]
     draw::rect m3 0 $enable_y0 [expr {$mp1_gate_x + 0.15}] $enable_y1

@@ -22,13 +22,16 @@ proc row::setup {sizing} {
     # the row driver needs 7 um however small MN2 is
     set height [expr {max($height, 7.0)}]
 
-    # horizontal metal3 tracks that carry v_readb and mn1_gate across the row
+    # horizontal metal3 tracks across the row: v_read to MN1's gate, v_readb,
+    # and node B back to the clear device at the height of MN2's gate contact
     set gate_track {0.50 0.80}
     set enable_track {1.50 1.80}
+    set node_y [expr {$ring_outer + 0.25 + $mn2_w + 0.38}]
+    set node_track [list [expr {$node_y - 0.15}] [expr {$node_y + 0.15}]]
 
     set geometry [dict create rail $rail ring_inner $ring_inner buried $buried \
         ring_outer $ring_outer tap_band $tap_band active_width $active_width active_height $active_height \
-        height $height gate_track $gate_track enable_track $enable_track]
+        height $height gate_track $gate_track enable_track $enable_track node_track $node_track]
     return $geometry
 }
 
@@ -37,10 +40,10 @@ proc row::get {key} {
     return [dict get $geometry $key]
 }
 
-# bottom, top and middle of the gate track, then of the enable track
+# bottom, top and middle of the gate track, the enable track and the node track
 proc row::tracks {} {
     set result {}
-    foreach track {gate_track enable_track} {
+    foreach track {gate_track enable_track node_track} {
         lassign [get $track] y0 y1
         lappend result $y0 $y1 [expr {($y0 + $y1) / 2.0}]
     }

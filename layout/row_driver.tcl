@@ -1,91 +1,67 @@
 namespace eval row_driver {}
 
-# inverter, pull-up to vdd_read and a transmission gate from v_read onto mn1_gate
+# clear device from node B to vss and compensation device on v_read, both on the substrate
 proc row_driver::draw {sizing} {
     dict with sizing {}
+    lassign [row::tracks] gate_y0 gate_y1 gate_y enable_y0 enable_y1 enable_y node_y0 node_y1 node_y
+
+    # clear device, gate contact below towards the enable track
+    set clear_x 0.62
+    set strip_y [expr {$enable_y1 + 0.55}]
+    set clear [draw::chain nmos $clear_x $strip_y $clear_w [list [list $clear_l s]]]
+    lassign [dict get $clear columns] vss_column node_column
+    set clear_gate [lindex [dict get $clear gates] 0]
+    lassign [dict get $clear diff] cx0 cy0 cx1 cy1
+
+    # compensation device, gate contact above towards v_read
+    set comp_x [expr {$cx1 + 0.6}]
+    set comp [draw::chain nmos $comp_x $strip_y $comp_w [list [list $comp_l n]]]
+    set comp_columns [dict get $comp columns]
+    set comp_gate [lindex [dict get $comp gates] 0]
+    lassign [dict get $comp diff] kx0 ky0 kx1 ky1
+
+    set bus_x [expr {$kx1 + 0.5}]
+    set width [expr {$bus_x + 0.55}]
     set height [row::get height]
-    lassign [row::tracks] gate_y0 gate_y1 gate_y enable_y0 enable_y1 enable_y
+    draw::tap p $clear_x -0.15 $kx1 0.15
+    draw::rect m1 0 -[row::get rail] $width [row::get rail]
 
-    # PMOS strip: read | vdd_read | mn1_gate | v_read
-    set pmos_x 1.62
-    set pmos_y 5.0
-    set pmos [draw::chain pmos $pmos_x $pmos_y $drv_wp \
-        [list [list $drv_lp s] [list $drv_lp n] [list $drv_lp s]]]
-    lassign [dict get $pmos columns] read_column vdd_column gate_column v_read_column
-    lassign [dict get $pmos gates] enable_left pull_gate enable_right
-    lassign [dict get $pmos diff] px0 py0 px1 py1
-
-    # NMOS inverter below the read column, pass device below mn1_gate
-    set nmos_y 2.1
-    set inverter_x [expr {[lindex $read_column 0] + 0.23 - (0.8 + $drv_ln)}]
-    set inverter [draw::chain nmos $inverter_x $nmos_y $drv_wn [list [list $drv_ln s]]]
-    lassign [dict get $inverter columns] vss_column inverter_drain
-    set inverter_gate [lindex [dict get $inverter gates] 0]
-    set pass_x [expr {[lindex $gate_column 0] - 0.07}]
-    set pass [draw::chain nmos $pass_x $nmos_y $drv_wn [list [list $drv_ln n]]]
-    lassign [dict get $pass columns] pass_drain pass_source
-    set pass_gate [lindex [dict get $pass gates] 0]
-    lassign [dict get $pass diff] qx0 qy0 qx1 qy1
-
-    set width [expr {max($px1, $qx1) + 0.68}]
-    draw::rect nwell [expr {$px0 - 0.62}] [expr {$py0 - 0.62}] $width [expr {$height + 0.77}]
-    draw::tap n $px0 [expr {$height - 0.15}] $px1 [expr {$height + 0.15}]
-    draw::tap p $inverter_x -0.15 $qx1 0.15
-    row::rails $width
-
-    # supplies
-    lassign $vdd_column x0 y0 x1 y1
-    draw::rect m1 $x0 $y1 $x1 $height
+    # vss
     lassign $vss_column x0 y0 x1 y1
     draw::rect m1 $x0 0 $x1 $y0
 
-    # read: inverter drain up to the PMOS read column, over to both read gates
-    lassign $read_column rx0 ry0 rx1 ry1
-    lassign $inverter_drain x0 y0 x1 y1
-    draw::rect m1 $rx0 $y1 $rx1 $ry0
-    lassign $pass_gate gx0 gy0 gx1 gy1
-    draw::rect m1 $rx0 $gy0 $gx1 $gy1
-    lassign [draw::center $pull_gate] pull_x pull_y
-    lassign [draw::center $read_column] read_x read_y
-    draw::via1 $pull_x $pull_y
-    draw::via1 $read_x $read_y
-    draw::rect m2 [expr {$read_x - 0.15}] [expr {$read_y - 0.15}] [expr {$read_x + 0.15}] [expr {$pull_y + 0.15}]
-    draw::rect m2 [expr {$read_x - 0.15}] [expr {$pull_y - 0.15}] [expr {$pull_x + 0.15}] [expr {$pull_y + 0.15}]
-
-    # v_readb: enable track up to the PMOS gates and the inverter gate
-    lassign [draw::center $enable_left] enable_x
-    lassign $enable_left ex0 ey0 ex1 ey1
-    lassign $enable_right fx0 fy0 fx1 fy1
-    draw::rect m1 $ex0 $ey0 $fx1 $ey1
-    draw::via1 $enable_x [expr {($ey0 + $ey1) / 2.0}]
-    draw::rect m2 [expr {$enable_x - 0.15}] $enable_y0 [expr {$enable_x + 0.15}] $ey1
+    # v_readb: clear gate and both compensation columns on one metal1 bar, up to the enable track
+    lassign $clear_gate gx0 gy0 gx1 gy1
+    lassign [draw::center $clear_gate] enable_x
+    draw::rect m1 [expr {$enable_x - 0.15}] $enable_y0 [expr {$enable_x + 0.15}] $gy1
+    set last [lindex $comp_columns end]
+    draw::rect m1 [expr {$enable_x - 0.15}] $enable_y0 [lindex $last 2] $gy0
+    foreach column $comp_columns {
+        lassign $column x0 y0 x1 y1
+        draw::rect m1 $x0 $enable_y0 $x1 $y0
+    }
     row::stack $enable_x $enable_y
-    lassign $inverter_gate ix0 iy0 ix1 iy1
-    draw::rect m1 $ix0 $enable_y0 [expr {$enable_x + 0.15}] $iy1
     draw::rect m3 0 $enable_y0 $width $enable_y1
 
-    # mn1_gate: PMOS column and pass drain down to the gate track
-    lassign [draw::center $gate_column] output_x output_y
-    draw::via1 $output_x $output_y
-    lassign [draw::center $pass_drain] drain_x drain_y
-    draw::via1 $drain_x $drain_y
-    draw::rect m2 [expr {$output_x - 0.15}] $gate_y0 [expr {$output_x + 0.15}] [expr {$output_y + 0.15}]
-    draw::rect m2 [expr {$drain_x - 0.15}] [expr {$drain_y - 0.15}] [expr {$output_x + 0.15}] [expr {$drain_y + 0.15}]
-    draw::via2 $output_x $gate_y
-    draw::rect m3 [expr {$output_x - 0.15}] $gate_y0 $width $gate_y1
+    # node B: clear drain up to the node track
+    lassign $node_column x0 y0 x1 y1
+    set node_x [expr {($x0 + $x1) / 2.0}]
+    draw::rect m1 $x0 $y1 $x1 [expr {$node_y + 0.15}]
+    row::stack $node_x $node_y
+    draw::rect m3 [expr {$node_x - 0.15}] $node_y0 $width $node_y1
 
-    # v_read bus over the PMOS and NMOS source columns
-    lassign [draw::center $v_read_column] v_read_x v_read_y
-    lassign [draw::center $pass_source] source_x source_y
-    draw::via1 $v_read_x $v_read_y
-    draw::via1 $source_x $source_y
-    set bus_x [expr {($v_read_x + $source_x) / 2.0}]
+    # v_read bus, compensation gate and the gate track to MN1
+    lassign $comp_gate gx0 gy0 gx1 gy1
+    set comp_gate_y [expr {($gy0 + $gy1) / 2.0}]
+    draw::rect m1 $gx0 $gy0 [expr {$bus_x + 0.15}] $gy1
+    draw::via1 $bus_x $comp_gate_y
     draw::rect m2 [expr {$bus_x - 0.15}] 0 [expr {$bus_x + 0.15}] $height
+    draw::via2 $bus_x $gate_y
+    draw::rect m3 [expr {$bus_x - 0.15}] $gate_y0 $width $gate_y1
 
-    draw::pin vdd_read m1 [list 0 [expr {$height - 0.25}] 1.0 [expr {$height + 0.25}]] inout power
     draw::pin vss m1 [list 0 -0.25 1.0 0.25] inout ground
     draw::pin v_readb m3 [list 0 $enable_y0 0.5 $enable_y1] input
     draw::pin v_read m2 [list [expr {$bus_x - 0.15}] 0 [expr {$bus_x + 0.15}] 1.0] input
-    draw::pin mn1_gate m3 [list [expr {$width - 0.5}] $gate_y0 $width $gate_y1] output
+    draw::pin mem_b m3 [list [expr {$width - 0.5}] $node_y0 $width $node_y1]
     return [list $width $height]
 }

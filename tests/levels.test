@@ -41,6 +41,17 @@ test levels-1.1 {figures of the made-up column} -body {
         [smallest_at $output] [power_row $output]
 } -result {0 1 1 1 1 {row 0, 5 to 6 kOhm} 7}
 
+# row 0 falls from 10 uA by 100 to 114 nA, 1605 nA in all, to 8395 nA at 20 kOhm
+test levels-1.3 {20 kOhm current of row 0} -body {
+    lassign [levels base.dat] status output
+    list $status [near [figure $output i_read_20k_na] 8395]
+} -result {0 1}
+
+test levels-1.4 {20 kOhm current of row 0 when row 0 is written last} -body {
+    lassign [levels rows_reversed.dat] status output
+    list $status [near [figure $output i_read_20k_na] 8395]
+} -result {0 1}
+
 test levels-1.2 {rows written from 7 down to 0 give the same figures} -body {
     lassign [levels rows_reversed.dat] status output
     list $status [near [figure $output min_step_na] 100] [figure $output same_sign] \
@@ -105,6 +116,8 @@ foreach {number name message} {
     11 not_a_number.dat "'nan', which is not a number"
     12 overflow.dat "'1.0e+999', which is not a number"
     13 no_header.dat "before the first header"
+    14 negative_overflow.dat "'-1.0e+999', which is not a number"
+    15 zero_supply.dat "gives a supply of 0.0000000000e+00 V"
 } {
     test levels-5.$number "$name fails" -body {
         lassign [levels $name] status output
@@ -126,5 +139,11 @@ test levels-6.2 {read power of a typical run against its printed currents} -body
     list [near [figure $output read_power_uw] 17.658101867] [near [figure $output i_read_5k_na] 10206.322035] \
         [figure $output same_sign]
 } -result {1 1 1}
+
+# the last i_bitline of row 0 in the same run
+test levels-6.3 {20 kOhm current of a typical run against its printed current} -body {
+    lassign [levels typical_27.dat] status output
+    near [figure $output i_read_20k_na] [expr {[exec grep -m1 -A16 res-sweep [file join $cases typical_27.dat] | tail -1 | awk {{print $5}}] * 1e9}]
+} -result 1
 
 cleanupTests

@@ -61,6 +61,7 @@ foreach {number name message} {
     8 no_header.dat "comes before the first header"
     9 bias_first.dat "not at 0 V and then at its bias"
     10 two_headers.dat "holds 2 tables, not 1"
+    11 ends_at_zero.dat "not at 0 V and then at its bias"
 } {
     test standby-2.$number "$name fails" -body {
         lassign [standby $name] status output

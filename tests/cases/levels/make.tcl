@@ -107,4 +107,6 @@ write wrong_level [column] {regsub { 6\.0000000000e\+03 ( 1\.0)} $text { 6.50000
 write dropped_column [column] {regsub {\n( 9\.0000000000e\+03  6\.0+e\+00  1\.20+e\+00 ) \S+ } $text "\n\\1"}
 write not_a_number [column] {regsub {( 1\.20+e\+00  \S+ ) \S+ \n} $text "\\1 nan \n"}
 write overflow [column] {regsub {( 1\.20+e\+00  \S+ ) \S+ \n} $text "\\1 1.0e+999 \n"}
+write negative_overflow [column] {regsub {( 1\.20+e\+00  \S+ ) \S+ \n} $text "\\1 -1.0e+999 \n"}
+write zero_supply [column {6 {supply 0}}]
 write no_header [column] {regsub -all -line {^ res-sweep.*\n} $text {}}
