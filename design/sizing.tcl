@@ -7,5 +7,5 @@ set sizing [dict create \
     mn2_w 2.0  mn2_l 2.0 \
     v_read 0.9 \
     clear_w 1.0 clear_l 0.45 \
-    comp_w 0.67 comp_l 2.0 \
+    comp_w 0.76 comp_l 2.0 \
     rows 8]

@@ -28,8 +28,8 @@ Findings
    * - R3
      - With every enable deasserted and v_read at 0 V, MP1's leakage raised node B to 1.25 V at ff and 85 C. Each row's MN2 then drew 15.8 uA, and the replica's strobe rose without a read.
      - serious
-     - The row driver puts vdd_read on MN1's gate while its row is deasserted and v_read while it is asserted. The strobe is held low while rep_readb is deasserted. The standby bench runs with v_read at its bias and at 0 V and reports the larger current.
-     - Standby is covered by the row driver and the standby bench (benches/standby.sp, v_read at its bias and at 0 V). The strobe held low is not covered yet, and the pattern bench will cover it.
+     - The row driver first put vdd_read on MN1's gate while its row was deasserted. It was replaced after the kickback case below by a clear device that holds node B at vss while the row is deasserted, with MN1's gate on v_read. The strobe is held low while rep_readb is deasserted. The standby bench runs with v_read at its bias and at 0 V and reports the larger current.
+     - Standby is covered by the clear device and the standby bench (benches/standby.sp, v_read at its bias and at 0 V), 0.157 nA at fast and 85 C in the signoff run of 2026-12-24. The strobe held low is not covered yet, and the pattern bench will cover it.
    * - R4
      - At tt and 27 C the document's final first stage had its largest step at V_READ 0.70 V. There the step did not grow with MN1's width at MP1 0.5/0.5 (55.9, 114.1 and 88.0 nA at 1, 2 and 4 um), although the trend as the requirements word it held.
      - serious
@@ -68,13 +68,13 @@ Findings
    * - R11
      - MN1 at v_read gives about 3 uA at ss and 0 C, so node B took 7.6 to 10.3 ns to fall after a read instead of 7 ns.
      - moderate
-     - The row driver turns MN1 fully on while its row is deasserted.
+     - The clear device discharges node B after a read. In recovery.sp at ss, 0 C and 1.14 V, a row's read current falls below a tenth of a step 0.9 ns after deassertion.
      - Not covered yet. The recovery figure of the pattern bench will cover it.
 
 Cases from a second reading
 ---------------------------
 
-Three more cases came from a second reading of the plan, where nothing was simulated. Each was run as a short schematic transient of one block with the kit's cornerMOShv models in ngspice-45. The decks are in benches/review/ and include the netlists that cells/netlist.tcl writes from the probe sizing. The bitline is terminated by 0.3 V behind 10 kOhm and MN2's body is at 0 V in every run. Times are taken from the enable crossing half the supply. A step is the read-current difference between the 19 kOhm and 20 kOhm levels at the same corner, and a settled current is the operating point with the row asserted.
+Three more cases came from a second reading of the plan, where nothing was simulated. Each was run as a short schematic transient of one block with the kit's cornerMOShv models in ngspice-45. The decks are in benches/review/ and include the netlists that cells/netlist.tcl writes from the probe sizing. The first case led to the present row driver, and recovery.sp and bitline.sp were run again on it. Their earlier figures, from the row driver that switched MN1's gate, are kept beside the new ones. The bitline is terminated by 0.3 V behind 10 kOhm and MN2's body is at 0 V in every run. Times are taken from the enable crossing half the supply. A step is the read-current difference between the 19 kOhm and 20 kOhm levels at the same corner, and a settled current is the operating point with the row asserted.
 
 Each deck prints its figures and writes no files. The kit's start-up file loads the PSP model and must sit in the folder that ngspice runs in, for example:
 
@@ -89,7 +89,7 @@ recovery.sp and bitline.sp run the same way.
 v_read kickback
 ~~~~~~~~~~~~~~~
 
-While a row is deasserted, the row driver holds MN1's gate at vdd_read. Asserting the row connects that gate to v_read and dumps its charge there. kickback.sp runs cells/row_driver.spice with cells/read_stage.spice at mos_tt, 27 C and 1.2 V, with the level at 20 kOhm and v_read either ideal or fed from 0.9 V through 20 kOhm with 0.5 pF to ground. The alternative, with MN1's gate tied to v_read and node B cleared by an NMOS of 1/0.45 um gated by v_readb, is a study netlist in the deck only. The settled read current is 8.60 uA, the step 112.7 nA, and the read current moves by 0.188 steps for each mV on v_read. Errors in the table are the read current less its settled value, in steps.
+This case was run on the earlier row driver, and its deck has since been rewritten for the present one (see the change review below). While a row was deasserted, that row driver held MN1's gate at vdd_read. Asserting the row connects that gate to v_read and dumps its charge there. kickback.sp runs cells/row_driver.spice with cells/read_stage.spice at mos_tt, 27 C and 1.2 V, with the level at 20 kOhm and v_read either ideal or fed from 0.9 V through 20 kOhm with 0.5 pF to ground. The alternative, with MN1's gate tied to v_read and node B cleared by an NMOS of 1/0.45 um gated by v_readb, is a study netlist in the deck only. The settled read current is 8.60 uA, the step 112.7 nA, and the read current moves by 0.188 steps for each mV on v_read. Errors in the table are the read current less its settled value, in steps.
 
 .. list-table::
    :header-rows: 1
@@ -149,7 +149,7 @@ As a hand check, 9.3 fC on 0.5 pF would lift v_read by 18.6 mV if none of it lef
 Replica recovery
 ~~~~~~~~~~~~~~~~
 
-Recovery is the shortest deasserted time after which the next strobe delay and read current match those from rest. Every stage of the strobe chain is reset from rep_readb, and reads in the pattern bench are spaced by recovery_ns. The replica is not built, so recovery.sp runs the node B of a real row (cells/row_driver.spice with cells/read_stage.spice) at mos_ss, 0 C and 1.14 V. Each row is held asserted for 40 ns, which leaves node B within 1 uV of its operating point, and then deasserted. Three more MN2 devices, wired as gate load, give node B four MN2 gates as a stand-in for the replica's extra load. MN2's threshold from the model at the asserted operating point is 0.653 V, and the step is 84.8 nA.
+Recovery is the shortest deasserted time after which the next strobe delay and read current match those from rest. Every stage of the strobe chain is reset from rep_readb, and reads in the pattern bench are spaced by recovery_ns. The replica is not built, so recovery.sp runs the node B of a real row (cells/row_driver.spice with cells/read_stage.spice) at mos_ss, 0 C and 1.14 V. Each row is held asserted for 40 ns, which leaves node B within 1 uV of its operating point, and then deasserted. Three more MN2 devices, wired as gate load, give node B four MN2 gates as a stand-in for the replica's extra load. The last two rows have that load and no row driver, so node B is discharged by MN1 alone. MN2's threshold from the model at the asserted operating point is 0.653 V, and the step is 84.8 nA. Times are from deassertion, with the earlier row driver first and the present one second.
 
 .. list-table::
    :header-rows: 1
@@ -163,30 +163,40 @@ Recovery is the shortest deasserted time after which the next strobe delay and r
    * - One MN2 gate (a row)
      - 5 kOhm
      - 1.089
-     - 1.27
-     - 3.03
+     - 1.27, 0.27
+     - 3.03, 0.88
    * - One MN2 gate (a row)
      - 20 kOhm
      - 1.044
-     - 1.18
-     - 2.96
+     - 1.18, 0.24
+     - 2.96, 0.86
    * - Four MN2 gates
      - 5 kOhm
      - 1.089
-     - 3.10
-     - 6.60
+     - 3.10, 0.84
+     - 6.60, 2.16
    * - Four MN2 gates
      - 20 kOhm
      - 1.044
-     - 2.82
-     - 6.33
+     - 2.82, 0.75
+     - 6.33, 2.08
+   * - Four MN2 gates, no clear device
+     - 5 kOhm
+     - 1.089
+     - 9.66
+     - 18.43
+   * - Four MN2 gates, no clear device
+     - 20 kOhm
+     - 1.044
+     - 8.60
+     - 17.37
 
-With the row driver, node B of a row falls below MN2's threshold in 1.2 to 1.3 ns at this corner. Four MN2 gates take 2.1 to 2.2 times as long as a row to a quiet bitline and 2.4 times as long to the threshold.
+With the clear device, node B of a row falls below MN2's threshold within 0.3 ns at this corner, and four MN2 gates take 2.4 to 3.1 times as long as a row. Without the clear device the same load takes about 18 ns to a quiet bitline.
 
 Bitline capacitance
 ~~~~~~~~~~~~~~~~~~~
 
-bitline.sp runs cells/read_column.spice with row 0 asserted at 20 kOhm and rows 1 to 7 deasserted, so the bitline carries seven deselected MN2 drains. A capacitor from bl to ground is added, and the settling time of the read current to half a step is measured at two corners. The settled current and step are 8.60 uA and 112.7 nA at mos_tt, 27 C and 1.2 V, and 11.27 uA and 146.9 nA at mos_ff, 0 C and 1.26 V.
+bitline.sp runs cells/read_column.spice with row 0 asserted at 20 kOhm and rows 1 to 7 deasserted, so the bitline carries seven deselected MN2 drains. A capacitor from bl to ground is added, and the settling time of the read current to half a step is measured at two corners. The settled current and step are 8.60 uA and 112.7 nA at mos_tt, 27 C and 1.2 V, and 11.27 uA and 146.9 nA at mos_ff, 0 C and 1.26 V. v_read is ideal in this deck. The earlier row driver's figure comes first and the present one's second.
 
 .. list-table::
    :header-rows: 1
@@ -196,14 +206,14 @@ bitline.sp runs cells/read_column.spice with row 0 asserted at 20 kOhm and rows 
      - mos_tt, 27 C, 1.2 V (ns)
      - mos_ff, 0 C, 1.26 V (ns)
    * - 0
-     - 5.46
-     - 4.81
+     - 5.46, 4.03
+     - 4.81, 3.70
    * - 20 fF
-     - 5.73 (+4.9 %)
-     - 5.06 (+5.2 %)
+     - 5.73 (+4.9 %), 4.36 (+8.2 %)
+     - 5.06 (+5.2 %), 4.00 (+8.1 %)
    * - 100 fF
-     - 7.83 (+43 %)
-     - 6.96 (+45 %)
+     - 7.83 (+43 %), 6.91 (+71 %)
+     - 6.96 (+45 %), 6.18 (+67 %)
 
 Results
 ~~~~~~~
@@ -217,14 +227,129 @@ Results
      - Rule for the part not built
      - Status
    * - v_read kickback
-     - kickback.sp, tt, 27 C. The case holds. v_read jumps 15 mV, returns within 1 mV after 31 ns, and the 20 kOhm level settles to half a step in 22.4 ns instead of 5.4 ns. With the alternative the jump is 3.5 mV and the settling 6.0 ns.
-     - The v_read source is part of the read path. The strobe and pattern benches drive v_read through the output resistance and capacitance of its source, with the replica asserted on the same node. Either the source resistance stays low enough that Q R / T remains a small fraction of a step (about 0.6 kOhm for a tenth of a step with the replica at a 20 ns period), or the alternative replaces the row driver and then passes the standby bench and a recovery run of its own.
-     - still open
+     - kickback.sp, tt, 27 C. The case held on the earlier row driver. v_read jumped 15 mV, returned within 1 mV after 31 ns, and the 20 kOhm level settled to half a step in 22.4 ns instead of 5.4 ns. With the alternative the jump was 3.5 mV and the settling 6.0 ns.
+     - The alternative replaced the row driver, with a compensation device added after C1. The source of v_read (rvread, cvread) and the bitline load (cbl) are parameters of every corner. The present row driver passes the standby bench (0.157 nA at fast and 85 C), and the full column with the compensation device settles within 3 % of its settling with an ideal v_read (change review below).
+     - settled by the present row driver; the strobe and pattern benches are not built
    * - Replica recovery
-     - recovery.sp, ss, 0 C, 1.14 V. The case holds for what can be run now. A row's read current falls below a tenth of a step 3.0 ns after deassertion, and with four MN2 gates on node B it takes 6.3 to 6.6 ns.
+     - recovery.sp, ss, 0 C, 1.14 V. The case holds for what can be run now. With the present row driver a row's read current falls below a tenth of a step 0.9 ns after deassertion, and with four MN2 gates on node B it takes 2.1 to 2.2 ns (3.0 and 6.3 to 6.6 ns with the earlier one).
      - The pattern bench measures recovery_ns on the replica with its final node B load and chain, at the slowest corner, and not on a row. The chain is reset from rep_readb, and the pattern bench spaces its reads by recovery_ns.
      - not built yet
    * - Bitline capacitance
-     - bitline.sp, tt at 27 C and ff at 0 C. The case holds. 20 fF lengthens the settling by about 5 % and 100 fF by 43 to 45 % at both corners, and the replica sees neither.
-     - Bitline capacitance that the strobe was not sized with comes straight out of the margin, and 20 fF takes about half of the specification's 10 %. pausense strobe sizes on the extracted column (R6), which covers the wiring. The termination model has no capacitance, so the strobe bench and pausense strobe must also load bl with a stated maximum input capacitance of the quantiser, which the port table and the datasheet then give.
+     - bitline.sp, tt at 27 C and ff at 0 C. The case holds. With the present row driver 20 fF lengthens the settling by about 8 % and 100 fF by 67 to 71 % at both corners, and the replica sees neither.
+     - Bitline capacitance that the strobe was not sized with comes straight out of the margin. pausense strobe sizes on the extracted column (R6), which covers the wiring. The strobe bench and pausense strobe load bl with cbl (100 fF), the largest quantiser input and wiring capacitance, which the specification gives at every corner and the port table states.
      - not built yet
+
+Change review of the row driver
+-------------------------------
+
+The row driver was replaced by a clear device from node B to vss, gated by the row enable, with MN1's gate tied to v_read. The source of v_read (rvread, 20 kOhm, and cvread, 0.5 pF) and the bitline load (cbl, 100 fF) became parameters of every corner, recovery was defined on the full column, the sizing gained a mismatch constraint, and the column is extracted with "rc". The change was reviewed in short schematic ngspice runs, and the findings were worked again here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 30 23
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - MN1's gate charge still kicks v_read, and the kick grows with MN1. A cleared row has MN1 at zero V_DS and a read row has it saturated, so about a third of its channel charge leaves the gate at assertion. In a full column at MP1 4/0.5, MN1 8/4 and MN2 4/4, with a second stage asserted with the row, the 20 kOhm level took 58.4 ns to settle to half a step at tt against 11.2 ns with an ideal v_read.
+     - serious
+     - Every row driver holds a compensation device, an sg13_hv_nmos at MN1's length with its gate on v_read and its source and drain on the row enable. At the swept widths nearest 0.38 times MN1's width (0.8 and 3.0 um) the full column settles within 3 % of its settling with an ideal v_read at all three corners and both sizings (table below).
+     - The kickback study below. The strobe and pattern benches on the extracted column are not built yet.
+   * - C2
+     - The replica does not follow a tail of v_read. Without compensation the row settled in 58 to 59 ns while a replica's node B, which sees no level step, settles in a fraction of that, so the chain would carry most of the strobe delay, which R1 rejects.
+     - serious
+     - The compensation of C1 removes the tail (v_read within 0.05 mV of its bias 80 ns after deassertion at 3.0 um, against 1.2 to 1.7 mV without). The replica carries the same compensation device on rep_readb, its load is sized from what remains, and pausense strobe's shorted-reference rule is checked again at the final sizing.
+     - Not covered yet. The strobe bench, the replica_reference_shorted fault and pausense strobe's rejection test will cover it.
+   * - C3
+     - The predicted and the signed-off mismatch spacing used different sigmas. Over 40 samples at MP1 4/0.5, MN1 8/4 and MN2 4/4 the sigma was 44.8 nA at 5 kOhm and 69.6 nA at 20 kOhm over a mean step of 250 nA, so 3.6 against 5.6 sigma.
+     - moderate
+     - The specification has the stretch row mc_sigma_20k and the goal mc_spacing_sigmas_20k, and the levels bench prints i_read_20k_na (row 0 at 20 kOhm). The sizing tool compares each predicted sigma with a mismatch run at its own level.
+     - The levels bench and its tests (tests/levels.test). In the signoff run of 2026-12-24 at the probe sizing, mc_sigma_20k was 119.6 nA against 86.2 nA at 5 kOhm. The model's mismatch test is not written yet.
+
+Kickback study
+~~~~~~~~~~~~~~
+
+kickback.sp holds the full eight-row column with row 0 asserted at 20 kOhm, a second read stage with its own row driver asserted with it on rep_readb as a stand-in for the replica, v_read from its 0.9 V bias through rvread with cvread from the v_read pin to ground, and cbl on the bitline beside the 0.3 V and 10 kOhm termination. Every MN1 gate and every compensation gate of the column and the stand-in is on v_read. The row is held asserted for 100 ns and then deasserted. Settling is the last time, up to 1 ns before deassertion, at which the read current is more than half a step from its asserted operating point, measured from the enable crossing half the supply. The jump is the largest excursion of v_read from its bias after assertion, and the tail its distance from the bias 80 ns after deassertion. All runs are schematic runs at 27 C. The study is run by
+
+.. code-block:: sh
+
+   tclsh benches/review/kickback.tcl
+
+which writes the sizing, netlists, deck and log of each of its 174 cases under build/review/kickback/ and prints the table below. The compensation width was swept from 0.1 to 1.0 times MN1's width in steps of 0.05 times, and more finely near the fastest width, never below 0.3 um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 10 10 12 12 12 10 10
+
+   * - Sizing
+     - Corner
+     - Ideal v_read (ns)
+     - No compensation (ns)
+     - Compensation at 0.8 or 3.0 um (ns)
+     - Fastest width (um), its settling (ns)
+     - Jump, none and 0.8 or 3.0 um (mV)
+     - Tail, none (mV)
+     - Tail, 0.8 or 3.0 um (mV)
+   * - MP1 2/0.5, MN1 2/2, MN2 2/2
+     - tt, 1.2 V
+     - 6.91
+     - 13.70
+     - 6.93
+     - 1.45, 5.97
+     - 5.6, -8.2
+     - -0.014
+     - 0.000
+   * - same
+     - ss, 1.14 V
+     - 7.69
+     - 15.20
+     - 7.78
+     - 1.45, 6.71
+     - 4.9, -7.3
+     - -0.012
+     - -0.001
+   * - same
+     - ff, 1.26 V
+     - 6.25
+     - 12.74
+     - 6.23
+     - 1.40, 5.42
+     - 6.4, -9.2
+     - -0.017
+     - 0.000
+   * - MP1 4/0.5, MN1 8/4, MN2 4/4
+     - tt, 1.2 V
+     - 11.17
+     - 58.39
+     - 11.06
+     - 3.9, 9.63
+     - 15.0, -23.2
+     - -1.47
+     - -0.005
+   * - same
+     - ss, 1.14 V
+     - 11.90
+     - 58.84
+     - 11.99
+     - 4.0, 10.38
+     - 13.3, -20.3
+     - -1.23
+     - -0.048
+   * - same
+     - ff, 1.26 V
+     - 10.70
+     - 58.86
+     - 10.42
+     - 3.8, 9.15
+     - 16.8, -26.2
+     - -1.74
+     - 0.049
+
+The fastest width lies at a cliff and must not be used. Settling falls steadily as the width grows and then nearly doubles from one swept width to the next (5.97 ns at 1.45 um and 11.34 ns at 1.50 um at the probe sizing and tt, 9.63 ns at 3.9 um and 20.05 ns at 4.0 um at MN1 8/4). The fastest widths overcompensate, so the read current overshoots by about half a step and decays over tens of ns, and the cliff is where the overshoot passes half a step. At the probe sizing the cliff of ff lies at 0.73 times MN1's width and at MN1 8/4 at 0.49 times.
+
+The width at which v_read returns to its bias after a read lies at 0.40 times MN1's width at the probe sizing and at 0.37 to 0.39 times at MN1 8/4, and at the swept widths nearest that (0.8 um, which is 0.40 times, and 3.0 um, which is 0.375 times) the column settles within 3 % of its settling with an ideal v_read. The sizing tool therefore sizes the compensation device at MN1's length and 0.38 times MN1's width, rounded to 0.01 um and never under 0.3 um. The rule gives 0.76/2 um at the probe sizing, which the present column uses. With compensation the largest excursion of v_read is a dip at the enable edge, while the channel of the compensation device forms faster than MN1 gives back its charge. It depends on the 100 ps edge of the ideal enable source in the deck and is not a figure of the design.
+
+As a hand check of the jump without compensation, the charge leaving two asserted MN1 gates is taken as a third of W L Cox times MN1's gate overdrive, with Cox of 4.65 fF/um2 from the kit's oxide thickness of 7.43 nm at tt, and the capacitance on v_read as cvread plus nine gates of W L Cox. That gives 5.8 mV at the probe sizing against 5.6 mV simulated, and 17.8 mV at MN1 8/4 against 15.0 mV, so the estimate is 3 % and 18 % high at tt.

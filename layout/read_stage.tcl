@@ -25,17 +25,25 @@ proc read_stage::draw {sizing} {
     row::stack $mp1_gate_x $enable_y
     draw::pin mem_a m1 $mp1_drain
 
-    # MN1 with its substrate tap under the vss rail
+    # MN1 with its substrate tap under the vss rail; two fingers share the vss column
+    set fingers [row::mn1_fingers $sizing]
     set mn1_x [expr {$well_x1 + 0.62}]
     set mn1_y 1.0
-    set mn1 [draw::chain nmos $mn1_x $mn1_y $mn1_w [list [list $mn1_l s]]]
-    lassign [dict get $mn1 columns] node_b_column mn1_source
+    set mn1 [draw::chain nmos $mn1_x $mn1_y [expr {$mn1_w / $fingers}] \
+        [lrepeat $fingers [list $mn1_l s]]]
+    lassign [dict get $mn1 columns] node_b_column mn1_source node_b_far
     lassign [dict get $mn1 diff] nx0 ny0 nx1 ny1
     draw::tap p $nx0 -0.15 $nx1 0.15
     lassign $mn1_source sx0 sy0 sx1 sy1
-    draw::rect m1 $sx0 0 $sx1 $sy0
     set mn1_gate [lindex [dict get $mn1 gates] 0]
     lassign $mn1_gate gx0 gy0 gx1 gy1
+    if {$fingers == 1} {
+        draw::rect m1 $sx0 0 $sx1 $sy0
+    } else {
+        lassign [lindex [dict get $mn1 gates] end] hx0 hy0 hx1 hy1
+        draw::rect m1 $gx0 $gy0 $hx1 $gy1
+        draw::via1_column [expr {$sx0 + 0.08}] $sy0 $sy1
+    }
     set mn1_gate_x [expr {$gx0 + 0.15}]
     draw::rect m1 $gx0 [expr {$gate_y - 0.15}] [expr {$gx0 + 0.3}] $gy1
     row::stack $mn1_gate_x $gate_y
@@ -57,6 +65,10 @@ proc read_stage::draw {sizing} {
     lassign $mn2_gate gx0 gy0 gx1 gy1
     lassign $node_b_column bx0 by0 bx1 by1
     draw::rect m1 $bx0 $by1 $bx1 $gy1
+    if {$node_b_far ne ""} {
+        lassign $node_b_far fx0 fy0 fx1 fy1
+        draw::rect m1 $fx0 $fy1 $fx1 $gy1
+    }
     draw::rect m1 $bx0 $gy0 $gx1 $gy1
     draw::pin mem_b m1 [list $bx0 $gy0 [expr {$bx0 + 0.6}] $gy1]
     set node_x [expr {($bx0 + $bx1) / 2.0}]

@@ -35,6 +35,34 @@ proc row::setup {sizing} {
     return $geometry
 }
 
+# MN1 in one finger, or in two where it would reach the node-B wire above it
+proc row::mn1_fingers {sizing} {
+    set reach [expr {[dict get $sizing mn2_w] + 1.34}]
+    set width [dict get $sizing mn1_w]
+    if {$width <= $reach} {
+        return 1
+    }
+    if {$width / 2.0 <= $reach} {
+        return 2
+    }
+    error "MN1 of [format %g $width] um does not fit under node B beside MN2 of [format %g [dict get $sizing mn2_w]] um"
+}
+
+# width and height of the read stage's drawing, without the overhang of wells and implants
+proc row::stage_size {sizing} {
+    set geometry [setup $sizing]
+    set fingers [mn1_fingers $sizing]
+    set mp1_l [dict get $sizing mp1_l]
+    set mn1_l [dict get $sizing mn1_l]
+    set height [dict get $geometry height]
+    if {[dict get $sizing mp1_w] > $height - 2.0} {
+        error "MP1 of [format %g [dict get $sizing mp1_w]] um does not fit in a row of [format %g $height] um"
+    }
+    set width [expr {0.62 + 0.8 + $mp1_l + 0.62 + 0.62 + 0.3 + $fingers * ($mn1_l + 0.5) + 0.62 \
+        + [dict get $geometry ring_outer] + [dict get $geometry active_width] + [dict get $geometry tap_band]}]
+    return [list $width $height]
+}
+
 proc row::get {key} {
     variable geometry
     return [dict get $geometry $key]

@@ -6,17 +6,19 @@ pausense sizes and signs off the read path of a 4-bit resistive synaptic memory 
 
 MP1 connects vdd_read to node A while the row enable v_readb is asserted (low). The stored resistance, one of 16 levels from 5 to 20 kOhm, lies between node A (pin mem_a) and node B (pin mem_b). MN1 sinks the first-stage current from node B with its gate at v_read. MN2 has its gate on node B, its source on vss and its drain on the bitline bl, and it sits in an isolated p-well pocket (nBuLay under the pocket, an NWell guard ring tied to vdd_read) whose body is the separate terminal body. A larger resistance lowers node B, so the bitline current falls by one step for each 1 kOhm level.
 
-Each row has a row driver that puts vdd_read on MN1's gate while the row is deasserted and v_read while it is asserted. A deasserted row therefore holds nodes A and B at vss and MN2 off, also when v_read is 0 V at power-up. The column read_column holds eight rows on one bitline. The replica column that times the strobe is not built yet.
+MN1's gate is tied to v_read in every row. Each row has a row driver of two sg13_hv_nmos devices. The clear device, from node B to vss with its gate on the row enable, holds node B at vss while the row is deasserted and is off while it is read. A deasserted row therefore has MP1 off, nodes A and B at vss and MN2 off, whatever v_read is, also at power-up with v_read at 0 V. The compensation device has its gate on v_read and its source and drain on the row enable, at MN1's length and about a third of MN1's width. MN1 moves from zero V_DS to saturation as the row is asserted, so part of its channel charge leaves v_read, and the channel of the compensation device, which forms as the enable falls, takes up that charge. The column read_column holds eight rows on one bitline. The replica column that times the strobe is not built yet.
 
 | port | direction | function |
 |---|---|---|
 | vdd_read | supply | read supply, 1.2 V +/- 5 % |
 | vss | ground | |
-| v_read | analog input | MN1 gate bias of the selected row (0.9 V at the present sizing) |
+| v_read | analog input | MN1 gate bias of every row (0.9 V at the present sizing), fed from its bias source through 20 kOhm (rvread) with 0.5 pF from the pin to vss (cvread) |
 | v_readb0 to v_readb7 | input | row enables, active low |
 | mem_a0 to mem_a7, mem_b0 to mem_b7 | analog | the two pins of each row's stored resistance |
-| bl | analog output | bitline, terminated by the quantiser input (0.3 V behind 10 kOhm in every testbench) |
+| bl | analog output | bitline, terminated by the quantiser input (0.3 V behind 10 kOhm in every testbench) and loaded by at most 100 fF (cbl) |
 | body | analog input | MN2 body of every row, 0 V unless trimmed |
+
+The source of v_read and the bitline load are parameters of every corner of the specification. The DC testbenches draw no current through rvread and leave both out.
 
 The present sizing is the probe sizing of the plan (MP1 2/0.5 um, MN1 2/2 um, MN2 2/2 um, V_READ 0.9 V), kept in design/sizing.tcl until the sizing tool writes it.
 
@@ -28,7 +30,7 @@ Every leaf cell is drawn in Magic Tcl from the sizing, and the column is tiled b
 |---|---|---|
 | body_tap | MN2's pocket: nBuLay, NWell guard ring with its tap to vdd_read, P+ tap to body | layout/body_tap.tcl |
 | read_stage | MP1 in its own NWell, MN1 on the substrate, MN2 in a body_tap pocket | layout/read_stage.tcl |
-| row_driver | inverter, pull-up and transmission gate onto MN1's gate | layout/row_driver.tcl |
+| row_driver | clear device from node B to vss and compensation device on v_read | layout/row_driver.tcl |
 | read_column | eight rows of row driver and read stage, odd rows mirrored so that rails and rings are shared | layout/read_column.tcl |
 
 Neighbouring rows merge their guard rings. The merged NWell band is kept under 2.99 um, because the kit's DRC deck generates nBuLay under wider NWell, which would then sit closer than 1.5 um to the pockets (NBL.b).
@@ -46,24 +48,24 @@ Only SIGNOFF PASS from `signoff run signoff/read_column.toml` is signed off. SIG
 
 ## Verification
 
-signoff/read_column.toml includes the specification, signoff/read_column.limits.toml, lists the four cells and names the testbenches. signoff runs the kit's DRC and LVS, extracts the layouts and runs the testbenches on the extracted column at the typical, slow and fast corners and at 0, 27 and 85 C, and in 40 fixed-seed mismatch samples.
+signoff/read_column.toml includes the specification, signoff/read_column.limits.toml, lists the four cells and names the testbenches. signoff runs the kit's DRC and LVS, extracts the layouts (the column with wire resistance, parasitics = "rc", the leaf cells with capacitance only) and runs the testbenches on the extracted column at the typical, slow and fast corners and at 0, 27 and 85 C, and in 40 fixed-seed mismatch samples.
 
 | testbench | deck | figures |
 |---|---|---|
-| levels | benches/levels.sp, one DC sweep of each row's level resistor, with benches/levels.tcl | min_step_na, same_sign, read_power_uw, i_read_5k_na |
+| levels | benches/levels.sp, one DC sweep of each row's level resistor, with benches/levels.tcl | min_step_na, same_sign, read_power_uw, i_read_5k_na, i_read_20k_na (row 0) |
 | standby | benches/standby.sp, every enable deasserted, v_read at its bias and at 0 V, with benches/standby.tcl | supply_na |
 
 The figure scripts and the port check of body_tap have tcltest tests in tests/, run by `tclsh tests/all.tcl`.
 
-Figures of `signoff run signoff/read_column.toml` on the extracted column, 2026-12-24:
+Figures of `signoff run signoff/read_column.toml` on the extracted column, 2026-12-24, at the probe sizing with the clear and compensation row driver:
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| min_step | at least 40 nA | 76.2 nA | slow, 85 C |
+| min_step | at least 40 nA | 75.8 nA | slow, 85 C |
 | step_sign | 1 | 1 | every corner and temperature |
 | step_sign_mc | 1 | 1 | 40 samples |
 | read_power | at most 40 uW | 24.3 uW | fast, 0 C |
-| standby_current | at most 100 nA | 0.57 nA | fast, 85 C |
+| standby_current | at most 100 nA | 0.16 nA | fast, 85 C |
 | stage_area (stretch) | at most 400 um2 | 117.6 um2 | read_stage bounding box |
 
-The mismatch spacing is 1.31 sigma (mean smallest step 97.0 nA over a 5 kOhm current sigma of 74.3 nA, 40 samples at typical) against the stretch target of 3.
+The mismatch spacing is 1.12 sigma of the 5 kOhm current (mean smallest step 96.7 nA over a sigma of 86.2 nA, 40 samples at typical) and 0.81 sigma of the 20 kOhm current (sigma 119.6 nA), against the stretch target of 3.
