@@ -24,9 +24,9 @@ proc body_tap::draw {sizing} {
     draw::rect m1 $mx0 $my0 $mx1 $height
     draw::pin vdd_read m1 [list $mx0 $my0 $mx1 [expr {$my0 + 1.0}]] inout power
 
-    # body tap beside MN2's drain
+    # body tap beside MN2's drain, at least 0.9 um tall to keep the pSD area rule (pSD.k)
     set diff_y0 [expr {$ay0 + 0.25}]
-    set metal [draw::tap p [expr {$ax1 - 0.3}] $diff_y0 $ax1 [expr {$diff_y0 + $mn2_w}]]
+    set metal [draw::tap p [expr {$ax1 - 0.3}] $diff_y0 $ax1 [expr {$diff_y0 + max($mn2_w, 0.9)}]]
     draw::pin body m1 $metal
     return [list $width $height]
 }

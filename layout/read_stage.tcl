@@ -61,19 +61,29 @@ proc read_stage::draw {sizing} {
     lassign $mn2_source sx0 sy0 sx1 sy1
     draw::rect m1 $sx0 0 $sx1 $sy0
 
-    # node B from MN1's drain over to MN2's gate
+    # node B on the metal3 track from MN1's drain columns to MN2's gate, so that MN1 may
+    # reach above MN2's gate contact; the stack at MN2's gate sits 0.05 um off its centre
+    # to keep 0.21 um of metal2 from the bitline bus at MN2's shortest length
     lassign $mn2_gate gx0 gy0 gx1 gy1
-    lassign $node_b_column bx0 by0 bx1 by1
-    draw::rect m1 $bx0 $by1 $bx1 $gy1
+    set columns [list $node_b_column]
     if {$node_b_far ne ""} {
-        lassign $node_b_far fx0 fy0 fx1 fy1
-        draw::rect m1 $fx0 $fy1 $fx1 $gy1
+        lappend columns $node_b_far
     }
-    draw::rect m1 $bx0 $gy0 $gx1 $gy1
-    draw::pin mem_b m1 [list $bx0 $gy0 [expr {$bx0 + 0.6}] $gy1]
+    foreach column $columns {
+        lassign $column bx0 by0 bx1 by1
+        set column_x [expr {($bx0 + $bx1) / 2.0}]
+        if {$by1 < $node_y + 0.15} {
+            draw::rect m1 $bx0 $by1 $bx1 [expr {$node_y + 0.15}]
+        }
+        row::stack $column_x $node_y
+    }
+    lassign $node_b_column bx0 by0 bx1 by1
     set node_x [expr {($bx0 + $bx1) / 2.0}]
-    row::stack $node_x $node_y
-    draw::rect m3 0 $node_y0 [expr {$node_x + 0.15}] $node_y1
+    draw::pin mem_b m1 [list [expr {$node_x - 0.15}] [expr {$node_y - 0.15}] \
+        [expr {$node_x + 0.15}] [expr {$node_y + 0.15}]]
+    set gate_x [expr {($gx0 + $gx1) / 2.0 - 0.05}]
+    row::stack $gate_x $node_y
+    draw::rect m3 0 $node_y0 [expr {$gate_x + 0.15}] $node_y1
 
     # vertical metal2 buses
     set width [expr {$pocket_x + $ring_outer + [row::get active_width] + [row::get tap_band]}]

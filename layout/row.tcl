@@ -35,9 +35,9 @@ proc row::setup {sizing} {
     return $geometry
 }
 
-# MN1 in one finger, or in two where it would reach the node-B wire above it
+# MN1 in one finger, or in two where it would reach the top rail
 proc row::mn1_fingers {sizing} {
-    set reach [expr {[dict get $sizing mn2_w] + 1.34}]
+    set reach [expr {[dict get [setup $sizing] height] - 1.5}]
     set width [dict get $sizing mn1_w]
     if {$width <= $reach} {
         return 1
@@ -45,7 +45,7 @@ proc row::mn1_fingers {sizing} {
     if {$width / 2.0 <= $reach} {
         return 2
     }
-    error "MN1 of [format %g $width] um does not fit under node B beside MN2 of [format %g [dict get $sizing mn2_w]] um"
+    error "MN1 of [format %g $width] um does not fit in two fingers in a row of [format %g [expr {$reach + 1.5}]] um"
 }
 
 # width and height of the read stage's drawing, without the overhang of wells and implants

@@ -46,7 +46,9 @@ proc row_driver::draw {sizing} {
     # node B: clear drain up to the node track
     lassign $node_column x0 y0 x1 y1
     set node_x [expr {($x0 + $x1) / 2.0}]
-    draw::rect m1 $x0 $y1 $x1 [expr {$node_y + 0.15}]
+    if {$y1 < $node_y + 0.15} {
+        draw::rect m1 $x0 $y1 $x1 [expr {$node_y + 0.15}]
+    }
     row::stack $node_x $node_y
     draw::rect m3 [expr {$node_x - 0.15}] $node_y0 $width $node_y1
 
