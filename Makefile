@@ -7,14 +7,25 @@ CELLS = body_tap read_stage row_driver read_column
 NETLISTS = $(patsubst %,cells/%.spice,$(CELLS)) cells/bias.spice
 LAYOUT_SOURCES = $(wildcard layout/*.tcl) design/sizing.tcl
 
-.PHONY: all netlist layout signoff test unit clean
+.PHONY: all size fit trends netlist layout signoff test unit clean
 
 all: signoff
 
+# the main job: sizing on the default specification, then netlists and layouts from it
+size:
+	bin/pausense size
+	$(MAKE) netlist layout
+
+fit:
+	bin/pausense fit
+
+trends:
+	bin/pausense trends
+
 netlist: $(NETLISTS)
 
-$(NETLISTS) &: cells/netlist.tcl design/sizing.tcl
-	tclsh cells/netlist.tcl
+$(NETLISTS) &: lib/pausense/netlist.tcl design/sizing.tcl
+	bin/pausense netlist
 
 layout: build/gds/read_column.gds
 

@@ -1,17 +1,24 @@
 #!/usr/bin/env tclsh
 # compensation width study of benches/review/kickback.sp over sizing and corner
-# tclsh benches/review/kickback.tcl ?JOBS? writes and runs every case under build/review/kickback/
+# tclsh benches/review/kickback.tcl ?JOBS? writes and runs every case under build/review/kickback/;
+# with --chosen first, only the sizing of design/sizing.tcl near the sizing tool's rule, under build/review/kickback_chosen/
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set deck [file join $root benches review kickback.sp]
 set out [file join $root build review kickback]
 set spiceinit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
 
+set chosen 0
+if {[lindex $argv 0] eq "--chosen"} {
+    set chosen 1
+    set argv [lrange $argv 1 end]
+    set out [file join $root build review kickback_chosen]
+}
 set jobs 5
 if {[llength $argv] == 1} {
     set jobs [lindex $argv 0]
 } elseif {[llength $argv] > 1} {
-    puts stderr "usage: tclsh benches/review/kickback.tcl ?JOBS?"
+    puts stderr "usage: tclsh benches/review/kickback.tcl ?--chosen? ?JOBS?"
     exit 2
 }
 if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 5} {
@@ -34,6 +41,19 @@ for {set step 2} {$step <= 20} {incr step} {
 set fine {
     probe {1.05 1.15 1.25 1.35 1.45 1.55}
     large {3.0 3.1 3.3 3.4 3.5 3.7 3.8 3.9 4.1 4.2 4.3}
+}
+
+# the sizing tool's choice, at 0.30 to 0.50 times MN1's width and at its rule of 0.38 times
+if {$chosen} {
+    source [file join $root design sizing.tcl]
+    set devices {}
+    foreach key {mp1_w mp1_l mn1_w mn1_l mn2_w mn2_l} {
+        lappend devices $key [dict get $sizing $key]
+    }
+    set sizings [list chosen $devices]
+    dict set shared v_read [dict get $sizing v_read]
+    set fractions {0.30 0.35 0.40 0.45 0.50}
+    set fine [list chosen [list [dict get $sizing comp_w]]]
 }
 
 # smallest width of the kit's KLayout device library (nmosHV_minW), although Magic's generator allows 0.15 um
@@ -75,7 +95,7 @@ proc prepare {name sizing section vdd variant} {
     }
     append text "\]\n"
     write_file [file join $folder sizing.tcl] $text
-    exec tclsh [file join $root cells netlist.tcl] [file join $folder sizing.tcl] [file join $folder cells]
+    exec tclsh [file join $root bin pausense] netlist [file join $folder sizing.tcl] [file join $folder cells]
 
     if {$variant ne "width"} {
         set path [file join $folder cells row_driver.spice]

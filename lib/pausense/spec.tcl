@@ -1,0 +1,182 @@
+# the specification of the read path, read in a safe interpreter that knows only its entries
+
+namespace eval spec {
+    # process section of cornerMOShv.lib and supply factor of each known corner
+    variable known {
+        typical {process tt factor 1.00}
+        slow    {process ss factor 0.95}
+        fast    {process ff factor 1.05}
+    }
+    variable entries {levels supply budget termination corners temperatures spacing area trim}
+}
+
+proc spec::number {entry value} {
+    if {![string is double -strict $value] || [string match -nocase *inf* $value] \
+            || [string match -nocase *nan* $value]} {
+        error "spec entry $entry: '$value' is not a number"
+    }
+    return [expr {double($value)}]
+}
+
+proc spec::count {entry arguments wanted} {
+    if {[llength $arguments] != $wanted} {
+        error "spec entry $entry takes $wanted values, not [llength $arguments]"
+    }
+}
+
+# every entry is a command that stores its raw values, once
+proc spec::collect {store entry args} {
+    if {[dict exists $store $entry]} {
+        error "spec entry $entry is given twice"
+    }
+    dict set store $entry $args
+    return $store
+}
+
+proc spec::load {path} {
+    variable entries
+    if {![file readable $path]} {
+        error "cannot read the specification $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    set interp [interp create -safe]
+    foreach command [$interp eval {info commands}] {
+        $interp hide $command
+    }
+    set ::spec::raw [dict create]
+    foreach entry $entries {
+        $interp alias $entry spec::record $entry
+    }
+    set failed [catch {$interp invokehidden eval $text} message]
+    interp delete $interp
+    if {$failed} {
+        if {[regexp {^invalid command name "(.*)"$} $message -> name]} {
+            error "spec entry $name is unknown"
+        }
+        error $message
+    }
+    return [check $::spec::raw]
+}
+
+proc spec::record {entry args} {
+    set ::spec::raw [collect $::spec::raw $entry {*}$args]
+    return
+}
+
+proc spec::check {raw} {
+    variable entries
+    variable known
+    foreach entry $entries {
+        if {![dict exists $raw $entry]} {
+            error "spec entry $entry is missing"
+        }
+    }
+    set spec [dict create]
+
+    # levels
+    set levels {}
+    foreach value [dict get $raw levels] {
+        lappend levels [number levels $value]
+    }
+    if {[llength $levels] < 2} {
+        error "spec entry levels holds [llength $levels] levels, fewer than two"
+    }
+    set previous 0.0
+    foreach level $levels {
+        if {$level <= $previous} {
+            error "spec entry levels is not positive and increasing at $level"
+        }
+        set previous $level
+    }
+    dict set spec levels $levels
+
+    # supply and budget
+    count supply [dict get $raw supply] 1
+    set supply [number supply [dict get $raw supply]]
+    if {$supply < 0.5 || $supply > 3.6} {
+        error "spec entry supply is $supply V, outside 0.5 to 3.6 V"
+    }
+    dict set spec supply $supply
+    count budget [dict get $raw budget] 1
+    set budget [number budget [dict get $raw budget]]
+    if {$budget <= 0} {
+        error "spec entry budget is $budget uW, not positive"
+    }
+    dict set spec budget_uw $budget
+
+    # bitline termination, vbl behind rbl
+    count termination [dict get $raw termination] 2
+    lassign [dict get $raw termination] vbl rbl
+    set vbl [number termination $vbl]
+    set rbl [number termination $rbl]
+    if {$rbl <= 0} {
+        error "spec entry termination has rbl $rbl ohm, not positive"
+    }
+    if {$vbl <= 0 || $vbl >= $supply} {
+        error "spec entry termination has vbl $vbl V, not between 0 and the supply of $supply V"
+    }
+    dict set spec vbl $vbl
+    dict set spec rbl $rbl
+
+    # corners and temperatures
+    set corners [dict get $raw corners]
+    if {[llength $corners] == 0} {
+        error "spec entry corners names no corner"
+    }
+    foreach corner $corners {
+        if {![dict exists $known $corner]} {
+            error "spec entry corners names $corner, which is not one of [join [dict keys $known] {, }]"
+        }
+    }
+    if {[llength [lsort -unique $corners]] != [llength $corners]} {
+        error "spec entry corners names a corner twice"
+    }
+    dict set spec corners $corners
+    set temperatures {}
+    foreach value [dict get $raw temperatures] {
+        set temperature [number temperatures $value]
+        if {$temperature < -55 || $temperature > 150} {
+            error "spec entry temperatures holds $temperature C, outside -55 to 150 C"
+        }
+        lappend temperatures $temperature
+    }
+    if {[llength $temperatures] == 0} {
+        error "spec entry temperatures holds no temperature"
+    }
+    dict set spec temperatures $temperatures
+
+    # targets of the sizing
+    count spacing [dict get $raw spacing] 1
+    set spacing [number spacing [dict get $raw spacing]]
+    if {$spacing <= 0} {
+        error "spec entry spacing is $spacing sigma, not positive"
+    }
+    dict set spec spacing $spacing
+    count area [dict get $raw area] 1
+    set area [number area [dict get $raw area]]
+    if {$area <= 0} {
+        error "spec entry area is $area um2, not positive"
+    }
+    dict set spec area_um2 $area
+    count trim [dict get $raw trim] 1
+    set trim [number trim [dict get $raw trim]]
+    if {$trim < 0 || $trim >= $supply / 2} {
+        error "spec entry trim is $trim V, outside 0 to half the supply"
+    }
+    dict set spec trim $trim
+    return $spec
+}
+
+# process section and supply of one corner of a checked specification
+proc spec::corner {spec name} {
+    variable known
+    if {$name ni [dict get $spec corners]} {
+        error "corner $name is not in the specification"
+    }
+    set entry [dict get $known $name]
+    return [dict create process [dict get $entry process] \
+        vdd [expr {[dict get $spec supply] * [dict get $entry factor]}]]
+}

@@ -1,0 +1,122 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root lib pausense spec.tcl]
+set default [file join $root spec read_path.tcl]
+set scratch [makeDirectory spec_cases]
+
+# the default specification with one entry replaced, removed or added
+proc variant {name edit} {
+    global default scratch
+    set channel [open $default]
+    set text [read $channel]
+    close $channel
+    set text [apply [list text $edit] $text]
+    set path [file join $scratch $name.tcl]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+proc entry {text entry value} {
+    set count [regsub -line "^$entry .*\$" $text "$entry $value" text]
+    if {$count != 1} {
+        error "no line for $entry"
+    }
+    return $text
+}
+
+proc with {entry value} {
+    set name [string map {" " _ . p - m} "$entry$value"]
+    return [spec::load [variant $name "entry \$text $entry [list $value]"]]
+}
+
+test spec-1.1 {the default specification} -body {
+    set spec [spec::load $default]
+    list [llength [dict get $spec levels]] [dict get $spec supply] [dict get $spec budget_uw] \
+        [dict get $spec vbl] [dict get $spec rbl] [dict get $spec corners] [dict get $spec trim]
+} -result {16 1.2 40.0 0.3 10000.0 {typical slow fast} 0.05}
+
+test spec-1.2 {corner supplies} -body {
+    set spec [spec::load $default]
+    list [spec::corner $spec typical] [spec::corner $spec slow] [spec::corner $spec fast]
+} -result {{process tt vdd 1.2} {process ss vdd 1.14} {process ff vdd 1.26}}
+
+# limits, just inside and just past
+foreach {number entry good bad message} {
+    1 supply 0.5 0.49 "spec entry supply is 0.49 V, outside 0.5 to 3.6 V"
+    2 supply 3.6 3.61 "spec entry supply is 3.61 V, outside 0.5 to 3.6 V"
+    3 budget 0.001 0 "spec entry budget is 0.0 uW, not positive"
+    4 levels {5000 6000} 5000 "spec entry levels holds 1 levels, fewer than two"
+    5 termination {0.3 0.001} {0.3 0} "spec entry termination has rbl 0.0 ohm, not positive"
+    6 termination {0.3 10000} {0.3 -1} "spec entry termination has rbl -1.0 ohm, not positive"
+    7 termination {1.199 10000} {1.2 10000} "spec entry termination has vbl 1.2 V, not between 0 and the supply of 1.2 V"
+    8 termination {0.001 10000} {0 10000} "spec entry termination has vbl 0.0 V, not between 0 and the supply of 1.2 V"
+    9 levels {5000 6000 7000} {5000 7000 6000} "spec entry levels is not positive and increasing at 6000.0"
+    10 levels {1 2} {0 5000} "spec entry levels is not positive and increasing at 0.0"
+    11 levels {5000 6000} {5000 5000} "spec entry levels is not positive and increasing at 5000.0"
+    12 corners typical {} "spec entry corners names no corner"
+    13 corners {slow fast} {slow nokit} "spec entry corners names nokit, which is not one of typical, slow, fast"
+    14 spacing 0.001 0 "spec entry spacing is 0.0 sigma, not positive"
+    15 area 1 0 "spec entry area is 0.0 um2, not positive"
+    16 trim 0 -0.01 "spec entry trim is -0.01 V, outside 0 to half the supply"
+    17 temperatures 150 151 "spec entry temperatures holds 151.0 C, outside -55 to 150 C"
+    18 supply 1.2 12 "spec entry supply is 12.0 V, outside 0.5 to 3.6 V"
+    19 supply 1.2 0 "spec entry supply is 0.0 V, outside 0.5 to 3.6 V"
+} {
+    test spec-2.$number.good "$entry at $good is accepted" -body {
+        dict size [with $entry $good]
+    } -result 10
+    test spec-2.$number.bad "$entry at $bad is rejected" -body {
+        with $entry $bad
+    } -returnCodes error -result $message
+}
+
+test spec-2.20 {vbl above the supply} -body {
+    with termination {1.3 10000}
+} -returnCodes error -result {spec entry termination has vbl 1.3 V, not between 0 and the supply of 1.2 V}
+
+# malformed, missing, unknown and repeated entries
+test spec-3.1 {a missing entry} -body {
+    spec::load [variant no_budget {regsub -line {^budget .*$} $text {}}]
+} -returnCodes error -result {spec entry budget is missing}
+
+test spec-3.2 {an unknown entry} -body {
+    spec::load [variant unknown {append text "ripple 0.01\n"}]
+} -returnCodes error -result {spec entry ripple is unknown}
+
+test spec-3.3 {an entry given twice} -body {
+    spec::load [variant twice {append text "supply 1.2\n"}]
+} -returnCodes error -result {spec entry supply is given twice}
+
+test spec-3.4 {a value that is not a number} -body {
+    with budget forty
+} -returnCodes error -result {spec entry budget: 'forty' is not a number}
+
+test spec-3.5 {infinity is not a number} -body {
+    with supply Inf
+} -returnCodes error -result {spec entry supply: 'Inf' is not a number}
+
+test spec-3.6 {a termination of one value} -body {
+    with termination 0.3
+} -returnCodes error -result {spec entry termination takes 2 values, not 1}
+
+test spec-3.7 {Tcl commands are not entries} -body {
+    spec::load [variant command {append text "set supply 3\n"}]
+} -returnCodes error -result {spec entry set is unknown}
+
+test spec-3.8 {a missing file} -body {
+    spec::load [file join $scratch no_such.tcl]
+} -returnCodes error -match glob -result {cannot read the specification *}
+
+test spec-3.9 {an unbalanced brace} -body {
+    spec::load [variant garbled {append text "levels \{5000\n"}]
+} -returnCodes error -match glob -result {missing close-brace*}
+
+test spec-3.10 {an unknown corner name} -body {
+    spec::corner [spec::load $default] nokit
+} -returnCodes error -result {corner nokit is not in the specification}
+
+cleanupTests
