@@ -353,3 +353,5 @@ The fastest width lies at a cliff and must not be used. Settling falls steadily 
 The width at which v_read returns to its bias after a read lies at 0.40 times MN1's width at the probe sizing and at 0.37 to 0.39 times at MN1 8/4, and at the swept widths nearest that (0.8 um, which is 0.40 times, and 3.0 um, which is 0.375 times) the column settles within 3 % of its settling with an ideal v_read. The sizing tool therefore sizes the compensation device at MN1's length and 0.38 times MN1's width, rounded to 0.01 um and never under 0.3 um. The rule gives 0.76/2 um at the probe sizing, which the present column uses. With compensation the largest excursion of v_read is a dip at the enable edge, while the channel of the compensation device forms faster than MN1 gives back its charge. It depends on the 100 ps edge of the ideal enable source in the deck and is not a figure of the design.
 
 As a hand check of the jump without compensation, the charge leaving two asserted MN1 gates is taken as a third of W L Cox times MN1's gate overdrive, with Cox of 4.65 fF/um2 from the kit's oxide thickness of 7.43 nm at tt, and the capacitance on v_read as cvread plus nine gates of W L Cox. That gives 5.8 mV at the probe sizing against 5.6 mV simulated, and 17.8 mV at MN1 8/4 against 15.0 mV, so the estimate is 3 % and 18 % high at tt.
+
+The sizing that pausense size chose later (MP1 4/0.5, MN1 8/6, MN2 8/6) was run the same way with `tclsh benches/review/kickback.tcl --chosen`, at 0.30 to 0.50 times MN1's width and at the rule's 3.04 um. v_read returns to its bias at 3.02 to 3.24 um (0.38 to 0.41 times MN1's width), and at 3.04 um the column settles in 31.6, 32.6 and 30.5 ns at tt, ss and ff against 31.8, 32.4 and 31.0 ns with an ideal v_read and 85.6, 85.2 and 86.9 ns without compensation. The tail 80 ns after deassertion is at most 0.15 mV at 3.04 um against 2.4 to 3.2 mV without. The larger devices slow node B, so this column settles in about 32 ns where the probe sizing took 7 ns, and the sizing tool does not weigh that time. Widths up to 4.0 um settle faster at this sizing, and the cliff seen at the two others was not reached within the widths run.

@@ -20,7 +20,32 @@ MN1's gate is tied to v_read in every row. Each row has a row driver of two sg13
 
 The source of v_read and the bitline load are parameters of every corner of the specification. The DC testbenches draw no current through rvread and leave both out.
 
-The present sizing is the probe sizing of the plan (MP1 2/0.5 um, MN1 2/2 um, MN2 2/2 um, V_READ 0.9 V), kept in design/sizing.tcl until the sizing tool writes it.
+The sizing in design/sizing.tcl is written by `pausense size` (MP1 4/0.5 um, MN1 8/6 um, MN2 8/6 um, V_READ 0.9 V, clear device 1/0.45 um, compensation device 3.04/6 um), and doc/sizing.md gives the candidates that it weighed.
+
+## pausense
+
+pausense is the sizing tool, a Tcl program run as `bin/pausense COMMAND`. It reads the specification spec/read_path.tcl unless another is named, and every command stops with a message that names the entry, writing nothing, when the specification has a missing, unknown or malformed entry or a value outside its range.
+
+| command | what it does | writes |
+|---|---|---|
+| pausense fit | ngspice DC sweeps of single sg13_hv_nmos and sg13_hv_pmos devices at every corner and temperature, fitted to the square law with channel-length modulation, body effect and a slope factor for V_DSAT, and the Pelgrom coefficients from 40 fixed-seed mismatch samples | model/params.tcl |
+| pausense size | square-law sweep of MP1's width, MN1's and MN2's width and length and V_READ under the constraints below, then ngspice runs of the best five candidates at every corner and temperature | design/sizing.tcl, doc/sizing.md |
+| pausense trends | the two sizing sweeps of the reference document, by the equations and in ngspice, with the termination and with an ideal clamp | doc/trends.md |
+| pausense netlist | the schematics of every cell from design/sizing.tcl, or from another sizing into another folder | cells/*.spice |
+
+| entry of the specification | default | meaning |
+|---|---|---|
+| levels | 5000 to 20000 in steps of 1000 | stored levels, ohm, at least two, positive and increasing |
+| supply | 1.2 | read supply, V, 0.5 to 3.6 |
+| budget | 40 | read power of both stages at the lowest level, uW |
+| termination | 0.3 10000 | vbl (V, between 0 and the supply) behind rbl (ohm) |
+| corners | typical slow fast | tt at the supply, ss at 0.95 times it, ff at 1.05 times it |
+| temperatures | 0 27 85 | C |
+| spacing | 3 | smallest step over the read-current mismatch sigma at the lowest and the highest level |
+| area | 400 | bounding box of the read stage, um2 |
+| trim | 0.05 | V_READ trim span, V |
+
+A point of the sweep must hold at every corner and temperature: the read power within the budget, MN1 saturated with 50 mV to spare, node B at the highest level 100 mV above MN2's threshold, MN2 linear with 50 mV to spare, and the stage drawable within the area. Points are ranked by the smallest step at the worst corner and temperature, taken over V_READ and V_READ plus and minus the trim span, and area breaks ties. The predicted mismatch spacing at the typical corner must reach its target. In the ngspice runs MN1's saturation and MN2's linear region are judged from the kit model's own V_DSAT. The compensation device is sized at MN1's length and 0.38 times MN1's width (doc/design_review.rst, kickback study). Every ngspice run has its own folder under build/pausense/ and one thread, runs are spread over the cores (PAUSENSE_JOBS caps them), and progress is printed as runs done of runs planned.
 
 ## Layout
 
@@ -37,10 +62,12 @@ Neighbouring rows merge their guard rings. The merged NWell band is kept under 2
 
 ## Running
 
-A fresh machine needs tclsh 8.6, GNU make, Magic, ngspice, KLayout, the IHP SG13G2 kit under $PDK_ROOT and the sign-off command `signoff`, which the project needs and does not contain. Then, from the project's root:
+A fresh machine needs tclsh 8.6 with tcllib, GNU make, patch, Magic, ngspice, KLayout, a Python with the klayout module in $PYTHON_EXE, the IHP SG13G2 kit under $PDK_ROOT and the sign-off command `signoff`, which the project needs and does not contain. Then, from the project's root:
 
-    make         # netlists and layouts from source, then signoff on the column
-    make test    # the tests, then signoff
+    make size    # pausense size on the default specification, then netlists and layouts from its sizing
+    make test    # the tests, then signoff on the column
+
+`make fit` and `make trends` run the other two commands of the tool, and `make` alone builds the netlists and layouts and runs signoff.
 
 The Makefile sets PDK=ihp-sg13g2, because the kit's ngspice start-up file reads it, and one OpenMP thread for every ngspice run. Built files go to build/. `.ci/run` installs what it needs, runs `make test` with an empty HOME and prints signoff/pending.
 

@@ -1,0 +1,47 @@
+<!-- written by pausense size from spec/read_path.tcl; do not edit -->
+
+# Sizing of the read stage
+
+This file is written by `pausense size` from spec/read_path.tcl with the fitted model in model/params.tcl. The run of 2026-12-24 found 127453 points of the square-law sweep that meet every constraint but mismatch, predicted the mismatch and the objective of the 11702 best of them, simulated 5 candidates in ngspice and kept the one with the largest simulated worst step.
+
+## Chosen sizing
+
+| device | W/L (um) |
+|---|---|
+| MP1 | 4/0.5 |
+| MN1 | 8/6 |
+| MN2 | 8/6 |
+| clear device | 1/0.45 |
+| compensation device | 3.04/6 |
+
+V_READ is 0.9 V.
+
+## Method
+
+The sweep covers MP1 widths of 0.5, 1, 2, 3, 4 um at 0.5 um, MN1 widths of 1, 2, 3, 4, 6, 8, 10, 12 um and lengths of 0.5, 1, 2, 3, 4, 6 um, MN2 widths of 0.5, 1, 2, 3, 4, 6, 8 um and lengths of 0.5, 1, 2, 3, 4, 6, 8 um, and V_READ from 0.55 to 1.20 V in steps of 0.01 V. At every corner and temperature of the specification a point must keep the read power at the lowest level within 40 uW, MN1 saturated with 50 mV to spare, node B at the highest level 100 mV above MN2's threshold, and MN2 linear with 50 mV to spare. The stage must be drawable and its bounding box at most 400 um2. Points are ranked by the smallest step at the worst corner and temperature, taken over V_READ and V_READ plus and minus 0.05 V, and area breaks ties. The predicted read-current mismatch at the typical corner must leave the smallest step at least 3 sigma at the lowest and the highest level. Candidates are simulated five at a time on the schematic at every corner and temperature, where MN1's saturation and MN2's linear region are judged from the kit model's own V_DSAT with the same margins.
+
+## Candidates
+
+Steps are the smallest of the level steps at the worst corner and temperature at V_READ, in nA. Sigmas are the predicted read-current mismatch at the lowest and the highest level at the typical corner. Power is the largest over corners and temperatures, in uW. MN2's spare V_DS is the least over corners, temperatures and levels in the ngspice runs.
+
+| MP1 | MN1 | MN2 | V_READ (V) | model step | ngspice step | ratio | sigma low (nA) | sigma high (nA) | spacing (sigma) | model power | ngspice power | MN2 spare (mV) | area (um2) | holds | kept |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 4/0.5 | 6/6 | 8/6 | 0.94 | 98.8 | 111.0 | 0.89 | 23.9 | 38.2 | 3.05 | 29.8 | 30.0 | 96 | 312.8 | yes |  |
+| 4/0.5 | 8/6 | 8/6 | 0.9 | 109.3 | 121.7 | 0.90 | 24.3 | 40.1 | 3.14 | 30.4 | 30.6 | 93 | 312.8 | yes | yes |
+| 4/0.5 | 8/6 | 8/6 | 0.89 | 102.5 | 114.3 | 0.90 | 24.0 | 38.4 | 3.05 | 29.9 | 30.1 | 101 | 312.8 | yes |  |
+| 4/0.5 | 4/6 | 8/8 | 0.98 | 68.1 | 76.7 | 0.89 | 19.4 | 28.8 | 3.05 | 25.1 | 25.4 | 94 | 340.8 | yes |  |
+| 4/0.5 | 3/6 | 8/8 | 1.04 | 64.7 | 74.0 | 0.87 | 19.2 | 28.3 | 3.00 | 24.9 | 25.2 | 91 | 340.8 | yes |  |
+
+## Chosen sizing by corner
+
+| corner | temperature (C) | model step (nA) | ngspice step (nA) | ratio | ngspice power (uW) | MN2 spare (mV) |
+|---|---|---|---|---|---|---|
+| typical | 0 | 124.4 | 145.7 | 0.85 | 23.3 | 164 |
+| typical | 27 | 125.9 | 144.1 | 0.87 | 23.2 | 168 |
+| typical | 85 | 122.9 | 137.4 | 0.89 | 22.9 | 184 |
+| slow | 0 | 112.2 | 126.8 | 0.88 | 16.6 | 93 |
+| slow | 27 | 112.4 | 126.4 | 0.89 | 16.8 | 101 |
+| slow | 85 | 109.3 | 121.7 | 0.90 | 17.1 | 122 |
+| fast | 0 | 140.1 | 160.9 | 0.87 | 30.6 | 223 |
+| fast | 27 | 141.5 | 159.1 | 0.89 | 30.3 | 226 |
+| fast | 85 | 137.6 | 151.8 | 0.91 | 29.6 | 239 |
