@@ -119,4 +119,25 @@ test spec-3.10 {an unknown corner name} -body {
     spec::corner [spec::load $default] nokit
 } -returnCodes error -result {corner nokit is not in the specification}
 
+# every command stops on a bad specification before it writes anything
+proc outputs {} {
+    global root
+    set result {}
+    foreach path {model/params.tcl design/sizing.tcl doc/sizing.md doc/trends.md} {
+        set file [file join $root $path]
+        lappend result [expr {[file exists $file] ? [file mtime $file] : "none"}]
+    }
+    return $result
+}
+
+foreach {number command} {1 fit 2 size 3 trends} {
+    test spec-4.$number "pausense $command stops on a single level and writes nothing" -body {
+        set before [outputs]
+        set bad [variant single_level {entry $text levels 5000}]
+        set status [catch {exec [info nameofexecutable] [file join $root bin pausense] $command $bad 2>@1} output]
+        list $status [string match "*spec entry levels holds 1 levels, fewer than two*" $output] \
+            [expr {[outputs] eq $before}]
+    } -result {1 1 1}
+}
+
 cleanupTests
