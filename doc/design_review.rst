@@ -34,12 +34,12 @@ Findings
      - At tt and 27 C the document's final first stage had its largest step at V_READ 0.70 V. There the step did not grow with MN1's width at MP1 0.5/0.5 (55.9, 114.1 and 88.0 nA at 1, 2 and 4 um), although the trend as the requirements word it held.
      - serious
      - The trend is judged as worded (MP1 1/0.5 with MN1 4/0.5 against the base sizing), the growth at every MP1 width is reported beside it, and V_READ is searched in 10 mV steps.
-     - Not covered yet. pausense trends and its test will cover it.
+     - pausense trends (doc/trends.md) and tests/trends.test. In ngspice with the termination the first trend held at its chosen V_READ of 0.72 V (175.3 nA against 53.8 nA), and the MN1 growth check failed there, as found here.
    * - R5
      - With the bitline at 0.4 V behind 10 kOhm, MN2 at 20 kOhm was saturated at ss and 0 C (V_DS 0.331 V against the model's V_DSAT of 0.303 V), while the square law showed 60 to 92 mV to spare.
      - moderate
      - The termination is 0.3 V (V_DS 0.235 V, 68 mV to spare at ss and 0 C). The model gets a fitted slope factor for V_DSAT, and the candidates' ngspice runs judge the linear region from the model's own V_DSAT at every corner.
-     - The 0.3 V termination is in the specification (vbl). Its test is not covered yet, and the ngspice check of pausense size with a model test at that point will cover it.
+     - The 0.3 V termination is in the specification (vbl). Tests model-5.1 and model-5.2 of tests/model.test run the kit's model at that point (V_DS 0.331 V against V_DSAT 0.303 V at 0.4 V, 68 mV to spare at 0.3 V), and the ngspice runs of pausense size judge MN2 from the kit's V_DSAT.
    * - R6
      - The strobe chain was to be sized before extraction, and nothing tracked the bitline pole. At tt and 27 C, 1, 20 and 100 fF of bitline wire gave settling times of 4.51, 4.84 and 7.52 ns, while the replica did not change.
      - moderate
@@ -49,7 +49,7 @@ Findings
      - The worst-corner step fell from 107 nA at V_READ 1.1 V to 15.8 nA at 1.15 V (ss, 0 C, 1.14 V, 0.4 V termination), because node B at 20 kOhm approached MN2's threshold and MN1 left saturation.
      - moderate
      - The sizing constrains MN1 to saturation and node B at 20 kOhm to stay above MN2's threshold with margin, and ranks candidates on the worst step over V_READ plus and minus the trim span.
-     - Not covered yet. A sizing test at that edge will cover it.
+     - Tests model-6.1 to model-6.4 of tests/model.test, at and beyond that edge.
    * - R8
      - MN2 at the base size of 0.5/0.5 gave a step of 99.3 nA at ss and 85 C against 99.6 nA at 2/2, so the step row misses the fault. The 5 kOhm current moved by about 4.6 steps.
      - moderate
@@ -59,12 +59,12 @@ Findings
      - The sizing tool accepted a single level, a supply of 0 V or 12 V, an empty corner list, rbl of 0 or less and vbl at or above the supply. A bisection with no root returned an edge of its bracket.
      - moderate
      - Each input is rejected with a message that names the entry, and nothing is written. A bisection without a sign change is an error.
-     - Not covered yet. One failing test for each case will cover it.
+     - Tests spec-2, spec-3 and spec-4 of tests/spec.test, one for each input, and model-1.3 for the bisection.
    * - R10
      - Over 40 seeds at tt the adjacent-step spacing was 1.07 sigma of the 5 kOhm read-current mismatch with MN2 2/2, 1.74 with 4/4 and 2.29 with 8/8, against the 3-sigma stretch row. An 8/8 gate adds about 300 fF to node B and raises the recovery to 17 ns.
      - moderate
      - None at these sizes, because MP1 and MN1 set the floor. pausense reports the Pelgrom sigma (7 mV um for the hv NMOS, 4.5 mV um for the hv PMOS) with every candidate, the trade is settled before layout, and the recovery is stated from the slowest corner.
-     - Not covered yet. The mc rows and the pattern bench will cover it.
+     - pausense size keeps the predicted spacing at 3 sigma or more. At the chosen sizing the signoff run of 2026-12-24 gave a mean smallest step of 140.4 nA over 40 samples against sigmas of 20.1 nA at 5 kOhm and 32.0 nA at 20 kOhm (6.99 and 4.39 sigma). The recovery figure waits for the pattern bench.
    * - R11
      - MN1 at v_read gives about 3 uA at ss and 0 C, so node B took 7.6 to 10.3 ns to fall after a read instead of 7 ns.
      - moderate
@@ -74,7 +74,7 @@ Findings
 Cases from a second reading
 ---------------------------
 
-Three more cases came from a second reading of the plan, where nothing was simulated. Each was run as a short schematic transient of one block with the kit's cornerMOShv models in ngspice-45. The decks are in benches/review/ and include the netlists that cells/netlist.tcl writes from the probe sizing. The first case led to the present row driver, and recovery.sp and bitline.sp were run again on it. Their earlier figures, from the row driver that switched MN1's gate, are kept beside the new ones. The bitline is terminated by 0.3 V behind 10 kOhm and MN2's body is at 0 V in every run. Times are taken from the enable crossing half the supply. A step is the read-current difference between the 19 kOhm and 20 kOhm levels at the same corner, and a settled current is the operating point with the row asserted.
+Three more cases came from a second reading of the plan, where nothing was simulated. Each was run as a short schematic transient of one block with the kit's cornerMOShv models in ngspice-45. The decks are in benches/review/ and include the netlists in cells/, which pausense netlist writes from design/sizing.tcl. The figures below were taken while those held the probe sizing, except where the chosen sizing is named. The first case led to the present row driver, and recovery.sp and bitline.sp were run again on it. Their earlier figures, from the row driver that switched MN1's gate, are kept beside the new ones. The bitline is terminated by 0.3 V behind 10 kOhm and MN2's body is at 0 V in every run. Times are taken from the enable crossing half the supply. A step is the read-current difference between the 19 kOhm and 20 kOhm levels at the same corner, and a settled current is the operating point with the row asserted.
 
 Each deck prints its figures and writes no files. The kit's start-up file loads the PSP model and must sit in the folder that ngspice runs in, for example:
 
@@ -267,7 +267,7 @@ The row driver was replaced by a clear device from node B to vss, gated by the r
      - The predicted and the signed-off mismatch spacing used different sigmas. Over 40 samples at MP1 4/0.5, MN1 8/4 and MN2 4/4 the sigma was 44.8 nA at 5 kOhm and 69.6 nA at 20 kOhm over a mean step of 250 nA, so 3.6 against 5.6 sigma.
      - moderate
      - The specification has the stretch row mc_sigma_20k and the goal mc_spacing_sigmas_20k, and the levels bench prints i_read_20k_na (row 0 at 20 kOhm). The sizing tool compares each predicted sigma with a mismatch run at its own level.
-     - The levels bench and its tests (tests/levels.test). In the signoff run of 2026-12-24 at the probe sizing, mc_sigma_20k was 119.6 nA against 86.2 nA at 5 kOhm. The model's mismatch test is not written yet.
+     - The levels bench and its tests (tests/levels.test). In the signoff run of 2026-12-24 at the probe sizing, mc_sigma_20k was 119.6 nA against 86.2 nA at 5 kOhm. tests/mismatch.test compares the predicted sigmas at the chosen sizing with a 40-sample schematic run (24.3 against 19.4 nA at 5 kOhm and 40.1 against 33.5 nA at 20 kOhm, ratios of 1.26 and 1.20).
 
 Kickback study
 ~~~~~~~~~~~~~~
