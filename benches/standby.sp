@@ -11,6 +11,7 @@ vrb4 v_readb4 0 {vdd}
 vrb5 v_readb5 0 {vdd}
 vrb6 v_readb6 0 {vdd}
 vrb7 v_readb7 0 {vdd}
+vrep rep_readb 0 {vdd}
 
 * bitline termination
 vbl termination 0 {vbl}
@@ -20,7 +21,7 @@ xdut vdd_read 0 v_read
 + v_readb0 v_readb1 v_readb2 v_readb3 v_readb4 v_readb5 v_readb6 v_readb7
 + mem_a0 mem_a1 mem_a2 mem_a3 mem_a4 mem_a5 mem_a6 mem_a7
 + mem_b0 mem_b1 mem_b2 mem_b3 mem_b4 mem_b5 mem_b6 mem_b7
-+ bl body read_column
++ bl body rep_readb strobe read_column
 
 rlev0 mem_a0 mem_b0 5k
 rlev1 mem_a1 mem_b1 5k

@@ -8,4 +8,9 @@ set sizing [dict create \
     v_read 0.9 \
     clear_w 1 clear_l 0.45 \
     comp_w 3.04 comp_l 6 \
-    rows 8]
+    rows 8 \
+    rppd_w 0.5 rppd_l 39.11 \
+    rep_loads 11 rep_load_w 8 rep_load_l 4 \
+    det_w 1 det_l 1 \
+    logic_n_w 0.5 logic_p_w 1 logic_l 0.45 \
+    chain_stages 1]

@@ -19,7 +19,7 @@ Findings
      - Shorting the replica's rppd moved the strobe margin only from 16.6 % to 2.3 % with 12 chain stages and from 31.6 % to 17.3 % with 14, because the chain carried about three quarters of the strobe delay.
      - serious
      - Extra MOS gate load on the replica's node B lets the rppd set most of the delay, and the chain adds only the guard band. pausense strobe rejects a chain whose shorted margin stays at or above 10 % at every locked corner. The fault replaces the rppd by a wire in schematic and layout.
-     - Not covered yet. The strobe bench, the replica_reference_shorted fault and a test of the rejection rule in pausense strobe will cover it.
+     - The strobe bench (benches/strobe.sp), the replica_reference_shorted fault and tests strobe-1.1 to strobe-1.8 of the rejection rule. In the run of `bin/pausense strobe` of 2026-12-24 on the extracted column, 11 load devices of 8/4 um with one chain stage gave a least margin of 12.1 % (fast, 0 C), and with the rppd shorted the margin fell to -36.3 % at fast and 0 C and to -10.7 to -14.0 % at typical, while at slow it stayed at 25.3 to 29.0 %, where MP1 alone charges the load slowly. One chain stage added about 1.8 points of margin and one load device about 8 (doc/strobe.md).
    * - R2
      - A pocket drawn without its NWell ring still extracts with a separate body in Magic, also after a GDS round trip, and the kit's DRC has no rule that requires the ring.
      - serious
@@ -44,7 +44,7 @@ Findings
      - The strobe chain was to be sized before extraction, and nothing tracked the bitline pole. At tt and 27 C, 1, 20 and 100 fF of bitline wire gave settling times of 4.51, 4.84 and 7.52 ns, while the replica did not change.
      - moderate
      - pausense strobe sizes the chain on the extracted column.
-     - Not covered yet. The strobe bench on the extracted column will cover it.
+     - pausense strobe sizes the replica load and the chain from the column extracted with "rc" and with cbl on bl, and the strobe bench runs on the same extracted column. The settling of the 20 kOhm level to half a step was 31.4 to 33.7 ns over every corner, temperature and crossing, worst on row 7 at every point (doc/strobe.md).
    * - R7
      - The worst-corner step fell from 107 nA at V_READ 1.1 V to 15.8 nA at 1.15 V (ss, 0 C, 1.14 V, 0.4 V termination), because node B at 20 kOhm approached MN2's threshold and MN1 left saturation.
      - moderate
@@ -64,7 +64,7 @@ Findings
      - Over 40 seeds at tt the adjacent-step spacing was 1.07 sigma of the 5 kOhm read-current mismatch with MN2 2/2, 1.74 with 4/4 and 2.29 with 8/8, against the 3-sigma stretch row. An 8/8 gate adds about 300 fF to node B and raises the recovery to 17 ns.
      - moderate
      - None at these sizes, because MP1 and MN1 set the floor. pausense reports the Pelgrom sigma (7 mV um for the hv NMOS, 4.5 mV um for the hv PMOS) with every candidate, the trade is settled before layout, and the recovery is stated from the slowest corner.
-     - pausense size keeps the predicted spacing at 3 sigma or more. At the chosen sizing the signoff run of 2026-12-24 gave a mean smallest step of 140.4 nA over 40 samples against sigmas of 20.1 nA at 5 kOhm and 32.0 nA at 20 kOhm (6.99 and 4.39 sigma). The recovery figure waits for the pattern bench.
+     - pausense size keeps the predicted spacing at 3 sigma or more. At the chosen sizing, with the replica column in place, the signoff run of 2026-12-24 gave a mean smallest step of 140.4 nA over 40 samples against sigmas of 32.6 nA at 5 kOhm and 45.8 nA at 20 kOhm (4.31 and 3.06 sigma). An earlier run of the column without the replica gave 20.1 and 32.0 nA with the same mean step. The samples draw their mismatch anew when devices are added to the netlist, and the cause of so large a change between two sets of 40 samples was not looked into. The recovery figure waits for the pattern bench.
    * - R11
      - MN1 at v_read gives about 3 uA at ss and 0 C, so node B took 7.6 to 10.3 ns to fall after a read instead of 7 ns.
      - moderate
@@ -257,12 +257,12 @@ The row driver was replaced by a clear device from node B to vss, gated by the r
      - MN1's gate charge still kicks v_read, and the kick grows with MN1. A cleared row has MN1 at zero V_DS and a read row has it saturated, so about a third of its channel charge leaves the gate at assertion. In a full column at MP1 4/0.5, MN1 8/4 and MN2 4/4, with a second stage asserted with the row, the 20 kOhm level took 58.4 ns to settle to half a step at tt against 11.2 ns with an ideal v_read.
      - serious
      - Every row driver holds a compensation device, an sg13_hv_nmos at MN1's length with its gate on v_read and its source and drain on the row enable. At the swept widths nearest 0.38 times MN1's width (0.8 and 3.0 um) the full column settles within 3 % of its settling with an ideal v_read at all three corners and both sizings (table below).
-     - The kickback study below. The strobe and pattern benches on the extracted column are not built yet.
+     - The kickback study below, and kick_ratio of the strobe bench (row 0 with rvread and cvread against an ideal v_read) on the extracted column. The pattern bench is not built yet.
    * - C2
      - The replica does not follow a tail of v_read. Without compensation the row settled in 58 to 59 ns while a replica's node B, which sees no level step, settles in a fraction of that, so the chain would carry most of the strobe delay, which R1 rejects.
      - serious
      - The compensation of C1 removes the tail (v_read within 0.05 mV of its bias 80 ns after deassertion at 3.0 um, against 1.2 to 1.7 mV without). The replica carries the same compensation device on rep_readb, its load is sized from what remains, and pausense strobe's shorted-reference rule is checked again at the final sizing.
-     - Not covered yet. The strobe bench, the replica_reference_shorted fault and pausense strobe's rejection test will cover it.
+     - The strobe bench, the replica_reference_shorted fault and the rejection tests of pausense strobe, as for R1. With the compensation device the column settles in about 32 ns, set by node B and not by v_read, and the rppd with 11 load devices carries most of the strobe delay (strobe at 35.5 to 53.0 ns at the locked corners, against 20 to 29 ns at fast and typical with the rppd shorted).
    * - C3
      - The predicted and the signed-off mismatch spacing used different sigmas. Over 40 samples at MP1 4/0.5, MN1 8/4 and MN2 4/4 the sigma was 44.8 nA at 5 kOhm and 69.6 nA at 20 kOhm over a mean step of 250 nA, so 3.6 against 5.6 sigma.
      - moderate

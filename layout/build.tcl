@@ -1,8 +1,17 @@
 # magic -dnull -noconsole -rcfile <kit magicrc> layout/build.tcl, from the project's root
-# writes build/mag/*.mag and build/gds/*.gds
+# writes build/mag/*.mag and build/gds/*.gds; pausense strobe names another sizing
+# and output folder in PAUSENSE_SIZING and PAUSENSE_BUILD
 
 set root [pwd]
-set cells {body_tap read_stage row_driver read_column}
+set sizing_path [file join $root design sizing.tcl]
+set out [file join $root build]
+if {[info exists env(PAUSENSE_SIZING)]} {
+    set sizing_path [file normalize $env(PAUSENSE_SIZING)]
+}
+if {[info exists env(PAUSENSE_BUILD)]} {
+    set out [file normalize $env(PAUSENSE_BUILD)]
+}
+set cells {body_tap read_stage row_driver read_replica strobe_delay read_column}
 
 proc build_cell {name args} {
     load $name -silent
@@ -20,31 +29,34 @@ proc build_cell {name args} {
     return $size
 }
 
-proc build {root cells} {
-    foreach script {draw row body_tap read_stage row_driver read_column} {
+proc build {root cells sizing_path out} {
+    foreach script {draw row logic body_tap read_stage row_driver read_replica strobe_delay read_column} {
         source [file join $root layout $script.tcl]
     }
-    source [file join $root design sizing.tcl]
+    source $sizing_path
 
     # start from empty cells, since load would read an earlier build back in
-    file delete -force [file join $root build mag]
-    file mkdir [file join $root build mag] [file join $root build gds]
-    cd [file join $root build mag]
+    file delete -force [file join $out mag]
+    file mkdir [file join $out mag] [file join $out gds]
+    cd [file join $out mag]
 
     row::setup $sizing
+    logic::setup $sizing
     build_cell body_tap $sizing
-    build_cell read_stage $sizing
+    lassign [build_cell read_stage $sizing] stage_width
     lassign [build_cell row_driver $sizing] driver_width
-    build_cell read_column $sizing $driver_width
+    set replica [build_cell read_replica $sizing $driver_width $stage_width]
+    set stage [build_cell strobe_delay $sizing]
+    build_cell read_column $sizing $driver_width $replica $stage
 
     foreach name $cells {
         load $name
-        gds write [file join $root build gds $name.gds]
+        gds write [file join $out gds $name.gds]
     }
 }
 
 # magic leaves with status 0 after an error in a script, so every error is caught here
-if {[catch {build $root $cells} message]} {
+if {[catch {build $root $cells $sizing_path $out} message]} {
     puts stderr "layout build failed: $message"
     puts stderr $::errorInfo
     exit 1

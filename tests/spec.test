@@ -123,14 +123,14 @@ test spec-3.10 {an unknown corner name} -body {
 proc outputs {} {
     global root
     set result {}
-    foreach path {model/params.tcl design/sizing.tcl doc/sizing.md doc/trends.md} {
+    foreach path {model/params.tcl design/sizing.tcl doc/sizing.md doc/trends.md doc/strobe.md} {
         set file [file join $root $path]
         lappend result [expr {[file exists $file] ? [file mtime $file] : "none"}]
     }
     return $result
 }
 
-foreach {number command} {1 fit 2 size 3 trends} {
+foreach {number command} {1 fit 2 size 3 trends 4 strobe} {
     test spec-4.$number "pausense $command stops on a single level and writes nothing" -body {
         set before [outputs]
         set bad [variant single_level {entry $text levels 5000}]

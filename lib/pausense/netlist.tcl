@@ -3,6 +3,17 @@
 namespace eval netlist {
     variable nmos sg13_hv_nmos
     variable pmos sg13_hv_pmos
+    variable resistor rppd
+
+    # replica and strobe chain entries of a sizing, with the values that a sizing
+    # without them takes; pausense strobe sizes rep_loads and chain_stages
+    variable replica {
+        rppd_w 0.5 rppd_l 39.11
+        rep_loads 12 rep_load_w 8 rep_load_l 4
+        det_w 1 det_l 1
+        logic_n_w 0.5 logic_p_w 1 logic_l 0.45
+        chain_stages 1
+    }
 }
 
 proc netlist::um {value} {
@@ -40,7 +51,30 @@ proc netlist::read_sizing {path} {
             error "$path has no $key"
         }
     }
-    return $sizing
+    return [dict merge $netlist::replica $sizing]
+}
+
+# two-input gates of the replica and chain, stacked devices at twice the width
+proc netlist::nand2 {prefix a b out sizing} {
+    variable nmos
+    variable pmos
+    dict with sizing {}
+    list \
+        [device ${prefix}_p1 $pmos $out $a vdd_read vdd_read $logic_p_w $logic_l] \
+        [device ${prefix}_p2 $pmos $out $b vdd_read vdd_read $logic_p_w $logic_l] \
+        [device ${prefix}_n1 $nmos $out $a ${prefix}_tail vss [expr {2 * $logic_n_w}] $logic_l] \
+        [device ${prefix}_n2 $nmos ${prefix}_tail $b vss vss [expr {2 * $logic_n_w}] $logic_l]
+}
+
+proc netlist::nor2 {prefix a b out sizing} {
+    variable nmos
+    variable pmos
+    dict with sizing {}
+    list \
+        [device ${prefix}_p1 $pmos ${prefix}_upper $a vdd_read vdd_read [expr {2 * $logic_p_w}] $logic_l] \
+        [device ${prefix}_p2 $pmos $out $b ${prefix}_upper vdd_read [expr {2 * $logic_p_w}] $logic_l] \
+        [device ${prefix}_n1 $nmos $out $a vss vss $logic_n_w $logic_l] \
+        [device ${prefix}_n2 $nmos $out $b vss vss $logic_n_w $logic_l]
 }
 
 # cells/*.spice and cells/bias.spice of one sizing, into the folder out
@@ -74,6 +108,35 @@ proc netlist::write {sizing source out} {
         lappend body "xdriver$row vss v_readb$row v_read mem_b$row row_driver"
         lappend body "xstage$row vdd_read vss v_readb$row v_read mem_a$row mem_b$row bl body read_stage"
     }
+    # the replica reads its own kit rppd of 20 kOhm, with the stage's MN2 drain on vss,
+    # and the extra gate load on node B carries most of the strobe delay
+    set replica [list \
+        "xdriver vss rep_readb v_read rep_b row_driver" \
+        "xstage vdd_read vss rep_readb v_read rep_a rep_b vss body read_stage" \
+        "xreference rep_a rep_b vss $netlist::resistor w=[um $rppd_w] l=[um $rppd_l] b=0"]
+    for {set index 0} {$index < $rep_loads} {incr index} {
+        lappend replica [device xload$index $pmos vdd_read rep_b vdd_read vdd_read $rep_load_w $rep_load_l]
+    }
+    lappend replica \
+        [device xdetector_p $pmos detb rep_b vdd_read vdd_read $det_w $det_l] \
+        [device xdetector_n $nmos detb rep_b vss vss $det_w $det_l] \
+        {*}[nor2 xgate detb rep_readb det $sizing] \
+        [device xinverter_p $pmos rep_read rep_readb vdd_read vdd_read $logic_p_w $logic_l] \
+        [device xinverter_n $nmos rep_read rep_readb vss vss $logic_n_w $logic_l]
+    lappend cells read_replica [cell read_replica "vdd_read vss v_read rep_readb body det rep_read" $replica $source]
+
+    # one stage of the chain, low while rep_readb is high
+    lappend cells strobe_delay [cell strobe_delay "vdd_read vss in rep_read rep_readb out" \
+        [concat [nand2 xnand in rep_read middle $sizing] [nor2 xnor middle rep_readb out $sizing]] $source]
+
+    append ports " rep_readb strobe"
+    lappend body "xreplica vdd_read vss v_read rep_readb body det rep_read read_replica"
+    set input det
+    for {set stage 1} {$stage <= $chain_stages} {incr stage} {
+        set output [expr {$stage == $chain_stages ? "strobe" : "chain$stage"}]
+        lappend body "xchain$stage vdd_read vss $input rep_read rep_readb $output strobe_delay"
+        set input $output
+    }
     lappend cells read_column [cell read_column $ports $body $source]
 
     file mkdir $out
@@ -81,9 +144,77 @@ proc netlist::write {sizing source out} {
         lassign $content first text
         pausense::write_file [file join $out $name.spice] $first $text
     }
+    foreach {name content} $cells {
+        pausense::write_file [file join $out $name.cdl] \
+            "* $name for the kit's KLayout LVS, written by pausense netlist from $source" \
+            [cdl $cells $name]
+    }
     pausense::write_file [file join $out bias.spice] \
         "* bias of the read path, written by pausense netlist from $source" \
         ".param v_read_bias = [format %g $v_read]\n"
+}
+
+# one line of a cell's body in CDL: kit devices as M and R elements, own cells as X
+proc netlist::cdl_line {line subcells} {
+    variable nmos
+    variable pmos
+    variable resistor
+    set words [regexp -all -inline {\S+} $line]
+    set name [lindex $words 0]
+    if {![string match x* $name]} {
+        error "no x element: $line"
+    }
+
+    if {[lindex $words end] in $subcells} {
+        return $line
+    }
+
+    set model [lindex $words 5]
+    if {$model in [list $nmos $pmos]} {
+        set parameters [lrange $words 6 end]
+        if {![regexp {^w=(\S+) l=(\S+) ng=1 m=1$} [join $parameters] -> w l]} {
+            error "MOS parameters other than w, l, ng=1 and m=1: $line"
+        }
+        return "M[string range $name 1 end] [join [lrange $words 1 5]] W=$w L=$l"
+    }
+    if {[lindex $words 4] eq $resistor} {
+        return "R[string range $name 1 end] [join [lrange $words 1 end]]"
+    }
+    error "neither a kit device nor an own cell: $line"
+}
+
+# a cell and every cell below it, each once, the lowest first
+proc netlist::below {cells name} {
+    set order {}
+    set text [lindex [dict get $cells $name] 1]
+    foreach line [lrange [split [string trim $text] \n] 1 end-1] {
+        set last [lindex $line end]
+        if {[dict exists $cells $last]} {
+            foreach cell [below $cells $last] {
+                if {$cell ni $order} {
+                    lappend order $cell
+                }
+            }
+        }
+    }
+    lappend order $name
+    return $order
+}
+
+# the cell's CDL: its own subcircuit after those of the cells it places, since the
+# kit's deck reads a single file
+proc netlist::cdl {cells name} {
+    set subcells [dict keys $cells]
+    set result ""
+    foreach cell [below $cells $name] {
+        set lines [split [string trim [lindex [dict get $cells $cell] 1]] \n]
+        append result [lindex $lines 0] \n
+        foreach line [lrange $lines 1 end-1] {
+            append result [cdl_line $line $subcells] \n
+        }
+        append result [lindex $lines end] \n
+    }
+    return $result
 }
 
 # pausense netlist ?SIZING OUTDIR?

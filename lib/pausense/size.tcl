@@ -337,7 +337,7 @@ proc size::by_objective {a b} {
     return [expr {[dict get $a area] < [dict get $b area] ? 1 : ([dict get $a area] > [dict get $b area] ? -1 : 0)}]
 }
 
-proc size::write_sizing {root spec_path sizing} {
+proc size::write_sizing {root spec_path sizing {writer "pausense size"}} {
     set text "# widths and lengths in um, voltages in V\n\nset sizing \[dict create \\\n"
     foreach {name other} {mp1_w mp1_l mn1_w mn1_l mn2_w mn2_l} {
         append text [format "    %s %-5g %s %-5g \\\n" $name [dict get $sizing $name] $other [dict get $sizing $other]]
@@ -345,9 +345,25 @@ proc size::write_sizing {root spec_path sizing} {
     append text [format "    v_read %g \\\n" [dict get $sizing v_read]]
     append text [format "    clear_w %g clear_l %g \\\n" [dict get $sizing clear_w] [dict get $sizing clear_l]]
     append text [format "    comp_w %g comp_l %g \\\n" [dict get $sizing comp_w] [dict get $sizing comp_l]]
-    append text "    rows [dict get $sizing rows]\]\n"
-    pausense::write_file [file join $root design sizing.tcl] \
-        "# written by pausense size from [pausense::relative $root $spec_path]; do not edit" $text
+    append text "    rows [dict get $sizing rows] \\\n"
+
+    # the replica and chain of pausense strobe, kept from the sizing in place if it has them
+    set replica $netlist::replica
+    set path [file join $root design sizing.tcl]
+    if {[file readable $path]} {
+        set replica [dict filter [netlist::read_sizing $path] script {key value} {dict exists $replica $key}]
+    }
+    set replica [dict merge $replica [dict filter $sizing script {key value} {dict exists $replica $key}]]
+    foreach {group} {{rppd_w rppd_l} {rep_loads rep_load_w rep_load_l} {det_w det_l} {logic_n_w logic_p_w logic_l}} {
+        set line "   "
+        foreach name $group {
+            append line " $name [format %g [dict get $replica $name]]"
+        }
+        append text "$line \\\n"
+    }
+    append text "    chain_stages [dict get $replica chain_stages]\]\n"
+    pausense::write_file $path \
+        "# written by $writer from [pausense::relative $root $spec_path]; do not edit" $text
 }
 
 proc size::na {value} {

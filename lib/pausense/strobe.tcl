@@ -1,0 +1,408 @@
+# pausense strobe: the replica load and the chain from transients of the extracted column
+
+namespace eval strobe {
+    # the specification's strobe_margin limit, and the margin that a shorted rppd
+    # must fall below at some locked corner, both in percent
+    variable guard 10.0
+    variable shorted_limit 10.0
+
+    # load devices and chain stages that the search may choose
+    variable load_range {4 24}
+    variable stage_range {1 4}
+
+    # transistors against the replica's rppd, at the supply of the named corner
+    variable crossings {
+        slow_bcs {process ss res bcs corner slow}
+        fast_wcs {process ff res wcs corner fast}
+    }
+
+    variable params {vbl rbl cbl rvread cvread vbody}
+    variable limits signoff/read_column.limits.toml
+    variable bench benches/strobe.sp
+}
+
+# [[corner]] tables of the locked limits: name, process, res, vdd and params
+proc strobe::corners {path} {
+    variable params
+    if {![file readable $path]} {
+        error "cannot read the limits $path"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+
+    set result [dict create]
+    set blocks [lrange [split [string map [list {[[corner]]} \x01] $text] \x01] 1 end]
+    foreach block $blocks {
+        set block [lindex [split [string map [list {[[} \x02] $block] \x02] 0]
+        set corner [dict create res typ]
+        foreach line [split $block \n] {
+            set line [string trim $line]
+            if {$line eq "" || [string index $line 0] eq "#"} {
+                continue
+            }
+            if {[regexp {^(\w+)\s*=\s*"([^"]*)"$} $line -> key value]} {
+                dict set corner $key $value
+            } elseif {[regexp {^params\s*=\s*\{(.*)\}$} $line -> list]} {
+                set values [dict create]
+                foreach pair [split $list ,] {
+                    if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $pair -> key value]
+                            || ![string is double -strict $value]} {
+                        error "$path: cannot read the parameter '[string trim $pair]'"
+                    }
+                    dict set values $key $value
+                }
+                dict set corner params $values
+            } elseif {[regexp {^(\w+)\s*=\s*(\S+)$} $line -> key value]} {
+                dict set corner $key $value
+            } else {
+                error "$path: cannot read the corner line '$line'"
+            }
+        }
+        foreach key {name process vdd params} {
+            if {![dict exists $corner $key]} {
+                error "$path: a corner has no $key"
+            }
+        }
+        if {![string is double -strict [dict get $corner vdd]]} {
+            error "$path: corner [dict get $corner name] has vdd '[dict get $corner vdd]'"
+        }
+        foreach key $params {
+            if {![dict exists $corner params $key]} {
+                error "$path: corner [dict get $corner name] has no parameter $key"
+            }
+        }
+        dict set result [dict get $corner name] $corner
+    }
+    if {[dict size $result] == 0} {
+        error "$path holds no corner"
+    }
+    return $result
+}
+
+# every locked corner and every crossing at every temperature
+proc strobe::points {corners temperatures} {
+    variable crossings
+    set result {}
+    foreach temp $temperatures {
+        dict for {name corner} $corners {
+            lappend result [dict create name ${name}_[format %g $temp] process [dict get $corner process] \
+                res [dict get $corner res] vdd [dict get $corner vdd] temp $temp \
+                params [dict get $corner params] locked 1]
+        }
+        dict for {name crossing} $crossings {
+            set base [dict get $crossing corner]
+            if {![dict exists $corners $base]} {
+                error "the crossing $name takes its supply from corner $base, which the limits do not hold"
+            }
+            set corner [dict get $corners $base]
+            lappend result [dict create name ${name}_[format %g $temp] process [dict get $crossing process] \
+                res [dict get $crossing res] vdd [dict get $corner vdd] temp $temp \
+                params [dict get $corner params] locked 0]
+        }
+    }
+    return $result
+}
+
+# the kept rule: the margin holds at every corner and crossing, and shorting the rppd
+# takes it below the limit at some locked corner, so the strobe follows the resistance
+proc strobe::keep {margins shorted} {
+    variable guard
+    variable shorted_limit
+    foreach {label values} [list margins $margins "shorted margins" $shorted] {
+        if {[llength $values] == 0} {
+            error "no $label to judge"
+        }
+        foreach value $values {
+            if {![string is double -strict $value]} {
+                error "the $label hold '$value', which is not a number"
+            }
+        }
+    }
+    set least [tcl::mathfunc::min {*}$margins]
+    set shorted_least [tcl::mathfunc::min {*}$shorted]
+    if {$least < $guard} {
+        return [list 0 "margin [format %.1f $least] % under $guard %"]
+    }
+    if {$shorted_least >= $shorted_limit} {
+        return [list 0 "shorted margin stays at or above $shorted_limit % (least [format %.1f $shorted_least] %)"]
+    }
+    return [list 1 ""]
+}
+
+# the extracted or schematic netlist with the replica's rppd replaced by a short
+proc strobe::short {text} {
+    set count [regsub -all -line -nocase {^(x\S*)\s+(\S+)\s+(\S+)\s+\S+\s+rppd\M.*$} $text {v\1_short \2 \3 0} text]
+    if {$count != 1} {
+        error "the netlist holds $count rppd devices, not one"
+    }
+    return $text
+}
+
+# the strobe bench on one point, for the given rows
+proc strobe::deck {root point netlist bias rows} {
+    variable bench
+    global env
+    set channel [open [file join $root $bench]]
+    set body [read $channel]
+    close $channel
+    set count [regsub -line {^foreach index 0 1 2 3 4 5 6 7$} $body "foreach index $rows" body]
+    if {$count != 1} {
+        error "$bench has no loop over the eight rows"
+    }
+    set body [join [lrange [split $body \n] 1 end] \n]
+
+    # the kick of the gate charge is the bench's own figure, so its runs are left out
+    set count [regsub {\n\* row 0 with v_read through rvread.*\n\.endc\n} $body "\n.endc\n" body]
+    if {$count != 1} {
+        error "$bench has no kick block before .endc"
+    }
+    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+
+    set text "* pausense strobe at [dict get $point name]\n"
+    append text ".lib [file join $models cornerMOShv.lib] mos_[dict get $point process]\n"
+    append text ".lib [file join $models cornerRES.lib] res_[dict get $point res]\n"
+    append text ".temp [dict get $point temp]\n"
+    append text ".param vdd=[dict get $point vdd]\n"
+    dict for {key value} [dict get $point params] {
+        append text ".param $key=$value\n"
+    }
+    append text ".include $bias\n.include $netlist\n"
+    return "$text$body"
+}
+
+# least margin over the rows of one run, with the settling and strobe times
+proc strobe::results {folder} {
+    set values [runs::values $folder]
+    foreach name {settle_ns strobe_ns margin_pct} {
+        if {![dict exists $values $name]} {
+            error "$folder printed no $name"
+        }
+    }
+    set margins [dict get $values margin_pct]
+    set settles [dict get $values settle_ns]
+    set strobes [dict get $values strobe_ns]
+    if {[llength $settles] != [llength $margins] || [llength $strobes] != [llength $margins]} {
+        error "$folder printed [llength $margins] margins, [llength $settles] settling times and [llength $strobes] strobe times"
+    }
+    set worst 0
+    for {set index 1} {$index < [llength $margins]} {incr index} {
+        if {[lindex $margins $index] < [lindex $margins $worst]} {
+            set worst $index
+        }
+    }
+    return [dict create margin [lindex $margins $worst] row $worst \
+        settle [tcl::mathfunc::max {*}$settles] strobe [lindex $strobes $worst]]
+}
+
+proc strobe::write_sizing {path sizing} {
+    set text "set sizing \[dict create"
+    dict for {key value} $sizing {
+        append text " \\\n    $key $value"
+    }
+    pausense::write_file $path "# candidate of pausense strobe" "$text\]\n"
+}
+
+# schematic, layout and extraction of one candidate, in its own folder
+proc strobe::build {root sizing folder} {
+    variable limits
+    file delete -force $folder
+    file mkdir $folder
+    set sizing_path [file join $folder sizing.tcl]
+    write_sizing $sizing_path $sizing
+    netlist::write $sizing [pausense::relative $root $sizing_path] [file join $folder cells]
+
+    global env
+    set magicrc [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set env(PAUSENSE_SIZING) $sizing_path
+    set env(PAUSENSE_BUILD) $folder
+    set failed [catch {exec magic -dnull -noconsole -rcfile $magicrc [file join $root layout build.tcl] \
+        < /dev/null > [file join $folder magic.log] 2>@1} message]
+    unset env(PAUSENSE_SIZING) env(PAUSENSE_BUILD)
+    if {$failed} {
+        error "the layout of [file tail $folder] did not build, see [file join $folder magic.log]"
+    }
+    set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "/opt/eda/bin/python"}]
+    set cells {body_tap read_stage row_driver read_replica strobe_delay read_column}
+    if {[catch {exec $python [file join $root layout extblock.py] \
+            {*}[lmap cell $cells {file join $folder gds $cell.gds}] > [file join $folder extblock.log] 2>@1}]} {
+        error "EXTBlock was not added to the layout of [file tail $folder], see [file join $folder extblock.log]"
+    }
+
+    set relative [pausense::relative $root $folder]
+    set config [file join $folder signoff.toml]
+    set channel [open $config w]
+    puts $channel "include = \"$limits\""
+    puts $channel "\[library\]"
+    puts $channel "cells = \[[join [lmap cell $cells {format {"%s"} $cell}] {, }]\]"
+    puts $channel "layout = \"$relative/gds/{cell}.gds\""
+    puts $channel "schematic = \"$relative/cells/{cell}.spice\""
+    puts $channel "\[spice\]\ninclude = \[\"$relative/cells/bias.spice\"\]"
+    puts $channel "\[\[cell\]\]\nname = \"read_column\"\nparasitics = \"rc\""
+    close $channel
+    set here [pwd]
+    cd $root
+    set failed [catch {exec signoff extract [pausense::relative $root $config] --out $relative/signoff --to $relative/extracted read_column \
+        > [file join $folder extract.log] 2>@1} message]
+    cd $here
+    set netlist [file join $folder extracted read_column.spice]
+    if {$failed || ![file readable $netlist]} {
+        error "signoff extract failed on [file tail $folder], see [file join $folder extract.log]"
+    }
+    return $netlist
+}
+
+# every point on the given rows, and the locked points with the rppd shorted on row 0
+proc strobe::evaluate {root sizing points folder rows} {
+    set netlist [file join $folder extracted read_column.spice]
+    if {![file readable $netlist]} {
+        set netlist [build $root $sizing $folder]
+    }
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    set shorted [file join $folder shorted.spice]
+    set channel [open $shorted w]
+    puts -nonewline $channel [short $text]
+    close $channel
+
+    set bias [file join $folder cells bias.spice]
+    set jobs {}
+    foreach point $points {
+        set name [dict get $point name]
+        lappend jobs [file join $folder runs $name] [deck $root $point $netlist $bias $rows]
+        if {[dict get $point locked]} {
+            lappend jobs [file join $folder runs short_$name] [deck $root $point $shorted $bias 0]
+        }
+    }
+    runs::run $jobs "strobe, [file tail $folder], rows [join $rows {, }]"
+
+    set result [dict create margins {} shorted {}]
+    foreach point $points {
+        set name [dict get $point name]
+        dict set result points $name [results [file join $folder runs $name]]
+        if {[dict get $point locked]} {
+            dict set result short $name [dict get [results [file join $folder runs short_$name]] margin]
+        }
+    }
+    set margins {}
+    dict for {name figures} [dict get $result points] {
+        lappend margins [dict get $figures margin]
+    }
+    set verdict [keep $margins [dict values [dict get $result short]]]
+    dict set result kept [lindex $verdict 0]
+    dict set result reason [lindex $verdict 1]
+    dict set result least [tcl::mathfunc::min {*}$margins]
+    dict set result slowest [tcl::mathfunc::max {*}[lmap figures [dict values [dict get $result points]] {dict get $figures strobe}]]
+    return $result
+}
+
+# the kept candidate with the earliest slowest strobe; the walk moves the load one device
+# at a time from the sizing in place, then tries one device less with more chain stages.
+# The walk reads the two end rows only, and the chosen candidate is read again on all rows.
+proc strobe::search {root sizing points folder} {
+    variable load_range
+    variable stage_range
+    lassign $load_range load_low load_high
+    lassign $stage_range stage_low stage_high
+    set tried [dict create]
+
+    set evaluate {{loads stages} {
+        upvar 1 tried tried root root sizing sizing points points folder folder
+        set key $loads/$stages
+        if {![dict exists $tried $key]} {
+            set candidate [dict replace $sizing rep_loads $loads chain_stages $stages]
+            dict set tried $key [strobe::evaluate $root $candidate $points \
+                [file join $folder load${loads}_stages$stages] {0 7}]
+        }
+        dict get $tried $key kept
+    }}
+
+    set loads [dict get $sizing rep_loads]
+    set stages [dict get $sizing chain_stages]
+    if {[apply $evaluate $loads $stages]} {
+        while {$loads > $load_low && [apply $evaluate [expr {$loads - 1}] $stages]} {
+            incr loads -1
+        }
+    } else {
+        while {$loads < $load_high} {
+            incr loads
+            if {[apply $evaluate $loads $stages]} {
+                break
+            }
+        }
+    }
+    if {$loads > $load_low} {
+        for {set more [expr {$stages + 1}]} {$more <= $stage_high} {incr more} {
+            if {[apply $evaluate [expr {$loads - 1}] $more]} {
+                break
+            }
+        }
+    }
+
+    set chosen ""
+    dict for {key result} $tried {
+        if {[dict get $result kept] && ($chosen eq ""
+                || [dict get $result slowest] < [dict get $tried $chosen slowest])} {
+            set chosen $key
+        }
+    }
+    if {$chosen eq ""} {
+        error "no replica load up to $load_high devices held a margin of $strobe::guard % everywhere"
+    }
+    lassign [split $chosen /] loads stages
+    set candidate [dict replace $sizing rep_loads $loads chain_stages $stages]
+    set all [strobe::evaluate $root $candidate $points [file join $folder load${loads}_stages$stages] {0 1 2 3 4 5 6 7}]
+    if {![dict get $all kept]} {
+        error "$loads load devices and $stages chain stages held on rows 0 and 7 but not on every row: [dict get $all reason]"
+    }
+    return [dict create chosen $chosen tried $tried all $all]
+}
+
+proc strobe::report {root chosen tried all points} {
+    set text "# Strobe timing\n\n"
+    append text "The replica's rppd of 20 kOhm charges node B through the extra gate load, and the detector and chain add the guard band. "
+    append text "Each candidate below was laid out, extracted with signoff extract and read at 20 kOhm with benches/strobe.sp on rows 0 and 7, the two ends of the bitline, at every locked corner and at the two crossings of transistors against the rppd (ss with bcs, ff with wcs, at the supply of the slow and the fast corner). The chosen candidate was then read again on all eight rows. "
+    append text "A candidate is kept when its least margin is at least $strobe::guard % and when, with the rppd shorted, the margin of row 0 falls below $strobe::shorted_limit % at some locked corner.\n\n"
+    append text "| load devices | chain stages | least margin (%) | slowest strobe (ns) | least shorted margin (%) | kept |\n"
+    append text "|---|---|---|---|---|---|\n"
+    foreach key [lsort -dictionary [dict keys $tried]] {
+        lassign [split $key /] loads stages
+        set result [dict get $tried $key]
+        set verdict [expr {[dict get $result kept] ? "yes" : "no, [dict get $result reason]"}]
+        if {$key eq $chosen} {
+            set verdict "yes, chosen"
+        }
+        append text "| $loads | $stages | [format %.1f [dict get $result least]] | [format %.1f [dict get $result slowest]]\
+            | [format %.1f [tcl::mathfunc::min {*}[dict values [dict get $result short]]]] | $verdict |\n"
+    }
+    append text "\n## Chosen candidate\n\n"
+    append text "| point | settling (ns) | strobe (ns) | margin (%) | worst row | shorted margin (%) |\n"
+    append text "|---|---|---|---|---|---|\n"
+    set result $all
+    foreach point $points {
+        set name [dict get $point name]
+        set figures [dict get $result points $name]
+        set shorted ""
+        if {[dict exists $result short $name]} {
+            set shorted [format %.1f [dict get $result short $name]]
+        }
+        append text "| $name | [format %.2f [dict get $figures settle]] | [format %.2f [dict get $figures strobe]]\
+            | [format %.1f [dict get $figures margin]] | [dict get $figures row] | $shorted |\n"
+    }
+    pausense::write_file [file join $root doc strobe.md] \
+        "<!-- written by pausense strobe on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]; do not edit -->" \
+        "\n$text"
+}
+
+proc strobe::main {root spec spec_path} {
+    variable limits
+    set sizing [netlist::read_sizing [file join $root design sizing.tcl]]
+    set points [points [corners [file join $root $limits]] [dict get $spec temperatures]]
+    set result [search $root $sizing $points [file join $root build pausense strobe]]
+    set chosen [dict get $result chosen]
+    lassign [split $chosen /] loads stages
+    size::write_sizing $root $spec_path [dict replace $sizing rep_loads $loads chain_stages $stages] "pausense strobe"
+    report $root $chosen [dict get $result tried] [dict get $result all] $points
+    puts "chosen: $loads load devices and $stages chain stages"
+}

@@ -2,7 +2,7 @@
 
 # Sizing of the read stage
 
-This file is written by `pausense size` from spec/read_path.tcl with the fitted model in model/params.tcl. The run of 2026-12-24 found 127453 points of the square-law sweep that meet every constraint but mismatch, predicted the mismatch and the objective of the 11702 best of them, simulated 5 candidates in ngspice and kept the one with the largest simulated worst step.
+This file is written by `pausense size` from spec/read_path.tcl with the fitted model in model/params.tcl. The run of 2026-12-24 found 139130 points of the square-law sweep that meet every constraint but mismatch, predicted the mismatch and the objective of the 9996 best of them, simulated 5 candidates in ngspice and kept the one with the largest simulated worst step.
 
 ## Chosen sizing
 
@@ -22,15 +22,15 @@ The sweep covers MP1 widths of 0.5, 1, 2, 3, 4 um at 0.5 um, MN1 widths of 1, 2,
 
 ## Candidates
 
-Steps are the smallest of the level steps at the worst corner and temperature at V_READ, in nA. Sigmas are the predicted read-current mismatch at the lowest and the highest level at the typical corner. Power is the largest over corners and temperatures, in uW. MN2's spare V_DS is the least over corners, temperatures and levels in the ngspice runs.
+Steps are the smallest of the level steps at the worst corner and temperature at V_READ, in nA, and the objectives the same taken over V_READ and V_READ plus and minus the trim span. Sigmas are the predicted read-current mismatch at the lowest and the highest level at the typical corner. Power is the largest over corners and temperatures, in uW. MN2's spare V_DS is the least over corners, temperatures and levels in the ngspice runs. The candidate kept has the largest ngspice objective of those that hold.
 
-| MP1 | MN1 | MN2 | V_READ (V) | model step | ngspice step | ratio | sigma low (nA) | sigma high (nA) | spacing (sigma) | model power | ngspice power | MN2 spare (mV) | area (um2) | holds | kept |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 4/0.5 | 6/6 | 8/6 | 0.94 | 98.8 | 111.0 | 0.89 | 23.9 | 38.2 | 3.05 | 29.8 | 30.0 | 96 | 312.8 | yes |  |
-| 4/0.5 | 8/6 | 8/6 | 0.9 | 109.3 | 121.7 | 0.90 | 24.3 | 40.1 | 3.14 | 30.4 | 30.6 | 93 | 312.8 | yes | yes |
-| 4/0.5 | 8/6 | 8/6 | 0.89 | 102.5 | 114.3 | 0.90 | 24.0 | 38.4 | 3.05 | 29.9 | 30.1 | 101 | 312.8 | yes |  |
-| 4/0.5 | 4/6 | 8/8 | 0.98 | 68.1 | 76.7 | 0.89 | 19.4 | 28.8 | 3.05 | 25.1 | 25.4 | 94 | 340.8 | yes |  |
-| 4/0.5 | 3/6 | 8/8 | 1.04 | 64.7 | 74.0 | 0.87 | 19.2 | 28.3 | 3.00 | 24.9 | 25.2 | 91 | 340.8 | yes |  |
+| MP1 | MN1 | MN2 | V_READ (V) | model step | ngspice step | ratio | model objective | ngspice objective | sigma low (nA) | sigma high (nA) | spacing (sigma) | model power | ngspice power | MN2 spare (mV) | area (um2) | holds | kept |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 4/0.5 | 6/6 | 8/6 | 0.94 | 98.8 | 111.0 | 0.89 | 73.2 | 82.7 | 23.9 | 38.2 | 3.05 | 29.8 | 30.0 | 96 | 312.8 | yes |  |
+| 4/0.5 | 8/6 | 8/6 | 0.9 | 109.3 | 121.7 | 0.90 | 69.5 | 83.1 | 24.3 | 40.1 | 3.14 | 30.4 | 30.6 | 93 | 312.8 | yes | yes |
+| 4/0.5 | 10/6 | 8/6 | 0.87 | 110.4 | 127.2 | 0.87 | 63.9 | 80.0 | 24.6 | 41.3 | 3.18 | 30.8 | 31.1 | 93 | 312.8 | yes |  |
+| 4/0.5 | 8/6 | 8/6 | 0.89 | 102.5 | 114.3 | 0.90 | 62.5 | 75.8 | 24.0 | 38.4 | 3.05 | 29.9 | 30.1 | 101 | 312.8 | yes |  |
+| 4/0.5 | 10/6 | 8/6 | 0.86 | 99.7 | 116.5 | 0.86 | 56.5 | 72.4 | 24.1 | 39.2 | 3.09 | 30.2 | 30.5 | 101 | 312.8 | yes |  |
 
 ## Chosen sizing by corner
 
