@@ -3,11 +3,11 @@ export PDK := ihp-sg13g2
 export OMP_NUM_THREADS := 1
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS = body_tap read_stage row_driver read_column
-NETLISTS = $(patsubst %,cells/%.spice,$(CELLS)) cells/bias.spice
-LAYOUT_SOURCES = $(wildcard layout/*.tcl) design/sizing.tcl
+CELLS = body_tap read_stage row_driver read_replica strobe_delay read_column
+NETLISTS = $(patsubst %,cells/%.spice,$(CELLS)) $(patsubst %,cells/%.cdl,$(CELLS)) cells/bias.spice
+LAYOUT_SOURCES = $(wildcard layout/*.tcl) layout/extblock.py design/sizing.tcl
 
-.PHONY: all size fit trends netlist layout signoff test unit clean
+.PHONY: all size fit trends strobe netlist layout rules lvs-klayout signoff test unit clean
 
 all: signoff
 
@@ -22,6 +22,11 @@ fit:
 trends:
 	bin/pausense trends
 
+# replica load and chain from the extracted column, then netlists and layouts from them
+strobe:
+	bin/pausense strobe
+	$(MAKE) netlist layout
+
 netlist: $(NETLISTS)
 
 $(NETLISTS) &: lib/pausense/netlist.tcl design/sizing.tcl
@@ -34,6 +39,26 @@ build/gds/read_column.gds: $(LAYOUT_SOURCES)
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl < /dev/null > build/magic.log 2>&1 \
 	    || { tail -30 build/magic.log; exit 1; }
+	$${PYTHON_EXE:-/opt/eda/bin/python} layout/extblock.py $(patsubst %,build/gds/%.gds,$(CELLS))
+
+# rule scripts of rules/ on every built cell, results in build/rules/CELL
+rules: layout
+	@status=0; \
+	for gds in build/gds/*.gds; do \
+	    cell=$$(basename $$gds .gds); \
+	    mkdir -p build/rules/$$cell; \
+	    for rule in latchup_tie wide_metal_space ring_closure; do \
+	        $${PYTHON_EXE:-/opt/eda/bin/python} rules/$$rule.py $$gds $$cell > build/rules/$$cell/$$rule.txt 2>&1 \
+	            || status=1; \
+	        echo "$$cell: $$(tail -1 build/rules/$$cell/$$rule.txt)"; \
+	    done; \
+	done; \
+	exit $$status
+
+# the kit's KLayout LVS on every cell of the signoff configuration, or on LVS_CELLS;
+# results in build/lvs_klayout/CELL
+lvs-klayout: netlist layout
+	bin/lvs_klayout $(LVS_CELLS)
 
 signoff: netlist layout
 	signoff run signoff/read_column.toml
@@ -41,7 +66,7 @@ signoff: netlist layout
 unit: netlist layout
 	tclsh tests/all.tcl
 
-test: unit signoff
+test: unit rules lvs-klayout signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,3 @@
+[[cell]]
+name = "read_column"
+cells = ["read_stage"]

@@ -6,7 +6,9 @@ pausense sizes and signs off the read path of a 4-bit resistive synaptic memory 
 
 MP1 connects vdd_read to node A while the row enable v_readb is asserted (low). The stored resistance, one of 16 levels from 5 to 20 kOhm, lies between node A (pin mem_a) and node B (pin mem_b). MN1 sinks the first-stage current from node B with its gate at v_read. MN2 has its gate on node B, its source on vss and its drain on the bitline bl, and it sits in an isolated p-well pocket (nBuLay under the pocket, an NWell guard ring tied to vdd_read) whose body is the separate terminal body. A larger resistance lowers node B, so the bitline current falls by one step for each 1 kOhm level.
 
-MN1's gate is tied to v_read in every row. Each row has a row driver of two sg13_hv_nmos devices. The clear device, from node B to vss with its gate on the row enable, holds node B at vss while the row is deasserted and is off while it is read. A deasserted row therefore has MP1 off, nodes A and B at vss and MN2 off, whatever v_read is, also at power-up with v_read at 0 V. The compensation device has its gate on v_read and its source and drain on the row enable, at MN1's length and about a third of MN1's width. MN1 moves from zero V_DS to saturation as the row is asserted, so part of its channel charge leaves v_read, and the channel of the compensation device, which forms as the enable falls, takes up that charge. The column read_column holds eight rows on one bitline. The replica column that times the strobe is not built yet.
+MN1's gate is tied to v_read in every row. Each row has a row driver of two sg13_hv_nmos devices. The clear device, from node B to vss with its gate on the row enable, holds node B at vss while the row is deasserted and is off while it is read. A deasserted row therefore has MP1 off, nodes A and B at vss and MN2 off, whatever v_read is, also at power-up with v_read at 0 V. The compensation device has its gate on v_read and its source and drain on the row enable, at MN1's length and about a third of MN1's width. MN1 moves from zero V_DS to saturation as the row is asserted, so part of its channel charge leaves v_read, and the channel of the compensation device, which forms as the enable falls, takes up that charge. The column read_column holds eight rows on one bitline and a replica column that times the strobe.
+
+The replica is a read stage with its own row driver on rep_readb, whose resistance is a kit rppd of 20 kOhm (0.5 by 39.11 um, bar 0), the slowest level. Its MN2 has drain and source on vss and only loads node B. Node B also carries the gate load, sg13_hv_pmos devices of 8/4 um with source, drain and well on vdd_read, so that the rppd times this load carries most of the strobe delay. A detector inverter on node B and a NOR2 with rep_readb give det, and a chain of strobe_delay stages (a NAND2 with rep_read, then a NOR2 with rep_readb) adds the guard band and drives strobe. Every gate of the path is reset by rep_readb, so strobe is low while rep_readb is deasserted and the chain holds no state from the previous read. A read asserts one row enable and rep_readb together, the quantiser samples bl on the rising strobe, and both enables are deasserted. The rppd follows the kit's resistor corners (bcs and wcs), while the stored resistance does not, so the guard band covers the fast rppd.
 
 | port | direction | function |
 |---|---|---|
@@ -14,9 +16,11 @@ MN1's gate is tied to v_read in every row. Each row has a row driver of two sg13
 | vss | ground | |
 | v_read | analog input | MN1 gate bias of every row (0.9 V at the present sizing), fed from its bias source through 20 kOhm (rvread) with 0.5 pF from the pin to vss (cvread) |
 | v_readb0 to v_readb7 | input | row enables, active low |
+| rep_readb | input | replica enable, active low, asserted together with the row enable |
 | mem_a0 to mem_a7, mem_b0 to mem_b7 | analog | the two pins of each row's stored resistance |
 | bl | analog output | bitline, terminated by the quantiser input (0.3 V behind 10 kOhm in every testbench) and loaded by at most 100 fF (cbl) |
-| body | analog input | MN2 body of every row, 0 V unless trimmed |
+| body | analog input | MN2 body of every row and of the replica, 0 V unless trimmed |
+| strobe | output | rises when the read row's current has settled, low while rep_readb is deasserted |
 
 The source of v_read and the bitline load are parameters of every corner of the specification. The DC testbenches draw no current through rvread and leave both out.
 
@@ -31,7 +35,8 @@ pausense is the sizing tool, a Tcl program run as `bin/pausense COMMAND`. It rea
 | pausense fit | ngspice DC sweeps of single sg13_hv_nmos and sg13_hv_pmos devices at every corner and temperature, fitted to the square law with channel-length modulation, body effect and a slope factor for V_DSAT, and the Pelgrom coefficients from 40 fixed-seed mismatch samples | model/params.tcl |
 | pausense size | square-law sweep of MP1's width, MN1's and MN2's width and length and V_READ under the constraints below, then ngspice runs of the best five candidates at every corner and temperature | design/sizing.tcl, doc/sizing.md |
 | pausense trends | the two sizing sweeps of the reference document, by the equations and in ngspice, with the termination and with an ideal clamp | doc/trends.md |
-| pausense netlist | the schematics of every cell from design/sizing.tcl, or from another sizing into another folder | cells/*.spice |
+| pausense strobe | layout and extraction (signoff extract, with wire resistance) of the column at a count of replica load devices and chain stages, then benches/strobe.sp on the extracted column at every corner and temperature and at the two crossings of transistors against the rppd, and the same with the rppd shorted | design/sizing.tcl (rep_loads, chain_stages), doc/strobe.md |
+| pausense netlist | the schematics of every cell from design/sizing.tcl, or from another sizing into another folder, in SPICE and in the CDL that the kit's KLayout LVS deck reads | cells/*.spice, cells/*.cdl |
 
 | entry of the specification | default | meaning |
 |---|---|---|
@@ -47,6 +52,8 @@ pausense is the sizing tool, a Tcl program run as `bin/pausense COMMAND`. It rea
 
 A point of the sweep must hold at every corner and temperature: the read power within the budget, MN1 saturated with 50 mV to spare, node B at the highest level 100 mV above MN2's threshold, MN2 linear with 50 mV to spare, and the stage drawable within the area. Points are ranked by the smallest step at the worst corner and temperature, taken over V_READ and V_READ plus and minus the trim span, and area breaks ties. The predicted mismatch spacing at the typical corner must reach its target. In the ngspice runs MN1's saturation and MN2's linear region are judged from the kit model's own V_DSAT. The compensation device is sized at MN1's length and 0.38 times MN1's width (doc/design_review.rst, kickback study). Every ngspice run has its own folder under build/pausense/ and one thread, runs are spread over the cores (PAUSENSE_JOBS caps them), and progress is printed as runs done of runs planned.
 
+pausense strobe keeps a count of load devices and chain stages only when the margin (strobe delay over the settling time of the 20 kOhm level to half a step, less one) is at least 10 % at every corner, temperature and crossing, and when the margin with the rppd shorted falls below 10 % at some locked corner, which a replica that follows the resistance must show. The walk starts from the sizing in place and moves the load by one device at a time, then tries one device fewer with more chain stages, and keeps the candidate whose strobe is earliest at its slowest point. The corners and the v_read source and bitline load come from the locked limits, signoff/read_column.limits.toml.
+
 ## Layout
 
 Every leaf cell is drawn in Magic Tcl from the sizing, and the column is tiled by layout/read_column.tcl.
@@ -56,16 +63,18 @@ Every leaf cell is drawn in Magic Tcl from the sizing, and the column is tiled b
 | body_tap | MN2's pocket: nBuLay, NWell guard ring with its tap to vdd_read, P+ tap to body | layout/body_tap.tcl |
 | read_stage | MP1 in its own NWell, MN1 on the substrate, MN2 in a body_tap pocket | layout/read_stage.tcl |
 | row_driver | clear device from node B to vss and compensation device on v_read | layout/row_driver.tcl |
-| read_column | eight rows of row driver and read stage, odd rows mirrored so that rails and rings are shared | layout/read_column.tcl |
+| read_replica | a row of row driver and read stage on rep_readb, the rppd, the gate load in one NWell, and the detector, NOR2 and rep_read inverter in a gate band | layout/read_replica.tcl, layout/logic.tcl |
+| strobe_delay | one chain stage, NAND2 and NOR2, abutting the gate band and its neighbour | layout/strobe_delay.tcl |
+| read_column | eight rows of row driver and read stage, odd rows mirrored so that rails and rings are shared, and the replica with the chain above row 7 | layout/read_column.tcl |
 
-Neighbouring rows merge their guard rings. The merged NWell band is kept under 2.99 um, because the kit's DRC deck generates nBuLay under wider NWell, which would then sit closer than 1.5 um to the pockets (NBL.b).
+Magic writes the rppd without EXTBlock (111/0), so layout/extblock.py adds it over the resistor in every GDS that holds one. Neighbouring rows merge their guard rings. The merged NWell band is kept under 2.99 um, because the kit's DRC deck generates nBuLay under wider NWell, which would then sit closer than 1.5 um to the pockets (NBL.b).
 
 ## Running
 
 A fresh machine needs tclsh 8.6 with tcllib, GNU make, patch, Magic, ngspice, KLayout, a Python with the klayout module in $PYTHON_EXE, the IHP SG13G2 kit under $PDK_ROOT and the sign-off command `signoff`, which the project needs and does not contain. Then, from the project's root:
 
     make size    # pausense size on the default specification, then netlists and layouts from its sizing
-    make test    # the tests, then signoff on the column
+    make test    # the tests, the rule scripts and the kit's KLayout LVS, then signoff on the column
 
 `make fit` and `make trends` run the other two commands of the tool, and `make` alone builds the netlists and layouts and runs signoff.
 
@@ -75,24 +84,49 @@ Only SIGNOFF PASS from `signoff run signoff/read_column.toml` is signed off. SIG
 
 ## Verification
 
-signoff/read_column.toml includes the specification, signoff/read_column.limits.toml, lists the four cells and names the testbenches. signoff runs the kit's DRC and LVS, extracts the layouts (the column with wire resistance, parasitics = "rc", the leaf cells with capacitance only) and runs the testbenches on the extracted column at the typical, slow and fast corners and at 0, 27 and 85 C, and in 40 fixed-seed mismatch samples.
+signoff/read_column.toml includes the specification, signoff/read_column.limits.toml, lists the six cells and names the testbenches. signoff runs the kit's DRC and LVS, extracts the layouts (the column with wire resistance, parasitics = "rc", the leaf cells with capacitance only) and runs the testbenches on the extracted column at the typical, slow and fast corners and at 0, 27 and 85 C, and in 40 fixed-seed mismatch samples.
+
+The kit's KLayout LVS deck also runs on every cell, because signoff's Magic extraction separates MN2's pocket by nBuLay alone and passes a pocket without its NWell ring, where KLayout finds MN2's body shorted to vss. `make lvs-klayout` compares each cell's GDS with its CDL view, in the deck's flat mode for a leaf cell and in its deep mode for a cell that places other cells, and leaves each run in build/lvs_klayout/CELL. A cell passes only when the deck's log says that the netlists match. body_tap holds no device, so the deck extracts no circuit from it, and it is reported as skipped.
+
+Three KLayout scripts in rules/, run with $PYTHON_EXE by `make rules` on every built cell, measure rules of their own beside the kit's deck. Each prints its count of violations with the worst place and fails on any violation and on a missing, empty or unreadable GDS.
+
+| script | rule |
+|---|---|
+| rules/latchup_tie.py | every part of an N+ area outside a well lies within 20 um of a contacted substrate tie (LU.b) |
+| rules/wide_metal_space.py | 0.22 um beside Metal1 wider than 0.3 um and 0.24 um beside Metal2 to Metal5 wider than 0.39 um over a run above 1 um, 0.6 um where width and run pass 10 um, 5 um beside TopMetal2 wider than 5 um over a run above 50 um |
+| rules/ring_closure.py | every nBuLay pocket lies inside a closed NWell ring with its tap |
 
 | testbench | deck | figures |
 |---|---|---|
 | levels | benches/levels.sp, one DC sweep of each row's level resistor, with benches/levels.tcl | min_step_na, same_sign, read_power_uw, i_read_5k_na, i_read_20k_na (row 0) |
 | standby | benches/standby.sp, every enable deasserted, v_read at its bias and at 0 V, with benches/standby.tcl | supply_na |
+| strobe | benches/strobe.sp, each row read at 20 kOhm from rest with the replica, v_read through rvread and cvread and cbl on bl, and row 0 again with an ideal v_read | margin_pct, settle_ns, strobe_ns, strobe_idle_v, kick_ratio |
 
-The figure scripts and the port check of body_tap have tcltest tests in tests/, run by `tclsh tests/all.tcl`.
+The strobe testbench measures the settling of the 20 kOhm level to half a step (half the current difference between 19 and 20 kOhm at the same corner) from the falling edge of rep_readb, and the strobe from the same edge to its rising crossing of half the supply. margin_pct is the strobe delay over the settling time, less one, and every row prints its own, so the worst row is judged. strobe_idle_v is the highest strobe voltage before assertion. kick_ratio is row 0's settling with rvread and cvread over its settling with v_read straight from its source.
 
-Figures of `signoff run signoff/read_column.toml` on the extracted column, 2026-12-24, at the probe sizing with the clear and compensation row driver:
+Faults are planted by signoff in a copy of the project, each with a patch or build script under tests/faults/ that says it is a deliberate test bug:
+
+| fault | planted bug | must fail |
+|---|---|---|
+| mn2_base_size | MN2 at 0.5/0.5 um in design/sizing.tcl | spec:min_step, a listed miss |
+| replica_reference_shorted | the replica's rppd replaced by a wire in the schematic generator and the layout | spec:strobe_margin |
+| guard_ring_removed | the NWell rings deleted from the built GDS | the ring check of `make rules` |
+| guard_ring_removed_lvs | the same | signoff's lvs, a listed miss |
+| guard_ring_removed_klayout | the same | `make lvs-klayout` |
+| cut_spacing | two contacts of read_stage moved closer than Cnt.b in the built GDS | drc |
+
+The figure scripts, the rule scripts, pausense and the port check of body_tap have tcltest tests in tests/, run by `tclsh tests/all.tcl`.
+
+Figures of `signoff run signoff/read_column.toml` on the extracted column, 2026-12-24, at the sizing of design/sizing.tcl (11 replica load devices, one chain stage):
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| min_step | at least 40 nA | 75.8 nA | slow, 85 C |
+| min_step | at least 40 nA | 120.1 nA | slow, 85 C |
 | step_sign | 1 | 1 | every corner and temperature |
 | step_sign_mc | 1 | 1 | 40 samples |
-| read_power | at most 40 uW | 24.3 uW | fast, 0 C |
-| standby_current | at most 100 nA | 0.16 nA | fast, 85 C |
-| stage_area (stretch) | at most 400 um2 | 117.6 um2 | read_stage bounding box |
+| read_power | at most 40 uW | 30.6 uW | fast, 0 C |
+| standby_current | at most 100 nA | 0.37 nA | fast, 85 C |
+| strobe_margin | at least 10 % | 12.0 % | fast, 0 C |
+| stage_area (stretch) | at most 400 um2 | 312.8 um2 | read_stage bounding box |
 
-The mismatch spacing is 1.12 sigma of the 5 kOhm current (mean smallest step 96.7 nA over a sigma of 86.2 nA, 40 samples at typical) and 0.81 sigma of the 20 kOhm current (sigma 119.6 nA), against the stretch target of 3.
+The mismatch spacing is 4.31 sigma of the 5 kOhm current (mean smallest step 140.4 nA over a sigma of 32.6 nA, 40 samples at typical) and 3.06 sigma of the 20 kOhm current (sigma 45.8 nA), against the stretch target of 3. The read_pattern row and the trim_gain and body_gain stretch rows wait for their testbenches and are listed in signoff/pending.
