@@ -24,7 +24,7 @@ Findings
      - A pocket drawn without its NWell ring still extracts with a separate body in Magic, also after a GDS round trip, and the kit's DRC has no rule that requires the ring.
      - serious
      - The project's ring-closure check is the layout check that must fail. The kit's KLayout LVS deck, which merges an open pocket into the substrate, runs on every cell. The fault against signoff's lvs stays listed with a 'tool:' reason.
-     - Not covered yet. The ring-closure rule tests and the guard_ring_removed and guard_ring_removed_lvs faults will cover it.
+     - rules/ring_closure.py with its tests in tests/rules.test, and three faults that delete the NWell rings from the built GDS. In the signoff run of 2026-12-24, guard_ring_removed was caught by `make rules` (one open pocket in body_tap, read_stage and read_replica, nine in read_column) and guard_ring_removed_klayout by `make lvs-klayout` (read_stage, read_replica and read_column no longer match). guard_ring_removed_lvs stays a listed miss with a 'tool:' reason, because signoff's lvs matched every cell as on the clean copy.
    * - R3
      - With every enable deasserted and v_read at 0 V, MP1's leakage raised node B to 1.25 V at ff and 85 C. Each row's MN2 then drew 15.8 uA, and the replica's strobe rose without a read.
      - serious
@@ -64,7 +64,7 @@ Findings
      - Over 40 seeds at tt the adjacent-step spacing was 1.07 sigma of the 5 kOhm read-current mismatch with MN2 2/2, 1.74 with 4/4 and 2.29 with 8/8, against the 3-sigma stretch row. An 8/8 gate adds about 300 fF to node B and raises the recovery to 17 ns.
      - moderate
      - None at these sizes, because MP1 and MN1 set the floor. pausense reports the Pelgrom sigma (7 mV um for the hv NMOS, 4.5 mV um for the hv PMOS) with every candidate, the trade is settled before layout, and the recovery is stated from the slowest corner.
-     - pausense size keeps the predicted spacing at 3 sigma or more. At the chosen sizing, with the replica column in place, the signoff run of 2026-12-24 gave a mean smallest step of 140.4 nA over 40 samples against sigmas of 32.6 nA at 5 kOhm and 45.8 nA at 20 kOhm (4.31 and 3.06 sigma). An earlier run of the column without the replica gave 20.1 and 32.0 nA with the same mean step. The samples draw their mismatch anew when devices are added to the netlist, and the cause of so large a change between two sets of 40 samples was not looked into. The recovery figure waits for the pattern bench.
+     - pausense size keeps the predicted spacing at 3 sigma or more. At the chosen sizing, with the replica column in place, the signoff run of 2026-12-24 gave a mean smallest step of 140.4 nA over 40 samples against sigmas of 32.6 nA at 5 kOhm and 45.8 nA at 20 kOhm (4.31 and 3.06 sigma). An earlier run of the column without the replica gave 20.1 and 32.0 nA with the same mean step. The samples draw their mismatch anew when devices are added to the netlist. The levels bench on the schematic with 40 samples (`signoff sim signoff/read_column.toml levels --corner typical --schematic --samples 40`) gave 29.9 and 45.6 nA, so extraction is not the cause, while the 40-stage deck of tests/mismatch.test gives 19.4 and 33.5 nA. Why two sets of 40 samples differ this much was not looked into further. The recovery figure waits for the pattern bench.
    * - R11
      - MN1 at v_read gives about 3 uA at ss and 0 C, so node B took 7.6 to 10.3 ns to fall after a read instead of 7 ns.
      - moderate

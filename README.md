@@ -76,7 +76,7 @@ A fresh machine needs tclsh 8.6 with tcllib, GNU make, patch, Magic, ngspice, KL
     make size    # pausense size on the default specification, then netlists and layouts from its sizing
     make test    # the tests, the rule scripts and the kit's KLayout LVS, then signoff on the column
 
-`make fit` and `make trends` run the other two commands of the tool, and `make` alone builds the netlists and layouts and runs signoff.
+`make fit`, `make trends` and `make strobe` run the other commands of the tool (`make strobe` also rebuilds the netlists and layouts), and `make` alone builds the netlists and layouts and runs signoff.
 
 The Makefile sets PDK=ihp-sg13g2, because the kit's ngspice start-up file reads it, and one OpenMP thread for every ngspice run. Built files go to build/. `.ci/run` installs what it needs, runs `make test` with an empty HOME and prints signoff/pending.
 
