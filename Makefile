@@ -39,7 +39,7 @@ build/gds/read_column.gds: $(LAYOUT_SOURCES)
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl < /dev/null > build/magic.log 2>&1 \
 	    || { tail -30 build/magic.log; exit 1; }
-	$${PYTHON_EXE:-/opt/eda/bin/python} layout/extblock.py $(patsubst %,build/gds/%.gds,$(CELLS))
+	"$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module}" layout/extblock.py $(patsubst %,build/gds/%.gds,$(CELLS))
 
 # rule scripts of rules/ on every built cell, results in build/rules/CELL
 rules: layout
@@ -48,7 +48,7 @@ rules: layout
 	    cell=$$(basename $$gds .gds); \
 	    mkdir -p build/rules/$$cell; \
 	    for rule in latchup_tie wide_metal_space ring_closure; do \
-	        $${PYTHON_EXE:-/opt/eda/bin/python} rules/$$rule.py $$gds $$cell > build/rules/$$cell/$$rule.txt 2>&1 \
+	        "$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module}" rules/$$rule.py $$gds $$cell > build/rules/$$cell/$$rule.txt 2>&1 \
 	            || status=1; \
 	        echo "$$cell: $$(tail -1 build/rules/$$cell/$$rule.txt)"; \
 	    done; \

@@ -1,4 +1,4 @@
-# written by pausense size from spec/read_path.tcl; do not edit
+# written by pausense strobe from spec/read_path.tcl; do not edit
 # widths and lengths in um, voltages in V
 
 set sizing [dict create \

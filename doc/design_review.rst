@@ -44,7 +44,7 @@ Findings
      - The strobe chain was to be sized before extraction, and nothing tracked the bitline pole. At tt and 27 C, 1, 20 and 100 fF of bitline wire gave settling times of 4.51, 4.84 and 7.52 ns, while the replica did not change.
      - moderate
      - pausense strobe sizes the chain on the extracted column.
-     - pausense strobe sizes the replica load and the chain from the column extracted with "rc" and with cbl on bl, and the strobe bench runs on the same extracted column. The settling of the 20 kOhm level to half a step was 31.4 to 33.7 ns over every corner, temperature and crossing, worst on row 7 at every point (doc/strobe.md).
+     - pausense strobe sizes the replica load and the chain from the column extracted with "rc" and with cbl on bl, and the strobe bench runs on the same extracted column. In the run of `bin/pausense strobe` of 2026-12-24 (doc/strobe.md) the settling of the 20 kOhm level to half a step was 31.4 to 33.7 ns over every corner, temperature and crossing, worst on row 7 at every point.
    * - R7
      - The worst-corner step fell from 107 nA at V_READ 1.1 V to 15.8 nA at 1.15 V (ss, 0 C, 1.14 V, 0.4 V termination), because node B at 20 kOhm approached MN2's threshold and MN1 left saturation.
      - moderate
@@ -262,12 +262,12 @@ The row driver was replaced by a clear device from node B to vss, gated by the r
      - The replica does not follow a tail of v_read. Without compensation the row settled in 58 to 59 ns while a replica's node B, which sees no level step, settles in a fraction of that, so the chain would carry most of the strobe delay, which R1 rejects.
      - serious
      - The compensation of C1 removes the tail (v_read within 0.05 mV of its bias 80 ns after deassertion at 3.0 um, against 1.2 to 1.7 mV without). The replica carries the same compensation device on rep_readb, its load is sized from what remains, and pausense strobe's shorted-reference rule is checked again at the final sizing.
-     - The strobe bench, the replica_reference_shorted fault and the rejection tests of pausense strobe, as for R1. With the compensation device the column settles in about 32 ns, set by node B and not by v_read, and the rppd with 11 load devices carries most of the strobe delay (strobe at 35.5 to 53.0 ns at the locked corners, against 20 to 29 ns at fast and typical with the rppd shorted).
+     - The strobe bench, the replica_reference_shorted fault and the rejection tests of pausense strobe, as for R1. With the compensation device the column settles in about 32 ns, set by node B and not by v_read, and the rppd with 11 load devices carries most of the strobe delay. In the same run of `bin/pausense strobe` the strobe came at 35.5 to 53.0 ns at the locked corners, and at 20 to 29 ns at fast and typical with the rppd shorted.
    * - C3
      - The predicted and the signed-off mismatch spacing used different sigmas. Over 40 samples at MP1 4/0.5, MN1 8/4 and MN2 4/4 the sigma was 44.8 nA at 5 kOhm and 69.6 nA at 20 kOhm over a mean step of 250 nA, so 3.6 against 5.6 sigma.
      - moderate
      - The specification has the stretch row mc_sigma_20k and the goal mc_spacing_sigmas_20k, and the levels bench prints i_read_20k_na (row 0 at 20 kOhm). The sizing tool compares each predicted sigma with a mismatch run at its own level.
-     - The levels bench and its tests (tests/levels.test). In the signoff run of 2026-12-24 at the probe sizing, mc_sigma_20k was 119.6 nA against 86.2 nA at 5 kOhm. tests/mismatch.test compares the predicted sigmas at the chosen sizing with a 40-sample schematic run (24.3 against 19.4 nA at 5 kOhm and 40.1 against 33.5 nA at 20 kOhm, ratios of 1.26 and 1.20).
+     - The levels bench and its tests (tests/levels.test). In the signoff run of 2026-12-24 at the probe sizing, mc_sigma_20k was 119.6 nA against 86.2 nA at 5 kOhm. tests/mismatch.test compares the predicted sigmas at the chosen sizing with a 40-sample schematic run, which in its run by .ci/run of 2026-12-24 gave 24.3 against 19.4 nA at 5 kOhm and 40.1 against 33.5 nA at 20 kOhm (ratios of 1.26 and 1.20).
 
 Kickback study
 ~~~~~~~~~~~~~~

@@ -66,48 +66,26 @@ proc bench::figures {table point vread} {
     return $figures
 }
 
-# constraints of size::judge at one V_READ over every corner and temperature
-proc bench::judge {spec table points vread} {
-    set budget [dict get $spec budget_uw]
-    set nominal ""
-    set power 0.0
-    set mn1_spare ""
-    set mn2_spare ""
-    set sign 1
-    foreach point $points {
-        set figures [figures $table $point $vread]
-        set step [dict get $figures min_step]
-        if {$nominal eq "" || $step < $nominal} {
-            set nominal $step
-        }
-        set sign [expr {$sign && [dict get $figures same_sign] && $step > 0}]
-        set power [expr {max($power, 1e6 * [dict get $figures power])}]
-        foreach key {mn1_spare mn2_spare} {
-            set value [dict get $figures $key]
-            if {[set $key] eq "" || $value < [set $key]} {
-                set $key $value
-            }
+# the entries that size::judge reads, at V_READ and at the given offsets from it
+proc bench::entries {table points vread offsets} {
+    set result {}
+    foreach offset $offsets {
+        foreach point $points {
+            lappend result [list $point $offset [figures $table $point [expr {$vread + $offset}]]]
         }
     }
-    set ok [expr {$sign && $power <= $budget && $mn1_spare >= $sweep::mn1_margin \
-        && $mn2_spare >= $sweep::mn2_margin}]
-    return [dict create ok $ok nominal $nominal power $power mn1_spare $mn1_spare \
-        mn2_spare $mn2_spare same_sign $sign]
+    return $result
+}
+
+# the constraints of size::judge at one V_READ over every corner and temperature
+proc bench::judge {spec table points vread} {
+    size::judge $spec [entries $table $points $vread 0]
 }
 
 # worst step over every corner and temperature at V_READ and plus and minus the trim span
 proc bench::objective {spec table points vread} {
     set trim [dict get $spec trim]
-    set worst ""
-    foreach offset [list 0 -$trim $trim] {
-        foreach point $points {
-            set step [dict get [figures $table $point [expr {$vread + $offset}]] min_step]
-            if {$worst eq "" || $step < $worst} {
-                set worst $step
-            }
-        }
-    }
-    return $worst
+    dict get [size::judge $spec [entries $table $points $vread [list 0 -$trim $trim]]] worst
 }
 
 # larger objective first, then the smaller area, as size::search ranks

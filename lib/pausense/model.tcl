@@ -187,13 +187,14 @@ proc model::levels {context levels} {
     return [list $results [figures $results]]
 }
 
-# smallest step, sign, read power at the lowest level and the worst margins
-proc model::figures {results} {
+# smallest signed step between neighbouring currents, positive where the current falls,
+# and 1 when every step has the same sign
+proc model::steps {currents} {
     set smallest ""
     set rising 0
     set falling 0
-    for {set k 0} {$k < [llength $results] - 1} {incr k} {
-        set step [expr {[dict get [lindex $results $k] ibl] - [dict get [lindex $results $k+1] ibl]}]
+    for {set k 0} {$k < [llength $currents] - 1} {incr k} {
+        set step [expr {[lindex $currents $k] - [lindex $currents $k+1]}]
         if {$step > 0} {
             incr falling
         } elseif {$step < 0} {
@@ -203,7 +204,13 @@ proc model::figures {results} {
             set smallest $step
         }
     }
-    set steps [expr {[llength $results] - 1}]
+    set steps [expr {[llength $currents] - 1}]
+    return [list $smallest [expr {$falling == $steps || $rising == $steps}]]
+}
+
+# smallest step, sign, read power at the lowest level and the worst margins
+proc model::figures {results} {
+    lassign [steps [lmap result $results {dict get $result ibl}]] smallest same_sign
     set mn1_spare ""
     set mn2_spare ""
     set vb_over_vt2 ""
@@ -215,7 +222,7 @@ proc model::figures {results} {
             }
         }
     }
-    return [dict create min_step $smallest same_sign [expr {$falling == $steps || $rising == $steps}] \
+    return [dict create min_step $smallest same_sign $same_sign \
         power [dict get [lindex $results 0] power] i_first [dict get [lindex $results 0] ibl] \
         i_last [dict get [lindex $results end] ibl] \
         mn1_spare $mn1_spare mn2_spare $mn2_spare vb_over_vt2 $vb_over_vt2]

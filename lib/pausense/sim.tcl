@@ -92,21 +92,7 @@ proc sim::read {folder count levels} {
 
 # smallest signed step, sign, power at the lowest level and the worst margins from the kit's V_DSAT
 proc sim::figures {results vdd} {
-    set smallest ""
-    set rising 0
-    set falling 0
-    for {set k 0} {$k < [llength $results] - 1} {incr k} {
-        set step [expr {[dict get [lindex $results $k] ibl] - [dict get [lindex $results $k+1] ibl]}]
-        if {$step > 0} {
-            incr falling
-        } elseif {$step < 0} {
-            incr rising
-        }
-        if {$smallest eq "" || abs($step) < abs($smallest)} {
-            set smallest $step
-        }
-    }
-    set steps [expr {[llength $results] - 1}]
+    lassign [model::steps [lmap result $results {dict get $result ibl}]] smallest same_sign
     set mn1_spare ""
     set mn2_spare ""
     foreach result $results {
@@ -120,7 +106,7 @@ proc sim::figures {results vdd} {
         }
     }
     set first [lindex $results 0]
-    return [dict create min_step $smallest same_sign [expr {$falling == $steps || $rising == $steps}] \
+    return [dict create min_step $smallest same_sign $same_sign \
         power [expr {$vdd * ([dict get $first i1] + [dict get $first ibl])}] \
         i_first [dict get $first ibl] i_last [dict get [lindex $results end] ibl] \
         mn1_spare $mn1_spare mn2_spare $mn2_spare]

@@ -222,7 +222,10 @@ proc strobe::build {root sizing folder} {
     if {$failed} {
         error "the layout of [file tail $folder] did not build, see [file join $folder magic.log]"
     }
-    set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "/opt/eda/bin/python"}]
+    if {![info exists env(PYTHON_EXE)]} {
+        error "PYTHON_EXE is not set, so EXTBlock cannot be added to the layout"
+    }
+    set python $env(PYTHON_EXE)
     set cells {body_tap read_stage row_driver read_replica strobe_delay read_column}
     if {[catch {exec $python [file join $root layout extblock.py] \
             {*}[lmap cell $cells {file join $folder gds $cell.gds}] > [file join $folder extblock.log] 2>@1}]} {
@@ -304,8 +307,11 @@ proc strobe::search {root sizing points folder} {
     variable load_range
     variable stage_range
     lassign $load_range load_low load_high
-    lassign $stage_range stage_low stage_high
+    set stage_high [lindex $stage_range 1]
     set tried [dict create]
+
+    # candidates of an earlier run may have been extracted from other layout code
+    file delete -force $folder
 
     set evaluate {{loads stages} {
         upvar 1 tried tried root root sizing sizing points points folder folder
@@ -363,7 +369,8 @@ proc strobe::report {root chosen tried all points} {
     set text "# Strobe timing\n\n"
     append text "The replica's rppd of 20 kOhm charges node B through the extra gate load, and the detector and chain add the guard band. "
     append text "Each candidate below was laid out, extracted with signoff extract and read at 20 kOhm with benches/strobe.sp on rows 0 and 7, the two ends of the bitline, at every locked corner and at the two crossings of transistors against the rppd (ss with bcs, ff with wcs, at the supply of the slow and the fast corner). The chosen candidate was then read again on all eight rows. "
-    append text "A candidate is kept when its least margin is at least $strobe::guard % and when, with the rppd shorted, the margin of row 0 falls below $strobe::shorted_limit % at some locked corner.\n\n"
+    append text "A candidate is kept when its least margin is at least $strobe::guard % and when, with the rppd shorted, the margin of row 0 falls below $strobe::shorted_limit % at some locked corner. "
+    append text "The figures come from one run of `pausense strobe` on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], whose layouts, extracted netlists, decks and logs are kept in build/pausense/strobe/, one folder a candidate.\n\n"
     append text "| load devices | chain stages | least margin (%) | slowest strobe (ns) | least shorted margin (%) | kept |\n"
     append text "|---|---|---|---|---|---|\n"
     foreach key [lsort -dictionary [dict keys $tried]] {

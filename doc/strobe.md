@@ -2,7 +2,7 @@
 
 # Strobe timing
 
-The replica's rppd of 20 kOhm charges node B through the extra gate load, and the detector and chain add the guard band. Each candidate below was laid out, extracted with signoff extract and read at 20 kOhm with benches/strobe.sp on rows 0 and 7, the two ends of the bitline, at every locked corner and at the two crossings of transistors against the rppd (ss with bcs, ff with wcs, at the supply of the slow and the fast corner). The chosen candidate was then read again on all eight rows. A candidate is kept when its least margin is at least 10.0 % and when, with the rppd shorted, the margin of row 0 falls below 10.0 % at some locked corner.
+The replica's rppd of 20 kOhm charges node B through the extra gate load, and the detector and chain add the guard band. Each candidate below was laid out, extracted with signoff extract and read at 20 kOhm with benches/strobe.sp on rows 0 and 7, the two ends of the bitline, at every locked corner and at the two crossings of transistors against the rppd (ss with bcs, ff with wcs, at the supply of the slow and the fast corner). The chosen candidate was then read again on all eight rows. A candidate is kept when its least margin is at least 10.0 % and when, with the rppd shorted, the margin of row 0 falls below 10.0 % at some locked corner. The figures come from one run of `pausense strobe` on 2026-12-24, whose layouts, extracted netlists, decks and logs are kept in build/pausense/strobe/, one folder a candidate.
 
 | load devices | chain stages | least margin (%) | slowest strobe (ns) | least shorted margin (%) | kept |
 |---|---|---|---|---|---|
@@ -11,7 +11,6 @@ The replica's rppd of 20 kOhm charges node B through the extra gate load, and th
 | 10 | 3 | 7.0 | 51.9 | -37.5 | no, margin 7.0 % under 10.0 % |
 | 10 | 4 | 8.8 | 53.2 | -35.8 | no, margin 8.8 % under 10.0 % |
 | 11 | 1 | 12.1 | 53.0 | -36.3 | yes, chosen |
-| 12 | 1 | 20.6 | 56.7 | -31.6 | yes |
 
 ## Chosen candidate
 
@@ -27,7 +26,7 @@ The replica's rppd of 20 kOhm charges node B through the extra gate load, and th
 | fast_27 | 31.51 | 36.30 | 15.2 | 7 | -34.6 |
 | slow_bcs_27 | 33.36 | 48.84 | 46.4 | 7 |  |
 | fast_wcs_27 | 31.36 | 43.09 | 37.4 | 7 |  |
-| typical_85 | 32.31 | 43.71 | 35.2 | 7 | -10.7 |
+| typical_85 | 32.31 | 43.71 | 35.3 | 7 | -10.7 |
 | slow_85 | 33.05 | 53.00 | 60.4 | 7 | 25.3 |
 | fast_85 | 31.57 | 37.57 | 19.0 | 7 | -33.2 |
 | slow_bcs_85 | 33.11 | 48.96 | 47.9 | 7 |  |
