@@ -1,2 +1,2 @@
 * bias of the read path, written by pausense netlist from design/sizing.tcl
-.param v_read_bias = 0.9
+.param v_read_bias = 1.02

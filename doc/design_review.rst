@@ -268,6 +268,16 @@ The row driver was replaced by a clear device from node B to vss, gated by the r
      - moderate
      - The specification has the stretch row mc_sigma_20k and the goal mc_spacing_sigmas_20k, and the levels bench prints i_read_20k_na (row 0 at 20 kOhm). The sizing tool compares each predicted sigma with a mismatch run at its own level.
      - The levels bench and its tests (tests/levels.test). In the signoff run of 2026-12-24 at the probe sizing, mc_sigma_20k was 119.6 nA against 86.2 nA at 5 kOhm. tests/mismatch.test compares the predicted sigmas at the chosen sizing with a 40-sample schematic run, which in its run by .ci/run of 2026-12-24 gave 24.3 against 19.4 nA at 5 kOhm and 40.1 against 33.5 nA at 20 kOhm (ratios of 1.26 and 1.20).
+   * - C4
+     - The search could not keep to a three-hundredth of the brute-force grid. A candidate costs 27 stage runs, so two batches of five, a refinement of 14 variants and a 300-sample mismatch run took 948 stage runs against 856, and eight batches would take 1758.
+     - serious
+     - pausense size fixes its count of stage runs (856) before its first run and prints it. The refinement moves only V_READ and MN2's width and length, and the mismatch acceptance is counted apart, because the brute-force grid applies no mismatch.
+     - Tests search-8.1 (the count is kept), search-8.8 (the count is spent while the batches still improve) and the benchmark section of doc/sizing.md with both counts. The run of `bin/pausense size` of 2026-12-24 on the default specification used 648 of 856 stage runs in three batches and two refinements, and one mismatch run of 300 samples.
+   * - C7
+     - A 300-sample acceptance decides a binding constraint by seed luck. The walked candidates sat at predicted spacings of 3.05 to 3.18, a 300-sample sigma has a relative error of 4.1 %, so a candidate at a true 3.05 fails about one time in three, and trying the next best had no bound.
+     - moderate
+     - The sweep filters the predicted spacing at the target plus two standard errors (3.245 for 3). A failed mismatch run makes its ratio of measured to predicted sigma a fifth correction, and at most two runs are made before the search stops with a message that names the spacing row.
+     - Tests search-5.3 (the floor), search-7.1 to search-7.5 (the acceptance at and just past the target at either end), search-8.6 (every candidate fails its mismatch run) and search-8.7 (a correction that leaves no candidate). In the run of `bin/pausense size` of 2026-12-24 the chosen sizing met the target in its first mismatch run, at 6.52 sigma at 5 kOhm and 3.27 sigma at 20 kOhm, with measured sigmas of 32.5 and 64.8 nA against 31.4 and 65.2 nA predicted.
 
 Kickback study
 ~~~~~~~~~~~~~~

@@ -121,6 +121,14 @@ test strobe-4.3 {a run with a margin missing fails} -body {
     strobe::results [log uneven {"settle_ns = 30" "strobe_ns = 36" "margin_pct = 20" "settle_ns = 31" "strobe_ns = 36"}]
 } -returnCodes error -match glob -result {*printed 1 margins, 2 settling times and 2 strobe times}
 
+test strobe-4.5 {a run with one settling time missing fails, though its strobe times are whole} -body {
+    strobe::results [log nosettle {"settle_ns = 30" "strobe_ns = 36" "margin_pct = 20" "strobe_ns = 36" "margin_pct = 21"}]
+} -returnCodes error -match glob -result {*printed 2 margins, 1 settling times and 2 strobe times}
+
+test strobe-4.6 {a run with one strobe time missing fails, though its settling times are whole} -body {
+    strobe::results [log nostrobe2 {"settle_ns = 30" "strobe_ns = 36" "margin_pct = 20" "settle_ns = 31" "margin_pct = 21"}]
+} -returnCodes error -match glob -result {*printed 2 margins, 2 settling times and 1 strobe times}
+
 test strobe-4.4 {a run that printed nan fails} -body {
     strobe::results [log nan {"settle_ns = nan" "strobe_ns = 36" "margin_pct = nan"}]
 } -returnCodes error -match glob -result {*which is not a number}

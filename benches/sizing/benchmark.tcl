@@ -243,12 +243,14 @@ proc bench::grid {root spec folder} {
 proc bench::search {root spec spec_path folder} {
     file delete -force $folder
     set result [size::search $root [size::devices $root] $spec $spec_path $folder]
-    set processes [llength [glob -nocomplain -type d -directory $folder batch*/*]]
+    set processes [llength [glob -nocomplain -type d -directory $folder batch*/* refine*/*]]
     set chosen [dict get $result chosen]
     return [dict create best [dict create sizing [dict get $chosen sizing] vread [dict get $chosen vread] \
             area [dict get $chosen area] objective [dict get $chosen simulated worst]] \
-        stage_runs [dict get $result stage_runs] processes $processes \
-        tried [llength [dict get $result tried]] feasible [dict get $result feasible]]
+        stage_runs [dict get $result stage_runs] budget [dict get $result budget] processes $processes \
+        tried [llength [dict get $result tried]] feasible [dict get $result feasible] \
+        batches [llength [dict get $result batches]] refinements [llength [dict get $result refinements]] \
+        mismatch [llength [dict get $result mismatch]]]
 }
 
 # report section
@@ -284,7 +286,7 @@ proc bench::section {spec size grid size_minutes grid_minutes command} {
     append text "The sizing search was compared with a brute-force search in ngspice over the same space. "
     append text "Both ran on spec/benchmark.tcl, which equals spec/read_path.tcl except that the mismatch spacing target is 0.001 sigma. "
     append text "A mismatch run at every grid point is beyond reach, so neither search applied the mismatch constraint, and the benchmark's sizing can differ from the chosen sizing above.\n\n"
-    append text "pausense size ran as described under Method, with its sweep over the full grid and its ngspice checks of five candidates at a time. "
+    append text "pausense size ran as described under Method, with its sweep over the full grid, its batches and refinement in ngspice within its count of [dict get $size budget] stage runs, and its mismatch run, which the grid has no counterpart of and which is counted apart. "
     append text "The brute-force grid holds MP1 widths of [join $mp1_widths {, }] um at [format %g $sweep::mp1_length] um, MN1 widths of [join $mn1_widths {, }] um and lengths of [join $mn1_lengths {, }] um, and MN2 widths of [join $mn2_widths {, }] um and lengths of [join $mn2_lengths {, }] um. "
     append text "V_READ runs from [format %g [lindex $vreads 0]] to [format %g [lindex $vreads end]] V in steps of the trim span ($trim V), so both neighbours of every inner V_READ are grid points and the two ends serve only as neighbours. "
     append text "Of these sizings [dict get $grid sizings] can be drawn within [format %g [dict get $spec area_um2]] um2, and each of them was simulated at every V_READ, corner and temperature, $deck_stages stages a deck. "
@@ -299,8 +301,14 @@ proc bench::section {spec size grid size_minutes grid_minutes command} {
     append text [row "brute-force grid" $grid $grid_minutes]
     append text "\n"
 
-    append text "pausense size simulated [dict get $size tried] candidates out of [dict get $size feasible] sweep points that met every square-law constraint, and [dict get $grid feasible] points of the grid held in ngspice. "
+    append text "pausense size simulated [dict get $size tried] candidates in [dict get $size batches] batches and [dict get $size refinements] refinements, out of [dict get $size feasible] sweep points that met every corrected square-law constraint, and made [dict get $size mismatch] mismatch runs of $size::mismatch_samples samples. [dict get $grid feasible] points of the grid held in ngspice. "
     append text "The best objective of pausense size is [format %.3f $objectives] times that of the grid, found with [format %.0f $runs] times fewer stage runs. "
+    set bound [expr {[dict get $grid stage_runs] / 300.0}]
+    if {$objectives >= 1.0 && [dict get $size stage_runs] <= $bound} {
+        append text "pausense size therefore reaches the grid's best objective within a three-hundredth of its stage runs ([format %.0f floor($bound)]). "
+    } else {
+        append text "pausense size therefore does not reach the grid's best objective within a three-hundredth of its stage runs ([format %.0f floor($bound)]), and the benchmark stays listed as unmet. "
+    }
     append text "The sweep of pausense size steps more finely than the grid, so its objective can exceed the grid's. "
     append text "These figures come from the run of [clock format [clock seconds] -format %Y-%m-%d -gmt 1], `$command`, whose run folders are build/benchmark/size and build/benchmark/grid.\n"
     return $text

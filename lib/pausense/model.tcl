@@ -5,7 +5,10 @@ namespace eval model {
     variable tolerance 1e-13
 }
 
-# root of a decreasing or increasing function on [lo, hi]; no sign change is an error
+# root of a decreasing or increasing function on [lo, hi]; no sign change is an error.
+# false position keeps the bracket, and halving the value of an end that stays twice
+# in a row (Illinois) moves both ends, so the bracket shrinks in about a tenth of the
+# steps of plain halving
 proc model::bisect {function lo hi} {
     variable bisections
     variable tolerance
@@ -20,8 +23,12 @@ proc model::bisect {function lo hi} {
     if {($f_lo > 0) == ($f_hi > 0)} {
         error "bisection on \[$lo, $hi\] has no sign change ($f_lo and $f_hi)"
     }
+    set kept 0
     for {set count 0} {$count < $bisections && $hi - $lo > $tolerance} {incr count} {
-        set middle [expr {($lo + $hi) / 2.0}]
+        set middle [expr {($lo * $f_hi - $hi * $f_lo) / ($f_hi - $f_lo)}]
+        if {!($middle > $lo && $middle < $hi)} {
+            set middle [expr {($lo + $hi) / 2.0}]
+        }
         set f_middle [{*}$function $middle]
         if {$f_middle == 0.0} {
             return $middle
@@ -29,8 +36,17 @@ proc model::bisect {function lo hi} {
         if {($f_middle > 0) == ($f_lo > 0)} {
             set lo $middle
             set f_lo $f_middle
+            if {$kept == 1} {
+                set f_hi [expr {$f_hi / 2.0}]
+            }
+            set kept 1
         } else {
             set hi $middle
+            set f_hi $f_middle
+            if {$kept == -1} {
+                set f_lo [expr {$f_lo / 2.0}]
+            }
+            set kept -1
         }
     }
     return [expr {($lo + $hi) / 2.0}]

@@ -1,7 +1,28 @@
 # pausense size: square-law sweep, then the best candidates in ngspice
 
 namespace eval size {
+    # candidates in one batch of ngspice runs
     variable candidates 5
+
+    # stage runs of the whole search, fixed before its first run: a three-hundredth of
+    # the 256932 of the brute-force grid of the benchmark
+    variable stage_budget 856
+
+    # batches and refinements go on while the best objective grows by more than this
+    variable improvement 0.01
+
+    # points walked down the ranking for one batch
+    variable walk_limit 20000
+
+    # V_READ moves of the refinement, V
+    variable vread_moves {0.01 0.02}
+
+    # mismatch acceptance: samples of the single stage at the reference corner, stages a
+    # deck, first seed, and runs before the search gives up
+    variable mismatch_samples 300
+    variable mismatch_deck 10
+    variable mismatch_seed 101
+    variable mismatch_attempts 2
 
     # stages simulated at one corner and temperature over every level, counted
     variable stage_runs 0
@@ -12,7 +33,7 @@ namespace eval size {
     variable clear_l 0.45
 }
 
-# the sweep in slices, one tclsh a core
+# the sweep in slices, one tclsh a core; returns the points and the counts left out
 proc size::sweep {root spec_path folder} {
     set slices [runs::cores]
     file delete -force $folder
@@ -24,7 +45,9 @@ proc size::sweep {root spec_path folder} {
         set channel [open "|[list [info nameofexecutable] $script $root $spec_path $slice $slices $out] 2>@1" r]
         lappend pending $channel $out
     }
-    set results {}
+    set points {}
+    set undrawable 0
+    set unsolved 0
     set done 0
     foreach {channel out} $pending {
         set message [read $channel]
@@ -32,15 +55,26 @@ proc size::sweep {root spec_path folder} {
             error "sweep slice failed: [string trim $message]"
         }
         set data [open $out]
+        set counted 0
         while {[gets $data line] >= 0} {
-            lappend results $line
+            if {[string match "left_out *" $line]} {
+                lassign $line - drawn solved
+                incr undrawable $drawn
+                incr unsolved $solved
+                set counted 1
+                continue
+            }
+            lappend points $line
         }
         close $data
+        if {!$counted} {
+            error "sweep slice $out has no count of the points left out"
+        }
         incr done
         puts -nonewline stderr "\rsweep: $done of $slices slices done"
     }
     puts stderr ""
-    return $results
+    return [list $points [dict create undrawable $undrawable unsolved $unsolved]]
 }
 
 proc size::key {sizing} {
@@ -108,6 +142,8 @@ proc size::predict {devices spec sizing vread} {
     set levels [dict get $spec levels]
     set worst ""
     set power 0.0
+    set mn1_spare ""
+    set mn2_spare ""
     set rows {}
     foreach point [sweep::points $spec] {
         lassign $point corner temp
@@ -119,6 +155,12 @@ proc size::predict {devices spec sizing vread} {
             set worst $step
         }
         set power [expr {max($power, [dict get $figures power])}]
+        foreach key {mn1_spare mn2_spare} {
+            set value [dict get $figures $key]
+            if {[set $key] eq "" || $value < [set $key]} {
+                set $key $value
+            }
+        }
     }
     set corner [reference_corner $spec]
     set temp [reference_temp $spec]
@@ -126,19 +168,9 @@ proc size::predict {devices spec sizing vread} {
     set sigma_low [sigma $devices $context [lindex $levels 0]]
     set sigma_high [sigma $devices $context [lindex $levels end]]
     set mean [dict get $rows $corner [format %g $temp] min_step]
-    return [dict create worst $worst power $power rows $rows mean_step $mean \
+    return [dict create worst $worst power $power mn1_spare $mn1_spare mn2_spare $mn2_spare rows $rows mean_step $mean \
         sigma_low $sigma_low sigma_high $sigma_high \
         spacing [expr {$mean / max($sigma_low, $sigma_high)}]]
-}
-
-# predicted spacing at the typical corner alone, ahead of the full prediction
-proc size::spacing {devices spec sizing vread} {
-    set levels [dict get $spec levels]
-    set context [model::context $devices $spec $sizing [reference_corner $spec] \
-        [reference_temp $spec] $vread]
-    set mean [dict get [lindex [model::levels $context $levels] 1] min_step]
-    set sigma [expr {max([sigma $devices $context [lindex $levels 0]], [sigma $devices $context [lindex $levels end]])}]
-    return [expr {$mean / $sigma}]
 }
 
 # mismatch is predicted at the typical corner, or the first, and the temperature nearest 27 C
@@ -253,88 +285,592 @@ proc size::devices {root} {
 proc size::main {root spec spec_path} {
     set devices [devices $root]
     set result [search $root $devices $spec $spec_path [file join $root build pausense size]]
-    dict with result {}
+    set chosen [dict get $result chosen]
     write_sizing $root $spec_path [complete [dict get $chosen sizing] [dict get $chosen vread]]
-    write_report $root $spec $spec_path $tried $chosen $feasible $walked
+    write_report $root $spec $spec_path $result
 }
 
-# sweep, mismatch constraint and ngspice check; returns the chosen candidate, every
-# candidate simulated, and the counts of feasible and predicted points
+# sweep, then the search over its points
 proc size::search {root devices spec spec_path folder} {
-    variable candidates
-    variable stage_runs
-    set stage_runs 0
     file mkdir $folder
+    lassign [sweep $root $spec_path [file join $folder sweep]] points left
+    return [explore $root $devices $spec $points $left $folder]
+}
 
-    # square-law sweep, ranked by the worst step at V_READ
-    set ranked {}
-    foreach line [sweep $root $spec_path [file join $folder sweep]] {
-        lassign $line sizing vread worst power
-        set area [model::area $root $sizing]
-        if {$area eq "" || $area > [dict get $spec area_um2]} {
-            continue
-        }
-        lappend ranked [list $worst $area $sizing $vread]
+# one point of the sweep as a dict
+proc size::point {line} {
+    if {[scan $line "%g %g %g %g %g %g %g %g %g %g %g %g %g %g%s" mp1_w mn1_w mn1_l mn2_w mn2_l vread \
+            objective worst power mn1_spare mn2_spare height reference area extra] != 14} {
+        error "cannot read the sweep point '$line'"
     }
-    set ranked [lsort -real -decreasing -index 0 [lsort -real -increasing -index 1 $ranked]]
-    puts stderr "sweep: [llength $ranked] points meet every constraint but mismatch"
+    foreach name {mp1_w mn1_w mn1_l mn2_w mn2_l} {
+        set $name [format %g [set $name]]
+    }
+    set vread [format %.3f $vread]
+    dict create sizing [dict create mp1_w $mp1_w mp1_l $sweep::mp1_length mn1_w $mn1_w mn1_l $mn1_l \
+            mn2_w $mn2_w mn2_l $mn2_l] \
+        vread $vread objective $objective worst $worst power $power mn1_spare $mn1_spare \
+        mn2_spare $mn2_spare height $height reference $reference area $area
+}
 
-    # the objective is never above the worst step at V_READ, so the walk down the
-    # ranking stops once that falls below the objective of the last one kept
-    set chosen ""
-    set tried {}
-    set position 0
-    set walked 0
-    for {set batch 0} {$batch < 4 && $chosen eq ""} {incr batch} {
-        set shortlist {}
-        while {$position < [llength $ranked]} {
-            lassign [lindex $ranked $position] worst area sizing vread
-            if {[llength $shortlist] == $candidates \
-                    && $worst <= [dict get [lindex $shortlist end] objective]} {
-                break
-            }
-            incr position
-            incr walked
-            if {[spacing $devices $spec $sizing $vread] < [dict get $spec spacing]} {
-                continue
-            }
-            set predicted [predict $devices $spec $sizing $vread]
-            set objective [objective $devices $spec $sizing $vread $worst]
-            lappend shortlist [dict create sizing $sizing vread $vread objective $objective area $area \
-                predicted $predicted]
-            set shortlist [lrange [lsort -decreasing -command size::by_objective $shortlist] 0 [expr {$candidates - 1}]]
+# no correction, before the first batch
+proc size::uncorrected {} {
+    dict create mn1_offset 0.0 mn2_offset 0.0 power_ratio 1.0 step_ratio 1.0 sigma_ratio 1.0
+}
+
+# the predicted spacing that the sweep asks for: the target plus two standard errors
+# of a sigma taken over the acceptance's samples
+proc size::spacing_floor {spec} {
+    variable mismatch_samples
+    expr {[dict get $spec spacing] * (1.0 + 2.0 / sqrt(2.0 * ($mismatch_samples - 1)))}
+}
+
+# constraints of a point of the sweep under the corrections; returns the names of those it fails
+proc size::failures {point spec corrections} {
+    set failed {}
+    if {[dict get $point worst] <= 0} {
+        lappend failed sign
+    }
+    if {[dict get $point power] * [dict get $corrections power_ratio] > [dict get $spec budget_uw]} {
+        lappend failed power
+    }
+    if {[dict get $point mn1_spare] + [dict get $corrections mn1_offset] < $sweep::mn1_margin} {
+        lappend failed mn1
+    }
+    if {[dict get $point mn2_spare] + [dict get $corrections mn2_offset] < $sweep::mn2_margin} {
+        lappend failed mn2
+    }
+    if {[dict get $point height] < $sweep::vt2_margin} {
+        lappend failed height
+    }
+    return $failed
+}
+
+proc size::constraint {name spec} {
+    switch -- $name {
+        sign {return "every step of one sign at every corner"}
+        power {return "the read power within [format %g [dict get $spec budget_uw]] uW"}
+        mn1 {return "MN1 saturated with [format %g [expr {1000 * $sweep::mn1_margin}]] mV to spare"}
+        mn2 {return "MN2 linear with [format %g [expr {1000 * $sweep::mn2_margin}]] mV to spare"}
+        height {return "node B [format %g [expr {1000 * $sweep::vt2_margin}]] mV above MN2's threshold"}
+        spacing {return "the mismatch spacing (the entry spacing, [format %g [dict get $spec spacing]] sigma, filtered at [format %.2f [spacing_floor $spec]])"}
+        undrawable {return "a stage that cannot be drawn within [format %g [dict get $spec area_um2]] um2"}
+        unsolved {return "MN1 off or node B collapsed at some corner"}
+        default {error "no constraint $name"}
+    }
+}
+
+# the points that meet every constraint, ranked by objective and then by area, as
+# {objective area index}; and the count of points that fail each constraint
+proc size::filter {points spec corrections} {
+    set kept {}
+    set removed [dict create sign 0 power 0 mn1 0 mn2 0 height 0]
+    set index 0
+    foreach line $points {
+        set point [point $line]
+        set failed [failures $point $spec $corrections]
+        foreach name $failed {
+            dict incr removed $name
         }
-        if {$shortlist eq ""} {
+        if {$failed eq ""} {
+            lappend kept [list [dict get $point objective] [dict get $point area] $index]
+        }
+        incr index
+    }
+    set ranked [lsort -real -decreasing -index 0 [lsort -real -increasing -index 1 $kept]]
+    return [list $ranked $removed]
+}
+
+proc size::geometry {sizing} {
+    list [dict get $sizing mn1_w] [dict get $sizing mn1_l] [dict get $sizing mn2_w] [dict get $sizing mn2_l]
+}
+
+proc size::same {a b} {
+    expr {[key [dict get $a sizing]] eq [key [dict get $b sizing]] \
+        && abs([dict get $a vread] - [dict get $b vread]) < 1e-6}
+}
+
+# predicted sigmas at the lowest and the highest level at the reference corner
+proc size::sigmas {devices spec sizing vread} {
+    set levels [dict get $spec levels]
+    set context [model::context $devices $spec $sizing [reference_corner $spec] [reference_temp $spec] $vread]
+    list [sigma $devices $context [lindex $levels 0]] [sigma $devices $context [lindex $levels end]]
+}
+
+# spacing from a step and the predicted sigmas under the corrections
+proc size::corrected_spacing {step sigma_low sigma_high corrections} {
+    set sigma [expr {max($sigma_low, $sigma_high) * [dict get $corrections sigma_ratio]}]
+    if {$sigma <= 0} {
+        error "a predicted sigma of $sigma A gives no spacing"
+    }
+    expr {$step / $sigma}
+}
+
+# the next batch: down the ranking, one point of each MN1 and MN2 geometry not yet taken,
+# whose predicted spacing reaches the floor; walks at most walk_limit points
+proc size::walk {devices spec points ranked corrections taken count cache_name} {
+    variable walk_limit
+    upvar 1 $cache_name cache
+    set floor [spacing_floor $spec]
+    set picks {}
+    set walked 0
+    set rejected 0
+    foreach entry $ranked {
+        if {[llength $picks] >= $count || $walked >= $walk_limit} {
             break
         }
-        set simulated [simulate $root $spec $shortlist [file join $folder batch$batch]]
-        set index 0
-        set best ""
-        foreach candidate $shortlist {
-            dict set candidate simulated [judge $spec [dict get $simulated $index]]
-            lappend tried $candidate
-            incr index
-            if {[dict get $candidate simulated ok] && ($best eq "" \
-                    || [dict get $candidate simulated worst] > [dict get $best simulated worst])} {
-                set best $candidate
-            }
+        set index [lindex $entry 2]
+        set point [point [lindex $points $index]]
+        set geometry [geometry [dict get $point sizing]]
+        if {$geometry in $taken} {
+            continue
         }
-        set chosen $best
+        incr walked
+        if {![dict exists $cache $index]} {
+            dict set cache $index [sigmas $devices $spec [dict get $point sizing] [dict get $point vread]]
+        }
+        lassign [dict get $cache $index] sigma_low sigma_high
+        set step [expr {[dict get $point reference] * [dict get $corrections step_ratio]}]
+        if {[corrected_spacing $step $sigma_low $sigma_high $corrections] < $floor} {
+            incr rejected
+            continue
+        }
+        lappend picks $point
+        lappend taken $geometry
     }
-    if {$chosen eq ""} {
-        error "no candidate held in ngspice after [llength $tried] were simulated"
-    }
-    return [dict create chosen $chosen tried $tried feasible [llength $ranked] walked $walked \
-        stage_runs $stage_runs]
+    return [list $picks $walked $rejected $taken]
 }
 
-# larger objective first, then the smaller area
-proc size::by_objective {a b} {
-    set difference [expr {[dict get $a objective] - [dict get $b objective]}]
+# candidates in ngspice, with their prediction and their judged figures
+proc size::run_batch {root devices spec picks folder label} {
+    set candidates {}
+    foreach point $picks {
+        set sizing [dict get $point sizing]
+        set vread [dict get $point vread]
+        set area [model::area $root $sizing]
+        lappend candidates [dict create sizing $sizing vread $vread area $area label $label \
+            predicted [predict $devices $spec $sizing $vread] \
+            objective [objective $devices $spec $sizing $vread [worst_at $devices $spec $sizing $vread]]]
+    }
+    set simulated [simulate $root $spec $candidates $folder]
+    set result {}
+    set index 0
+    foreach candidate $candidates {
+        dict set candidate simulated [judge $spec [dict get $simulated $index]]
+        lappend result $candidate
+        incr index
+    }
+    return $result
+}
+
+# the step of a simulated candidate at the reference corner and temperature
+proc size::reference_step {spec candidate} {
+    dict get $candidate simulated rows [reference_corner $spec] [format %g [reference_temp $spec]] min_step
+}
+
+# the corrections from the candidates of one batch: the least offsets of MN1's and MN2's
+# spare (kit V_DSAT against the model's), the greatest ratio of power and the least ratio
+# of the reference step (ngspice over model), each on the side that keeps its constraint safe
+proc size::fit {spec candidates corrections} {
+    if {$candidates eq ""} {
+        error "no candidate to fit the corrections from"
+    }
+    set mn1 ""
+    set mn2 ""
+    set power ""
+    set step ""
+    foreach candidate $candidates {
+        set predicted [dict get $candidate predicted]
+        set simulated [dict get $candidate simulated]
+        set offset1 [expr {[dict get $simulated mn1_spare] - [dict get $predicted mn1_spare]}]
+        set offset2 [expr {[dict get $simulated mn2_spare] - [dict get $predicted mn2_spare]}]
+        set ratio [expr {[dict get $simulated power] / (1e6 * [dict get $predicted power])}]
+        set mn1 [expr {$mn1 eq "" ? $offset1 : min($mn1, $offset1)}]
+        set mn2 [expr {$mn2 eq "" ? $offset2 : min($mn2, $offset2)}]
+        set power [expr {$power eq "" ? $ratio : max($power, $ratio)}]
+        set model_step [dict get $predicted mean_step]
+        if {$model_step > 0} {
+            set ratio [expr {[reference_step $spec $candidate] / $model_step}]
+            set step [expr {$step eq "" ? $ratio : min($step, $ratio)}]
+        }
+    }
+    if {$step eq "" || $step <= 0} {
+        set step 1.0
+    }
+    dict replace $corrections mn1_offset $mn1 mn2_offset $mn2 power_ratio $power step_ratio $step
+}
+
+# a simulated candidate may be kept when it holds in ngspice and its spacing, from its
+# ngspice step at the reference corner and the corrected predicted sigma, reaches the floor
+proc size::eligible {spec candidate corrections} {
+    if {![dict get $candidate simulated ok]} {
+        return 0
+    }
+    set predicted [dict get $candidate predicted]
+    set spacing [corrected_spacing [reference_step $spec $candidate] [dict get $predicted sigma_low] \
+        [dict get $predicted sigma_high] $corrections]
+    expr {$spacing >= [spacing_floor $spec]}
+}
+
+# the eligible candidate with the largest ngspice objective, then the smallest area
+proc size::best {spec tried corrections {excluded {}}} {
+    set best ""
+    foreach candidate $tried {
+        if {![eligible $spec $candidate $corrections]} {
+            continue
+        }
+        set skip 0
+        foreach other $excluded {
+            if {[same $candidate $other]} {
+                set skip 1
+            }
+        }
+        if {$skip} {
+            continue
+        }
+        if {$best eq "" || [by_ngspice $candidate $best] > 0} {
+            set best $candidate
+        }
+    }
+    return $best
+}
+
+# larger ngspice objective first, then the smaller area
+proc size::by_ngspice {a b} {
+    set difference [expr {[dict get $a simulated worst] - [dict get $b simulated worst]}]
     if {$difference != 0} {
         return [expr {$difference > 0 ? 1 : -1}]
     }
     return [expr {[dict get $a area] < [dict get $b area] ? 1 : ([dict get $a area] > [dict get $b area] ? -1 : 0)}]
+}
+
+proc size::objective_of {candidate} {
+    if {$candidate eq ""} {
+        return ""
+    }
+    dict get $candidate simulated worst
+}
+
+# true where the new best beats the old by more than the improvement
+proc size::improved {before after} {
+    variable improvement
+    if {$after eq ""} {
+        return 0
+    }
+    if {$before eq ""} {
+        return 1
+    }
+    expr {$after > $before + $improvement * abs($before)}
+}
+
+# V_READ plus and minus the moves, and one step of MN2's width, length or both either way,
+# inside the drawable set and the area limit
+proc size::variants {root spec candidate} {
+    variable vread_moves
+    set sizing [dict get $candidate sizing]
+    set vread [dict get $candidate vread]
+    set result {}
+    foreach move $vread_moves {
+        foreach sign {-1 1} {
+            lappend result [list $sizing [format %.3f [expr {$vread + $sign * $move}]]]
+        }
+    }
+    set widths $sweep::mn2_widths
+    set lengths $sweep::mn2_lengths
+    set across [lsearch -exact -real $widths [dict get $sizing mn2_w]]
+    set along [lsearch -exact -real $lengths [dict get $sizing mn2_l]]
+    foreach {step_w step_l} {-1 0 1 0 0 -1 0 1 -1 -1 1 1} {
+        set w [expr {$across + $step_w}]
+        set l [expr {$along + $step_l}]
+        if {$across < 0 || $along < 0 || $w < 0 || $l < 0 || $w >= [llength $widths] || $l >= [llength $lengths]} {
+            continue
+        }
+        set moved [dict replace $sizing mn2_w [lindex $widths $w] mn2_l [lindex $lengths $l]]
+        set area [model::area $root $moved]
+        if {$area ne "" && $area <= [dict get $spec area_um2]} {
+            lappend result [list $moved [format %.3f $vread]]
+        }
+    }
+    return $result
+}
+
+# 300 fixed-seed mismatch samples of the single stage at the reference corner and
+# temperature, in decks of a few stages; returns the mean smallest step and the sigmas
+# at the lowest and the highest level
+proc size::mismatch {root spec candidate folder} {
+    variable mismatch_samples
+    variable mismatch_deck
+    variable mismatch_seed
+    set levels [dict get $spec levels]
+    set where [spec::corner $spec [reference_corner $spec]]
+    set stage [dict merge [dict get $candidate sizing] [dict create vread [dict get $candidate vread]]]
+    set jobs {}
+    set decks {}
+    for {set first 0} {$first < $mismatch_samples} {incr first $mismatch_deck} {
+        set count [expr {min($mismatch_deck, $mismatch_samples - $first)}]
+        set run [file join $folder [format deck%03d [llength $decks]]]
+        lappend jobs $run [sim::deck [lrepeat $count $stage] [dict get $where process] [dict get $where vdd] \
+            [reference_temp $spec] [dict get $spec vbl] [dict get $spec rbl] $levels 1 \
+            [expr {$mismatch_seed + [llength $decks]}]]
+        lappend decks $run $count
+    }
+    runs::run $jobs "ngspice, mismatch"
+    set steps {}
+    set low {}
+    set high {}
+    foreach {run count} $decks {
+        foreach results [sim::read $run $count $levels] {
+            set figures [sim::figures $results [dict get $where vdd]]
+            lappend steps [dict get $figures min_step]
+            lappend low [dict get $figures i_first]
+            lappend high [dict get $figures i_last]
+        }
+    }
+    return [dict create samples [llength $steps] mean [mean $steps] sigma_low [deviation $low] \
+        sigma_high [deviation $high]]
+}
+
+proc size::mean {values} {
+    if {[llength $values] < 2} {
+        error "[llength $values] samples give no statistics"
+    }
+    expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
+}
+
+proc size::deviation {values} {
+    set mean [mean $values]
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + ($value - $mean) ** 2}]
+    }
+    expr {sqrt($sum / ([llength $values] - 1))}
+}
+
+# the judged acceptance of one mismatch run: both ends at the target, and the ratio of
+# measured to predicted sigma, the larger of the two ends
+proc size::accept {spec candidate measured} {
+    set predicted [dict get $candidate predicted]
+    set target [dict get $spec spacing]
+    set mean [dict get $measured mean]
+    set spacing_low [expr {$mean / [dict get $measured sigma_low]}]
+    set spacing_high [expr {$mean / [dict get $measured sigma_high]}]
+    set ratio_low [expr {[dict get $measured sigma_low] / [dict get $predicted sigma_low]}]
+    set ratio_high [expr {[dict get $measured sigma_high] / [dict get $predicted sigma_high]}]
+    dict merge $measured [dict create spacing_low $spacing_low spacing_high $spacing_high \
+        ratio_low $ratio_low ratio_high $ratio_high ratio [expr {max($ratio_low, $ratio_high)}] \
+        met [expr {$spacing_low >= $target && $spacing_high >= $target}]]
+}
+
+# the ngspice constraint that failed most often among the candidates, for messages
+proc size::most_failed {spec tried} {
+    set counts [dict create]
+    foreach candidate $tried {
+        set simulated [dict get $candidate simulated]
+        if {![dict get $simulated same_sign]} {
+            dict incr counts sign
+        }
+        if {[dict get $simulated power] > [dict get $spec budget_uw]} {
+            dict incr counts power
+        }
+        if {[dict get $simulated mn1_spare] < $sweep::mn1_margin} {
+            dict incr counts mn1
+        }
+        if {[dict get $simulated mn2_spare] < $sweep::mn2_margin} {
+            dict incr counts mn2
+        }
+    }
+    set most ""
+    dict for {name count} $counts {
+        if {$most eq "" || $count > [dict get $counts $most]} {
+            set most $name
+        }
+    }
+    if {$most eq ""} {
+        return "no ngspice constraint failed"
+    }
+    return "[constraint $most $spec] failed in [dict get $counts $most] of [llength $tried]"
+}
+
+# the constraint of the sweep and walk that removed the most points
+proc size::most_removed {spec removed total} {
+    set most ""
+    dict for {name count} $removed {
+        if {$most eq "" || $count > [dict get $removed $most]} {
+            set most $name
+        }
+    }
+    set parts {}
+    foreach name [lsort -command [list size::by_count $removed] [dict keys $removed]] {
+        lappend parts "[constraint $name $spec] [dict get $removed $name]"
+    }
+    return "of $total points, the constraint that removed the most was [constraint $most $spec] ([dict get $removed $most]); all: [join $parts {, }]"
+}
+
+proc size::by_count {removed a b} {
+    expr {[dict get $removed $b] - [dict get $removed $a]}
+}
+
+# batches of the walk while the best improves and the count allows, each refilters
+# with the corrections of the first batch
+proc size::batches {root devices spec points folder state_name} {
+    variable candidates
+    variable stage_budget
+    variable stage_runs
+    upvar 1 $state_name state
+    set per [expr {3 * [llength [sweep::points $spec]]}]
+    set reserve [expr {$per * (2 * [llength $size::vread_moves] + 6)}]
+    while 1 {
+        set room [expr {($stage_budget - $stage_runs - $reserve) / $per}]
+        set count [expr {min($candidates, $room)}]
+        if {$count <= 0} {
+            dict set state stopped "the count of stage runs allows no further batch"
+            break
+        }
+        set corrections [dict get $state corrections]
+        lassign [filter $points $spec $corrections] ranked removed
+        set cache [dict get $state cache]
+        lassign [walk $devices $spec $points $ranked $corrections [dict get $state taken] $count cache] \
+            picks walked rejected taken
+        dict set state cache $cache
+        dict set state taken $taken
+        dict incr state walked $walked
+        set number [expr {[llength [dict get $state batches]] + 1}]
+        dict set removed spacing $rejected
+        dict set state removed $removed
+        dict set state feasible [llength $ranked]
+        if {$picks eq ""} {
+            dict set state stopped "the walk found no further candidate"
+            break
+        }
+        set before [objective_of [best $spec [dict get $state tried] $corrections]]
+        set batch [run_batch $root $devices $spec $picks [file join $folder batch$number] "batch $number"]
+        dict lappend state tried {*}$batch
+        if {$number == 1} {
+            dict set state corrections [fit $spec $batch $corrections]
+        }
+        set after [objective_of [best $spec [dict get $state tried] [dict get $state corrections]]]
+        dict lappend state batches [dict create number $number size [llength $batch] walked $walked \
+            rejected $rejected feasible [llength $ranked] best $after stage_runs $stage_runs]
+        puts stderr "batch $number: [llength $batch] candidates, best objective\
+            [expr {$after eq "" ? "none" : "[na $after] nA"}], $stage_runs of $stage_budget stage runs"
+        if {$number > 1 && ![improved $before $after]} {
+            dict set state stopped "batch $number improved the best objective by 1 % or less"
+            break
+        }
+    }
+}
+
+# the refinement around the best, while it improves and the count allows
+proc size::refine {root devices spec folder state_name} {
+    variable stage_budget
+    variable stage_runs
+    upvar 1 $state_name state
+    set per [expr {3 * [llength [sweep::points $spec]]}]
+    set round 0
+    while 1 {
+        set best [best $spec [dict get $state tried] [dict get $state corrections]]
+        if {$best eq ""} {
+            return
+        }
+        set picks {}
+        foreach variant [variants $root $spec $best] {
+            lassign $variant sizing vread
+            set candidate [dict create sizing $sizing vread $vread]
+            set known 0
+            foreach other [dict get $state tried] {
+                if {[same $candidate $other]} {
+                    set known 1
+                }
+            }
+            if {!$known} {
+                lappend picks $candidate
+            }
+        }
+        set room [expr {($stage_budget - $stage_runs) / $per}]
+        set picks [lrange $picks 0 [expr {$room - 1}]]
+        if {$picks eq ""} {
+            return
+        }
+        incr round
+        set before [objective_of $best]
+        set batch [run_batch $root $devices $spec $picks [file join $folder refine$round] "refinement $round"]
+        dict lappend state tried {*}$batch
+        set after [objective_of [best $spec [dict get $state tried] [dict get $state corrections]]]
+        dict lappend state refinements [dict create number $round size [llength $batch] best $after \
+            stage_runs $stage_runs around [dict get $best sizing] vread [dict get $best vread]]
+        puts stderr "refinement $round: [llength $batch] variants, best objective [na $after] nA,\
+            $stage_runs of $stage_budget stage runs"
+        if {![improved $before $after]} {
+            return
+        }
+    }
+}
+
+# batches, refinement and the mismatch acceptance; returns the chosen candidate, every
+# candidate simulated, the corrections, the batches, refinements and mismatch runs, and counts
+proc size::explore {root devices spec points left folder} {
+    variable stage_runs
+    variable stage_budget
+    variable mismatch_attempts
+    variable mismatch_samples
+    set stage_runs 0
+    set per [expr {3 * [llength [sweep::points $spec]]}]
+    puts stderr "search: at most $stage_budget stage runs of ngspice, $per a candidate, and at most\
+        $mismatch_attempts mismatch runs of $mismatch_samples samples counted apart"
+    set state [dict create corrections [uncorrected] tried {} taken {} cache {} walked 0 batches {} \
+        refinements {} mismatch {} removed {} feasible 0 stopped ""]
+    set total [expr {[llength $points] + [dict get $left undrawable] + [dict get $left unsolved]}]
+
+    batches $root $devices $spec $points $folder state
+    refine $root $devices $spec $folder state
+
+    set chosen ""
+    set failed {}
+    for {set attempt 1} {$attempt <= $mismatch_attempts} {incr attempt} {
+        set candidate [best $spec [dict get $state tried] [dict get $state corrections] $failed]
+        if {$candidate eq "" && $attempt > 1} {
+            batches $root $devices $spec $points $folder state
+            set candidate [best $spec [dict get $state tried] [dict get $state corrections] $failed]
+        }
+        if {$candidate eq ""} {
+            break
+        }
+        set measured [accept $spec $candidate [mismatch $root $spec $candidate [file join $folder mismatch$attempt]]]
+        dict lappend state mismatch [dict create attempt $attempt candidate $candidate measured $measured \
+            sigma_ratio [dict get $state corrections sigma_ratio]]
+        puts stderr "mismatch run $attempt: spacing [format %.2f [dict get $measured spacing_low]] and\
+            [format %.2f [dict get $measured spacing_high]] sigma at the level ends"
+        if {[dict get $measured met]} {
+            set chosen $candidate
+            break
+        }
+        lappend failed $candidate
+        dict set state corrections sigma_ratio [dict get $measured ratio]
+    }
+
+    set counts "[llength [dict get $state tried]] candidates in $stage_runs of $stage_budget stage runs,\
+        [llength [dict get $state mismatch]] mismatch runs of $mismatch_samples samples"
+    if {$chosen eq ""} {
+        if {[dict get $state mismatch] ne ""} {
+            error "no candidate met the spacing row (the entry spacing, [format %g [dict get $spec spacing]]\
+                sigma at both level ends, the stretch rows mc_spacing_sigmas and mc_spacing_sigmas_20k) in\
+                its mismatch run after $counts"
+        }
+        if {[dict get $state tried] eq ""} {
+            set removed [dict merge [dict get $state removed] $left]
+            error "no candidate to simulate: [most_removed $spec $removed $total]; $counts"
+        }
+        set held 0
+        foreach candidate [dict get $state tried] {
+            incr held [dict get $candidate simulated ok]
+        }
+        if {$held == 0} {
+            error "no candidate held in ngspice: [most_failed $spec [dict get $state tried]]; $counts"
+        }
+        error "no candidate that held in ngspice reached [constraint spacing $spec]; $counts"
+    }
+    return [dict merge $state [dict create chosen $chosen stage_runs $stage_runs budget $stage_budget \
+        points [llength $points] total $total left $left]]
 }
 
 proc size::write_sizing {root spec_path sizing {writer "pausense size"}} {
@@ -374,43 +910,91 @@ proc size::device {sizing name} {
     return "[format %g [dict get $sizing ${name}_w]]/[format %g [dict get $sizing ${name}_l]]"
 }
 
-proc size::write_report {root spec spec_path tried chosen feasible walked} {
+proc size::write_report {root spec spec_path result} {
+    set chosen [dict get $result chosen]
+    set tried [dict get $result tried]
+    set corrections [dict get $result corrections]
     set sizing [dict get $chosen sizing]
     set complete [complete $sizing [dict get $chosen vread]]
+    set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
     set text "\n# Sizing of the read stage\n\n"
     append text "This file is written by `pausense size` from [pausense::relative $root $spec_path] with the fitted model in model/params.tcl. "
-    append text "The run of [clock format [clock seconds] -format %Y-%m-%d -gmt 1] found $feasible points of the square-law sweep that meet every constraint but mismatch, predicted the mismatch and the objective of the $walked best of them, simulated [llength $tried] candidates in ngspice and kept the one with the largest simulated worst step.\n\n"
+    append text "The run of $date swept [dict get $result total] points by the square law, simulated [llength $tried] candidates in ngspice in [dict get $result stage_runs] of a fixed count of [dict get $result budget] stage runs, and made [llength [dict get $result mismatch]] mismatch runs of $size::mismatch_samples samples, counted apart. "
+    append text "A stage run is one stage simulated at one corner and temperature over every level.\n\n"
 
     append text "## Chosen sizing\n\n| device | W/L (um) |\n|---|---|\n"
     foreach {label name} {MP1 mp1 MN1 mn1 MN2 mn2 "clear device" clear "compensation device" comp} {
         append text "| $label | [device $complete $name] |\n"
     }
-    append text "\nV_READ is [format %g [dict get $complete v_read]] V.\n\n"
+    append text "\nV_READ is [format %g [dict get $complete v_read]] V. "
+    append text "Its objective in ngspice is [na [dict get $chosen simulated worst]] nA and its read power [format %.1f [dict get $chosen simulated power]] uW at the worst corner.\n\n"
 
     append text "## Method\n\n"
     append text "The sweep covers MP1 widths of [join $sweep::mp1_widths {, }] um at [format %g $sweep::mp1_length] um, MN1 widths of [join $sweep::mn1_widths {, }] um and lengths of [join $sweep::mn1_lengths {, }] um, MN2 widths of [join $sweep::mn2_widths {, }] um and lengths of [join $sweep::mn2_lengths {, }] um, and V_READ from $sweep::vread_low to $sweep::vread_high V in steps of $sweep::vread_step V. "
-    append text "At every corner and temperature of the specification a point must keep the read power at the lowest level within [format %g [dict get $spec budget_uw]] uW, MN1 saturated with [format %g [expr {1000 * $sweep::mn1_margin}]] mV to spare, node B at the highest level [format %g [expr {1000 * $sweep::vt2_margin}]] mV above MN2's threshold, and MN2 linear with [format %g [expr {1000 * $sweep::mn2_margin}]] mV to spare. "
-    append text "The stage must be drawable and its bounding box at most [format %g [dict get $spec area_um2]] um2. "
+    append text "Every point that can be drawn within [format %g [dict get $spec area_um2]] um2 and whose first stage solves at every corner keeps its worst step, read power and MN1 and MN2 spares as numbers, and the constraints are applied to them afterwards. "
+    append text "At every corner and temperature a point must keep the read power at the lowest level within [format %g [dict get $spec budget_uw]] uW, MN1 saturated with [format %g [expr {1000 * $sweep::mn1_margin}]] mV to spare, node B at the highest level [format %g [expr {1000 * $sweep::vt2_margin}]] mV above MN2's threshold, and MN2 linear with [format %g [expr {1000 * $sweep::mn2_margin}]] mV to spare. "
     append text "Points are ranked by the smallest step at the worst corner and temperature, taken over V_READ and V_READ plus and minus [format %g [dict get $spec trim]] V, and area breaks ties. "
-    append text "The predicted read-current mismatch at the typical corner must leave the smallest step at least [format %g [dict get $spec spacing]] sigma at the lowest and the highest level. "
-    append text "Candidates are simulated five at a time on the schematic at every corner and temperature, where MN1's saturation and MN2's linear region are judged from the kit model's own V_DSAT with the same margins.\n\n"
+    append text "The predicted spacing (the step at the typical corner over the larger of the predicted sigmas at the lowest and the highest level) must reach [format %.3f [spacing_floor $spec]], the target of [format %g [dict get $spec spacing]] plus two standard errors of a sigma over $size::mismatch_samples samples. "
+    append text "A batch holds at most $size::candidates candidates, each of its own MN1 and MN2 geometry, and every candidate is simulated at every corner and temperature at V_READ and V_READ plus and minus the trim span, where MN1's saturation and MN2's linear region are judged from the kit model's own V_DSAT with the same margins. "
+    append text "The corrections are fitted from the first batch, and every later batch is filtered and ranked with them. "
+    append text "Batches go on while the best ngspice objective grows by more than [format %g [expr {100 * $size::improvement}]] % and the count allows, and the best is then refined at V_READ plus and minus [join [lmap move $size::vread_moves {format %g [expr {1000 * $move}]}] { and }] mV and one step of MN2's width, length or both either way. "
+    append text "The best candidate that holds is kept only if a mismatch run of $size::mismatch_samples fixed-seed samples of the single stage at the typical corner meets the spacing target at both level ends. A failed run makes its ratio of measured to predicted sigma a fifth correction, and at most $size::mismatch_attempts runs are made.\n\n"
 
-    append text "## Candidates\n\nSteps are the smallest of the level steps at the worst corner and temperature at V_READ, in nA, and the objectives the same taken over V_READ and V_READ plus and minus the trim span. Sigmas are the predicted read-current mismatch at the lowest and the highest level at the typical corner. Power is the largest over corners and temperatures, in uW. MN2's spare V_DS is the least over corners, temperatures and levels in the ngspice runs. The candidate kept has the largest ngspice objective of those that hold.\n\n"
-    append text "| MP1 | MN1 | MN2 | V_READ (V) | model step | ngspice step | ratio | model objective | ngspice objective | sigma low (nA) | sigma high (nA) | spacing (sigma) | model power | ngspice power | MN2 spare (mV) | area (um2) | holds | kept |\n"
-    append text "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+    append text "## Corrections\n\n"
+    append text "The offsets are the kit's V_DSAT spare less the model's, the least over the candidates of the first batch. The power ratio is the greatest and the step ratio (at the typical corner) the least of the ratios of ngspice over the model, so that each keeps its constraint on the safe side.\n\n"
+    append text "| correction | value |\n|---|---|\n"
+    append text "| MN1 spare offset | [format %.1f [expr {1000 * [dict get $corrections mn1_offset]}]] mV |\n"
+    append text "| MN2 spare offset | [format %.1f [expr {1000 * [dict get $corrections mn2_offset]}]] mV |\n"
+    append text "| power ratio | [format %.3f [dict get $corrections power_ratio]] |\n"
+    append text "| step ratio | [format %.3f [dict get $corrections step_ratio]] |\n"
+    append text "| sigma ratio | [format %.3f [dict get $corrections sigma_ratio]] |\n\n"
+
+    append text "## Batches and refinement\n\n"
+    append text "| stage | candidates | points walked | refused by spacing | feasible points | best ngspice objective (nA) | stage runs so far |\n|---|---|---|---|---|---|---|\n"
+    foreach batch [dict get $result batches] {
+        set best [dict get $batch best]
+        append text "| batch [dict get $batch number] | [dict get $batch size] | [dict get $batch walked] | [dict get $batch rejected] | [dict get $batch feasible] | [expr {$best eq "" ? "none" : [na $best]}] | [dict get $batch stage_runs] |\n"
+    }
+    foreach round [dict get $result refinements] {
+        set best [dict get $round best]
+        append text "| refinement [dict get $round number] | [dict get $round size] | | | | [expr {$best eq "" ? "none" : [na $best]}] | [dict get $round stage_runs] |\n"
+    }
+    append text "\nThe batches stopped because [dict get $result stopped].\n\n"
+
+    append text "## Candidates\n\nSteps are the smallest of the level steps at the worst corner and temperature at V_READ, in nA, and the objectives the same taken over V_READ and V_READ plus and minus the trim span. Sigmas are the predicted read-current mismatch at the lowest and the highest level at the typical corner, before the sigma correction. Power is the largest over corners and temperatures, in uW. The spares are the least over corners, temperatures and levels, in mV.\n\n"
+    append text "| stage | MP1 | MN1 | MN2 | V_READ (V) | model step | ngspice step | ratio | model objective | ngspice objective | sigma low (nA) | sigma high (nA) | model power | ngspice power | MN1 spare model/ngspice | MN2 spare model/ngspice | area (um2) | holds | kept |\n"
+    append text "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
     foreach candidate $tried {
         set s [dict get $candidate sizing]
         set p [dict get $candidate predicted]
         set m [dict get $candidate simulated]
         set model_step [dict get $p worst]
         set simulated_step [dict get $m nominal]
-        append text "| [device $s mp1] | [device $s mn1] | [device $s mn2] | [format %g [dict get $candidate vread]] "
-        append text "| [na $model_step] | [na $simulated_step] | [format %.2f [expr {$model_step / $simulated_step}]] "
+        set ratio [expr {$simulated_step == 0 ? "" : [format %.2f [expr {$model_step / $simulated_step}]]}]
+        append text "| [dict get $candidate label] | [device $s mp1] | [device $s mn1] | [device $s mn2] | [format %g [dict get $candidate vread]] "
+        append text "| [na $model_step] | [na $simulated_step] | $ratio "
         append text "| [na [dict get $candidate objective]] | [na [dict get $m worst]] "
-        append text "| [na [dict get $p sigma_low]] | [na [dict get $p sigma_high]] | [format %.2f [dict get $p spacing]] "
+        append text "| [na [dict get $p sigma_low]] | [na [dict get $p sigma_high]] "
         append text "| [format %.1f [expr {1e6 * [dict get $p power]}]] | [format %.1f [dict get $m power]] "
-        append text "| [format %.0f [expr {1000 * [dict get $m mn2_spare]}]] | [format %.1f [dict get $candidate area]] "
-        append text "| [expr {[dict get $m ok] ? "yes" : "no"}] | [expr {$candidate eq $chosen ? "yes" : ""}] |\n"
+        append text "| [format %.0f [expr {1000 * [dict get $p mn1_spare]}]]/[format %.0f [expr {1000 * [dict get $m mn1_spare]}]] "
+        append text "| [format %.0f [expr {1000 * [dict get $p mn2_spare]}]]/[format %.0f [expr {1000 * [dict get $m mn2_spare]}]] "
+        append text "| [format %.1f [dict get $candidate area]] "
+        append text "| [expr {[dict get $m ok] ? "yes" : "no"}] | [expr {[same $candidate $chosen] ? "yes" : ""}] |\n"
+    }
+
+    append text "\n## Mismatch acceptance\n\n"
+    append text "Each run holds $size::mismatch_samples samples of the single stage at the typical corner and [format %g [reference_temp $spec]] C, in decks of $size::mismatch_deck stages with seeds from $size::mismatch_seed up, one seed a deck. The spacing is the mean smallest step over the sigma at each level end, and the target is [format %g [dict get $spec spacing]].\n\n"
+    append text "| run | MP1 | MN1 | MN2 | V_READ (V) | mean step (nA) | sigma low predicted/measured (nA) | sigma high predicted/measured (nA) | spacing low | spacing high | met |\n|---|---|---|---|---|---|---|---|---|---|---|\n"
+    foreach run [dict get $result mismatch] {
+        set candidate [dict get $run candidate]
+        set s [dict get $candidate sizing]
+        set p [dict get $candidate predicted]
+        set measured [dict get $run measured]
+        append text "| [dict get $run attempt] | [device $s mp1] | [device $s mn1] | [device $s mn2] | [format %g [dict get $candidate vread]] "
+        append text "| [na [dict get $measured mean]] | [na [dict get $p sigma_low]]/[na [dict get $measured sigma_low]] "
+        append text "| [na [dict get $p sigma_high]]/[na [dict get $measured sigma_high]] "
+        append text "| [format %.2f [dict get $measured spacing_low]] | [format %.2f [dict get $measured spacing_high]] "
+        append text "| [expr {[dict get $measured met] ? "yes" : "no"}] |\n"
     }
 
     append text "\n## Chosen sizing by corner\n\n| corner | temperature (C) | model step (nA) | ngspice step (nA) | ratio | ngspice power (uW) | MN2 spare (mV) |\n|---|---|---|---|---|---|---|\n"

@@ -1,5 +1,6 @@
 # square-law sweep of the read stage over one slice of the first-stage grid;
-# tclsh lib/pausense/sweep.tcl ROOT SPEC SLICE SLICES OUT, or sourced by size.tcl
+# tclsh lib/pausense/sweep.tcl ROOT SPEC SLICE SLICES OUT, or sourced by size.tcl.
+# the constraints are applied by size.tcl, so that corrections can filter again
 
 namespace eval sweep {
     # search space, um and V
@@ -42,10 +43,9 @@ proc sweep::points {spec} {
     return $result
 }
 
-# first stage at every level: {current vb} pairs and whether MN1 stays saturated
-# with margin, or "" where MN1 is off
-proc sweep::first_stage {context levels} {
-    variable mn1_margin
+# first stage at every level: {current vb} pairs and MN1's least spare over V_DSAT,
+# or "" where MN1 is off or node B collapses
+proc sweep::first_numbers {context levels} {
     set mn1 [dict get $context mn1]
     set vread [dict get $context vread]
     if {$vread <= [dict get $mn1 vt] + 0.02} {
@@ -55,41 +55,77 @@ proc sweep::first_stage {context levels} {
     set vdd [dict get $context vdd]
     set most [device::current [dict get $context mp1] $vdd $vdd 0.0]
     set entries {}
-    set saturated 1
+    set spare ""
     foreach resistance $levels {
         set current [model::bisect [list model::balance $context $resistance] 0.0 $most]
         set vb [model::node_b $context $resistance $current]
         if {$vb eq "" || $vb <= 0} {
             return ""
         }
-        if {$vb - $vdsat1 < $mn1_margin} {
-            set saturated 0
+        if {$spare eq "" || $vb - $vdsat1 < $spare} {
+            set spare [expr {$vb - $vdsat1}]
         }
         lappend entries [list $current $vb]
     }
-    return [list $entries $saturated]
+    return [list $entries $spare]
 }
 
-# smallest step (signed, falling is positive), power at the lowest level in uW, and
-# whether MN2's constraints and the budget hold at this corner
-proc sweep::second_stage {context entries budget} {
-    variable mn2_margin
-    variable vt2_margin
-    set p [dict get $context mn2]
-    set vdd [dict get $context vdd]
-    set ok 1
+# the same, with MN1's saturation judged at the sweep's margin
+proc sweep::first_stage {context levels} {
+    variable mn1_margin
+    set first [first_numbers $context $levels]
+    if {$first eq ""} {
+        return ""
+    }
+    lassign $first entries spare
+    return [list $entries [expr {$spare >= $mn1_margin}]]
+}
+
+# MN2 behind the termination at every level, as model::bitline with the body at the
+# source; returns the smallest signed step (falling is positive), the read power at the
+# lowest level in uW, MN2's least spare over V_DSAT and node B's least height over MN2's
+# threshold
+proc sweep::second_numbers {mn2 vdd vbl rbl entries} {
+    set n [dict get $mn2 n]
+    set lambda [dict get $mn2 lambda]
+    set vt [dict get $mn2 vt]
+    set beta0 [expr {[dict get $mn2 kp] * [dict get $mn2 w] / [dict get $mn2 l]}]
+    set spare ""
+    set height ""
     set currents {}
     foreach entry $entries {
-        lassign $entry current vb
-        lassign [model::bitline $context $vb] bitline vds saturated
-        if {$saturated || [device::vdsat $p $vb 0.0] - $vds < $mn2_margin} {
-            set ok 0
+        lassign $entry first vb
+        set vov [expr {$vb - $vt}]
+        if {$height eq "" || $vov < $height} {
+            set height $vov
         }
-        lappend currents $bitline
-    }
-    set power [expr {1e6 * $vdd * ([lindex $entries 0 0] + [lindex $currents 0])}]
-    if {$power > $budget || [lindex $entries end 1] - [dict get $p vt] < $vt2_margin} {
-        set ok 0
+        if {$vov <= 0} {
+            lappend currents 0.0
+            set spare [expr {$spare eq "" ? -$vbl : min($spare, -$vbl)}]
+            continue
+        }
+        set vds 0.0
+        set triode 1
+        for {set count 0} {$count < 4} {incr count} {
+            set k [expr {$beta0 * (1.0 + $lambda * $vds) * $rbl}]
+            set a [expr {$k * $n / 2.0}]
+            set b [expr {$k * $vov + 1.0}]
+            set discriminant [expr {$b * $b - 4.0 * $a * $vbl}]
+            if {$discriminant < 0} {
+                set triode 0
+                break
+            }
+            set vds [expr {($b - sqrt($discriminant)) / (2.0 * $a)}]
+        }
+        if {!$triode || $vds > $vov / $n} {
+            set saturated [expr {$beta0 * $vov * $vov / (2.0 * $n)}]
+            set vds [expr {($vbl - $saturated * $rbl) / (1.0 + $saturated * $rbl * $lambda)}]
+        }
+        lappend currents [expr {($vbl - $vds) / $rbl}]
+        set margin [expr {$vov / $n - $vds}]
+        if {$spare eq "" || $margin < $spare} {
+            set spare $margin
+        }
     }
     set smallest ""
     for {set k 0} {$k < [llength $currents] - 1} {incr k} {
@@ -98,12 +134,43 @@ proc sweep::second_stage {context entries budget} {
             set smallest $step
         }
     }
-    return [list $smallest $power $ok]
+    set power [expr {1e6 * $vdd * ([lindex $entries 0 0] + [lindex $currents 0])}]
+    return [list $smallest $power $spare $height]
 }
 
-# one slice of the grid: {sizing vread worst_step power} for every point that meets
-# the constraints at every corner and temperature
-proc sweep::slice {devices spec slice slices} {
+# figures over every corner and temperature, each {step power mn1_spare mn2_spare height}:
+# the least step, the greatest power and the least spares and height
+proc sweep::combine {figures} {
+    lassign [lindex $figures 0] worst power mn1_spare mn2_spare height
+    foreach entry [lrange $figures 1 end] {
+        lassign $entry step drawn mn1 mn2 over
+        set worst [expr {min($worst, $step)}]
+        set power [expr {max($power, $drawn)}]
+        set mn1_spare [expr {min($mn1_spare, $mn1)}]
+        set mn2_spare [expr {min($mn2_spare, $mn2)}]
+        set height [expr {min($height, $over)}]
+    }
+    return [list $worst $power $mn1_spare $mn2_spare $height]
+}
+
+# V_READ of the sweep and the neighbours that the objective reads
+proc sweep::grid {trim} {
+    set result {}
+    foreach vread [vreads] {
+        foreach offset [list 0 -$trim $trim] {
+            lappend result [format %.3f [expr {$vread + $offset}]]
+        }
+    }
+    return [lsort -real -unique $result]
+}
+
+# one slice of the grid; every point that can be drawn within the area limit and whose
+# first stage solves at every corner and temperature, as a line of numbers:
+# mp1_w mn1_w mn1_l mn2_w mn2_l vread objective worst power mn1_spare mn2_spare height reference area.
+# worst is the least step at V_READ, objective the least over V_READ and its neighbours
+# at the trim span (no step where a neighbour does not solve), reference the step at the
+# reference corner and temperature. The last line counts the points left out.
+proc sweep::slice {root devices spec slice slices} {
     variable mp1_widths
     variable mp1_length
     variable mn1_widths
@@ -112,8 +179,14 @@ proc sweep::slice {devices spec slice slices} {
     variable mn2_lengths
 
     set levels [dict get $spec levels]
-    set budget [dict get $spec budget_uw]
+    set limit [dict get $spec area_um2]
+    set trim [dict get $spec trim]
+    set vbl [dict get $spec vbl]
+    set rbl [dict get $spec rbl]
     set points [points $spec]
+    set reference [lsearch -exact $points [list [size::reference_corner $spec] [size::reference_temp $spec]]]
+    set grid [grid $trim]
+    set wanted [vreads]
 
     # MN2 at every corner and temperature, once
     set mn2_table [dict create]
@@ -127,76 +200,98 @@ proc sweep::slice {devices spec slice slices} {
     }
 
     set results {}
+    set undrawable 0
+    set unsolved 0
     set index 0
     foreach mp1_w $mp1_widths {
         foreach mn1_w $mn1_widths {
             foreach mn1_l $mn1_lengths {
-                foreach vread [vreads] {
-                    if {[incr index] % $slices != $slice} {
-                        continue
+                if {[incr index] % $slices != $slice} {
+                    continue
+                }
+                set sizing [dict create mp1_w $mp1_w mp1_l $mp1_length mn1_w $mn1_w mn1_l $mn1_l \
+                    mn2_w [lindex $mn2_widths 0] mn2_l [lindex $mn2_lengths 0]]
+                set areas [dict create]
+                dict for {geometry mn2s} $mn2_table {
+                    lassign $geometry mn2_w mn2_l
+                    set area [model::area $root [dict replace $sizing mn2_w $mn2_w mn2_l $mn2_l]]
+                    if {$area eq "" || $area > $limit} {
+                        incr undrawable [llength $wanted]
+                    } else {
+                        dict set areas $geometry $area
                     }
-                    set sizing [dict create mp1_w $mp1_w mp1_l $mp1_length mn1_w $mn1_w mn1_l $mn1_l \
-                        mn2_w [lindex $mn2_widths 0] mn2_l [lindex $mn2_lengths 0]]
+                }
 
-                    # first stage at every corner and temperature, within the budget alone
+                # every V_READ of the grid, with its neighbours
+                set worsts [dict create]
+                set lines [dict create]
+                foreach vread $grid {
                     set firsts {}
-                    set contexts {}
                     foreach point $points {
                         lassign $point corner temp
                         set context [model::context $devices $spec $sizing $corner $temp $vread]
-                        set first [first_stage $context $levels]
+                        set first [first_numbers $context $levels]
                         if {$first eq ""} {
                             break
                         }
-                        lassign $first entries saturated
-                        set drawn [expr {1e6 * [dict get $context vdd] * [lindex $entries 0 0]}]
-                        if {!$saturated || $drawn > $budget} {
-                            break
-                        }
-                        lappend firsts $entries
-                        lappend contexts $context
+                        lappend firsts [list {*}$first [dict get $context vdd]]
                     }
                     if {[llength $firsts] != [llength $points]} {
+                        if {$vread in $wanted} {
+                            incr unsolved [dict size $areas]
+                        }
                         continue
                     }
+                    dict for {geometry area} $areas {
+                        set figures {}
+                        foreach first $firsts mn2 [dict get $mn2_table $geometry] {
+                            lassign $first entries mn1_spare vdd
+                            lassign [second_numbers $mn2 $vdd $vbl $rbl $entries] step power mn2_spare height
+                            lappend figures [list $step $power $mn1_spare $mn2_spare $height]
+                        }
+                        lassign [combine $figures] worst power mn1_spare mn2_spare height
+                        dict set worsts $geometry $vread $worst
+                        if {$vread in $wanted} {
+                            dict set lines $geometry $vread [list $worst $power $mn1_spare $mn2_spare $height \
+                                [lindex $figures $reference 0] $area]
+                        }
+                    }
+                }
 
-                    dict for {geometry mn2s} $mn2_table {
-                        lassign $geometry mn2_w mn2_l
-                        set worst ""
-                        set power 0.0
-                        foreach entries $firsts context $contexts mn2 $mn2s {
-                            dict set context mn2 $mn2
-                            lassign [second_stage $context $entries $budget] step drawn holds
-                            if {!$holds || $step <= 0} {
-                                set worst ""
-                                break
+                dict for {geometry entries} $lines {
+                    lassign $geometry mn2_w mn2_l
+                    dict for {vread entry} $entries {
+                        set objective [lindex $entry 0]
+                        foreach offset [list -$trim $trim] {
+                            set neighbour [format %.3f [expr {$vread + $offset}]]
+                            set step 0.0
+                            if {[dict exists $worsts $geometry $neighbour]} {
+                                set step [dict get $worsts $geometry $neighbour]
                             }
-                            if {$worst eq "" || $step < $worst} {
-                                set worst $step
-                            }
-                            set power [expr {max($power, $drawn)}]
+                            set objective [expr {min($objective, $step)}]
                         }
-                        if {$worst ne ""} {
-                            lappend results [list [dict replace $sizing mn2_w $mn2_w mn2_l $mn2_l] \
-                                $vread $worst $power]
-                        }
+                        lassign $entry worst power mn1_spare mn2_spare height step area
+                        lappend results [format "%g %g %g %g %g %s %.6g %.6g %.6g %.6g %.6g %.6g %.6g %.6g" \
+                            $mp1_w $mn1_w $mn1_l $mn2_w $mn2_l $vread $objective $worst $power \
+                            $mn1_spare $mn2_spare $height $step $area]
                     }
                 }
             }
         }
     }
+    lappend results [list left_out $undrawable $unsolved]
     return $results
 }
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
     lassign $argv root spec_path slice slices out
-    foreach library {common spec device model} {
+    foreach library {common spec device model size} {
         source [file join $root lib pausense $library.tcl]
     }
     if {[catch {
         set spec [spec::load $spec_path]
         set devices [device::load [file join $root model params.tcl]]
-        set results [sweep::slice $devices $spec $slice $slices]
+        set results [sweep::slice $root $devices $spec $slice $slices]
         set channel [open $out.tmp w]
         foreach result $results {
             puts $channel $result

@@ -2,49 +2,100 @@
 
 # Sizing of the read stage
 
-This file is written by `pausense size` from spec/read_path.tcl with the fitted model in model/params.tcl. The run of 2026-12-24 found 139130 points of the square-law sweep that meet every constraint but mismatch, predicted the mismatch and the objective of the 9996 best of them, simulated 5 candidates in ngspice and kept the one with the largest simulated worst step.
+This file is written by `pausense size` from spec/read_path.tcl with the fitted model in model/params.tcl. The run of 2026-12-24 swept 776160 points by the square law, simulated 24 candidates in ngspice in 648 of a fixed count of 856 stage runs, and made 1 mismatch runs of 300 samples, counted apart. A stage run is one stage simulated at one corner and temperature over every level.
 
 ## Chosen sizing
 
 | device | W/L (um) |
 |---|---|
 | MP1 | 4/0.5 |
-| MN1 | 8/6 |
-| MN2 | 8/6 |
+| MN1 | 6/6 |
+| MN2 | 8/4 |
 | clear device | 1/0.45 |
-| compensation device | 3.04/6 |
+| compensation device | 2.28/6 |
 
-V_READ is 0.9 V.
+V_READ is 1.02 V. Its objective in ngspice is 145.2 nA and its read power 38.0 uW at the worst corner.
 
 ## Method
 
-The sweep covers MP1 widths of 0.5, 1, 2, 3, 4 um at 0.5 um, MN1 widths of 1, 2, 3, 4, 6, 8, 10, 12 um and lengths of 0.5, 1, 2, 3, 4, 6 um, MN2 widths of 0.5, 1, 2, 3, 4, 6, 8 um and lengths of 0.5, 1, 2, 3, 4, 6, 8 um, and V_READ from 0.55 to 1.20 V in steps of 0.01 V. At every corner and temperature of the specification a point must keep the read power at the lowest level within 40 uW, MN1 saturated with 50 mV to spare, node B at the highest level 100 mV above MN2's threshold, and MN2 linear with 50 mV to spare. The stage must be drawable and its bounding box at most 400 um2. Points are ranked by the smallest step at the worst corner and temperature, taken over V_READ and V_READ plus and minus 0.05 V, and area breaks ties. The predicted read-current mismatch at the typical corner must leave the smallest step at least 3 sigma at the lowest and the highest level. Candidates are simulated five at a time on the schematic at every corner and temperature, where MN1's saturation and MN2's linear region are judged from the kit model's own V_DSAT with the same margins.
+The sweep covers MP1 widths of 0.5, 1, 2, 3, 4 um at 0.5 um, MN1 widths of 1, 2, 3, 4, 6, 8, 10, 12 um and lengths of 0.5, 1, 2, 3, 4, 6 um, MN2 widths of 0.5, 1, 2, 3, 4, 6, 8 um and lengths of 0.5, 1, 2, 3, 4, 6, 8 um, and V_READ from 0.55 to 1.20 V in steps of 0.01 V. Every point that can be drawn within 400 um2 and whose first stage solves at every corner keeps its worst step, read power and MN1 and MN2 spares as numbers, and the constraints are applied to them afterwards. At every corner and temperature a point must keep the read power at the lowest level within 40 uW, MN1 saturated with 50 mV to spare, node B at the highest level 100 mV above MN2's threshold, and MN2 linear with 50 mV to spare. Points are ranked by the smallest step at the worst corner and temperature, taken over V_READ and V_READ plus and minus 0.05 V, and area breaks ties. The predicted spacing (the step at the typical corner over the larger of the predicted sigmas at the lowest and the highest level) must reach 3.245, the target of 3 plus two standard errors of a sigma over 300 samples. A batch holds at most 5 candidates, each of its own MN1 and MN2 geometry, and every candidate is simulated at every corner and temperature at V_READ and V_READ plus and minus the trim span, where MN1's saturation and MN2's linear region are judged from the kit model's own V_DSAT with the same margins. The corrections are fitted from the first batch, and every later batch is filtered and ranked with them. Batches go on while the best ngspice objective grows by more than 1 % and the count allows, and the best is then refined at V_READ plus and minus 10 and 20 mV and one step of MN2's width, length or both either way. The best candidate that holds is kept only if a mismatch run of 300 fixed-seed samples of the single stage at the typical corner meets the spacing target at both level ends. A failed run makes its ratio of measured to predicted sigma a fifth correction, and at most 2 runs are made.
+
+## Corrections
+
+The offsets are the kit's V_DSAT spare less the model's, the least over the candidates of the first batch. The power ratio is the greatest and the step ratio (at the typical corner) the least of the ratios of ngspice over the model, so that each keeps its constraint on the safe side.
+
+| correction | value |
+|---|---|
+| MN1 spare offset | -36.0 mV |
+| MN2 spare offset | 37.5 mV |
+| power ratio | 1.011 |
+| step ratio | 1.161 |
+| sigma ratio | 1.000 |
+
+## Batches and refinement
+
+| stage | candidates | points walked | refused by spacing | feasible points | best ngspice objective (nA) | stage runs so far |
+|---|---|---|---|---|---|---|
+| batch 1 | 1 | 20000 | 19999 | 139130 | 58.9 | 27 |
+| batch 2 | 5 | 35 | 30 | 174746 | 137.2 | 162 |
+| batch 3 | 5 | 714 | 709 | 174746 | 137.2 | 297 |
+| refinement 1 | 8 | | | | 145.2 | 513 |
+| refinement 2 | 5 | | | | 145.2 | 648 |
+
+The batches stopped because batch 3 improved the best objective by 1 % or less.
 
 ## Candidates
 
-Steps are the smallest of the level steps at the worst corner and temperature at V_READ, in nA, and the objectives the same taken over V_READ and V_READ plus and minus the trim span. Sigmas are the predicted read-current mismatch at the lowest and the highest level at the typical corner. Power is the largest over corners and temperatures, in uW. MN2's spare V_DS is the least over corners, temperatures and levels in the ngspice runs. The candidate kept has the largest ngspice objective of those that hold.
+Steps are the smallest of the level steps at the worst corner and temperature at V_READ, in nA, and the objectives the same taken over V_READ and V_READ plus and minus the trim span. Sigmas are the predicted read-current mismatch at the lowest and the highest level at the typical corner, before the sigma correction. Power is the largest over corners and temperatures, in uW. The spares are the least over corners, temperatures and levels, in mV.
 
-| MP1 | MN1 | MN2 | V_READ (V) | model step | ngspice step | ratio | model objective | ngspice objective | sigma low (nA) | sigma high (nA) | spacing (sigma) | model power | ngspice power | MN2 spare (mV) | area (um2) | holds | kept |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 4/0.5 | 6/6 | 8/6 | 0.94 | 98.8 | 111.0 | 0.89 | 73.2 | 82.7 | 23.9 | 38.2 | 3.05 | 29.8 | 30.0 | 96 | 312.8 | yes |  |
-| 4/0.5 | 8/6 | 8/6 | 0.9 | 109.3 | 121.7 | 0.90 | 69.5 | 83.1 | 24.3 | 40.1 | 3.14 | 30.4 | 30.6 | 93 | 312.8 | yes | yes |
-| 4/0.5 | 10/6 | 8/6 | 0.87 | 110.4 | 127.2 | 0.87 | 63.9 | 80.0 | 24.6 | 41.3 | 3.18 | 30.8 | 31.1 | 93 | 312.8 | yes |  |
-| 4/0.5 | 8/6 | 8/6 | 0.89 | 102.5 | 114.3 | 0.90 | 62.5 | 75.8 | 24.0 | 38.4 | 3.05 | 29.9 | 30.1 | 101 | 312.8 | yes |  |
-| 4/0.5 | 10/6 | 8/6 | 0.86 | 99.7 | 116.5 | 0.86 | 56.5 | 72.4 | 24.1 | 39.2 | 3.09 | 30.2 | 30.5 | 101 | 312.8 | yes |  |
+| stage | MP1 | MN1 | MN2 | V_READ (V) | model step | ngspice step | ratio | model objective | ngspice objective | sigma low (nA) | sigma high (nA) | model power | ngspice power | MN1 spare model/ngspice | MN2 spare model/ngspice | area (um2) | holds | kept |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| batch 1 | 4/0.5 | 10/6 | 8/8 | 0.85 | 82.0 | 94.9 | 0.86 | 45.9 | 58.9 | 20.1 | 31.9 | 26.6 | 26.9 | 759/723 | 53/91 | 340.8 | yes |  |
+| batch 2 | 4/0.5 | 8/6 | 8/4 | 0.96 | 174.5 | 196.5 | 0.89 | 126.8 | 143.5 | 31.6 | 66.0 | 38.1 | 38.1 | 611/585 | 16/66 | 284.8 | yes |  |
+| batch 2 | 4/0.5 | 6/6 | 8/4 | 1.01 | 158.7 | 177.5 | 0.89 | 120.5 | 137.2 | 30.9 | 61.5 | 37.4 | 37.5 | 607/582 | 18/67 | 284.8 | yes |  |
+| batch 2 | 4/0.5 | 12/6 | 8/4 | 0.9 | 195.8 | 223.4 | 0.88 | 114.1 | 139.3 | 32.6 | 73.4 | 39.3 | 39.3 | 602/573 | 16/63 | 375.8 | yes |  |
+| batch 2 | 4/0.5 | 10/6 | 8/4 | 0.92 | 181.4 | 202.6 | 0.9 | 113.8 | 135.4 | 31.7 | 67.0 | 38.4 | 38.3 | 619/592 | 23/71 | 284.8 | yes |  |
+| batch 2 | 4/0.5 | 4/6 | 8/4 | 1.1 | 138.4 | 156.5 | 0.88 | 113.7 | 126.7 | 30.4 | 58.3 | 36.8 | 37.1 | 574/551 | 15/62 | 284.8 | yes |  |
+| batch 3 | 4/0.5 | 8/6 | 8/6 | 0.93 | 131.6 | 146.0 | 0.9 | 93.5 | 107.3 | 25.6 | 46.4 | 32.1 | 32.2 | 667/639 | 23/69 | 312.8 | yes |  |
+| batch 3 | 4/0.5 | 6/6 | 8/6 | 0.98 | 122.9 | 138.2 | 0.89 | 93.3 | 104.9 | 25.3 | 44.9 | 31.7 | 31.8 | 657/630 | 20/67 | 312.8 | yes |  |
+| batch 3 | 4/0.5 | 4/6 | 8/6 | 1.07 | 116.1 | 133.4 | 0.87 | 92.7 | 105.8 | 25.2 | 44.2 | 31.4 | 31.6 | 618/594 | 13/59 | 312.8 | yes |  |
+| batch 3 | 4/0.5 | 10/6 | 8/6 | 0.9 | 142.9 | 157.6 | 0.91 | 89.8 | 106.5 | 26.1 | 48.9 | 32.8 | 32.8 | 661/632 | 21/66 | 312.8 | yes |  |
+| batch 3 | 4/0.5 | 3/6 | 8/6 | 1.14 | 109.0 | 127.9 | 0.85 | 89.6 | 104.2 | 24.9 | 42.7 | 31.0 | 31.4 | 578/558 | 13/57 | 312.8 | yes |  |
+| refinement 1 | 4/0.5 | 6/6 | 8/4 | 1 | 150.5 | 169.0 | 0.89 | 113.8 | 129.4 | 30.4 | 58.2 | 36.8 | 37.0 | 624/598 | 29/76 | 284.8 | yes |  |
+| refinement 1 | 4/0.5 | 6/6 | 8/4 | 1.02 | 166.8 | 186.4 | 0.89 | 127.5 | 145.2 | 31.4 | 65.2 | 37.9 | 38.0 | 590/565 | 7/57 | 284.8 | yes | yes |
+| refinement 1 | 4/0.5 | 6/6 | 8/4 | 0.99 | 142.5 | 160.8 | 0.89 | 107.4 | 122.0 | 29.9 | 55.2 | 36.3 | 36.5 | 640/614 | 39/85 | 284.8 | yes |  |
+| refinement 1 | 4/0.5 | 6/6 | 8/4 | 1.03 | 174.7 | 195.6 | 0.89 | 134.9 | 153.0 | 32.0 | 69.2 | 38.5 | 38.6 | 572/548 | -5/47 | 284.8 | no |  |
+| refinement 1 | 4/0.5 | 6/6 | 6/4 | 1.01 | 150.7 | 170.7 | 0.88 | 115.4 | 130.5 | 36.0 | 64.5 | 34.3 | 34.4 | 607/582 | -6/45 | 244.1 | no |  |
+| refinement 1 | 4/0.5 | 6/6 | 8/3 | 1.01 | 147.0 | 161.7 | 0.91 | 114.1 | 125.3 | 32.4 | 65.2 | 40.1 | 40.2 | 607/582 | 40/88 | 270.8 | no |  |
+| refinement 1 | 4/0.5 | 6/6 | 8/6 | 1.01 | 143.6 | 161.5 | 0.89 | 110.4 | 124.1 | 26.6 | 51.6 | 33.2 | 33.3 | 607/582 | -9/42 | 312.8 | no |  |
+| refinement 1 | 4/0.5 | 6/6 | 6/3 | 1.01 | 160.7 | 179.6 | 0.89 | 122.2 | 139.5 | 40.2 | 74.4 | 37.3 | 37.4 | 607/582 | 13/62 | 232.1 | yes |  |
+| refinement 2 | 4/0.5 | 6/6 | 8/4 | 1.04 | 182.7 | 205.3 | 0.89 | 142.5 | 160.8 | 32.6 | 73.9 | 39.1 | 39.1 | 555/531 | -17/37 | 284.8 | no |  |
+| refinement 2 | 4/0.5 | 6/6 | 6/4 | 1.02 | 158.6 | 179.8 | 0.88 | 121.9 | 138.0 | 36.6 | 67.7 | 34.9 | 35.0 | 590/565 | -16/36 | 244.1 | no |  |
+| refinement 2 | 4/0.5 | 6/6 | 8/3 | 1.02 | 154.0 | 170.0 | 0.91 | 121.4 | 131.9 | 33.0 | 69.4 | 40.6 | 40.7 | 590/565 | 29/78 | 270.8 | no |  |
+| refinement 2 | 4/0.5 | 6/6 | 8/6 | 1.02 | 151.1 | 169.8 | 0.89 | 116.6 | 131.0 | 27.1 | 54.2 | 33.8 | 33.8 | 590/565 | -19/33 | 312.8 | no |  |
+| refinement 2 | 4/0.5 | 6/6 | 6/3 | 1.02 | 168.9 | 188.6 | 0.9 | 129.3 | 147.2 | 40.9 | 78.5 | 37.8 | 37.9 | 590/565 | 1/52 | 232.1 | yes |  |
+
+## Mismatch acceptance
+
+Each run holds 300 samples of the single stage at the typical corner and 27 C, in decks of 10 stages with seeds from 101 up, one seed a deck. The spacing is the mean smallest step over the sigma at each level end, and the target is 3.
+
+| run | MP1 | MN1 | MN2 | V_READ (V) | mean step (nA) | sigma low predicted/measured (nA) | sigma high predicted/measured (nA) | spacing low | spacing high | met |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 4/0.5 | 6/6 | 8/4 | 1.02 | 211.9 | 31.4/32.5 | 65.2/64.8 | 6.52 | 3.27 | yes |
 
 ## Chosen sizing by corner
 
 | corner | temperature (C) | model step (nA) | ngspice step (nA) | ratio | ngspice power (uW) | MN2 spare (mV) |
 |---|---|---|---|---|---|---|
-| typical | 0 | 124.4 | 145.7 | 0.85 | 23.3 | 164 |
-| typical | 27 | 125.9 | 144.1 | 0.87 | 23.2 | 168 |
-| typical | 85 | 122.9 | 137.4 | 0.89 | 22.9 | 184 |
-| slow | 0 | 112.2 | 126.8 | 0.88 | 16.6 | 93 |
-| slow | 27 | 112.4 | 126.4 | 0.89 | 16.8 | 101 |
-| slow | 85 | 109.3 | 121.7 | 0.90 | 17.1 | 122 |
-| fast | 0 | 140.1 | 160.9 | 0.87 | 30.6 | 223 |
-| fast | 27 | 141.5 | 159.1 | 0.89 | 30.3 | 226 |
-| fast | 85 | 137.6 | 151.8 | 0.91 | 29.6 | 239 |
+| typical | 0 | 193.0 | 222.1 | 0.87 | 29.9 | 129 |
+| typical | 27 | 184.4 | 212.0 | 0.87 | 29.6 | 140 |
+| typical | 85 | 166.8 | 188.8 | 0.88 | 28.9 | 168 |
+| slow | 0 | 208.2 | 233.1 | 0.89 | 22.2 | 57 |
+| slow | 27 | 197.4 | 220.3 | 0.90 | 22.2 | 70 |
+| slow | 85 | 167.5 | 191.8 | 0.87 | 22.2 | 102 |
+| fast | 0 | 186.6 | 212.8 | 0.88 | 38.0 | 186 |
+| fast | 27 | 180.9 | 205.0 | 0.88 | 37.4 | 196 |
+| fast | 85 | 167.0 | 186.4 | 0.90 | 36.1 | 224 |
 
 ## Benchmark
 
