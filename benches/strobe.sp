@@ -62,14 +62,21 @@ foreach index 0 1 2 3 4 5 6 7
   * the read from rest, both enables falling at 2 ns
   alter vrb$index pulse = [ $supply 0 2n 100p 100p 1u 2u ]
   alter vrep pulse = [ $supply 0 2n 100p 100p 1u 2u ]
-  tran 20p 90n 0 20p
+  tran 50p 80n 0 50p
   let midway = $supply/2
   let half_step = abs($current_19k - $current_20k)/2
   let miss = abs(-i(vbl) - $current_20k)
   meas tran t_assert when v(rep_readb)=midway fall=1
-  meas tran settled when miss=half_step cross=last from=2n to=90n
   meas tran t_strobe when v(strobe)=midway rise=1
   meas tran strobe_idle max v(strobe) from=0 to=2n
+
+  * a current still outside the half-step band at the stop has not settled, so its
+  * band is moved below zero, where the settling measure finds no crossing and fails
+  let band = half_step
+  if miss[length(miss) - 1] ge half_step
+    let band = -1
+  end
+  meas tran settled when miss=band cross=last from=2n
   let settle_ns = (settled - t_assert)*1e9
   let strobe_ns = (t_strobe - t_assert)*1e9
   let margin_pct = 100*(strobe_ns/settle_ns - 1)
@@ -78,6 +85,7 @@ foreach index 0 1 2 3 4 5 6 7
   echo "strobe_ns = $&strobe_ns"
   echo "margin_pct = $&margin_pct"
   echo "strobe_idle_v = $&strobe_idle"
+  set settle_$index = "$&settle_ns"
 
   * back to rest, with the row's own level
   alter vrb$index pulse = [ $supply $supply 0 1n 1n 1u 2u ]
@@ -86,7 +94,8 @@ foreach index 0 1 2 3 4 5 6 7
   alter rlev$index = $&level
 end
 
-* row 0 with v_read through rvread and then straight from its source, for the kick of the gate charge
+* row 0 with v_read through rvread, read in the loop, against v_read straight from its source,
+* for the kick of the gate charge
 let source_resistance = @rvread[resistance]
 set source_resistance = "$&source_resistance"
 alter vrb0 dc = 0
@@ -101,21 +110,24 @@ let current = -i(vbl)
 set current_20k = "$&current"
 alter vrb0 dc = $supply
 alter vrep dc = $supply
+
+* this read shows only the settling, so a coarser step will do
 alter vrb0 pulse = [ $supply 0 2n 100p 100p 1u 2u ]
 alter vrep pulse = [ $supply 0 2n 100p 100p 1u 2u ]
-foreach ideal 0 1
-  if $ideal > 0
-    alter rvread = 1m
-  end
-  tran 20p 90n 0 20p
-  let half_step = abs($current_19k - $current_20k)/2
-  let miss = abs(-i(vbl) - $current_20k)
-  meas tran settled when miss=half_step cross=last from=2n to=90n
-  let settle = settled
-  set settle_$ideal = "$&settle"
+alter rvread = 1m
+tran 0.1n 80n 0 0.1n
+let midway = $supply/2
+let half_step = abs($current_19k - $current_20k)/2
+let miss = abs(-i(vbl) - $current_20k)
+meas tran t_assert when v(rep_readb)=midway fall=1
+let band = half_step
+if miss[length(miss) - 1] ge half_step
+  let band = -1
 end
+meas tran settled when miss=band cross=last from=2n
+let settle_ns = (settled - t_assert)*1e9
 alter rvread = $source_resistance
-let kick_ratio = ($settle_0 - 2.05e-9)/($settle_1 - 2.05e-9)
+let kick_ratio = $settle_0/settle_ns
 echo "kick_ratio = $&kick_ratio"
 .endc
 .end

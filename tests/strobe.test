@@ -141,4 +141,11 @@ test strobe-5.1 {the deck reads the bench for the given rows at the point's mode
         [regexp -line {^\.temp 85$} $text] [regexp -line {^\.param rvread=20000$} $text] [regexp -line {^\.include /tmp/column.spice$} $text]
 } -result {1 1 1 1 1 1}
 
+test strobe-5.2 {the deck leaves out the kick runs and keeps the settling measure of every read} -body {
+    set point [lindex [strobe::points [strobe::corners $limits] {0}] 2]
+    set text [strobe::deck $root $point /tmp/column.spice /tmp/bias.spice {0 7}]
+    list [regexp -line {^foreach index 0 7$} $text] [regexp {kick_ratio|rvread = 1m} $text] \
+        [regexp -line {^\s*meas tran settled when miss=band cross=last} $text] [regexp {\n\.endc\n\.end\n?$} $text]
+} -result {1 0 1 1}
+
 cleanupTests

@@ -96,13 +96,15 @@ Three KLayout scripts in rules/, run with $PYTHON_EXE by `make rules` on every b
 | rules/wide_metal_space.py | 0.22 um beside Metal1 wider than 0.3 um and 0.24 um beside Metal2 to Metal5 wider than 0.39 um over a run above 1 um, 0.6 um where width and run pass 10 um, 5 um beside TopMetal2 wider than 5 um over a run above 50 um |
 | rules/ring_closure.py | every nBuLay pocket lies inside a closed NWell ring with its tap |
 
-| testbench | deck | figures |
-|---|---|---|
-| levels | benches/levels.sp, one DC sweep of each row's level resistor, with benches/levels.tcl | min_step_na, same_sign, read_power_uw, i_read_5k_na, i_read_20k_na (row 0) |
-| standby | benches/standby.sp, every enable deasserted, v_read at its bias and at 0 V, with benches/standby.tcl | supply_na |
-| strobe | benches/strobe.sp, each row read at 20 kOhm from rest with the replica, v_read through rvread and cvread and cbl on bl, and row 0 again with an ideal v_read | margin_pct, settle_ns, strobe_ns, strobe_idle_v, kick_ratio |
+| testbench | deck | figures | cost of one run (core-seconds) |
+|---|---|---|---|
+| levels | benches/levels.sp, one DC sweep of each row's level resistor, with benches/levels.tcl | min_step_na, same_sign, read_power_uw, i_read_5k_na, i_read_20k_na (row 0) | 2.3 |
+| standby | benches/standby.sp, every enable deasserted, v_read at its bias and at 0 V, with benches/standby.tcl | supply_na | 0.5 |
+| strobe | benches/strobe.sp, each row read at 20 kOhm from rest with the replica, v_read through rvread and cvread and cbl on bl, and row 0 again with an ideal v_read | margin_pct, settle_ns, strobe_ns, strobe_idle_v, kick_ratio | 49 |
 
-The strobe testbench measures the settling of the 20 kOhm level to half a step (half the current difference between 19 and 20 kOhm at the same corner) from the falling edge of rep_readb, and the strobe from the same edge to its rising crossing of half the supply. margin_pct is the strobe delay over the settling time, less one, and every row prints its own, so the worst row is judged. strobe_idle_v is the highest strobe voltage before assertion. kick_ratio is row 0's settling with rvread and cvread over its settling with v_read straight from its source.
+The cost is the user and system time of one ngspice run on one core, on the extracted column at the typical corner and 27 C. It was measured on 2026-12-24 by running the decks that `signoff sim signoff/read_column.toml BENCH --corner typical --at temp=27 --samples 0` wrote once more with ngspice alone under /usr/bin/time, pinned by taskset to one core. signoff runs each testbench at the nine locked points, and the levels testbench also in every mismatch sample, so these costs set the time of the spec stage and of the replica_reference_shorted fault. The document Testbench cost gives the runs and compares the strobe testbench with its former timing, which cost 149 core-seconds.
+
+The strobe testbench measures the settling of the 20 kOhm level to half a step (half the current difference between 19 and 20 kOhm at the same corner) from the falling edge of rep_readb, and the strobe from the same edge to its rising crossing of half the supply. margin_pct is the strobe delay over the settling time, less one, and every row prints its own, so the worst row is judged. strobe_idle_v is the highest strobe voltage before assertion. kick_ratio is row 0's settling with rvread and cvread over its settling with v_read straight from its source. Every read runs to 80 ns with a largest step of 50 ps. A strobe that has not risen by then fails its measure, and so does a current that is outside the half-step band at the stop, which voids the run.
 
 Faults are planted by signoff in a copy of the project, each with a patch or build script under tests/faults/ that says it is a deliberate test bug:
 

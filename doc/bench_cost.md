@@ -1,0 +1,51 @@
+# Testbench cost
+
+signoff runs the three testbenches on the extracted column (parasitics rc) at the nine locked points of corner and temperature, and the levels testbench also in every mismatch sample, 300 for the stretch rows. The replica_reference_shorted fault runs the strobe testbench again at the nine points. The cost of one run therefore sets the time of the spec stage, and CI must finish within 45 minutes on two cores.
+
+## Cost of one run
+
+| testbench | analyses | core-seconds |
+|---|---|---|
+| levels | eight DC sweeps of 16 levels | 2.3 |
+| standby | two operating points | 0.5 |
+| strobe | 18 operating points, eight reads to 80 ns with a largest step of 50 ps, one read to 80 ns at 0.1 ns | 49 |
+| strobe, former timing | 18 operating points, ten reads to 90 ns at 20 ps | 149 |
+
+Each cost is the user and system time of ngspice for one run at the typical corner and 27 C. The decks were written by `signoff sim signoff/read_column.toml BENCH --corner typical --at temp=27 --samples 0` and run once more with ngspice alone under /usr/bin/time, pinned to core 2 or 3 by taskset, on 2026-12-24. Levels is the mean of three runs (2.27 to 2.38 s) and standby of three (0.47 to 0.51 s), and the strobe testbench took 48.6 and 48.9 s. At slow and 85 C the strobe testbench took 51.1 s against 157.1 s with the former timing. Reading the netlist and the models takes 0.35 s of every run. The times follow the load of the machine, and a first run of the former strobe testbench through signoff sim took 184 s.
+
+## Strobe testbench timing
+
+Both enables fall at 2 ns and every read stops at 80 ns. The slowest strobe at the present sizing comes 53.0 ns after assertion (slow, 85 C), so the stop leaves 25 ns for a new sizing. A strobe that has not risen by the stop fails the measure t_strobe. When the current is still outside the half-step band at the stop, its band is moved below zero, so the measure settled finds no crossing and fails, also where the current had entered the band and left it again. Since the settling is the last crossing of the band and the current must be inside the band at the stop, every read shows the current staying inside the band from the settling past the strobe. signoff voids a run whose measure fails. Copies of the testbench stopped at 40 ns (before the strobe) and at 33 ns (before the settling) were run by signoff sim at typical and 27 C, and both runs were voided ("the measure t_strobe found nothing" and "the measure t_strobe, settled found nothing").
+
+The reads are taken with a largest step of 50 ps. Rows 0 and 7 were read at slow and 85 C and at fast and 0 C, and row 7 at typical and 27 C, with largest steps from 20 to 100 ps. At 100 ps the replica's node B crossed half the supply 11 ps late (typical, 27 C) and the strobe came up to 22 ps late, which moved the margin by up to 0.06 points, while 50 ps kept every figure within 5 ps of the former timing.
+
+Row 0 read through rvread is the first read of the kick study, so kick_ratio takes row 0's settling from the row loop, and only the read with v_read straight from its source is added. That read needs only the settling, so it is taken at a step of 0.1 ns, and kick_ratio stays within 0.0001 of the former figure (table below).
+
+## Comparison with the former timing
+
+Both testbenches were run on 2026-12-24 by `signoff sim signoff/read_column.toml strobe --corner typical,slow,fast --at temp=0,27,85 --samples 0` on the extracted column, the former one from a copy of its deck in build/. The changes are new minus former, over the eight rows of each point.
+
+| point | least margin, former (%) | least margin, new (%) | margin change (points) | settling change (ps) | strobe change (ps) | kick_ratio, former | kick_ratio, new |
+|---|---|---|---|---|---|---|---|
+| typical, 0 C | 22.97 | 22.99 | +0.011 to +0.016 | -3.7 to -2.8 | -0.1 to +1.0 | 0.9735 | 0.9735 |
+| typical, 27 C | 28.19 | 28.20 | +0.012 to +0.017 | -4.2 to -3.0 | -0.3 to +0.3 | 0.9748 | 0.9748 |
+| typical, 85 C | 35.25 | 35.26 | +0.012 to +0.016 | -4.3 to -3.3 | -1.1 to -0.5 | 0.9768 | 0.9768 |
+| slow, 0 C | 53.72 | 53.73 | +0.006 to +0.018 | -4.4 to -1.8 | -2.2 to -0.6 | 0.9815 | 0.9815 |
+| slow, 27 C | 56.20 | 56.21 | +0.010 to +0.019 | -4.9 to -2.3 | -1.8 to -0.1 | 0.9825 | 0.9824 |
+| slow, 85 C | 60.37 | 60.38 | +0.012 to +0.020 | -4.2 to -2.8 | -0.9 to +0.1 | 0.9832 | 0.9832 |
+| fast, 0 C | 12.05 | 12.06 | +0.012 to +0.016 | -4.7 to -3.4 | -0.4 to +0.3 | 0.9662 | 0.9662 |
+| fast, 27 C | 15.22 | 15.23 | +0.014 to +0.017 | -4.3 to -3.3 | +0.2 to +0.5 | 0.9678 | 0.9679 |
+| fast, 85 C | 19.01 | 19.02 | +0.011 to +0.017 | -4.6 to -3.2 | -0.6 to +0.6 | 0.9706 | 0.9706 |
+
+The larger step puts the settling 2 to 5 ps earlier, so every margin reads 0.006 to 0.020 points higher. Row 7 is the worst row at every point with both timings, kick_ratio moved by less than 0.0001 and strobe_idle_v by less than 1 nV. Fast and 0 C, the point of least margin, reads as follows.
+
+| row | settling, former (ns) | settling, new (ns) | strobe, former (ns) | strobe, new (ns) | margin, former (%) | margin, new (%) |
+|---|---|---|---|---|---|---|
+| 0 | 31.103 | 31.100 | 35.456 | 35.457 | 14.00 | 14.01 |
+| 1 | 31.290 | 31.287 | 35.460 | 35.460 | 13.33 | 13.34 |
+| 2 | 31.292 | 31.288 | 35.461 | 35.461 | 13.32 | 13.33 |
+| 3 | 31.443 | 31.438 | 35.463 | 35.462 | 12.78 | 12.80 |
+| 4 | 31.446 | 31.442 | 35.464 | 35.463 | 12.78 | 12.79 |
+| 5 | 31.569 | 31.565 | 35.465 | 35.464 | 12.34 | 12.35 |
+| 6 | 31.580 | 31.576 | 35.466 | 35.465 | 12.30 | 12.32 |
+| 7 | 31.651 | 31.647 | 35.465 | 35.465 | 12.05 | 12.06 |
