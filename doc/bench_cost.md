@@ -49,3 +49,9 @@ The larger step puts the settling 2 to 5 ps earlier, so every margin reads 0.006
 | 5 | 31.569 | 31.565 | 35.465 | 35.464 | 12.34 | 12.35 |
 | 6 | 31.580 | 31.576 | 35.466 | 35.465 | 12.30 | 12.32 |
 | 7 | 31.651 | 31.647 | 35.465 | 35.465 | 12.05 | 12.06 |
+
+## Levels testbench
+
+The levels testbench is left as it is. Of its 2.3 s, 0.35 s is the reading of the netlist and about 0.24 s goes to each row's sweep of 16 levels, and every level is needed for min_step_na. At 300 mismatch samples its runs take about 11.5 core-minutes.
+
+The kit's KLU solver (`.options klu` in the deck) was tried on 2026-12-24. It cut one levels run to 1.30 s from 2.24 s and one strobe run to 31.7 s from 48.6 s, with the same printed figures at typical and 27 C. A copy of the levels testbench with KLU was then run by `signoff sim` at the nine locked points, each with 40 mismatch samples (369 runs), beside the present testbench. In 42 runs min_step_na differed, in four of them by more than 0.01 nA and at most by 10.9 nA (fast, 27 C, sample 2, where the KLU run read row 3 with steps of 147, 168 and 143 nA against 154, 159 and 162 nA). KLU is therefore not used in any testbench, as the kit's ngspice start-up file also warns that it does not yet work for every simulation.
