@@ -50,6 +50,8 @@ The larger step puts the settling 2 to 5 ps earlier, so every margin reads 0.006
 | 6 | 31.580 | 31.576 | 35.466 | 35.465 | 12.30 | 12.32 |
 | 7 | 31.651 | 31.647 | 35.465 | 35.465 | 12.05 | 12.06 |
 
+With the new timing, `signoff run signoff/read_column.toml --only faults` on 2026-12-24 still caught replica_reference_shorted, whose least strobe margin was -36.96 % at fast and 0 C, while the clean copy met strobe_margin with 12.06 % at the same point.
+
 ## Levels testbench
 
 The levels testbench is left as it is. Of its 2.3 s, 0.35 s is the reading of the netlist and about 0.24 s goes to each row's sweep of 16 levels, and every level is needed for min_step_na. At 300 mismatch samples its runs take about 11.5 core-minutes.
