@@ -14,7 +14,7 @@ The replica is a read stage with its own row driver on rep_readb, whose resistan
 |---|---|---|
 | vdd_read | supply | read supply, 1.2 V +/- 5 % |
 | vss | ground | |
-| v_read | analog input | MN1 gate bias of every row (0.9 V at the present sizing), fed from its bias source through 20 kOhm (rvread) with 0.5 pF from the pin to vss (cvread) |
+| v_read | analog input | MN1 gate bias of every row (1.02 V at the present sizing), fed from its bias source through 20 kOhm (rvread) with 0.5 pF from the pin to vss (cvread) |
 | v_readb0 to v_readb7 | input | row enables, active low |
 | rep_readb | input | replica enable, active low, asserted together with the row enable |
 | mem_a0 to mem_a7, mem_b0 to mem_b7 | analog | the two pins of each row's stored resistance |
@@ -24,7 +24,7 @@ The replica is a read stage with its own row driver on rep_readb, whose resistan
 
 The source of v_read and the bitline load are parameters of every corner of the specification. The DC testbenches draw no current through rvread and leave both out.
 
-The sizing in design/sizing.tcl is written by `pausense size` (MP1 4/0.5 um, MN1 8/6 um, MN2 8/6 um, V_READ 0.9 V, clear device 1/0.45 um, compensation device 3.04/6 um), and doc/sizing.md gives the candidates that it weighed.
+The sizing in design/sizing.tcl is written by `pausense size` (MP1 4/0.5 um, MN1 6/6 um, MN2 8/4 um, V_READ 1.02 V, clear device 1/0.45 um, compensation device 2.28/6 um), and doc/sizing.md gives the corrections, batches, refinement and mismatch run of the search that chose it.
 
 ## pausense
 
@@ -33,7 +33,7 @@ pausense is the sizing tool, a Tcl program run as `bin/pausense COMMAND`. It rea
 | command | what it does | writes |
 |---|---|---|
 | pausense fit | ngspice DC sweeps of single sg13_hv_nmos and sg13_hv_pmos devices at every corner and temperature, fitted to the square law with channel-length modulation, body effect and a slope factor for V_DSAT, and the Pelgrom coefficients from 40 fixed-seed mismatch samples | model/params.tcl |
-| pausense size | square-law sweep of MP1's width, MN1's and MN2's width and length and V_READ under the constraints below, then ngspice runs of the best five candidates at every corner and temperature | design/sizing.tcl, doc/sizing.md |
+| pausense size | square-law sweep of MP1's width, MN1's and MN2's width and length and V_READ under the constraints below, then batches of candidates, a refinement and a mismatch acceptance in ngspice | design/sizing.tcl, doc/sizing.md |
 | pausense trends | the two sizing sweeps of the reference document, by the equations and in ngspice, with the termination and with an ideal clamp | doc/trends.md |
 | pausense strobe | layout and extraction (signoff extract, with wire resistance) of the column at a count of replica load devices and chain stages, then benches/strobe.sp on the extracted column at every corner and temperature and at the two crossings of transistors against the rppd, and the same with the rppd shorted | design/sizing.tcl (rep_loads, chain_stages), doc/strobe.md |
 | pausense netlist | the schematics of every cell from design/sizing.tcl, or from another sizing into another folder, in SPICE and in the CDL that the kit's KLayout LVS deck reads | cells/*.spice, cells/*.cdl |
@@ -50,7 +50,11 @@ pausense is the sizing tool, a Tcl program run as `bin/pausense COMMAND`. It rea
 | area | 400 | bounding box of the read stage, um2 |
 | trim | 0.05 | V_READ trim span, V |
 
-A point of the sweep must hold at every corner and temperature: the read power within the budget, MN1 saturated with 50 mV to spare, node B at the highest level 100 mV above MN2's threshold, MN2 linear with 50 mV to spare, and the stage drawable within the area. Points are ranked by the smallest step at the worst corner and temperature, taken over V_READ and V_READ plus and minus the trim span, and area breaks ties. The predicted mismatch spacing at the typical corner must reach its target. In the ngspice runs MN1's saturation and MN2's linear region are judged from the kit model's own V_DSAT. The compensation device is sized at MN1's length and 0.38 times MN1's width (doc/design_review.rst, kickback study). Every ngspice run has its own folder under build/pausense/ and one thread, runs are spread over the cores (PAUSENSE_JOBS caps them), and progress is printed as runs done of runs planned.
+A point of the sweep must hold at every corner and temperature: the read power within the budget, MN1 saturated with 50 mV to spare, node B at the highest level 100 mV above MN2's threshold, MN2 linear with 50 mV to spare, and the stage drawable within the area. Points are ranked by the smallest step at the worst corner and temperature, taken over V_READ and V_READ plus and minus the trim span, and area breaks ties. The predicted mismatch spacing at the typical corner must reach the target plus two standard errors of a 300-sample sigma (3.245 for a target of 3). In the ngspice runs MN1's saturation and MN2's linear region are judged from the kit model's own V_DSAT. The compensation device is sized at MN1's length and 0.38 times MN1's width (doc/design_review.rst, kickback study).
+
+Every point of the sweep keeps its numbers, and the constraints are applied afterwards, so that corrections filter the same points again. The search is bounded by 856 stage runs (one stage at one corner and temperature over every level), a three-hundredth of the brute-force grid of the benchmark, and a candidate costs 27 of them (nine points at V_READ and V_READ plus and minus the trim span). The first batch is simulated with the model as fitted. From its candidates pausense fits the least offsets of MN1's and MN2's spare (the kit's V_DSAT against the model's), the greatest ratio of read power and the least ratio of the typical step (ngspice over model), and filters and ranks again. A batch holds at most five candidates, one of each MN1 and MN2 geometry. Batches go on while the best ngspice objective grows by more than 1 % and the count allows, and the best is then refined at V_READ plus and minus 10 and 20 mV and one step of MN2's width, length or both either way. The best candidate that holds is kept only if 300 fixed-seed mismatch samples of the single stage at typical and 27 C reach the spacing target at both level ends. A failed run makes its ratio of measured to predicted sigma a fifth correction, and after two failed runs the search stops with a message that names the spacing row. These mismatch runs are counted apart from the stage runs.
+
+Every ngspice run has its own folder under build/pausense/ and one thread, runs are spread over the cores (PAUSENSE_JOBS caps them), and progress is printed as runs done of runs planned.
 
 pausense strobe keeps a count of load devices and chain stages only when the margin (strobe delay over the settling time of the 20 kOhm level to half a step, less one) is at least 10 % at every corner, temperature and crossing, and when the margin with the rppd shorted falls below 10 % at some locked corner, which a replica that follows the resistance must show. The walk starts from the sizing in place and moves the load by one device at a time, then tries one device fewer with more chain stages, and keeps the candidate whose strobe is earliest at its slowest point. The corners and the v_read source and bitline load come from the locked limits, signoff/read_column.limits.toml.
 
@@ -119,16 +123,16 @@ Faults are planted by signoff in a copy of the project, each with a patch or bui
 
 The figure scripts, the rule scripts, pausense and the port check of body_tap have tcltest tests in tests/, run by `tclsh tests/all.tcl`.
 
-Figures of `signoff run signoff/read_column.toml` on the extracted column, 2026-12-24, at the sizing of design/sizing.tcl (11 replica load devices, one chain stage):
+Figures of `signoff run signoff/read_column.toml`, run in the project's root on 2026-12-24 on the extracted column at the sizing of design/sizing.tcl (MN1 6/6, MN2 8/4, V_READ 1.02 V, 5 replica load devices, four chain stages):
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| min_step | at least 40 nA | 120.1 nA | slow, 85 C |
+| min_step | at least 40 nA | 181.4 nA | fast, 85 C |
 | step_sign | 1 | 1 | every corner and temperature |
 | step_sign_mc | 1 | 1 | 40 samples |
-| read_power | at most 40 uW | 30.6 uW | fast, 0 C |
-| standby_current | at most 100 nA | 0.37 nA | fast, 85 C |
-| strobe_margin | at least 10 % | 12.0 % | fast, 0 C |
-| stage_area (stretch) | at most 400 um2 | 312.8 um2 | read_stage bounding box |
+| read_power | at most 40 uW | 38.0 uW | fast, 0 C |
+| standby_current | at most 100 nA | 0.43 nA | fast, 85 C |
+| strobe_margin | at least 10 % | 11.9 % | fast, 0 C |
+| stage_area (stretch) | at most 400 um2 | 284.8 um2 | read_stage bounding box |
 
-The mismatch spacing is 4.31 sigma of the 5 kOhm current (mean smallest step 140.4 nA over a sigma of 32.6 nA, 40 samples at typical) and 3.06 sigma of the 20 kOhm current (sigma 45.8 nA), against the stretch target of 3. The read_pattern row and the trim_gain and body_gain stretch rows wait for their testbenches and are listed in signoff/pending.
+Over 300 mismatch samples at typical the mean smallest step is 205.0 nA, the sigma 37.5 nA at 5 kOhm and 72.1 nA at 20 kOhm, so the spacing is 5.47 sigma at 5 kOhm and 2.84 sigma at 20 kOhm, against the stretch target of 3. The 20 kOhm end misses it and is listed in signoff/pending. The sizing's own acceptance run of the single stage (300 samples) gave 3.27 sigma there, and a further run of 1500 single-stage samples gave 3.08 sigma (212.0 nA over 68.9 nA), so the column's step, 3 % lower after extraction, and the noise of a 300-sample sigma (4.1 %) together take it under the target. The read_pattern row and the trim_gain and body_gain stretch rows wait for their testbenches and are listed in signoff/pending. The strobe_margin_mc stretch row waits for its testbench too, and signoff prints it as not measured. The locked list of pending rows has no row for it, so it cannot be listed there.
