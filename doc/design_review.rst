@@ -277,7 +277,7 @@ The row driver was replaced by a clear device from node B to vss, gated by the r
      - A 300-sample acceptance decides a binding constraint by seed luck. The walked candidates sat at predicted spacings of 3.05 to 3.18, a 300-sample sigma has a relative error of 4.1 %, so a candidate at a true 3.05 fails about one time in three, and trying the next best had no bound.
      - moderate
      - The sweep filters the predicted spacing at the target plus two standard errors (3.245 for 3). A failed mismatch run makes its ratio of measured to predicted sigma a fifth correction, and at most two runs are made before the search stops with a message that names the spacing row.
-     - Tests search-5.3 (the floor), search-7.1 to search-7.5 (the acceptance at and just past the target at either end), search-8.6 (every candidate fails its mismatch run) and search-8.7 (a correction that leaves no candidate). In the run of `bin/pausense size` of 2026-12-24 the chosen sizing met the target in its first mismatch run, at 6.52 sigma at 5 kOhm and 3.27 sigma at 20 kOhm, with measured sigmas of 32.5 and 64.8 nA against 31.4 and 65.2 nA predicted.
+     - Tests search-5.3 (the floor), search-7.1 to search-7.5 (the acceptance at and just past the target at either end), search-8.6 (every candidate fails its mismatch run) and search-8.7 (a correction that leaves no candidate). In the run of `bin/pausense size` of 2026-12-24 the chosen sizing met the target in its first mismatch run, at 6.52 sigma at 5 kOhm and 3.27 sigma at 20 kOhm, with measured sigmas of 32.5 and 64.8 nA against 31.4 and 65.2 nA predicted. A further run of 1500 single-stage samples gave 35.4 and 68.9 nA, so 3.08 sigma at 20 kOhm. On the extracted column the signoff run of 2026-12-24 gave 2.84 sigma at 20 kOhm over 300 samples (a mean step of 205.0 nA over 72.1 nA), under the stretch target, and the miss is listed in signoff/pending.
 
 Kickback study
 ~~~~~~~~~~~~~~
