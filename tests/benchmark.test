@@ -199,4 +199,44 @@ test benchmark-7.3 {a missing report fails} -body {
     bench::write_section [file join $scratch none.md] "## Benchmark\n"
 } -returnCodes error -match glob -result {none.md is missing at *, so run pausense size first}
 
+test benchmark-8.1 {the bound is a three-hundredth of the grid, rounded down} -body {
+    list [bench::bound 256932] [bench::bound 300] [bench::bound 299]
+} -result {856 1 0}
+
+test benchmark-8.2 {an equal objective at the bound reaches the grid} -body {
+    bench::reaches 141.8e-9 141.8e-9 856 256932
+} -result 1
+
+test benchmark-8.3 {one stage run past the bound does not} -body {
+    bench::reaches 152.9e-9 141.8e-9 857 256932
+} -result 0
+
+test benchmark-8.4 {an objective just under the grid's does not, in both orders of the two} -body {
+    list [bench::reaches 141.7e-9 141.8e-9 810 256932] [bench::reaches 141.8e-9 141.7e-9 810 256932]
+} -result {0 1}
+
+test benchmark-8.5 {a garbled figure fails} -body {
+    bench::reaches 152.9e-9 abc 810 256932
+} -returnCodes error -result {benchmark figure "abc" is not a number}
+
+proc benchmark_result {objective runs} {
+    dict create best [dict create sizing {mp1_w 4 mp1_l 0.5 mn1_w 8 mn1_l 6 mn2_w 4 mn2_l 2} \
+            vread 0.95 area 248.4 objective $objective] \
+        stage_runs $runs processes 9 budget 856 tried 23 feasible 100 batches 3 refinements 2 mismatch 1 \
+        sizings 2196 vreads {0.6 0.65 1.2}
+}
+
+test benchmark-8.6 {the section states the bound and the verdict} -body {
+    set spec {trim 0.05 area_um2 400 budget_uw 40}
+    set text [bench::section $spec [benchmark_result 152.9e-9 810] [benchmark_result 141.8e-9 256932] 4.0 20.0 command]
+    list [regexp {reaches the grid's best objective within a three-hundredth of its stage runs \(856\)\.} $text] \
+        [regexp {1\.078 times that of the grid} $text]
+} -result {1 1}
+
+test benchmark-8.7 {and says when pausense size falls short} -body {
+    set spec {trim 0.05 area_um2 400 budget_uw 40}
+    set text [bench::section $spec [benchmark_result 118.9e-9 810] [benchmark_result 141.8e-9 256932] 4.0 20.0 command]
+    regexp {does not reach the grid's best objective within a three-hundredth of its stage runs \(856\), and the benchmark stays listed as unmet} $text
+} -result 1
+
 cleanupTests

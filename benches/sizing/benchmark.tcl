@@ -270,6 +270,20 @@ proc bench::row {label result minutes} {
         | [format %g [dict get $best vread]] | [format %.1f [dict get $best area]] |\n"
 }
 
+# the most stage runs that pausense size may take, a three-hundredth of the grid's
+proc bench::bound {grid_runs} {
+    return [expr {$grid_runs / 300}]
+}
+
+proc bench::reaches {size_objective grid_objective size_runs grid_runs} {
+    foreach value [list $size_objective $grid_objective $size_runs $grid_runs] {
+        if {![string is double -strict $value]} {
+            error "benchmark figure \"$value\" is not a number"
+        }
+    }
+    return [expr {$size_objective >= $grid_objective && $size_runs <= [bound $grid_runs]}]
+}
+
 proc bench::section {spec size grid size_minutes grid_minutes command} {
     variable mp1_widths
     variable mn1_widths
@@ -303,11 +317,11 @@ proc bench::section {spec size grid size_minutes grid_minutes command} {
 
     append text "pausense size simulated [dict get $size tried] candidates in [dict get $size batches] batches and [dict get $size refinements] refinements, out of [dict get $size feasible] sweep points that met every corrected square-law constraint, and made [dict get $size mismatch] mismatch runs of $size::mismatch_samples samples. [dict get $grid feasible] points of the grid held in ngspice. "
     append text "The best objective of pausense size is [format %.3f $objectives] times that of the grid, found with [format %.0f $runs] times fewer stage runs. "
-    set bound [expr {[dict get $grid stage_runs] / 300.0}]
-    if {$objectives >= 1.0 && [dict get $size stage_runs] <= $bound} {
-        append text "pausense size therefore reaches the grid's best objective within a three-hundredth of its stage runs ([format %.0f floor($bound)]). "
+    set bound [bound [dict get $grid stage_runs]]
+    if {[reaches [dict get $size best objective] [dict get $grid best objective] [dict get $size stage_runs] [dict get $grid stage_runs]]} {
+        append text "pausense size therefore reaches the grid's best objective within a three-hundredth of its stage runs ($bound). "
     } else {
-        append text "pausense size therefore does not reach the grid's best objective within a three-hundredth of its stage runs ([format %.0f floor($bound)]), and the benchmark stays listed as unmet. "
+        append text "pausense size therefore does not reach the grid's best objective within a three-hundredth of its stage runs ($bound), and the benchmark stays listed as unmet. "
     }
     append text "The sweep of pausense size steps more finely than the grid, so its objective can exceed the grid's. "
     append text "These figures come from the run of [clock format [clock seconds] -format %Y-%m-%d -gmt 1], `$command`, whose run folders are build/benchmark/size and build/benchmark/grid.\n"
