@@ -101,11 +101,11 @@ Each run holds 300 samples of the single stage at the typical corner and 27 C, i
 
 The sizing search was compared with a brute-force search in ngspice over the same space. Both ran on spec/benchmark.tcl, which equals spec/read_path.tcl except that the mismatch spacing target is 0.001 sigma. A mismatch run at every grid point is beyond reach, so neither search applied the mismatch constraint, and the benchmark's sizing can differ from the chosen sizing above.
 
-pausense size ran as described under Method, with its sweep over the full grid and its ngspice checks of five candidates at a time. The brute-force grid holds MP1 widths of 0.5, 1, 2, 4 um at 0.5 um, MN1 widths of 1, 2, 4, 8, 12 um and lengths of 0.5, 1, 2, 4, 6 um, and MN2 widths of 0.5, 1, 2, 4, 8 um and lengths of 0.5, 1, 2, 4, 8 um. V_READ runs from 0.6 to 1.2 V in steps of the trim span (0.05 V), so both neighbours of every inner V_READ are grid points and the two ends serve only as neighbours. Of these sizings 2196 can be drawn within 400 um2, and each of them was simulated at every V_READ, corner and temperature, 10 stages a deck. A grid point holds when it meets the ngspice constraints of size::judge at its V_READ at every corner and temperature (the same sign of every step, the read power at the lowest level within 40 uW, MN1 saturated and MN2 linear with 50 and 50 mV to spare from the kit model's V_DSAT). Its objective is the worst step over every corner and temperature at V_READ and V_READ plus and minus 0.05 V, as in size::judge, and area breaks ties. The square-law constraint on node B against MN2's threshold has no ngspice counterpart in size::judge, so the grid does not apply it. A stage run is one stage simulated at one corner and temperature over every level, and both searches count them alike.
+pausense size ran as described under Method, with its sweep over the full grid, its batches and refinement in ngspice within its count of 856 stage runs, and its mismatch run, which the grid has no counterpart of and which is counted apart. The brute-force grid holds MP1 widths of 0.5, 1, 2, 4 um at 0.5 um, MN1 widths of 1, 2, 4, 8, 12 um and lengths of 0.5, 1, 2, 4, 6 um, and MN2 widths of 0.5, 1, 2, 4, 8 um and lengths of 0.5, 1, 2, 4, 8 um. V_READ runs from 0.6 to 1.2 V in steps of the trim span (0.05 V), so both neighbours of every inner V_READ are grid points and the two ends serve only as neighbours. Of these sizings 2196 can be drawn within 400 um2, and each of them was simulated at every V_READ, corner and temperature, 10 stages a deck. A grid point holds when it meets the ngspice constraints of size::judge at its V_READ at every corner and temperature (the same sign of every step, the read power at the lowest level within 40 uW, MN1 saturated and MN2 linear with 50 and 50 mV to spare from the kit model's V_DSAT). Its objective is the worst step over every corner and temperature at V_READ and V_READ plus and minus 0.05 V, as in size::judge, and area breaks ties. The square-law constraint on node B against MN2's threshold has no ngspice counterpart in size::judge, so the grid does not apply it. A stage run is one stage simulated at one corner and temperature over every level, and both searches count them alike.
 
 | search | stage runs | ngspice processes | wall time (min) | best objective (nA) | MP1 | MN1 | MN2 | V_READ (V) | area (um2) |
 |---|---|---|---|---|---|---|---|---|---|
-| pausense size | 135 | 9 | 2.7  | 118.9 | 4/0.5 | 6/6 | 8/3  | 1 | 270.8 |
-| brute-force grid | 256932 | 25695 | 26.0  | 141.8 | 4/0.5 | 8/6 | 4/2  | 0.95 | 248.4 |
+| pausense size | 810 | 45 | 2.5  | 152.9 | 4/0.5 | 6/4 | 6/3  | 0.95 | 208.1 |
+| brute-force grid | 256932 | 25695 | 30.3  | 141.8 | 4/0.5 | 8/6 | 4/2  | 0.95 | 248.4 |
 
-pausense size simulated 5 candidates out of 139130 sweep points that met every square-law constraint, and 8845 points of the grid held in ngspice. The best objective of pausense size is 0.838 times that of the grid, found with 1903 times fewer stage runs. The sweep of pausense size steps more finely than the grid, so its objective can exceed the grid's. These figures come from the run of 2026-12-24, `PAUSENSE_JOBS=6 tclsh benches/sizing/benchmark.tcl`, whose run folders are build/benchmark/size and build/benchmark/grid.
+pausense size simulated 30 candidates in 3 batches and 2 refinements, out of 182310 sweep points that met every corrected square-law constraint, and made 1 mismatch runs of 300 samples. 8845 points of the grid held in ngspice. The best objective of pausense size is 1.078 times that of the grid, found with 317 times fewer stage runs. pausense size therefore reaches the grid's best objective within a three-hundredth of its stage runs (856). The sweep of pausense size steps more finely than the grid, so its objective can exceed the grid's. These figures come from the run of 2026-12-24, `PAUSENSE_JOBS=5 tclsh benches/sizing/benchmark.tcl`, whose run folders are build/benchmark/size and build/benchmark/grid.
