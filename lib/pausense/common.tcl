@@ -1,4 +1,12 @@
-namespace eval pausense {}
+namespace eval pausense {
+    # progress lines of a log at most this often, ms
+    variable interval 5000
+    variable terminal [expr {![catch {fconfigure stderr -mode}]}]
+    variable line ""
+    variable shown ""
+    variable last 0
+    variable pending ""
+}
 
 # generated files go to a temporary name first, and their first line names the command
 proc pausense::write_file {path first_line text} {
@@ -19,4 +27,58 @@ proc pausense::relative {root path} {
         return [string range $path [string length $root/] end]
     }
     return $path
+}
+
+# progress: rewritten in place on a terminal, else whole lines at most every interval,
+# with a timer that prints a line left waiting while the event loop runs
+proc pausense::progress {text {final 0}} {
+    variable terminal
+    variable interval
+    variable line
+    variable last
+    variable pending
+    set line $text
+    set wait [expr {$terminal ? 200 : $interval}]
+    set now [clock milliseconds]
+    if {$final || $now - $last >= $wait} {
+        show
+    } elseif {$pending eq ""} {
+        set pending [after [expr {$wait - ($now - $last)}] pausense::show]
+    }
+}
+
+proc pausense::show {} {
+    variable terminal
+    variable line
+    variable shown
+    variable last
+    variable pending
+    after cancel $pending
+    set pending ""
+    if {$line ne "" && $line ne $shown} {
+        if {$terminal} {
+            puts -nonewline stderr "\r$line"
+            flush stderr
+        } else {
+            puts stderr $line
+        }
+        set shown $line
+    }
+    set last [clock milliseconds]
+}
+
+# the end of one count: its last figures are printed, and a terminal line is closed
+proc pausense::progress_end {} {
+    variable terminal
+    variable line
+    variable shown
+    if {$line eq ""} {
+        return
+    }
+    show
+    if {$terminal} {
+        puts stderr ""
+    }
+    set line ""
+    set shown ""
 }

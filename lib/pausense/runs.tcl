@@ -8,17 +8,21 @@ namespace eval runs {
     variable label ""
 }
 
+# the cores this process may use; nproc obeys OMP_NUM_THREADS and OMP_THREAD_LIMIT, which
+# the Makefile sets to 1 for ngspice, so both are removed from its environment
 proc runs::cores {} {
     global env
-    if {[info exists env(PAUSENSE_JOBS)]} {
-        set count $env(PAUSENSE_JOBS)
-        if {![string is integer -strict $count] || $count < 1} {
-            error "PAUSENSE_JOBS is '$count', not a count of cores"
-        }
-        return $count
+    if {[catch {exec env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc} count] \
+            || ![string is integer -strict $count] || $count < 1} {
+        error "cannot count the cores with nproc: $count"
     }
-    set count 2
-    catch {set count [exec nproc]}
+    if {[info exists env(PAUSENSE_JOBS)]} {
+        set jobs $env(PAUSENSE_JOBS)
+        if {![string is integer -strict $jobs] || $jobs < 1} {
+            error "PAUSENSE_JOBS is '$jobs', not a count of cores"
+        }
+        set count [expr {min($jobs, $count)}]
+    }
     return $count
 }
 
@@ -78,7 +82,7 @@ proc runs::run {jobs {label runs}} {
         }
         vwait runs::running
     }
-    puts stderr ""
+    pausense::progress_end
     if {[llength $failures] > 0} {
         error "[llength $failures] of $planned ngspice runs failed, first in [lindex $failures 0]"
     }
@@ -116,8 +120,7 @@ proc runs::finish {channel log folder} {
         lappend failures $folder
     }
     incr done
-    puts -nonewline stderr "\r$label: $done of $planned runs done"
-    flush stderr
+    pausense::progress "$label: $done of $planned runs done" [expr {$done == $planned}]
     incr running -1
 }
 

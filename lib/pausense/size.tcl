@@ -33,26 +33,39 @@ namespace eval size {
     variable clear_l 0.45
 }
 
-# the sweep in slices, one tclsh a core; returns the points and the counts left out
+# the sweep in slices, one tclsh a core; returns the points and the counts left out.
+# Every slice prints its points done on its pipe, and the counts are summed here.
 proc size::sweep {root spec_path folder} {
-    set slices [runs::cores]
+    variable slices
+    variable running_slices
+    set count [runs::cores]
     file delete -force $folder
     file mkdir $folder
     set script [file join $root lib pausense sweep.tcl]
-    set pending {}
-    for {set slice 0} {$slice < $slices} {incr slice} {
+    set planned [sweep::planned]
+    set slices [dict create]
+    set order {}
+    for {set slice 0} {$slice < $count} {incr slice} {
         set out [file join $folder slice$slice.txt]
-        set channel [open "|[list [info nameofexecutable] $script $root $spec_path $slice $slices $out] 2>@1" r]
-        lappend pending $channel $out
+        set channel [open "|[list [info nameofexecutable] $script $root $spec_path $slice $count $out] 2>@1" r]
+        fconfigure $channel -blocking 0
+        dict set slices $channel [dict create out $out done 0 message "" failed 0]
+        fileevent $channel readable [list size::slice_output $channel $planned]
+        lappend order $channel
     }
+    set running_slices $count
+    while {$running_slices > 0} {
+        vwait size::running_slices
+    }
+    pausense::progress_end
+
     set points {}
     set undrawable 0
     set unsolved 0
-    set done 0
-    foreach {channel out} $pending {
-        set message [read $channel]
-        if {[catch {close $channel}] || ![file readable $out]} {
-            error "sweep slice failed: [string trim $message]"
+    foreach channel $order {
+        set out [dict get $slices $channel out]
+        if {[dict get $slices $channel failed] || ![file readable $out]} {
+            error "sweep slice failed: [string trim [dict get $slices $channel message]]"
         }
         set data [open $out]
         set counted 0
@@ -70,11 +83,31 @@ proc size::sweep {root spec_path folder} {
         if {!$counted} {
             error "sweep slice $out has no count of the points left out"
         }
-        incr done
-        puts -nonewline stderr "\rsweep: $done of $slices slices done"
     }
-    puts stderr ""
     return [list $points [dict create undrawable $undrawable unsolved $unsolved]]
+}
+
+# lines of one slice: "progress DONE PLANNED", anything else is kept for the message
+proc size::slice_output {channel planned} {
+    variable slices
+    variable running_slices
+    while {[gets $channel line] >= 0} {
+        if {[regexp {^progress (\d+) \d+$} $line -> done]} {
+            dict set slices $channel done $done
+        } else {
+            dict set slices $channel message "[dict get $slices $channel message]$line\n"
+        }
+    }
+    set total 0
+    dict for {other entry} $slices {
+        incr total [dict get $entry done]
+    }
+    pausense::progress "sweep: $total of $planned points done" [expr {$total == $planned}]
+    if {[eof $channel]} {
+        fconfigure $channel -blocking 1
+        dict set slices $channel failed [catch {close $channel}]
+        incr running_slices -1
+    }
 }
 
 proc size::key {sizing} {
@@ -362,11 +395,14 @@ proc size::constraint {name spec} {
 
 # the points that meet every constraint, ranked by objective and then by area, as
 # {objective area index}; and the count of points that fail each constraint
-proc size::filter {points spec corrections} {
+proc size::filter {points spec corrections {label ""}} {
     set kept {}
     set removed [dict create sign 0 power 0 mn1 0 mn2 0 height 0]
     set index 0
     foreach line $points {
+        if {$label ne "" && $index % 1000 == 0} {
+            pausense::progress "$label: $index of [llength $points] points checked"
+        }
         set point [point $line]
         set failed [failures $point $spec $corrections]
         foreach name $failed {
@@ -376,6 +412,10 @@ proc size::filter {points spec corrections} {
             lappend kept [list [dict get $point objective] [dict get $point area] $index]
         }
         incr index
+    }
+    if {$label ne ""} {
+        pausense::progress "$label: $index of [llength $points] points checked"
+        pausense::progress_end
     }
     set ranked [lsort -real -decreasing -index 0 [lsort -real -increasing -index 1 $kept]]
     return [list $ranked $removed]
@@ -408,14 +448,16 @@ proc size::corrected_spacing {step sigma_low sigma_high corrections} {
 
 # the next batch: down the ranking, one point of each MN1 and MN2 geometry not yet taken,
 # whose predicted spacing reaches the floor; walks at most walk_limit points
-proc size::walk {devices spec points ranked corrections taken count cache_name} {
+proc size::walk {devices spec points ranked corrections taken count cache_name {label walk}} {
     variable walk_limit
     upvar 1 $cache_name cache
     set floor [spacing_floor $spec]
     set picks {}
     set walked 0
     set rejected 0
+    set bound [expr {min($walk_limit, [llength $ranked])}]
     foreach entry $ranked {
+        pausense::progress "$label: $walked of at most $bound points walked, [llength $picks] of $count picked"
         if {[llength $picks] >= $count || $walked >= $walk_limit} {
             break
         }
@@ -438,6 +480,8 @@ proc size::walk {devices spec points ranked corrections taken count cache_name} 
         lappend picks $point
         lappend taken $geometry
     }
+    pausense::progress "$label: $walked of at most $bound points walked, [llength $picks] of $count picked"
+    pausense::progress_end
     return [list $picks $walked $rejected $taken]
 }
 
@@ -727,14 +771,14 @@ proc size::batches {root devices spec points folder state_name} {
             break
         }
         set corrections [dict get $state corrections]
-        lassign [filter $points $spec $corrections] ranked removed
+        set number [expr {[llength [dict get $state batches]] + 1}]
+        lassign [filter $points $spec $corrections "filter for batch $number"] ranked removed
         set cache [dict get $state cache]
-        lassign [walk $devices $spec $points $ranked $corrections [dict get $state taken] $count cache] \
-            picks walked rejected taken
+        lassign [walk $devices $spec $points $ranked $corrections [dict get $state taken] $count cache \
+            "walk for batch $number"] picks walked rejected taken
         dict set state cache $cache
         dict set state taken $taken
         dict incr state walked $walked
-        set number [expr {[llength [dict get $state batches]] + 1}]
         dict set removed spacing $rejected
         dict set state removed $removed
         dict set state feasible [llength $ranked]
@@ -858,7 +902,12 @@ proc size::explore {root devices spec points left folder} {
         }
         if {[dict get $state tried] eq ""} {
             set removed [dict merge [dict get $state removed] $left]
-            error "no candidate to simulate: [most_removed $spec $removed $total]; $counts"
+            set walk ""
+            if {[dict get $state feasible] > 0} {
+                set walk "; [dict get $state feasible] points met every other constraint, and the walk refused\
+                    the [dict get $state walked] that it walked (at most $size::walk_limit) by the spacing"
+            }
+            error "no candidate to simulate: [most_removed $spec $removed $total]$walk; $counts"
         }
         set held 0
         foreach candidate [dict get $state tried] {

@@ -18,6 +18,9 @@ namespace eval sweep {
     variable mn1_margin 0.05
     variable mn2_margin 0.05
     variable vt2_margin 0.10
+
+    # ms of the last progress line of a slice
+    variable reported 0
 }
 
 proc sweep::vreads {} {
@@ -30,6 +33,17 @@ proc sweep::vreads {} {
         lappend result [format %.3f [expr {$vread_low + $k * $vread_step}]]
     }
     return $result
+}
+
+# points of the whole sweep, those left out included
+proc sweep::planned {} {
+    variable mp1_widths
+    variable mn1_widths
+    variable mn1_lengths
+    variable mn2_widths
+    variable mn2_lengths
+    expr {[llength $mp1_widths] * [llength $mn1_widths] * [llength $mn1_lengths] \
+        * [llength $mn2_widths] * [llength $mn2_lengths] * [llength [vreads]]}
 }
 
 # every corner and temperature of the specification, as {corner temp} pairs
@@ -170,7 +184,8 @@ proc sweep::grid {trim} {
 # worst is the least step at V_READ, objective the least over V_READ and its neighbours
 # at the trim span (no step where a neighbour does not solve), reference the step at the
 # reference corner and temperature. The last line counts the points left out.
-proc sweep::slice {root devices spec slice slices} {
+# report, if given, is called with the points done and planned of the slice.
+proc sweep::slice {root devices spec slice slices {report ""}} {
     variable mp1_widths
     variable mp1_length
     variable mn1_widths
@@ -197,6 +212,23 @@ proc sweep::slice {root devices spec slice slices} {
                 dict lappend mn2_table [list $mn2_w $mn2_l] [device::at $devices nmos $corner $temp $mn2_w $mn2_l]
             }
         }
+    }
+
+    set geometries [dict size $mn2_table]
+    set index 0
+    set planned 0
+    foreach mp1_w $mp1_widths {
+        foreach mn1_w $mn1_widths {
+            foreach mn1_l $mn1_lengths {
+                if {[incr index] % $slices == $slice} {
+                    incr planned [expr {$geometries * [llength $wanted]}]
+                }
+            }
+        }
+    }
+    set done 0
+    if {$report ne ""} {
+        {*}$report $done $planned
     }
 
     set results {}
@@ -240,20 +272,26 @@ proc sweep::slice {root devices spec slice slices} {
                         if {$vread in $wanted} {
                             incr unsolved [dict size $areas]
                         }
-                        continue
-                    }
-                    dict for {geometry area} $areas {
-                        set figures {}
-                        foreach first $firsts mn2 [dict get $mn2_table $geometry] {
-                            lassign $first entries mn1_spare vdd
-                            lassign [second_numbers $mn2 $vdd $vbl $rbl $entries] step power mn2_spare height
-                            lappend figures [list $step $power $mn1_spare $mn2_spare $height]
+                    } else {
+                        dict for {geometry area} $areas {
+                            set figures {}
+                            foreach first $firsts mn2 [dict get $mn2_table $geometry] {
+                                lassign $first entries mn1_spare vdd
+                                lassign [second_numbers $mn2 $vdd $vbl $rbl $entries] step power mn2_spare height
+                                lappend figures [list $step $power $mn1_spare $mn2_spare $height]
+                            }
+                            lassign [combine $figures] worst power mn1_spare mn2_spare height
+                            dict set worsts $geometry $vread $worst
+                            if {$vread in $wanted} {
+                                dict set lines $geometry $vread [list $worst $power $mn1_spare $mn2_spare $height \
+                                    [lindex $figures $reference 0] $area]
+                            }
                         }
-                        lassign [combine $figures] worst power mn1_spare mn2_spare height
-                        dict set worsts $geometry $vread $worst
-                        if {$vread in $wanted} {
-                            dict set lines $geometry $vread [list $worst $power $mn1_spare $mn2_spare $height \
-                                [lindex $figures $reference 0] $area]
+                    }
+                    if {$vread in $wanted} {
+                        incr done $geometries
+                        if {$report ne ""} {
+                            {*}$report $done $planned
                         }
                     }
                 }
@@ -283,6 +321,17 @@ proc sweep::slice {root devices spec slice slices} {
     return $results
 }
 
+# points done on stdout, for size::sweep, at most once a second and at the end
+proc sweep::report {done planned} {
+    variable reported
+    set now [clock milliseconds]
+    if {$done == $planned || $done == 0 || $now - $reported >= 1000} {
+        puts "progress $done $planned"
+        flush stdout
+        set reported $now
+    }
+}
+
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
     lassign $argv root spec_path slice slices out
     foreach library {common spec device model size} {
@@ -291,7 +340,7 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
     if {[catch {
         set spec [spec::load $spec_path]
         set devices [device::load [file join $root model params.tcl]]
-        set results [sweep::slice $root $devices $spec $slice $slices]
+        set results [sweep::slice $root $devices $spec $slice $slices sweep::report]
         set channel [open $out.tmp w]
         foreach result $results {
             puts $channel $result
