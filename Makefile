@@ -5,31 +5,34 @@ export OMP_NUM_THREADS := 1
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS = body_tap read_stage row_driver read_replica strobe_delay read_column
 NETLISTS = $(patsubst %,cells/%.spice,$(CELLS)) $(patsubst %,cells/%.cdl,$(CELLS)) cells/bias.spice
-LAYOUT_SOURCES = $(wildcard layout/*.tcl) layout/extblock.py design/sizing.tcl
+LAYOUT_SOURCES = $(wildcard layout/*.tcl) layout/extblock.py lib/pausense/netlist.tcl design/sizing.tcl design/replica.tcl
+
+# the specification of fit, size, trends and strobe; empty for spec/read_path.tcl
+SPEC =
 
 .PHONY: all size fit trends strobe netlist layout rules lvs-klayout signoff test unit clean
 
 all: signoff
 
-# the main job: sizing on the default specification, then netlists and layouts from it
+# the main job: sizing on the specification, then netlists and layouts from it
 size:
-	bin/pausense size
+	bin/pausense size $(SPEC)
 	$(MAKE) netlist layout
 
 fit:
-	bin/pausense fit
+	bin/pausense fit $(SPEC)
 
 trends:
-	bin/pausense trends
+	bin/pausense trends $(SPEC)
 
 # replica load and chain from the extracted column, then netlists and layouts from them
 strobe:
-	bin/pausense strobe
+	bin/pausense strobe $(SPEC)
 	$(MAKE) netlist layout
 
 netlist: $(NETLISTS)
 
-$(NETLISTS) &: lib/pausense/netlist.tcl design/sizing.tcl
+$(NETLISTS) &: lib/pausense/netlist.tcl design/sizing.tcl design/replica.tcl
 	bin/pausense netlist
 
 layout: build/gds/read_column.gds

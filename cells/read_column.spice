@@ -1,4 +1,4 @@
-* read_column, written by pausense netlist from design/sizing.tcl
+* read_column, written by pausense netlist from design/sizing.tcl and design/replica.tcl
 .subckt read_column vdd_read vss v_read v_readb0 v_readb1 v_readb2 v_readb3 v_readb4 v_readb5 v_readb6 v_readb7 mem_a0 mem_a1 mem_a2 mem_a3 mem_a4 mem_a5 mem_a6 mem_a7 mem_b0 mem_b1 mem_b2 mem_b3 mem_b4 mem_b5 mem_b6 mem_b7 bl body rep_readb strobe
 xdriver0 vss v_readb0 v_read mem_b0 row_driver
 xstage0 vdd_read vss v_readb0 v_read mem_a0 mem_b0 bl body read_stage

@@ -1,4 +1,4 @@
-* read_replica, written by pausense netlist from design/sizing.tcl
+* read_replica, written by pausense netlist from design/sizing.tcl and design/replica.tcl
 .subckt read_replica vdd_read vss v_read rep_readb body det rep_read
 xdriver vss rep_readb v_read rep_b row_driver
 xstage vdd_read vss rep_readb v_read rep_a rep_b vss body read_stage

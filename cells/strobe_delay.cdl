@@ -1,4 +1,4 @@
-* strobe_delay for the kit's KLayout LVS, written by pausense netlist from design/sizing.tcl
+* strobe_delay for the kit's KLayout LVS, written by pausense netlist from design/sizing.tcl and design/replica.tcl
 .subckt strobe_delay vdd_read vss in rep_read rep_readb out
 Mnand_p1 middle in vdd_read vdd_read sg13_hv_pmos W=1u L=0.45u
 Mnand_p2 middle rep_read vdd_read vdd_read sg13_hv_pmos W=1u L=0.45u

@@ -1,4 +1,4 @@
-* strobe_delay, written by pausense netlist from design/sizing.tcl
+* strobe_delay, written by pausense netlist from design/sizing.tcl and design/replica.tcl
 .subckt strobe_delay vdd_read vss in rep_read rep_readb out
 xnand_p1 middle in vdd_read vdd_read sg13_hv_pmos w=1u l=0.45u ng=1 m=1
 xnand_p2 middle rep_read vdd_read vdd_read sg13_hv_pmos w=1u l=0.45u ng=1 m=1

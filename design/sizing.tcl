@@ -1,4 +1,4 @@
-# written by pausense strobe from spec/read_path.tcl; do not edit
+# written by pausense size from spec/read_path.tcl; do not edit
 # widths and lengths in um, voltages in V
 
 set sizing [dict create \
@@ -8,9 +8,4 @@ set sizing [dict create \
     v_read 1.02 \
     clear_w 1 clear_l 0.45 \
     comp_w 2.28 comp_l 6 \
-    rows 8 \
-    rppd_w 0.5 rppd_l 39.11 \
-    rep_loads 5 rep_load_w 8 rep_load_l 4 \
-    det_w 1 det_l 1 \
-    logic_n_w 0.5 logic_p_w 1 logic_l 0.45 \
-    chain_stages 4]
+    rows 8]

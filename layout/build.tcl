@@ -1,6 +1,6 @@
 # magic -dnull -noconsole -rcfile <kit magicrc> layout/build.tcl, from the project's root
-# writes build/mag/*.mag and build/gds/*.gds; pausense strobe names another sizing
-# and output folder in PAUSENSE_SIZING and PAUSENSE_BUILD
+# writes build/mag/*.mag and build/gds/*.gds from design/sizing.tcl and design/replica.tcl;
+# pausense strobe names another sizing and output folder in PAUSENSE_SIZING and PAUSENSE_BUILD
 
 set root [pwd]
 set sizing_path [file join $root design sizing.tcl]
@@ -33,7 +33,10 @@ proc build {root cells sizing_path out} {
     foreach script {draw row logic body_tap read_stage row_driver read_replica strobe_delay read_column} {
         source [file join $root layout $script.tcl]
     }
-    source $sizing_path
+    foreach library {common netlist} {
+        source [file join $root lib pausense $library.tcl]
+    }
+    set sizing [netlist::read_sizing $sizing_path [file join $root design replica.tcl]]
 
     # start from empty cells, since load would read an earlier build back in
     file delete -force [file join $out mag]

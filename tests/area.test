@@ -18,7 +18,7 @@ proc built_area {cell} {
 }
 
 test area-1.1 {the area model against the built read stage} -body {
-    set sizing [netlist::read_sizing [file join $root design sizing.tcl]]
+    set sizing [netlist::design $root]
     set predicted [model::area $root $sizing]
     set built [built_area read_stage]
     expr {abs($predicted - $built) < 0.01}

@@ -69,7 +69,7 @@ test run-skip {body_tap is reported as skipped, with its reason, and not as a ma
     set here [pwd]
     file mkdir [file join $scratch build gds]
     makeFile "" body_tap.gds [file join $scratch build gds]
-    netlist::write [netlist::read_sizing [file join $root design sizing.tcl]] sizing.tcl \
+    netlist::write [netlist::design $root] sizing.tcl \
         [file join $scratch cells]
 } -body {
     lvs_klayout::run $scratch body_tap
@@ -105,7 +105,7 @@ test cdl-unknown {a line of neither kind is refused} -body {
 test cdl-files {every cell gets a CDL, and the SPICE written beside it equals the one in cells} -setup {
     set scratch [makeDirectory lvs_klayout_cdl]
 } -body {
-    netlist::write [netlist::read_sizing [file join $root design sizing.tcl]] design/sizing.tcl $scratch
+    netlist::write [netlist::design $root] "design/sizing.tcl and design/replica.tcl" $scratch
     set result {}
     foreach path [lsort [glob -directory $scratch *.spice]] {
         set name [file rootname [file tail $path]]
@@ -124,13 +124,13 @@ test cdl-files {every cell gets a CDL, and the SPICE written beside it equals th
 test cdl-order {the replica's CDL holds the cells it places ahead of its own, and says who wrote it} -setup {
     set scratch [makeDirectory lvs_klayout_order]
 } -body {
-    netlist::write [netlist::read_sizing [file join $root design sizing.tcl]] design/sizing.tcl $scratch
+    netlist::write [netlist::design $root] "design/sizing.tcl and design/replica.tcl" $scratch
     set text [read_text [file join $scratch read_replica.cdl]]
     list [lindex [split $text \n] 0] [regexp -all -inline -line {^\.subckt \S+} $text] \
         [regexp -all -inline -line {^x\S+} $text] [regexp -all -inline -line {^R\S+} $text]
 } -cleanup {
     removeDirectory lvs_klayout_order
-} -result [list "* read_replica for the kit's KLayout LVS, written by pausense netlist from design/sizing.tcl" \
+} -result [list "* read_replica for the kit's KLayout LVS, written by pausense netlist from design/sizing.tcl and design/replica.tcl" \
     {{.subckt row_driver} {.subckt read_stage} {.subckt read_replica}} {xdriver xstage} Rreference]
 
 cleanupTests

@@ -8,7 +8,7 @@ foreach library {common spec runs device model sim sweep size netlist} {
 set spec [spec::load [file join $root spec read_path.tcl]]
 set devices [size::devices $root]
 set levels [dict get $spec levels]
-set sizing [netlist::read_sizing [file join $root design sizing.tcl]]
+set sizing [netlist::design $root]
 set vread [dict get $sizing v_read]
 set samples 40
 

@@ -10,7 +10,7 @@ foreach library {common spec runs device model sim sweep size netlist} {
 proc agreement {root} {
     set spec [spec::load [file join $root spec read_path.tcl]]
     set devices [size::devices $root]
-    set sizing [netlist::read_sizing [file join $root design sizing.tcl]]
+    set sizing [netlist::design $root]
     set stage [dict merge $sizing [dict create vread [dict get $sizing v_read]]]
     set levels [dict get $spec levels]
 

@@ -55,7 +55,7 @@ foreach {number entry good bad message} {
     7 termination {1.199 10000} {1.2 10000} "spec entry termination has vbl 1.2 V, not between 0 and the supply of 1.2 V"
     8 termination {0.001 10000} {0 10000} "spec entry termination has vbl 0.0 V, not between 0 and the supply of 1.2 V"
     9 levels {5000 6000 7000} {5000 7000 6000} "spec entry levels is not positive and increasing at 6000.0"
-    10 levels {1 2} {0 5000} "spec entry levels is not positive and increasing at 0.0"
+    10 levels {100 200} {0 5000} "spec entry levels is not positive and increasing at 0.0"
     11 levels {5000 6000} {5000 5000} "spec entry levels is not positive and increasing at 5000.0"
     12 corners typical {} "spec entry corners names no corner"
     13 corners {slow fast} {slow nokit} "spec entry corners names nokit, which is not one of typical, slow, fast"
@@ -65,6 +65,8 @@ foreach {number entry good bad message} {
     17 temperatures 150 151 "spec entry temperatures holds 151.0 C, outside -55 to 150 C"
     18 supply 1.2 12 "spec entry supply is 12.0 V, outside 0.5 to 3.6 V"
     19 supply 1.2 0 "spec entry supply is 0.0 V, outside 0.5 to 3.6 V"
+    21 levels {100 200} {99.9 200} "spec entry levels holds 99.9 ohm, outside 100 ohm to 10 Mohm (levels are plain numbers in ohm)"
+    22 levels {5000 1e7} {5000 10000001} "spec entry levels holds 1e+07 ohm, outside 100 ohm to 10 Mohm (levels are plain numbers in ohm)"
 } {
     test spec-2.$number.good "$entry at $good is accepted" -body {
         dict size [with $entry $good]
@@ -85,11 +87,11 @@ test spec-3.1 {a missing entry} -body {
 
 test spec-3.2 {an unknown entry} -body {
     spec::load [variant unknown {append text "ripple 0.01\n"}]
-} -returnCodes error -result {spec entry ripple is unknown}
+} -returnCodes error -result "[file join $scratch unknown.tcl] line 20: spec entry ripple is unknown"
 
 test spec-3.3 {an entry given twice} -body {
     spec::load [variant twice {append text "supply 1.2\n"}]
-} -returnCodes error -result {spec entry supply is given twice}
+} -returnCodes error -result "[file join $scratch twice.tcl] line 20: spec entry supply is given twice"
 
 test spec-3.4 {a value that is not a number} -body {
     with budget forty
@@ -105,7 +107,7 @@ test spec-3.6 {a termination of one value} -body {
 
 test spec-3.7 {Tcl commands are not entries} -body {
     spec::load [variant command {append text "set supply 3\n"}]
-} -returnCodes error -result {spec entry set is unknown}
+} -returnCodes error -result "[file join $scratch command.tcl] line 20: spec entry set is unknown"
 
 test spec-3.8 {a missing file} -body {
     spec::load [file join $scratch no_such.tcl]
@@ -113,17 +115,54 @@ test spec-3.8 {a missing file} -body {
 
 test spec-3.9 {an unbalanced brace} -body {
     spec::load [variant garbled {append text "levels \{5000\n"}]
-} -returnCodes error -match glob -result {missing close-brace*}
+} -returnCodes error -match glob -result "[file join $scratch garbled.tcl] line 20 holds '\{', but a specification holds plain numbers*"
 
 test spec-3.10 {an unknown corner name} -body {
     spec::corner [spec::load $default] nokit
 } -returnCodes error -result {corner nokit is not in the specification}
 
+# inputs of tests/cases/spec: each names its file, its line and says that values are plain numbers
+set cases [file join $root tests cases spec]
+set plain "but a specification holds plain numbers, one entry a line (levels in ohm, supply in V, budget in uW)"
+
+test spec-3.11 {levels typed in kOhm} -body {
+    spec::load [file join $cases levels_kohm.tcl]
+} -returnCodes error -result {spec entry levels holds 5 ohm, outside 100 ohm to 10 Mohm (levels are plain numbers in ohm)}
+
+test spec-3.12 {an unclosed brace} -body {
+    spec::load [file join $cases unclosed_brace.tcl]
+} -returnCodes error -result "[file join $cases unclosed_brace.tcl] line 4 holds '\{', $plain"
+
+test spec-3.13 {a specification that is a folder} -body {
+    spec::load [file join $cases folder.tcl]
+} -returnCodes error -result "the specification [file join $cases folder.tcl] is a folder, not a file of entries with plain numbers"
+
+test spec-3.14 {a variable in place of a number} -body {
+    spec::load [file join $cases variable.tcl]
+} -returnCodes error -result "[file join $cases variable.tcl] line 4 holds '\$', $plain"
+
+test spec-3.15 {a command in place of a number} -body {
+    spec::load [file join $cases command.tcl]
+} -returnCodes error -result "[file join $cases command.tcl] line 4 holds '\[', $plain"
+
+test spec-3.16 {a comment after the values} -body {
+    spec::load [variant trailing {entry $text supply "1.2 # V"}]
+} -returnCodes error -result "[file join $scratch trailing.tcl] line 7 holds '#', $plain"
+
+test spec-3.17 {the example of the README} -body {
+    set spec [spec::load [file join $cases example.tcl]]
+    list [llength [dict get $spec levels]] [dict get $spec corners] [dict get $spec temperatures]
+} -result {8 typical 27.0}
+
+test spec-3.18 {an empty file misses every entry} -body {
+    spec::load [makeFile "" empty.tcl]
+} -returnCodes error -result {spec entry levels is missing}
+
 # every command stops on a bad specification before it writes anything
 proc outputs {} {
     global root
     set result {}
-    foreach path {model/params.tcl design/sizing.tcl doc/sizing.md doc/trends.md doc/strobe.md} {
+    foreach path {model/params.tcl design/sizing.tcl design/replica.tcl doc/sizing.md doc/trends.md doc/strobe.md} {
         set file [file join $root $path]
         lappend result [expr {[file exists $file] ? [file mtime $file] : "none"}]
     }

@@ -19,6 +19,75 @@ proc pausense::write_file {path first_line text} {
     file rename -force $temporary $path
 }
 
+# a set of generated files, each {path first_line text}, replaced together: every file
+# is written to a temporary folder beside its target first, and the old files are put
+# back if a move fails, so a failed run leaves the old set whole
+proc pausense::write_files {files} {
+    set folders [dict create]
+    set moved {}
+    set failed [catch {
+        foreach entry $files {
+            lassign $entry path first_line text
+            set path [file normalize $path]
+            set folder [file dirname $path]
+            if {[file exists $path] && ![file isfile $path]} {
+                error "$path is in the way, because it is not a file"
+            }
+            if {[file exists $path] && ![file writable $path]} {
+                error "$path is not writable"
+            }
+            if {![dict exists $folders $folder]} {
+                if {[file exists $folder] && ![file isdirectory $folder]} {
+                    error "$folder is not a folder"
+                }
+                set created [expr {![file exists $folder]}]
+                file mkdir $folder
+                set temporary [file join $folder .pausense[pid]]
+                file delete -force $temporary
+                file mkdir [file join $temporary new] [file join $temporary old]
+                dict set folders $folder [dict create temporary $temporary created $created]
+            }
+            set temporary [dict get $folders $folder temporary]
+            set channel [open [file join $temporary new [file tail $path]] w]
+            puts $channel $first_line
+            puts -nonewline $channel $text
+            close $channel
+        }
+
+        # moves, with the old file of each kept until every move is done
+        foreach entry $files {
+            set path [file normalize [lindex $entry 0]]
+            set temporary [dict get $folders [file dirname $path] temporary]
+            set old ""
+            if {[file exists $path]} {
+                set old [file join $temporary old [file tail $path]]
+                file rename $path $old
+            }
+            lappend moved $path $old
+            file rename [file join $temporary new [file tail $path]] $path
+        }
+    } message options]
+
+    if {$failed} {
+        foreach {old path} [lreverse $moved] {
+            if {$old ne ""} {
+                catch {file rename -force $old $path}
+            } else {
+                catch {file delete $path}
+            }
+        }
+    }
+    dict for {folder entry} $folders {
+        catch {file delete -force [dict get $entry temporary]}
+        if {$failed && [dict get $entry created]} {
+            catch {file delete $folder}
+        }
+    }
+    if {$failed} {
+        return -options $options $message
+    }
+}
+
 # a path inside the project, relative to its root, for messages and first lines
 proc pausense::relative {root path} {
     set root [file normalize $root]
@@ -81,4 +150,56 @@ proc pausense::progress_end {} {
     }
     set line ""
     set shown ""
+}
+
+# what a command needs from the machine, checked before it does any work; returns the
+# problems found
+proc pausense::environment {command} {
+    global env
+    set needs {
+        fit {pdk ngspice}
+        size {pdk ngspice}
+        trends {pdk ngspice}
+        strobe {pdk ngspice python magic signoff}
+        netlist {}
+    }
+    set problems {}
+    if {![dict exists $needs $command]} {
+        return $problems
+    }
+    set wanted [dict get $needs $command]
+    if {"pdk" in $wanted} {
+        if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+            lappend problems "PDK_ROOT is not set"
+        } else {
+            set files [list [file join libs.tech ngspice .spiceinit] [file join libs.tech ngspice models cornerMOShv.lib]]
+            if {"magic" in $wanted} {
+                lappend files [file join libs.tech magic ihp-sg13g2.magicrc]
+            }
+            foreach file $files {
+                set path [file join $env(PDK_ROOT) ihp-sg13g2 $file]
+                if {![file readable $path]} {
+                    lappend problems "the kit has no $path"
+                }
+            }
+        }
+    }
+    if {"python" in $wanted} {
+        if {![info exists env(PYTHON_EXE)] || $env(PYTHON_EXE) eq ""} {
+            lappend problems "PYTHON_EXE is not set"
+        } elseif {[auto_execok $env(PYTHON_EXE)] eq ""} {
+            lappend problems "PYTHON_EXE names $env(PYTHON_EXE), which cannot be run"
+        }
+    }
+    set tools [lsearch -all -inline -not -exact $wanted pdk]
+    set tools [lsearch -all -inline -not -exact $tools python]
+    if {$tools ne ""} {
+        lappend tools env nproc
+    }
+    foreach tool $tools {
+        if {[auto_execok $tool] eq ""} {
+            lappend problems "$tool is not on PATH"
+        }
+    }
+    return $problems
 }

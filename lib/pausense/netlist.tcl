@@ -4,16 +4,31 @@ namespace eval netlist {
     variable nmos sg13_hv_nmos
     variable pmos sg13_hv_pmos
     variable resistor rppd
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 
-    # replica and strobe chain entries of a sizing, with the values that a sizing
-    # without them takes; pausense strobe sizes rep_loads and chain_stages
-    variable replica {
-        rppd_w 0.5 rppd_l 39.11
-        rep_loads 12 rep_load_w 8 rep_load_l 4
-        det_w 1 det_l 1
-        logic_n_w 0.5 logic_p_w 1 logic_l 0.45
-        chain_stages 1
+    variable stage_keys {mp1_w mp1_l mn1_w mn1_l mn2_w mn2_l v_read clear_w clear_l comp_w comp_l rows}
+
+    # replica and chain, written by pausense strobe into design/replica.tcl
+    variable replica_keys {rppd_w rppd_l rep_loads rep_load_w rep_load_l det_w det_l logic_n_w logic_p_w
+        logic_l chain_stages}
+
+    # smallest width and length of each key, um: the kit's KLayout PCell parameters
+    # nmosHV_minW 0.30, nmosHV_minL 0.45, pmosHV_minW 0.30, pmosHV_minL 0.40, rppd_minW and
+    # rppd_minL 0.50. A key drawn in both device types takes the larger minimum.
+    variable minimum {
+        mp1_w 0.30 mp1_l 0.40
+        mn1_w 0.30 mn1_l 0.45
+        mn2_w 0.30 mn2_l 0.45
+        clear_w 0.30 clear_l 0.45
+        comp_w 0.30 comp_l 0.45
+        rppd_w 0.50 rppd_l 0.50
+        rep_load_w 0.30 rep_load_l 0.40
+        det_w 0.30 det_l 0.45
+        logic_n_w 0.30 logic_p_w 0.30 logic_l 0.45
     }
+
+    # counts and their least values
+    variable counts {rows 1 rep_loads 0 chain_stages 1}
 }
 
 proc netlist::um {value} {
@@ -33,25 +48,104 @@ proc netlist::cell {cell ports body source} {
     return [list "* $cell, written by pausense netlist from $source" $text]
 }
 
-proc netlist::read_sizing {path} {
-    if {![file readable $path]} {
-        error "cannot read the sizing $path"
+# a dict set by a file of the design, read in a safe interpreter
+proc netlist::read_dict {path name} {
+    if {[file isdirectory $path] || ![file readable $path]} {
+        error "cannot read the $name $path"
     }
     set interp [interp create -safe]
     set failed [catch {
         $interp invokehidden source $path
-        $interp eval {set sizing}
-    } sizing]
+        $interp eval [list set $name]
+    } result]
     interp delete $interp
     if {$failed} {
-        error "$path does not set a sizing: $sizing"
+        error "$path does not set a $name: $result"
     }
-    foreach key {mp1_w mp1_l mn1_w mn1_l mn2_w mn2_l v_read clear_w clear_l comp_w comp_l rows} {
+    if {[catch {dict size $result}]} {
+        error "$path sets a $name that is not a list of keys and values"
+    }
+    return $result
+}
+
+# a sizing, with the replica and chain of design/replica.tcl under the keys it does not hold
+proc netlist::read_sizing {path {replica_path ""}} {
+    variable root
+    variable stage_keys
+    variable replica_keys
+    if {$replica_path eq ""} {
+        set replica_path [file join $root design replica.tcl]
+    }
+    set sizing [read_dict $path sizing]
+    foreach key $stage_keys {
         if {![dict exists $sizing $key]} {
             error "$path has no $key"
         }
     }
-    return [dict merge $netlist::replica $sizing]
+    check_values $path $sizing [concat $stage_keys $replica_keys]
+    if {![holds_replica $sizing]} {
+        set replica [read_dict $replica_path replica]
+        foreach key $replica_keys {
+            if {![dict exists $replica $key]} {
+                error "$replica_path has no $key"
+            }
+        }
+        check_values $replica_path $replica $replica_keys
+        set sizing [dict merge $replica $sizing]
+    }
+    return $sizing
+}
+
+proc netlist::holds_replica {sizing} {
+    variable replica_keys
+    foreach key $replica_keys {
+        if {![dict exists $sizing $key]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# the files that a sizing is read from, for the first lines of the netlists
+proc netlist::sources {root path} {
+    set result [pausense::relative $root $path]
+    if {![holds_replica [read_dict $path sizing]]} {
+        append result " and [pausense::relative $root [file join $root design replica.tcl]]"
+    }
+    return $result
+}
+
+proc netlist::check_values {path values known} {
+    dict for {key value} $values {
+        if {$key ni $known} {
+            error "$path: $key is not a key of a sizing"
+        }
+        check_value $path $key $value
+    }
+}
+
+proc netlist::check_value {source key value} {
+    variable minimum
+    variable counts
+    if {[dict exists $counts $key]} {
+        set least [dict get $counts $key]
+        if {![string is integer -strict $value] || $value < $least} {
+            error "$source: $key is '$value', not a whole number of at least $least"
+        }
+        return
+    }
+    if {![string is double -strict $value] || [string match -nocase *inf* $value] \
+            || [string match -nocase *nan* $value]} {
+        error "$source: $key is '$value', not a number"
+    }
+    if {[dict exists $minimum $key] && $value < [dict get $minimum $key]} {
+        error "$source: $key is $value um, under the kit's minimum of [dict get $minimum $key] um"
+    }
+}
+
+# the sizing of the design, from design/sizing.tcl and design/replica.tcl
+proc netlist::design {root} {
+    read_sizing [file join $root design sizing.tcl] [file join $root design replica.tcl]
 }
 
 # two-input gates of the replica and chain, stacked devices at twice the width
@@ -139,19 +233,19 @@ proc netlist::write {sizing source out} {
     }
     lappend cells read_column [cell read_column $ports $body $source]
 
-    file mkdir $out
+    set files {}
     foreach {name content} $cells {
         lassign $content first text
-        pausense::write_file [file join $out $name.spice] $first $text
+        lappend files [list [file join $out $name.spice] $first $text]
     }
     foreach {name content} $cells {
-        pausense::write_file [file join $out $name.cdl] \
-            "* $name for the kit's KLayout LVS, written by pausense netlist from $source" \
-            [cdl $cells $name]
+        lappend files [list [file join $out $name.cdl] \
+            "* $name for the kit's KLayout LVS, written by pausense netlist from $source" [cdl $cells $name]]
     }
-    pausense::write_file [file join $out bias.spice] \
+    lappend files [list [file join $out bias.spice] \
         "* bias of the read path, written by pausense netlist from $source" \
-        ".param v_read_bias = [format %g $v_read]\n"
+        ".param v_read_bias = [format %g $v_read]\n"]
+    pausense::write_files $files
 }
 
 # one line of a cell's body in CDL: kit devices as M and R elements, own cells as X
@@ -222,10 +316,9 @@ proc netlist::main {root arguments} {
     if {[llength $arguments] == 0} {
         set path [file join $root design sizing.tcl]
         set out [file join $root cells]
-    } elseif {[llength $arguments] == 2} {
-        lassign $arguments path out
     } else {
-        error "usage: pausense netlist ?SIZING OUTDIR?"
+        lassign $arguments path out
     }
-    write [read_sizing $path] [pausense::relative $root $path] $out
+    set sizing [read_sizing $path [file join $root design replica.tcl]]
+    write $sizing [sources $root $path] $out
 }

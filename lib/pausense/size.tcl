@@ -319,8 +319,9 @@ proc size::main {root spec spec_path} {
     set devices [devices $root]
     set result [search $root $devices $spec $spec_path [file join $root build pausense size]]
     set chosen [dict get $result chosen]
-    write_sizing $root $spec_path [complete [dict get $chosen sizing] [dict get $chosen vread]]
-    write_report $root $spec $spec_path $result
+    pausense::write_files [list \
+        [sizing_file $root $spec_path [complete [dict get $chosen sizing] [dict get $chosen vread]]] \
+        [report_file $root $spec $spec_path $result]]
 }
 
 # sweep, then the search over its points
@@ -922,7 +923,8 @@ proc size::explore {root devices spec points left folder} {
         points [llength $points] total $total left $left]]
 }
 
-proc size::write_sizing {root spec_path sizing {writer "pausense size"}} {
+# design/sizing.tcl as {path first_line text}; the replica and chain are in design/replica.tcl
+proc size::sizing_file {root spec_path sizing} {
     set text "# widths and lengths in um, voltages in V\n\nset sizing \[dict create \\\n"
     foreach {name other} {mp1_w mp1_l mn1_w mn1_l mn2_w mn2_l} {
         append text [format "    %s %-5g %s %-5g \\\n" $name [dict get $sizing $name] $other [dict get $sizing $other]]
@@ -930,25 +932,9 @@ proc size::write_sizing {root spec_path sizing {writer "pausense size"}} {
     append text [format "    v_read %g \\\n" [dict get $sizing v_read]]
     append text [format "    clear_w %g clear_l %g \\\n" [dict get $sizing clear_w] [dict get $sizing clear_l]]
     append text [format "    comp_w %g comp_l %g \\\n" [dict get $sizing comp_w] [dict get $sizing comp_l]]
-    append text "    rows [dict get $sizing rows] \\\n"
-
-    # the replica and chain of pausense strobe, kept from the sizing in place if it has them
-    set replica $netlist::replica
-    set path [file join $root design sizing.tcl]
-    if {[file readable $path]} {
-        set replica [dict filter [netlist::read_sizing $path] script {key value} {dict exists $replica $key}]
-    }
-    set replica [dict merge $replica [dict filter $sizing script {key value} {dict exists $replica $key}]]
-    foreach {group} {{rppd_w rppd_l} {rep_loads rep_load_w rep_load_l} {det_w det_l} {logic_n_w logic_p_w logic_l}} {
-        set line "   "
-        foreach name $group {
-            append line " $name [format %g [dict get $replica $name]]"
-        }
-        append text "$line \\\n"
-    }
-    append text "    chain_stages [dict get $replica chain_stages]\]\n"
-    pausense::write_file $path \
-        "# written by $writer from [pausense::relative $root $spec_path]; do not edit" $text
+    append text "    rows [dict get $sizing rows]\]\n"
+    list [file join $root design sizing.tcl] \
+        "# written by pausense size from [pausense::relative $root $spec_path]; do not edit" $text
 }
 
 proc size::na {value} {
@@ -959,16 +945,16 @@ proc size::device {sizing name} {
     return "[format %g [dict get $sizing ${name}_w]]/[format %g [dict get $sizing ${name}_l]]"
 }
 
-proc size::write_report {root spec spec_path result} {
+# doc/sizing.md as {path first_line text}
+proc size::report_file {root spec spec_path result} {
     set chosen [dict get $result chosen]
     set tried [dict get $result tried]
     set corrections [dict get $result corrections]
     set sizing [dict get $chosen sizing]
     set complete [complete $sizing [dict get $chosen vread]]
-    set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
     set text "\n# Sizing of the read stage\n\n"
-    append text "This file is written by `pausense size` from [pausense::relative $root $spec_path] with the fitted model in model/params.tcl. "
-    append text "The run of $date swept [dict get $result total] points by the square law, simulated [llength $tried] candidates in ngspice in [dict get $result stage_runs] of a fixed count of [dict get $result budget] stage runs, and made [llength [dict get $result mismatch]] mismatch runs of $size::mismatch_samples samples, counted apart. "
+    append text "This file is written by `bin/pausense size [pausense::relative $root $spec_path]` with the fitted model in model/params.tcl. "
+    append text "Its run swept [dict get $result total] points by the square law, simulated [llength $tried] candidates in ngspice in [dict get $result stage_runs] of a fixed count of [dict get $result budget] stage runs, and made [llength [dict get $result mismatch]] mismatch runs of $size::mismatch_samples samples, counted apart. "
     append text "A stage run is one stage simulated at one corner and temperature over every level.\n\n"
 
     append text "## Chosen sizing\n\n| device | W/L (um) |\n|---|---|\n"
@@ -1067,6 +1053,5 @@ proc size::write_report {root spec spec_path result} {
             append text [string range $old $start end]
         }
     }
-    pausense::write_file $path \
-        "<!-- written by pausense size from [pausense::relative $root $spec_path]; do not edit -->" $text
+    list $path "<!-- written by pausense size from [pausense::relative $root $spec_path]; do not edit -->" $text
 }

@@ -1,4 +1,4 @@
-# the specification of the read path, read in a safe interpreter that knows only its entries
+# the specification of the read path
 
 namespace eval spec {
     # process section of cornerMOShv.lib and supply factor of each known corner
@@ -24,46 +24,45 @@ proc spec::count {entry arguments wanted} {
     }
 }
 
-# every entry is a command that stores its raw values, once
-proc spec::collect {store entry args} {
-    if {[dict exists $store $entry]} {
-        error "spec entry $entry is given twice"
-    }
-    dict set store $entry $args
-    return $store
-}
-
+# one entry a line, a name and plain numbers; nothing of the file is run as Tcl
 proc spec::load {path} {
     variable entries
-    if {![file readable $path]} {
+    if {[file isdirectory $path]} {
+        error "the specification $path is a folder, not a file of entries with plain numbers"
+    }
+    if {![file isfile $path] || ![file readable $path]} {
         error "cannot read the specification $path"
     }
     set channel [open $path]
-    set text [read $channel]
+    set failed [catch {read $channel} text]
     close $channel
-
-    set interp [interp create -safe]
-    foreach command [$interp eval {info commands}] {
-        $interp hide $command
-    }
-    set ::spec::raw [dict create]
-    foreach entry $entries {
-        $interp alias $entry spec::record $entry
-    }
-    set failed [catch {$interp invokehidden eval $text} message]
-    interp delete $interp
     if {$failed} {
-        if {[regexp {^invalid command name "(.*)"$} $message -> name]} {
-            error "spec entry $name is unknown"
-        }
-        error $message
+        error "cannot read the specification $path: $text"
     }
-    return [check $::spec::raw]
-}
 
-proc spec::record {entry args} {
-    set ::spec::raw [collect $::spec::raw $entry {*}$args]
-    return
+    set raw [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[regexp {[^-+.\w\s]} $line character]} {
+            error "$path line $number holds '$character', but a specification holds plain numbers,\
+                one entry a line (levels in ohm, supply in V, budget in uW)"
+        }
+        set values [regexp -all -inline {\S+} $line]
+        set values [lassign $values entry]
+        if {$entry ni $entries} {
+            error "$path line $number: spec entry $entry is unknown"
+        }
+        if {[dict exists $raw $entry]} {
+            error "$path line $number: spec entry $entry is given twice"
+        }
+        dict set raw $entry $values
+    }
+    return [check $raw]
 }
 
 proc spec::check {raw} {
@@ -90,6 +89,12 @@ proc spec::check {raw} {
             error "spec entry levels is not positive and increasing at $level"
         }
         set previous $level
+    }
+    foreach level $levels {
+        if {$level < 100 || $level > 1e7} {
+            error "spec entry levels holds [format %g $level] ohm, outside 100 ohm to 10 Mohm\
+                (levels are plain numbers in ohm)"
+        }
     }
     dict set spec levels $levels
 

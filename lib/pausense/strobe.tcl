@@ -365,12 +365,13 @@ proc strobe::search {root sizing points folder} {
     return [dict create chosen $chosen tried $tried all $all]
 }
 
-proc strobe::report {root chosen tried all points} {
+# doc/strobe.md as {path first_line text}
+proc strobe::report {root spec_path chosen tried all points} {
     set text "# Strobe timing\n\n"
     append text "The replica's rppd of 20 kOhm charges node B through the extra gate load, and the detector and chain add the guard band. "
     append text "Each candidate below was laid out, extracted with signoff extract and read at 20 kOhm with benches/strobe.sp on rows 0 and 7, the two ends of the bitline, at every locked corner and at the two crossings of transistors against the rppd (ss with bcs, ff with wcs, at the supply of the slow and the fast corner). The chosen candidate was then read again on all eight rows. "
     append text "A candidate is kept when its least margin is at least $strobe::guard % and when, with the rppd shorted, the margin of row 0 falls below $strobe::shorted_limit % at some locked corner. "
-    append text "The figures come from one run of `pausense strobe` on [clock format [clock seconds] -format %Y-%m-%d -gmt 1], whose layouts, extracted netlists, decks and logs are kept in build/pausense/strobe/, one folder a candidate.\n\n"
+    append text "The figures come from the run of `bin/pausense strobe [pausense::relative $root $spec_path]` on the sizing of design/sizing.tcl, whose layouts, extracted netlists, decks and logs are kept in build/pausense/strobe/, one folder a candidate.\n\n"
     append text "| load devices | chain stages | least margin (%) | slowest strobe (ns) | least shorted margin (%) | kept |\n"
     append text "|---|---|---|---|---|---|\n"
     foreach key [lsort -dictionary [dict keys $tried]] {
@@ -397,19 +398,34 @@ proc strobe::report {root chosen tried all points} {
         append text "| $name | [format %.2f [dict get $figures settle]] | [format %.2f [dict get $figures strobe]]\
             | [format %.1f [dict get $figures margin]] | [dict get $figures row] | $shorted |\n"
     }
-    pausense::write_file [file join $root doc strobe.md] \
-        "<!-- written by pausense strobe on [clock format [clock seconds] -format %Y-%m-%d -gmt 1]; do not edit -->" \
-        "\n$text"
+    list [file join $root doc strobe.md] \
+        "<!-- written by pausense strobe from [pausense::relative $root $spec_path]; do not edit -->" "\n$text"
+}
+
+# design/replica.tcl as {path first_line text}
+proc strobe::replica_file {root spec_path sizing} {
+    set text "# widths and lengths in um\n\nset replica \[dict create \\\n"
+    foreach group {{rppd_w rppd_l} {rep_loads rep_load_w rep_load_l} {det_w det_l} {logic_n_w logic_p_w logic_l}} {
+        append text "   "
+        foreach name $group {
+            append text " $name [format %g [dict get $sizing $name]]"
+        }
+        append text " \\\n"
+    }
+    append text "    chain_stages [dict get $sizing chain_stages]\]\n"
+    list [file join $root design replica.tcl] \
+        "# written by pausense strobe from [pausense::relative $root $spec_path]; do not edit" $text
 }
 
 proc strobe::main {root spec spec_path} {
     variable limits
-    set sizing [netlist::read_sizing [file join $root design sizing.tcl]]
+    set sizing [netlist::design $root]
     set points [points [corners [file join $root $limits]] [dict get $spec temperatures]]
     set result [search $root $sizing $points [file join $root build pausense strobe]]
     set chosen [dict get $result chosen]
     lassign [split $chosen /] loads stages
-    size::write_sizing $root $spec_path [dict replace $sizing rep_loads $loads chain_stages $stages] "pausense strobe"
-    report $root $chosen [dict get $result tried] [dict get $result all] $points
+    pausense::write_files [list \
+        [replica_file $root $spec_path [dict replace $sizing rep_loads $loads chain_stages $stages]] \
+        [report $root $spec_path $chosen [dict get $result tried] [dict get $result all] $points]]
     puts "chosen: $loads load devices and $stages chain stages"
 }

@@ -430,7 +430,6 @@ proc trends::report {root spec spec_path corner temp version tables verdicts} {
     variable final
     set where [spec::corner $spec $corner]
     set vreads [vreads]
-    set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
     set vbl [format %g [dict get $spec vbl]]
     set rbl [format %g [expr {[dict get $spec rbl] / 1000.0}]]
     set steps [expr {[llength [dict get $spec levels]] - 1}]
@@ -522,7 +521,7 @@ proc trends::report {root spec spec_path corner temp version tables verdicts} {
     }
 
     append text "\n## Runs\n\n"
-    append text "The figures come from one run of `pausense trends` on $date with the specification [pausense::relative $root $spec_path]. "
+    append text "The figures come from the run of `bin/pausense trends [pausense::relative $root $spec_path]`. "
     append text "The equations use the fitted parameters in model/params.tcl, and the ngspice $version decks and logs are kept in build/pausense/trends/, one folder a V_READ. "
     append text "Only the $corner corner at [format %g $temp] C was run. No other corner or temperature, no mismatch, no extracted layout and no row driver was simulated.\n"
     return $text

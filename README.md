@@ -24,23 +24,36 @@ The replica is a read stage with its own row driver on rep_readb, whose resistan
 
 The source of v_read and the bitline load are parameters of every corner of the specification. The DC testbenches draw no current through rvread and leave both out.
 
-The sizing in design/sizing.tcl is written by `pausense size` (MP1 4/0.5 um, MN1 6/6 um, MN2 8/4 um, V_READ 1.02 V, clear device 1/0.45 um, compensation device 2.28/6 um), and doc/sizing.md gives the corrections, batches, refinement and mismatch run of the search that chose it.
+The sizing of the read stage and row driver in design/sizing.tcl is written by `pausense size` (MP1 4/0.5 um, MN1 6/6 um, MN2 8/4 um, V_READ 1.02 V, clear device 1/0.45 um, compensation device 2.28/6 um), and doc/sizing.md gives the corrections, batches, refinement and mismatch run of the search that chose it. The replica and the chain in design/replica.tcl (5 load devices of 8/4 um, 4 chain stages) are written by `pausense strobe`. Every reader of the sizing (pausense netlist and strobe, the layout scripts) takes both files.
 
 ## pausense
 
-pausense is the sizing tool, a Tcl program run as `bin/pausense COMMAND`. It reads the specification spec/read_path.tcl unless another is named, and every command stops with a message that names the entry, writing nothing, when the specification has a missing, unknown or malformed entry or a value outside its range.
+pausense is the sizing tool, a Tcl program run as `bin/pausense COMMAND`. It reads the specification spec/read_path.tcl unless another is named. A specification holds one entry a line, a name followed by plain numbers in ohm, V, uW, C and um2, and lines starting with # are comments. Nothing of it is run as Tcl, so braces, variables and brackets are refused. A short specification reads:
+
+    # eight levels from 5 to 12 kOhm, typical corner at 27 C only
+    levels 5000 6000 7000 8000 9000 10000 11000 12000
+    supply 1.2
+    budget 40
+    termination 0.3 10000
+    corners typical
+    temperatures 27
+    spacing 3
+    area 400
+    trim 0.05
+
+Every command checks its arguments, the specification and the machine before any work. It stops with a message that names the file and line, the entry or the missing variable or tool, and exits non-zero with every file left as it was, when the specification has a missing, unknown, repeated or malformed entry or a value outside its range, or when PDK_ROOT, PYTHON_EXE (pausense strobe) or a tool it calls (ngspice, magic, signoff, nproc) is missing. A usage error exits with 2. The files of one command are written to a temporary folder beside their targets and moved only when all are written, so a failed run leaves the old set whole.
 
 | command | what it does | writes |
 |---|---|---|
 | pausense fit | ngspice DC sweeps of single sg13_hv_nmos and sg13_hv_pmos devices at every corner and temperature, fitted to the square law with channel-length modulation, body effect and a slope factor for V_DSAT, and the Pelgrom coefficients from 40 fixed-seed mismatch samples | model/params.tcl |
 | pausense size | square-law sweep of MP1's width, MN1's and MN2's width and length and V_READ under the constraints below, then batches of candidates, a refinement and a mismatch acceptance in ngspice | design/sizing.tcl, doc/sizing.md |
 | pausense trends | the two sizing sweeps of the reference document, by the equations and in ngspice, with the termination and with an ideal clamp | doc/trends.md |
-| pausense strobe | layout and extraction (signoff extract, with wire resistance) of the column at a count of replica load devices and chain stages, then benches/strobe.sp on the extracted column at every corner and temperature and at the two crossings of transistors against the rppd, and the same with the rppd shorted | design/sizing.tcl (rep_loads, chain_stages), doc/strobe.md |
-| pausense netlist | the schematics of every cell from design/sizing.tcl, or from another sizing into another folder, in SPICE and in the CDL that the kit's KLayout LVS deck reads | cells/*.spice, cells/*.cdl |
+| pausense strobe | layout and extraction (signoff extract, with wire resistance) of the column at a count of replica load devices and chain stages, then benches/strobe.sp on the extracted column at every corner and temperature and at the two crossings of transistors against the rppd, and the same with the rppd shorted | design/replica.tcl, doc/strobe.md |
+| pausense netlist | the schematics of every cell from design/sizing.tcl and design/replica.tcl, or from another sizing into another folder, in SPICE and in the CDL that the kit's KLayout LVS deck reads | cells/*.spice, cells/*.cdl, cells/bias.spice |
 
 | entry of the specification | default | meaning |
 |---|---|---|
-| levels | 5000 to 20000 in steps of 1000 | stored levels, ohm, at least two, positive and increasing |
+| levels | 5000 to 20000 in steps of 1000 | stored levels, ohm, at least two, increasing, 100 ohm to 10 Mohm |
 | supply | 1.2 | read supply, V, 0.5 to 3.6 |
 | budget | 40 | read power of both stages at the lowest level, uW |
 | termination | 0.3 10000 | vbl (V, between 0 and the supply) behind rbl (ohm) |
@@ -54,7 +67,9 @@ A point of the sweep must hold at every corner and temperature: the read power w
 
 Every point of the sweep keeps its numbers, and the constraints are applied afterwards, so that corrections filter the same points again. The search is bounded by 856 stage runs (one stage at one corner and temperature over every level), a three-hundredth of the brute-force grid of the benchmark, and a candidate costs 27 of them (nine points at V_READ and V_READ plus and minus the trim span). The first batch is simulated with the model as fitted. From its candidates pausense fits the least offsets of MN1's and MN2's spare (the kit's V_DSAT against the model's), the greatest ratio of read power and the least ratio of the typical step (ngspice over model), and filters and ranks again. A batch holds at most five candidates, one of each MN1 and MN2 geometry. Batches go on while the best ngspice objective grows by more than 1 % and the count allows, and the best is then refined at V_READ plus and minus 10 and 20 mV and one step of MN2's width, length or both either way. The best candidate that holds is kept only if 300 fixed-seed mismatch samples of the single stage at typical and 27 C reach the spacing target at both level ends. A failed run makes its ratio of measured to predicted sigma a fifth correction, and after two failed runs the search stops with a message that names the spacing row. These mismatch runs are counted apart from the stage runs.
 
-Every ngspice run has its own folder under build/pausense/ and one thread, runs are spread over the cores (PAUSENSE_JOBS caps them), and progress is printed as runs done of runs planned.
+Every ngspice run has its own folder under build/pausense/ and one thread. Runs and the slices of the sweep are spread over the cores that the process may use, whatever OMP_NUM_THREADS says, and PAUSENSE_JOBS caps them. Progress is printed as points or runs done of planned, at least every 10 seconds of work, as whole lines when the output is not a terminal.
+
+pausense netlist refuses a sizing whose value is not a number, and a width or length under the kit's minimum (0.30 um for sg13_hv_nmos and sg13_hv_pmos, lengths 0.45 um and 0.40 um, 0.50 um for both of the rppd, from the kit's KLayout device library), naming the key and the file.
 
 pausense strobe keeps a count of load devices and chain stages only when the margin (strobe delay over the settling time of the 20 kOhm level to half a step, less one) is at least 10 % at every corner, temperature and crossing, and when the margin with the rppd shorted falls below 10 % at some locked corner, which a replica that follows the resistance must show. The walk starts from the sizing in place and moves the load by one device at a time, then tries one device fewer with more chain stages, and keeps the candidate whose strobe is earliest at its slowest point. The corners and the v_read source and bitline load come from the locked limits, signoff/read_column.limits.toml.
 
@@ -80,7 +95,9 @@ A fresh machine needs tclsh 8.6 with tcllib, GNU make, patch, Magic, ngspice, KL
     make size    # pausense size on the default specification, then netlists and layouts from its sizing
     make test    # the tests, the rule scripts and the kit's KLayout LVS, then signoff on the column
 
-`make fit`, `make trends` and `make strobe` run the other commands of the tool (`make strobe` also rebuilds the netlists and layouts), and `make` alone builds the netlists and layouts and runs signoff.
+`make size SPEC=my.tcl` sizes for a specification of one's own, named relative to the project's root, and `make fit`, `make trends` and `make strobe` take SPEC in the same way. `make size` overwrites the tracked files design/sizing.tcl, doc/sizing.md and the netlists in cells/, and `make strobe` overwrites design/replica.tcl, doc/strobe.md and cells/. On the committed state both write the files as they are, so git status stays clean. `make` alone builds the netlists and layouts and runs signoff.
+
+PLACEHOLDER: the time of a clean run of `make size`, with the run that made it, goes here.
 
 The Makefile sets PDK=ihp-sg13g2, because the kit's ngspice start-up file reads it, and one OpenMP thread for every ngspice run. Built files go to build/. `.ci/run` installs what it needs, runs `make test` with an empty HOME and prints signoff/pending.
 

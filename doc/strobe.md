@@ -1,8 +1,8 @@
-<!-- written by pausense strobe on 2026-12-24; do not edit -->
+<!-- written by pausense strobe from spec/read_path.tcl; do not edit -->
 
 # Strobe timing
 
-The replica's rppd of 20 kOhm charges node B through the extra gate load, and the detector and chain add the guard band. Each candidate below was laid out, extracted with signoff extract and read at 20 kOhm with benches/strobe.sp on rows 0 and 7, the two ends of the bitline, at every locked corner and at the two crossings of transistors against the rppd (ss with bcs, ff with wcs, at the supply of the slow and the fast corner). The chosen candidate was then read again on all eight rows. A candidate is kept when its least margin is at least 10.0 % and when, with the rppd shorted, the margin of row 0 falls below 10.0 % at some locked corner. The figures come from one run of `pausense strobe` on 2026-12-24, whose layouts, extracted netlists, decks and logs are kept in build/pausense/strobe/, one folder a candidate.
+The replica's rppd of 20 kOhm charges node B through the extra gate load, and the detector and chain add the guard band. Each candidate below was laid out, extracted with signoff extract and read at 20 kOhm with benches/strobe.sp on rows 0 and 7, the two ends of the bitline, at every locked corner and at the two crossings of transistors against the rppd (ss with bcs, ff with wcs, at the supply of the slow and the fast corner). The chosen candidate was then read again on all eight rows. A candidate is kept when its least margin is at least 10.0 % and when, with the rppd shorted, the margin of row 0 falls below 10.0 % at some locked corner. The figures come from the run of `bin/pausense strobe spec/read_path.tcl` on the sizing of design/sizing.tcl, whose layouts, extracted netlists, decks and logs are kept in build/pausense/strobe/, one folder a candidate.
 
 | load devices | chain stages | least margin (%) | slowest strobe (ns) | least shorted margin (%) | kept |
 |---|---|---|---|---|---|

@@ -306,4 +306,4 @@ The first stage is MP1 1/0.5 um with MN1 4/0.5 um, and MN2 is given as W/L in um
 
 ## Runs
 
-The figures come from one run of `pausense trends` on 2026-12-24 with the specification spec/read_path.tcl. The equations use the fitted parameters in model/params.tcl, and the ngspice 45 decks and logs are kept in build/pausense/trends/, one folder a V_READ. Only the typical corner at 27 C was run. No other corner or temperature, no mismatch, no extracted layout and no row driver was simulated.
+The figures come from the run of `bin/pausense trends spec/read_path.tcl`. The equations use the fitted parameters in model/params.tcl, and the ngspice 45 decks and logs are kept in build/pausense/trends/, one folder a V_READ. Only the typical corner at 27 C was run. No other corner or temperature, no mismatch, no extracted layout and no row driver was simulated.
