@@ -148,4 +148,41 @@ test strobe-5.2 {the deck leaves out the kick runs and keeps the settling measur
         [regexp -line {^\s*meas tran settled when miss=band cross=last} $text] [regexp {\n\.endc\n\.end\n?$} $text]
 } -result {1 0 1 1}
 
+# the walk with stand-in results: the least margins and slowest strobes of the candidates
+# in doc/strobe.md, and about 15.5 points and 4.1 ns a load device and 2.9 points and
+# 1.3 ns a chain stage elsewhere
+set walk_figures {
+    5/1 {3.4 31.4} 5/2 {6.2 32.7} 5/3 {9.1 34.0} 5/4 {11.9 35.3} 6/1 {18.9 35.6} 7/1 {34.3 39.8}
+    8/1 {49.7 43.9} 9/1 {65.4 48.0} 10/1 {81.3 52.1} 11/1 {97.5 56.2}
+}
+
+proc walk {loads stages} {
+    global root scratch
+    rename strobe::evaluate strobe::evaluate_kept
+    proc strobe::evaluate {root sizing points folder rows} {
+        global walk_figures
+        set loads [dict get $sizing rep_loads]
+        set stages [dict get $sizing chain_stages]
+        if {[dict exists $walk_figures $loads/$stages]} {
+            lassign [dict get $walk_figures $loads/$stages] margin slowest
+        } else {
+            set margin [expr {3.4 + 15.5 * ($loads - 5) + 2.9 * ($stages - 1)}]
+            set slowest [expr {31.4 + 4.1 * ($loads - 5) + 1.3 * ($stages - 1)}]
+        }
+        dict create kept [expr {$margin >= 10.0}] reason "" least $margin slowest $slowest short {typical_0 -35.0}
+    }
+    set sizing [dict create rep_loads $loads chain_stages $stages]
+    set failed [catch {strobe::search $root $sizing {} [file join $scratch walk]} result]
+    rename strobe::evaluate {}
+    rename strobe::evaluate_kept strobe::evaluate
+    if {$failed} {
+        error $result
+    }
+    list [dict get $result chosen] [lsort -dictionary [dict keys [dict get $result tried]]]
+}
+
+test strobe-6.1 {the walk tries the candidates of doc/strobe.md whatever the replica in place} -body {
+    list [walk 5 4] [walk 11 1] [walk 24 4]
+} -result [lrepeat 3 {5/4 {5/1 5/2 5/3 5/4 6/1 7/1 8/1 9/1 10/1 11/1}}]
+
 cleanupTests

@@ -10,6 +10,10 @@ namespace eval strobe {
     variable load_range {4 24}
     variable stage_range {1 4}
 
+    # The walk starts here and not from the replica in place, because a start that moves
+    # with each run would make a rerun on the same sizing try other candidates.
+    variable start {11 1}
+
     # transistors against the replica's rppd, at the supply of the named corner
     variable crossings {
         slow_bcs {process ss res bcs corner slow}
@@ -301,11 +305,12 @@ proc strobe::evaluate {root sizing points folder rows} {
 }
 
 # the kept candidate with the earliest slowest strobe; the walk moves the load one device
-# at a time from the sizing in place, then tries one device less with more chain stages.
+# at a time from its start, then tries one device less with more chain stages.
 # The walk reads the two end rows only, and the chosen candidate is read again on all rows.
 proc strobe::search {root sizing points folder} {
     variable load_range
     variable stage_range
+    variable start
     lassign $load_range load_low load_high
     set stage_high [lindex $stage_range 1]
     set tried [dict create]
@@ -324,8 +329,7 @@ proc strobe::search {root sizing points folder} {
         dict get $tried $key kept
     }}
 
-    set loads [dict get $sizing rep_loads]
-    set stages [dict get $sizing chain_stages]
+    lassign $start loads stages
     if {[apply $evaluate $loads $stages]} {
         while {$loads > $load_low && [apply $evaluate [expr {$loads - 1}] $stages]} {
             incr loads -1

@@ -41,7 +41,7 @@ pausense is the sizing tool, a Tcl program run as `bin/pausense COMMAND`. It rea
     area 400
     trim 0.05
 
-Every command checks its arguments, the specification and the machine before any work. It stops with a message that names the file and line, the entry or the missing variable or tool, and exits non-zero with every file left as it was, when the specification has a missing, unknown, repeated or malformed entry or a value outside its range, or when PDK_ROOT, PYTHON_EXE (pausense strobe) or a tool it calls (ngspice, magic, signoff, nproc) is missing. A usage error exits with 2. The files of one command are written to a temporary folder beside their targets and moved only when all are written, so a failed run leaves the old set whole.
+Every command checks its arguments, the specification and the machine before any work. A missing, unknown, repeated or malformed entry, a value outside its range, an unset PDK_ROOT or PYTHON_EXE (pausense strobe) and a missing tool (ngspice, magic, signoff, nproc) each stop the command with a message that names the file and line, the entry, the variable or the tool. The command then exits with 1 and leaves every file as it was, and a usage error exits with 2. The files of one command are written to a temporary folder beside their targets and moved only when all are written, so a failed run leaves the old set whole.
 
 | command | what it does | writes |
 |---|---|---|
@@ -67,11 +67,17 @@ A point of the sweep must hold at every corner and temperature: the read power w
 
 Every point of the sweep keeps its numbers, and the constraints are applied afterwards, so that corrections filter the same points again. The search is bounded by 856 stage runs (one stage at one corner and temperature over every level), a three-hundredth of the brute-force grid of the benchmark, and a candidate costs 27 of them (nine points at V_READ and V_READ plus and minus the trim span). The first batch is simulated with the model as fitted. From its candidates pausense fits the least offsets of MN1's and MN2's spare (the kit's V_DSAT against the model's), the greatest ratio of read power and the least ratio of the typical step (ngspice over model), and filters and ranks again. A batch holds at most five candidates, one of each MN1 and MN2 geometry. Batches go on while the best ngspice objective grows by more than 1 % and the count allows, and the best is then refined at V_READ plus and minus 10 and 20 mV and one step of MN2's width, length or both either way. The best candidate that holds is kept only if 300 fixed-seed mismatch samples of the single stage at typical and 27 C reach the spacing target at both level ends. A failed run makes its ratio of measured to predicted sigma a fifth correction, and after two failed runs the search stops with a message that names the spacing row. These mismatch runs are counted apart from the stage runs.
 
-Every ngspice run has its own folder under build/pausense/ and one thread. Runs and the slices of the sweep are spread over the cores that the process may use, whatever OMP_NUM_THREADS says, and PAUSENSE_JOBS caps them. Progress is printed as points or runs done of planned, at least every 10 seconds of work, as whole lines when the output is not a terminal.
+Every ngspice run has its own folder under build/pausense/ and one thread. Runs and the slices of the sweep are spread over the cores that the process may use, whatever OMP_NUM_THREADS says, and PAUSENSE_JOBS caps them. Progress is printed as points or runs done of planned, at least every 10 seconds of work, and in whole lines at most every 5 s when the output is not a terminal.
 
-pausense netlist refuses a sizing whose value is not a number, and a width or length under the kit's minimum (0.30 um for sg13_hv_nmos and sg13_hv_pmos, lengths 0.45 um and 0.40 um, 0.50 um for both of the rppd, from the kit's KLayout device library), naming the key and the file.
+pausense netlist refuses a sizing value that is not a number and a width or length under the kit's minimum, naming the key and the file. The minimums are those of the kit's KLayout device library.
 
-pausense strobe keeps a count of load devices and chain stages only when the margin (strobe delay over the settling time of the 20 kOhm level to half a step, less one) is at least 10 % at every corner, temperature and crossing, and when the margin with the rppd shorted falls below 10 % at some locked corner, which a replica that follows the resistance must show. The walk starts from the sizing in place and moves the load by one device at a time, then tries one device fewer with more chain stages, and keeps the candidate whose strobe is earliest at its slowest point. The corners and the v_read source and bitline load come from the locked limits, signoff/read_column.limits.toml.
+| device | least width (um) | least length (um) |
+|---|---|---|
+| sg13_hv_nmos | 0.30 | 0.45 |
+| sg13_hv_pmos | 0.30 | 0.40 |
+| rppd | 0.50 | 0.50 |
+
+pausense strobe keeps a count of load devices and chain stages only when the margin (strobe delay over the settling time of the 20 kOhm level to half a step, less one) is at least 10 % at every corner, temperature and crossing, and when the margin with the rppd shorted falls below 10 % at some locked corner, which a replica that follows the resistance must show. The walk starts from 11 load devices and one chain stage, whatever the replica in place, so that a rerun on the same sizing tries the same candidates. It moves the load by one device at a time, then tries one device fewer with more chain stages, and keeps the candidate whose strobe is earliest at its slowest point. The corners and the v_read source and bitline load come from the locked limits, signoff/read_column.limits.toml.
 
 ## Layout
 
