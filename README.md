@@ -103,7 +103,7 @@ A fresh machine needs tclsh 8.6 with tcllib, GNU make, patch, Magic, ngspice, KL
 
 `make size SPEC=my.tcl` sizes for a specification of one's own, named relative to the project's root, and `make fit`, `make trends` and `make strobe` take SPEC in the same way. `make size` overwrites the tracked files design/sizing.tcl, doc/sizing.md and the netlists in cells/, and `make strobe` overwrites design/replica.tcl, doc/strobe.md and cells/. On the committed state both write the files as they are, so git status stays clean. `make` alone builds the netlists and layouts and runs signoff.
 
-PLACEHOLDER: the time of a clean run of `make size`, with the run that made it, goes here.
+A fresh clone with an empty HOME, on 2026-12-24, took 267 s for `taskset -c 2,3 make size` and 1014 s for `taskset -c 2,3 make strobe` on two cores. A second fresh clone on five cores (`taskset -c 0-4`) took 115 s and 427 s, and git status was clean after both commands.
 
 The Makefile sets PDK=ihp-sg13g2, because the kit's ngspice start-up file reads it, and one OpenMP thread for every ngspice run. Built files go to build/. `.ci/run` installs what it needs, runs `make test` with an empty HOME and prints signoff/pending.
 
