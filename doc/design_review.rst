@@ -29,7 +29,7 @@ Findings
      - With every enable deasserted and v_read at 0 V, MP1's leakage raised node B to 1.25 V at ff and 85 C. Each row's MN2 then drew 15.8 uA, and the replica's strobe rose without a read.
      - serious
      - The row driver first put vdd_read on MN1's gate while its row was deasserted. It was replaced after the kickback case below by a clear device that holds node B at vss while the row is deasserted, with MN1's gate on v_read. The strobe is held low while rep_readb is deasserted. The standby bench runs with v_read at its bias and at 0 V and reports the larger current.
-     - Standby is covered by the clear device and the standby bench (benches/standby.sp, v_read at its bias and at 0 V), 0.157 nA at fast and 85 C in the signoff run of 2026-12-24. The strobe held low is not covered yet, and the pattern bench will cover it.
+     - Standby is covered by the clear device and the standby bench (benches/standby.sp, v_read at its bias and at 0 V), 0.157 nA at fast and 85 C in the signoff run of 2026-12-24. The strobe held low is covered by the pattern bench, which starts with the supply up, v_read at 0 V and every enable deasserted, and by the project's own row strobe_idle (at most 0.114 V, a tenth of the slow corner's supply). In the signoff run of 2026-12-24 the strobe stayed under 0.35 mV until the first read at all nine points. A supply ramp is not part of the bench, and what it does to the strobe is described in the read pattern section below.
    * - R4
      - At tt and 27 C the document's final first stage had its largest step at V_READ 0.70 V. There the step did not grow with MN1's width at MP1 0.5/0.5 (55.9, 114.1 and 88.0 nA at 1, 2 and 4 um), although the trend as the requirements word it held.
      - serious
@@ -64,12 +64,12 @@ Findings
      - Over 40 seeds at tt the adjacent-step spacing was 1.07 sigma of the 5 kOhm read-current mismatch with MN2 2/2, 1.74 with 4/4 and 2.29 with 8/8, against the 3-sigma stretch row. An 8/8 gate adds about 300 fF to node B and raises the recovery to 17 ns.
      - moderate
      - None at these sizes, because MP1 and MN1 set the floor. pausense reports the Pelgrom sigma (7 mV um for the hv NMOS, 4.5 mV um for the hv PMOS) with every candidate, the trade is settled before layout, and the recovery is stated from the slowest corner.
-     - pausense size keeps the predicted spacing at 3 sigma or more. At the chosen sizing, with the replica column in place, the signoff run of 2026-12-24 gave a mean smallest step of 140.4 nA over 40 samples against sigmas of 32.6 nA at 5 kOhm and 45.8 nA at 20 kOhm (4.31 and 3.06 sigma). An earlier run of the column without the replica gave 20.1 and 32.0 nA with the same mean step. The samples draw their mismatch anew when devices are added to the netlist. The levels bench on the schematic with 40 samples (`signoff sim signoff/read_column.toml levels --corner typical --schematic --samples 40`) gave 29.9 and 45.6 nA, so extraction is not the cause, while the 40-stage deck of tests/mismatch.test gives 19.4 and 33.5 nA. Why two sets of 40 samples differ this much was not looked into further. The recovery figure waits for the pattern bench.
+     - pausense size keeps the predicted spacing at 3 sigma or more. At the chosen sizing, with the replica column in place, the signoff run of 2026-12-24 gave a mean smallest step of 140.4 nA over 40 samples against sigmas of 32.6 nA at 5 kOhm and 45.8 nA at 20 kOhm (4.31 and 3.06 sigma). An earlier run of the column without the replica gave 20.1 and 32.0 nA with the same mean step. The samples draw their mismatch anew when devices are added to the netlist. The levels bench on the schematic with 40 samples (`signoff sim signoff/read_column.toml levels --corner typical --schematic --samples 40`) gave 29.9 and 45.6 nA, so extraction is not the cause, while the 40-stage deck of tests/mismatch.test gives 19.4 and 33.5 nA. Why two sets of 40 samples differ this much was not looked into further. recovery_ns of the pattern bench is 15 to 30 ns, the slowest at slow and 85 C (read pattern section below).
    * - R11
      - MN1 at v_read gives about 3 uA at ss and 0 C, so node B took 7.6 to 10.3 ns to fall after a read instead of 7 ns.
      - moderate
      - The clear device discharges node B after a read. In recovery.sp at ss, 0 C and 1.14 V, a row's read current falls below a tenth of a step 0.9 ns after deassertion.
-     - Not covered yet. The recovery figure of the pattern bench will cover it.
+     - recovery_ns of the pattern bench on the extracted column. A row's node B is no longer what sets it. The replica's node B, with five gate loads of 8/4 um on one clear device of 1/0.45 um, brings the next strobe 26 % early after a gap of 10 ns at slow and 85 C, and the pattern's reads are spaced by 30 ns (read pattern section below).
 
 Cases from a second reading
 ---------------------------
@@ -229,11 +229,11 @@ Results
    * - v_read kickback
      - kickback.sp, tt, 27 C. The case held on the earlier row driver. v_read jumped 15 mV, returned within 1 mV after 31 ns, and the 20 kOhm level settled to half a step in 22.4 ns instead of 5.4 ns. With the alternative the jump was 3.5 mV and the settling 6.0 ns.
      - The alternative replaced the row driver, with a compensation device added after C1. The source of v_read (rvread, cvread) and the bitline load (cbl) are parameters of every corner. The present row driver passes the standby bench (0.157 nA at fast and 85 C), and the full column with the compensation device settles within 3 % of its settling with an ideal v_read (change review below).
-     - settled by the present row driver; the strobe and pattern benches are not built
+     - settled by the present row driver; covered by the strobe and pattern benches
    * - Replica recovery
      - recovery.sp, ss, 0 C, 1.14 V. The case holds for what can be run now. With the present row driver a row's read current falls below a tenth of a step 0.9 ns after deassertion, and with four MN2 gates on node B it takes 2.1 to 2.2 ns (3.0 and 6.3 to 6.6 ns with the earlier one).
      - The pattern bench measures recovery_ns on the replica with its final node B load and chain, at the slowest corner, and not on a row. The chain is reset from rep_readb, and the pattern bench spaces its reads by recovery_ns.
-     - not built yet
+     - covered by recovery_ns of the pattern bench, 15 to 30 ns
    * - Bitline capacitance
      - bitline.sp, tt at 27 C and ff at 0 C. The case holds. With the present row driver 20 fF lengthens the settling by about 8 % and 100 fF by 67 to 71 % at both corners, and the replica sees neither.
      - Bitline capacitance that the strobe was not sized with comes straight out of the margin. pausense strobe sizes on the extracted column (R6), which covers the wiring. The strobe bench and pausense strobe load bl with cbl (100 fF), the largest quantiser input and wiring capacitance, which the specification gives at every corner and the port table states.
@@ -257,7 +257,7 @@ The row driver was replaced by a clear device from node B to vss, gated by the r
      - MN1's gate charge still kicks v_read, and the kick grows with MN1. A cleared row has MN1 at zero V_DS and a read row has it saturated, so about a third of its channel charge leaves the gate at assertion. In a full column at MP1 4/0.5, MN1 8/4 and MN2 4/4, with a second stage asserted with the row, the 20 kOhm level took 58.4 ns to settle to half a step at tt against 11.2 ns with an ideal v_read.
      - serious
      - Every row driver holds a compensation device, an sg13_hv_nmos at MN1's length with its gate on v_read and its source and drain on the row enable. At the swept widths nearest 0.38 times MN1's width (0.8 and 3.0 um) the full column settles within 3 % of its settling with an ideal v_read at all three corners and both sizings (table below).
-     - The kickback study below, and kick_ratio of the strobe bench (row 0 with rvread and cvread against an ideal v_read) on the extracted column. The pattern bench is not built yet.
+     - The kickback study below, and kick_ratio of the strobe bench (row 0 with rvread and cvread against an ideal v_read) on the extracted column, the pattern bench and the compensation_removed fault, which leaves the compensation device out of every row driver and the replica in the netlist generator and the layout. In the signoff run of 2026-12-24 that fault was caught by spec:read_pattern with 5 to 7 decode errors at each of the nine points (worst 1.39 steps, fast and 0 C), where the clean column gave none.
    * - C2
      - The replica does not follow a tail of v_read. Without compensation the row settled in 58 to 59 ns while a replica's node B, which sees no level step, settles in a fraction of that, so the chain would carry most of the strobe delay, which R1 rejects.
      - serious
@@ -273,6 +273,16 @@ The row driver was replaced by a clear device from node B to vss, gated by the r
      - serious
      - pausense size fixes its count of stage runs (856) before its first run and prints it. The refinement moves only V_READ and MN2's width and length, and the mismatch acceptance is counted apart, because the brute-force grid applies no mismatch.
      - Tests search-8.1 (the count is kept), search-8.8 (the count is spent while the batches still improve) and the benchmark section of doc/sizing.md with both counts. The run of `bin/pausense size` of 2026-12-24 on the default specification used 648 of 856 stage runs in three batches and two refinements, and one mismatch run of 300 samples.
+   * - C5
+     - A nearest-level decode can never fail the end levels. At fast and 0 C the 19 and 20 kOhm currents were 13.420 and 13.201 uA, so any current below 13.311 uA decoded as 20 kOhm, and a read of a cleared node B sampled at assertion (0 uA) would pass. The 5 kOhm level is open upwards in the same way.
+     - serious
+     - Each read is judged in a window of half the adjacent step on each side of its own level's current, and the 5 and 20 kOhm levels use half of their one step on both sides. The level currents come from a DC sweep of the same row in the same run. The pattern bench prints the worst error of any read in steps beside decode_errors.
+     - The pattern bench (benches/pattern.sp with benches/pattern.tcl) and tests pattern-2.1 to pattern-2.9 of tests/pattern.test, which put a read at half a step and just past it on either side of an inner level and on the open side of both end levels, and a 20 kOhm read at 0 A. The planted bug pattern_open_end.patch, which counts a read beyond an end level as on it, fails pattern-2.6, 2.8 and 2.9 (planted-1.5). In the signoff run of 2026-12-24 decode_errors was 0 at all nine points, and the worst error was 0.22 steps (row 7 at 18 kOhm, sampled low, fast and 0 C). One read of that run is checked by hand in the read pattern section below.
+   * - C6
+     - The strobe row under mismatch ran at the corner with the most margin. The extracted margin is 12.1 % at fast and 0 C and 23.0 to 35.3 % at typical. Over 40 schematic samples at fast and 0 C the worst sample lay 3.4 points under the nominal worst row, which puts the extracted column near 8.7 %, while typical would report a pass.
+     - moderate
+     - strobe_margin_mc runs at the fast corner and 0 C, on row 7 only (benches/strobe_mc.sp), because row 7 is the worst row at every point and a run of the whole strobe bench in each of 40 samples would not fit in CI.
+     - The stretch row strobe_margin_mc. In the signoff run of 2026-12-24 the least margin of 40 samples of the extracted column was 7.71 % (sample 9), three samples lay under 10 %, and the mean was 11.8 % with a sigma of 1.47 points. The strobe delay spread more than the settling (sigmas of 0.220 and 0.090 ns about means of 22.12 and 19.78 ns), and in sample 9 the strobe came 0.53 ns before the mean while the settling came 0.26 ns after it, so the replica moved more than the read row. The row is a stretch row and stays unmet.
    * - C7
      - A 300-sample acceptance decides a binding constraint by seed luck. The walked candidates sat at predicted spacings of 3.05 to 3.18, a 300-sample sigma has a relative error of 4.1 %, so a candidate at a true 3.05 fails about one time in three, and trying the next best had no bound.
      - moderate
@@ -365,3 +375,92 @@ The width at which v_read returns to its bias after a read lies at 0.40 times MN
 As a hand check of the jump without compensation, the charge leaving two asserted MN1 gates is taken as a third of W L Cox times MN1's gate overdrive, with Cox of 4.65 fF/um2 from the kit's oxide thickness of 7.43 nm at tt, and the capacitance on v_read as cvread plus nine gates of W L Cox. That gives 5.8 mV at the probe sizing against 5.6 mV simulated, and 17.8 mV at MN1 8/4 against 15.0 mV, so the estimate is 3 % and 18 % high at tt.
 
 The sizing that pausense size chose later (MP1 4/0.5, MN1 8/6, MN2 8/6) was run the same way with `tclsh benches/review/kickback.tcl --chosen`, at 0.30 to 0.50 times MN1's width and at the rule's 3.04 um. v_read returns to its bias at 3.02 to 3.24 um (0.38 to 0.41 times MN1's width), and at 3.04 um the column settles in 31.6, 32.6 and 30.5 ns at tt, ss and ff against 31.8, 32.4 and 31.0 ns with an ideal v_read and 85.6, 85.2 and 86.9 ns without compensation. The tail 80 ns after deassertion is at most 0.15 mV at 3.04 um against 2.4 to 3.2 mV without. The larger devices slow node B, so this column settles in about 32 ns where the probe sizing took 7 ns, and the sizing tool does not weigh that time. Widths up to 4.0 um settle faster at this sizing, and the cliff seen at the two others was not reached within the widths run.
+
+Read pattern
+~~~~~~~~~~~~
+
+benches/pattern.sp reads rows 0 to 7, holding 5, 20, 6, 19, 12, 13, 7 and 18 kOhm, in turn on the extracted column with the replica, v_read through rvread and cvread and cbl on bl. It starts with the supply up, v_read's source at 0 V and every enable deasserted, brings the source to its bias after 1 ns and reads the first row at 300 ns. Each read asserts the row and rep_readb for 45 ns, and both are then deasserted for 30 ns. The recovery runs read row 7 at 20 kOhm from rest, and then after a read of row 0 at 5 kOhm and a gap of 10, 15, 20, 25, 30 or 40 ns. The figures below are those of the signoff run of 2026-12-24, whose logs are in build/signoff/read_column/spec/pattern/. Each cell of the recovery columns gives the change of the strobe delay and of the read current against the read from rest, and a gap recovers when both lie within 2 % and a tenth of a step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 12 14 14 14 10
+
+   * - Point
+     - decode_errors
+     - Worst error (steps)
+     - 15 ns gap (%, steps)
+     - 20 ns gap (%, steps)
+     - 25 ns gap (%, steps)
+     - recovery_ns
+   * - typical, 0 C
+     - 0
+     - 0.068
+     - -1.47, +0.067
+     - -0.36, +0.068
+     - -0.11, +0.061
+     - 15
+   * - typical, 27 C
+     - 0
+     - 0.053
+     - -2.26, +0.073
+     - -0.45, +0.075
+     - -0.14, +0.068
+     - 20
+   * - typical, 85 C
+     - 0
+     - 0.046
+     - -4.57, +0.079
+     - -1.25, +0.090
+     - -0.38, +0.084
+     - 20
+   * - slow, 0 C
+     - 0
+     - 0.056
+     - -5.11, +0.114
+     - -1.39, +0.097
+     - -0.43, +0.084
+     - 20
+   * - slow, 27 C
+     - 0
+     - 0.062
+     - -6.77, +0.125
+     - -2.05, +0.108
+     - -0.67, +0.094
+     - 25
+   * - slow, 85 C
+     - 0
+     - 0.071
+     - -10.36, +0.137
+     - -3.75, +0.129
+     - -1.38, +0.113
+     - 30
+   * - fast, 0 C
+     - 0
+     - 0.223
+     - -0.80, +0.035
+     - -0.01, +0.043
+     - -0.00, +0.039
+     - 15
+   * - fast, 27 C
+     - 0
+     - 0.204
+     - -0.87, +0.046
+     - -0.04, +0.052
+     - -0.02, +0.047
+     - 15
+   * - fast, 85 C
+     - 0
+     - 0.192
+     - -2.04, +0.046
+     - -0.42, +0.064
+     - -0.14, +0.061
+     - 20
+
+After a gap of 10 ns the strobe came 3.6 to 26.1 % early at every point, because the replica's node B, loaded by five gates of 8/4 um, is cleared through one device of 1/0.45 um and the detector fires from the charge that is left. The read current carries a further tail of v_read, about a tenth of a step at slow and 85 C even after 30 ns (+0.099 steps), so the 30 ns spacing holds there with little to spare. The pattern's reads are spaced by 30 ns, the largest recovery_ns. A copy of the bench with the reads spaced by 10 ns, run outside CI at slow and 85 C, gave 6 decode errors and a worst error of 21.5 steps.
+
+The figure script's arithmetic was checked by hand on the read of row 1 (20 kOhm) at typical and 27 C. The enable crosses 0.6 V midway between 374.98 ns (0.84 V) and 375.02 ns (0.36 V), so at 375.00 ns. The strobe crosses 0.6 V between 401.716 ns (9.85 mV) and 401.916 ns (660.6 mV), at a fraction of 0.9069 of that interval, so at 401.898 ns, 26.898 ns after assertion. The bitline current there lies between 11.92196 and 11.92457 uA, so 11.92433 uA. The DC sweep of row 1 gives 12.24721 uA at 19 kOhm and 11.93194 uA at 20 kOhm, a step of 0.31528 uA, so the read lies (11.92433 - 11.93194) / 0.31528 = -0.0241 steps from its level. The script printed 11.9243 uA, 26.90 ns and -0.024 steps. The same current judged against 19 kOhm would lie 1.02 steps off, and the current at deassertion (11.9459 uA) would give +0.045 steps, so a level off by one or the wrong edge would show.
+
+The read from rest in the recovery runs is the read of row 7 at 20 kOhm that the strobe bench also makes. Its strobe delay agreed with the strobe bench's strobe_ns within 0.04 to 0.09 ns (0.2 to 0.4 %) at the nine points of the same signoff run, 22.217 against 22.123 ns at fast and 0 C and 35.353 against 35.307 ns at slow and 85 C. The pattern bench takes its largest step as 200 ps and the strobe bench as 50 ps. Copies of the pattern bench run outside CI at 50, 100, 200, 500 and 1000 ps, at typical and 27 C and at slow and 85 C, gave the same recovery_ns at 50 to 500 ps (40 and 15 ns at 1000 ps), and 200 ps moved the strobe delay changes by at most 0.18 points and the current changes by at most 0.003 steps from those at 50 ps. A copy with gaps of 5, 10, 12, 14, 16, 18, 20, 25, 30 and 40 ns found the same recovery at slow and 85 C (30 ns) and 12 to 25 ns at the other points.
+
+The supply is not ramped in the bench. In runs outside CI of the extracted column at typical and 27 C, with the supply ramped from 0 V and every enable following it, the strobe rose to 0.44 V at a supply of 0.6 V with a 10 ns ramp, to 0.38 V with 100 ns and to 0.32 V at 0.45 V with 1 us, before the hv NMOS pull-downs of the last NOR2 turned on. A DC sweep of the supply left the strobe under 16 mV at every supply, so the rise comes from coupling through the gates and junctions on rep_readb and vdd_read while no device of the chain conducts. Whether the quantiser can see a strobe at that supply is for its own design review.
+

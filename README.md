@@ -8,7 +8,7 @@ MP1 connects vdd_read to node A while the row enable v_readb is asserted (low). 
 
 MN1's gate is tied to v_read in every row. Each row has a row driver of two sg13_hv_nmos devices. The clear device, from node B to vss with its gate on the row enable, holds node B at vss while the row is deasserted and is off while it is read. A deasserted row therefore has MP1 off, nodes A and B at vss and MN2 off, whatever v_read is, also at power-up with v_read at 0 V. The compensation device has its gate on v_read and its source and drain on the row enable, at MN1's length and about a third of MN1's width. MN1 moves from zero V_DS to saturation as the row is asserted, so part of its channel charge leaves v_read, and the channel of the compensation device, which forms as the enable falls, takes up that charge. The column read_column holds eight rows on one bitline and a replica column that times the strobe.
 
-The replica is a read stage with its own row driver on rep_readb, whose resistance is a kit rppd of 20 kOhm (0.5 by 39.11 um, bar 0), the slowest level. Its MN2 has drain and source on vss and only loads node B. Node B also carries the gate load, sg13_hv_pmos devices of 8/4 um with source, drain and well on vdd_read, so that the rppd times this load carries most of the strobe delay. A detector inverter on node B and a NOR2 with rep_readb give det, and a chain of strobe_delay stages (a NAND2 with rep_read, then a NOR2 with rep_readb) adds the guard band and drives strobe. Every gate of the path is reset by rep_readb, so strobe is low while rep_readb is deasserted and the chain holds no state from the previous read. A read asserts one row enable and rep_readb together, the quantiser samples bl on the rising strobe, and both enables are deasserted. The rppd follows the kit's resistor corners (bcs and wcs), while the stored resistance does not, so the guard band covers the fast rppd.
+The replica is a read stage with its own row driver on rep_readb, whose resistance is a kit rppd of 20 kOhm (0.5 by 39.11 um, bar 0), the slowest level. Its MN2 has drain and source on vss and only loads node B. Node B also carries the gate load, sg13_hv_pmos devices of 8/4 um with source, drain and well on vdd_read, so that the rppd times this load carries most of the strobe delay. A detector inverter on node B and a NOR2 with rep_readb give det, and a chain of strobe_delay stages (a NAND2 with rep_read, then a NOR2 with rep_readb) adds the guard band and drives strobe. Every gate of the path is reset by rep_readb, so strobe is low while rep_readb is deasserted and the chain holds no state from the previous read. A read asserts one row enable and rep_readb together, the quantiser samples bl on the rising strobe, and both enables are deasserted. Both enables must then stay deasserted for at least 30 ns before the next read, the largest recovery time over the corners of the specification (slow, 85 C). The replica's node B is cleared through the row driver's 1/0.45 um device under five gate loads, and a read that starts earlier gets an early strobe. The rppd follows the kit's resistor corners (bcs and wcs), while the stored resistance does not, so the guard band covers the fast rppd.
 
 | port | direction | function |
 |---|---|---|
@@ -128,10 +128,18 @@ Three KLayout scripts in rules/, run with $PYTHON_EXE by `make rules` on every b
 | levels | benches/levels.sp, one DC sweep of each row's level resistor, with benches/levels.tcl | min_step_na, same_sign, read_power_uw, i_read_5k_na, i_read_20k_na (row 0) | 2.3 |
 | standby | benches/standby.sp, every enable deasserted, v_read at its bias and at 0 V, with benches/standby.tcl | supply_na | 0.5 |
 | strobe | benches/strobe.sp, each row read at 20 kOhm from rest with the replica, v_read through rvread and cvread and cbl on bl, and row 0 again with an ideal v_read | margin_pct, settle_ns, strobe_ns, strobe_idle_v, kick_ratio | 49 |
+| pattern | benches/pattern.sp, eight rows holding a pattern of levels read in turn from power-up, and reads after a fixed list of gaps, with benches/pattern.tcl | decode_errors, worst_error_steps, strobe_idle_v, recovery_ns, pattern_gap_ns | 29 |
+| strobe_mc | benches/strobe_mc.sp, row 7 read at 20 kOhm from rest, as in the strobe testbench | margin_pct, settle_ns, strobe_ns | 4.4 a sample |
 
-The cost is the user and system time of one ngspice run on one core, on the extracted column at the typical corner and 27 C. It was measured on 2026-12-24 by running the decks that `signoff sim signoff/read_column.toml BENCH --corner typical --at temp=27 --samples 0` wrote once more with ngspice alone under /usr/bin/time, pinned by taskset to one core. signoff runs each testbench at the nine locked points, and the levels testbench also in every mismatch sample, so these costs set the time of the spec stage and of the replica_reference_shorted fault. The document Testbench cost gives the runs and compares the strobe testbench with its former timing, which cost 149 core-seconds.
+The cost is the user and system time of one ngspice run on one core, on the extracted column at the typical corner and 27 C. It was measured on 2026-12-24 by running the decks that `signoff sim signoff/read_column.toml BENCH --corner typical --at temp=27 --samples 0` wrote once more with ngspice alone under /usr/bin/time, pinned by taskset to one core. signoff runs each testbench at the nine locked points, and the levels testbench also in every mismatch sample, so these costs set the time of the spec stage and of the replica_reference_shorted fault. The document Testbench cost gives the runs and compares the strobe testbench with its former timing, which cost 149 core-seconds. The pattern testbench was timed on 2026-12-24 from the decks of the signoff run in the project's root (28.0 and 30.1 s at typical and 27 C), and strobe_mc in its first mismatch sample at fast and 0 C (4.3 to 4.5 s), while the strobe testbench took 39.7 s in the same session. signoff runs strobe_mc only in the 40 samples of strobe_margin_mc.
 
 The strobe testbench measures the settling of the 20 kOhm level to half a step (half the current difference between 19 and 20 kOhm at the same corner) from the falling edge of rep_readb, and the strobe from the same edge to its rising crossing of half the supply. margin_pct is the strobe delay over the settling time, less one, and every row prints its own, so the worst row is judged. strobe_idle_v is the highest strobe voltage before assertion. kick_ratio is row 0's settling with rvread and cvread over its settling with v_read straight from its source. Every read runs to 80 ns with a largest step of 50 ps. A strobe that has not risen by then fails its measure, and so does a current that is outside the half-step band at the stop, which voids the run.
+
+The pattern testbench writes 5, 20, 6, 19, 12, 13, 7 and 18 kOhm into rows 0 to 7, so that every read follows a read of a distant level and one-level neighbours are read back to back. It starts with the supply up, the source of v_read at 0 V and every enable deasserted, brings the source to its bias from 1 ns and reads the rows in turn from 300 ns, each for 45 ns with 30 ns between reads. benches/pattern.tcl samples the bitline current at the rising strobe of each read and judges it against the currents that a DC sweep of the same row gives in the same run, so the testbench judges the dynamic error of the read and not the spread of the corners. A read is a decode error when its current lies more than half the adjacent step above or below its own level's current, where the step towards the larger current counts above the level and the other below it. The 5 and 20 kOhm levels use half of their one step on both sides, because a nearest-level rule would leave them open outwards. A read whose strobe does not rise while it is asserted is an error too. worst_error_steps is the largest distance of a read from its own level, in steps of the side it lies on. strobe_idle_v is the highest strobe voltage before the first read, which the project's own row strobe_idle in signoff/read_column.toml holds under 0.114 V, a tenth of the slow corner's supply.
+
+The same run measures the recovery. Row 7 is read at 20 kOhm from rest, and then again after a read of row 0 at 5 kOhm and a gap of 10, 15, 20, 25, 30 or 40 ns. A gap recovers when the second read's strobe delay lies within 2 % of the delay from rest and its current within a tenth of row 7's step from 19 to 20 kOhm. recovery_ns is the shortest gap of the list from which every longer one recovers. When none does, the script says so and prints no recovery_ns. The transients take a largest step of 200 ps. The design review (section "Read pattern") gives the recovery at every point, a hand check of one decoded read, and the comparison with the strobe testbench and with smaller steps. The supply is not ramped in the testbench. In runs outside CI the strobe rose to 0.32 to 0.44 V while the supply ramped up in 1 us to 10 ns, before any device of the chain conducts, which the same section describes.
+
+The strobe_mc testbench is the strobe testbench's read of row 7, the far end of the bitline and the worst row at every corner of the extracted column, without the other rows and the kick read. signoff runs it only for the stretch row strobe_margin_mc, in 40 mismatch samples at the fast corner and 0 C, where the replica and the read row mismatch independently.
 
 Faults are planted by signoff in a copy of the project, each with a patch or build script under tests/faults/ that says it is a deliberate test bug:
 
@@ -143,6 +151,7 @@ Faults are planted by signoff in a copy of the project, each with a patch or bui
 | guard_ring_removed_lvs | the same | signoff's lvs, a listed miss |
 | guard_ring_removed_klayout | the same | `make lvs-klayout` |
 | cut_spacing | two contacts of read_stage moved closer than Cnt.b in the built GDS | drc |
+| compensation_removed | the compensation device left out of the row driver in the schematic generator and the layout, so every row and the replica lose it | spec:read_pattern |
 
 The figure scripts, the rule scripts, pausense and the port check of body_tap have tcltest tests in tests/, run by `tclsh tests/all.tcl`.
 
@@ -156,6 +165,11 @@ Figures of `signoff run signoff/read_column.toml`, run in the project's root on 
 | read_power | at most 40 uW | 38.0 uW | fast, 0 C |
 | standby_current | at most 100 nA | 0.43 nA | fast, 85 C |
 | strobe_margin | at least 10 % | 11.9 % | fast, 0 C |
+| read_pattern | at most 0 decode errors | 0 (worst read 0.22 steps from its level) | every corner and temperature |
+| strobe_idle (the project's own row) | at most 0.114 V | 0.35 mV | fast, 85 C |
+| strobe_margin_mc (stretch) | at least 10 % | 7.71 %, unmet | fast, 0 C, sample 9 of 40 |
 | stage_area (stretch) | at most 400 um2 | 284.8 um2 | read_stage bounding box |
 
-Over 300 mismatch samples at typical the mean smallest step is 205.0 nA, the sigma 37.5 nA at 5 kOhm and 72.1 nA at 20 kOhm, so the spacing is 5.47 sigma at 5 kOhm and 2.84 sigma at 20 kOhm, against the stretch target of 3. The 20 kOhm end misses it and is listed in signoff/pending. The sizing's own acceptance run of the single stage (300 samples) gave 3.27 sigma there, and a further run of 1500 single-stage samples gave 3.08 sigma (212.0 nA over 68.9 nA), so the column's step, 3 % lower after extraction, and the noise of a 300-sample sigma (4.1 %) together take it under the target. The read_pattern row and the trim_gain and body_gain stretch rows wait for their testbenches and are listed in signoff/pending. The strobe_margin_mc stretch row waits for its testbench too, and signoff prints it as not measured. The locked list of pending rows has no row for it, so it cannot be listed there.
+Over 300 mismatch samples at typical the mean smallest step is 205.0 nA, the sigma 37.5 nA at 5 kOhm and 72.1 nA at 20 kOhm, so the spacing is 5.47 sigma at 5 kOhm and 2.84 sigma at 20 kOhm, against the stretch target of 3. The 20 kOhm end misses it and is listed in signoff/pending. The sizing's own acceptance run of the single stage (300 samples) gave 3.27 sigma there, and a further run of 1500 single-stage samples gave 3.08 sigma (212.0 nA over 68.9 nA), so the column's step, 3 % lower after extraction, and the noise of a 300-sample sigma (4.1 %) together take it under the target. The trim_gain and body_gain stretch rows wait for their testbench and are listed in signoff/pending.
+
+recovery_ns was 15 to 30 ns over the nine points, 30 ns at slow and 85 C, so the pattern's reads are spaced by 30 ns. The worst decoded read lay 0.22 steps under its level (row 7 at 18 kOhm, fast and 0 C), where the strobe comes earliest against the settling. The strobe_margin_mc stretch row is not met. Its least sample gave 7.71 % (sample 9), three of the 40 samples lay under 10 %, and the mean was 11.8 % with a sigma of 1.47 points, near the 8.7 % that the change review estimated from schematic samples (finding C6). The replica moved more than the read row. The strobe delay of the 40 samples had a sigma of 0.220 ns against 0.090 ns for the settling, and in sample 9 the strobe came 0.53 ns before the mean of the samples while the settling came 0.26 ns after it. The locked list of pending rows has no row for strobe_margin_mc, so it is listed here and not in signoff/pending.

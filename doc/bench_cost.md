@@ -1,6 +1,6 @@
 # Testbench cost
 
-signoff runs the three testbenches on the extracted column (parasitics rc) at the nine locked points of corner and temperature, and the levels testbench also in every mismatch sample, 300 for the stretch rows. The replica_reference_shorted fault runs the strobe testbench again at the nine points. The cost of one run therefore sets the time of the spec stage, and CI must finish within 45 minutes on two cores.
+signoff runs the levels, standby, strobe and pattern testbenches on the extracted column (parasitics rc) at the nine locked points of corner and temperature, the levels testbench also in every mismatch sample (300 for the stretch rows), and the strobe_mc testbench in 40 mismatch samples at fast and 0 C. The replica_reference_shorted fault runs the strobe testbench again at the nine points, and the compensation_removed fault the pattern testbench. The cost of one run therefore sets the time of the spec stage, and CI must finish within 45 minutes on two cores.
 
 ## Cost of one run
 
@@ -10,8 +10,14 @@ signoff runs the three testbenches on the extracted column (parasitics rc) at th
 | standby | two operating points | 0.5 |
 | strobe | 18 operating points, eight reads to 80 ns with a largest step of 50 ps, one read to 80 ns at 0.1 ns | 49 |
 | strobe, former timing | 18 operating points, ten reads to 90 ns at 20 ps | 149 |
+| pattern | eight DC sweeps of 16 levels, the pattern of eight reads from 300 ns to 900 ns, and seven transients of one or two reads for the recovery, all with a largest step of 200 ps | 29 |
+| strobe_mc | two operating points and one read to 80 ns at 50 ps, at fast and 0 C in one mismatch sample | 4.4 |
 
 Each cost is the user and system time of ngspice for one run at the typical corner and 27 C. The decks were written by `signoff sim signoff/read_column.toml BENCH --corner typical --at temp=27 --samples 0` and run once more with ngspice alone under /usr/bin/time, pinned to core 2 or 3 by taskset, on 2026-12-24. Levels is the mean of three runs (2.27 to 2.38 s) and standby of three (0.47 to 0.51 s), and the strobe testbench took 48.6 and 48.9 s. At slow and 85 C the strobe testbench took 51.1 s against 157.1 s with the former timing. Reading the netlist and the models takes 0.35 s of every run. The times follow the load of the machine, and a first run of the former strobe testbench through signoff sim took 184 s.
+
+The pattern and strobe_mc testbenches were timed in the same way on 2026-12-24, from the decks of the signoff run in the project's root (build/signoff/read_column/spec/), pinned to core 7. The pattern testbench at typical and 27 C took 28.0 and 30.1 s, and strobe_mc in mismatch sample 1 at fast and 0 C took 4.3, 4.3 and 4.5 s. In the same session the strobe testbench at typical and 27 C took 39.7 s against the 49 s above, so the machine ran about a fifth faster than when that figure was taken. Over the nine points the pattern testbench took 263 core-seconds in a `signoff sim` run, 29 s a run on average, and a copy at slow and 85 C took 38.9 s. strobe_mc costs about a tenth of a run of the strobe testbench and 4 % of the 105 s that the strobe testbench took at its former timing.
+
+The pattern testbench adds about 530 core-seconds to a CI run, 263 for the spec stage (read_pattern and strobe_idle read the same runs) and as many for the compensation_removed fault, and strobe_mc adds about 180 core-seconds for its 40 samples.
 
 ## Strobe testbench timing
 
