@@ -216,12 +216,12 @@ proc pattern::decode {table reads} {
             continue
         }
         set current [dict get $read current]
-        set error [error_steps $ladder $index $current]
-        if {abs($error) > 0.5 * (1 + $rounding)} {
+        set offset [error_steps $ladder $index $current]
+        if {abs($offset) > 0.5 * (1 + $rounding)} {
             incr errors
         }
-        if {$worst eq "" || abs($error) > abs($worst)} {
-            set worst $error
+        if {$worst eq "" || abs($offset) > abs($worst)} {
+            set worst $offset
             set worst_row $row
         }
         set nearby {}
@@ -233,7 +233,7 @@ proc pattern::decode {table reads} {
         }
         lappend lines [format "read of row %d at %d kOhm: %.6g uA at the strobe, %.2f ns after assertion,\
             %+.3f steps (levels %s)" $row $kohm [expr {$current * 1e6}] \
-            [expr {([dict get $read strobe] - [dict get $read start]) * 1e9}] $error [join $nearby ", "]]
+            [expr {([dict get $read strobe] - [dict get $read start]) * 1e9}] $offset [join $nearby ", "]]
     }
     set result [dict create errors $errors lines $lines]
     if {$worst ne ""} {
