@@ -22,7 +22,9 @@ proc pattern {name} {
     if {[file exists [file join $run drop]]} {
         set channel [open [file join $run drop]]
         foreach file [split [string trim [read $channel]] \n] {
-            file delete [file join $run $file]
+            if {![string match #* $file]} {
+                file delete [file join $run $file]
+            }
         }
         close $channel
     }

@@ -223,6 +223,9 @@ proc case {name args} {
     set files [dict create]
     foreach {file text} $args {
         if {$text eq "missing"} {
+            if {![dict exists $files drop]} {
+                dict set files drop "# files left out of this case, written by tests/cases/pattern/make.tcl\n"
+            }
             dict append files drop "$file\n"
         } else {
             dict set files $file $text
