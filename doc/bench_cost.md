@@ -19,6 +19,8 @@ The pattern and strobe_mc testbenches were timed in the same way on 2026-12-24, 
 
 The pattern testbench adds about 530 core-seconds to a CI run, 263 for the spec stage (read_pattern and strobe_idle read the same runs) and as many for the compensation_removed fault, and strobe_mc adds about 180 core-seconds for its 40 samples.
 
+With both testbenches and the compensation_removed fault in place, `.ci/run` on a clean clone took 1290 s on 2026-12-24, pinned by taskset to cores 6 and 7, which other jobs shared. signoff's spec stage took 804 s of it and its faults 429 s. The landed CI before them took 1567 s, when the strobe testbench cost 49 s a run against the 39.7 s of this session, so the two times show the load of the machine more than the cost of the change, and CI stays within the 45 minutes above.
+
 ## Strobe testbench timing
 
 Both enables fall at 2 ns and every read stops at 80 ns. The stop was chosen at the former sizing (MN1 8/6, MN2 8/6, 11 replica load devices, one chain stage), whose slowest strobe came 53.0 ns after assertion (slow, 85 C). At the present sizing the slowest strobe comes 35.3 ns after assertion (doc/strobe.md), so the stop leaves 45 ns. A strobe that has not risen by the stop fails the measure t_strobe. When the current is still outside the half-step band at the stop, its band is moved below zero, so the measure settled finds no crossing and fails, also where the current had entered the band and left it again. Since the settling is the last crossing of the band and the current must be inside the band at the stop, every read shows the current staying inside the band from the settling past the strobe. signoff voids a run whose measure fails. Copies of the testbench stopped at 40 ns (before the strobe) and at 33 ns (before the settling) were run by signoff sim at typical and 27 C, and both runs were voided ("the measure t_strobe found nothing" and "the measure t_strobe, settled found nothing").
