@@ -19,7 +19,7 @@ The pattern and strobe_mc testbenches were timed in the same way on 2026-12-24, 
 
 The pattern testbench adds about 530 core-seconds to a CI run, 263 for the spec stage (read_pattern and strobe_idle read the same runs) and as many for the compensation_removed fault, and strobe_mc adds about 180 core-seconds for its 40 samples.
 
-With both testbenches and the compensation_removed fault in place, `.ci/run` on a clean clone took 1290 s on 2026-12-24, pinned by taskset to cores 6 and 7, which other jobs shared. signoff's spec stage took 804 s of it and its faults 429 s. The landed CI before them took 1567 s, when the strobe testbench cost 49 s a run against the 39.7 s of this session, so the two times show the load of the machine more than the cost of the change, and CI stays within the 45 minutes above.
+With both testbenches and the compensation_removed fault in place, `.ci/run` on a clean clone with an empty HOME took 1295 s on 2026-12-24, pinned by taskset to cores 2 and 3, which no other job used. signoff's spec stage took 805 s of it and its faults 430 s. The same run on the commit before the two testbenches, pinned to cores 0 and 1 at the same time, took 1101 s (spec 598 s, faults 441 s), so CI stays within the 45 minutes above.
 
 ## Strobe testbench timing
 
