@@ -10,7 +10,7 @@ LAYOUT_SOURCES = $(wildcard layout/*.tcl) layout/extblock.py lib/pausense/netlis
 # the specification of fit, size, trends and strobe; empty for spec/read_path.tcl
 SPEC =
 
-.PHONY: all size fit trends strobe netlist layout rules lvs-klayout signoff test unit clean
+.PHONY: all size fit trends strobe netlist layout rules lvs-klayout symbol signoff test unit clean
 
 all: signoff
 
@@ -63,13 +63,17 @@ rules: layout
 lvs-klayout: netlist layout
 	bin/lvs_klayout $(LVS_CELLS)
 
+# the symbol's testbench netlisted by xschem, its call of read_column against the schematic
+symbol: netlist
+	tclsh lib/pausense/views.tcl symbol views/read_column_tb.sch cells/read_column.spice read_column build/views
+
 signoff: netlist layout
 	signoff run signoff/read_column.toml
 
 unit: netlist layout
 	tclsh tests/all.tcl
 
-test: unit rules lvs-klayout signoff
+test: unit rules lvs-klayout symbol signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,2 @@
+.subckt read_column
+.ends

@@ -1,0 +1,4 @@
+.subckt read_column a b
+.ends
+.subckt read_column a b
+.ends

@@ -26,6 +26,14 @@ The source of v_read and the bitline load are parameters of every corner of the 
 
 The sizing of the read stage and row driver in design/sizing.tcl is written by `pausense size` (MP1 4/0.5 um, MN1 6/6 um, MN2 8/4 um, V_READ 1.02 V, clear device 1/0.45 um, compensation device 2.28/6 um), and doc/sizing.md gives the corrections, batches, refinement and mismatch run of the search that chose it. The replica and the chain in design/replica.tcl (5 load devices of 8/4 um, 4 chain stages) are written by `pausense strobe`. Every reader of the sizing (pausense netlist and strobe, the layout scripts) takes both files.
 
+## Views
+
+| view | file | checked by |
+|---|---|---|
+| xschem symbol | views/read_column.sym, placed by the testbench views/read_column_tb.sch | `make symbol` |
+
+The symbol's pins are listed in the port order of the schematic's subcircuit. `make symbol` netlists the testbench with xschem and the kit's xschemrc into build/views and requires that the call of read_column names the ports of cells/read_column.spice in the same order and that the symbol's pin names follow the same order. xschem needs a ~/.xschem folder and creates none when HOME is empty, so the check makes it. The testbench holds its sources in a code block and reads the cells from cells/, so its netlist runs in ngspice from build/views (row 0 at 5 kOhm, typical corner).
+
 ## pausense
 
 pausense is the sizing tool, a Tcl program run as `bin/pausense COMMAND`. It reads the specification spec/read_path.tcl unless another is named. A specification holds one entry a line, a name followed by plain numbers in ohm, V, uW, C and um2, and lines starting with # are comments. Nothing of it is run as Tcl, so braces, variables and brackets are refused. A short specification reads:
