@@ -10,7 +10,7 @@ LAYOUT_SOURCES = $(wildcard layout/*.tcl) layout/extblock.py lib/pausense/netlis
 # the specification of fit, size, trends and strobe; empty for spec/read_path.tcl
 SPEC =
 
-.PHONY: all size fit trends strobe netlist layout rules lvs-klayout symbol signoff test unit clean
+.PHONY: all size fit trends strobe netlist layout rules lvs-klayout symbol lef signoff test unit clean
 
 all: signoff
 
@@ -63,11 +63,19 @@ rules: layout
 lvs-klayout: netlist layout
 	bin/lvs_klayout $(LVS_CELLS)
 
+lef: build/views/read_column.lef
+
+build/views/read_column.lef: build/gds/read_column.gds layout/lef.tcl
+	@mkdir -p build/views
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl < /dev/null > build/views/lef.log 2>&1 \
+	    || { tail -30 build/views/lef.log; exit 1; }
+	@test -s $@ || { tail -30 build/views/lef.log; echo "no $@ written"; exit 1; }
+
 # the symbol's testbench netlisted by xschem, its call of read_column against the schematic
 symbol: netlist
 	tclsh lib/pausense/views.tcl symbol views/read_column_tb.sch cells/read_column.spice read_column build/views
 
-signoff: netlist layout
+signoff: netlist layout lef
 	signoff run signoff/read_column.toml
 
 unit: netlist layout

@@ -26,10 +26,10 @@ proc read_column::draw {sizing driver_width replica stage} {
 
     # per-row ports, placed over the subcell metal in each row's frame
     for {set index 0} {$index < $rows} {incr index} {
-        foreach {name layer box x_offset} [list \
-                v_readb m3 [list 0 $enable_y0 0.5 $enable_y1] 0 \
-                mem_a m1 [dict get $read_stage::pins mem_a] $driver_width \
-                mem_b m1 [dict get $read_stage::pins mem_b] $driver_width] {
+        foreach {name layer box x_offset direction use} [list \
+                v_readb m3 [list 0 $enable_y0 0.5 $enable_y1] 0 input signal \
+                mem_a m1 [dict get $read_stage::pins mem_a] $driver_width inout analog \
+                mem_b m1 [dict get $read_stage::pins mem_b] $driver_width inout analog] {
             lassign $box x0 y0 x1 y1
             if {$index % 2 == 0} {
                 set y0 [expr {$index * $height + $y0}]
@@ -39,19 +39,19 @@ proc read_column::draw {sizing driver_width replica stage} {
                     [expr {($index + 1) * $height - $y0}]] y0 y1
             }
             draw::pin $name$index $layer [list [expr {$x0 + $x_offset}] $y0 \
-                [expr {$x1 + $x_offset}] $y1]
+                [expr {$x1 + $x_offset}] $y1] $direction $use
         }
     }
 
     # column buses, labelled at the bottom row
-    foreach {name layer box x_offset} [list \
-            vdd_read m2 [dict get $read_stage::pins vdd_read] $driver_width \
-            vss m2 [dict get $read_stage::pins vss] $driver_width \
-            v_read m2 [dict get $row_driver::pins v_read] 0 \
-            bl m2 [dict get $read_stage::pins bl] $driver_width \
-            body m2 [dict get $read_stage::pins body] $driver_width] {
+    foreach {name layer box x_offset direction use} [list \
+            vdd_read m2 [dict get $read_stage::pins vdd_read] $driver_width inout power \
+            vss m2 [dict get $read_stage::pins vss] $driver_width inout ground \
+            v_read m2 [dict get $row_driver::pins v_read] 0 input analog \
+            bl m2 [dict get $read_stage::pins bl] $driver_width output analog \
+            body m2 [dict get $read_stage::pins body] $driver_width input analog] {
         lassign $box x0 y0 x1 y1
-        draw::pin $name $layer [list [expr {$x0 + $x_offset}] $y0 [expr {$x1 + $x_offset}] $y1]
+        draw::pin $name $layer [list [expr {$x0 + $x_offset}] $y0 [expr {$x1 + $x_offset}] $y1] $direction $use
     }
 
     # replica 1 um above the top row: the bitline must not reach the replica's own,

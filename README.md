@@ -31,8 +31,11 @@ The sizing of the read stage and row driver in design/sizing.tcl is written by `
 | view | file | checked by |
 |---|---|---|
 | xschem symbol | views/read_column.sym, placed by the testbench views/read_column_tb.sch | `make symbol` |
+| LEF | views/read_column.lef, written by `make lef` | signoff's lef and rebuilt checks |
 
 The symbol's pins are listed in the port order of the schematic's subcircuit. `make symbol` netlists the testbench with xschem and the kit's xschemrc into build/views and requires that the call of read_column names the ports of cells/read_column.spice in the same order and that the symbol's pin names follow the same order. xschem needs a ~/.xschem folder and creates none when HOME is empty, so the check makes it. The testbench holds its sources in a code block and reads the cells from cells/, so its netlist runs in ngspice from build/views (row 0 at 5 kOhm, typical corner).
+
+The LEF is written by Magic (`lef write -hide`, layout/lef.tcl) from the built column. Every pin is the labelled piece of metal of its net, on the layer of the label, and each layer carries one obstruction over the whole cell. Pin directions and uses follow the port table (vdd_read power, vss ground). signoff's lef check judges the size, that each pin lies on metal of its own net and that no metal lies outside a pin or an obstruction, and the rebuilt check requires the committed LEF to equal the one built from the present layout. Neither judges the antenna areas that Magic writes, nor whether a router can reach a pin, because the obstructions cover every layer up to the pins' own.
 
 ## pausense
 
