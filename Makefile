@@ -10,7 +10,7 @@ LAYOUT_SOURCES = $(wildcard layout/*.tcl) layout/extblock.py lib/pausense/netlis
 # the specification of fit, size, trends and strobe; empty for spec/read_path.tcl
 SPEC =
 
-.PHONY: all size fit trends strobe netlist layout rules lvs-klayout symbol lef signoff test unit clean
+.PHONY: all size fit trends strobe verilog model-check netlist layout rules lvs-klayout symbol lef signoff test unit clean
 
 all: signoff
 
@@ -71,6 +71,17 @@ build/views/read_column.lef: build/gds/read_column.gds layout/lef.tcl
 	    || { tail -30 build/views/lef.log; exit 1; }
 	@test -s $@ || { tail -30 build/views/lef.log; echo "no $@ written"; exit 1; }
 
+# the Verilog-A model compiled by OpenVAF, against the levels bench on the schematic
+build/views/read_stage.osdi: views/read_stage.va views/read_stage_coefficients.va
+	@mkdir -p build/views
+	openvaf views/read_stage.va -o $@
+
+model-check: netlist build/views/read_stage.osdi
+	tclsh lib/pausense/views.tcl model build/views/read_stage.osdi
+
+verilog:
+	bin/pausense verilog $(SPEC)
+
 # the symbol's testbench netlisted by xschem, its call of read_column against the schematic
 symbol: netlist
 	tclsh lib/pausense/views.tcl symbol views/read_column_tb.sch cells/read_column.spice read_column build/views
@@ -81,7 +92,7 @@ signoff: netlist layout lef
 unit: netlist layout
 	tclsh tests/all.tcl
 
-test: unit rules lvs-klayout symbol signoff
+test: unit rules lvs-klayout symbol model-check signoff
 
 clean:
 	rm -rf build

@@ -161,6 +161,7 @@ proc pausense::environment {command} {
         size {pdk ngspice}
         trends {pdk ngspice}
         strobe {pdk ngspice python magic signoff}
+        verilog {pdk ngspice}
         netlist {}
     }
     set problems {}

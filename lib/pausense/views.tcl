@@ -179,15 +179,39 @@ proc views::check_symbol {testbench schematic cell folder} {
 }
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
-    set usage "usage: tclsh lib/pausense/views.tcl symbol TESTBENCH SCHEMATIC CELL FOLDER"
+    set usage "usage: tclsh lib/pausense/views.tcl symbol TESTBENCH SCHEMATIC CELL FOLDER, or model OSDI"
     set arguments [lassign $argv command]
-    if {$command ne "symbol" || [llength $arguments] != 4} {
+    if {$command eq "symbol" && [llength $arguments] == 4} {
+        if {[catch {views::check_symbol {*}$arguments} result]} {
+            puts stderr "symbol: $result"
+            exit 1
+        }
+        puts "symbol: the call of [lindex $arguments 2] names its $result ports in the order of [lindex $arguments 1]"
+    } elseif {$command eq "model" && [llength $arguments] == 1} {
+        set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+        foreach library {common spec runs netlist strobe verilog} {
+            source [file join $root lib pausense $library.tcl]
+        }
+        if {[catch {
+            set problems [pausense::environment verilog]
+            if {$problems ne ""} {
+                error [join $problems {, }]
+            }
+            set spec [spec::load [file join $root spec read_path.tcl]]
+            verilog::check $root [lindex $arguments 0] [dict get $spec temperatures]
+        } result]} {
+            puts stderr "model: $result"
+            exit 1
+        }
+        puts [join [dict get $result lines] \n]
+        set where "[dict get $result point], row [dict get $result row], level [expr {[dict get $result level] + 1}]"
+        if {![dict get $result pass]} {
+            puts [format "model: worst error %+.3f steps at %s, outside a quarter step" [dict get $result error] $where]
+            exit 1
+        }
+        puts [format "model: worst error %+.3f steps at %s, within a quarter step" [dict get $result error] $where]
+    } else {
         puts stderr $usage
         exit 2
     }
-    if {[catch {views::check_symbol {*}$arguments} result]} {
-        puts stderr "symbol: $result"
-        exit 1
-    }
-    puts "symbol: the call of [lindex $arguments 2] names its $result ports in the order of [lindex $arguments 1]"
 }
