@@ -14,9 +14,14 @@ module read_stage(bl, vss, vdd_read, v_read, body);
     real level_2_0, level_2_1, level_2_2, level_3_0, level_3_1, level_3_2;
     real level_4_0, level_4_1, level_4_2;
     real vread_gain_0_0, vread_gain_0_1, vread_gain_0_2, vread_gain_1_0, vread_gain_1_1, vread_gain_1_2;
+    real vread_gain_2_0, vread_gain_2_1, vread_gain_2_2;
+    real vread_curve_0_0, vread_curve_0_1, vread_curve_0_2, vread_curve_1_0, vread_curve_1_1, vread_curve_1_2;
+    real vread_curve_2_0, vread_curve_2_1, vread_curve_2_2;
     real supply_gain_0_0, supply_gain_0_1, supply_gain_0_2, supply_gain_1_0, supply_gain_1_1, supply_gain_1_2;
+    real supply_gain_2_0, supply_gain_2_1, supply_gain_2_2;
     real body_gain_0_0, body_gain_0_1, body_gain_0_2, body_gain_1_0, body_gain_1_1, body_gain_1_2;
-    real level, vread_gain, supply_gain, body_gain, current;
+    real body_gain_2_0, body_gain_2_1, body_gain_2_2;
+    real level, vread_gain, vread_curve, supply_gain, body_gain, trim, current;
 
     analog begin
         `include "read_stage_coefficients.va"
@@ -30,14 +35,21 @@ module read_stage(bl, vss, vdd_read, v_read, body);
             + (level_3_0 + level_3_1 * t + level_3_2 * t * t) * x * x * x
             + (level_4_0 + level_4_1 * t + level_4_2 * t * t) * x * x * x * x;
         vread_gain = (vread_gain_0_0 + vread_gain_0_1 * t + vread_gain_0_2 * t * t)
-            + (vread_gain_1_0 + vread_gain_1_1 * t + vread_gain_1_2 * t * t) * x;
+            + (vread_gain_1_0 + vread_gain_1_1 * t + vread_gain_1_2 * t * t) * x
+            + (vread_gain_2_0 + vread_gain_2_1 * t + vread_gain_2_2 * t * t) * x * x;
+        vread_curve = (vread_curve_0_0 + vread_curve_0_1 * t + vread_curve_0_2 * t * t)
+            + (vread_curve_1_0 + vread_curve_1_1 * t + vread_curve_1_2 * t * t) * x
+            + (vread_curve_2_0 + vread_curve_2_1 * t + vread_curve_2_2 * t * t) * x * x;
         supply_gain = (supply_gain_0_0 + supply_gain_0_1 * t + supply_gain_0_2 * t * t)
-            + (supply_gain_1_0 + supply_gain_1_1 * t + supply_gain_1_2 * t * t) * x;
+            + (supply_gain_1_0 + supply_gain_1_1 * t + supply_gain_1_2 * t * t) * x
+            + (supply_gain_2_0 + supply_gain_2_1 * t + supply_gain_2_2 * t * t) * x * x;
         body_gain = (body_gain_0_0 + body_gain_0_1 * t + body_gain_0_2 * t * t)
-            + (body_gain_1_0 + body_gain_1_1 * t + body_gain_1_2 * t * t) * x;
+            + (body_gain_1_0 + body_gain_1_1 * t + body_gain_1_2 * t * t) * x
+            + (body_gain_2_0 + body_gain_2_1 * t + body_gain_2_2 * t * t) * x * x;
 
+        trim = V(v_read, vss) - vread_nominal;
         current = level
-            + vread_gain * (V(v_read, vss) - vread_nominal)
+            + vread_gain * trim + vread_curve * trim * trim
             + supply_gain * (V(vdd_read, vss) - supply_nominal)
             + body_gain * V(body, vss);
         I(bl, vss) <+ current;

@@ -22,24 +22,42 @@ if (corner == 0) begin
     level_4_0 = -2.4002998067e-09;
     level_4_1 = 5.8267981017e-12;
     level_4_2 = 1.8023724300e-14;
-    vread_gain_0_0 = -2.3359128541e-05;
-    vread_gain_0_1 = 1.0478045013e-07;
-    vread_gain_0_2 = -1.3825442320e-10;
-    vread_gain_1_0 = -1.4682615562e-05;
-    vread_gain_1_1 = 7.9559753890e-08;
-    vread_gain_1_2 = -1.3738230192e-10;
-    supply_gain_0_0 = 3.0685204195e-05;
-    supply_gain_0_1 = -9.0985283163e-08;
-    supply_gain_0_2 = 8.5752226092e-11;
+    vread_gain_0_0 = -2.1454519277e-05;
+    vread_gain_0_1 = 9.1683405895e-08;
+    vread_gain_0_2 = -1.1090576190e-10;
+    vread_gain_1_0 = -1.3942205281e-05;
+    vread_gain_1_1 = 7.3423291538e-08;
+    vread_gain_1_2 = -1.1781883495e-10;
+    vread_gain_2_0 = -2.4531107520e-06;
+    vread_gain_2_1 = 1.6613332647e-08;
+    vread_gain_2_2 = -2.7872998056e-11;
+    vread_curve_0_0 = -5.6629619101e-05;
+    vread_curve_0_1 = 4.3300679990e-07;
+    vread_curve_0_2 = -1.2365672651e-09;
+    vread_curve_1_0 = -4.5592234876e-05;
+    vread_curve_1_1 = 3.8481727886e-07;
+    vread_curve_1_2 = -1.1397622389e-09;
+    vread_curve_2_0 = -1.0470912003e-05;
+    vread_curve_2_1 = 8.4706792094e-08;
+    vread_curve_2_2 = -1.5626356938e-10;
+    supply_gain_0_0 = 3.0395570179e-05;
+    supply_gain_0_1 = -8.8838455390e-08;
+    supply_gain_0_2 = 8.1372952347e-11;
     supply_gain_1_0 = 6.6175587927e-06;
     supply_gain_1_1 = -3.3844613579e-08;
     supply_gain_1_2 = 4.3395999760e-11;
-    body_gain_0_0 = 1.0001977306e-05;
-    body_gain_0_1 = -2.3458214116e-08;
-    body_gain_0_2 = 2.8578391791e-11;
+    supply_gain_2_0 = 7.6667827887e-07;
+    supply_gain_2_1 = -5.6827793993e-09;
+    supply_gain_2_2 = 1.1592195207e-11;
+    body_gain_0_0 = 9.9290829078e-06;
+    body_gain_0_1 = -2.3009452238e-08;
+    body_gain_0_2 = 2.7967374307e-11;
     body_gain_1_0 = 1.9308823710e-06;
     body_gain_1_1 = -8.2174135563e-09;
     body_gain_1_2 = 7.2566054551e-12;
+    body_gain_2_0 = 1.9295576057e-07;
+    body_gain_2_1 = -1.1878990892e-09;
+    body_gain_2_2 = 1.6173992220e-12;
 end
 
 // slow
@@ -61,24 +79,42 @@ if (corner == 1) begin
     level_4_0 = 3.9012539026e-09;
     level_4_1 = -4.0178628319e-11;
     level_4_2 = -2.8251892062e-13;
-    vread_gain_0_0 = -2.6713420459e-05;
-    vread_gain_0_1 = 1.2233687749e-07;
-    vread_gain_0_2 = -1.2558908018e-10;
-    vread_gain_1_0 = -1.3224960609e-05;
-    vread_gain_1_1 = 5.8237596771e-08;
-    vread_gain_1_2 = -9.0478641715e-12;
-    supply_gain_0_0 = 3.9956749019e-05;
-    supply_gain_0_1 = -1.4550043482e-07;
-    supply_gain_0_2 = 1.8756666715e-10;
+    vread_gain_0_0 = -2.5335041081e-05;
+    vread_gain_0_1 = 1.1647563324e-07;
+    vread_gain_0_2 = -1.3535852027e-10;
+    vread_gain_1_0 = -1.2493946779e-05;
+    vread_gain_1_1 = 5.2020092231e-08;
+    vread_gain_1_2 = 9.0649449020e-12;
+    vread_gain_2_0 = -5.3202576537e-07;
+    vread_gain_2_1 = -8.0035814843e-09;
+    vread_gain_2_2 = 8.9347359786e-11;
+    vread_curve_0_0 = -6.5154620585e-05;
+    vread_curve_0_1 = 4.6449812653e-07;
+    vread_curve_0_2 = -9.3653832515e-10;
+    vread_curve_1_0 = -2.5763677886e-05;
+    vread_curve_1_1 = 5.3485370027e-08;
+    vread_curve_1_2 = 8.2248861149e-10;
+    vread_curve_2_0 = 8.4753385340e-06;
+    vread_curve_2_1 = -1.9979989112e-07;
+    vread_curve_2_2 = 1.2717984513e-09;
+    supply_gain_0_0 = 4.0052940156e-05;
+    supply_gain_0_1 = -1.4811904346e-07;
+    supply_gain_0_2 = 2.0715574318e-10;
     supply_gain_1_0 = 5.5947939094e-06;
     supply_gain_1_1 = -2.2863474238e-08;
     supply_gain_1_2 = -1.1592042659e-11;
-    body_gain_0_0 = 1.2611479542e-05;
-    body_gain_0_1 = -3.5288762571e-08;
-    body_gain_0_2 = 4.3581786455e-11;
+    supply_gain_2_0 = -2.5462359826e-07;
+    supply_gain_2_1 = 6.9316111022e-09;
+    supply_gain_2_2 = -5.1853436549e-11;
+    body_gain_0_0 = 1.2660283926e-05;
+    body_gain_0_1 = -3.6272616081e-08;
+    body_gain_0_2 = 4.9938240450e-11;
     body_gain_1_0 = 1.5050491082e-06;
     body_gain_1_1 = -3.8905399945e-09;
     body_gain_1_2 = -1.2620898912e-11;
+    body_gain_2_0 = -1.2918807522e-07;
+    body_gain_2_1 = 2.6043181132e-09;
+    body_gain_2_2 = -1.6825907635e-11;
 end
 
 // fast
@@ -100,22 +136,40 @@ if (corner == 2) begin
     level_4_0 = -6.4514641718e-09;
     level_4_1 = 4.6248388789e-11;
     level_4_2 = -1.2123199659e-13;
-    vread_gain_0_0 = -2.0890507522e-05;
-    vread_gain_0_1 = 8.9708040043e-08;
-    vread_gain_0_2 = -1.2299530618e-10;
-    vread_gain_1_0 = -1.5010769872e-05;
-    vread_gain_1_1 = 8.2536989584e-08;
-    vread_gain_1_2 = -1.6048521617e-10;
-    supply_gain_0_0 = 2.3899710818e-05;
-    supply_gain_0_1 = -5.5870016563e-08;
-    supply_gain_0_2 = 2.8376626357e-11;
+    vread_gain_0_0 = -1.8710107688e-05;
+    vread_gain_0_1 = 7.3669122606e-08;
+    vread_gain_0_2 = -8.3941546982e-11;
+    vread_gain_1_0 = -1.4308919886e-05;
+    vread_gain_1_1 = 7.8401256218e-08;
+    vread_gain_1_2 = -1.6234866403e-10;
+    vread_gain_2_0 = -3.5418135517e-06;
+    vread_gain_2_1 = 2.9323797014e-08;
+    vread_gain_2_2 = -9.1915962594e-11;
+    vread_curve_0_0 = -4.8429505217e-05;
+    vread_curve_0_1 = 3.5947347346e-07;
+    vread_curve_0_2 = -1.0624873391e-09;
+    vread_curve_1_0 = -5.1394771057e-05;
+    vread_curve_1_1 = 4.8987214195e-07;
+    vread_curve_1_2 = -1.9337408511e-09;
+    vread_curve_2_0 = -1.9880679231e-05;
+    vread_curve_2_1 = 2.4185102798e-07;
+    vread_curve_2_2 = -1.1541120588e-09;
+    supply_gain_0_0 = 2.3455802978e-05;
+    supply_gain_0_1 = -5.2522581869e-08;
+    supply_gain_0_2 = 2.0858894380e-11;
     supply_gain_1_0 = 6.5936405993e-06;
     supply_gain_1_1 = -3.2300811762e-08;
     supply_gain_1_2 = 4.0884539379e-11;
-    body_gain_0_0 = 7.8645778775e-06;
-    body_gain_0_1 = -1.4707234788e-08;
-    body_gain_0_2 = 1.6832320956e-11;
+    supply_gain_2_0 = 1.1750501641e-06;
+    supply_gain_2_1 = -8.8608565429e-09;
+    supply_gain_2_2 = 1.9899878764e-11;
+    body_gain_0_0 = 7.7421231285e-06;
+    body_gain_0_1 = -1.3901958370e-08;
+    body_gain_0_2 = 1.5366470763e-11;
     body_gain_1_0 = 1.9804086715e-06;
     body_gain_1_1 = -8.2848861360e-09;
     body_gain_1_2 = 8.3844063026e-12;
+    body_gain_2_0 = 3.2414492371e-07;
+    body_gain_2_1 = -2.1316140480e-09;
+    body_gain_2_2 = 3.8801916875e-12;
 end

@@ -8,11 +8,12 @@ namespace eval verilog {
 
     # powers of the resistance term and of the temperature term
     variable level_degree 4
-    variable sense_degree 1
+    variable sense_degree 2
     variable corner_order {typical slow fast}
 
-    # steps of the inputs for their gains, V
-    variable variants {base {} vread {v_read 0.02} supply {vdd 0.024} body {vbody 0.05}}
+    # steps of the inputs for their gains, V; V_READ is stepped either way by the
+    # trim span, because a gain from one small step missed the trimmed levels by 2 steps
+    variable variants {base {} vread_up {v_read 0.05} vread_down {v_read -0.05} supply {vdd 0.024} body {vbody 0.05}}
 
     # the resistance term is taken at (R - centre) / span
     variable centre 12500.0
@@ -32,6 +33,8 @@ proc verilog::points {corners temperatures} {
         if {![dict exists $corners $name]} {
             error "the limits hold no corner $name"
         }
+    }
+    foreach name $corner_order {
         set corner [dict get $corners $name]
         foreach temp $temperatures {
             lappend result [dict create name ${name}_[format %g $temp] corner $name \
@@ -150,19 +153,37 @@ proc verilog::fit_corner {levels runs} {
     variable variants
     set xs [positions $levels]
     set fitted [dict create]
-    foreach term {base vread supply body} {
+    foreach term {base vread_gain vread_curve supply_gain body_gain} {
         set sets {}
         dict for {temp variant_runs} $runs {
             set base [dict get $variant_runs base]
-            if {$term eq "base"} {
-                set ys $base
-                set degree $level_degree
-            } else {
-                set delta [lindex [dict get $variants $term] 1]
-                set ys [lmap moved [dict get $variant_runs $term] current $base {
-                    expr {($moved - $current) / $delta}
-                }]
-                set degree $sense_degree
+            set degree $sense_degree
+            switch -- $term {
+                base {
+                    set ys $base
+                    set degree $level_degree
+                }
+                vread_gain - vread_curve {
+                    set delta [lindex [dict get $variants vread_up] 1]
+                    if {abs([lindex [dict get $variants vread_down] 1] + $delta) > 1e-12} {
+                        error "V_READ must be stepped by the same amount either way"
+                    }
+                    set ys [lmap up [dict get $variant_runs vread_up] down [dict get $variant_runs vread_down] \
+                        current $base {
+                        if {$term eq "vread_gain"} {
+                            expr {($up - $down) / (2.0 * $delta)}
+                        } else {
+                            expr {($up + $down - 2.0 * $current) / (2.0 * $delta * $delta)}
+                        }
+                    }]
+                }
+                supply_gain - body_gain {
+                    set variant [lindex [split $term _] 0]
+                    set delta [lindex [dict get $variants $variant] 1]
+                    set ys [lmap moved [dict get $variant_runs $variant] current $base {
+                        expr {($moved - $current) / $delta}
+                    }]
+                }
             }
             lappend sets [list $temp [polynomial $xs $ys $degree]]
         }
@@ -184,7 +205,8 @@ proc verilog::coefficient_text {fits} {
         append text "if (corner == [lsearch $corner_order $name]) begin\n"
         append text "    supply_nominal = [format %.6g [dict get $fit supply_nominal]];\n"
         append text "    vread_nominal = [format %.6g [dict get $fit vread_nominal]];\n"
-        foreach {term prefix} {base level vread vread_gain supply supply_gain body body_gain} {
+        foreach {term prefix} {base level vread_gain vread_gain vread_curve vread_curve supply_gain supply_gain
+                body_gain body_gain} {
             set k 0
             foreach temperature_terms [dict get $fit $term] {
                 set j 0

@@ -32,10 +32,17 @@ The sizing of the read stage and row driver in design/sizing.tcl is written by `
 |---|---|---|
 | xschem symbol | views/read_column.sym, placed by the testbench views/read_column_tb.sch | `make symbol` |
 | LEF | views/read_column.lef, written by `make lef` | signoff's lef and rebuilt checks |
+| Verilog-A | views/read_stage.va with views/read_stage_coefficients.va, compiled by OpenVAF | `make model-check` |
 
-The symbol's pins are listed in the port order of the schematic's subcircuit. `make symbol` netlists the testbench with xschem and the kit's xschemrc into build/views and requires that the call of read_column names the ports of cells/read_column.spice in the same order and that the symbol's pin names follow the same order. xschem needs a ~/.xschem folder and creates none when HOME is empty, so the check makes it. The testbench holds its sources in a code block and reads the cells from cells/, so its netlist runs in ngspice from build/views (row 0 at 5 kOhm, typical corner).
+The symbol's pins are listed in the port order of the schematic's subcircuit. `make symbol` netlists the testbench with xschem and the kit's xschemrc into build/views and requires that the call of read_column names the ports of cells/read_column.spice in the same order and that the symbol's pin names follow the same order. The check creates ~/.xschem before it runs xschem, because xschem needs that folder and CI runs with an empty HOME. The testbench holds its sources in a code block and reads the cells from cells/, so its netlist runs in ngspice from build/views (row 0 at 5 kOhm, typical corner).
 
-The LEF is written by Magic (`lef write -hide`, layout/lef.tcl) from the built column. Every pin is the labelled piece of metal of its net, on the layer of the label, and each layer carries one obstruction over the whole cell. Pin directions and uses follow the port table (vdd_read power, vss ground). signoff's lef check judges the size, that each pin lies on metal of its own net and that no metal lies outside a pin or an obstruction, and the rebuilt check requires the committed LEF to equal the one built from the present layout. Neither judges the antenna areas that Magic writes, nor whether a router can reach a pin, because the obstructions cover every layer up to the pins' own.
+The LEF is written by Magic (`lef write -hide`, layout/lef.tcl) from the built column. Every pin is the labelled piece of metal of its net, on the layer of the label, and every drawn layer is covered by obstructions over the whole cell except around the pins. Pin directions and uses follow the port table (vdd_read power, vss ground, the analog ports analog). signoff's lef check judges the size (30.66 by 166.19 um), that each of the 31 pins lies on metal of its own net and that no metal lies outside a pin or an obstruction, and the rebuilt check requires the committed LEF to equal the one built from the present layout. Both passed in `signoff run signoff/read_column.toml --only lef,rebuilt` on 2026-12-24. Neither judges the antenna areas that Magic writes, the pin directions and uses, nor whether a router can reach a pin through the obstructions.
+
+The Verilog-A model gives the bitline current of one read stage behind the locked termination (0.3 V behind 10 kOhm), as a current from bl to vss. Its terminals are bl, vss, vdd_read, v_read and body, which it only senses, and its parameters are the stored resistance r_mem and the corner (0 typical, 1 slow, 2 fast). The current at the corner's own supply, the nominal V_READ and zero body bias is a polynomial of degree 4 in the resistance, (R - 12.5 kOhm) / 7.5 kOhm. The gains to V_READ (with a square term), to the supply and to the body bias are polynomials of degree 2 in the same variable. Every coefficient is a quadratic in the temperature through 0, 27 and 85 C. `pausense verilog` (`make verilog`) runs the levels bench on the schematic of cells/ at every locked corner and temperature, and again with V_READ 50 mV up and down, the supply 24 mV up and the body 50 mV up, and writes the coefficients of row 0 to views/read_stage_coefficients.va, which the model includes. The fit takes 45 ngspice runs, 40 core-seconds.
+
+`make model-check` compiles the model with OpenVAF and runs it in ngspice beside the levels bench on the schematic at the three corners and 0, 27 and 85 C. Every level of every row must lie within a quarter of the smallest step of the bench at the same point. On the committed sizing (`make model-check`, 2026-12-24) the worst error was 0.007 steps (slow, 27 C, row 1, 6 kOhm). The same comparison outside CI at typical and 27 C gave 0.035 steps at V_READ 25 mV up, 0.049 steps at 35 mV down, and 0.32 steps with 0.2 V on the body, where the body term is linear, against 0.048 steps at 0.1 V. The model therefore holds over the trim span and up to about 0.1 V of body bias. It holds only behind the locked termination, because the bitline voltage is not one of its inputs.
+
+The model was checked by hand at 10 kOhm, typical and 27 C, where only the constant temperature terms count. With x = -1/3 the level terms give 14.12673 + 0.64804 - 0.02335 + 0.00050 - 0.00003 = 14.75190 uA. The compiled model gave 14.75190 uA in ngspice and the levels bench 14.75163 uA. A resistance term of the opposite sign would give 13.456 uA. The test verilog-5.1 repeats the hand calculation from the committed coefficients and requires the compiled model within 0.01 %.
 
 ## pausense
 
@@ -60,6 +67,7 @@ Every command checks its arguments, the specification and the machine before any
 | pausense size | square-law sweep of MP1's width, MN1's and MN2's width and length and V_READ under the constraints below, then batches of candidates, a refinement and a mismatch acceptance in ngspice | design/sizing.tcl, doc/sizing.md |
 | pausense trends | the two sizing sweeps of the reference document, by the equations and in ngspice, with the termination and with an ideal clamp | doc/trends.md |
 | pausense strobe | layout and extraction (signoff extract, with wire resistance) of the column at a count of replica load devices and chain stages, then benches/strobe.sp on the extracted column at every corner and temperature and at the two crossings of transistors against the rppd, and the same with the rppd shorted | design/replica.tcl, doc/strobe.md |
+| pausense verilog | the levels bench on the schematic at every locked corner and temperature, with V_READ, the supply and the body bias stepped, fitted to the read stage's Verilog-A model | views/read_stage_coefficients.va |
 | pausense netlist | the schematics of every cell from design/sizing.tcl and design/replica.tcl, or from another sizing into another folder, in SPICE and in the CDL that the kit's KLayout LVS deck reads | cells/*.spice, cells/*.cdl, cells/bias.spice |
 
 | entry of the specification | default | meaning |
@@ -107,10 +115,10 @@ Magic writes the rppd without EXTBlock (111/0), so layout/extblock.py adds it ov
 
 ## Running
 
-A fresh machine needs tclsh 8.6 with tcllib, GNU make, patch, Magic, ngspice, KLayout, a Python with the klayout module in $PYTHON_EXE, the IHP SG13G2 kit under $PDK_ROOT and the sign-off command `signoff`, which the project needs and does not contain. Then, from the project's root:
+A fresh machine needs tclsh 8.6 with tcllib, GNU make, patch, Magic, ngspice, KLayout, xschem, OpenVAF, a Python with the klayout module in $PYTHON_EXE, the IHP SG13G2 kit under $PDK_ROOT and the sign-off command `signoff`, which the project needs and does not contain. Then, from the project's root:
 
     make size    # pausense size on the default specification, then netlists and layouts from its sizing
-    make test    # the tests, the rule scripts and the kit's KLayout LVS, then signoff on the column
+    make test    # the tests, the rule scripts, the kit's KLayout LVS and the view checks, then signoff on the column
 
 `make size SPEC=my.tcl` sizes for a specification of one's own, named relative to the project's root, and `make fit`, `make trends` and `make strobe` take SPEC in the same way. `make size` overwrites the tracked files design/sizing.tcl, doc/sizing.md and the netlists in cells/, and `make strobe` overwrites design/replica.tcl, doc/strobe.md and cells/. On the committed state both write the files as they are, so git status stays clean. `make` alone builds the netlists and layouts and runs signoff.
 
@@ -163,8 +171,11 @@ Faults are planted by signoff in a copy of the project, each with a patch or bui
 | guard_ring_removed_klayout | the same | `make lvs-klayout` |
 | cut_spacing | two contacts of read_stage moved closer than Cnt.b in the built GDS | drc |
 | compensation_removed | the compensation device left out of the row driver in the schematic generator and the layout, so every row and the replica lose it | spec:read_pattern |
+| mn2_base_size_model | MN2 at 0.5/0.5 um in design/sizing.tcl, with the committed Verilog-A model kept | `make model-check` |
 
-The figure scripts, the rule scripts, pausense and the port check of body_tap have tcltest tests in tests/, run by `tclsh tests/all.tcl`.
+mn2_base_size_model is caught. With MN2 at 0.5/0.5 um the schematic's 5 kOhm current at typical and 27 C fell from 15.87 to 10.25 uA, 26.8 steps from the committed model, and the worst error was 40.4 steps (slow, 85 C, 5 kOhm), in `make model-check` on a copy with tests/faults/mn2_base_size.tcl applied (2026-12-24).
+
+The figure scripts, the rule scripts, pausense, the port check of body_tap and the view checks have tcltest tests in tests/, run by `tclsh tests/all.tcl`. The view checks add little to CI. Measured with /usr/bin/time under `taskset -c 6,7` on 2026-12-24, tests/symbol.test took 0.3 core-seconds and tests/verilog.test 0.2, `make symbol` and `make lef` under 0.2 each, and `make model-check` 7.9 (18 ngspice runs). The mn2_base_size_model fault costs its rebuild of the netlists and layouts (about 1 s) and one `make model-check`.
 
 Figures of `signoff run signoff/read_column.toml`, run in the project's root on 2026-12-24 on the extracted column at the sizing of design/sizing.tcl (MN1 6/6, MN2 8/4, V_READ 1.02 V, 5 replica load devices, four chain stages):
 
