@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# checks of the hand-over views: the xschem symbol against the schematic's port order
+# checks of the hand-over views
 
 namespace eval views {}
 

@@ -34,7 +34,7 @@ The sizing of the read stage and row driver in design/sizing.tcl is written by `
 | LEF | views/read_column.lef, written by `make lef` | signoff's lef and rebuilt checks |
 | Verilog-A | views/read_stage.va with views/read_stage_coefficients.va, compiled by OpenVAF | `make model-check` |
 
-The symbol's pins are listed in the port order of the schematic's subcircuit. `make symbol` netlists the testbench with xschem and the kit's xschemrc into build/views and requires that the call of read_column names the ports of cells/read_column.spice in the same order and that the symbol's pin names follow the same order. The check creates ~/.xschem before it runs xschem, because xschem needs that folder and CI runs with an empty HOME. The testbench holds its sources in a code block and reads the cells from cells/, so its netlist runs in ngspice from build/views (row 0 at 5 kOhm, typical corner).
+The symbol's pins are listed in the port order of the schematic's subcircuit. `make symbol` netlists the testbench with xschem and the kit's xschemrc into build/views and requires that the call of read_column names the ports of cells/read_column.spice in the same order and that the symbol's pin names follow the same order. The check creates ~/.xschem before it runs xschem, because xschem needs that folder and CI runs with an empty HOME. The testbench holds its sources in a code block and reads the cells from cells/, so its netlist runs in ngspice from build/views beside the kit's .spiceinit (row 0 at 5 kOhm, typical corner, 15.87 uA).
 
 The LEF is written by Magic (`lef write -hide`, layout/lef.tcl) from the built column. Every pin is the labelled piece of metal of its net, on the layer of the label, and every drawn layer is covered by obstructions over the whole cell except around the pins. Pin directions and uses follow the port table (vdd_read power, vss ground, the analog ports analog). signoff's lef check judges the size (30.66 by 166.19 um), that each of the 31 pins lies on metal of its own net and that no metal lies outside a pin or an obstruction, and the rebuilt check requires the committed LEF to equal the one built from the present layout. Both passed in `signoff run signoff/read_column.toml --only lef,rebuilt` on 2026-12-24. Neither judges the antenna areas that Magic writes, the pin directions and uses, nor whether a router can reach a pin through the obstructions.
 
