@@ -126,6 +126,24 @@ test model-4.3 {a model that swaps its sign fails the agreement} -body {
     list $status [regexp -all -line {ratio -[0-9.]+, misses} $output]
 } -result {1 9}
 
+# MN2's body term, which no other test drives away from 0 V
+proc body_effect {folder} {
+    global root
+    set status [catch {exec [info nameofexecutable] [file join $root tests model_body.tcl] $folder 2>@1} output]
+    return [list $status $output]
+}
+
+test model-4.4 {the model's MN2 current at a body bias of -0.3 and +0.3 V agrees with ngspice} -body {
+    lassign [body_effect $root] status output
+    list $status [regexp -all -line {ratio [0-9.]+$} $output] [regexp -all -line {ratio [0-9.]+, change .* ratio [0-9.]+$} $output]
+} -result {0 3 2}
+
+test model-4.5 {a model that subtracts the body term fails the comparison} -body {
+    lassign [body_effect [patched model_body_sign]] status output
+    list $status [regexp -all -line {^body -0.30 V: .*misses.*misses} $output] \
+        [regexp -all -line {^body \+0.30 V: .*misses.*misses} $output]
+} -result {1 1 1}
+
 # R5: MN2 at 20 kOhm at ss, 0 C and 1.14 V, the probe sizing, with the bitline at 0.4 V and at 0.3 V;
 # the kit's V_DSAT gave 0.331 V of V_DS against 0.303 V at 0.4 V and 68 mV to spare at 0.3 V
 proc r5 {vbl} {
