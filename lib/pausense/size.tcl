@@ -31,6 +31,16 @@ namespace eval size {
     variable comp_ratio 0.38
     variable clear_w 1.0
     variable clear_l 0.45
+
+    # settings of the adapt testbench: V_READ offsets and MN2 body biases, V
+    variable trim_offsets {}
+    variable body_biases {}
+    for {set count -10} {$count <= 10} {incr count} {
+        lappend trim_offsets [expr {$count * 0.01}]
+    }
+    for {set count -6} {$count <= 6} {incr count} {
+        lappend body_biases [expr {$count * 0.05}]
+    }
 }
 
 # the sweep in slices, one tclsh a core; returns the points and the counts left out.
@@ -937,6 +947,67 @@ proc size::sizing_file {root spec_path sizing} {
         "# written by pausense size from [pausense::relative $root $spec_path]; do not edit" $text
 }
 
+# gain of one search as the adapt testbench takes it; points are {setting step power same_sign}
+# with step and power in A and W. a point counts with one sign and the power within the budget,
+# and the nominal point must count. returns {gain_pct best_setting}
+proc size::adapt_gain {points nominal budget_uw} {
+    set base ""
+    set best ""
+    foreach point $points {
+        lassign $point setting step power same_sign
+        set counted [expr {$same_sign && $power * 1e6 <= $budget_uw * (1 + 1e-9)}]
+        if {abs($setting - $nominal) < 1e-9} {
+            if {!$counted} {
+                error "the nominal point at [format %g $setting] V does not count"
+            }
+            set base [expr {abs($step)}]
+        }
+        if {$counted && ($best eq "" || abs($step) > [lindex $best 1])} {
+            set best [list $setting [expr {abs($step)}]]
+        }
+    }
+    if {$base eq "" || $base == 0} {
+        error "no step at the nominal setting of [format %g $nominal] V"
+    }
+    return [list [expr {100.0 * ([lindex $best 1] / $base - 1)}] [lindex $best 0]]
+}
+
+# one point of a search by the model, or a point that does not count where the stage does not solve
+proc size::adapt_point {devices spec sizing corner temp vread vsb setting} {
+    set context [model::context $devices $spec $sizing $corner $temp $vread]
+    dict set context vsb $vsb
+    if {[catch {lindex [model::levels $context [dict get $spec levels]] 1} figures]} {
+        if {[string match "MN1 is off*" $figures] || [string match "node B collapses*" $figures]} {
+            return [list $setting 0.0 0.0 0]
+        }
+        error $figures
+    }
+    return [list $setting [dict get $figures min_step] [dict get $figures power] [dict get $figures same_sign]]
+}
+
+# predicted trim and body gains at every corner and temperature, a dict of corner to temp to
+# {trim_gain best_vread body_gain best_body}
+proc size::gains {devices spec sizing vread} {
+    variable trim_offsets
+    variable body_biases
+    set result [dict create]
+    foreach point [sweep::points $spec] {
+        lassign $point corner temp
+        set trim {}
+        foreach offset $trim_offsets {
+            set setting [expr {$vread + $offset}]
+            lappend trim [adapt_point $devices $spec $sizing $corner $temp $setting 0.0 $setting]
+        }
+        set body {}
+        foreach bias $body_biases {
+            lappend body [adapt_point $devices $spec $sizing $corner $temp $vread [expr {-$bias}] $bias]
+        }
+        dict set result $corner $temp [concat [adapt_gain $trim $vread [dict get $spec budget_uw]] \
+            [adapt_gain $body 0.0 [dict get $spec budget_uw]]]
+    }
+    return $result
+}
+
 proc size::na {value} {
     return [format %.1f [expr {$value * 1e9}]]
 }
@@ -1039,6 +1110,16 @@ proc size::report_file {root spec spec_path result} {
             set step [dict get $figures min_step]
             append text "| $corner | $temp | [na $model_step] | [na $step] | [format %.2f [expr {$model_step / $step}]] "
             append text "| [format %.1f [expr {1e6 * [dict get $figures power]}]] | [format %.0f [expr {1000 * [dict get $figures mn2_spare]}]] |\n"
+        }
+    }
+
+    append text "\n## Trim and body gains\n\n"
+    append text "The model's gains of the chosen sizing are taken as the adapt testbench takes them. V_READ is moved from 100 mV below to 100 mV above its value in steps of 10 mV with MN2's body at 0 V, and the body from -0.3 to +0.3 V in steps of 50 mV at V_READ. A point counts where all steps have one sign and the read power at the lowest level is within [format %g [dict get $spec budget_uw]] uW. The gain is the largest smallest step of the counted points over the smallest step at V_READ and 0 V of body bias, less one.\n\n"
+    append text "| corner | temperature (C) | trim gain (%) | best V_READ (V) | body gain (%) | best body bias (V) |\n|---|---|---|---|---|---|\n"
+    dict for {corner temps} [gains [devices $root] $spec $sizing [dict get $chosen vread]] {
+        dict for {temp figures} $temps {
+            lassign $figures trim_gain best_vread body_gain best_body
+            append text "| $corner | [format %g $temp] | [format %.1f $trim_gain] | [format %.2f $best_vread] | [format %.1f $body_gain] | [format %+.2f $best_body] |\n"
         }
     }
 
