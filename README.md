@@ -149,6 +149,7 @@ Three KLayout scripts in rules/, run with $PYTHON_EXE by `make rules` on every b
 | strobe | benches/strobe.sp, each row read at 20 kOhm from rest with the replica, v_read through rvread and cvread and cbl on bl, and row 0 again with an ideal v_read | margin_pct, settle_ns, strobe_ns, strobe_idle_v, kick_ratio | 49 |
 | pattern | benches/pattern.sp, eight rows holding a pattern of levels read in turn from power-up, and reads after a fixed list of gaps, with benches/pattern.tcl | decode_errors, worst_error_steps, strobe_idle_v, recovery_ns, pattern_gap_ns | 29 |
 | strobe_mc | benches/strobe_mc.sp, row 7 read at 20 kOhm from rest, as in the strobe testbench | margin_pct, settle_ns, strobe_ns | 4.4 a sample |
+| adapt | benches/adapt.sp, row 7 swept over v_read and over the MN2 body, all 16 levels at each setting, with benches/adapt.tcl | trim_gain_pct, best_vread_v, body_gain_pct, best_body_v | 10.8 |
 
 The cost is the user and system time of one ngspice run on one core, on the extracted column at the typical corner and 27 C. It was measured on 2026-12-24 by running the decks that `signoff sim signoff/read_column.toml BENCH --corner typical --at temp=27 --samples 0` wrote once more with ngspice alone under /usr/bin/time, pinned by taskset to one core. signoff runs each testbench at the nine locked points, and the levels testbench also in every mismatch sample, so these costs set the time of the spec stage and of the replica_reference_shorted fault. The document Testbench cost gives the runs and compares the strobe testbench with its former timing, which cost 149 core-seconds. The pattern testbench was timed on 2026-12-24 from the decks of the signoff run in the project's root (28.0 and 30.1 s at typical and 27 C), and strobe_mc in its first mismatch sample at fast and 0 C (4.3 to 4.5 s), while the strobe testbench took 39.7 s in the same session. signoff runs strobe_mc only in the 40 samples of strobe_margin_mc. With both, `.ci/run` on a clean clone with an empty HOME took 1295 s on two cores (`taskset -c 2,3`, 2026-12-24), against 1101 s without them (Testbench cost, section "Cost of one run").
 
@@ -159,6 +160,8 @@ The pattern testbench writes 5, 20, 6, 19, 12, 13, 7 and 18 kOhm into rows 0 to 
 The same run measures the recovery. Row 7 is read at 20 kOhm from rest, and then again after a read of row 0 at 5 kOhm and a gap of 10, 15, 20, 25, 30 or 40 ns. A gap recovers when the second read's strobe delay lies within 2 % of the delay from rest and its current within a tenth of row 7's step from 19 to 20 kOhm. recovery_ns is the shortest gap of the list from which every longer one recovers. When none does, the script says so and prints no recovery_ns. The transients take a largest step of 200 ps. The design review (section "Read pattern") gives the recovery at every point, a hand check of one decoded read, and the comparison with the strobe testbench and with smaller steps. The supply is not ramped in the testbench. In runs outside CI the strobe rose to 0.32 to 0.44 V while the supply ramped up in 1 us to 10 ns, before any device of the chain conducts, which the same section describes.
 
 The strobe_mc testbench is the strobe testbench's read of row 7, the far end of the bitline and the worst row at every corner of the extracted column, without the other rows and the kick read. signoff runs it only for the stretch row strobe_margin_mc, in 40 mismatch samples at the fast corner and 0 C, where the replica and the read row mismatch independently.
+
+The adapt testbench reads row 7 with one DC sweep of its level resistor for each setting, in one run for each corner. v_read is moved from 100 mV below to 100 mV above its bias in steps of 10 mV with the body at 0 V, and then the body from -0.3 V to +0.3 V in steps of 50 mV with v_read at its bias. benches/adapt.tcl counts a setting only where all 15 steps have one sign and the read power at 5 kOhm is within 40 uW. trim_gain_pct is the largest smallest step of the counted v_read settings over the smallest step at the bias, less one, in percent, and body_gain_pct is the same over the body settings. The best v_read and body bias are printed beside them (best_vread_v, best_body_v). A setting at the bias that does not count voids the run. signoff runs the testbench at the nine locked points only, which cost 97 core-seconds in the run below.
 
 Faults are planted by signoff in a copy of the project, each with a patch or build script under tests/faults/ that says it is a deliberate test bug:
 
@@ -191,7 +194,29 @@ Figures of `signoff run signoff/read_column.toml`, run in the project's root on 
 | strobe_idle (the project's own row) | at most 0.114 V | 0.35 mV | fast, 85 C |
 | strobe_margin_mc (stretch) | at least 10 % | 7.71 %, unmet | fast, 0 C, sample 9 of 40 |
 | stage_area (stretch) | at most 400 um2 | 284.8 um2 | read_stage bounding box |
+| trim_gain (stretch) | at least 20 % | 19.45 %, unmet | fast, 0 C, best V_READ 1.05 V |
+| body_gain (stretch) | at least 10 % | 18.55 % | slow, 0 C, best body bias -0.2 V |
 
-Over 300 mismatch samples at typical the mean smallest step is 205.0 nA, the sigma 37.5 nA at 5 kOhm and 72.1 nA at 20 kOhm, so the spacing is 5.47 sigma at 5 kOhm and 2.84 sigma at 20 kOhm, against the stretch target of 3. The 20 kOhm end misses it and is listed in signoff/pending. The sizing's own acceptance run of the single stage (300 samples) gave 3.27 sigma there, and a further run of 1500 single-stage samples gave 3.08 sigma (212.0 nA over 68.9 nA), so the column's step, 3 % lower after extraction, and the noise of a 300-sample sigma (4.1 %) together take it under the target. The trim_gain and body_gain stretch rows wait for their testbench and are listed in signoff/pending.
+Over 300 mismatch samples at typical the mean smallest step is 205.0 nA, the sigma 37.5 nA at 5 kOhm and 72.1 nA at 20 kOhm, so the spacing is 5.47 sigma at 5 kOhm and 2.84 sigma at 20 kOhm, against the stretch target of 3. The 20 kOhm end misses it and is listed in signoff/pending. The sizing's own acceptance run of the single stage (300 samples) gave 3.27 sigma there, and a further run of 1500 single-stage samples gave 3.08 sigma (212.0 nA over 68.9 nA), so the column's step, 3 % lower after extraction, and the noise of a 300-sample sigma (4.1 %) together take it under the target.
+
+The trim_gain and body_gain rows above come from `signoff sim signoff/read_column.toml adapt --samples 0`, run in the project's root on 2026-12-24 on the extracted column at the same sizing. The smallest step grows with V_READ over the whole range except at slow and 0 C, where it peaks at 1.10 V, so the best V_READ is the highest setting whose read power stays within the budget. At fast and 0 C the read power is 37.8 uW at the bias and 39.5 uW at 1.05 V, and the next setting (1.06 V, 40.04 uW) leaves the budget, so trim_gain misses 20 % by half a point and stays listed in signoff/pending. A reverse body bias raises MN2's threshold, so the bitline voltage and the step grow, and the best body bias is -0.3 V at seven of the nine points. At slow and 0 C and 27 C the step falls again beyond -0.2 and -0.25 V, because node B at 20 kOhm then nears MN2's threshold. The reference document (section "Reconfigurable READ current resolution") reports 46 % by V_READ scaling and 15 % by a forward body bias of 0.3 V at its typical point. Here a forward body bias lowers the step at every point (149.0 nA at +0.3 V against 206.6 nA at 0 V, typical and 27 C).
+
+pausense size predicts both gains of the chosen sizing by the model, with the same settings and rules (doc/sizing.md, section "Trim and body gains"). The predictions below are those of the model at the committed sizing, and the testbench figures are from the run above.
+
+| point | trim gain, testbench (%) | trim gain, model (%) | body gain, testbench (%) | body gain, model (%) |
+|---|---|---|---|---|
+| typical, 0 C | 86.49 at 1.12 V | 89.0 at 1.12 V | 33.90 at -0.30 V | 42.6 at -0.30 V |
+| typical, 27 C | 78.51 at 1.12 V | 77.2 at 1.12 V | 31.79 at -0.30 V | 38.9 at -0.30 V |
+| typical, 85 C | 63.71 at 1.12 V | 61.3 at 1.12 V | 27.41 at -0.30 V | 31.1 at -0.30 V |
+| slow, 0 C | 66.10 at 1.10 V | 91.9 at 1.11 V | 18.55 at -0.20 V | 38.8 at -0.25 V |
+| slow, 27 C | 73.99 at 1.12 V | 94.0 at 1.12 V | 21.57 at -0.25 V | 42.7 at -0.25 V |
+| slow, 85 C | 67.53 at 1.12 V | 67.7 at 1.12 V | 23.46 at -0.30 V | 39.0 at -0.30 V |
+| fast, 0 C | 19.45 at 1.05 V | 18.9 at 1.05 V | 32.73 at -0.30 V | 33.2 at -0.30 V |
+| fast, 27 C | 31.69 at 1.07 V | 29.9 at 1.07 V | 30.75 at -0.30 V | 30.6 at -0.30 V |
+| fast, 85 C | 45.51 at 1.10 V | 42.4 at 1.10 V | 26.70 at -0.30 V | 25.8 at -0.30 V |
+
+The model finds the best setting within one step at every point and the trim gain within 3.2 points except at slow and 0 and 27 C. There, and in the body gain at every slow and typical point, it overstates the gain, by up to a factor of 2.1 (38.8 against 18.55 % at slow and 0 C). The cause was not traced. The testbench's step falls again beyond -0.2 V of body bias at slow and 0 C, and the model's only beyond -0.25 V. The model's worst body gain (25.8 % at fast and 85 C) is therefore not the testbench's (18.55 % at slow and 0 C), and the model's gains are an estimate for choosing the trim range, not a figure to sign off.
+
+The model's body term is checked against ngspice by tests/model_body.tcl, which tests/model.test runs. It compares the model's MN2 current of the chosen sizing (8/4 um, gate at the model's node B at 20 kOhm, 0.972 V, behind the termination, typical and 27 C) with one sg13_hv_nmos in ngspice at body biases of -0.3, 0 and +0.3 V. The currents must agree within 10 % and their changes from 0 V within a ratio of 0.7 to 1.4. The model gave 8164, 12086 and 14989 nA against 7849, 11609 and 15185 nA (changes of -3922 and +2903 nA against -3760 and +3576 nA, ratios 1.043 and 0.812). The planted bug tests/faults/model_body_sign.patch subtracts the body term, and the test then fails at both biases (14612 nA against 7849 nA at -0.3 V, 7304 nA against 15185 nA at +0.3 V).
 
 recovery_ns was 15 to 30 ns over the nine points, 30 ns at slow and 85 C, so the pattern's reads are spaced by 30 ns. The worst decoded read lay 0.22 steps under its level (row 7 at 18 kOhm, fast and 0 C), where the strobe comes earliest against the settling. The strobe_margin_mc stretch row is not met. Its least sample gave 7.71 % (sample 9), three of the 40 samples lay under 10 %, and the mean was 11.8 % with a sigma of 1.47 points, near the 8.7 % that the change review estimated from schematic samples (finding C6). The replica moved more than the read row. The strobe delay of the 40 samples had a sigma of 0.220 ns against 0.090 ns for the settling, and in sample 9 the strobe came 0.53 ns before the mean of the samples while the settling came 0.26 ns after it. The locked list of pending rows has no row for strobe_margin_mc, so it is listed here and not in signoff/pending.
