@@ -97,6 +97,22 @@ Each run holds 300 samples of the single stage at the typical corner and 27 C, i
 | fast | 27 | 180.9 | 205.0 | 0.88 | 37.4 | 196 |
 | fast | 85 | 167.0 | 186.4 | 0.90 | 36.1 | 224 |
 
+## Trim and body gains
+
+The model's gains of the chosen sizing are taken as the adapt testbench takes them. V_READ is moved from 100 mV below to 100 mV above its value in steps of 10 mV with MN2's body at 0 V, and the body from -0.3 to +0.3 V in steps of 50 mV at V_READ. A point counts where all steps have one sign and the read power at the lowest level is within 40 uW. The gain is the largest smallest step of the counted points over the smallest step at V_READ and 0 V of body bias, less one.
+
+| corner | temperature (C) | trim gain (%) | best V_READ (V) | body gain (%) | best body bias (V) |
+|---|---|---|---|---|---|
+| typical | 0 | 89.0 | 1.12 | 42.6 | -0.30 |
+| typical | 27 | 77.2 | 1.12 | 38.9 | -0.30 |
+| typical | 85 | 61.3 | 1.12 | 31.1 | -0.30 |
+| slow | 0 | 91.9 | 1.11 | 38.8 | -0.25 |
+| slow | 27 | 94.0 | 1.12 | 42.7 | -0.25 |
+| slow | 85 | 67.7 | 1.12 | 39.0 | -0.30 |
+| fast | 0 | 18.9 | 1.05 | 33.2 | -0.30 |
+| fast | 27 | 29.9 | 1.07 | 30.6 | -0.30 |
+| fast | 85 | 42.4 | 1.10 | 25.8 | -0.30 |
+
 ## Benchmark
 
 The sizing search was compared with a brute-force search in ngspice over the same space. Both ran on spec/benchmark.tcl, which equals spec/read_path.tcl except that the mismatch spacing target is 0.001 sigma. A mismatch run at every grid point is beyond reach, so neither search applied the mismatch constraint, and the benchmark's sizing can differ from the chosen sizing above.
