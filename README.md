@@ -149,7 +149,7 @@ Three KLayout scripts in rules/, run with $PYTHON_EXE by `make rules` on every b
 | strobe | benches/strobe.sp, each row read at 20 kOhm from rest with the replica, v_read through rvread and cvread and cbl on bl, and row 0 again with an ideal v_read | margin_pct, settle_ns, strobe_ns, strobe_idle_v, kick_ratio | 49 |
 | pattern | benches/pattern.sp, eight rows holding a pattern of levels read in turn from power-up, and reads after a fixed list of gaps, with benches/pattern.tcl | decode_errors, worst_error_steps, strobe_idle_v, recovery_ns, pattern_gap_ns | 29 |
 | strobe_mc | benches/strobe_mc.sp, row 7 read at 20 kOhm from rest, as in the strobe testbench | margin_pct, settle_ns, strobe_ns | 4.4 a sample |
-| adapt | benches/adapt.sp, row 7 swept over v_read and over the MN2 body, all 16 levels at each setting, with benches/adapt.tcl | trim_gain_pct, best_vread_v, body_gain_pct, best_body_v | 10.8 |
+| adapt | benches/adapt.sp, row 7 swept over v_read and over the MN2 body, all 16 levels at each setting, with benches/adapt.tcl | trim_gain_pct, best_vread_v, body_gain_pct, best_body_v | 10 |
 
 The cost is the user and system time of one ngspice run on one core, on the extracted column at the typical corner and 27 C. It was measured on 2026-12-24 by running the decks that `signoff sim signoff/read_column.toml BENCH --corner typical --at temp=27 --samples 0` wrote once more with ngspice alone under /usr/bin/time, pinned by taskset to one core. signoff runs each testbench at the nine locked points, and the levels testbench also in every mismatch sample, so these costs set the time of the spec stage and of the replica_reference_shorted fault. The document Testbench cost gives the runs and compares the strobe testbench with its former timing, which cost 149 core-seconds. The pattern testbench was timed on 2026-12-24 from the decks of the signoff run in the project's root (28.0 and 30.1 s at typical and 27 C), and strobe_mc in its first mismatch sample at fast and 0 C (4.3 to 4.5 s), while the strobe testbench took 39.7 s in the same session. signoff runs strobe_mc only in the 40 samples of strobe_margin_mc. With both, `.ci/run` on a clean clone with an empty HOME took 1295 s on two cores (`taskset -c 2,3`, 2026-12-24), against 1101 s without them (Testbench cost, section "Cost of one run").
 
@@ -161,7 +161,7 @@ The same run measures the recovery. Row 7 is read at 20 kOhm from rest, and then
 
 The strobe_mc testbench is the strobe testbench's read of row 7, the far end of the bitline and the worst row at every corner of the extracted column, without the other rows and the kick read. signoff runs it only for the stretch row strobe_margin_mc, in 40 mismatch samples at the fast corner and 0 C, where the replica and the read row mismatch independently.
 
-The adapt testbench reads row 7 with one DC sweep of its level resistor for each setting, in one run for each corner. v_read is moved from 100 mV below to 100 mV above its bias in steps of 10 mV with the body at 0 V, and then the body from -0.3 V to +0.3 V in steps of 50 mV with v_read at its bias. benches/adapt.tcl counts a setting only where all 15 steps have one sign and the read power at 5 kOhm is within 40 uW. trim_gain_pct is the largest smallest step of the counted v_read settings over the smallest step at the bias, less one, in percent, and body_gain_pct is the same over the body settings. The best v_read and body bias are printed beside them (best_vread_v, best_body_v). A setting at the bias that does not count voids the run. signoff runs the testbench at the nine locked points only, which cost 97 core-seconds in the run below.
+The adapt testbench reads row 7 with one DC sweep of its level resistor for each setting, in one run for each corner. v_read is moved from 100 mV below to 100 mV above its bias in steps of 10 mV with the body at 0 V, and then the body from -0.3 V to +0.3 V in steps of 50 mV with v_read at its bias. benches/adapt.tcl counts a setting only where all 15 steps have one sign and the read power at 5 kOhm is within 40 uW. trim_gain_pct is the largest smallest step of the counted v_read settings over the smallest step at the bias, less one, in percent, and body_gain_pct is the same over the body settings. The best v_read and body bias are printed beside them (best_vread_v, best_body_v). A setting at the bias that does not count voids the run. signoff runs the testbench at the nine locked points only, and no fault runs it. The nine points took 97 core-seconds in the run below (Testbench cost, section "Adapt testbench").
 
 Faults are planted by signoff in a copy of the project, each with a patch or build script under tests/faults/ that says it is a deliberate test bug:
 

@@ -65,3 +65,7 @@ With the new timing, `signoff run signoff/read_column.toml --only faults` on 202
 The levels testbench is left as it is. Of its 2.3 s, 0.35 s is the reading of the netlist and about 0.24 s goes to each row's sweep of 16 levels, and every level is needed for min_step_na. At 300 mismatch samples its runs take about 11.5 core-minutes.
 
 The kit's KLU solver (`.options klu` in the deck) was tried on 2026-12-24. It cut one levels run to 1.30 s from 2.24 s and one strobe run to 31.7 s from 48.6 s, with the same printed figures at typical and 27 C. A copy of the levels testbench with KLU was then run by `signoff sim` at the nine locked points, each with 40 mismatch samples (369 runs), beside the present testbench. In 42 runs min_step_na differed, in four of them by more than 0.01 nA and at most by 10.9 nA (fast, 27 C, sample 2, where the KLU run read row 3 with steps of 147, 168 and 143 nA against 154, 159 and 162 nA). KLU is therefore not used in any testbench, as the kit's ngspice start-up file also warns that it does not yet work for every simulation.
+
+## Adapt testbench
+
+The adapt testbench reads row 7 in 34 DC sweeps of 16 levels, 21 settings of v_read and 13 of the body, in one run. Its deck at typical and 27 C, written by `signoff sim signoff/read_column.toml adapt --corner typical --at temp=27 --samples 0` on 2026-12-24, took 10.8, 9.4 and 9.9 s of user and system time with ngspice alone, pinned to core 4, so about 10 core-seconds a run, a little over four runs of the levels testbench. The `signoff sim` run of the nine points on cores 4 and 5 took 97 core-seconds (55 s). Its rows take no mismatch samples and no fault runs it, so it adds about 100 core-seconds to a CI run.
