@@ -161,7 +161,7 @@ The same run measures the recovery. Row 7 is read at 20 kOhm from rest, and then
 
 The strobe_mc testbench is the strobe testbench's read of row 7, the far end of the bitline and the worst row at every corner of the extracted column, without the other rows and the kick read. signoff runs it only for the stretch row strobe_margin_mc, in 40 mismatch samples at the fast corner and 0 C, where the replica and the read row mismatch independently.
 
-The adapt testbench reads row 7 with one DC sweep of its level resistor for each setting, in one run for each corner. v_read is moved from 100 mV below to 100 mV above its bias in steps of 10 mV with the body at 0 V, and then the body from -0.3 V to +0.3 V in steps of 50 mV with v_read at its bias. benches/adapt.tcl counts a setting only where all 15 steps have one sign and the read power at 5 kOhm is within 40 uW. trim_gain_pct is the largest smallest step of the counted v_read settings over the smallest step at the bias, less one, in percent, and body_gain_pct is the same over the body settings. The best v_read and body bias are printed beside them (best_vread_v, best_body_v). A setting at the bias that does not count voids the run. signoff runs the testbench at the nine locked points only, and no fault runs it. The nine points took 97 core-seconds in the run below (Testbench cost, section "Adapt testbench").
+The adapt testbench reads row 7 with one DC sweep of its level resistor for each setting, in one run for each corner. v_read is moved from 100 mV below to 100 mV above its bias in steps of 10 mV with the body at 0 V, and then the body from -0.3 V to +0.3 V in steps of 50 mV with v_read at its bias. benches/adapt.tcl counts a setting only where all 15 steps have one sign and the read power at 5 kOhm is within 40 uW. trim_gain_pct is the largest smallest step of the counted v_read settings over the smallest step at the bias, less one, in percent, and body_gain_pct is the same over the body settings. The best v_read and body bias are printed beside them (best_vread_v, best_body_v). A setting at the bias that does not count voids the run. signoff runs the testbench at the nine locked points only, and no fault runs it. The nine points took 97 core-seconds in the run below, and `.ci/run` on a clean clone then took 1308 s on two cores (Testbench cost, section "Adapt testbench").
 
 Faults are planted by signoff in a copy of the project, each with a patch or build script under tests/faults/ that says it is a deliberate test bug:
 

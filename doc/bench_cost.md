@@ -69,3 +69,5 @@ The kit's KLU solver (`.options klu` in the deck) was tried on 2026-12-24. It cu
 ## Adapt testbench
 
 The adapt testbench reads row 7 in 34 DC sweeps of 16 levels, 21 settings of v_read and 13 of the body, in one run. Its deck at typical and 27 C, written by `signoff sim signoff/read_column.toml adapt --corner typical --at temp=27 --samples 0` on 2026-12-24, took 10.8, 9.4 and 9.9 s of user and system time with ngspice alone, pinned to core 4, so about 10 core-seconds a run, a little over four runs of the levels testbench. The `signoff sim` run of the nine points on cores 4 and 5 took 97 core-seconds (55 s). Its rows take no mismatch samples and no fault runs it, so it adds about 100 core-seconds to a CI run.
+
+With the adapt testbench in place, `.ci/run` on a clean clone of this state took 1308 s on 2026-12-24 with an empty HOME, pinned by taskset to cores 4 and 5 while other jobs ran on the other cores. signoff's spec stage took 843 s of it and its faults 404 s, and `tclsh tests/all.tcl` passed 694 of 694 cases with no listed miss.
