@@ -10,7 +10,7 @@ LAYOUT_SOURCES = $(wildcard layout/*.tcl) layout/extblock.py lib/pausense/netlis
 # the specification of fit, size, trends and strobe; empty for spec/read_path.tcl
 SPEC =
 
-.PHONY: all size fit trends strobe verilog model-check netlist layout rules lvs-klayout symbol lef signoff test unit clean
+.PHONY: all size fit trends strobe verilog model-check netlist layout rules lvs-klayout symbol lef signoff datasheet test unit clean
 
 all: signoff
 
@@ -89,10 +89,16 @@ symbol: netlist
 signoff: netlist layout lef
 	signoff run signoff/read_column.toml
 
+# the datasheet from the report of a signoff run, into doc/
+REPORT = build/signoff/read_column/report.json
+
+datasheet:
+	bin/pausense datasheet $(REPORT)
+
 unit: netlist layout
 	tclsh tests/all.tcl
 
-test: unit rules lvs-klayout symbol model-check signoff
+test: unit rules lvs-klayout symbol model-check signoff datasheet
 
 clean:
 	rm -rf build
