@@ -19,7 +19,7 @@ Findings
      - Shorting the replica's rppd moved the strobe margin only from 16.6 % to 2.3 % with 12 chain stages and from 31.6 % to 17.3 % with 14, because the chain carried about three quarters of the strobe delay.
      - serious
      - Extra MOS gate load on the replica's node B lets the rppd set most of the delay, and the chain adds only the guard band. pausense strobe rejects a chain whose shorted margin stays at or above 10 % at every locked corner. The fault replaces the rppd by a wire in schematic and layout.
-     - The strobe bench (benches/strobe.sp), the replica_reference_shorted fault and tests strobe-1.1 to strobe-1.8 of the rejection rule. In the run of `bin/pausense strobe` of 2026-12-24 on the extracted column, 11 load devices of 8/4 um with one chain stage gave a least margin of 12.1 % (fast, 0 C), and with the rppd shorted the margin fell to -36.3 % at fast and 0 C and to -10.7 to -14.0 % at typical, while at slow it stayed at 25.3 to 29.0 %, where MP1 alone charges the load slowly. One chain stage added about 1.8 points of margin and one load device about 8 (doc/strobe.md).
+     - The strobe bench (benches/strobe.sp), the replica_reference_shorted fault and tests strobe-1.1 to strobe-1.8 of the rejection rule. In the run of `bin/pausense strobe` of 2026-12-24 on the extracted column (doc/strobe.md), 5 load devices of 8/4 um with four chain stages gave a least margin of 12.0 % (fast, 0 C). With the rppd shorted the margin fell to -35.0 % at fast and 0 C and to -9.7 to -10.8 % at typical, while at slow it stayed at 28.5 to 40.3 %, where MP1 alone charges the load slowly. At one chain stage a sixth load device added 15.5 points of margin, and at five load devices each chain stage added about 2.9. The sign-off run of .ci/run on 2026-12-24 gave 11.98 % at fast and 0 C (Datasheet, section "Specification").
    * - R2
      - A pocket drawn without its NWell ring still extracts with a separate body in Magic, also after a GDS round trip, and the kit's DRC has no rule that requires the ring.
      - serious
@@ -29,7 +29,7 @@ Findings
      - With every enable deasserted and v_read at 0 V, MP1's leakage raised node B to 1.25 V at ff and 85 C. Each row's MN2 then drew 15.8 uA, and the replica's strobe rose without a read.
      - serious
      - The row driver first put vdd_read on MN1's gate while its row was deasserted. It was replaced after the kickback case below by a clear device that holds node B at vss while the row is deasserted, with MN1's gate on v_read. The strobe is held low while rep_readb is deasserted. The standby bench runs with v_read at its bias and at 0 V and reports the larger current.
-     - Standby is covered by the clear device and the standby bench (benches/standby.sp, v_read at its bias and at 0 V), 0.157 nA at fast and 85 C in the signoff run of 2026-12-24. The strobe held low is covered by the pattern bench, which starts with the supply up, v_read at 0 V and every enable deasserted, and by the project's own row strobe_idle (at most 0.114 V, a tenth of the slow corner's supply). In the signoff run of 2026-12-24 the strobe stayed under 0.35 mV until the first read at all nine points. A supply ramp is not part of the bench, and what it does to the strobe is described in the read pattern section below.
+     - Standby is covered by the clear device and the standby bench (benches/standby.sp, v_read at its bias and at 0 V), 0.43 nA at fast and 85 C in the sign-off run of .ci/run on 2026-12-24 (Datasheet, section "Specification"). The strobe held low is covered by the pattern bench, which starts with the supply up, v_read at 0 V and every enable deasserted, and by the project's own row strobe_idle (at most 0.114 V, a tenth of the slow corner's supply). In the signoff run of 2026-12-24 the strobe stayed under 0.35 mV until the first read at all nine points. A supply ramp is not part of the bench, and what it does to the strobe is described in the read pattern section below.
    * - R4
      - At tt and 27 C the document's final first stage had its largest step at V_READ 0.70 V. There the step did not grow with MN1's width at MP1 0.5/0.5 (55.9, 114.1 and 88.0 nA at 1, 2 and 4 um), although the trend as the requirements word it held.
      - serious
@@ -44,7 +44,7 @@ Findings
      - The strobe chain was to be sized before extraction, and nothing tracked the bitline pole. At tt and 27 C, 1, 20 and 100 fF of bitline wire gave settling times of 4.51, 4.84 and 7.52 ns, while the replica did not change.
      - moderate
      - pausense strobe sizes the chain on the extracted column.
-     - pausense strobe sizes the replica load and the chain from the column extracted with "rc" and with cbl on bl, and the strobe bench runs on the same extracted column. In the run of `bin/pausense strobe` of 2026-12-24 (doc/strobe.md) the settling of the 20 kOhm level to half a step was 31.4 to 33.7 ns over every corner, temperature and crossing, worst on row 7 at every point.
+     - pausense strobe sizes the replica load and the chain from the column extracted with "rc" and with cbl on bl, and the strobe bench runs on the same extracted column. In the run of `bin/pausense strobe` of 2026-12-24 (doc/strobe.md) the settling of the 20 kOhm level to half a step was 19.60 to 21.37 ns over every corner, temperature and crossing, worst on row 7 at every point.
    * - R7
      - The worst-corner step fell from 107 nA at V_READ 1.1 V to 15.8 nA at 1.15 V (ss, 0 C, 1.14 V, 0.4 V termination), because node B at 20 kOhm approached MN2's threshold and MN1 left saturation.
      - moderate
@@ -54,7 +54,7 @@ Findings
      - MN2 at the base size of 0.5/0.5 gave a step of 99.3 nA at ss and 85 C against 99.6 nA at 2/2, so the step row misses the fault. The 5 kOhm current moved by about 4.6 steps.
      - moderate
      - None for the step row, because the design is not weakened to catch a fault. The entry stays as a listed miss with its figures, and a second entry checks the same change against the level currents of the Verilog-A model.
-     - Not covered yet. The mn2_base_size and mn2_base_size_model faults will cover it.
+     - The mn2_base_size_model fault, caught by `make model-check`. The mn2_base_size fault stays a listed miss in signoff/pending, because the design is not weakened to catch it. With MN2 at 0.5/0.5 the extracted column's smallest step was 147.9 nA at slow and 85 C against 181.4 nA at the chosen 8/4, both far above 40 nA, while the 5 kOhm current of the schematic fell from 15.87 to 10.25 uA at typical and 27 C and the worst error against the committed model was 40.4 steps (slow, 85 C).
    * - R9
      - The sizing tool accepted a single level, a supply of 0 V or 12 V, an empty corner list, rbl of 0 or less and vbl at or above the supply. A bisection with no root returned an edge of its bracket.
      - moderate
@@ -64,7 +64,7 @@ Findings
      - Over 40 seeds at tt the adjacent-step spacing was 1.07 sigma of the 5 kOhm read-current mismatch with MN2 2/2, 1.74 with 4/4 and 2.29 with 8/8, against the 3-sigma stretch row. An 8/8 gate adds about 300 fF to node B and raises the recovery to 17 ns.
      - moderate
      - None at these sizes, because MP1 and MN1 set the floor. pausense reports the Pelgrom sigma (7 mV um for the hv NMOS, 4.5 mV um for the hv PMOS) with every candidate, the trade is settled before layout, and the recovery is stated from the slowest corner.
-     - pausense size keeps the predicted spacing at 3 sigma or more. At the chosen sizing, with the replica column in place, the signoff run of 2026-12-24 gave a mean smallest step of 140.4 nA over 40 samples against sigmas of 32.6 nA at 5 kOhm and 45.8 nA at 20 kOhm (4.31 and 3.06 sigma). An earlier run of the column without the replica gave 20.1 and 32.0 nA with the same mean step. The samples draw their mismatch anew when devices are added to the netlist. The levels bench on the schematic with 40 samples (`signoff sim signoff/read_column.toml levels --corner typical --schematic --samples 40`) gave 29.9 and 45.6 nA, so extraction is not the cause, while the 40-stage deck of tests/mismatch.test gives 19.4 and 33.5 nA. Why two sets of 40 samples differ this much was not looked into further. recovery_ns of the pattern bench is 15 to 30 ns, the slowest at slow and 85 C (read pattern section below).
+     - pausense size keeps the predicted spacing at 3 sigma or more. At the chosen sizing (MN1 6/6, MN2 8/4 um) the sign-off run of .ci/run on 2026-12-24 gave a mean smallest step of 205.0 nA over 300 samples against sigmas of 37.5 nA at 5 kOhm and 72.1 nA at 20 kOhm, so 5.47 and 2.84 sigma (Datasheet, section "Mismatch"). The 20 kOhm end is not covered: it misses the stretch target of 3 and is listed in signoff/pending, because the column's step is 3 % lower after extraction and a 300-sample sigma carries 4.1 % of noise, while the sizing's own acceptance run of the single stage gave 3.27 sigma. recovery_ns of the pattern bench is 15 to 30 ns, the slowest at slow and 85 C (read pattern section below).
    * - R11
      - MN1 at v_read gives about 3 uA at ss and 0 C, so node B took 7.6 to 10.3 ns to fall after a read instead of 7 ns.
      - moderate
@@ -228,7 +228,7 @@ Results
      - Status
    * - v_read kickback
      - kickback.sp, tt, 27 C. The case held on the earlier row driver. v_read jumped 15 mV, returned within 1 mV after 31 ns, and the 20 kOhm level settled to half a step in 22.4 ns instead of 5.4 ns. With the alternative the jump was 3.5 mV and the settling 6.0 ns.
-     - The alternative replaced the row driver, with a compensation device added after C1. The source of v_read (rvread, cvread) and the bitline load (cbl) are parameters of every corner. The present row driver passes the standby bench (0.157 nA at fast and 85 C), and the full column with the compensation device settles within 3 % of its settling with an ideal v_read (change review below).
+     - The alternative replaced the row driver, with a compensation device added after C1. The source of v_read (rvread, cvread) and the bitline load (cbl) are parameters of every corner. The present row driver passes the standby bench (0.43 nA at fast and 85 C), and the full column with the compensation device settles within 3 % of its settling with an ideal v_read (change review below).
      - settled by the present row driver; covered by the strobe and pattern benches
    * - Replica recovery
      - recovery.sp, ss, 0 C, 1.14 V. The case holds for what can be run now. With the present row driver a row's read current falls below a tenth of a step 0.9 ns after deassertion, and with four MN2 gates on node B it takes 2.1 to 2.2 ns (3.0 and 6.3 to 6.6 ns with the earlier one).
@@ -237,7 +237,7 @@ Results
    * - Bitline capacitance
      - bitline.sp, tt at 27 C and ff at 0 C. The case holds. With the present row driver 20 fF lengthens the settling by about 8 % and 100 fF by 67 to 71 % at both corners, and the replica sees neither.
      - Bitline capacitance that the strobe was not sized with comes straight out of the margin. pausense strobe sizes on the extracted column (R6), which covers the wiring. The strobe bench and pausense strobe load bl with cbl (100 fF), the largest quantiser input and wiring capacitance, which the specification gives at every corner and the port table states.
-     - not built yet
+     - covered by the strobe bench with cbl on bl and by pausense strobe on the extracted column (R6)
 
 Change review of the row driver
 -------------------------------
@@ -262,7 +262,7 @@ The row driver was replaced by a clear device from node B to vss, gated by the r
      - The replica does not follow a tail of v_read. Without compensation the row settled in 58 to 59 ns while a replica's node B, which sees no level step, settles in a fraction of that, so the chain would carry most of the strobe delay, which R1 rejects.
      - serious
      - The compensation of C1 removes the tail (v_read within 0.05 mV of its bias 80 ns after deassertion at 3.0 um, against 1.2 to 1.7 mV without). The replica carries the same compensation device on rep_readb, its load is sized from what remains, and pausense strobe's shorted-reference rule is checked again at the final sizing.
-     - The strobe bench, the replica_reference_shorted fault and the rejection tests of pausense strobe, as for R1. With the compensation device the column settles in about 32 ns, set by node B and not by v_read, and the rppd with 11 load devices carries most of the strobe delay. In the same run of `bin/pausense strobe` the strobe came at 35.5 to 53.0 ns at the locked corners, and at 20 to 29 ns at fast and typical with the rppd shorted.
+     - The strobe bench, the replica_reference_shorted fault and the rejection tests of pausense strobe, as for R1. With the compensation device the column settles in 19.8 to 21.3 ns at the locked corners, set by node B and not by v_read, and the rppd with 5 load devices carries most of the strobe delay. In the run of `bin/pausense strobe` of 2026-12-24 the strobe came at 22.1 to 35.3 ns at the locked corners, and the shorted margin fell to -35.0 % at fast and 0 C.
    * - C3
      - The predicted and the signed-off mismatch spacing used different sigmas. Over 40 samples at MP1 4/0.5, MN1 8/4 and MN2 4/4 the sigma was 44.8 nA at 5 kOhm and 69.6 nA at 20 kOhm over a mean step of 250 nA, so 3.6 against 5.6 sigma.
      - moderate
@@ -288,6 +288,8 @@ The row driver was replaced by a clear device from node B to vss, gated by the r
      - moderate
      - The sweep filters the predicted spacing at the target plus two standard errors (3.245 for 3). A failed mismatch run makes its ratio of measured to predicted sigma a fifth correction, and at most two runs are made before the search stops with a message that names the spacing row.
      - Tests search-5.3 (the floor), search-7.1 to search-7.5 (the acceptance at and just past the target at either end), search-8.6 (every candidate fails its mismatch run) and search-8.7 (a correction that leaves no candidate). In the run of `bin/pausense size` of 2026-12-24 the chosen sizing met the target in its first mismatch run, at 6.52 sigma at 5 kOhm and 3.27 sigma at 20 kOhm, with measured sigmas of 32.5 and 64.8 nA against 31.4 and 65.2 nA predicted. A further run of 1500 single-stage samples gave 35.4 and 68.9 nA, so 3.08 sigma at 20 kOhm. On the extracted column the signoff run of 2026-12-24 gave 2.84 sigma at 20 kOhm over 300 samples (a mean step of 205.0 nA over 72.1 nA), under the stretch target, and the miss is listed in signoff/pending.
+
+The change review of the sizing search left four cases unchecked, and each is covered as follows. Recovery at the slowest corner is recovery_ns of the pattern bench, 30 ns at slow and 85 C. Transients of the extracted column are the strobe, strobe_mc and pattern benches, which signoff runs on the column extracted with "rc". Whether 5 kOhm reads settle within their narrower half step is judged by the pattern bench, which reads row 0 at 5 kOhm and found no decode error at the nine points. Power-up with a supply ramp is not covered by any bench, for the reason given in the read pattern section below.
 
 Kickback study
 ~~~~~~~~~~~~~~
