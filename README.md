@@ -33,6 +33,7 @@ The sizing of the read stage and row driver in design/sizing.tcl is written by `
 | xschem symbol | views/read_column.sym, placed by the testbench views/read_column_tb.sch | `make symbol` |
 | LEF | views/read_column.lef, written by `make lef` | signoff's lef and rebuilt checks |
 | Verilog-A | views/read_stage.va with views/read_stage_coefficients.va, compiled by OpenVAF | `make model-check` |
+| datasheet | doc/datasheet.md with its plots in doc/datasheet/, written by `make datasheet` from a signoff run | tests/datasheet.test |
 
 The symbol's pins are listed in the port order of the schematic's subcircuit. `make symbol` netlists the testbench with xschem and the kit's xschemrc into build/views and requires that the call of read_column names the ports of cells/read_column.spice in the same order and that the symbol's pin names follow the same order. The check creates ~/.xschem before it runs xschem, because xschem needs that folder and CI runs with an empty HOME. The testbench holds its sources in a code block and reads the cells from cells/, so its netlist runs in ngspice from build/views beside the kit's .spiceinit (row 0 at 5 kOhm, typical corner, 15.87 uA).
 
@@ -43,6 +44,10 @@ The Verilog-A model gives the bitline current of one read stage behind the locke
 `make model-check` compiles the model with OpenVAF and runs it in ngspice beside the levels bench on the schematic at the three corners and 0, 27 and 85 C. Every level of every row must lie within a quarter of the smallest step of the bench at the same point. On the committed sizing (`make model-check`, 2026-12-24) the worst error was 0.007 steps (slow, 27 C, row 1, 6 kOhm). The same comparison outside CI at typical and 27 C gave 0.035 steps at V_READ 25 mV up, 0.049 steps at 35 mV down, and 0.32 steps with 0.2 V on the body, where the body term is linear, against 0.048 steps at 0.1 V. The model therefore holds over the trim span and up to about 0.1 V of body bias. It holds only behind the locked termination, because the bitline voltage is not one of its inputs.
 
 The model was checked by hand at 10 kOhm, typical and 27 C, where only the constant temperature terms count. With x = -1/3 the level terms give 14.12673 + 0.64804 - 0.02335 + 0.00050 - 0.00003 = 14.75190 uA. The compiled model gave 14.75190 uA in ngspice and the levels bench 14.75163 uA. A resistance term of the opposite sign would give 13.456 uA. The test verilog-5.1 repeats the hand calculation from the committed coefficients and requires the compiled model within 0.01 %.
+
+The datasheet, doc/datasheet.md with four SVG plots in doc/datasheet/, is generated. `make test` runs `make datasheet` after `make signoff`, so CI fails when the datasheet cannot be written, and `make datasheet REPORT=PATH` takes the report of another run. `pausense datasheet` takes the rows, their worst figures, places and status from the spec check of the report, and it judges nothing anew. The per-point figures of its tables and plots come from the files that signoff leaves beside the report (spec/values.csv, the levels.dat of each levels run, the run.log of each strobe run and the post log of each mismatch sample). A missing or unreadable file, a report without its spec check, a figure that is not a number, an item that cannot be parsed and a count of mismatch samples other than the report's stop it with a message and exit 1, and the old datasheet is kept. The datasheet names its run by the verdict and a digest of the report's inputs. The committed copy was written by `make datasheet` from the report of a .ci/run sign-off on 2026-12-24 (verdict OPEN), and CI writes it again from its own run. That took 0.2 s on one core, and tests/datasheet.test took 2.7 s.
+
+The mean and the least and greatest offsets of the mismatch table are the only figures that the generator computes. tests/datasheet.test compares them on its fixture with the same figures computed apart with Python's statistics module, and on the sign-off run above the generator's mean at 5 kOhm (15846.5 nA) equals the statistics module's mean of the same 300 samples (15846.48 nA), whose standard deviation is signoff's mc_sigma_5k (37.48283 nA).
 
 ## pausense
 
@@ -69,6 +74,7 @@ Every command checks its arguments, the specification and the machine before any
 | pausense strobe | layout and extraction (signoff extract, with wire resistance) of the column at a count of replica load devices and chain stages, then benches/strobe.sp on the extracted column at every corner and temperature and at the two crossings of transistors against the rppd, and the same with the rppd shorted | design/replica.tcl, doc/strobe.md |
 | pausense verilog | the levels bench on the schematic at every locked corner and temperature, with V_READ, the supply and the body bias stepped, fitted to the read stage's Verilog-A model | views/read_stage_coefficients.va |
 | pausense netlist | the schematics of every cell from design/sizing.tcl and design/replica.tcl, or from another sizing into another folder, in SPICE and in the CDL that the kit's KLayout LVS deck reads | cells/*.spice, cells/*.cdl, cells/bias.spice |
+| pausense datasheet | the datasheet of the column from the report of a signoff run (build/signoff/read_column/report.json unless another is named) and the bench runs beside it, with the sizing, the locked corners, the LEF and the pending list | doc/datasheet.md, doc/datasheet/*.svg |
 
 | entry of the specification | default | meaning |
 |---|---|---|
@@ -118,7 +124,7 @@ Magic writes the rppd without EXTBlock (111/0), so layout/extblock.py adds it ov
 A fresh machine needs tclsh 8.6 with tcllib, GNU make, patch, Magic, ngspice, KLayout, xschem, OpenVAF, a Python with the klayout module in $PYTHON_EXE, the IHP SG13G2 kit under $PDK_ROOT and the sign-off command `signoff`, which the project needs and does not contain. Then, from the project's root:
 
     make size    # pausense size on the default specification, then netlists and layouts from its sizing
-    make test    # the tests, the rule scripts, the kit's KLayout LVS and the view checks, then signoff on the column
+    make test    # the tests, the rule scripts, the kit's KLayout LVS and the view checks, then signoff on the column and the datasheet
 
 `make size SPEC=my.tcl` sizes for a specification of one's own, named relative to the project's root, and `make fit`, `make trends` and `make strobe` take SPEC in the same way. `make size` overwrites the tracked files design/sizing.tcl, doc/sizing.md and the netlists in cells/, and `make strobe` overwrites design/replica.tcl, doc/strobe.md and cells/. On the committed state both write the files as they are, so git status stays clean. `make` alone builds the netlists and layouts and runs signoff.
 
