@@ -133,6 +133,7 @@ test datasheet-3.2 {the row of least strobe margin, last in the log} -body {
     list $status [line $text "| fast | 0 C |"]
 } -result {0 {| fast | 0 C | 7 | 19.76 | 22.12 | 11.0 |}}
 
+# means and offsets computed apart with Python's statistics module
 test datasheet-3.3 {the mismatch spread of the fixture} -body {
     lassign [datasheet base] status output text
     line $text "| 5 kOhm |"

@@ -704,24 +704,29 @@ proc datasheet::main {root report_path out} {
         "## Specification\n\n" \
         "Each row gives the worst figure of the run and where it occurred. Stretch rows gate nothing.\n\n" \
         [table {row limit "worst figure" where values status} $spec_rows] "\n\n" \
+        "Table from the $run.\n\n" \
         "The smallest step at each corner and temperature, in nA:\n\n" \
         [table [concat corner [lmap temperature $temperatures {string cat $temperature " C"}]] $step_rows] "\n\n" \
+        "Table from the levels runs of the $run.\n\n" \
         "!\[read current against level\](datasheet/current.svg)\n\n" \
         "!\[smallest step against temperature\](datasheet/step.svg)\n\n" \
         "## Timing\n\n" \
         "Times are taken from the falling edge of rep_readb in the strobe bench, for the row of least margin at each point. " \
         "Both enables must stay deasserted for at least 30 ns between reads.\n\n" \
         [table {corner temperature row "settling (ns)" "strobe (ns)" "margin (%)"} $timing_rows] "\n\n" \
+        "Table from the strobe runs of the $run.\n\n" \
         "!\[settling and strobe against corner\](datasheet/timing.svg)\n\n" \
         "## Mismatch\n\n" \
         "The read current of row 0 was simulated in every mismatch sample at the typical corner. " \
         "The offsets are from the mean of the samples, in nA.\n\n" \
         [table {level samples "mean (nA)" "least offset" "greatest offset"} $spread_rows] "\n\n" \
+        "Table from the mismatch runs of the levels bench in the $run.\n\n" \
         [expr {$goal_rows eq "" ? "" : "[table {goal {spacing (sigma)}} $goal_rows]\n\n"}] \
         "!\[mismatch spread at both level ends\](datasheet/mismatch.svg)\n\n" \
         "## Area\n\n" \
         [table {item value} [list [list "read stage bounding box" "$stage_area um2"] \
             [list "column, from views/read_column.lef" "[format %.2f $column_width] by [format %.2f $column_height] um"]]] "\n\n" \
+        "The read stage's area is from the $run.\n\n" \
         "## Unmet rows\n\n" \
         [expr {$unmet eq "" ? "Every row of the run is met.\n" : "[table {row reason} $unmet]\n"}]]
 

@@ -66,6 +66,8 @@ Each row gives the worst figure of the run and where it occurred. Stretch rows g
 | body_gain (stretch) | at least 10 % | 18.5473 % | slow, 0 C | 9 values, 18.547 to 33.895 | met |
 | stage_area (stretch) | at most 400 um2 | 284.76 um2 | the bounding box of read_stage | 1 value | met |
 
+Table from the signoff run of read_column, verdict OPEN, inputs 5cfd65a275b5.
+
 The smallest step at each corner and temperature, in nA:
 
 | corner | 0 C | 27 C | 85 C |
@@ -73,6 +75,8 @@ The smallest step at each corner and temperature, in nA:
 | typical | 216.1 | 206.6 | 184.4 |
 | slow | 228.1 | 215.7 | 188.2 |
 | fast | 206.1 | 198.9 | 181.4 |
+
+Table from the levels runs of the signoff run of read_column, verdict OPEN, inputs 5cfd65a275b5.
 
 ![read current against level](datasheet/current.svg)
 
@@ -94,6 +98,8 @@ Times are taken from the falling edge of rep_readb in the strobe bench, for the 
 | fast | 27 C | 7 | 19.92 | 22.62 | 13.6 |
 | fast | 85 C | 7 | 20.49 | 23.21 | 13.3 |
 
+Table from the strobe runs of the signoff run of read_column, verdict OPEN, inputs 5cfd65a275b5.
+
 ![settling and strobe against corner](datasheet/timing.svg)
 
 ## Mismatch
@@ -104,6 +110,8 @@ The read current of row 0 was simulated in every mismatch sample at the typical 
 |---|---|---|---|---|
 | 5 kOhm | 300 | 15846.5 | -132.1 | 96.8 |
 | 20 kOhm | 300 | 11941.4 | -186.8 | 185.3 |
+
+Table from the mismatch runs of the levels bench in the signoff run of read_column, verdict OPEN, inputs 5cfd65a275b5.
 
 | goal | spacing (sigma) |
 |---|---|
@@ -118,6 +126,8 @@ The read current of row 0 was simulated in every mismatch sample at the typical 
 |---|---|
 | read stage bounding box | 284.8 um2 |
 | column, from views/read_column.lef | 30.66 by 166.19 um |
+
+The read stage's area is from the signoff run of read_column, verdict OPEN, inputs 5cfd65a275b5.
 
 ## Unmet rows
 
