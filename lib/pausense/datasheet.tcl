@@ -66,7 +66,6 @@ proc datasheet::run_name {report} {
 
 # a figure of a spec item or a stretch note: value, unit, limits, where and the spread
 proc datasheet::parse_result {text what} {
-    variable number
     set value {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     set pattern "^($value)(?: (\\S+))? \\((at (?:least|most) \[^)\]*|no limit)\\) at (.+?)(?:; (\\d+) values from ($value) to ($value)(?:, (\\d+) outside)?)?$"
     if {![regexp $pattern $text -> worst unit limits where count least greatest outside]} {
@@ -315,7 +314,7 @@ proc datasheet::pending {path} {
     return $rows
 }
 
-proc datasheet::pending_reason {pending name stretch} {
+proc datasheet::pending_reason {pending name} {
     foreach key [list read_column:spec:$name pausense:stretch:$name] {
         if {[dict exists $pending $key]} {
             return [dict get $pending $key]
@@ -631,7 +630,7 @@ proc datasheet::main {root report_path out} {
             lappend spec_rows [list $label "see reason" "not measured" "nowhere" "none" $status]
         }
         if {![dict get $row met]} {
-            set reason [pending_reason $pending $name [dict get $row stretch]]
+            set reason [pending_reason $pending $name]
             if {$reason eq ""} {
                 set reason [expr {[dict exists $row reason] ? [dict get $row reason] : "not listed in signoff/pending"}]
             }
