@@ -12,47 +12,17 @@ set columns {res-sweep row v_supply i_supply i_bitline}
 
 proc read_levels {path} {
     global rows levels columns
-
-    set table [dict create]
-    foreach block [wrdata::read $path $columns] {
-        set row ""
-        foreach entry $block {
-            lassign $entry where ohm index supply current bitline
-            if {$row eq ""} {
-                if {$index != round($index) || $index < 0 || $index >= $rows} {
-                    error "$where names row $index, outside 0 to [expr {$rows - 1}]"
-                }
-                set row [expr {int(round($index))}]
-                if {[dict exists $table $row]} {
-                    error "$where starts row $row a second time"
-                }
-                dict set table $row {}
-            } elseif {$index != $row} {
-                error "$where names row $index inside the block of row $row"
-            }
-
-            set position [llength [dict get $table $row]]
-            if {$position >= [llength $levels]} {
-                error "$where is level [expr {$position + 1}] of row $row, which has only [llength $levels]"
-            }
-            set expected [lindex $levels $position]
-            if {abs($ohm - $expected) > 1e-6 * $expected} {
-                error "$where holds level $ohm ohm where $expected ohm belongs"
-            }
+    set table [wrdata::rows $path $columns $levels $rows]
+    dict for {row entries} $table {
+        set kept {}
+        foreach entry $entries {
+            lassign $entry where supply current bitline
             if {$supply <= 0} {
                 error "$where gives a supply of $supply V"
             }
-            dict lappend table $row [list $supply $current $bitline]
+            lappend kept [list $supply $current $bitline]
         }
-    }
-
-    if {[dict size $table] != $rows} {
-        error "$path holds [dict size $table] rows, not $rows"
-    }
-    dict for {row entries} $table {
-        if {[llength $entries] != [llength $levels]} {
-            error "row $row of $path holds [llength $entries] levels, not [llength $levels]"
-        }
+        dict set table $row $kept
     }
     return $table
 }

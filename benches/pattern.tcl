@@ -30,42 +30,13 @@ proc pattern::level_currents {path} {
     variable levels
     variable stored
     variable level_columns
-    set rows [llength $stored]
-    set table [dict create]
-    foreach block [wrdata::read $path $level_columns] {
-        set row ""
-        foreach entry $block {
-            lassign $entry where ohm index current
-            if {$row eq ""} {
-                if {$index != round($index) || $index < 0 || $index >= $rows} {
-                    error "$where names row $index, outside 0 to [expr {$rows - 1}]"
-                }
-                set row [expr {int(round($index))}]
-                if {[dict exists $table $row]} {
-                    error "$where starts row $row a second time"
-                }
-                dict set table $row {}
-            } elseif {$index != $row} {
-                error "$where names row $index inside the block of row $row"
-            }
-            set position [llength [dict get $table $row]]
-            if {$position >= [llength $levels]} {
-                error "$where is level [expr {$position + 1}] of row $row, which has only [llength $levels]"
-            }
-            set expected [lindex $levels $position]
-            if {abs($ohm - $expected) > 1e-6 * $expected} {
-                error "$where holds level $ohm ohm where $expected ohm belongs"
-            }
-            dict lappend table $row $current
+    set table [wrdata::rows $path $level_columns $levels [llength $stored]]
+    dict for {row entries} $table {
+        set currents {}
+        foreach entry $entries {
+            lappend currents [lindex $entry 1]
         }
-    }
-    if {[dict size $table] != $rows} {
-        error "$path holds [dict size $table] rows, not $rows"
-    }
-    dict for {row currents} $table {
-        if {[llength $currents] != [llength $levels]} {
-            error "row $row of $path holds [llength $currents] levels, not [llength $levels]"
-        }
+        dict set table $row $currents
     }
     return $table
 }

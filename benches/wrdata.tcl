@@ -50,3 +50,47 @@ proc wrdata::read {path columns} {
     }
     return $blocks
 }
+
+# a dict of row to its entries {where value ...} in level order, from blocks of
+# columns that start with the level resistance and the row
+proc wrdata::rows {path columns levels rows} {
+    set table [dict create]
+    foreach block [read $path $columns] {
+        set row ""
+        foreach entry $block {
+            lassign $entry where ohm index
+            if {$row eq ""} {
+                if {$index != round($index) || $index < 0 || $index >= $rows} {
+                    error "$where names row $index, outside 0 to [expr {$rows - 1}]"
+                }
+                set row [expr {int(round($index))}]
+                if {[dict exists $table $row]} {
+                    error "$where starts row $row a second time"
+                }
+                dict set table $row {}
+            } elseif {$index != $row} {
+                error "$where names row $index inside the block of row $row"
+            }
+
+            set position [llength [dict get $table $row]]
+            if {$position >= [llength $levels]} {
+                error "$where is level [expr {$position + 1}] of row $row, which has only [llength $levels]"
+            }
+            set expected [lindex $levels $position]
+            if {abs($ohm - $expected) > 1e-6 * $expected} {
+                error "$where holds level $ohm ohm where $expected ohm belongs"
+            }
+            dict lappend table $row [list $where {*}[lrange $entry 3 end]]
+        }
+    }
+
+    if {[dict size $table] != $rows} {
+        error "$path holds [dict size $table] rows, not $rows"
+    }
+    dict for {row entries} $table {
+        if {[llength $entries] != [llength $levels]} {
+            error "row $row of $path holds [llength $entries] levels, not [llength $levels]"
+        }
+    }
+    return $table
+}
