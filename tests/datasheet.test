@@ -101,7 +101,7 @@ test datasheet-1.3 {the run is named in the text and in every plot} -body {
 test datasheet-1.4 {the unmet rows carry the reason of the pending list} -body {
     lassign [datasheet base] status output text
     set unmet [section $text "Unmet rows"]
-    list [string match "*| strobe_margin_mc (stretch) | not listed in signoff/pending |*" $unmet] \
+    list [string match "*| strobe_margin_mc (stretch) | unmet at fast and 0 C: the least of 40 mismatch samples*" $unmet] \
         [string match "*| trim_gain (stretch) | unmet at fast and 0 C*" $unmet] \
         [string match "*| mc_spacing (stretch) | unmet at 20 kOhm*" $unmet] [string match "*min_step*" $unmet]
 } -result {1 1 1 0}
