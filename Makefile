@@ -86,8 +86,13 @@ verilog:
 symbol: netlist
 	tclsh lib/pausense/views.tcl symbol views/read_column_tb.sch cells/read_column.spice read_column build/views
 
+# Magic orders its extraction by memory address, so a parasitic capacitance can land on
+# another terminal node of its net from run to run; without address randomisation the
+# extracted netlists and the figures repeat
+SIGNOFF = setarch $(shell uname -m) -R signoff
+
 signoff: netlist layout lef
-	signoff run signoff/read_column.toml
+	$(SIGNOFF) run signoff/read_column.toml
 
 # the datasheet from the report of a signoff run, into doc/
 REPORT = build/signoff/read_column/report.json
