@@ -137,8 +137,7 @@ proc model::bitline {context vb} {
     set n [dict get $p n]
     set lambda [dict get $p lambda]
     set beta0 [expr {[dict get $p kp] * [dict get $p w] / [dict get $p l]}]
-    set vt [expr {[dict get $p vt] + [dict get $p gamma] * (sqrt([dict get $p phi] + $vsb) - sqrt([dict get $p phi]))}]
-    set vov [expr {$vb - $vt}]
+    set vov [expr {$vb - [device::threshold $p $vsb]}]
     if {[dict exists $context clamp] && [dict get $context clamp]} {
         set current [device::current $p $vb $vbl $vsb]
         return [list $current $vbl [expr {$vov > 0 && $vbl >= $vov / $n}]]
@@ -186,8 +185,7 @@ proc model::level {context resistance} {
     }
     lassign [bitline $context $vb] bitline vds saturated
     set vdsat1 [device::vdsat $mn1 $vread 0.0]
-    set vt2 [expr {[dict get $context mn2 vt] + [dict get $context mn2 gamma] * \
-        (sqrt([dict get $context mn2 phi] + [dict get $context vsb]) - sqrt([dict get $context mn2 phi]))}]
+    set vt2 [device::threshold [dict get $context mn2] [dict get $context vsb]]
     set vdsat2 [device::vdsat [dict get $context mn2] $vb [dict get $context vsb]]
     return [dict create i1 $current vb $vb ibl $bitline vds2 $vds mn2_saturated $saturated \
         mn1_spare [expr {$vb - $vdsat1}] mn2_spare [expr {$vdsat2 - $vds}] vb_over_vt2 [expr {$vb - $vt2}] \

@@ -209,7 +209,7 @@ Over 300 mismatch samples at typical the mean smallest step is 205.0 nA, the sig
 
 The trim_gain and body_gain rows above come from `signoff sim signoff/read_column.toml adapt --samples 0`, run in the project's root on 2026-12-24 on the extracted column at the same sizing. The smallest step grows with V_READ over the whole range except at slow and 0 C, where it peaks at 1.10 V, so the best V_READ is the highest setting whose read power stays within the budget. At fast and 0 C the read power is 37.8 uW at the bias and 39.5 uW at 1.05 V, and the next setting (1.06 V, 40.04 uW) leaves the budget, so trim_gain misses 20 % by half a point and stays listed in signoff/pending. A reverse body bias raises MN2's threshold, so the bitline voltage and the step grow, and the best body bias is -0.3 V at seven of the nine points. At slow and 0 C and 27 C the step falls again beyond -0.2 and -0.25 V, because node B at 20 kOhm then nears MN2's threshold. The reference document (section "Reconfigurable READ current resolution") reports 46 % by V_READ scaling and 15 % by a forward body bias of 0.3 V at its typical point. Here a forward body bias lowers the step at every point (149.0 nA at +0.3 V against 206.6 nA at 0 V, typical and 27 C).
 
-pausense size predicts both gains of the chosen sizing by the model, with the same settings and rules (doc/sizing.md, section "Trim and body gains"). The predictions below are those of the model at the committed sizing, and the testbench figures are from the run above.
+pausense size predicts both gains of the chosen sizing by the model, with the same settings and rules (doc/sizing.md, section "Trim and body gains"). The model figures below were written by `make size` on 2026-12-24 at the committed sizing, and the testbench figures are from the run above.
 
 | point | trim gain, testbench (%) | trim gain, model (%) | body gain, testbench (%) | body gain, model (%) |
 |---|---|---|---|---|
@@ -223,8 +223,10 @@ pausense size predicts both gains of the chosen sizing by the model, with the sa
 | fast, 27 C | 31.69 at 1.07 V | 29.9 at 1.07 V | 30.75 at -0.30 V | 30.6 at -0.30 V |
 | fast, 85 C | 45.51 at 1.10 V | 42.4 at 1.10 V | 26.70 at -0.30 V | 25.8 at -0.30 V |
 
-The model finds the best setting within one step at every point and the trim gain within 3.2 points except at slow and 0 and 27 C. There, and in the body gain at every slow and typical point, it overstates the gain, by up to a factor of 2.1 (38.8 against 18.55 % at slow and 0 C). The cause was not traced. The testbench's step falls again beyond -0.2 V of body bias at slow and 0 C, and the model's only beyond -0.25 V. The model's worst body gain (25.8 % at fast and 85 C) is therefore not the testbench's (18.55 % at slow and 0 C), and the model's gains are an estimate for choosing the trim range, not a figure to sign off.
+The model finds the best setting within one step at every point and the trim gain within 3.2 points except at slow and 0 and 27 C. There, and in the body gain at every slow and typical point, it overstates the gain, by up to a factor of 2.1 (38.8 against 18.55 % at slow and 0 C). The testbench's step falls again beyond -0.2 V of body bias at slow and 0 C, and the model's only beyond -0.25 V. The model's worst body gain (25.8 % at fast and 85 C) is therefore not the testbench's (18.55 % at slow and 0 C), and the model's gains are an estimate for choosing the trim range, not a figure to sign off.
 
-The model's body term is checked against ngspice by tests/model_body.tcl, which tests/model.test runs. It compares the model's MN2 current of the chosen sizing (8/4 um, gate at the model's node B at 20 kOhm, 0.972 V, behind the termination, typical and 27 C) with one sg13_hv_nmos in ngspice at body biases of -0.3, 0 and +0.3 V. The currents must agree within 10 % and their changes from 0 V within a ratio of 0.7 to 1.4. The model gave 8164, 12086 and 14989 nA against 7849, 11609 and 15185 nA (changes of -3922 and +2903 nA against -3760 and +3576 nA, ratios 1.043 and 0.812). The planted bug tests/faults/model_body_sign.patch subtracts the body term, and the test then fails at both biases (14612 nA against 7849 nA at -0.3 V, 7304 nA against 15185 nA at +0.3 V).
+The overstated body gain comes from the square law of MN2 at zero body bias, not from its body term or node B. tests/model_body.tcl, which tests/model.test runs, compares the model at the chosen sizing with ngspice at the nine points and at body biases of -0.3, 0 and +0.3 V. In the run of `tclsh tests/model_body.tcl .` on 2026-12-24, the model's change of MN2's threshold from 0 V was 1.013 to 1.086 times the kit's (the PSP operating-point vth of one 8/4 um sg13_hv_nmos with its gate at the model's node B at 20 kOhm). The model's node B at 20 kOhm lay 8.0 to 10.9 mV below the kit's, and in the model it does not depend on the body bias. The smallest step of the stage at 0 V lies between 5 and 6 kOhm at every point in the model and in the kit (checked over all 16 levels in a run outside the suite on 2026-12-24), where MN2 has the most overdrive, and there the model's step was 10 to 13 % below the kit's at every point (208.2 against 233.1 nA at slow and 0 C). The model's step grows faster than the kit's as MN2's overdrive falls. A reverse body bias lowers the overdrive, so at slow and 0 C and -0.3 V the model's smallest step was 272.3 nA against the kit's 251.3 nA, a change from 0 V of +30.8 % against +7.8 %. Correcting it needs the zero-bias part of MN2's model (vt, kp, n and lambda, or a law other than the square law), and that part fixes the sizing that `pausense size` chooses, so the fit was not changed. A fit of gamma and phi cannot correct it, because the threshold change already agrees with the kit's within 9 %. Whether the same steepness causes the overstated trim gain at slow and 0 and 27 C was not checked.
+
+The comparison takes one deck a point, with MN2 alone and a read stage at 5, 6, 19 and 20 kOhm, both with MN2's body on one source (9 ngspice runs, 0.6 core-seconds). MN2's current must agree with the kit's within 10 %, and its change from 0 V and its threshold change (the model's from vb_over_vt2 of model::level) within a ratio of 0.7 to 1.4. The stage's smallest end step, the least of the steps from 5 to 6 and from 19 to 20 kOhm, must change from 0 V within the same ratio of the kit's change. Every point holds for MN2 alone (at typical and 27 C 8164, 12086 and 14989 nA against 7849, 11609 and 15185 nA, threshold changes of +0.0902 and -0.1068 V against +0.0864 and -0.1015 V). The stage holds at typical and fast within a ratio of 0.88 to 1.26, and at slow under forward bias, while at slow under -0.3 V its change is 3.96, 2.78 and 1.70 times the kit's at 0, 27 and 85 C. Those three cases (model-4.8.4 to model-4.8.6) are listed misses. Three planted bugs in device::threshold, the one place where the model computes a threshold with body bias, must fail the comparison at typical and 27 C: tests/faults/model_body_sign.patch subtracts the body term, tests/faults/threshold_phi_minus.patch takes phi - vsb under the root, and tests/faults/threshold_double_body.patch doubles the body term. Each moves the threshold change outside the ratio at both biases (ratios of -1.044 and -1.053, -1.236 and -0.889, 2.088 and 2.105).
 
 recovery_ns was 15 to 30 ns over the nine points, 30 ns at slow and 85 C, so the pattern's reads are spaced by 30 ns. The worst decoded read lay 0.22 steps under its level (row 7 at 18 kOhm, fast and 0 C), where the strobe comes earliest against the settling. The strobe_margin_mc stretch row is not met. Its least sample gave 7.71 % (sample 9), three of the 40 samples lay under 10 %, and the mean was 11.8 % with a sigma of 1.47 points, near the 8.7 % that the change review estimated from schematic samples (finding C6). The replica moved more than the read row. The strobe delay of the 40 samples had a sigma of 0.220 ns against 0.090 ns for the settling, and in sample 9 the strobe came 0.53 ns before the mean of the samples while the settling came 0.26 ns after it. The locked list of pending rows has no row for strobe_margin_mc, so it is listed here and not in signoff/pending.
