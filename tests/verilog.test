@@ -150,4 +150,112 @@ test verilog-5.1 {hand check of the 10 kOhm level at typical and 27 C} -body {
     list [dict get $point name] [expr {abs($model - $hand) <= 1e-4 * $hand}] [expr {$hand > 1e-5 && $hand < 2e-5}]
 } -result {typical_27 1 1}
 
+# the span of the fit: the model warns once on entering a region outside it
+test verilog-6.1 {the span of each input runs over its steps, 0 included} -body {
+    list [verilog::input_span v_read] [verilog::input_span vbody]
+} -result {{-0.05 0.05} {-0.1 0.1}}
+
+test verilog-6.2 {an input stepped one way only has no span} -body {
+    set saved $verilog::variants
+    set verilog::variants {base {} body {vbody 0.05}}
+    set status [catch {verilog::input_span vbody} message]
+    set verilog::variants $saved
+    list $status $message
+} -result {1 {no variant steps vbody both ways}}
+
+proc body_bound {name} {
+    global root
+    set channel [open [file join $root views read_stage_coefficients.va]]
+    set text [read $channel]
+    close $channel
+    set values [regexp -all -inline -line "^$name = (\\S+);$" $text]
+    if {[llength $values] != 2} {
+        error "the coefficients set $name [expr {[llength $values] / 2}] times, not once"
+    }
+    return [lindex $values 1]
+}
+
+test verilog-6.3 {the committed coefficients hold the span of the generator} -body {
+    lassign [verilog::input_span v_read] low high
+    lassign [verilog::input_span vbody] body_low body_high
+    set nominal [typical_coefficient vread_nominal]
+    list [near [typical_coefficient vread_low] [expr {$nominal + $low}]] \
+        [near [typical_coefficient vread_high] [expr {$nominal + $high}]] \
+        [near [body_bound body_low] $body_low] [near [body_bound body_high] $body_high]
+} -result {1 1 1 1}
+
+test verilog-6.4 {the model deck moves an input, and an unknown input fails} -body {
+    set point [lindex [verilog::points [strobe::corners [file join $root signoff read_column.limits.toml]] {27}] 0]
+    set deck [verilog::model_deck $point model.osdi 1.02 {10000} {vbody -0.1}]
+    list [regexp -line {^vbody body 0 -0.1$} $deck] [regexp -line {^vr v_read 0 1.02$} $deck] \
+        [catch {verilog::model_deck $point model.osdi 1.02 {10000} {vbl 0.1}} message] $message
+} -result {1 1 1 {no input vbl to step}}
+
+test verilog-6.9 {an offset that is not a number stops the model check} -body {
+    set status [catch {exec [info nameofexecutable] [file join $root lib pausense views.tcl] model absent.osdi \
+        vbody 0.1x 2>@1} output]
+    list $status [string match {*the offset of vbody is '0.1x', not a number*} $output]
+} -result {1 1}
+
+# counts of the V_READ and body warnings of the compiled model at typical and 27 C, one run
+# a case of a step of the inputs and changes to the deck
+proc span_warnings {cases} {
+    global root
+    set folder [makeDirectory verilog_span]
+    set osdi [file join $folder read_stage.osdi]
+    if {![file exists $osdi]} {
+        exec openvaf [file join $root views read_stage.va] -o $osdi 2>@1
+    }
+    set point [lindex [verilog::points [strobe::corners [file join $root signoff read_column.limits.toml]] {27}] 0]
+    set nominal [typical_coefficient vread_nominal]
+    set jobs {}
+    set index 0
+    foreach {step changes} $cases {
+        set deck [string map $changes [verilog::model_deck $point $osdi $nominal {10000} $step]]
+        lappend jobs [file join $folder run$index] $deck
+        incr index
+    }
+    runs::run $jobs span
+    set result {}
+    foreach {run deck} $jobs {
+        set channel [open [file join $run run.log]]
+        set text [read $channel]
+        close $channel
+        lappend result [list [regexp -all -line {read_stage: V_READ of .* lies outside the fitted span} $text] \
+            [regexp -all -line {read_stage: body bias of .* lies outside the fitted span} $text]]
+    }
+    return $result
+}
+
+test verilog-6.5 {no warning inside the span, and one for the input just outside each side} -body {
+    set nominal [typical_coefficient vread_nominal]
+    set low [expr {[typical_coefficient vread_low] - $nominal}]
+    set high [expr {[typical_coefficient vread_high] - $nominal}]
+    set body_low [body_bound body_low]
+    set body_high [body_bound body_high]
+    set cases {}
+    foreach {input bound} [list v_read $low v_read $high vbody $body_low vbody $body_high] {
+        set inward [expr {$bound < 0 ? 0.005 : -0.005}]
+        lappend cases [list $input [expr {$bound + $inward}]] {} [list $input [expr {$bound - $inward}]] {}
+    }
+    span_warnings [linsert $cases 0 {} {}]
+} -result {{0 0} {0 0} {1 0} {0 0} {1 0} {0 0} {0 1} {0 0} {0 1}}
+
+test verilog-6.6 {a sweep across the V_READ bound warns once, on entering} -body {
+    set high [typical_coefficient vread_high]
+    span_warnings [list {} [list "\nop\n" "\ndc vr [expr {$high - 0.05}] [expr {$high + 0.03}] 0.01\n" \
+        "print model_0\n" ""]]
+} -result {{1 0}}
+
+test verilog-6.7 {a transient that leaves the body span twice warns twice} -body {
+    set high [body_bound body_high]
+    set outside [expr {$high + 0.05}]
+    span_warnings [list {} [list "vbody body 0 0" "vbody body 0 pwl(0 0 100n $outside 200n 0 300n $outside)" \
+        "\nop\n" "\ntran 1n 300n\n" "print model_0\n" ""]]
+} -result {{0 2}}
+
+test verilog-6.8 {source stepping at the nominal point gives no warning} -body {
+    span_warnings {{} {"\nop\n" "\noptions noopiter gminsteps=0\nop\n"}}
+} -result {{0 0}}
+
 cleanupTests

@@ -3,10 +3,16 @@
 centre = 12500.0;
 span = 7500.0;
 
+// span of the fit in the body bias, V
+body_low = -0.1;
+body_high = 0.1;
+
 // typical
 if (corner == 0) begin
     supply_nominal = 1.2;
     vread_nominal = 1.02;
+    vread_low = 0.97;
+    vread_high = 1.07;
     level_0_0 = 1.4126733933e-05;
     level_0_1 = -1.3362705878e-08;
     level_0_2 = 5.9628898498e-12;
@@ -49,21 +55,32 @@ if (corner == 0) begin
     supply_gain_2_0 = 7.6667827887e-07;
     supply_gain_2_1 = -5.6827793993e-09;
     supply_gain_2_2 = 1.1592195207e-11;
-    body_gain_0_0 = 9.9290829078e-06;
-    body_gain_0_1 = -2.3009452238e-08;
-    body_gain_0_2 = 2.7967374307e-11;
-    body_gain_1_0 = 1.9308823710e-06;
-    body_gain_1_1 = -8.2174135563e-09;
-    body_gain_1_2 = 7.2566054551e-12;
-    body_gain_2_0 = 1.9295576057e-07;
-    body_gain_2_1 = -1.1878990892e-09;
-    body_gain_2_2 = 1.6173992220e-12;
+    body_gain_0_0 = 1.0015651902e-05;
+    body_gain_0_1 = -2.3742620866e-08;
+    body_gain_0_2 = 2.8918781204e-11;
+    body_gain_1_0 = 1.9323883845e-06;
+    body_gain_1_1 = -8.2521884043e-09;
+    body_gain_1_2 = 7.1052392175e-12;
+    body_gain_2_0 = 1.7627115938e-07;
+    body_gain_2_1 = -1.0138965678e-09;
+    body_gain_2_2 = 8.8178033183e-13;
+    body_curve_0_0 = -1.7070151442e-06;
+    body_curve_0_1 = 1.4649108244e-08;
+    body_curve_0_2 = -1.7051298538e-11;
+    body_curve_1_0 = -1.3451457629e-07;
+    body_curve_1_1 = 1.8084195572e-09;
+    body_curve_1_2 = -1.3458011673e-12;
+    body_curve_2_0 = 2.4014606634e-07;
+    body_curve_2_1 = -2.2293176092e-09;
+    body_curve_2_2 = 8.5537000529e-12;
 end
 
 // slow
 if (corner == 1) begin
     supply_nominal = 1.14;
     vread_nominal = 1.02;
+    vread_low = 0.97;
+    vread_high = 1.07;
     level_0_0 = 1.0975316653e-05;
     level_0_1 = -4.0657074526e-09;
     level_0_2 = -7.1277515311e-12;
@@ -106,21 +123,32 @@ if (corner == 1) begin
     supply_gain_2_0 = -2.5462359826e-07;
     supply_gain_2_1 = 6.9316111022e-09;
     supply_gain_2_2 = -5.1853436549e-11;
-    body_gain_0_0 = 1.2660283926e-05;
-    body_gain_0_1 = -3.6272616081e-08;
-    body_gain_0_2 = 4.9938240450e-11;
-    body_gain_1_0 = 1.5050491082e-06;
-    body_gain_1_1 = -3.8905399945e-09;
-    body_gain_1_2 = -1.2620898912e-11;
-    body_gain_2_0 = -1.2918807522e-07;
-    body_gain_2_1 = 2.6043181132e-09;
-    body_gain_2_2 = -1.6825907635e-11;
+    body_gain_0_0 = 1.2688955621e-05;
+    body_gain_0_1 = -3.6208744632e-08;
+    body_gain_0_2 = 4.5684942470e-11;
+    body_gain_1_0 = 1.3884069344e-06;
+    body_gain_1_1 = -2.4233580990e-09;
+    body_gain_1_2 = -1.9628786997e-11;
+    body_gain_2_0 = -2.0047343746e-07;
+    body_gain_2_1 = 3.3566550544e-09;
+    body_gain_2_2 = -1.8663954758e-11;
+    body_curve_0_0 = -9.7027000350e-07;
+    body_curve_0_1 = 5.0386818678e-09;
+    body_curve_0_2 = 4.9193471610e-11;
+    body_curve_1_0 = 1.7537051985e-06;
+    body_curve_1_1 = -2.2126074103e-08;
+    body_curve_1_2 = 1.1137908901e-10;
+    body_curve_2_0 = 1.1792595881e-06;
+    body_curve_2_1 = -1.3543323502e-08;
+    body_curve_2_2 = 4.7238209994e-11;
 end
 
 // fast
 if (corner == 2) begin
     supply_nominal = 1.26;
     vread_nominal = 1.02;
+    vread_low = 0.97;
+    vread_high = 1.07;
     level_0_0 = 1.6527783334e-05;
     level_0_1 = -1.7940210143e-08;
     level_0_2 = 9.0391579347e-12;
@@ -163,13 +191,22 @@ if (corner == 2) begin
     supply_gain_2_0 = 1.1750501641e-06;
     supply_gain_2_1 = -8.8608565429e-09;
     supply_gain_2_2 = 1.9899878764e-11;
-    body_gain_0_0 = 7.7421231285e-06;
-    body_gain_0_1 = -1.3901958370e-08;
-    body_gain_0_2 = 1.5366470763e-11;
-    body_gain_1_0 = 1.9804086715e-06;
-    body_gain_1_1 = -8.2848861360e-09;
-    body_gain_1_2 = 8.3844063026e-12;
-    body_gain_2_0 = 3.2414492371e-07;
-    body_gain_2_1 = -2.1316140480e-09;
-    body_gain_2_2 = 3.8801916875e-12;
+    body_gain_0_0 = 7.8108521342e-06;
+    body_gain_0_1 = -1.4429126171e-08;
+    body_gain_0_2 = 1.5772942043e-11;
+    body_gain_1_0 = 2.0032415185e-06;
+    body_gain_1_1 = -8.5039137340e-09;
+    body_gain_1_2 = 8.8696848410e-12;
+    body_gain_2_0 = 3.2458842355e-07;
+    body_gain_2_1 = -2.1640565076e-09;
+    body_gain_2_2 = 4.0553662988e-12;
+    body_curve_0_0 = -1.3189911985e-06;
+    body_curve_0_1 = 1.0432025289e-08;
+    body_curve_0_2 = -6.5097367248e-12;
+    body_curve_1_0 = -4.6358258824e-07;
+    body_curve_1_1 = 4.3584595199e-09;
+    body_curve_1_2 = -9.0519592017e-12;
+    body_curve_2_0 = -2.7608744748e-08;
+    body_curve_2_1 = 7.7614178995e-10;
+    body_curve_2_2 = -3.5866389416e-12;
 end

@@ -12,8 +12,10 @@ namespace eval verilog {
     variable corner_order {typical slow fast}
 
     # steps of the inputs for their gains, V; V_READ is stepped either way by the
-    # trim span, because a gain from one small step missed the trimmed levels by 2 steps
-    variable variants {base {} vread_up {v_read 0.05} vread_down {v_read -0.05} supply {vdd 0.024} body {vbody 0.05}}
+    # trim span, because a gain from one small step missed the trimmed levels by 2 steps.
+    # The steps of V_READ and the body bound the span in which the model holds.
+    variable variants {base {} vread_up {v_read 0.05} vread_down {v_read -0.05} supply {vdd 0.024}
+        body_up {vbody 0.1} body_down {vbody -0.1}}
 
     # the resistance term is taken at (R - centre) / span
     variable centre 12500.0
@@ -46,17 +48,9 @@ proc verilog::points {corners temperatures} {
     return $result
 }
 
-# the transistor-level levels bench on the schematic of cells/ at one point, with
-# one input moved by the variant's step
-proc verilog::deck {root point v_read {step {}}} {
-    variable bench
-    variable cells
-    global env
-    set channel [open [file join $root $bench]]
-    set body [read $channel]
-    close $channel
-    set body [join [lrange [split $body \n] 1 end] \n]
-
+# the supply, V_READ and the bench parameters of one point with inputs moved by a step,
+# a list of input and offset pairs
+proc verilog::moved {point v_read step} {
     set vdd [dict get $point vdd]
     set params [dict get $point params]
     foreach {name delta} $step {
@@ -67,6 +61,20 @@ proc verilog::deck {root point v_read {step {}}} {
             default {error "no input $name to step"}
         }
     }
+    list $vdd $v_read $params
+}
+
+# the transistor-level levels bench on the schematic of cells/ at one point, with
+# one input moved by the variant's step
+proc verilog::deck {root point v_read {step {}}} {
+    variable bench
+    variable cells
+    global env
+    set channel [open [file join $root $bench]]
+    set body [read $channel]
+    close $channel
+    set body [join [lrange [split $body \n] 1 end] \n]
+    lassign [moved $point $v_read $step] vdd v_read params
 
     set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     set text "* levels of the schematic at [dict get $point name]\n"
@@ -153,7 +161,7 @@ proc verilog::fit_corner {levels runs} {
     variable variants
     set xs [positions $levels]
     set fitted [dict create]
-    foreach term {base vread_gain vread_curve supply_gain body_gain} {
+    foreach term {base vread_gain vread_curve supply_gain body_gain body_curve} {
         set sets {}
         dict for {temp variant_runs} $runs {
             set base [dict get $variant_runs base]
@@ -163,24 +171,24 @@ proc verilog::fit_corner {levels runs} {
                     set ys $base
                     set degree $level_degree
                 }
-                vread_gain - vread_curve {
-                    set delta [lindex [dict get $variants vread_up] 1]
-                    if {abs([lindex [dict get $variants vread_down] 1] + $delta) > 1e-12} {
-                        error "V_READ must be stepped by the same amount either way"
+                vread_gain - vread_curve - body_gain - body_curve {
+                    lassign [split $term _] input kind
+                    set delta [lindex [dict get $variants ${input}_up] 1]
+                    if {abs([lindex [dict get $variants ${input}_down] 1] + $delta) > 1e-12} {
+                        error "the $input input must be stepped by the same amount either way"
                     }
-                    set ys [lmap up [dict get $variant_runs vread_up] down [dict get $variant_runs vread_down] \
+                    set ys [lmap up [dict get $variant_runs ${input}_up] down [dict get $variant_runs ${input}_down] \
                         current $base {
-                        if {$term eq "vread_gain"} {
+                        if {$kind eq "gain"} {
                             expr {($up - $down) / (2.0 * $delta)}
                         } else {
                             expr {($up + $down - 2.0 * $current) / (2.0 * $delta * $delta)}
                         }
                     }]
                 }
-                supply_gain - body_gain {
-                    set variant [lindex [split $term _] 0]
-                    set delta [lindex [dict get $variants $variant] 1]
-                    set ys [lmap moved [dict get $variant_runs $variant] current $base {
+                supply_gain {
+                    set delta [lindex [dict get $variants supply] 1]
+                    set ys [lmap moved [dict get $variant_runs supply] current $base {
                         expr {($moved - $current) / $delta}
                     }]
                 }
@@ -192,21 +200,46 @@ proc verilog::fit_corner {levels runs} {
     return $fitted
 }
 
+# least and greatest offset of one input over the variants, 0 included; the input is an
+# input of verilog::deck
+proc verilog::input_span {input} {
+    variable variants
+    set offsets {0.0}
+    dict for {variant step} $variants {
+        foreach {name delta} $step {
+            if {$name eq $input} {
+                lappend offsets $delta
+            }
+        }
+    }
+    if {[llength $offsets] < 3} {
+        error "no variant steps $input both ways"
+    }
+    list [tcl::mathfunc::min {*}$offsets] [tcl::mathfunc::max {*}$offsets]
+}
+
 # the generated include: one block of assignments a corner
 proc verilog::coefficient_text {fits} {
     variable corner_order
     variable centre
     variable span
+    lassign [input_span v_read] vread_low vread_high
+    lassign [input_span vbody] body_low body_high
     set text "// centre and span of the resistance term, ohm\n"
     append text "centre = [format %.1f $centre];\nspan = [format %.1f $span];\n"
+    append text "\n// span of the fit in the body bias, V\n"
+    append text "body_low = [format %.6g $body_low];\nbody_high = [format %.6g $body_high];\n"
     foreach name $corner_order {
         set fit [dict get $fits $name]
+        set vread_nominal [dict get $fit vread_nominal]
         append text "\n// $name\n"
         append text "if (corner == [lsearch $corner_order $name]) begin\n"
         append text "    supply_nominal = [format %.6g [dict get $fit supply_nominal]];\n"
-        append text "    vread_nominal = [format %.6g [dict get $fit vread_nominal]];\n"
+        append text "    vread_nominal = [format %.6g $vread_nominal];\n"
+        append text "    vread_low = [format %.6g [expr {$vread_nominal + $vread_low}]];\n"
+        append text "    vread_high = [format %.6g [expr {$vread_nominal + $vread_high}]];\n"
         foreach {term prefix} {base level vread_gain vread_gain vread_curve vread_curve supply_gain supply_gain
-                body_gain body_gain} {
+                body_gain body_gain body_curve body_curve} {
             set k 0
             foreach temperature_terms [dict get $fit $term] {
                 set j 0
@@ -270,11 +303,11 @@ proc verilog::main {root spec spec_path} {
 }
 
 # the compiled model at one point, a stage for every level, each behind its own termination
-proc verilog::model_deck {point osdi v_read levels} {
-    set params [dict get $point params]
+proc verilog::model_deck {point osdi v_read levels {step {}}} {
+    lassign [moved $point $v_read $step] vdd v_read params
     set text "* read_stage model at [dict get $point name]\n"
     append text ".temp [dict get $point temp]\n"
-    append text "vdd vdd_read 0 [dict get $point vdd]\n"
+    append text "vdd vdd_read 0 $vdd\n"
     append text "vr v_read 0 $v_read\n"
     append text "vbody body 0 [dict get $params vbody]\n"
     set index 0
@@ -350,8 +383,9 @@ proc verilog::within {result limit} {
     expr {abs([dict get $result error]) <= $limit}
 }
 
-# the compiled model against the levels bench on the schematic at every point
-proc verilog::check {root osdi temperatures {limit 0.25}} {
+# the compiled model against the levels bench on the schematic at every point, both with
+# the inputs moved by step
+proc verilog::check {root osdi temperatures {limit 0.25} {step {}}} {
     variable limits
     uplevel #0 [list source [file join $root benches levels.tcl]]
     if {![file readable $osdi]} {
@@ -366,8 +400,8 @@ proc verilog::check {root osdi temperatures {limit 0.25}} {
     set folder [file join $root build views model]
     set jobs {}
     foreach point $points {
-        lappend jobs [file join $folder [dict get $point name]_bench] [deck $root $point $v_read]
-        lappend jobs [file join $folder [dict get $point name]_model] [model_deck $point $osdi $v_read $levels]
+        lappend jobs [file join $folder [dict get $point name]_bench] [deck $root $point $v_read $step]
+        lappend jobs [file join $folder [dict get $point name]_model] [model_deck $point $osdi $v_read $levels $step]
     }
     runs::run $jobs "model"
 

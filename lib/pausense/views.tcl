@@ -179,7 +179,7 @@ proc views::check_symbol {testbench schematic cell folder} {
 }
 
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
-    set usage "usage: tclsh lib/pausense/views.tcl symbol TESTBENCH SCHEMATIC CELL FOLDER, or model OSDI"
+    set usage "usage: tclsh lib/pausense/views.tcl symbol TESTBENCH SCHEMATIC CELL FOLDER, or model OSDI ?INPUT OFFSET?"
     set arguments [lassign $argv command]
     if {$command eq "symbol" && [llength $arguments] == 4} {
         if {[catch {views::check_symbol {*}$arguments} result]} {
@@ -187,7 +187,7 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
             exit 1
         }
         puts "symbol: the call of [lindex $arguments 2] names its $result ports in the order of [lindex $arguments 1]"
-    } elseif {$command eq "model" && [llength $arguments] == 1} {
+    } elseif {$command eq "model" && [llength $arguments] in {1 3}} {
         set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
         foreach library {common spec runs netlist strobe verilog} {
             source [file join $root lib pausense $library.tcl]
@@ -198,7 +198,11 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
                 error [join $problems {, }]
             }
             set spec [spec::load [file join $root spec read_path.tcl]]
-            verilog::check $root [lindex $arguments 0] [dict get $spec temperatures]
+            set step [lrange $arguments 1 end]
+            if {$step ne "" && ![string is double -strict [lindex $step 1]]} {
+                error "the offset of [lindex $step 0] is '[lindex $step 1]', not a number"
+            }
+            verilog::check $root [lindex $arguments 0] [dict get $spec temperatures] 0.25 $step
         } result]} {
             puts stderr "model: $result"
             exit 1

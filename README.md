@@ -39,9 +39,11 @@ The symbol's pins are listed in the port order of the schematic's subcircuit. `m
 
 The LEF is written by Magic (`lef write -hide`, layout/lef.tcl) from the built column. Every pin is the labelled piece of metal of its net, on the layer of the label, and every drawn layer is covered by obstructions over the whole cell except around the pins. Pin directions and uses follow the port table (vdd_read power, vss ground, the analog ports analog). signoff's lef check judges the size (30.66 by 166.19 um), that each of the 31 pins lies on metal of its own net and that no metal lies outside a pin or an obstruction, and the rebuilt check requires the committed LEF to equal the one built from the present layout. Both passed in `signoff run signoff/read_column.toml --only lef,rebuilt` on 2026-12-24. Neither judges the antenna areas that Magic writes, the pin directions and uses, nor whether a router can reach a pin through the obstructions.
 
-The Verilog-A model gives the bitline current of one read stage behind the locked termination (0.3 V behind 10 kOhm), as a current from bl to vss. Its terminals are bl, vss, vdd_read, v_read and body, which it only senses, and its parameters are the stored resistance r_mem and the corner (0 typical, 1 slow, 2 fast). The current at the corner's own supply, the nominal V_READ and zero body bias is a polynomial of degree 4 in the resistance, (R - 12.5 kOhm) / 7.5 kOhm. The gains to V_READ (with a square term), to the supply and to the body bias are polynomials of degree 2 in the same variable. Every coefficient is a quadratic in the temperature through 0, 27 and 85 C. `pausense verilog` (`make verilog`) runs the levels bench on the schematic of cells/ at every locked corner and temperature, and again with V_READ 50 mV up and down, the supply 24 mV up and the body 50 mV up, and writes the coefficients of row 0 to views/read_stage_coefficients.va, which the model includes. The fit takes 45 ngspice runs, 40 core-seconds.
+The Verilog-A model gives the bitline current of one read stage behind the locked termination (0.3 V behind 10 kOhm), as a current from bl to vss. Its terminals are bl, vss, vdd_read, v_read and body, which it only senses, and its parameters are the stored resistance r_mem and the corner (0 typical, 1 slow, 2 fast). The current at the corner's own supply, the nominal V_READ and zero body bias is a polynomial of degree 4 in the resistance, (R - 12.5 kOhm) / 7.5 kOhm. The gains to V_READ and to the body bias, each with a square term, and to the supply are polynomials of degree 2 in the same variable. Every coefficient is a quadratic in the temperature through 0, 27 and 85 C. `pausense verilog` (`make verilog`) runs the levels bench on the schematic of cells/ at every locked corner and temperature, and again with V_READ 50 mV up and down, the supply 24 mV up and the body 100 mV up and down, and writes the coefficients of row 0 to views/read_stage_coefficients.va, which the model includes. The fit took 54 ngspice runs and 73 core-seconds (`make verilog` under `taskset -c 6,7`, 2026-12-24).
 
-`make model-check` compiles the model with OpenVAF and runs it in ngspice beside the levels bench on the schematic at the three corners and 0, 27 and 85 C. Every level of every row must lie within a quarter of the smallest step of the bench at the same point. On the committed sizing (`make model-check`, 2026-12-24) the worst error was 0.007 steps (slow, 27 C, row 1, 6 kOhm). The same comparison outside CI at typical and 27 C gave 0.035 steps at V_READ 25 mV up, 0.049 steps at 35 mV down, and 0.32 steps with 0.2 V on the body, where the body term is linear, against 0.048 steps at 0.1 V. The model therefore holds over the trim span and up to about 0.1 V of body bias. It holds only behind the locked termination, because the bitline voltage is not one of its inputs.
+`make model-check` compiles the model with OpenVAF and runs it in ngspice beside the levels bench on the schematic at the three corners and 0, 27 and 85 C. Every level of every row must lie within a quarter of the smallest step of the bench at the same point. On the committed sizing (`make model-check`, 2026-12-24) the worst error was 0.007 steps (slow, 27 C, row 1, 6 kOhm). `tclsh lib/pausense/views.tcl model build/views/read_stage.osdi INPUT OFFSET` runs the same comparison with one input (v_read, vdd or vbody) moved by the offset in the bench and the model alike, and CI does not run it. At the edges of the fitted span it gave a worst error over the nine points of 0.081 steps at V_READ 50 mV up, 0.052 steps at 50 mV down, 0.024 steps at +0.1 V and 0.029 steps at -0.1 V of body bias. Outside the span the error grows quickly, to 0.242 steps at V_READ 60 mV down and to 0.355 and 0.284 steps at +0.2 and -0.2 V of body bias (all at slow or fast and 0 C, 2026-12-24). The model holds only behind the locked termination, because the bitline voltage is not one of its inputs.
+
+The model warns when V_READ or the body bias leaves the span of its fit, V_READ within 50 mV of the nominal (0.97 to 1.07 V) and the body from -0.1 to +0.1 V. The generator derives the span from its steps and writes it into the coefficients (vread_low, vread_high, body_low, body_high), so the span follows a refit. ngspice prints the warning with the instance name, for example `OSDI(debug) nstage0: read_stage: body bias of 0.2 V lies outside the fitted span of -0.1 to 0.1 V`. It is printed once for each instance when its input enters the region outside, in an operating point, a DC sweep or a transient, and again only after the input has come back into the span and left it once more. ngspice keeps no variable of the model from one evaluation to the next, so two internal flag nodes for each input carry that state. The warning comes at the second Newton iteration outside, and no input is judged while source stepping scales the sources, because both the first iteration after a step and the scaled sources would otherwise give a false warning. The supply is not judged. tests/verilog.test compiles the model and requires, at typical and 27 C, no warning 5 mV inside each bound and one warning 5 mV outside each bound, one warning for a DC sweep of V_READ across the upper bound, two for a transient that takes the body out of the span twice, and none under forced source stepping at the nominal point.
 
 The model was checked by hand at 10 kOhm, typical and 27 C, where only the constant temperature terms count. With x = -1/3 the level terms give 14.12673 + 0.64804 - 0.02335 + 0.00050 - 0.00003 = 14.75190 uA. The compiled model gave 14.75190 uA in ngspice and the levels bench 14.75163 uA. A resistance term of the opposite sign would give 13.456 uA. The test verilog-5.1 repeats the hand calculation from the committed coefficients and requires the compiled model within 0.01 %.
 
@@ -186,7 +188,7 @@ Faults are planted by signoff in a copy of the project, each with a patch or bui
 
 mn2_base_size_model is caught. With MN2 at 0.5/0.5 um the schematic's 5 kOhm current at typical and 27 C fell from 15.87 to 10.25 uA, 26.8 steps from the committed model, and the worst error was 40.4 steps (slow, 85 C, 5 kOhm), in `make model-check` on a copy with tests/faults/mn2_base_size.tcl applied (2026-12-24).
 
-The figure scripts, the rule scripts, pausense, the port check of body_tap and the view checks have tcltest tests in tests/, run by `tclsh tests/all.tcl`. The view checks add little to CI. Measured with /usr/bin/time under `taskset -c 6,7` on 2026-12-24, tests/symbol.test took 0.3 core-seconds and tests/verilog.test 0.2, `make symbol` and `make lef` under 0.2 each, and `make model-check` 7.9 (18 ngspice runs). The mn2_base_size_model fault costs its rebuild of the netlists and layouts (about 1 s) and one `make model-check`. With the views, `.ci/run` on a clean clone took 1292 s on two cores (`taskset -c 6,7`, 2026-12-24), and signoff's faults check caught mn2_base_size_model there (make model-check exited with 2 and printed "outside a quarter step").
+The figure scripts, the rule scripts, pausense, the port check of body_tap and the view checks have tcltest tests in tests/, run by `tclsh tests/all.tcl`. The view checks add little to CI. Measured with /usr/bin/time under `taskset -c 6,7` on 2026-12-24, tests/symbol.test took 0.3 core-seconds, `make symbol` and `make lef` under 0.2 each, and `make model-check` 7.9 (18 ngspice runs). With the span warning, tests/verilog.test took 0.7 core-seconds and `make model-check` 12.2 including the compile of the model (`taskset -c 6,7`, 2026-12-24). The mn2_base_size_model fault costs its rebuild of the netlists and layouts (about 1 s) and one `make model-check`. With the views, `.ci/run` on a clean clone took 1292 s on two cores (`taskset -c 6,7`, 2026-12-24), and signoff's faults check caught mn2_base_size_model there (make model-check exited with 2 and printed "outside a quarter step").
 
 Figures of `signoff run signoff/read_column.toml`, run in the project's root on 2026-12-24 on the extracted column at the sizing of design/sizing.tcl (MN1 6/6, MN2 8/4, V_READ 1.02 V, 5 replica load devices, four chain stages):
 
