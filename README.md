@@ -39,9 +39,11 @@ The symbol's pins are listed in the port order of the schematic's subcircuit. `m
 
 The LEF is written by Magic (`lef write -hide`, layout/lef.tcl) from the built column. Every pin is the labelled piece of metal of its net, on the layer of the label, and every drawn layer is covered by obstructions over the whole cell except around the pins. Pin directions and uses follow the port table (vdd_read power, vss ground, the analog ports analog). signoff's lef check judges the size (30.66 by 166.19 um), that each of the 31 pins lies on metal of its own net and that no metal lies outside a pin or an obstruction, and the rebuilt check requires the committed LEF to equal the one built from the present layout. Both passed in `signoff run signoff/read_column.toml --only lef,rebuilt` on 2026-12-24. Neither judges the antenna areas that Magic writes, the pin directions and uses, nor whether a router can reach a pin through the obstructions.
 
-The Verilog-A model gives the bitline current of one read stage behind the locked termination (0.3 V behind 10 kOhm), as a current from bl to vss. Its terminals are bl, vss, vdd_read, v_read and body, which it only senses, and its parameters are the stored resistance r_mem and the corner (0 typical, 1 slow, 2 fast). The current at the corner's own supply, the nominal V_READ and zero body bias is a polynomial of degree 4 in the resistance, (R - 12.5 kOhm) / 7.5 kOhm. The gains to V_READ (with a square term), to the supply and to the body bias are polynomials of degree 2 in the same variable. Every coefficient is a quadratic in the temperature through 0, 27 and 85 C. `pausense verilog` (`make verilog`) runs the levels bench on the schematic of cells/ at every locked corner and temperature, and again with V_READ 50 mV up and down, the supply 24 mV up and the body 50 mV up, and writes the coefficients of row 0 to views/read_stage_coefficients.va, which the model includes. The fit takes 45 ngspice runs, 40 core-seconds.
+The Verilog-A model gives the bitline current of one read stage behind the locked termination (0.3 V behind 10 kOhm), as a current from bl to vss. Its terminals are bl, vss, vdd_read, v_read and body, which it only senses, and its parameters are the stored resistance r_mem and the corner (0 typical, 1 slow, 2 fast). The current at the corner's own supply, the nominal V_READ and zero body bias is a polynomial of degree 4 in the resistance, (R - 12.5 kOhm) / 7.5 kOhm. The gains to V_READ and to the body bias, each with a square term, and to the supply are polynomials of degree 2 in the same variable. Every coefficient is a quadratic in the temperature through 0, 27 and 85 C. `pausense verilog` (`make verilog`) runs the levels bench on the schematic of cells/ at every locked corner and temperature, and again with V_READ 50 mV up and down, the supply 24 mV up and the body 100 mV up and down, and writes the coefficients of row 0 to views/read_stage_coefficients.va, which the model includes. The fit took 54 ngspice runs and 73 core-seconds (`make verilog` under `taskset -c 6,7`, 2026-12-24).
 
-`make model-check` compiles the model with OpenVAF and runs it in ngspice beside the levels bench on the schematic at the three corners and 0, 27 and 85 C. Every level of every row must lie within a quarter of the smallest step of the bench at the same point. On the committed sizing (`make model-check`, 2026-12-24) the worst error was 0.007 steps (slow, 27 C, row 1, 6 kOhm). The same comparison outside CI at typical and 27 C gave 0.035 steps at V_READ 25 mV up, 0.049 steps at 35 mV down, and 0.32 steps with 0.2 V on the body, where the body term is linear, against 0.048 steps at 0.1 V. The model therefore holds over the trim span and up to about 0.1 V of body bias. It holds only behind the locked termination, because the bitline voltage is not one of its inputs.
+`make model-check` compiles the model with OpenVAF and runs it in ngspice beside the levels bench on the schematic at the three corners and 0, 27 and 85 C. Every level of every row must lie within a quarter of the smallest step of the bench at the same point. On the committed sizing (`make model-check`, 2026-12-24) the worst error was 0.007 steps (slow, 27 C, row 1, 6 kOhm). `tclsh lib/pausense/views.tcl model build/views/read_stage.osdi INPUT OFFSET` runs the same comparison with one input (v_read, vdd or vbody) moved by the offset in the bench and the model alike, and CI does not run it. At the edges of the fitted span it gave a worst error over the nine points of 0.081 steps at V_READ 50 mV up, 0.052 steps at 50 mV down, 0.024 steps at +0.1 V and 0.029 steps at -0.1 V of body bias. Outside the span the error grows quickly, to 0.242 steps at V_READ 60 mV down and to 0.355 and 0.284 steps at +0.2 and -0.2 V of body bias (all at slow or fast and 0 C, 2026-12-24). The model holds only behind the locked termination, because the bitline voltage is not one of its inputs.
+
+The model warns when V_READ or the body bias leaves the span of its fit, V_READ within 50 mV of the nominal (0.97 to 1.07 V) and the body from -0.1 to +0.1 V. The generator derives the span from its steps and writes it into the coefficients (vread_low, vread_high, body_low, body_high), so the span follows a refit. ngspice prints the warning with the instance name, for example `OSDI(debug) nstage0: read_stage: body bias of 0.2 V lies outside the fitted span of -0.1 to 0.1 V`. It is printed once for each instance when its input enters the region outside, in an operating point, a DC sweep or a transient, and again only after the input has come back into the span and left it once more. ngspice keeps no variable of the model from one evaluation to the next, so two internal flag nodes for each input carry that state. The warning comes at the second Newton iteration outside, and no input is judged while source stepping scales the sources, because both the first iteration after a step and the scaled sources would otherwise give a false warning. The supply is not judged. tests/verilog.test compiles the model and requires, at typical and 27 C, no warning 5 mV inside each bound and one warning 5 mV outside each bound, one warning for a DC sweep of V_READ across the upper bound, two for a transient that takes the body out of the span twice, and none under forced source stepping at the nominal point.
 
 The model was checked by hand at 10 kOhm, typical and 27 C, where only the constant temperature terms count. With x = -1/3 the level terms give 14.12673 + 0.64804 - 0.02335 + 0.00050 - 0.00003 = 14.75190 uA. The compiled model gave 14.75190 uA in ngspice and the levels bench 14.75163 uA. A resistance term of the opposite sign would give 13.456 uA. The test verilog-5.1 repeats the hand calculation from the committed coefficients and requires the compiled model within 0.01 %.
 
@@ -186,7 +188,7 @@ Faults are planted by signoff in a copy of the project, each with a patch or bui
 
 mn2_base_size_model is caught. With MN2 at 0.5/0.5 um the schematic's 5 kOhm current at typical and 27 C fell from 15.87 to 10.25 uA, 26.8 steps from the committed model, and the worst error was 40.4 steps (slow, 85 C, 5 kOhm), in `make model-check` on a copy with tests/faults/mn2_base_size.tcl applied (2026-12-24).
 
-The figure scripts, the rule scripts, pausense, the port check of body_tap and the view checks have tcltest tests in tests/, run by `tclsh tests/all.tcl`. The view checks add little to CI. Measured with /usr/bin/time under `taskset -c 6,7` on 2026-12-24, tests/symbol.test took 0.3 core-seconds and tests/verilog.test 0.2, `make symbol` and `make lef` under 0.2 each, and `make model-check` 7.9 (18 ngspice runs). The mn2_base_size_model fault costs its rebuild of the netlists and layouts (about 1 s) and one `make model-check`. With the views, `.ci/run` on a clean clone took 1292 s on two cores (`taskset -c 6,7`, 2026-12-24), and signoff's faults check caught mn2_base_size_model there (make model-check exited with 2 and printed "outside a quarter step").
+The figure scripts, the rule scripts, pausense, the port check of body_tap and the view checks have tcltest tests in tests/, run by `tclsh tests/all.tcl`. The view checks add little to CI. Measured with /usr/bin/time under `taskset -c 6,7` on 2026-12-24, tests/symbol.test took 0.3 core-seconds, `make symbol` and `make lef` under 0.2 each, and `make model-check` 7.9 (18 ngspice runs). With the span warning, tests/verilog.test took 0.7 core-seconds and `make model-check` 12.2 including the compile of the model (`taskset -c 6,7`, 2026-12-24). The mn2_base_size_model fault costs its rebuild of the netlists and layouts (about 1 s) and one `make model-check`. With the views, `.ci/run` on a clean clone took 1292 s on two cores (`taskset -c 6,7`, 2026-12-24), and signoff's faults check caught mn2_base_size_model there (make model-check exited with 2 and printed "outside a quarter step").
 
 Figures of `signoff run signoff/read_column.toml`, run in the project's root on 2026-12-24 on the extracted column at the sizing of design/sizing.tcl (MN1 6/6, MN2 8/4, V_READ 1.02 V, 5 replica load devices, four chain stages):
 
@@ -209,7 +211,7 @@ Over 300 mismatch samples at typical the mean smallest step is 205.0 nA, the sig
 
 The trim_gain and body_gain rows above come from `signoff sim signoff/read_column.toml adapt --samples 0`, run in the project's root on 2026-12-24 on the extracted column at the same sizing. The smallest step grows with V_READ over the whole range except at slow and 0 C, where it peaks at 1.10 V, so the best V_READ is the highest setting whose read power stays within the budget. At fast and 0 C the read power is 37.8 uW at the bias and 39.5 uW at 1.05 V, and the next setting (1.06 V, 40.04 uW) leaves the budget, so trim_gain misses 20 % by half a point and stays listed in signoff/pending. A reverse body bias raises MN2's threshold, so the bitline voltage and the step grow, and the best body bias is -0.3 V at seven of the nine points. At slow and 0 C and 27 C the step falls again beyond -0.2 and -0.25 V, because node B at 20 kOhm then nears MN2's threshold. The reference document (section "Reconfigurable READ current resolution") reports 46 % by V_READ scaling and 15 % by a forward body bias of 0.3 V at its typical point. Here a forward body bias lowers the step at every point (149.0 nA at +0.3 V against 206.6 nA at 0 V, typical and 27 C).
 
-pausense size predicts both gains of the chosen sizing by the model, with the same settings and rules (doc/sizing.md, section "Trim and body gains"). The predictions below are those of the model at the committed sizing, and the testbench figures are from the run above.
+pausense size predicts both gains of the chosen sizing by the model, with the same settings and rules (doc/sizing.md, section "Trim and body gains"). The model figures below were written by `make size` on 2026-12-24 at the committed sizing, and the testbench figures are from the run above.
 
 | point | trim gain, testbench (%) | trim gain, model (%) | body gain, testbench (%) | body gain, model (%) |
 |---|---|---|---|---|
@@ -223,8 +225,10 @@ pausense size predicts both gains of the chosen sizing by the model, with the sa
 | fast, 27 C | 31.69 at 1.07 V | 29.9 at 1.07 V | 30.75 at -0.30 V | 30.6 at -0.30 V |
 | fast, 85 C | 45.51 at 1.10 V | 42.4 at 1.10 V | 26.70 at -0.30 V | 25.8 at -0.30 V |
 
-The model finds the best setting within one step at every point and the trim gain within 3.2 points except at slow and 0 and 27 C. There, and in the body gain at every slow and typical point, it overstates the gain, by up to a factor of 2.1 (38.8 against 18.55 % at slow and 0 C). The cause was not traced. The testbench's step falls again beyond -0.2 V of body bias at slow and 0 C, and the model's only beyond -0.25 V. The model's worst body gain (25.8 % at fast and 85 C) is therefore not the testbench's (18.55 % at slow and 0 C), and the model's gains are an estimate for choosing the trim range, not a figure to sign off.
+The model finds the best setting within one step at every point and the trim gain within 3.2 points except at slow and 0 and 27 C. There, and in the body gain at every slow and typical point, it overstates the gain, by up to a factor of 2.1 (38.8 against 18.55 % at slow and 0 C). The testbench's step falls again beyond -0.2 V of body bias at slow and 0 C, and the model's only beyond -0.25 V. The model's worst body gain (25.8 % at fast and 85 C) is therefore not the testbench's (18.55 % at slow and 0 C), and the model's gains are an estimate for choosing the trim range, not a figure to sign off.
 
-The model's body term is checked against ngspice by tests/model_body.tcl, which tests/model.test runs. It compares the model's MN2 current of the chosen sizing (8/4 um, gate at the model's node B at 20 kOhm, 0.972 V, behind the termination, typical and 27 C) with one sg13_hv_nmos in ngspice at body biases of -0.3, 0 and +0.3 V. The currents must agree within 10 % and their changes from 0 V within a ratio of 0.7 to 1.4. The model gave 8164, 12086 and 14989 nA against 7849, 11609 and 15185 nA (changes of -3922 and +2903 nA against -3760 and +3576 nA, ratios 1.043 and 0.812). The planted bug tests/faults/model_body_sign.patch subtracts the body term, and the test then fails at both biases (14612 nA against 7849 nA at -0.3 V, 7304 nA against 15185 nA at +0.3 V).
+The overstated body gain comes from the square law of MN2 at zero body bias, not from its body term or node B. tests/model_body.tcl, which tests/model.test runs, compares the model at the chosen sizing with ngspice at the nine points and at body biases of -0.3, 0 and +0.3 V. In the run of `tclsh tests/model_body.tcl .` on 2026-12-24, the model's change of MN2's threshold from 0 V was 1.013 to 1.086 times the kit's (the PSP operating-point vth of one 8/4 um sg13_hv_nmos with its gate at the model's node B at 20 kOhm). The model's node B at 20 kOhm lay 8.0 to 10.9 mV below the kit's, and in the model it does not depend on the body bias. The smallest step of the stage at 0 V lies between 5 and 6 kOhm at every point in the model and in the kit (checked over all 16 levels in a run outside the suite on 2026-12-24), where MN2 has the most overdrive, and there the model's step was 10 to 13 % below the kit's at every point (208.2 against 233.1 nA at slow and 0 C). The model's step grows faster than the kit's as MN2's overdrive falls. A reverse body bias lowers the overdrive, so at slow and 0 C and -0.3 V the model's smallest step was 272.3 nA against the kit's 251.3 nA, a change from 0 V of +30.8 % against +7.8 %. Correcting it needs the zero-bias part of MN2's model (vt, kp, n and lambda, or a law other than the square law), and that part fixes the sizing that `pausense size` chooses, so the fit was not changed. A fit of gamma and phi cannot correct it, because the threshold change already agrees with the kit's within 9 %. Whether the same steepness causes the overstated trim gain at slow and 0 and 27 C was not checked.
+
+The comparison takes one deck a point, with MN2 alone and a read stage at 5, 6, 19 and 20 kOhm, both with MN2's body on one source (9 ngspice runs, 0.6 core-seconds). MN2's current must agree with the kit's within 10 %, and its change from 0 V and its threshold change (the model's from vb_over_vt2 of model::level) within a ratio of 0.7 to 1.4. The stage's smallest end step, the least of the steps from 5 to 6 and from 19 to 20 kOhm, must change from 0 V within the same ratio of the kit's change. Every point holds for MN2 alone (at typical and 27 C 8164, 12086 and 14989 nA against 7849, 11609 and 15185 nA, threshold changes of +0.0902 and -0.1068 V against +0.0864 and -0.1015 V). The stage holds at typical and fast within a ratio of 0.88 to 1.26, and at slow under forward bias, while at slow under -0.3 V its change is 3.96, 2.78 and 1.70 times the kit's at 0, 27 and 85 C. Those three cases (model-4.8.4 to model-4.8.6) are listed misses. Three planted bugs in device::threshold, the one place where the model computes a threshold with body bias, must fail the comparison at typical and 27 C: tests/faults/model_body_sign.patch subtracts the body term, tests/faults/threshold_phi_minus.patch takes phi - vsb under the root, and tests/faults/threshold_double_body.patch doubles the body term. Each moves the threshold change outside the ratio at both biases (ratios of -1.044 and -1.053, -1.236 and -0.889, 2.088 and 2.105).
 
 recovery_ns was 15 to 30 ns over the nine points, 30 ns at slow and 85 C, so the pattern's reads are spaced by 30 ns. The worst decoded read lay 0.22 steps under its level (row 7 at 18 kOhm, fast and 0 C), where the strobe comes earliest against the settling. The strobe_margin_mc stretch row is not met. Its least sample gave 7.71 % (sample 9), three of the 40 samples lay under 10 %, and the mean was 11.8 % with a sigma of 1.47 points, near the 8.7 % that the change review estimated from schematic samples (finding C6). The replica moved more than the read row. The strobe delay of the 40 samples had a sigma of 0.220 ns against 0.090 ns for the settling, and in sample 9 the strobe came 0.53 ns before the mean of the samples while the settling came 0.26 ns after it. The locked list of pending rows has no row for strobe_margin_mc, so it is listed here and not in signoff/pending.
