@@ -1,9 +1,9 @@
-adapt of read_column, row 7 swept over v_read and over the MN2 body
+adapt of read_column, every row swept over v_read and over the MN2 body
 vdd vdd_read 0 {vdd}
 vr v_read 0 {v_read_bias}
 vbody body 0 {vbody}
 
-* enables, every row but row 7 deasserted
+* enables, all deasserted until the sweeps of their row
 vrb0 v_readb0 0 {vdd}
 vrb1 v_readb1 0 {vdd}
 vrb2 v_readb2 0 {vdd}
@@ -11,7 +11,7 @@ vrb3 v_readb3 0 {vdd}
 vrb4 v_readb4 0 {vdd}
 vrb5 v_readb5 0 {vdd}
 vrb6 v_readb6 0 {vdd}
-vrb7 v_readb7 0 0
+vrb7 v_readb7 0 {vdd}
 vrep rep_readb 0 {vdd}
 
 * bitline termination
@@ -40,42 +40,48 @@ set width=200
 set wr_singlescale
 set wr_vecnames
 set appendwrite
-
-* vectors made here live in the const plot, which every dc plot below can read
 let supply = @vdd[dc]
 let nominal = @vr[dc]
+
+* v_read from 100 mV under its bias up to the supply; the stop lies just over the supply so
+* that rounding in the sweep cannot drop a setting at the supply
+let lowest = nominal - 0.1
+let highest = supply + 1e-6
 
 * the echo truncates an older adapt.dat, which every wrdata below appends to
 echo "* adapt of read_column, written by benches/adapt.sp" > adapt.dat
 
-* search 0: v_read from 100 mV below to 100 mV above its bias, body at 0 V
-alter vbody dc=0
-foreach count 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20
-  let setting = nominal + ($count - 10) * 0.01
-  alter vr dc=$&setting
-  dc rlev7 5k 20k 1k
-  let i_bitline = -i(vbl)
-  let i_supply = -i(vdd)
-  let v_supply = 0*i_supply + supply
-  let search = 0*i_supply
-  let v_read = 0*i_supply + setting
-  let v_body = 0*i_supply
-  wrdata adapt.dat search v_read v_body v_supply i_supply i_bitline
-end
+* each search is one nested sweep, the level inside and the setting outside, which carries
+* the solution from one setting to the next instead of solving every setting from scratch
+foreach index 0 1 2 3 4 5 6 7
+  alter vrb$index dc=0
 
-* search 1: body from -0.3 V to +0.3 V, v_read at its bias
-alter vr dc=$&nominal
-foreach count 0 1 2 3 4 5 6 7 8 9 10 11 12
-  let setting = ($count - 6) * 0.05
-  alter vbody dc=$&setting
-  dc rlev7 5k 20k 1k
+  * search 0: v_read in steps of 10 mV, body at 0 V
+  alter vbody dc=0
+  dc rlev$index 5k 20k 1k vr $&lowest $&highest 0.01
   let i_bitline = -i(vbl)
   let i_supply = -i(vdd)
-  let v_supply = 0*i_supply + supply
+  let v_supply = v(vdd_read)
+  let row = 0*i_supply + $index
+  let search = 0*i_supply
+  let v_read = v(v_read)
+  let v_body = v(body)
+  wrdata adapt.dat row search v_read v_body v_supply i_supply i_bitline
+
+  * search 1: body from -0.3 V to +0.3 V in steps of 50 mV, v_read at its bias
+  alter vr dc=$&nominal
+  dc rlev$index 5k 20k 1k vbody -0.3 0.300001 0.05
+  let i_bitline = -i(vbl)
+  let i_supply = -i(vdd)
+  let v_supply = v(vdd_read)
+  let row = 0*i_supply + $index
   let search = 0*i_supply + 1
-  let v_read = 0*i_supply + nominal
-  let v_body = 0*i_supply + setting
-  wrdata adapt.dat search v_read v_body v_supply i_supply i_bitline
+  let v_read = v(v_read)
+  let v_body = v(body)
+  wrdata adapt.dat row search v_read v_body v_supply i_supply i_bitline
+
+  alter vbody dc=0
+  alter vrb$index dc=$&supply
 end
 .endc
 .end
