@@ -101,10 +101,17 @@ test datasheet-1.3 {the run is named in the text and in every plot} -body {
 test datasheet-1.4 {the unmet rows carry the reason of the pending list} -body {
     lassign [datasheet base] status output text
     set unmet [section $text "Unmet rows"]
-    list [string match "*| strobe_margin_mc (stretch) | not listed in signoff/pending |*" $unmet] \
+    list [string match "*| strobe_margin_mc (stretch) | unmet at fast and 0 C*" $unmet] \
         [string match "*| trim_gain (stretch) | unmet at fast and 0 C*" $unmet] \
         [string match "*| mc_spacing (stretch) | unmet at 20 kOhm*" $unmet] [string match "*min_step*" $unmet]
 } -result {1 1 1 0}
+
+test datasheet-1.5 {the power-up table gives the strobe, the threshold and the headroom at each point} -body {
+    lassign [datasheet base] status output text
+    set section [section $text "Power-up"]
+    list $status [line $section "| corner |"] [line $section "| typical | 27 C |"] [line $section "| slow | 0 C |"] \
+        [line $section "| fast | 85 C |"] [regexp -all -line {^\| (typical|slow|fast) \| } $section]
+} -result {0 {| corner | temperature | highest strobe (V) | receiver threshold (V) | headroom (V) |} {| typical | 27 C | 0.441 | 0.330 | -0.111 |} {| slow | 0 C | 0.513 | 0.379 | -0.134 |} {| fast | 85 C | 0.344 | 0.271 | -0.072 |} 9}
 
 # limits
 test datasheet-2.1 {a binding row just past its limit is printed as not met} -body {
@@ -165,6 +172,9 @@ set refusals {
     missing_sample {cannot read the post log of a mismatch sample */typical_sample_12/post.log}
     extra_sample {the report gives mc_sigma_5k over 12 samples, but 13 mismatch runs of the levels bench lie beside it}
     garbled_sample {*/typical_sample_3/post.log gives i_read_20k_na = nan11820.103}
+    no_ramp {*/values.csv holds no value of the row strobe_ramp_peak}
+    missing_ramp_point {*/values.csv holds no value of the row strobe_receiver_threshold at fast temp=85}
+    garbled_ramp {*/values.csv line 14 is not a row, a place and a number: strobe_ramp,slow temp=0,-O.134095,V,layout}
 }
 set number 0
 foreach {name message} $refusals {

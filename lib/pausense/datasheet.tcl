@@ -570,6 +570,19 @@ proc datasheet::main {root report_path out} {
     lappend plots timing.svg [svg "Settling and strobe of the row of least margin" "corner and temperature (C)" \
         "time from rep_readb (ns)" [list [list settling $settle] [list strobe $strobe]] $run $labels]
 
+    # strobe during a supply ramp against its receiver
+    set ramp_rows {}
+    foreach corner $corners {
+        foreach temperature $temperatures {
+            set where "$corner temp=$temperature"
+            set figures {}
+            foreach row {strobe_ramp_peak strobe_receiver_threshold strobe_ramp} {
+                lappend figures [format %.3f [value_at $values $row $where $values_path]]
+            }
+            lappend ramp_rows [list $corner "$temperature C" {*}$figures]
+        }
+    }
+
     # mismatch spread at both ends
     set series {}
     set spread_rows {}
@@ -715,6 +728,13 @@ proc datasheet::main {root report_path out} {
         [table {corner temperature row "settling (ns)" "strobe (ns)" "margin (%)"} $timing_rows] "\n\n" \
         "Table from the strobe runs of the $run.\n\n" \
         "!\[settling and strobe against corner\](datasheet/timing.svg)\n\n" \
+        "## Power-up\n\n" \
+        "The supply is ramped from 0 V in 10 ns, 100 ns and 1 us with every enable following it and the source of v_read at 0 V. " \
+        "The table gives the highest strobe voltage over the three ramps, up to 100 ns after the supply has reached its final value, " \
+        "and the switching threshold of an inverter of the chain's gates at the supply where the strobe is highest, which stands in for the strobe's receiver. " \
+        "The headroom is the least over the ramps of that threshold less the strobe, and the row strobe_ramp requires it to be at least 0 V.\n\n" \
+        [table {corner temperature "highest strobe (V)" "receiver threshold (V)" "headroom (V)"} $ramp_rows] "\n\n" \
+        "Table from the ramp runs of the $run.\n\n" \
         "## Mismatch\n\n" \
         "The read current of row 0 was simulated in every mismatch sample at the typical corner. " \
         "The offsets are from the mean of the samples, in nA.\n\n" \

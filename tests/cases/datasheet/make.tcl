@@ -90,3 +90,17 @@ edit extra_sample spec/levels/typical_sample_12/post.log {}
 file rename [file join $here extra_sample spec levels typical_sample_12] [file join $here extra_sample spec levels typical_sample_13]
 drop missing_sample spec/levels/typical_sample_12/post.log
 edit garbled_sample spec/levels/typical_sample_3/post.log {"i_read_20k_na = " "i_read_20k_na = nan"}
+
+# the power-up table
+edit no_ramp spec/values.csv {{strobe_ramp_peak,typical temp=0,} {strobe_ramp_top,typical temp=0,}
+    {strobe_ramp_peak,typical temp=27,} {strobe_ramp_top,typical temp=27,}
+    {strobe_ramp_peak,typical temp=85,} {strobe_ramp_top,typical temp=85,}
+    {strobe_ramp_peak,slow temp=0,} {strobe_ramp_top,slow temp=0,}
+    {strobe_ramp_peak,slow temp=27,} {strobe_ramp_top,slow temp=27,}
+    {strobe_ramp_peak,slow temp=85,} {strobe_ramp_top,slow temp=85,}
+    {strobe_ramp_peak,fast temp=0,} {strobe_ramp_top,fast temp=0,}
+    {strobe_ramp_peak,fast temp=27,} {strobe_ramp_top,fast temp=27,}
+    {strobe_ramp_peak,fast temp=85,} {strobe_ramp_top,fast temp=85,}}
+edit missing_ramp_point spec/values.csv {{strobe_receiver_threshold,fast temp=85,0.27113,V,layout
+} {}}
+edit garbled_ramp spec/values.csv {{strobe_ramp,slow temp=0,-0.134095} {strobe_ramp,slow temp=0,-O.134095}}
