@@ -29,7 +29,7 @@ Findings
      - With every enable deasserted and v_read at 0 V, MP1's leakage raised node B to 1.25 V at ff and 85 C. Each row's MN2 then drew 15.8 uA, and the replica's strobe rose without a read.
      - serious
      - The row driver first put vdd_read on MN1's gate while its row was deasserted. It was replaced after the kickback case below by a clear device that holds node B at vss while the row is deasserted, with MN1's gate on v_read. The strobe is held low while rep_readb is deasserted. The standby bench runs with v_read at its bias and at 0 V and reports the larger current.
-     - Standby is covered by the clear device and the standby bench (benches/standby.sp, v_read at its bias and at 0 V), 0.43 nA at fast and 85 C in the sign-off run of .ci/run on 2026-12-24 (Datasheet, section "Specification"). The strobe held low is covered by the pattern bench, which starts with the supply up, v_read at 0 V and every enable deasserted, and by the project's own row strobe_idle (at most 0.114 V, a tenth of the slow corner's supply). In the signoff run of 2026-12-24 the strobe stayed under 0.35 mV until the first read at all nine points. A supply ramp is not part of the bench, and what it does to the strobe is described in the read pattern section below.
+     - Standby is covered by the clear device and the standby bench (benches/standby.sp, v_read at its bias and at 0 V), 0.43 nA at fast and 85 C in the sign-off run of .ci/run on 2026-12-24 (Datasheet, section "Specification"). The strobe held low is covered by the pattern bench, which starts with the supply up, v_read at 0 V and every enable deasserted, and by the project's own row strobe_idle (at most 0.114 V, a tenth of the slow corner's supply). In the signoff run of 2026-12-24 the strobe stayed under 0.35 mV until the first read at all nine points. A supply ramp is covered by the ramp bench (benches/ramp.sp) and the project's own row strobe_ramp, which fails at all nine points in `signoff sim signoff/read_column.toml ramp --samples 0` of 2026-12-24 (read pattern section below).
    * - R4
      - At tt and 27 C the document's final first stage had its largest step at V_READ 0.70 V. There the step did not grow with MN1's width at MP1 0.5/0.5 (55.9, 114.1 and 88.0 nA at 1, 2 and 4 um), although the trend as the requirements word it held.
      - serious
@@ -289,7 +289,7 @@ The row driver was replaced by a clear device from node B to vss, gated by the r
      - The sweep filters the predicted spacing at the target plus two standard errors (3.245 for 3). A failed mismatch run makes its ratio of measured to predicted sigma a fifth correction, and at most two runs are made before the search stops with a message that names the spacing row.
      - Tests search-5.3 (the floor), search-7.1 to search-7.5 (the acceptance at and just past the target at either end), search-8.6 (every candidate fails its mismatch run) and search-8.7 (a correction that leaves no candidate). In the run of `bin/pausense size` of 2026-12-24 the chosen sizing met the target in its first mismatch run, at 6.52 sigma at 5 kOhm and 3.27 sigma at 20 kOhm, with measured sigmas of 32.5 and 64.8 nA against 31.4 and 65.2 nA predicted. A further run of 1500 single-stage samples gave 35.4 and 68.9 nA, so 3.08 sigma at 20 kOhm. On the extracted column the signoff run of 2026-12-24 gave 2.84 sigma at 20 kOhm over 300 samples (a mean step of 205.0 nA over 72.1 nA), under the stretch target, and the miss is listed in signoff/pending.
 
-The change review of the sizing search left four cases unchecked, and each is covered as follows. Recovery at the slowest corner is recovery_ns of the pattern bench, 30 ns at slow and 85 C. Transients of the extracted column are the strobe, strobe_mc and pattern benches, which signoff runs on the column extracted with "rc". Whether 5 kOhm reads settle within their narrower half step is judged by the pattern bench, which reads row 0 at 5 kOhm and found no decode error at the nine points. Power-up with a supply ramp is not covered by any bench, for the reason given in the read pattern section below.
+The change review of the sizing search left four cases unchecked, and each is covered as follows. Recovery at the slowest corner is recovery_ns of the pattern bench, 30 ns at slow and 85 C. Transients of the extracted column are the strobe, strobe_mc and pattern benches, which signoff runs on the column extracted with "rc". Whether 5 kOhm reads settle within their narrower half step is judged by the pattern bench, which reads row 0 at 5 kOhm and found no decode error at the nine points. Power-up with a supply ramp is the ramp bench, whose row strobe_ramp fails at every point (read pattern section below).
 
 Kickback study
 ~~~~~~~~~~~~~~
@@ -464,5 +464,5 @@ The figure script's arithmetic was checked by hand on the read of row 1 (20 kOhm
 
 The read from rest in the recovery runs is the read of row 7 at 20 kOhm that the strobe bench also makes. Its strobe delay agreed with the strobe bench's strobe_ns within 0.04 to 0.09 ns (0.2 to 0.4 %) at the nine points of the same signoff run, 22.217 against 22.123 ns at fast and 0 C and 35.353 against 35.307 ns at slow and 85 C. The pattern bench takes its largest step as 200 ps and the strobe bench as 50 ps. Copies of the pattern bench run outside CI at 50, 100, 200, 500 and 1000 ps, at typical and 27 C and at slow and 85 C, gave the same recovery_ns at 50 to 500 ps (40 and 15 ns at 1000 ps), and 200 ps moved the strobe delay changes by at most 0.18 points and the current changes by at most 0.003 steps from those at 50 ps. A copy with gaps of 5, 10, 12, 14, 16, 18, 20, 25, 30 and 40 ns found the same recovery at slow and 85 C (30 ns) and 12 to 25 ns at the other points.
 
-The supply is not ramped in the bench. In runs outside CI of the extracted column at typical and 27 C, with the supply ramped from 0 V and every enable following it, the strobe rose to 0.44 V at a supply of 0.6 V with a 10 ns ramp, to 0.38 V with 100 ns and to 0.32 V at 0.45 V with 1 us, before the hv NMOS pull-downs of the last NOR2 turned on. A DC sweep of the supply left the strobe under 16 mV at every supply, so the rise comes from coupling through the gates and junctions on rep_readb and vdd_read while no device of the chain conducts. Whether the quantiser can see a strobe at that supply is for its own design review.
+The pattern bench starts with the supply up, and the ramp bench (benches/ramp.sp) covers power-up. It ramps the supply of the extracted column from 0 V in 10 ns, 100 ns and 1 us, with every enable following the supply and the source of v_read at 0 V behind rvread and cvread, and takes the strobe's highest voltage up to 100 ns after the ramp. A DC sweep of the supply left the strobe under 16 mV at every supply in runs outside CI, so the rise comes from coupling through the gates and junctions on rep_readb and vdd_read while no device of the chain conducts, before the hv NMOS pull-downs of the last NOR2 turn on. The quantiser is not built, so an inverter of the chain's gates (1/0.45 um and 0.5/0.45 um) stands in for the strobe's receiver. Its switching threshold is taken in the same deck at the supply where the strobe peaks, where the receiver would run at that moment, which is also the lower and therefore the conservative choice against the threshold at the final supply. In `signoff sim signoff/read_column.toml ramp --samples 0` of 2026-12-24 the strobe rose highest in the 10 ns ramp at every point, to 0.344 V (fast, 85 C) to 0.513 V (slow, 0 C), at supplies of 0.50 to 0.71 V, where the receiver's threshold was 0.271 to 0.379 V. The headroom, ramp_headroom_v, was -0.072 to -0.134 V, so the project's own row strobe_ramp (at least 0 V) fails at all nine points, and the 100 ns and 1 us ramps fail too. At typical and 27 C the strobe peaked at 0.441 V at 0.618 V of supply against a threshold of 0.330 V there and of 0.601 V at 1.2 V. A second run of the same decks at a quarter of the largest step moved the peak by at most 0.4 mV (0.441 V at typical and 27 C, 0.513 V at slow and 0 C), and the written waveform and DC sweep, read apart, gave the printed peak and threshold. A receiver whose gates load the strobe lowered the peak to 0.423 V at typical and 27 C, still 0.082 V over its threshold, and ramps of 3 ns and 1 ns raised it to 0.483 and 0.534 V, outside CI. A receiver of the chain's gates would therefore see the strobe as high while the supply comes up, and the design must keep it lower or the quantiser must ignore it until the supply has settled.
 

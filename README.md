@@ -157,19 +157,24 @@ Three KLayout scripts in rules/, run with $PYTHON_EXE by `make rules` on every b
 | strobe | benches/strobe.sp, each row read at 20 kOhm from rest with the replica, v_read through rvread and cvread and cbl on bl, and row 0 again with an ideal v_read | margin_pct, settle_ns, strobe_ns, strobe_idle_v, kick_ratio | 49 |
 | pattern | benches/pattern.sp, eight rows holding a pattern of levels read in turn from power-up, and reads after a fixed list of gaps, with benches/pattern.tcl | decode_errors, worst_error_steps, strobe_idle_v, recovery_ns, pattern_gap_ns | 29 |
 | strobe_mc | benches/strobe_mc.sp, row 7 read at 20 kOhm from rest, as in the strobe testbench | margin_pct, settle_ns, strobe_ns | 4.4 a sample |
-| adapt | benches/adapt.sp, row 7 swept over v_read and over the MN2 body, all 16 levels at each setting, with benches/adapt.tcl | trim_gain_pct, best_vread_v, body_gain_pct, best_body_v | 10 |
+| adapt | benches/adapt.sp, every row swept over v_read up to the supply and over the MN2 body, all 16 levels at each setting, with benches/adapt.tcl | trim_gain_pct, best_vread_v, best_vread_at_end, body_gain_pct, best_body_v, best_body_at_end | 22 |
+| ramp | benches/ramp.sp, the supply ramped from 0 V in 10 ns, 100 ns and 1 us with every enable following it, against an inverter of the chain's gates swept in DC | strobe_ramp_v, ramp_supply_v, receiver_threshold_v, receiver_threshold_final_v, ramp_headroom_v | 8 |
 
-The cost is the user and system time of one ngspice run on one core, on the extracted column at the typical corner and 27 C. It was measured on 2026-12-24 by running the decks that `signoff sim signoff/read_column.toml BENCH --corner typical --at temp=27 --samples 0` wrote once more with ngspice alone under /usr/bin/time, pinned by taskset to one core. signoff runs each testbench at the nine locked points, and the levels testbench also in every mismatch sample, so these costs set the time of the spec stage and of the replica_reference_shorted fault. The document Testbench cost gives the runs and compares the strobe testbench with its former timing, which cost 149 core-seconds. The pattern testbench was timed on 2026-12-24 from the decks of the signoff run in the project's root (28.0 and 30.1 s at typical and 27 C), and strobe_mc in its first mismatch sample at fast and 0 C (4.3 to 4.5 s), while the strobe testbench took 39.7 s in the same session. signoff runs strobe_mc only in the 40 samples of strobe_margin_mc. With both, `.ci/run` on a clean clone with an empty HOME took 1295 s on two cores (`taskset -c 2,3`, 2026-12-24), against 1101 s without them (Testbench cost, section "Cost of one run").
+The cost is the user and system time of one ngspice run on one core, on the extracted column at the typical corner and 27 C. It was measured on 2026-12-24 by running the decks that `signoff sim signoff/read_column.toml BENCH --corner typical --at temp=27 --samples 0` wrote once more with ngspice alone under /usr/bin/time, pinned by taskset to one core. signoff runs each testbench at the nine locked points, and the levels testbench also in every mismatch sample, so these costs set the time of the spec stage and of the replica_reference_shorted fault. The document Testbench cost gives the runs and compares the strobe testbench with its former timing, which cost 149 core-seconds. The pattern testbench was timed on 2026-12-24 from the decks of the signoff run in the project's root (28.0 and 30.1 s at typical and 27 C), and strobe_mc in its first mismatch sample at fast and 0 C (4.3 to 4.5 s), while the strobe testbench took 39.7 s in the same session. signoff runs strobe_mc only in the 40 samples of strobe_margin_mc. With both, `.ci/run` on a clean clone with an empty HOME took 1295 s on two cores (`taskset -c 2,3`, 2026-12-24), against 1101 s without them (Testbench cost, section "Cost of one run"). The adapt and ramp testbenches were timed on 2026-12-24 in a session in which other jobs loaded the machine, three runs each pinned to core 2. The adapt testbench took 21.2 to 24.5 s and its former deck, which read row 7 only and stopped 100 mV above the bias, 13.5 to 15.9 s. The ramp testbench took 7.9 to 8.3 s, and the levels testbench took 3.3 to 3.5 s in the same session against the 2.3 s above, so both figures of the table are high by about a third. With `.option klu` the adapt testbench took 11.3 s and the ramp testbench 3.4 s, with the same printed figures at typical and 27 C.
 
 The strobe testbench measures the settling of the 20 kOhm level to half a step (half the current difference between 19 and 20 kOhm at the same corner) from the falling edge of rep_readb, and the strobe from the same edge to its rising crossing of half the supply. margin_pct is the strobe delay over the settling time, less one, and every row prints its own, so the worst row is judged. strobe_idle_v is the highest strobe voltage before assertion. kick_ratio is row 0's settling with rvread and cvread over its settling with v_read straight from its source. Every read runs to 80 ns with a largest step of 50 ps. A strobe that has not risen by then fails its measure, and so does a current that is outside the half-step band at the stop, which voids the run.
 
 The pattern testbench writes 5, 20, 6, 19, 12, 13, 7 and 18 kOhm into rows 0 to 7, so that every read follows a read of a distant level and one-level neighbours are read back to back. It starts with the supply up, the source of v_read at 0 V and every enable deasserted, brings the source to its bias from 1 ns and reads the rows in turn from 300 ns, each for 45 ns with 30 ns between reads. benches/pattern.tcl samples the bitline current at the rising strobe of each read and judges it against the currents that a DC sweep of the same row gives in the same run, so the testbench judges the dynamic error of the read and not the spread of the corners. A read is a decode error when its current lies more than half the adjacent step above or below its own level's current, where the step towards the larger current counts above the level and the other below it. The 5 and 20 kOhm levels use half of their one step on both sides, because a nearest-level rule would leave them open outwards. A read whose strobe does not rise while it is asserted is an error too. worst_error_steps is the largest distance of a read from its own level, in steps of the side it lies on. strobe_idle_v is the highest strobe voltage before the first read, which the project's own row strobe_idle in signoff/read_column.toml holds under 0.114 V, a tenth of the slow corner's supply.
 
-The same run measures the recovery. Row 7 is read at 20 kOhm from rest, and then again after a read of row 0 at 5 kOhm and a gap of 10, 15, 20, 25, 30 or 40 ns. A gap recovers when the second read's strobe delay lies within 2 % of the delay from rest and its current within a tenth of row 7's step from 19 to 20 kOhm. recovery_ns is the shortest gap of the list from which every longer one recovers. When none does, the script says so and prints no recovery_ns. The transients take a largest step of 200 ps. The design review (section "Read pattern") gives the recovery at every point, a hand check of one decoded read, and the comparison with the strobe testbench and with smaller steps. The supply is not ramped in the testbench. In runs outside CI the strobe rose to 0.32 to 0.44 V while the supply ramped up in 1 us to 10 ns, before any device of the chain conducts, which the same section describes.
+The same run measures the recovery. Row 7 is read at 20 kOhm from rest, and then again after a read of row 0 at 5 kOhm and a gap of 10, 15, 20, 25, 30 or 40 ns. A gap recovers when the second read's strobe delay lies within 2 % of the delay from rest and its current within a tenth of row 7's step from 19 to 20 kOhm. recovery_ns is the shortest gap of the list from which every longer one recovers. When none does, the script says so and prints no recovery_ns. The transients take a largest step of 200 ps. The design review (section "Read pattern") gives the recovery at every point, a hand check of one decoded read, and the comparison with the strobe testbench and with smaller steps. The supply is not ramped in the pattern testbench, and the ramp testbench covers power-up.
+
+The ramp testbench ramps vdd_read linearly from 0 V, with every row enable and rep_readb following the supply, the source of v_read at 0 V behind rvread and cvread, and the termination and cbl of the pattern testbench on bl. It runs ramps of 10 ns, 100 ns and 1 us, each with a largest step of a hundredth of the ramp and on to 100 ns after the supply has reached its final value. For each ramp it takes the strobe's highest voltage and the supply at that moment. The strobe's receiver, the quantiser, is not built, so an inverter of the chain's gates (sg13_hv_pmos 1/0.45 um and sg13_hv_nmos 0.5/0.45 um, the sizes of design/replica.tcl) stands in for it. Its switching threshold, the input at which its output equals its input, is found by a DC sweep in the same deck at the supply where the strobe peaks, in steps of 10 mV and then of 1 mV. That threshold is used because the receiver runs from the same supply at that moment, and it is the lower one. The threshold at the corner's final supply is printed beside it (receiver_threshold_final_v) and lies 0.2 to 0.35 V higher. strobe_ramp_v is the highest peak over the three ramps, receiver_threshold_v the threshold at its supply, and ramp_headroom_v the least over the ramps of the threshold less the peak. The project's own row strobe_ramp in signoff/read_column.toml requires ramp_headroom_v to be at least 0 V at the nine locked points, and the rows strobe_ramp_peak and strobe_receiver_threshold record the other two figures. tests/ramp.test runs the deck on stand-in columns, one whose strobe is coupled from the supply through 1 pF onto 10 kOhm, where the peak of each ramp is known by hand, and one whose strobe is highest at the end of the slowest ramp, and checks that the receiver's sizes are those of design/replica.tcl.
+
+In `signoff sim signoff/read_column.toml ramp --samples 0`, run in the project's root on 2026-12-24 on the extracted column, the strobe rose to 0.344 V (fast, 85 C) to 0.513 V (slow, 0 C), each time in the 10 ns ramp, at a supply of 0.50 to 0.71 V, while the receiver's threshold at that supply was 0.271 to 0.379 V. ramp_headroom_v was -0.072 to -0.134 V, so strobe_ramp fails at all nine points. The 100 ns and 1 us ramps failed as well, by at least 0.018 V (fast, 85 C, 1 us). At typical and 27 C the strobe peaked at 0.441 V at a supply of 0.618 V against a threshold of 0.330 V there and 0.601 V at 1.2 V. The same decks run again with a largest step of a quarter of a hundredth of the ramp gave 0.441 V (typical, 27 C) and 0.513 V (slow, 0 C), within 0.4 mV, and the highest sample of the written waveform and the crossing of the written DC sweep, read apart with awk, gave the printed 0.440723 V and 0.329582 V. A receiver inverter loading the strobe in the transient lowered the peak to 0.423 V at typical and 27 C, still 0.082 V over its threshold. Faster ramps raise the strobe further (0.534 V at 1 ns and 0.483 V at 3 ns, typical and 27 C, outside CI), so the three ramps of the testbench do not bound it.
 
 The strobe_mc testbench is the strobe testbench's read of row 7, the far end of the bitline and the worst row at every corner of the extracted column, without the other rows and the kick read. signoff runs it only for the stretch row strobe_margin_mc, in 40 mismatch samples at the fast corner and 0 C, where the replica and the read row mismatch independently.
 
-The adapt testbench reads row 7 with one DC sweep of its level resistor for each setting, in one run for each corner. v_read is moved from 100 mV below to 100 mV above its bias in steps of 10 mV with the body at 0 V, and then the body from -0.3 V to +0.3 V in steps of 50 mV with v_read at its bias. benches/adapt.tcl counts a setting only where all 15 steps have one sign and the read power at 5 kOhm is within 40 uW. trim_gain_pct is the largest smallest step of the counted v_read settings over the smallest step at the bias, less one, in percent, and body_gain_pct is the same over the body settings. The best v_read and body bias are printed beside them (best_vread_v, best_body_v). A setting at the bias that does not count voids the run. signoff runs the testbench at the nine locked points only, and no fault runs it. The nine points took 97 core-seconds in the run below, and `.ci/run` on a clean clone then took 1308 s on two cores (Testbench cost, section "Adapt testbench").
+The adapt testbench reads every row, in one run for each corner. v_read is moved from 100 mV below its bias up to the supply of the corner in steps of 10 mV with the body at 0 V, and then the body from -0.3 V to +0.3 V in steps of 50 mV with v_read at its bias. Each search of each row is one nested DC sweep, the row's level resistor inside and the setting outside, which carries the solution from one setting to the next instead of solving every setting from zero. The currents agree with one sweep a setting within 2.1 pA. benches/adapt.tcl counts a setting only where all 15 steps of every row have one sign and the read power at 5 kOhm of every row is within 40 uW. The smallest step of a setting is the least over the rows. trim_gain_pct is the largest smallest step of the counted v_read settings over the smallest step at the bias, less one, in percent, and body_gain_pct is the same over the body settings. The best v_read and body bias are printed beside them (best_vread_v, best_body_v), and best_vread_at_end and best_body_at_end are 1 where the best setting is the lowest or the highest of its search and 0 where it lies inside. A setting at the bias that does not count voids the run, and so does a run that lacks a row at a setting or whose v_read search ends more than 10 mV under the supply. signoff runs the testbench at the nine locked points only, and no fault runs it. The nine points took 221 core-seconds of user time in the `signoff sim` run below, against 97 for the former testbench, which read row 7 only up to 100 mV above the bias (Testbench cost, section "Adapt testbench").
 
 Faults are planted by signoff in a copy of the project, each with a patch or build script under tests/faults/ that says it is a deliberate test bug:
 
@@ -207,23 +212,23 @@ Figures of `signoff run signoff/read_column.toml`, run in the project's root on 
 
 Over 300 mismatch samples at typical the mean smallest step is 205.0 nA, the sigma 37.5 nA at 5 kOhm and 72.1 nA at 20 kOhm, so the spacing is 5.47 sigma at 5 kOhm and 2.84 sigma at 20 kOhm, against the stretch target of 3. The 20 kOhm end misses it and is listed in signoff/pending. The sizing's own acceptance run of the single stage (300 samples) gave 3.27 sigma there, and a further run of 1500 single-stage samples gave 3.08 sigma (212.0 nA over 68.9 nA), so the column's step, 3 % lower after extraction, and the noise of a 300-sample sigma (4.1 %) together take it under the target.
 
-The trim_gain and body_gain rows above come from `signoff sim signoff/read_column.toml adapt --samples 0`, run in the project's root on 2026-12-24 on the extracted column at the same sizing. The smallest step grows with V_READ over the whole range except at slow and 0 C, where it peaks at 1.10 V, so the best V_READ is the highest setting whose read power stays within the budget. At fast and 0 C the read power is 37.8 uW at the bias and 39.5 uW at 1.05 V, and the next setting (1.06 V, 40.04 uW) leaves the budget, so trim_gain misses 20 % by half a point and stays listed in signoff/pending. A reverse body bias raises MN2's threshold, so the bitline voltage and the step grow, and the best body bias is -0.3 V at seven of the nine points. At slow and 0 C and 27 C the step falls again beyond -0.2 and -0.25 V, because node B at 20 kOhm then nears MN2's threshold. The reference document (section "Reconfigurable READ current resolution") reports 46 % by V_READ scaling and 15 % by a forward body bias of 0.3 V at its typical point. Here a forward body bias lowers the step at every point (149.0 nA at +0.3 V against 206.6 nA at 0 V, typical and 27 C).
+The trim_gain and body_gain rows above were taken with the former adapt testbench, which read row 7 only up to 100 mV above the bias, and the present one gives the same worst figures. The testbench columns of the table below come from the present one, `signoff sim signoff/read_column.toml adapt --samples 0`, run in the project's root on 2026-12-24 on the extracted column at the same sizing. At every point and every counted setting row 7 has the smallest step and row 0 draws the most power, so reading every row changes the gain only where the budget ends the search. Row 0 reaches 40 uW at a lower V_READ than row 7, and the best V_READ fell from 1.07 to 1.06 V at fast and 27 C (31.69 to 24.70 %) and from 1.10 to 1.09 V at fast and 85 C (45.51 to 38.95 %). At fast and 0 C the read power of row 0 is 38.0 uW at the bias and 39.6 uW at 1.05 V, and the next setting (1.06 V, 40.22 uW) leaves the budget, so trim_gain stays at 19.45 %, misses 20 % by half a point and stays listed in signoff/pending. The budget ends the search at the three fast points only. At typical and 0 and 27 C and at slow and 0 and 27 C the best V_READ lies inside the span, and at typical and at slow and 85 C it is the supply itself, the upper end (marked "end" in the table, as is a best body bias at -0.3 V). The smallest step peaks at 1.17 and 1.18 V at typical and 0 and 27 C, where it moves from the 5 to 6 kOhm step to the 19 to 20 kOhm step (533.4 nA at 1.18 V and 502.1 nA at 1.20 V, typical and 27 C), and at 1.10 and 1.12 V at slow and 0 and 27 C. A reverse body bias raises MN2's threshold, so the bitline voltage and the step grow, and the best body bias is -0.3 V at seven of the nine points. At slow and 0 C and 27 C the step falls again beyond -0.2 and -0.25 V, because node B at 20 kOhm then nears MN2's threshold. The reference document (section "Reconfigurable READ current resolution") reports 46 % by V_READ scaling and 15 % by a forward body bias of 0.3 V at its typical point. Here a forward body bias lowers the step at every point (149.0 nA at +0.3 V against 206.6 nA at 0 V, typical and 27 C).
 
-pausense size predicts both gains of the chosen sizing by the model, with the same settings and rules (doc/sizing.md, section "Trim and body gains"). The predictions below are those of the model at the committed sizing, and the testbench figures are from the run above.
+pausense size predicts both gains of the chosen sizing by the model, with the same settings and rules (doc/sizing.md, section "Trim and body gains"). The predictions below are those of the model at the committed sizing, and the testbench figures are from the run above, with the best setting and whether it lies at an end of its search (best_vread_at_end, best_body_at_end).
 
 | point | trim gain, testbench (%) | trim gain, model (%) | body gain, testbench (%) | body gain, model (%) |
 |---|---|---|---|---|
-| typical, 0 C | 86.49 at 1.12 V | 89.0 at 1.12 V | 33.90 at -0.30 V | 42.6 at -0.30 V |
-| typical, 27 C | 78.51 at 1.12 V | 77.2 at 1.12 V | 31.79 at -0.30 V | 38.9 at -0.30 V |
-| typical, 85 C | 63.71 at 1.12 V | 61.3 at 1.12 V | 27.41 at -0.30 V | 31.1 at -0.30 V |
+| typical, 0 C | 156.96 at 1.17 V | 89.0 at 1.12 V | 33.90 at -0.30 V (end) | 42.6 at -0.30 V |
+| typical, 27 C | 158.23 at 1.18 V | 77.2 at 1.12 V | 31.79 at -0.30 V (end) | 38.9 at -0.30 V |
+| typical, 85 C | 139.56 at 1.20 V (end) | 61.3 at 1.12 V | 27.41 at -0.30 V (end) | 31.1 at -0.30 V |
 | slow, 0 C | 66.10 at 1.10 V | 91.9 at 1.11 V | 18.55 at -0.20 V | 38.8 at -0.25 V |
 | slow, 27 C | 73.99 at 1.12 V | 94.0 at 1.12 V | 21.57 at -0.25 V | 42.7 at -0.25 V |
-| slow, 85 C | 67.53 at 1.12 V | 67.7 at 1.12 V | 23.46 at -0.30 V | 39.0 at -0.30 V |
-| fast, 0 C | 19.45 at 1.05 V | 18.9 at 1.05 V | 32.73 at -0.30 V | 33.2 at -0.30 V |
-| fast, 27 C | 31.69 at 1.07 V | 29.9 at 1.07 V | 30.75 at -0.30 V | 30.6 at -0.30 V |
-| fast, 85 C | 45.51 at 1.10 V | 42.4 at 1.10 V | 26.70 at -0.30 V | 25.8 at -0.30 V |
+| slow, 85 C | 84.87 at 1.14 V (end) | 67.7 at 1.12 V | 23.46 at -0.30 V (end) | 39.0 at -0.30 V |
+| fast, 0 C | 19.45 at 1.05 V | 18.9 at 1.05 V | 32.73 at -0.30 V (end) | 33.2 at -0.30 V |
+| fast, 27 C | 24.70 at 1.06 V | 29.9 at 1.07 V | 30.75 at -0.30 V (end) | 30.6 at -0.30 V |
+| fast, 85 C | 38.95 at 1.09 V | 42.4 at 1.10 V | 26.70 at -0.30 V (end) | 25.8 at -0.30 V |
 
-The model finds the best setting within one step at every point and the trim gain within 3.2 points except at slow and 0 and 27 C. There, and in the body gain at every slow and typical point, it overstates the gain, by up to a factor of 2.1 (38.8 against 18.55 % at slow and 0 C). The cause was not traced. The testbench's step falls again beyond -0.2 V of body bias at slow and 0 C, and the model's only beyond -0.25 V. The model's worst body gain (25.8 % at fast and 85 C) is therefore not the testbench's (18.55 % at slow and 0 C), and the model's gains are an estimate for choosing the trim range, not a figure to sign off.
+The model columns were taken over the former span of V_READ, up to 100 mV above the bias (1.12 V), and are not renewed here, so its trim gains cannot be compared with the testbench where the best V_READ now lies above 1.12 V (typical, and slow and 85 C). Against the former testbench over that span, the model found the best setting within one step at every point and the trim gain within 3.2 points except at slow and 0 and 27 C. There, and in the body gain at every slow and typical point, it overstates the gain, by up to a factor of 2.1 (38.8 against 18.55 % at slow and 0 C). The cause was not traced. The testbench's step falls again beyond -0.2 V of body bias at slow and 0 C, and the model's only beyond -0.25 V. The model's worst body gain (25.8 % at fast and 85 C) is therefore not the testbench's (18.55 % at slow and 0 C), and the model's gains are an estimate for choosing the trim range, not a figure to sign off.
 
 The model's body term is checked against ngspice by tests/model_body.tcl, which tests/model.test runs. It compares the model's MN2 current of the chosen sizing (8/4 um, gate at the model's node B at 20 kOhm, 0.972 V, behind the termination, typical and 27 C) with one sg13_hv_nmos in ngspice at body biases of -0.3, 0 and +0.3 V. The currents must agree within 10 % and their changes from 0 V within a ratio of 0.7 to 1.4. The model gave 8164, 12086 and 14989 nA against 7849, 11609 and 15185 nA (changes of -3922 and +2903 nA against -3760 and +3576 nA, ratios 1.043 and 0.812). The planted bug tests/faults/model_body_sign.patch subtracts the body term, and the test then fails at both biases (14612 nA against 7849 nA at -0.3 V, 7304 nA against 15185 nA at +0.3 V).
 

@@ -68,6 +68,10 @@ The kit's KLU solver (`.options klu` in the deck) was tried on 2026-12-24. It cu
 
 ## Adapt testbench
 
-The adapt testbench reads row 7 in 34 DC sweeps of 16 levels, 21 settings of v_read and 13 of the body, in one run. Its deck at typical and 27 C, written by `signoff sim signoff/read_column.toml adapt --corner typical --at temp=27 --samples 0` on 2026-12-24, took 10.8, 9.4 and 9.9 s of user and system time with ngspice alone, pinned to core 4, so about 10 core-seconds a run, a little over four runs of the levels testbench. The `signoff sim` run of the nine points on cores 4 and 5 took 97 core-seconds (55 s). Its rows take no mismatch samples and no fault runs it, so it adds about 100 core-seconds to a CI run.
+The adapt testbench reads every row. For each row it runs two nested DC sweeps, the level resistor inside and the setting outside, one over v_read from 100 mV under its bias up to the supply in steps of 10 mV (23 settings at slow, 29 at typical and 35 at fast) and one over the body bias (13 settings), so a run at typical holds 16 sweeps of 672 operating points in all. The former testbench read row 7 only, in 34 DC sweeps of 16 levels with v_read up to 100 mV above its bias, and took 10.8, 9.4 and 9.9 s with ngspice alone on core 4 (2026-12-24). A nested sweep starts each setting from the solution of the last one, where the former sweeps each started from zero with gmin stepping, so eight rows and the wider span cost about 1.6 times the former run and not eight times. The currents of row 7 agree with those of the former sweeps within 2.1 pA at typical and 27 C.
 
-With the adapt testbench in place, `.ci/run` on a clean clone of this state took 1308 s on 2026-12-24 with an empty HOME, pinned by taskset to cores 4 and 5 while other jobs ran on the other cores. signoff's spec stage took 843 s of it and its faults 404 s, and `tclsh tests/all.tcl` passed 694 of 694 cases with no listed miss.
+The decks at typical and 27 C written by `signoff sim signoff/read_column.toml adapt --samples 0` and by `signoff sim signoff/read_column.toml levels --corner typical --at temp=27 --samples 0` on 2026-12-24 were run again with ngspice alone, three times each and pinned to core 2, while other jobs loaded the machine. The adapt testbench took 21.8, 24.5 and 21.2 s of user and system time, the former deck 13.5, 15.9 and 13.6 s, and the levels testbench 3.5, 3.3 and 3.4 s against the 2.3 s above. The present adapt testbench therefore costs about 15 core-seconds a run on the scale of the table above, and 22 in that session. The `signoff sim` run of the nine points on cores 2 and 3 took 221 core-seconds of user time (129 s), against 97 core-seconds for the former testbench. Its rows take no mismatch samples and no fault runs it, so it adds about 120 core-seconds to a CI run over the former testbench. With `.option klu` the adapt run at typical and 27 C took 11.3 s and printed the same figures.
+
+## Ramp testbench
+
+The ramp testbench runs three transients of the whole column, the supply ramped from 0 V in 10 ns, 100 ns and 1 us, each with a largest step of a hundredth of the ramp and stopped 100 ns after the ramp, and four pairs of DC sweeps of the receiver inverter, at 10 mV and then at 1 mV around the crossing. Every DC point solves the column too. A single 1 mV sweep over the whole supply cost about 5 s a run, and the two-step sweep gives the same thresholds within 2 uV. Its deck at typical and 27 C took 7.9, 8.3 and 7.9 s with ngspice alone in the session above, pinned to core 2, so about 5.5 core-seconds a run on the scale of the table above. The `signoff sim` run of the nine points on cores 2 and 3 took 76 core-seconds of user time (43 s). Its rows take no mismatch samples and no fault runs it. With `.option klu` the run at typical and 27 C took 3.4 s and printed the same figures.
