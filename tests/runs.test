@@ -70,4 +70,18 @@ test runs-1.6 {without nproc the count fails} -body {
     cores [list PATH=[makeDirectory empty_path]]
 } -match glob -result {1 {cannot count the cores with nproc: *}}
 
+# the solver of every deck, as in the sign-off's decks
+test runs-2.1 {a prepared deck keeps its title first and selects klu below it} -setup {
+    source [file join $root lib pausense runs.tcl]
+    set folder [file join $root build tests runs_prepare]
+} -body {
+    runs::prepare $folder "title of the deck\nr1 a 0 1k\n.end\n"
+    set channel [open [file join $folder run.sp]]
+    set lines [split [read $channel] \n]
+    close $channel
+    lrange $lines 0 2
+} -cleanup {
+    file delete -force $folder
+} -result {{title of the deck} {.options klu} {r1 a 0 1k}}
+
 cleanupTests

@@ -81,66 +81,66 @@ if (corner == 1) begin
     vread_nominal = 1.02;
     vread_low = 0.97;
     vread_high = 1.07;
-    level_0_0 = 1.0975316653e-05;
-    level_0_1 = -4.0657074526e-09;
-    level_0_2 = -7.1277515311e-12;
-    level_1_0 = -1.9010243890e-06;
-    level_1_1 = 4.4035247935e-09;
-    level_1_2 = 3.0003103838e-12;
-    level_2_0 = -1.2988386396e-07;
-    level_2_1 = 2.8737094454e-10;
-    level_2_2 = 2.4689207503e-12;
-    level_3_0 = 1.0428417511e-08;
-    level_3_1 = -1.5502738183e-10;
-    level_3_2 = 6.3939074225e-13;
-    level_4_0 = 3.9012539026e-09;
-    level_4_1 = -4.0178628319e-11;
-    level_4_2 = -2.8251892062e-13;
-    vread_gain_0_0 = -2.5335041081e-05;
-    vread_gain_0_1 = 1.1647563324e-07;
-    vread_gain_0_2 = -1.3535852027e-10;
-    vread_gain_1_0 = -1.2493946779e-05;
-    vread_gain_1_1 = 5.2020092231e-08;
-    vread_gain_1_2 = 9.0649449020e-12;
-    vread_gain_2_0 = -5.3202576537e-07;
-    vread_gain_2_1 = -8.0035814843e-09;
-    vread_gain_2_2 = 8.9347359786e-11;
-    vread_curve_0_0 = -6.5154620585e-05;
-    vread_curve_0_1 = 4.6449812653e-07;
-    vread_curve_0_2 = -9.3653832515e-10;
-    vread_curve_1_0 = -2.5763677886e-05;
-    vread_curve_1_1 = 5.3485370027e-08;
-    vread_curve_1_2 = 8.2248861149e-10;
-    vread_curve_2_0 = 8.4753385340e-06;
-    vread_curve_2_1 = -1.9979989112e-07;
-    vread_curve_2_2 = 1.2717984513e-09;
-    supply_gain_0_0 = 4.0052940156e-05;
-    supply_gain_0_1 = -1.4811904346e-07;
-    supply_gain_0_2 = 2.0715574318e-10;
-    supply_gain_1_0 = 5.5947939094e-06;
-    supply_gain_1_1 = -2.2863474238e-08;
-    supply_gain_1_2 = -1.1592042659e-11;
-    supply_gain_2_0 = -2.5462359826e-07;
-    supply_gain_2_1 = 6.9316111022e-09;
-    supply_gain_2_2 = -5.1853436549e-11;
-    body_gain_0_0 = 1.2688955621e-05;
-    body_gain_0_1 = -3.6208744632e-08;
-    body_gain_0_2 = 4.5684942470e-11;
-    body_gain_1_0 = 1.3884069344e-06;
-    body_gain_1_1 = -2.4233580990e-09;
-    body_gain_1_2 = -1.9628786997e-11;
-    body_gain_2_0 = -2.0047343746e-07;
-    body_gain_2_1 = 3.3566550544e-09;
-    body_gain_2_2 = -1.8663954758e-11;
-    body_curve_0_0 = -9.7027000350e-07;
-    body_curve_0_1 = 5.0386818678e-09;
-    body_curve_0_2 = 4.9193471610e-11;
-    body_curve_1_0 = 1.7537051985e-06;
-    body_curve_1_1 = -2.2126074103e-08;
-    body_curve_1_2 = 1.1137908901e-10;
-    body_curve_2_0 = 1.1792595881e-06;
-    body_curve_2_1 = -1.3543323502e-08;
-    body_curve_2_2 = 4.7238209994e-11;
+    level_0_0 = 1.0975193603e-05;
+    level_0_1 = -4.0681433230e-09;
+    level_0_2 = -7.0491750653e-12;
+    level_1_0 = -1.9011520268e-06;
+    level_1_1 = 4.4009981191e-09;
+    level_1_2 = 3.0818160092e-12;
+    level_2_0 = -1.2861018199e-07;
+    level_2_1 = 3.1258431698e-10;
+    level_2_2 = 1.6555861553e-12;
+    level_3_0 = 1.0103625158e-08;
+    level_3_1 = -1.6145686008e-10;
+    level_3_2 = 8.4679326660e-13;
+    level_4_0 = 3.0992441286e-09;
+    level_4_1 = -5.6054939298e-11;
+    level_4_2 = 2.2962014323e-13;
+    vread_gain_0_0 = -2.5335990386e-05;
+    vread_gain_0_1 = 1.1645684112e-07;
+    vread_gain_0_2 = -1.3475232286e-10;
+    vread_gain_1_0 = -1.2499096851e-05;
+    vread_gain_1_1 = 5.1918143169e-08;
+    vread_gain_1_2 = 1.2353624294e-11;
+    vread_gain_2_0 = -5.2376337308e-07;
+    vread_gain_2_1 = -7.8400219923e-09;
+    vread_gain_2_2 = 8.4071247172e-11;
+    vread_curve_0_0 = -6.5158856214e-05;
+    vread_curve_0_1 = 4.6441427942e-07;
+    vread_curve_0_2 = -9.3383358026e-10;
+    vread_curve_1_0 = -2.5785814582e-05;
+    vread_curve_1_1 = 5.3047159538e-08;
+    vread_curve_1_2 = 8.3662443310e-10;
+    vread_curve_2_0 = 8.5111282760e-06;
+    vread_curve_2_1 = -1.9909140959e-07;
+    vread_curve_2_2 = 1.2489442091e-09;
+    supply_gain_0_0 = 4.0054871921e-05;
+    supply_gain_0_1 = -1.4808080292e-07;
+    supply_gain_0_2 = 2.0592217714e-10;
+    supply_gain_1_0 = 5.6002309018e-06;
+    supply_gain_1_1 = -2.2755845397e-08;
+    supply_gain_1_2 = -1.5063940754e-11;
+    supply_gain_2_0 = -2.6533515916e-07;
+    supply_gain_2_1 = 6.7195687089e-09;
+    supply_gain_2_2 = -4.5013359346e-11;
+    body_gain_0_0 = 1.2689552447e-05;
+    body_gain_0_1 = -3.6196930073e-08;
+    body_gain_0_2 = 4.5303827392e-11;
+    body_gain_1_0 = 1.3899714365e-06;
+    body_gain_1_1 = -2.3923877476e-09;
+    body_gain_1_2 = -2.0627830535e-11;
+    body_gain_2_0 = -2.0364197579e-07;
+    body_gain_2_1 = 3.2939317801e-09;
+    body_gain_2_2 = -1.6640622940e-11;
+    body_curve_0_0 = -9.7048515367e-07;
+    body_curve_0_1 = 5.0344230139e-09;
+    body_curve_0_2 = 4.9330856775e-11;
+    body_curve_1_0 = 1.7538680142e-06;
+    body_curve_1_1 = -2.2122851095e-08;
+    body_curve_1_2 = 1.1127512044e-10;
+    body_curve_2_0 = 1.1795134539e-06;
+    body_curve_2_1 = -1.3538298322e-08;
+    body_curve_2_2 = 4.7076103499e-11;
 end
 
 // fast

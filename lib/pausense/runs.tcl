@@ -44,6 +44,9 @@ proc runs::prepare {folder deck} {
     set channel [open [file join $folder .spiceinit] a]
     puts $channel "set num_threads=1"
     close $channel
+    # klu as in the sign-off's decks, which halves the runs of the extracted column
+    set lines [split $deck \n]
+    set deck [join [linsert $lines 1 ".options klu"] \n]
     set channel [open [file join $folder run.sp] w]
     puts -nonewline $channel $deck
     close $channel
