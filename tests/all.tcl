@@ -1,8 +1,10 @@
 #!/usr/bin/env tclsh
 # a case that fails and stays in carries the constraint knownMiss. it is skipped and listed, and
 # does not fail the run. tclsh tests/all.tcl -constraints knownMiss runs those cases as well.
+# files made by makeFile and makeDirectory go under build/tests/tmp, whatever the current folder.
 
 set here [file dirname [file normalize [info script]]]
+set temporary [file join [file dirname $here] build tests tmp]
 set files [lsort [glob -nocomplain -directory $here *.test]]
 if {$files eq ""} {
     puts "no test files in $here"
@@ -14,7 +16,7 @@ set broken {}
 set misses {}
 foreach file $files {
     set name [file tail $file]
-    set status [catch {exec [info nameofexecutable] $file -verbose {body error skip} {*}$argv 2>@1} output]
+    set status [catch {exec [info nameofexecutable] $file -verbose {body error skip} -tmpdir $temporary {*}$argv 2>@1} output]
     puts $output
     set summary "^[string map {. \\.} $name]:\tTotal\t(\\d+)\tPassed\t(\\d+)\tSkipped\t(\\d+)\tFailed\t(\\d+)$"
     if {$status || ![regexp -line $summary $output -> total passed skipped failed]} {

@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 # the judge, objective and ranking of the brute-force grid of benches/sizing/benchmark.tcl,
 # on tables typed out here; no ngspice run
 set root [file dirname [file dirname [file normalize [info script]]]]
+configure -tmpdir [file join $root build tests tmp] {*}$argv
 source [file join $root benches sizing benchmark.tcl]
 set scratch [makeDirectory benchmark_cases]
 

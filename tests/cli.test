@@ -5,6 +5,7 @@ namespace import ::tcltest::*
 # Every refusal must exit non-zero, name its entry or file and leave every file as it was.
 # No case runs ngspice.
 set root [file dirname [file dirname [file normalize [info script]]]]
+configure -tmpdir [file join $root build tests tmp] {*}$argv
 foreach library {common netlist} {
     source [file join $root lib pausense $library.tcl]
 }

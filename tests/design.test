@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 # the generated files of the design: a rerun that reaches the same values writes the same
 # text, so make size and make strobe on the committed state leave git status clean
 set root [file dirname [file dirname [file normalize [info script]]]]
+configure -tmpdir [file join $root build tests tmp] {*}$argv
 foreach library {common spec runs device model sim sweep size netlist strobe} {
     source [file join $root lib pausense $library.tcl]
 }

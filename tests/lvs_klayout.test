@@ -2,6 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+configure -tmpdir [file join $root build tests tmp] {*}$argv
 foreach library {common netlist lvs_klayout} {
     source [file join $root lib pausense $library.tcl]
 }

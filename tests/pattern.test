@@ -2,6 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+configure -tmpdir [file join $root build tests tmp] {*}$argv
 set script [file join $root benches pattern.tcl]
 set cases [file join $root tests cases pattern]
 set runs [makeDirectory pattern_runs]

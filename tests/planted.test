@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 # each deliberate test bug of tests/faults, applied to a copy, must make its named tests fail
 set root [file dirname [file dirname [file normalize [info script]]]]
+configure -tmpdir [file join $root build tests tmp] {*}$argv
 
 proc planted {patch file tests} {
     global root

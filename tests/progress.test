@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 # progress of pausense: the lines themselves, the sweep's slices and the sweep's counts;
 # no ngspice run
 set root [file dirname [file dirname [file normalize [info script]]]]
+configure -tmpdir [file join $root build tests tmp] {*}$argv
 foreach library {common spec runs device model size sweep} {
     source [file join $root lib pausense $library.tcl]
 }

@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 # the count of cores that pausense spreads its runs and slices over, in a tclsh of its
 # own under the OpenMP variables of the Makefile and under a narrower affinity
 set root [file dirname [file dirname [file normalize [info script]]]]
+configure -tmpdir [file join $root build tests tmp] {*}$argv
 
 proc cores {environment {cpus ""}} {
     global root

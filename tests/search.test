@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 # the sweep's numbers, the filter, corrections and search of pausense size; ngspice, the
 # mismatch run and the model's predictions are replaced by stand-ins, so no ngspice run
 set root [file dirname [file dirname [file normalize [info script]]]]
+configure -tmpdir [file join $root build tests tmp] {*}$argv
 foreach library {common spec runs device model sim sweep size} {
     source [file join $root lib pausense $library.tcl]
 }

@@ -2,6 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+configure -tmpdir [file join $root build tests tmp] {*}$argv
 source [file join $root lib pausense spec.tcl]
 set default [file join $root spec read_path.tcl]
 set scratch [makeDirectory spec_cases]

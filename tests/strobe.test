@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 # the kept rule, the corners, the short and the result reader of pausense strobe; no ngspice run
 set root [file dirname [file dirname [file normalize [info script]]]]
+configure -tmpdir [file join $root build tests tmp] {*}$argv
 foreach library {common runs netlist strobe} {
     source [file join $root lib pausense $library.tcl]
 }

@@ -2,6 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+configure -tmpdir [file join $root build tests tmp] {*}$argv
 set cases [file join $root tests cases symbol]
 source [file join $root lib pausense views.tcl]
 

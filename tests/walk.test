@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 # the walk of pausense size with the model's own sigmas, on points of real geometries;
 # no ngspice run, since a walk that finds nothing ends the search before its first batch
 set root [file dirname [file dirname [file normalize [info script]]]]
+configure -tmpdir [file join $root build tests tmp] {*}$argv
 foreach library {common spec runs device model sim sweep size} {
     source [file join $root lib pausense $library.tcl]
 }
