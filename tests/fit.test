@@ -256,6 +256,55 @@ test fit-5.1 {sigma of threshold and current factor from samples} -body {
         [near [dict get $spread avt] [expr {2 * $sigma_vt}] 0.01]
 } -result {1 1 1}
 
+# the offsets of each sample against the mean of the samples, as fit::spread hands them to
+# fit::deviation, beside those worked by hand from the drawn shifts and factors; the fit's own
+# bias from the curvature of the mean curve stays below 5 % of the drawn spread
+test fit-5.6 {each sample's threshold and current-factor offsets from the mean of the samples} -setup {
+    rename fit::deviation fit::deviation_kept
+    proc fit::deviation {values} {
+        lappend ::deviations $values
+        fit::deviation_kept $values
+    }
+    set ::deviations {}
+} -body {
+    set shifts {-0.006 0.002 0.0045 -0.0015 0.0005 0.0075 -0.0035 0.001 -0.005 0.003}
+    set factors {0.004 -0.006 0.002 0.008 -0.001 -0.009 0.003 0.005 -0.004 0.0}
+    set devices {}
+    foreach shift $shifts factor $factors {
+        lappend devices [dict merge $known [list vt [expr {0.55 + $shift}] kp [expr {1.2e-4 * (1 + $factor)}] \
+            w 2.0 l 2.0 lambda 0.0]]
+    }
+    set samples [fit::points [printed nmos $devices $fit::mismatch_sweep] nmos 10 $fit::mismatch_sweep]
+    set samples [lmap points $samples {dict get [fit::by_body $points] 0.000}]
+    set spread [fit::spread test $samples 2.0 2.0]
+    if {[llength $::deviations] != 2} {
+        error "fit::spread took [llength $::deviations] deviations, not those of the thresholds and current factors"
+    }
+    lassign $::deviations fitted_shifts fitted_betas
+
+    set mean_shift [expr {[tcl::mathop::+ {*}$shifts] / 10.0}]
+    set mean_factor [expr {[tcl::mathop::+ {*}$factors] / 10.0}]
+    set hand_shifts [lmap shift $shifts {expr {$shift - $mean_shift}}]
+    set hand_betas [lmap factor $factors {expr {(1 + $factor) / (1 + $mean_factor) - 1}}]
+    lassign [fit::deviation_kept $hand_shifts] - sigma_vt
+    lassign [fit::deviation_kept $hand_betas] - sigma_beta
+    set far {}
+    foreach fitted $fitted_shifts hand $hand_shifts {
+        if {abs($fitted - $hand) > 0.05 * $sigma_vt} {
+            lappend far "shift $fitted for $hand"
+        }
+    }
+    foreach fitted $fitted_betas hand $hand_betas {
+        if {abs($fitted - $hand) > 0.05 * $sigma_beta} {
+            lappend far "current factor $fitted for $hand"
+        }
+    }
+    list $far [near [dict get $spread abeta] [expr {2 * $sigma_beta}] 0.01] [near [dict get $spread avt] [expr {2 * $sigma_vt}] 0.01]
+} -cleanup {
+    rename fit::deviation {}
+    rename fit::deviation_kept fit::deviation
+} -result {{} 1 1}
+
 test fit-5.2 {samples that do not differ} -body {
     set samples [fit::points [printed nmos [lrepeat 3 $known] $fit::mismatch_sweep] nmos 3 $fit::mismatch_sweep]
     set samples [lmap points $samples {dict get [fit::by_body $points] 0.000}]
