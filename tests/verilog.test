@@ -151,4 +151,50 @@ test verilog-5.1 {hand check of the 10 kOhm level at typical and 27 C} -body {
     list [dict get $point name] [expr {abs($model - $hand) <= 1e-4 * $hand}] [expr {$hand > 1e-5 && $hand < 2e-5}]
 } -result {typical_27 1 1}
 
+# the specification's levels against those of the levels bench, checked before any run; main
+# runs in a child interpreter whose runs::run fails in place of the runs
+proc levels_check {levels} {
+    global root
+    set child [interp create]
+    try {
+        $child eval [list set root $root]
+        $child eval {set argv0 levels_check; set argv {}}
+        $child eval {
+            foreach library {common spec runs netlist strobe verilog} {
+                source [file join $root lib pausense $library.tcl]
+            }
+            proc runs::run {jobs name} {
+                error "[expr {[llength $jobs] / 2}] runs would start here"
+            }
+        }
+        set status [catch {$child eval [list verilog::main $root [dict create levels $levels temperatures {27}] \
+            [file join $root spec read_path.tcl]]} message]
+        return [list $status $message]
+    } finally {
+        interp delete $child
+    }
+}
+
+set bench_levels {}
+for {set ohm 5000} {$ohm <= 20000} {incr ohm 1000} {
+    lappend bench_levels $ohm
+}
+set refused "the levels bench sweeps $bench_levels ohm, not the specification's levels"
+
+test verilog-6.1 {the bench's own levels pass to the runs} -body {
+    levels_check $bench_levels
+} -match glob -result {1 {* runs would start here}}
+
+test verilog-6.2 {a level fewer than the bench's fails} -body {
+    levels_check [lrange $bench_levels 0 end-1]
+} -result [list 1 $refused]
+
+test verilog-6.3 {a level more than the bench's fails} -body {
+    levels_check [concat $bench_levels 21000]
+} -result [list 1 $refused]
+
+test verilog-6.4 {as many levels with one of them moved fails} -body {
+    levels_check [lreplace $bench_levels 3 3 8500]
+} -result [list 1 $refused]
+
 cleanupTests
