@@ -79,6 +79,39 @@ test run-skip {body_tap is reported as skipped, with its reason, and not as a ma
     removeDirectory lvs_klayout_skip
 } -result 0 -match glob -output "body_tap: skipped, holds no device: *\nlvs-klayout: 0 match, 1 skipped, 0 failed\n"
 
+# a run of a stand-in deck, tclsh in place of the kit's Python, that writes the matching log of
+# the fixture after 0.3 s; the time printed must lie between that and the wall time of the call
+test run-elapsed {the time printed for a run lies between the deck's wait and the wall time of the call} -setup {
+    set scratch [makeDirectory lvs_klayout_elapsed]
+    file mkdir [file join $scratch build gds]
+    makeFile "" read_stage.gds [file join $scratch build gds]
+    netlist::write [netlist::design $root] sizing.tcl [file join $scratch cells]
+    set deck [file join $scratch kit ihp-sg13g2 libs.tech klayout tech lvs run_lvs.py]
+    file mkdir [file dirname $deck]
+    makeFile [string map [list @LOG@ [file join $fixtures read_stage_match.log]] {
+        foreach argument $argv {
+            regexp {^--run_dir=(.*)$} $argument -> folder
+            regexp {^--topcell=(.*)$} $argument -> cell
+        }
+        after 300
+        file copy -force {@LOG@} [file join $folder $cell.log]
+    }] run_lvs.py [file dirname $deck]
+} -body {
+    set script [list source [file join $root lib pausense lvs_klayout.tcl]]
+    append script "\nexit \[[list lvs_klayout::run $scratch read_stage]\]"
+    set started [clock milliseconds]
+    set status [catch {exec env PDK_ROOT=[file join $scratch kit] PYTHON_EXE=[info nameofexecutable] \
+        [info nameofexecutable] << $script 2>@1} output]
+    set wall [expr {([clock milliseconds] - $started) / 1000.0}]
+    if {![regexp -line {^read_stage: match, flat mode, (\S+) s$} $output -> elapsed]} {
+        error "no line of a match in: $output"
+    }
+    list $status [expr {$elapsed >= 0.3 - 0.05 && $elapsed <= $wall + 0.05}] \
+        [expr {$elapsed >= 0.3 - 0.05 && $elapsed <= $wall + 0.05 ? "" : "$elapsed s printed, $wall s of wall time"}]
+} -cleanup {
+    removeDirectory lvs_klayout_elapsed
+} -result {0 1 {}}
+
 # CDL lines
 set subcells {row_driver read_stage}
 
