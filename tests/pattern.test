@@ -190,6 +190,46 @@ test pattern-6.7 {no recovery within the longest gap is said, and no figure prin
         [regexp -line {^after a gap of 40 ns: no strobe, not recovered$} $output]
 } -result {0 {no recovery_ns} 1 1}
 
+# the current change of the 20 ns run of a case and its limit, both as the bench works them,
+# from the case's files in a child interpreter that sources the bench
+proc current_change {name} {
+    global script cases
+    set child [interp create]
+    try {
+        $child eval [list set argv0 current_change]
+        $child eval [list source $script]
+        $child eval [list set folder [file join $cases $name]]
+        $child eval {
+            set ladder [dict get [pattern::level_currents [file join $folder pattern_levels.dat]] 7]
+            set step [expr {abs([lindex $ladder end] - [lindex $ladder end-1])}]
+            set runs [pattern::transients [file join $folder pattern_recovery.dat] $pattern::recovery_columns]
+            set rest [dict get [lindex [pattern::reads [lindex $runs 0 1]] 0] current]
+            foreach run $runs {
+                if {[lindex $run 0] == 20} {
+                    set after [dict get [lindex [pattern::reads [lindex $run 1]] 1] current]
+                }
+            }
+            list [expr {($after - $rest) / $step}] [expr {$pattern::current_tolerance * (1 + $pattern::rounding)}]
+        }
+    } finally {
+        interp delete $child
+    }
+}
+
+# a current change equal to its limit in doubles, and the next double of the current past it;
+# a delay change cannot equal its limit in doubles (see tests/cases/pattern/make.tcl)
+test pattern-6.8 {a current change exactly on its limit holds} -body {
+    lassign [current_change current_on_limit] change limit
+    lassign [pattern current_on_limit] status output
+    list [expr {$change == $limit}] $status [figure $output recovery_ns]
+} -result {1 0 20}
+
+test pattern-6.9 {a current change one double past its limit does not} -body {
+    lassign [current_change current_just_past_limit] change limit
+    lassign [pattern current_just_past_limit] status output
+    list [expr {$change > $limit && $change < $limit * (1 + 1e-12)}] $status [figure $output recovery_ns]
+} -result {1 0 25}
+
 # broken runs
 foreach {number name message} {
     7.1 no_levels {cannot read *no_levels/pattern_levels.dat}

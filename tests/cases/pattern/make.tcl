@@ -4,6 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 set stored {5000 20000 6000 19000 12000 13000 7000 18000}
 set supply 1.2
+set digits 10
 
 # row r starts at 16 uA at 5 kOhm and falls by (200 + 4 k + r) nA at step k
 proc ladder {row} {
@@ -39,19 +40,25 @@ proc header {columns} {
 }
 
 proc line {values} {
+    global digits
     set text ""
     foreach value $values {
-        append text [format " %.10e " $value]
+        append text [format " %.${digits}e " $value]
     }
     return "$text\n"
 }
 
-proc levels_text {{rows {0 1 2 3 4 5 6 7}}} {
+# moved gives the 20 kOhm current of some rows in place of the ladder's
+proc levels_text {{rows {0 1 2 3 4 5 6 7}} {moved {}}} {
     set text "* level currents, made up by tests/cases/pattern/make.tcl\n"
     foreach row $rows {
         append text [header {res-sweep row i_bitline}]
         set ohm 5000
-        foreach current [ladder $row] {
+        set currents [ladder $row]
+        if {[dict exists $moved $row]} {
+            lset currents end [dict get $moved $row]
+        }
+        foreach current $currents {
             append text [line [list $ohm $row $current]]
             incr ohm 1000
         }
@@ -293,6 +300,48 @@ case delay_at_limit pattern_recovery.dat [recovery_text [list $rest_delay $rest_
 case delay_past_limit pattern_recovery.dat [recovery_text [list $rest_delay $rest_current] [runs 10 21e-9 11e-6 15 26e-9 11e-6 20 $too_early $rest_current]]
 case current_at_limit pattern_recovery.dat [recovery_text [list $rest_delay $rest_current] [runs 10 21e-9 11e-6 15 26e-9 11e-6 20 $rest_delay $high]]
 case current_past_limit pattern_recovery.dat [recovery_text [list $rest_delay $rest_current] [runs 10 21e-9 11e-6 15 26e-9 11e-6 20 $rest_delay $too_high]]
+
+# the current change exactly on its limit, (current - rest) / step equal to 0.1 (1 + 1e-6) in
+# doubles as the bench works it, and the next double of the current past it. currents near 13 uA
+# are whole multiples of 2^-69 A, so the change is D / S rounded, with D and S the change and the
+# step in that unit. the 20 kOhm current of row 7 is moved down until the limit, M / 2^56, lies
+# within half its last place of some D / S, worked in integers, and both files carry 17 digits.
+# the delay change, a double near 1 less 1, is a multiple of 2^-53 and cannot equal
+# 0.02 (1 + 1e-6), whose last place is 2^-57, so the delay has no case on its limit.
+set limit [expr {0.1 * (1 + 1e-6)}]
+set scale [expr {2 ** 69}]
+set whole [expr {2 ** 56}]
+set numerator [expr {entier($limit * $whole)}]
+set lower [expr {entier([lindex [ladder 7] end-1] * $scale)}]
+set first [expr {$lower - entier([lindex [ladder 7] end] * $scale)}]
+set rest [expr {entier($rest_current * $scale)}]
+set advance [expr {10 * $numerator - $whole}]
+set best ""
+for {set offset 0} {$offset < 10} {incr offset} {
+    set step [expr {$first + $offset}]
+    set remainder [expr {($numerator * $step) % $whole}]
+    set window [expr {$whole - $step / 2 + 1}]
+    set tens [expr {$remainder >= $window ? 0 : ($window - $remainder + $advance - 1) / $advance}]
+    set step [expr {$step + 10 * $tens}]
+    if {$best eq "" || $step < $best} {
+        set best $step
+    }
+}
+set change [expr {($numerator * $best + $whole / 2) / $whole}]
+set level [expr {double($lower - $best) / $scale}]
+set on_limit [expr {double($rest + $change) / $scale}]
+set past_limit [expr {double($rest + $change + 1) / $scale}]
+set step [expr {[lindex [ladder 7] end-1] - $level}]
+if {($on_limit - $rest_current) / $step != $limit || ($past_limit - $rest_current) / $step <= $limit} {
+    error "the currents of row 7 put no current change exactly on its limit"
+}
+set digits 17
+set levels [levels_text {0 1 2 3 4 5 6 7} [dict create 7 $level]]
+case current_on_limit pattern_levels.dat $levels pattern_recovery.dat \
+    [recovery_text [list $rest_delay $rest_current] [runs 10 21e-9 11e-6 15 26e-9 11e-6 20 $rest_delay $on_limit]]
+case current_just_past_limit pattern_levels.dat $levels pattern_recovery.dat \
+    [recovery_text [list $rest_delay $rest_current] [runs 10 21e-9 11e-6 15 26e-9 11e-6 20 $rest_delay $past_limit]]
+set digits 10
 
 # a gap that holds below one that does not: the recovery starts above the failed one
 case recovery_gap_fails pattern_recovery.dat [recovery_text [list $rest_delay $rest_current] [runs 10 21e-9 11e-6 25 20e-9 11e-6]]
