@@ -10,7 +10,7 @@ LAYOUT_SOURCES = $(wildcard layout/*.tcl) layout/extblock.py lib/pausense/netlis
 # the specification of fit, size, trends and strobe; empty for spec/read_path.tcl
 SPEC =
 
-.PHONY: all size fit trends strobe verilog model-check netlist layout rules lvs-klayout symbol lef signoff datasheet test unit clean
+.PHONY: all size fit trends strobe verilog model-check netlist layout rules lvs-klayout symbol lef signoff datasheet datasheet-build test unit clean
 
 all: signoff
 
@@ -89,16 +89,20 @@ symbol: netlist
 signoff: netlist layout lef
 	signoff run signoff/read_column.toml
 
-# the datasheet from the report of a signoff run, into doc/
+# the datasheet from the report of a signoff run, into doc/; make test writes it into
+# build/datasheet instead, so a test run leaves the committed one as it is
 REPORT = build/signoff/read_column/report.json
 
 datasheet:
 	bin/pausense datasheet $(REPORT)
 
+datasheet-build:
+	bin/pausense datasheet $(REPORT) build/datasheet
+
 unit: netlist layout
 	tclsh tests/all.tcl
 
-test: unit rules lvs-klayout symbol model-check signoff datasheet
+test: unit rules lvs-klayout symbol model-check signoff datasheet-build
 
 clean:
 	rm -rf build

@@ -45,7 +45,7 @@ The Verilog-A model gives the bitline current of one read stage behind the locke
 
 The model was checked by hand at 10 kOhm, typical and 27 C, where only the constant temperature terms count. With x = -1/3 the level terms give 14.12673 + 0.64804 - 0.02335 + 0.00050 - 0.00003 = 14.75190 uA. The compiled model gave 14.75190 uA in ngspice and the levels bench 14.75163 uA. A resistance term of the opposite sign would give 13.456 uA. The test verilog-5.1 repeats the hand calculation from the committed coefficients and requires the compiled model within 0.01 %.
 
-The datasheet, doc/datasheet.md with four SVG plots in doc/datasheet/, is generated. `make test` runs `make datasheet` after `make signoff`, so CI fails when the datasheet cannot be written, and `make datasheet REPORT=PATH` takes the report of another run. `pausense datasheet` takes the rows, their worst figures, places and status from the spec check of the report, and it judges nothing anew. The per-point figures of its tables and plots come from the files that signoff leaves beside the report (spec/values.csv, the levels.dat of each levels run, the run.log of each strobe run and the post log of each mismatch sample). A missing or unreadable file, a report without its spec check, a figure that is not a number, an item that cannot be parsed and a count of mismatch samples other than the report's stop it with a message and exit 1, and the old datasheet is kept. The datasheet names its run by the verdict and a digest of the report's inputs. The committed copy was written by `make datasheet` from the report of a .ci/run sign-off on 2026-12-24 (verdict OPEN), and CI writes it again from its own run. That took 0.2 s on one core, and tests/datasheet.test took 2.7 s.
+The datasheet, doc/datasheet.md with four SVG plots in doc/datasheet/, is generated. `make test` writes it into build/datasheet after `make signoff` (target datasheet-build), so CI fails when the datasheet cannot be written and leaves the committed copy as it is, and `make datasheet REPORT=PATH` takes the report of another run. `pausense datasheet` takes the rows, their worst figures, places and status from the spec check of the report, and it judges nothing anew. The per-point figures of its tables and plots come from the files that signoff leaves beside the report (spec/values.csv, the levels.dat of each levels run, the run.log of each strobe run and the post log of each mismatch sample). A missing or unreadable file, a report without its spec check, a figure that is not a number, an item that cannot be parsed and a count of mismatch samples other than the report's stop it with a message and exit 1, and the old datasheet is kept. The datasheet names its run by the verdict and a digest of the report's inputs. The committed copy was written by `make datasheet` from the report of a .ci/run sign-off on 2026-12-24 (verdict OPEN), and CI writes its own from its run into build/datasheet. That took 0.2 s on one core, and tests/datasheet.test took 2.7 s.
 
 The mean and the least and greatest offsets of the mismatch table are the only figures that the generator computes. tests/datasheet.test compares them on its fixture with the same figures computed apart with Python's statistics module, and on the sign-off run above the generator's mean at 5 kOhm (15846.5 nA) equals the statistics module's mean of the same 300 samples (15846.48 nA), whose standard deviation is signoff's mc_sigma_5k (37.48283 nA).
 
@@ -124,13 +124,13 @@ Magic writes the rppd without EXTBlock (111/0), so layout/extblock.py adds it ov
 A fresh machine needs tclsh 8.6 with tcllib, GNU make, patch, Magic, ngspice, KLayout, xschem, OpenVAF, a Python with the klayout module in $PYTHON_EXE, the IHP SG13G2 kit under $PDK_ROOT and the sign-off command `signoff`, which the project needs and does not contain. Then, from the project's root:
 
     make size    # pausense size on the default specification, then netlists and layouts from its sizing
-    make test    # the tests, the rule scripts, the kit's KLayout LVS and the view checks, then signoff on the column and the datasheet
+    make test    # the tests, the rule scripts, the kit's KLayout LVS and the view checks, then signoff on the column and the datasheet in build/datasheet
 
 `make size SPEC=my.tcl` sizes for a specification of one's own, named relative to the project's root, and `make fit`, `make trends` and `make strobe` take SPEC in the same way. `make size` overwrites the tracked files design/sizing.tcl, doc/sizing.md and the netlists in cells/, and `make strobe` overwrites design/replica.tcl, doc/strobe.md and cells/. On the committed state both write the files as they are, so git status stays clean. `make` alone builds the netlists and layouts and runs signoff.
 
 A fresh clone with an empty HOME, on 2026-12-24, took 267 s for `taskset -c 2,3 make size` and 1014 s for `taskset -c 2,3 make strobe` on two cores. A second fresh clone on five cores (`taskset -c 0-4`) took 115 s and 427 s, and git status was clean after both commands.
 
-The Makefile sets PDK=ihp-sg13g2, because the kit's ngspice start-up file reads it, and one OpenMP thread for every ngspice run. Built files go to build/. `.ci/run` installs what it needs, runs `make test` with an empty HOME and prints signoff/pending.
+The Makefile sets PDK=ihp-sg13g2, because the kit's ngspice start-up file reads it, and one OpenMP thread for every ngspice run. Built files go to build/. `.ci/run` installs what it needs, runs `make test` with an empty HOME and prints signoff/pending. It then fails if the run changed a committed file or left a new one that .gitignore does not ignore (`.ci/unchanged.tcl`, which also fails when git is missing).
 
 Only SIGNOFF PASS from `signoff run signoff/read_column.toml` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row of the specification, cell, view and fault not yet met or built.
 
