@@ -23,7 +23,7 @@ proc build_cell {name args} {
         foreach {why boxes} [drc listall why] {
             puts "  $why: [llength $boxes], first at [lindex $boxes 0]"
         }
-        error "magic drc: $name has $count errors"
+        error "magic drc: $name has [pausense::count $count error]"
     }
     save $name
     return $size

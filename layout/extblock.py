@@ -37,4 +37,5 @@ def add_blocks(path):
 
 
 for path in sys.argv[1:]:
-    print(f"{path}: EXTBlock over {add_blocks(path)} resistors")
+    count = add_blocks(path)
+    print(f"{path}: EXTBlock over {count} resistor{'' if count == 1 else 's'}")

@@ -164,7 +164,7 @@ set refusals {
     no_margin {*typical_temp_27/run.log gives no margin_pct for row 0}
     garbled_settle {*typical_temp_27/run.log gives settle_ns = 2o.* for row 0}
     missing_sample {cannot read the post log of a mismatch sample */typical_sample_12/post.log}
-    extra_sample {the report gives mc_sigma_5k over 12 samples, but 13 mismatch runs of the levels bench lie beside it}
+    extra_sample {the report gives mc_sigma_5k over 12 samples, but the folder beside it holds 13 mismatch runs of the levels bench}
     garbled_sample {*/typical_sample_3/post.log gives i_read_20k_na = nan11820.103}
 }
 set number 0

@@ -193,7 +193,7 @@ test search-7.4 {the sigma correction is the larger ratio of the two ends, in bo
 
 test search-7.5 {statistics of a single sample fail} -body {
     size::deviation {1e-6}
-} -returnCodes error -result {1 samples give no statistics}
+} -returnCodes error -result {no statistics from 1 sample}
 
 # the search with stand-ins: every sizing of a small grid is a point, and the stand-ins
 # play ngspice as the model's figures shifted by the offsets of the globals below
@@ -346,7 +346,7 @@ test search-8.7 {a sigma correction that leaves no candidate ends the search aft
     set failed [catch {search sigma_ratio 6.0} message]
     set truth $saved
     list $failed $message
-} -match glob -result {1 {no candidate met the spacing row * after * candidates in * of 856 stage runs, 1 mismatch runs of 300 samples}}
+} -match glob -result {1 {no candidate met the spacing row * after * candidates in * of 856 stage runs, 1 mismatch run of 300 samples}}
 
 test search-8.8 {the count is spent while the batches still improve} -body {
     set size::stage_budget 540

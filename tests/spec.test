@@ -3,7 +3,9 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 configure -tmpdir [file join $root build tests tmp] {*}$argv
-source [file join $root lib pausense spec.tcl]
+foreach library {common spec} {
+    source [file join $root lib pausense $library.tcl]
+}
 set default [file join $root spec read_path.tcl]
 set scratch [makeDirectory spec_cases]
 
@@ -50,7 +52,7 @@ foreach {number entry good bad message} {
     1 supply 0.5 0.49 "spec entry supply is 0.49 V, outside 0.5 to 3.6 V"
     2 supply 3.6 3.61 "spec entry supply is 3.61 V, outside 0.5 to 3.6 V"
     3 budget 0.001 0 "spec entry budget is 0.0 uW, not positive"
-    4 levels {5000 6000} 5000 "spec entry levels holds 1 levels, fewer than two"
+    4 levels {5000 6000} 5000 "spec entry levels holds 1 level, fewer than two"
     5 termination {0.3 0.001} {0.3 0} "spec entry termination has rbl 0.0 ohm, not positive"
     6 termination {0.3 10000} {0.3 -1} "spec entry termination has rbl -1.0 ohm, not positive"
     7 termination {1.199 10000} {1.2 10000} "spec entry termination has vbl 1.2 V, not between 0 and the supply of 1.2 V"
@@ -175,7 +177,7 @@ foreach {number command} {1 fit 2 size 3 trends 4 strobe} {
         set before [outputs]
         set bad [variant single_level {entry $text levels 5000}]
         set status [catch {exec [info nameofexecutable] [file join $root bin pausense] $command $bad 2>@1} output]
-        list $status [string match "*spec entry levels holds 1 levels, fewer than two*" $output] \
+        list $status [string match "*spec entry levels holds 1 level, fewer than two*" $output] \
             [expr {[outputs] eq $before}]
     } -result {1 1 1}
 }

@@ -4,7 +4,9 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 configure -tmpdir [file join $root build tests tmp] {*}$argv
 set cases [file join $root tests cases symbol]
-source [file join $root lib pausense views.tcl]
+foreach library {common views} {
+    source [file join $root lib pausense $library.tcl]
+}
 
 proc case {name} {
     global cases

@@ -315,7 +315,7 @@ proc bench::section {spec size grid size_minutes grid_minutes command} {
     append text [row "brute-force grid" $grid $grid_minutes]
     append text "\n"
 
-    append text "pausense size simulated [dict get $size tried] candidates in [dict get $size batches] batches and [dict get $size refinements] refinements, out of [dict get $size feasible] sweep points that met every corrected square-law constraint, and made [dict get $size mismatch] mismatch runs of $size::mismatch_samples samples. [dict get $grid feasible] points of the grid held in ngspice. "
+    append text "pausense size simulated [pausense::count [dict get $size tried] candidate] in [pausense::count [dict get $size batches] batch batches] and [pausense::count [dict get $size refinements] refinement], out of [pausense::count [dict get $size feasible] {sweep point}] that met every corrected square-law constraint, and made [pausense::count [dict get $size mismatch] {mismatch run}] of [pausense::count $size::mismatch_samples sample]. [pausense::count [dict get $grid feasible] point] of the grid held in ngspice. "
     append text "The best objective of pausense size is [format %.3f $objectives] times that of the grid, found with [format %.0f $runs] times fewer stage runs. "
     set bound [bound [dict get $grid stage_runs]]
     if {[reaches [dict get $size best objective] [dict get $grid best objective] [dict get $size stage_runs] [dict get $grid stage_runs]]} {

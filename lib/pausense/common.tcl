@@ -88,6 +88,14 @@ proc pausense::write_files {files} {
     }
 }
 
+# a count with its noun, singular for exactly one (1 run, 0 runs, 2 batches)
+proc pausense::count {number singular {plural ""}} {
+    if {$plural eq ""} {
+        set plural ${singular}s
+    }
+    return "$number [expr {$number == 1 ? $singular : $plural}]"
+}
+
 # a path inside the project, relative to its root, for messages and first lines
 proc pausense::relative {root path} {
     set root [file normalize $root]

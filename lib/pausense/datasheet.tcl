@@ -215,7 +215,7 @@ proc datasheet::level_currents {path} {
             lappend result [list [expr {$ohm / 1000.0}] [expr {$bitline * 1e6}]]
         }
         if {[llength $result] != 16} {
-            error "row 0 of $path holds [llength $result] levels, not 16"
+            error "row 0 of $path holds [pausense::count [llength $result] level], not 16"
         }
         return $result
     }
@@ -585,7 +585,8 @@ proc datasheet::main {root report_path out} {
             error "$report_path gives no sample count of the row $row"
         }
         if {[llength $samples] != $count} {
-            error "the report gives $row over $count samples, but [llength $samples] mismatch runs of the levels bench lie beside it"
+            error "the report gives $row over [pausense::count $count sample], but the folder beside it holds\
+                [pausense::count [llength $samples] {mismatch run}] of the levels bench"
         }
         set sum 0.0
         foreach pair $samples {
@@ -690,7 +691,7 @@ proc datasheet::main {root report_path out} {
         "It holds eight rows of the current-controlled 3T1R read stage with their row drivers on one bitline, " \
         "and a replica column whose strobe rises when the read row's current has settled. " \
         "A read asserts one row enable and rep_readb together, and the quantiser samples bl on the rising strobe. " \
-        "MN1's gate is biased at V_READ = [dict get $sizing v_read] V, and the chain holds [dict get $replica chain_stages] stages.\n\n" \
+        "MN1's gate is biased at V_READ = [dict get $sizing v_read] V, and the chain holds [pausense::count [dict get $replica chain_stages] stage].\n\n" \
         "Every figure below is taken from the $run (report $shown and the bench runs beside it). " \
         "This file is written by pausense datasheet and is not edited.\n\n" \
         "## Ports\n\n" [table {port direction function} $port_rows] "\n\n" \

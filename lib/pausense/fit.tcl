@@ -117,7 +117,7 @@ proc fit::points {values kind count sweep {extras {}}} {
         }
         set printed [llength [dict get $values $name]]
         if {$printed != $expected} {
-            error "the deck printed $printed values of $name, not $expected"
+            error "the deck printed [pausense::count $printed value] of $name, not $expected"
         }
     }
     dict for {name list} $values {
@@ -638,7 +638,7 @@ proc fit::text {model notes worsts pelgrom_notes} {
             }
         }
     }
-    append text "#\n# mismatch over $samples samples each at mos_tt_mismatch and 27 C, sigma of vt and beta,\n"
+    append text "#\n# mismatch over [pausense::count $samples sample] each at mos_tt_mismatch and 27 C, sigma of vt and beta,\n"
     append text "# the coefficients measured and those of the drawn delvto and factuo\n"
     foreach line $pelgrom_notes {
         append text "# $line\n"

@@ -120,7 +120,7 @@ proc runs::finish {channel log folder} {
         lappend failures $folder
     }
     incr done
-    pausense::progress "$label: $done of $planned runs done" [expr {$done == $planned}]
+    pausense::progress "$label: $done of [pausense::count $planned run] done" [expr {$done == $planned}]
     incr running -1
 }
 

@@ -112,7 +112,7 @@ proc size::slice_output {channel planned} {
     dict for {other entry} $slices {
         incr total [dict get $entry done]
     }
-    pausense::progress "sweep: $total of $planned points done" [expr {$total == $planned}]
+    pausense::progress "sweep: $total of [pausense::count $planned point] done" [expr {$total == $planned}]
     if {[eof $channel]} {
         fconfigure $channel -blocking 1
         dict set slices $channel failed [catch {close $channel}]
@@ -412,7 +412,7 @@ proc size::filter {points spec corrections {label ""}} {
     set index 0
     foreach line $points {
         if {$label ne "" && $index % 1000 == 0} {
-            pausense::progress "$label: $index of [llength $points] points checked"
+            pausense::progress "$label: $index of [pausense::count [llength $points] point] checked"
         }
         set point [point $line]
         set failed [failures $point $spec $corrections]
@@ -425,7 +425,7 @@ proc size::filter {points spec corrections {label ""}} {
         incr index
     }
     if {$label ne ""} {
-        pausense::progress "$label: $index of [llength $points] points checked"
+        pausense::progress "$label: $index of [pausense::count [llength $points] point] checked"
         pausense::progress_end
     }
     set ranked [lsort -real -decreasing -index 0 [lsort -real -increasing -index 1 $kept]]
@@ -468,7 +468,7 @@ proc size::walk {devices spec points ranked corrections taken count cache_name {
     set rejected 0
     set bound [expr {min($walk_limit, [llength $ranked])}]
     foreach entry $ranked {
-        pausense::progress "$label: $walked of at most $bound points walked, [llength $picks] of $count picked"
+        pausense::progress "$label: $walked of at most [pausense::count $bound point] walked, [llength $picks] of $count picked"
         if {[llength $picks] >= $count || $walked >= $walk_limit} {
             break
         }
@@ -491,7 +491,7 @@ proc size::walk {devices spec points ranked corrections taken count cache_name {
         lappend picks $point
         lappend taken $geometry
     }
-    pausense::progress "$label: $walked of at most $bound points walked, [llength $picks] of $count picked"
+    pausense::progress "$label: $walked of at most [pausense::count $bound point] walked, [llength $picks] of $count picked"
     pausense::progress_end
     return [list $picks $walked $rejected $taken]
 }
@@ -687,7 +687,7 @@ proc size::mismatch {root spec candidate folder} {
 
 proc size::mean {values} {
     if {[llength $values] < 2} {
-        error "[llength $values] samples give no statistics"
+        error "no statistics from [pausense::count [llength $values] sample]"
     }
     expr {[tcl::mathop::+ {*}$values] / double([llength $values])}
 }
@@ -758,7 +758,7 @@ proc size::most_removed {spec removed total} {
     foreach name [lsort -command [list size::by_count $removed] [dict keys $removed]] {
         lappend parts "[constraint $name $spec] [dict get $removed $name]"
     }
-    return "of $total points, the constraint that removed the most was [constraint $most $spec] ([dict get $removed $most]); all: [join $parts {, }]"
+    return "of [pausense::count $total point], the constraint that removed the most was [constraint $most $spec] ([dict get $removed $most]); all: [join $parts {, }]"
 }
 
 proc size::by_count {removed a b} {
@@ -806,7 +806,7 @@ proc size::batches {root devices spec points folder state_name} {
         set after [objective_of [best $spec [dict get $state tried] [dict get $state corrections]]]
         dict lappend state batches [dict create number $number size [llength $batch] walked $walked \
             rejected $rejected feasible [llength $ranked] best $after stage_runs $stage_runs]
-        puts stderr "batch $number: [llength $batch] candidates, best objective\
+        puts stderr "batch $number: [pausense::count [llength $batch] candidate], best objective\
             [expr {$after eq "" ? "none" : "[na $after] nA"}], $stage_runs of $stage_budget stage runs"
         if {$number > 1 && ![improved $before $after]} {
             dict set state stopped "batch $number improved the best objective by 1 % or less"
@@ -870,8 +870,8 @@ proc size::explore {root devices spec points left folder} {
     variable mismatch_samples
     set stage_runs 0
     set per [expr {3 * [llength [sweep::points $spec]]}]
-    puts stderr "search: at most $stage_budget stage runs of ngspice, $per a candidate, and at most\
-        $mismatch_attempts mismatch runs of $mismatch_samples samples counted apart"
+    puts stderr "search: at most [pausense::count $stage_budget {stage run}] of ngspice, $per a candidate, and at most\
+        [pausense::count $mismatch_attempts {mismatch run}] of [pausense::count $mismatch_samples sample] counted apart"
     set state [dict create corrections [uncorrected] tried {} taken {} cache {} walked 0 batches {} \
         refinements {} mismatch {} removed {} feasible 0 stopped ""]
     set total [expr {[llength $points] + [dict get $left undrawable] + [dict get $left unsolved]}]
@@ -903,8 +903,9 @@ proc size::explore {root devices spec points left folder} {
         dict set state corrections sigma_ratio [dict get $measured ratio]
     }
 
-    set counts "[llength [dict get $state tried]] candidates in $stage_runs of $stage_budget stage runs,\
-        [llength [dict get $state mismatch]] mismatch runs of $mismatch_samples samples"
+    set counts "[pausense::count [llength [dict get $state tried]] candidate] in $stage_runs of\
+        [pausense::count $stage_budget {stage run}], [pausense::count [llength [dict get $state mismatch]] {mismatch run}]\
+        of [pausense::count $mismatch_samples sample]"
     if {$chosen eq ""} {
         if {[dict get $state mismatch] ne ""} {
             error "no candidate met the spacing row (the entry spacing, [format %g [dict get $spec spacing]]\
@@ -915,7 +916,7 @@ proc size::explore {root devices spec points left folder} {
             set removed [dict merge [dict get $state removed] $left]
             set walk ""
             if {[dict get $state feasible] > 0} {
-                set walk "; [dict get $state feasible] points met every other constraint, and the walk refused\
+                set walk "; [pausense::count [dict get $state feasible] point] met every other constraint, and the walk refused\
                     the [dict get $state walked] that it walked (at most $size::walk_limit) by the spacing"
             }
             error "no candidate to simulate: [most_removed $spec $removed $total]$walk; $counts"
@@ -1025,7 +1026,7 @@ proc size::report_file {root spec spec_path result} {
     set complete [complete $sizing [dict get $chosen vread]]
     set text "\n# Sizing of the read stage\n\n"
     append text "This file is written by `bin/pausense size [pausense::relative $root $spec_path]` with the fitted model in model/params.tcl. "
-    append text "Its run swept [dict get $result total] points by the square law, simulated [llength $tried] candidates in ngspice in [dict get $result stage_runs] of a fixed count of [dict get $result budget] stage runs, and made [llength [dict get $result mismatch]] mismatch runs of $size::mismatch_samples samples, counted apart. "
+    append text "Its run swept [pausense::count [dict get $result total] point] by the square law, simulated [pausense::count [llength $tried] candidate] in ngspice in [dict get $result stage_runs] of a fixed count of [pausense::count [dict get $result budget] {stage run}], and made [pausense::count [llength [dict get $result mismatch]] {mismatch run}] of [pausense::count $size::mismatch_samples sample], counted apart. "
     append text "A stage run is one stage simulated at one corner and temperature over every level.\n\n"
 
     append text "## Chosen sizing\n\n| device | W/L (um) |\n|---|---|\n"

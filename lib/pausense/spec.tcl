@@ -20,7 +20,7 @@ proc spec::number {entry value} {
 
 proc spec::count {entry arguments wanted} {
     if {[llength $arguments] != $wanted} {
-        error "spec entry $entry takes $wanted values, not [llength $arguments]"
+        error "spec entry $entry takes [pausense::count $wanted value], not [llength $arguments]"
     }
 }
 
@@ -81,7 +81,7 @@ proc spec::check {raw} {
         lappend levels [number levels $value]
     }
     if {[llength $levels] < 2} {
-        error "spec entry levels holds [llength $levels] levels, fewer than two"
+        error "spec entry levels holds [pausense::count [llength $levels] level], fewer than two"
     }
     set previous 0.0
     foreach level $levels {

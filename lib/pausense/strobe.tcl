@@ -358,7 +358,7 @@ proc strobe::search {root sizing points folder} {
         }
     }
     if {$chosen eq ""} {
-        error "no replica load up to $load_high devices held a margin of $strobe::guard % everywhere"
+        error "no replica load up to [pausense::count $load_high device] held a margin of $strobe::guard % everywhere"
     }
     lassign [split $chosen /] loads stages
     set candidate [dict replace $sizing rep_loads $loads chain_stages $stages]

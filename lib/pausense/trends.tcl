@@ -449,7 +449,7 @@ proc trends::report {root spec spec_path corner temp version tables verdicts} {
     append text "Every sizing is evaluated at the $corner corner ([dict get $where process], [format %g [dict get $where vdd]] V) and [format %g $temp] C, at V_READ from [lindex $vreads 0] to [lindex $vreads end] V in 10 mV steps, over the levels of $first_kohm to $last_kohm kOhm. "
     append text "Each point is computed by the square-law equations with the fitted parameters of model/params.tcl and in ngspice on one schematic read stage with ideal level resistors. "
     append text "Both are run with the specification's termination ($vbl V behind $rbl kOhm) and with an ideal clamp, which holds the bitline at $vbl V without the resistor. "
-    append text "The smallest step is the signed smallest of the $steps steps between neighbouring levels, positive where the read current falls as the resistance rises. "
+    append text "The smallest step is the signed smallest of the [pausense::count $steps step] between neighbouring levels, positive where the read current falls as the resistance rises. "
     append text "The equations give no step where V_READ is at or below MN1's fitted threshold.\n\n"
     append text "| sweep | MP1 W/L (um) | MN1 W/L (um) | MN2 W/L (um) |\n|---|---|---|---|\n"
     append text "| first stage | 0.5/0.5, 1/0.5, 2/0.5, 4/0.5 | 1/0.5, 2/0.5, 4/0.5 | 0.5/0.5 |\n"

@@ -97,7 +97,7 @@ proc verilog::bench_currents {folder} {
 proc verilog::polynomial {xs ys degree} {
     package require math::linearalgebra
     if {[llength $xs] != [llength $ys] || [llength $xs] <= $degree} {
-        error "[llength $xs] points and [llength $ys] values cannot fix a polynomial of degree $degree"
+        error "[pausense::count [llength $xs] point] and [pausense::count [llength $ys] value] cannot fix a polynomial of degree $degree"
     }
     set matrix {}
     foreach x $xs {
@@ -252,7 +252,7 @@ proc verilog::main {root spec spec_path} {
         dict for {variant step} $variants {
             set currents [lindex [bench_currents [file join $folder [dict get $point name]_$variant]] 0]
             if {[llength $currents] != [llength $levels]} {
-                error "the levels bench gave [llength $currents] currents at [dict get $point name], not [llength $levels]"
+                error "the levels bench gave [pausense::count [llength $currents] current] at [dict get $point name], not [llength $levels]"
             }
             dict set runs [dict get $point temp] $variant $currents
         }
@@ -266,7 +266,8 @@ proc verilog::main {root spec spec_path} {
 
     set first "// written by pausense verilog from [pausense::relative $root $spec_path], the levels bench on the schematic at every locked corner; do not edit"
     pausense::write_files [list [list [file join $root $coefficients] $first [coefficient_text $fits]]]
-    puts "pausense verilog: [llength $points] points, [expr {[llength $jobs] / 2}] runs, coefficients in $coefficients"
+    puts "pausense verilog: [pausense::count [llength $points] point], [pausense::count [expr {[llength $jobs] / 2}] run],\
+        coefficients in $coefficients"
 }
 
 # the compiled model at one point, a stage for every level, each behind its own termination
@@ -314,7 +315,7 @@ proc verilog::compare {rows model} {
     set smallest ""
     foreach currents $rows {
         if {[llength $currents] != [llength $model]} {
-            error "a row holds [llength $currents] levels and the model [llength $model]"
+            error "a row holds [pausense::count [llength $currents] level] and the model [llength $model]"
         }
         if {[llength $currents] < 2} {
             error "a row holds fewer than two levels"

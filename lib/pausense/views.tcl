@@ -76,7 +76,7 @@ proc views::port_difference {wanted called} {
         set have [lindex $called $index]
         if {$want ne $have} {
             if {$want eq ""} {
-                return "port [expr {$index + 1}] is $have in the call, past the [llength $wanted] ports of the subcircuit"
+                return "port [expr {$index + 1}] is $have in the call, past the [pausense::count [llength $wanted] port] of the subcircuit"
             }
             if {$have eq ""} {
                 return "port [expr {$index + 1}] ($want) is missing from the call, which has [llength $called]"
@@ -186,7 +186,7 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
             puts stderr "symbol: $result"
             exit 1
         }
-        puts "symbol: the call of [lindex $arguments 2] names its $result ports in the order of [lindex $arguments 1]"
+        puts "symbol: the call of [lindex $arguments 2] names its [pausense::count $result port] in the order of [lindex $arguments 1]"
     } elseif {$command eq "model" && [llength $arguments] == 1} {
         set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
         foreach library {common spec runs netlist strobe verilog} {
