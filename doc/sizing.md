@@ -2,7 +2,7 @@
 
 # Sizing of the read stage
 
-This file is written by `bin/pausense size spec/read_path.tcl` with the fitted model in model/params.tcl. Its run swept 776160 points by the square law, simulated 24 candidates in ngspice in 648 of a fixed count of 856 stage runs, and made 1 mismatch runs of 300 samples, counted apart. A stage run is one stage simulated at one corner and temperature over every level.
+This file is written by `bin/pausense size spec/read_path.tcl` with the fitted model in model/params.tcl. Its run swept 776160 points by the square law, simulated 24 candidates in ngspice in 648 of a fixed count of 856 stage runs, and made 1 mismatch run of 300 samples, counted apart. A stage run is one stage simulated at one corner and temperature over every level.
 
 ## Chosen sizing
 
