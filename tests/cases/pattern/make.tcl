@@ -307,7 +307,7 @@ case current_past_limit pattern_recovery.dat [recovery_text [list $rest_delay $r
 # step in that unit. the 20 kOhm current of row 7 is moved down until the limit, M / 2^56, lies
 # within half its last place of some D / S, worked in integers, and both files carry 17 digits.
 # the delay change, a double near 1 less 1, is a multiple of 2^-53 and cannot equal
-# 0.02 (1 + 1e-6), whose last place is 2^-57, so the delay has no case on its limit.
+# 0.02 (1 + 1e-6), whose lowest set bit is 2^-57, so the delay has no case on its limit.
 set limit [expr {0.1 * (1 + 1e-6)}]
 set scale [expr {2 ** 69}]
 set whole [expr {2 ** 56}]
