@@ -47,6 +47,12 @@ test symbol-1.1 {the testbench's call names the schematic's ports in order} -bod
         read_column [makeDirectory symbol_committed]
 } -result 31
 
+test symbol-1.1b {the command line prints the count of ports in order} -body {
+    exec [info nameofexecutable] [file join $root lib pausense views.tcl] symbol \
+        [file join $root views read_column_tb.sch] [file join $root cells read_column.spice] read_column \
+        [makeDirectory symbol_command] 2>@1
+} -match glob -result {symbol: the call of read_column names its 31 ports in the order of */cells/read_column.spice}
+
 # faulty symbols
 test symbol-1.2 {a symbol without the body pin fails} -body {
     check [derived missing {lines {lreplace $lines [pin_index $lines body] [pin_index $lines body]}}]

@@ -181,6 +181,8 @@ proc views::check_symbol {testbench schematic cell folder} {
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
     set usage "usage: tclsh lib/pausense/views.tcl symbol TESTBENCH SCHEMATIC CELL FOLDER, or model OSDI"
     set arguments [lassign $argv command]
+    set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    source [file join $root lib pausense common.tcl]
     if {$command eq "symbol" && [llength $arguments] == 4} {
         if {[catch {views::check_symbol {*}$arguments} result]} {
             puts stderr "symbol: $result"
@@ -188,8 +190,7 @@ if {[info exists argv0] && [file normalize [info script]] eq [file normalize $ar
         }
         puts "symbol: the call of [lindex $arguments 2] names its [pausense::count $result port] in the order of [lindex $arguments 1]"
     } elseif {$command eq "model" && [llength $arguments] == 1} {
-        set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-        foreach library {common spec runs netlist strobe verilog} {
+        foreach library {spec runs netlist strobe verilog} {
             source [file join $root lib pausense $library.tcl]
         }
         if {[catch {
