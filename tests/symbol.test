@@ -2,8 +2,11 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+configure -tmpdir [file join $root build tests tmp] {*}$argv
 set cases [file join $root tests cases symbol]
-source [file join $root lib pausense views.tcl]
+foreach library {common views} {
+    source [file join $root lib pausense $library.tcl]
+}
 
 proc case {name} {
     global cases
@@ -43,6 +46,12 @@ test symbol-1.1 {the testbench's call names the schematic's ports in order} -bod
     views::check_symbol [file join $root views read_column_tb.sch] [file join $root cells read_column.spice] \
         read_column [makeDirectory symbol_committed]
 } -result 31
+
+test symbol-1.1b {the command line prints the count of ports in order} -body {
+    exec [info nameofexecutable] [file join $root lib pausense views.tcl] symbol \
+        [file join $root views read_column_tb.sch] [file join $root cells read_column.spice] read_column \
+        [makeDirectory symbol_command] 2>@1
+} -match glob -result {symbol: the call of read_column names its 31 ports in the order of */cells/read_column.spice}
 
 # faulty symbols
 test symbol-1.2 {a symbol without the body pin fails} -body {

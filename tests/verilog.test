@@ -2,6 +2,7 @@ package require tcltest
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+configure -tmpdir [file join $root build tests tmp] {*}$argv
 set cases [file join $root tests cases verilog]
 foreach library {common spec runs netlist strobe verilog} {
     source [file join $root lib pausense $library.tcl]
@@ -257,5 +258,51 @@ test verilog-6.7 {a transient that leaves the body span twice warns twice} -body
 test verilog-6.8 {source stepping at the nominal point gives no warning} -body {
     span_warnings {{} {"\nop\n" "\noptions noopiter gminsteps=0\nop\n"}}
 } -result {{0 0}}
+
+# the specification's levels against those of the levels bench, checked before any run; main
+# runs in a child interpreter whose runs::run fails in place of the runs
+proc levels_check {levels} {
+    global root
+    set child [interp create]
+    try {
+        $child eval [list set root $root]
+        $child eval {set argv0 levels_check; set argv {}}
+        $child eval {
+            foreach library {common spec runs netlist strobe verilog} {
+                source [file join $root lib pausense $library.tcl]
+            }
+            proc runs::run {jobs name} {
+                error "[expr {[llength $jobs] / 2}] runs would start here"
+            }
+        }
+        set status [catch {$child eval [list verilog::main $root [dict create levels $levels temperatures {27}] \
+            [file join $root spec read_path.tcl]]} message]
+        return [list $status $message]
+    } finally {
+        interp delete $child
+    }
+}
+
+set bench_levels {}
+for {set ohm 5000} {$ohm <= 20000} {incr ohm 1000} {
+    lappend bench_levels $ohm
+}
+set refused "the levels bench sweeps $bench_levels ohm, not the specification's levels"
+
+test verilog-7.1 {the bench's own levels pass to the runs} -body {
+    levels_check $bench_levels
+} -match glob -result {1 {* runs would start here}}
+
+test verilog-7.2 {a level fewer than the bench's fails} -body {
+    levels_check [lrange $bench_levels 0 end-1]
+} -result [list 1 $refused]
+
+test verilog-7.3 {a level more than the bench's fails} -body {
+    levels_check [concat $bench_levels 21000]
+} -result [list 1 $refused]
+
+test verilog-7.4 {as many levels with one of them moved fails} -body {
+    levels_check [lreplace $bench_levels 3 3 8500]
+} -result [list 1 $refused]
 
 cleanupTests

@@ -76,7 +76,7 @@ proc views::port_difference {wanted called} {
         set have [lindex $called $index]
         if {$want ne $have} {
             if {$want eq ""} {
-                return "port [expr {$index + 1}] is $have in the call, past the [llength $wanted] ports of the subcircuit"
+                return "port [expr {$index + 1}] is $have in the call, past the [pausense::count [llength $wanted] port] of the subcircuit"
             }
             if {$have eq ""} {
                 return "port [expr {$index + 1}] ($want) is missing from the call, which has [llength $called]"
@@ -181,15 +181,16 @@ proc views::check_symbol {testbench schematic cell folder} {
 if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
     set usage "usage: tclsh lib/pausense/views.tcl symbol TESTBENCH SCHEMATIC CELL FOLDER, or model OSDI ?INPUT OFFSET?"
     set arguments [lassign $argv command]
+    set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    source [file join $root lib pausense common.tcl]
     if {$command eq "symbol" && [llength $arguments] == 4} {
         if {[catch {views::check_symbol {*}$arguments} result]} {
             puts stderr "symbol: $result"
             exit 1
         }
-        puts "symbol: the call of [lindex $arguments 2] names its $result ports in the order of [lindex $arguments 1]"
+        puts "symbol: the call of [lindex $arguments 2] names its [pausense::count $result port] in the order of [lindex $arguments 1]"
     } elseif {$command eq "model" && [llength $arguments] in {1 3}} {
-        set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-        foreach library {common spec runs netlist strobe verilog} {
+        foreach library {spec runs netlist strobe verilog} {
             source [file join $root lib pausense $library.tcl]
         }
         if {[catch {
