@@ -466,3 +466,45 @@ The read from rest in the recovery runs is the read of row 7 at 20 kOhm that the
 
 The pattern bench starts with the supply up, and the ramp bench (benches/ramp.sp) covers power-up. It ramps the supply of the extracted column from 0 V in 10 ns, 100 ns and 1 us, with every enable following the supply and the source of v_read at 0 V behind rvread and cvread, and takes the strobe's highest voltage up to 100 ns after the ramp. A DC sweep of the supply left the strobe under 16 mV at every supply in runs outside CI, so the rise comes from coupling through the gates and junctions on rep_readb and vdd_read while no device of the chain conducts, before the hv NMOS pull-downs of the last NOR2 turn on. The quantiser is not built, so an inverter of the chain's gates (1/0.45 um and 0.5/0.45 um) stands in for the strobe's receiver. Its switching threshold is taken in the same deck at the supply where the strobe peaks, where the receiver would run at that moment, which is also the lower and therefore the conservative choice against the threshold at the final supply. In `signoff sim signoff/read_column.toml ramp --samples 0` of 2026-12-24 the strobe rose highest in the 10 ns ramp at every point, to 0.344 V (fast, 85 C) to 0.513 V (slow, 0 C), at supplies of 0.50 to 0.71 V, where the receiver's threshold was 0.271 to 0.379 V. The headroom, ramp_headroom_v, was -0.072 to -0.134 V, so the project's own row strobe_ramp (at least 0 V) fails at all nine points, and the 100 ns and 1 us ramps fail too. At typical and 27 C the strobe peaked at 0.441 V at 0.618 V of supply against a threshold of 0.330 V there and of 0.601 V at 1.2 V. A second run of the same decks at a quarter of the largest step moved the peak by at most 0.4 mV (0.441 V at typical and 27 C, 0.513 V at slow and 0 C), and the written waveform and DC sweep, read apart, gave the printed peak and threshold. A receiver whose gates load the strobe lowered the peak to 0.423 V at typical and 27 C, still 0.082 V over its threshold, and ramps of 3 ns and 1 ns raised it to 0.483 and 0.534 V, outside CI. A receiver of the chain's gates would therefore see the strobe as high while the supply comes up, and the design must keep it lower or the quantiser must ignore it until the supply has settled.
 
+
+Change review of the next release
+---------------------------------
+
+The change added the route for the unmet rows (an analysis and up to three recorded attempts each) and the plan of the next release, which replaces the stand-ins of the column by the V_READ trim DAC, a sixteen-row column, the level quantiser with the read path and the body-bias generator, with the locked limits of the DAC and of the sixteen-row column. The review looked for faults at limits, errors and mode changes, with the adapt runs of a sign-off and short ngspice probes on the extracted netlist. Every finding below covers a block or a rule that is not built yet, so most of the last column names the work that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 30 23
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D1
+     - A trim code chosen at each temperature breaks the read power when the part keeps it. At fast and 1.26 V the best code at 85 C (1.10 V, 39.9 uW) drew 42.5 uW at 0 C. A code set at 1.2 V and run at 1.26 V rises with the supply (1.12 V becomes 1.176 V, about 47.6 uW), and a termination 10 % low at bcs takes fast and 0 C to 40.84 uW at 1.05 V. The slow corner at 85 C peaks at about 1.16 V on a 1.14 V supply, which no string across vdd_read reaches.
+     - serious
+     - One code for each process corner, chosen at its locked supply and held at 0, 27 and 85 C with the read power within 40 uW at every temperature. The binding row read_power_dac is judged at that code, and so are the strobe margin and the trim gain. The supply crossings and the termination at both rppd corners run outside CI with the code held.
+     - Not covered yet. The rows of the DAC's locked limits (code_monotonic to trim_gain_dac) are copied into the project and included by no configuration, and the DAC stands in signoff/pending as vread_dac:* until the issues "vread_dac, part 1: sizing, schematic and benches of the V_READ trim DAC" and "vread_dac, part 2: layout, faults and crossings of the V_READ trim DAC" build it with its crossings. The adapt testbench of the column, whose best V_READ the DAC's sizing takes, now searches up to the supply.
+   * - D2
+     - Enable, wake-up and code changes were not sequenced against reads. With v_read at 0 to 0.5 V every level read 17.59 uA at tt and 27 C, about nine steps above the 5 kOhm level, and the replica's strobe fired early on the same v_read, so nothing flagged the read. One code step moves the 20 kOhm current by 1.5 to 2.0 steps. A DAC left on draws about 16.5 uA against the standby limit of 100 nA, and the wake time grows with the load (about 166 fF a row).
+     - serious
+     - The code changes only while every enable is deasserted, the first row is asserted only after the wake time, and the DAC is disabled in standby, so its off current counts in standby and its wake time in the first read after standby. The README and the datasheet state both rules, and a testbench case shows the misread when the wake time is cut. read_path judges the wake time and the read power again on its real load.
+     - Not covered yet. The rows off_current and wake_time are in the DAC's locked limits, and the wake case and the stated rules come with the issue "vread_dac, part 1: sizing, schematic and benches of the V_READ trim DAC". The read path is not planned in detail yet.
+   * - D3
+     - The route for rows out of reach did not match how signoff judges it. out_of_reach must name three existing files of different contents, so one record file for a row makes the row unable to run. signoff reads out_of_reach only on binding rows, so the records of a stretch row go unchecked. A [[fault]] has no out_of_reach, so while mn2_base_size is not caught, and while the rows whose reason starts with 'tool:' stand, `signoff run --release` fails.
+     - serious
+     - One record file for each attempt (doc/attempts/ROW/attempt-N.md), a test of the project that every unmet stretch row in signoff/pending names three records that exist and differ, and a statement beside the pending list that the fault and the 'tool:' rows block a release. The only way through for the fault is a sizing at least as good on every figure that fails the step row at the base size.
+     - Not covered yet. The records and their test come with the issues "Mismatch spacing and trim gain: acceptance on the row's own figure, and recorded attempts" and "Strobe margin under mismatch and the MN2 base-size fault: recorded attempts". No attempt has been recorded, and the unmet stretch rows mc_spacing, trim_gain and strobe_margin_mc stand in signoff/pending with their figures and no records.
+   * - D4
+     - The rule for keeping an attempt could not see a stretch row that was already unmet. A cut of the first-stage current by 10 % for the trim gain takes the 20 kOhm spacing from 2.84 to about 2.56 sigma (first order), and a larger MN1 adds gate charge to v_read and can lower strobe_margin_mc without any row noticing.
+     - serious
+     - Every stretch testbench runs for every attempt, each record gives every binding and stretch row before and after, and an attempt is kept only if every binding row still holds and every stretch row stays at or above the lower of its target and its figure before the attempt.
+     - Not covered yet. The same two issues of attempts apply the rule. Every stretch row is measured in each sign-off run (`signoff run signoff/read_column.toml` prints each one with its least figure), which gives the figures before and after that the records need.
+   * - D5
+     - The plan allowed CI twice the time of the requirements. The column alone took 1339 to 1567 s on two cores and 2114 s with the 300-sample rows (spec stage 1335 s, faults 678 s), and a sixteen-row column running every row's transients would take about four times the column's strobe cost.
+     - serious
+     - CI ends within 60 minutes on two cores, and each new block is budgeted in core-seconds before it is added. ngspice's KLU solver runs every simulation of the sign-off and of pausense. read_column16 runs its transients on its end rows only, backed by one full-row run outside CI, and its mismatch rows read row 15, the far end.
+     - The [spice] options of signoff/read_column.toml and the decks of pausense select KLU. CI_TIME_PLACEHOLDER Each block of the next release times CI again in its own issue.
+
+Checked and not found faulty: the locked limits of read_column16 equal those of the column with the cell and the far row renamed, and the DAC's rows validate with `signoff validate`. Both were run again here on the copied limits on 2026-12-24 (`signoff validate` on each file, and a comparison of the two limits files with the cell's name replaced, which left only the header, the pattern's wording of sixteen rows and the rows that measure the read stage itself).

@@ -134,6 +134,10 @@ A fresh clone with an empty HOME, on 2026-12-24, took 267 s for `taskset -c 2,3 
 
 The Makefile sets PDK=ihp-sg13g2, because the kit's ngspice start-up file reads it, and one OpenMP thread for every ngspice run. Built files go to build/. `.ci/run` installs what it needs, runs `make test` with an empty HOME and prints signoff/pending. It then fails if the run changed a committed file or left a new one that .gitignore does not ignore (`.ci/unchanged.tcl`, which also fails when git is missing).
 
+The Makefile runs signoff without address randomisation (`setarch -R`), so that two sign-off runs of one commit give the same figures. Magic orders its extraction by memory address. With randomisation, two extractions of the same GDS wrote the coupling capacitances in a different order, the wire-resistance network then numbered the terminal nodes of a net differently, and a coupling capacitance moved to another terminal of the same net. Two runs of `make signoff` on clean clones of one commit with randomisation (2026-12-24) differed in 52 of their 159 figures. The strobe margins moved by at most 0.005 % of their value (11.9778 against 11.9782 % at fast and 0 C), and the standby currents at 85 C by at most 0.39 % (50.66 against 50.86 pA at slow), while the levels, read power, pattern, mismatch and gain figures were equal. Two runs without randomisation gave the same extracted netlist and the same spec/values.csv to the byte, and so did Magic's extraction of the column run twice alone, which with randomisation wrote different files. pausense strobe extracts through `signoff extract` with randomisation, so its figures can still move in those digits.
+
+Every simulation of the sign-off and every deck of pausense selects ngspice's KLU solver, which ran the strobe testbench of the extracted column in 28.1 core-seconds against 47.8 with the default solver, with the same figures. The document Testbench cost (section "Solver") compares the figures of two whole sign-off runs without and with KLU.
+
 Only SIGNOFF PASS from `signoff run signoff/read_column.toml` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row of the specification, cell, view and fault not yet met or built.
 
 ### Pending rows

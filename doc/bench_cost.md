@@ -75,3 +75,30 @@ The decks at typical and 27 C written by `signoff sim signoff/read_column.toml a
 ## Ramp testbench
 
 The ramp testbench runs three transients of the whole column, the supply ramped from 0 V in 10 ns, 100 ns and 1 us, each with a largest step of a hundredth of the ramp and stopped 100 ns after the ramp, and four pairs of DC sweeps of the receiver inverter, at 10 mV and then at 1 mV around the crossing. Every DC point solves the column too. A single 1 mV sweep over the whole supply cost about 5 s a run, and the two-step sweep gives the same thresholds within 2 uV. Its deck at typical and 27 C took 7.9, 8.3 and 7.9 s with ngspice alone in the session above, pinned to core 2, so about 5.5 core-seconds a run on the scale of the table above. The `signoff sim` run of the nine points on cores 2 and 3 took 76 core-seconds of user time (43 s). Its rows take no mismatch samples and no fault runs it. With `.option klu` the run at typical and 27 C took 3.4 s and printed the same figures.
+
+## Solver
+
+Every simulation of the sign-off selects ngspice's KLU solver (options = "klu" in the [spice] table of signoff/read_column.toml), and pausense adds `.options klu` below the title of every deck that it writes (runs::prepare). The strobe deck of the extracted column at typical and 27 C, taken from the sign-off run below, took 28.1 core-seconds with KLU against 47.8 without, both pinned to a core of their own on 2026-12-24, and every margin, settling time and strobe time that it printed was the same to the printed digits. Only strobe_idle_v moved, at 2.9e-10 V, which is the solver's noise.
+
+The table compares two whole sign-off runs of the same design on 2026-12-24, `make signoff` on a clean clone of the commit before KLU and of the commit that selects it, without and with KLU. The second run also ran signoff without address randomisation, which fixes the extracted netlist (README, section Running). Each figure is the worst of the row over its points, as the row judges it, and the last column is the largest relative change of the row at any one point.
+
+| row | limit | worst, without KLU | worst, with KLU | largest change at one point |
+|---|---|---|---|---|
+| min_step | at least 40 nA | 181.363 nA (fast temp=85) | 181.363 nA (fast temp=85) | 0 % |
+| step_sign | at least 1 | 1  (typical temp=0) | 1  (typical temp=0) | 0 % |
+| step_sign_mc | at least 1 | 1  (typical sample 1) | 1  (typical sample 1) | 0 % |
+| read_power | at most 40 uW | 37.9662 uW (fast temp=0) | 37.9662 uW (fast temp=0) | 4.5e-06 % |
+| standby_current | at most 100 nA | 0.427909 nA (fast temp=85) | 0.427951 nA (fast temp=85) | 0.83 % |
+| strobe_margin | at least 10 % | 11.9778 % (fast temp=0) | 11.9778 % (fast temp=0) | 0 % |
+| read_pattern | at most 0 | 0  (typical temp=0) | 0  (typical temp=0) | 0 % |
+| mc_step_mean (stretch) | none (measured) | 204.968 nA (typical, mean of 300 samples) | 204.968 nA (typical, mean of 300 samples) | 3.3e-08 % |
+| mc_sigma_5k (stretch) | none (measured) | 37.4828 nA (typical, sigma of 300 samples) | 37.4828 nA (typical, sigma of 300 samples) | 0 % |
+| mc_sigma_20k (stretch) | none (measured) | 72.11 nA (typical, sigma of 300 samples) | 72.11 nA (typical, sigma of 300 samples) | 0 % |
+| strobe_margin_mc (stretch) | at least 10 % | 7.70539 % (fast temp=0 sample 9) | 7.70539 % (fast temp=0 sample 9) | 0 % |
+| trim_gain (stretch) | at least 20 % | 19.4518 % (fast temp=0) | 19.4518 % (fast temp=0) | 0 % |
+| body_gain (stretch) | at least 10 % | 18.5473 % (slow temp=0) | 18.5473 % (slow temp=0) | 0 % |
+| stage_area (stretch) | at most 400 um2 | 284.76 um2 (the bounding box of read_stage) | 284.76 um2 (the bounding box of read_stage) | 0 % |
+| strobe_idle | at most 0.114 V | 0.000346711 V (fast temp=85) | 0.000346711 V (fast temp=85) | 0 % |
+
+The standby current moves because it is a few tens of pA at slow and typical and 85 C, near ngspice's absolute current tolerance of 1 pA. Two runs of the commit before KLU differed there by up to 0.39 % as well. pausense fit wrote model/params.tcl unchanged with KLU (`make fit`, 2026-12-24).
+
