@@ -733,7 +733,7 @@ proc datasheet::main {root report_path out} {
         "The supply is ramped from 0 V in 10 ns, 100 ns and 1 us with every enable following it and the source of v_read at 0 V. " \
         "The table gives the highest strobe voltage over the three ramps, up to 100 ns after the supply has reached its final value, " \
         "and the switching threshold of an inverter of the chain's gates at the supply where the strobe is highest, which stands in for the strobe's receiver. " \
-        "The headroom is the least over the ramps of that threshold less the strobe, and the row strobe_ramp requires it to be at least 0 V.\n\n" \
+        "The headroom is the least over the ramps of that threshold less the strobe, and the stretch row strobe_ramp holds it against 0 V. The receiver is a stand-in while the quantiser is not designed, and a receiver powered from the ramping supply can see the strobe, so the quantiser must ignore it until the supply is up.\n\n" \
         [table {corner temperature "highest strobe (V)" "receiver threshold (V)" "headroom (V)"} $ramp_rows] "\n\n" \
         "Table from the ramp runs of the $run.\n\n" \
         "## Mismatch\n\n" \

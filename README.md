@@ -136,7 +136,7 @@ The Makefile sets PDK=ihp-sg13g2, because the kit's ngspice start-up file reads 
 
 The Makefile runs signoff without address randomisation (`setarch -R`), so that two sign-off runs of one commit give the same figures. Magic orders its extraction by memory address. With randomisation, two extractions of the same GDS wrote the coupling capacitances in a different order, the wire-resistance network then numbered the terminal nodes of a net differently, and a coupling capacitance moved to another terminal of the same net. Two runs of `make signoff` on clean clones of one commit with randomisation (2026-12-24) differed in 52 of their 159 figures. The strobe margins moved by at most 0.005 % of their value (11.9778 against 11.9782 % at fast and 0 C), and the standby currents at 85 C by at most 0.39 % (50.66 against 50.86 pA at slow), while the levels, read power, pattern, mismatch and gain figures were equal. Two runs without randomisation gave the same extracted netlist and the same spec/values.csv to the byte, and so did Magic's extraction of the column run twice alone, which with randomisation wrote different files. pausense strobe extracts through `signoff extract` with randomisation, so its figures can still move in those digits.
 
-Every simulation of the sign-off and every deck of pausense selects ngspice's KLU solver, which ran the strobe testbench of the extracted column in 28.1 core-seconds against 47.8 with the default solver, with the same figures. The document Testbench cost (section "Solver") compares the figures of two whole sign-off runs without and with KLU.
+Every simulation of the sign-off and every deck of pausense selects ngspice's KLU solver, which ran the strobe testbench of the extracted column in 28.1 core-seconds against 47.8 with the default solver, with the same figures. The document Testbench cost (section "Solver") compares the figures of two whole sign-off runs without and with KLU. With KLU, `.ci/run` on a clean clone of commit 3a7d7ff with an empty HOME took 1011 s on two cores (`taskset -c 0,1`, 2026-12-24), of which signoff's spec stage took 589 s and its faults 312 s, against 2114 s (spec 1335 s, faults 678 s) measured on a clean clone before KLU, with the 300-sample rows in place.
 
 Only SIGNOFF PASS from `signoff run signoff/read_column.toml` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row of the specification, cell, view and fault not yet met or built.
 
@@ -203,7 +203,7 @@ mn2_base_size_model is caught. With MN2 at 0.5/0.5 um the schematic's 5 kOhm cur
 
 The figure scripts, the rule scripts, pausense, the port check of body_tap and the view checks have tcltest tests in tests/, run by `tclsh tests/all.tcl`. The view checks add little to CI. Measured with /usr/bin/time under `taskset -c 6,7` on 2026-12-24, tests/symbol.test took 0.3 core-seconds, `make symbol` and `make lef` under 0.2 each, and `make model-check` 7.9 (18 ngspice runs). With the span warning, tests/verilog.test took 0.7 core-seconds and `make model-check` 12.2 including the compile of the model (`taskset -c 6,7`, 2026-12-24). The mn2_base_size_model fault costs its rebuild of the netlists and layouts (about 1 s) and one `make model-check`. With the views, `.ci/run` on a clean clone took 1292 s on two cores (`taskset -c 6,7`, 2026-12-24), and signoff's faults check caught mn2_base_size_model there (make model-check exited with 2 and printed "outside a quarter step").
 
-Figures of `signoff run signoff/read_column.toml`, run in the project's root on 2026-12-24 on the extracted column at the sizing of design/sizing.tcl (MN1 6/6, MN2 8/4, V_READ 1.02 V, 5 replica load devices, four chain stages):
+Figures of `signoff run signoff/read_column.toml` in `.ci/run` on a clean clone of commit 3a7d7ff with an empty HOME, on 2026-12-24, on the extracted column at the sizing of design/sizing.tcl (MN1 6/6, MN2 8/4, V_READ 1.02 V, 5 replica load devices, four chain stages). The datasheet was written from the same run:
 
 | row | limit | worst figure | where |
 |---|---|---|---|
@@ -219,6 +219,7 @@ Figures of `signoff run signoff/read_column.toml`, run in the project's root on 
 | stage_area (stretch) | at most 400 um2 | 284.8 um2 | read_stage bounding box |
 | trim_gain (stretch) | at least 20 % | 19.45 %, unmet | fast, 0 C, best V_READ 1.05 V |
 | body_gain (stretch) | at least 10 % | 18.55 % | slow, 0 C, best body bias -0.2 V |
+| strobe_ramp (the project's own stretch row) | at least 0 V | -0.134 V, unmet | slow, 0 C, 10 ns ramp |
 
 Over 300 mismatch samples at typical the mean smallest step is 205.0 nA, the sigma 37.5 nA at 5 kOhm and 72.1 nA at 20 kOhm, so the spacing is 5.47 sigma at 5 kOhm and 2.84 sigma at 20 kOhm, against the stretch target of 3. The 20 kOhm end misses it and is listed in signoff/pending. The sizing's own acceptance run of the single stage (300 samples) gave 3.27 sigma there, and a further run of 1500 single-stage samples gave 3.08 sigma (212.0 nA over 68.9 nA), so the column's step, 3 % lower after extraction, and the noise of a 300-sample sigma (4.1 %) together take it under the target.
 

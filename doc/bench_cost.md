@@ -100,5 +100,5 @@ The table compares two whole sign-off runs of the same design on 2026-12-24, `ma
 | stage_area (stretch) | at most 400 um2 | 284.76 um2 (the bounding box of read_stage) | 284.76 um2 (the bounding box of read_stage) | 0 % |
 | strobe_idle | at most 0.114 V | 0.000346711 V (fast temp=85) | 0.000346711 V (fast temp=85) | 0 % |
 
-The standby current moves because it is a few tens of pA at slow and typical and 85 C, near ngspice's absolute current tolerance of 1 pA. Two runs of the commit before KLU differed there by up to 0.39 % as well. pausense fit wrote model/params.tcl unchanged with KLU (`make fit`, 2026-12-24).
+The standby current moves because it is a few tens of pA at slow and typical and 85 C, near ngspice's absolute current tolerance of 1 pA. Two runs of the commit before KLU differed there by up to 0.39 % as well. pausense fit wrote model/params.tcl unchanged with KLU (`make fit`, 2026-12-24), and so did `make size` with design/sizing.tcl and doc/sizing.md and `make strobe` with design/replica.tcl and doc/strobe.md, while `make verilog` moved coefficients of the slow corner by amounts that the model check does not see and `make trends` one figure of doc/trends.md by 0.1 nA. With KLU, `.ci/run` on a clean clone of commit 3a7d7ff took 1011 s on two cores (`taskset -c 0,1`, 2026-12-24), spec 589 s and faults 312 s.
 

@@ -4,7 +4,7 @@
 
 read_column is the read path of a 4-bit resistive synaptic memory in IHP SG13G2. It holds eight rows of the current-controlled 3T1R read stage with their row drivers on one bitline, and a replica column whose strobe rises when the read row's current has settled. A read asserts one row enable and rep_readb together, and the quantiser samples bl on the rising strobe. MN1's gate is biased at V_READ = 1.02 V, and the chain holds 4 stages.
 
-Every figure below is taken from the signoff run of read_column, verdict OPEN, inputs 5cfd65a275b5 (report build/signoff/read_column/report.json and the bench runs beside it). This file is written by pausense datasheet and is not edited.
+Every figure below is taken from the signoff run of read_column, verdict OPEN, inputs 4e3cc719701f (report build/signoff/read_column/report.json and the bench runs beside it). This file is written by pausense datasheet and is not edited.
 
 ## Ports
 
@@ -54,19 +54,22 @@ Each row gives the worst figure of the run and where it occurred. Stretch rows g
 | step_sign | at least 1 | 1 | typical, 0 C | 9 values, 1 to 1 | met |
 | step_sign_mc | at least 1 | 1 | typical, sample 1 | 40 values, 1 to 1 | met |
 | read_power | at most 40 uW | 37.9662 uW | fast, 0 C | 9 values, 22.123 to 37.966 | met |
-| standby_current | at most 100 nA | 0.427961 nA | fast, 85 C | 3 values, 0.050857 to 0.42796 | met |
-| strobe_margin | at least 10 % | 11.9782 % | fast, 0 C | 72 values, 11.978 to 72.634 | met |
+| standby_current | at most 100 nA | 0.427739 nA | fast, 85 C | 3 values, 0.050369 to 0.42774 | met |
+| strobe_margin | at least 10 % | 11.9778 % | fast, 0 C | 72 values, 11.978 to 72.634 | met |
 | read_pattern | at most 0 | 0 | typical, 0 C | 9 values, 0 to 0 | met |
 | strobe_idle | at most 0.114 V | 0.000346711 V | fast, 85 C | 9 values, 0.00033698 to 0.00034671 | met |
 | mc_step_mean (stretch) | no limit | 204.969 nA | typical, mean of 300 samples | 1 value | measured |
 | mc_sigma_5k (stretch) | no limit | 37.4828 nA | typical, sigma of 300 samples | 1 value | measured |
 | mc_sigma_20k (stretch) | no limit | 72.11 nA | typical, sigma of 300 samples | 1 value | measured |
-| strobe_margin_mc (stretch) | at least 10 % | 7.70566 % | fast, 0 C, sample 9 | 40 values, 7.7057 to 14.791 | not met |
-| trim_gain (stretch) | at least 20 % | 19.4518 % | fast, 0 C | 9 values, 19.452 to 86.494 | not met |
+| strobe_margin_mc (stretch) | at least 10 % | 7.70539 % | fast, 0 C, sample 9 | 40 values, 7.7054 to 14.79 | not met |
+| trim_gain (stretch) | at least 20 % | 19.4518 % | fast, 0 C | 9 values, 19.452 to 158.23 | not met |
 | body_gain (stretch) | at least 10 % | 18.5473 % | slow, 0 C | 9 values, 18.547 to 33.895 | met |
 | stage_area (stretch) | at most 400 um2 | 284.76 um2 | the bounding box of read_stage | 1 value | met |
+| strobe_ramp (stretch) | at least 0 V | -0.134095 V | slow, 0 C | 9 values, -0.13409 to -0.072443 | not met |
+| strobe_ramp_peak (stretch) | no limit | 0.456793 V | typical, 0 C | 9 values, 0.34357 to 0.51274 | measured |
+| strobe_receiver_threshold (stretch) | no limit | 0.336852 V | typical, 0 C | 9 values, 0.27113 to 0.37865 | measured |
 
-Table from the signoff run of read_column, verdict OPEN, inputs 5cfd65a275b5.
+Table from the signoff run of read_column, verdict OPEN, inputs 4e3cc719701f.
 
 The smallest step at each corner and temperature, in nA:
 
@@ -76,7 +79,7 @@ The smallest step at each corner and temperature, in nA:
 | slow | 228.1 | 215.7 | 188.2 |
 | fast | 206.1 | 198.9 | 181.4 |
 
-Table from the levels runs of the signoff run of read_column, verdict OPEN, inputs 5cfd65a275b5.
+Table from the levels runs of the signoff run of read_column, verdict OPEN, inputs 4e3cc719701f.
 
 ![read current against level](datasheet/current.svg)
 
@@ -98,9 +101,27 @@ Times are taken from the falling edge of rep_readb in the strobe bench, for the 
 | fast | 27 C | 7 | 19.92 | 22.62 | 13.6 |
 | fast | 85 C | 7 | 20.49 | 23.21 | 13.3 |
 
-Table from the strobe runs of the signoff run of read_column, verdict OPEN, inputs 5cfd65a275b5.
+Table from the strobe runs of the signoff run of read_column, verdict OPEN, inputs 4e3cc719701f.
 
 ![settling and strobe against corner](datasheet/timing.svg)
+
+## Power-up
+
+The supply is ramped from 0 V in 10 ns, 100 ns and 1 us with every enable following it and the source of v_read at 0 V. The table gives the highest strobe voltage over the three ramps, up to 100 ns after the supply has reached its final value, and the switching threshold of an inverter of the chain's gates at the supply where the strobe is highest, which stands in for the strobe's receiver. The headroom is the least over the ramps of that threshold less the strobe, and the stretch row strobe_ramp holds it against 0 V. The receiver is a stand-in while the quantiser is not designed, and a receiver powered from the ramping supply can see the strobe, so the quantiser must ignore it until the supply is up.
+
+| corner | temperature | highest strobe (V) | receiver threshold (V) | headroom (V) |
+|---|---|---|---|---|
+| typical | 0 C | 0.457 | 0.337 | -0.120 |
+| typical | 27 C | 0.441 | 0.330 | -0.111 |
+| typical | 85 C | 0.401 | 0.320 | -0.081 |
+| slow | 0 C | 0.513 | 0.379 | -0.134 |
+| slow | 27 C | 0.497 | 0.378 | -0.119 |
+| slow | 85 C | 0.458 | 0.365 | -0.093 |
+| fast | 0 C | 0.400 | 0.290 | -0.110 |
+| fast | 27 C | 0.384 | 0.288 | -0.096 |
+| fast | 85 C | 0.344 | 0.271 | -0.072 |
+
+Table from the ramp runs of the signoff run of read_column, verdict OPEN, inputs 4e3cc719701f.
 
 ## Mismatch
 
@@ -111,7 +132,7 @@ The read current of row 0 was simulated in every mismatch sample at the typical 
 | 5 kOhm | 300 | 15846.5 | -132.1 | 96.8 |
 | 20 kOhm | 300 | 11941.4 | -186.8 | 185.3 |
 
-Table from the mismatch runs of the levels bench in the signoff run of read_column, verdict OPEN, inputs 5cfd65a275b5.
+Table from the mismatch runs of the levels bench in the signoff run of read_column, verdict OPEN, inputs 4e3cc719701f.
 
 | goal | spacing (sigma) |
 |---|---|
@@ -127,12 +148,13 @@ Table from the mismatch runs of the levels bench in the signoff run of read_colu
 | read stage bounding box | 284.8 um2 |
 | column, from views/read_column.lef | 30.66 by 166.19 um |
 
-The read stage's area is from the signoff run of read_column, verdict OPEN, inputs 5cfd65a275b5.
+The read stage's area is from the signoff run of read_column, verdict OPEN, inputs 4e3cc719701f.
 
 ## Unmet rows
 
 | row | reason |
 |---|---|
-| strobe_margin_mc (stretch) | not listed in signoff/pending |
-| trim_gain (stretch) | unmet at fast and 0 C: 19.45 % at the best V_READ of 1.05 V against the stretch target of 20 %, because 1.06 V takes the read power at 5 kOhm to 40.04 uW; 31.7 to 86.5 % at the other eight points (signoff sim of the adapt testbench, 2026-12-24) |
+| strobe_margin_mc (stretch) | unmet at fast and 0 C: the least of 40 mismatch samples of the extracted column gave 7.71 % (sample 9) against the stretch target of 10 %, and 3 of the 40 samples lay under 10 % (mean 11.8 %); the replica's strobe delay had a sigma of 0.220 ns against 0.090 ns for the settling (signoff run of 2026-12-24 in .ci/run on 33b08f7) |
+| trim_gain (stretch) | unmet at fast and 0 C: 19.45 % at the best V_READ of 1.05 V against the stretch target of 20 %, because 1.06 V takes the read power of row 0 at 5 kOhm to 40.22 uW; 24.7 to 158.2 % at the other eight points, with every row read and V_READ swept up to the supply (signoff sim of the adapt testbench, 2026-12-24) |
+| strobe_ramp (stretch) | not listed in signoff/pending |
 | mc_spacing (stretch) | unmet at 20 kOhm: on the extracted column the mean smallest step of 300 mismatch samples was 204.97 nA over a sigma of 72.11 nA at 20 kOhm, so 2.84 sigma against the stretch target of 3 (5.47 sigma at 5 kOhm); the sizing's own acceptance run of the single stage gave 3.27 over 300 samples and a run of 1500 samples 3.08 (signoff run and pausense size of 2026-12-24) |
