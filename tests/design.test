@@ -65,8 +65,9 @@ set candidate [dict create sizing {mp1_w 4 mp1_l 0.5 mn1_w 6 mn1_l 6 mn2_w 8 mn2
         rows {typical {27 {min_step 1.5e-7 power 3.8e-5 mn2_spare 0.1}}}}]
 set result [dict create chosen $candidate tried [list $candidate] corrections [size::uncorrected] \
     batches {{number 1 size 1 walked 3 rejected 2 feasible 10 best 1.45e-7 stage_runs 27}} refinements {} \
-    mismatch [list [dict create attempt 1 candidate $candidate measured {mean 1.5e-7 sigma_low 3e-8
-        sigma_high 4e-8 spacing_low 5.0 spacing_high 3.75 met 1}]] \
+    mismatch [list [dict create attempt 1 candidate $candidate measured {samples 300 mean 1.5e-7 sigma_low 3e-8
+        sigma_high 4e-8 rows {0 80 7 120} worst_row 7 core_seconds 254.2 spacing_low 5.0 spacing_high 3.75
+        floor 3.245 met 1}]] \
     stopped "the walk found no further candidate" total 100 stage_runs 27 budget 856]
 set point {name typical_0 process tt res typ vdd 1.2 temp 0 locked 1}
 set tried {5/4 {kept 1 reason {} least 11.9 slowest 35.3 short {typical_0 -35.0}}}
@@ -89,6 +90,13 @@ test design-2.1 {doc/sizing.md names its command and no date} -body {
     lassign $entry path first text
     list $failed $first [regexp {Its run swept 100 points} $text] [regexp {`bin/pausense size spec/read_path.tcl`} $text]
 } -result {0 {<!-- written by pausense size from spec/read_path.tcl; do not edit -->} 1 1}
+
+test design-2.3 {doc/sizing.md gives the acceptance on the column with its figures and cost} -body {
+    lassign [lindex [without_clock {size::report_file $root $spec $spec_path $result}] 1] path first text
+    list [regexp {Each run holds 300 samples of the column of eight rows at the typical corner and 27 C} $text] \
+        [regexp {must reach 3\.245, the target of 3 plus two standard errors} $text] \
+        [regexp -line {^\| 1 \| 4/0\.5 \| 6/6 \| 8/4 \| 1\.02 \| 150\.0 \| 7 \(120 of 300\) \| 30\.0/30\.0 \| 40\.0/40\.0 \| 5\.000 \| 3\.750 \| yes \| 254 \|$} $text]
+} -result {1 1 1}
 
 test design-2.2 {doc/strobe.md names its command and no date} -body {
     lassign [without_clock {strobe::report $root $spec_path 5/4 $tried $all [list $point]}] failed entry

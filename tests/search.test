@@ -167,23 +167,25 @@ test search-6.2 {no candidate gives no corrections} -body {
     size::fit $spec {} [size::uncorrected]
 } -returnCodes error -result {no candidate to fit the corrections from}
 
-# the mismatch acceptance, at the target and just under it at either end
+# the mismatch acceptance, at the floor and just under it at either end
 proc measured {mean low high} {
     global spec
     set candidate [dict create predicted [dict create sigma_low 20e-9 sigma_high 40e-9]]
     size::accept $spec $candidate [dict create samples 300 mean $mean sigma_low $low sigma_high $high]
 }
 
-test search-7.1 {both ends at the target are met} -body {
-    dict get [measured 150e-9 50e-9 50e-9] met
+set at_floor [expr {150e-9 / [size::spacing_floor $spec]}]
+
+test search-7.1 {both ends at the floor are met} -body {
+    dict get [measured 150e-9 $at_floor $at_floor] met
 } -result 1
 
-test search-7.2 {just under the target at the highest level fails} -body {
-    dict get [measured 150e-9 30e-9 50.01e-9] met
+test search-7.2 {just under the floor at the highest level fails} -body {
+    dict get [measured 150e-9 30e-9 [expr {$at_floor * 1.0001}]] met
 } -result 0
 
-test search-7.3 {just under the target at the lowest level fails} -body {
-    dict get [measured 150e-9 50.01e-9 30e-9] met
+test search-7.3 {just under the floor at the lowest level fails} -body {
+    dict get [measured 150e-9 [expr {$at_floor * 1.0001}] 30e-9] met
 } -result 0
 
 test search-7.4 {the sigma correction is the larger ratio of the two ends, in both orders} -body {
@@ -340,7 +342,7 @@ test search-8.6 {every candidate fails the mismatch run: the message names the s
     set failed [catch {search fail_mismatch 1} message]
     set truth $saved
     list $failed $message
-} -match glob -result {1 {no candidate met the spacing row (the entry spacing, 3 sigma at both level ends, the stretch rows mc_spacing_sigmas and mc_spacing_sigmas_20k) in its mismatch run after * candidates in * of 856 stage runs, 2 mismatch runs of 300 samples}}
+} -match glob -result {1 {no candidate met the spacing row (the entry spacing, 3 sigma at both level ends of the column, the stretch rows mc_spacing_sigmas and mc_spacing_sigmas_20k, accepted at 3.245) in its mismatch run after * candidates in * of 856 stage runs, 2 mismatch runs of 300 samples}}
 
 test search-8.7 {a sigma correction that leaves no candidate ends the search after one mismatch run} -body {
     set failed [catch {search sigma_ratio 6.0} message]

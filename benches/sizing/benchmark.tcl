@@ -3,7 +3,7 @@
 # tclsh benches/sizing/benchmark.tcl, run from anywhere
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-foreach library {common spec runs device model sim sweep size} {
+foreach library {common spec runs device model sim sweep size netlist} {
     source [file join $root lib pausense $library.tcl]
 }
 

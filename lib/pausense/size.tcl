@@ -17,12 +17,17 @@ namespace eval size {
     # V_READ moves of the refinement, V
     variable vread_moves {0.01 0.02}
 
-    # mismatch acceptance: samples of the single stage at the reference corner, stages a
-    # deck, first seed, and runs before the search gives up
+    # mismatch acceptance: samples of the schematic column at the reference corner, one
+    # ngspice run and one seed a sample, first seed, and runs before the search gives up
     variable mismatch_samples 300
-    variable mismatch_deck 10
     variable mismatch_seed 101
     variable mismatch_attempts 2
+
+    # resistor section of cornerRES.lib at each process, for the replica's rppd
+    variable resistor_sections {tt res_typ ss res_wcs ff res_bcs}
+
+    # parameters of the levels bench that the acceptance deck sets
+    variable bench_parameters {vdd vbl rbl vbody v_read_bias}
 
     # stages simulated at one corner and temperature over every level, counted
     variable stage_runs 0
@@ -649,40 +654,176 @@ proc size::variants {root spec candidate} {
     return $result
 }
 
-# 300 fixed-seed mismatch samples of the single stage at the reference corner and
-# temperature, in decks of a few stages; returns the mean smallest step and the sigmas
-# at the lowest and the highest level
+# 300 fixed-seed mismatch samples of the schematic column of eight rows at the reference
+# corner and temperature, each one run of the levels bench on the candidate's own cells;
+# returns the mean smallest step, the sigmas of row 0 at the lowest and the highest level,
+# the worst rows and the core-seconds of the runs
 proc size::mismatch {root spec candidate folder} {
     variable mismatch_samples
-    variable mismatch_deck
     variable mismatch_seed
-    set levels [dict get $spec levels]
-    set where [spec::corner $spec [reference_corner $spec]]
-    set stage [dict merge [dict get $candidate sizing] [dict create vread [dict get $candidate vread]]]
+    file delete -force $folder
+    set cells [column_cells $root $candidate $folder]
     set jobs {}
-    set decks {}
-    for {set first 0} {$first < $mismatch_samples} {incr first $mismatch_deck} {
-        set count [expr {min($mismatch_deck, $mismatch_samples - $first)}]
-        set run [file join $folder [format deck%03d [llength $decks]]]
-        lappend jobs $run [sim::deck [lrepeat $count $stage] [dict get $where process] [dict get $where vdd] \
-            [reference_temp $spec] [dict get $spec vbl] [dict get $spec rbl] $levels 1 \
-            [expr {$mismatch_seed + [llength $decks]}]]
-        lappend decks $run $count
+    set runs {}
+    for {set sample 0} {$sample < $mismatch_samples} {incr sample} {
+        set run [file join $folder [format sample%03d $sample]]
+        lappend jobs $run [column_deck $root $spec $cells [expr {$mismatch_seed + $sample}]]
+        lappend runs $run
     }
-    runs::run $jobs "ngspice, mismatch"
+    set before [child_seconds]
+    runs::run $jobs "ngspice, column mismatch"
+    set after [child_seconds]
+    set cost [expr {$before eq "" || $after eq "" ? "" : $after - $before}]
+    dict merge [column_figures $root $spec $runs] [dict create core_seconds $cost]
+}
+
+# the candidate's cells, written by the netlist generator from a sizing file in the run
+# folder with the replica of design/replica.tcl, as `pausense netlist SIZING OUTDIR` does
+proc size::column_cells {root candidate folder} {
+    set sizing [complete [dict get $candidate sizing] [dict get $candidate vread]]
+    set path [file join $folder sizing.tcl]
+    lassign [sizing_file $root $path $sizing] - - text
+    pausense::write_files [list [list $path "# candidate of the mismatch run of pausense size" $text]]
+    set cells [file join $folder cells]
+    netlist::write [netlist::read_sizing $path [file join $root design replica.tcl]] \
+        [netlist::sources $root $path] $cells
+    foreach name {read_column bias} {
+        if {![file readable [file join $cells $name.spice]]} {
+            error "the netlist generator wrote no $name.spice into $cells"
+        }
+    }
+    return $cells
+}
+
+# one mismatch sample of the levels bench on the cells of a folder, at the reference
+# corner and temperature with the kit's mismatch sections and one seed
+proc size::column_deck {root spec cells seed} {
+    variable resistor_sections
+    variable bench_parameters
+    global env
+    if {![info exists env(PDK_ROOT)]} {
+        error "PDK_ROOT is not set"
+    }
+    set path [file join $root benches levels.sp]
+    if {![file readable $path]} {
+        error "cannot read the levels bench $path"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set body [join [lrange $lines 1 end] \n]
+    foreach {match name} [regexp -all -inline {\{(\w+)\}} $body] {
+        if {$name ni $bench_parameters} {
+            error "benches/levels.sp takes the parameter $name, which the mismatch deck does not set"
+        }
+    }
+
+    set where [spec::corner $spec [reference_corner $spec]]
+    set process [dict get $where process]
+    if {![dict exists $resistor_sections $process]} {
+        error "no resistor section for the process $process"
+    }
+    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set text "[lindex $lines 0]\n"
+    append text ".lib [file join $models cornerMOShv.lib] mos_${process}_mismatch\n"
+    append text ".lib [file join $models cornerRES.lib] [dict get $resistor_sections $process]\n"
+    append text ".param mm_ok=1\n.options seed=$seed\n"
+    append text ".temp [format %g [reference_temp $spec]]\n"
+    append text ".param vdd=[format %g [dict get $where vdd]] vbl=[format %g [dict get $spec vbl]]\
+        rbl=[format %g [dict get $spec rbl]] vbody=0\n"
+    set included [lsort [glob -nocomplain -directory $cells *.spice]]
+    if {[file join $cells read_column.spice] ni $included} {
+        error "no read_column.spice in $cells"
+    }
+    foreach cell $included {
+        append text ".include \"$cell\"\n"
+    }
+    return "$text$body"
+}
+
+# user and system time of the waited-for children of this process, s; empty where
+# /proc does not give it
+proc size::child_seconds {} {
+    if {[catch {
+        set channel [open /proc/self/stat]
+        set line [read $channel]
+        close $channel
+        set ticks [exec getconf CLK_TCK]
+    }]} {
+        return ""
+    }
+    set fields [regexp -all -inline {\S+} [string range $line [string last ")" $line]+1 end]]
+    lassign [lrange $fields 13 14] user system
+    if {![string is integer -strict $user] || ![string is integer -strict $system] \
+            || ![string is integer -strict $ticks] || $ticks <= 0} {
+        return ""
+    }
+    expr {($user + $system) / double($ticks)}
+}
+
+# benches/levels.tcl in an interpreter of its own, so its globals stay apart
+proc size::levels_bench {root} {
+    variable levels_interp
+    if {![info exists levels_interp] || ![interp exists $levels_interp]} {
+        set levels_interp [interp create]
+        $levels_interp eval [list set argv0 ""]
+        if {[catch {$levels_interp eval [list source [file join $root benches levels.tcl]]} message]} {
+            interp delete $levels_interp
+            unset levels_interp
+            error "cannot load benches/levels.tcl: $message"
+        }
+    }
+    return $levels_interp
+}
+
+# the levels bench's figures of one sample: the smallest step over the rows and the row
+# that holds it, and row 0's currents at the lowest and the highest level, in A
+proc size::column_sample {root folder} {
+    set bench [levels_bench $root]
+    set path [file join $folder levels.dat]
+    if {[catch {$bench eval [list figures [$bench eval [list read_levels $path]]]} figures]} {
+        error "mismatch sample [file tail $folder]: $figures"
+    }
+    if {![regexp {^row (\d+),} [dict get $figures smallest_at] -> row]} {
+        error "mismatch sample [file tail $folder]: no row in '[dict get $figures smallest_at]'"
+    }
+    dict create step [expr {1e-9 * [dict get $figures min_step_na]}] row $row \
+        low [expr {1e-9 * [dict get $figures i_read_5k_na]}] high [expr {1e-9 * [dict get $figures i_read_20k_na]}]
+}
+
+# statistics of the samples of one run, in A
+proc size::column_figures {root spec runs} {
+    set bench [levels_bench $root]
+    set swept [$bench eval {set levels}]
+    set levels [dict get $spec levels]
+    if {[llength $swept] != [llength $levels]
+            || [lsearch -not [lmap ours $levels theirs $swept {expr {$ours == $theirs}}] 1] >= 0} {
+        error "the levels bench sweeps $swept ohm, not the specification's levels"
+    }
     set steps {}
     set low {}
     set high {}
-    foreach {run count} $decks {
-        foreach results [sim::read $run $count $levels] {
-            set figures [sim::figures $results [dict get $where vdd]]
-            lappend steps [dict get $figures min_step]
-            lappend low [dict get $figures i_first]
-            lappend high [dict get $figures i_last]
+    set rows [dict create]
+    foreach run $runs {
+        set sample [column_sample $root $run]
+        lappend steps [dict get $sample step]
+        lappend low [dict get $sample low]
+        lappend high [dict get $sample high]
+        dict incr rows [dict get $sample row]
+    }
+    dict create samples [llength $steps] mean [mean $steps] sigma_low [deviation $low] \
+        sigma_high [deviation $high] rows $rows worst_row [worst_row $rows]
+}
+
+# the row that holds the smallest step in the most samples, the lower on a tie
+proc size::worst_row {rows} {
+    set worst ""
+    foreach row [lsort -integer [dict keys $rows]] {
+        if {$worst eq "" || [dict get $rows $row] > [dict get $rows $worst]} {
+            set worst $row
         }
     }
-    return [dict create samples [llength $steps] mean [mean $steps] sigma_low [deviation $low] \
-        sigma_high [deviation $high]]
+    return $worst
 }
 
 proc size::mean {values} {
@@ -701,11 +842,11 @@ proc size::deviation {values} {
     expr {sqrt($sum / ([llength $values] - 1))}
 }
 
-# the judged acceptance of one mismatch run: both ends at the target, and the ratio of
-# measured to predicted sigma, the larger of the two ends
+# the judged acceptance of one mismatch run: both ends at the spacing floor, and the ratio
+# of measured to predicted sigma, the larger of the two ends
 proc size::accept {spec candidate measured} {
     set predicted [dict get $candidate predicted]
-    set target [dict get $spec spacing]
+    set floor [spacing_floor $spec]
     set mean [dict get $measured mean]
     set spacing_low [expr {$mean / [dict get $measured sigma_low]}]
     set spacing_high [expr {$mean / [dict get $measured sigma_high]}]
@@ -713,7 +854,7 @@ proc size::accept {spec candidate measured} {
     set ratio_high [expr {[dict get $measured sigma_high] / [dict get $predicted sigma_high]}]
     dict merge $measured [dict create spacing_low $spacing_low spacing_high $spacing_high \
         ratio_low $ratio_low ratio_high $ratio_high ratio [expr {max($ratio_low, $ratio_high)}] \
-        met [expr {$spacing_low >= $target && $spacing_high >= $target}]]
+        floor $floor met [expr {$spacing_low >= $floor && $spacing_high >= $floor}]]
 }
 
 # the ngspice constraint that failed most often among the candidates, for messages
@@ -893,8 +1034,9 @@ proc size::explore {root devices spec points left folder} {
         set measured [accept $spec $candidate [mismatch $root $spec $candidate [file join $folder mismatch$attempt]]]
         dict lappend state mismatch [dict create attempt $attempt candidate $candidate measured $measured \
             sigma_ratio [dict get $state corrections sigma_ratio]]
-        puts stderr "mismatch run $attempt: spacing [format %.2f [dict get $measured spacing_low]] and\
-            [format %.2f [dict get $measured spacing_high]] sigma at the level ends"
+        puts stderr "mismatch run $attempt: column spacing [format %.2f [dict get $measured spacing_low]] and\
+            [format %.2f [dict get $measured spacing_high]] sigma at the level ends, floor\
+            [format %.3f [dict get $measured floor]]"
         if {[dict get $measured met]} {
             set chosen $candidate
             break
@@ -909,8 +1051,9 @@ proc size::explore {root devices spec points left folder} {
     if {$chosen eq ""} {
         if {[dict get $state mismatch] ne ""} {
             error "no candidate met the spacing row (the entry spacing, [format %g [dict get $spec spacing]]\
-                sigma at both level ends, the stretch rows mc_spacing_sigmas and mc_spacing_sigmas_20k) in\
-                its mismatch run after $counts"
+                sigma at both level ends of the column, the stretch rows mc_spacing_sigmas and\
+                mc_spacing_sigmas_20k, accepted at [format %.3f [spacing_floor $spec]]) in its mismatch run\
+                after $counts"
         }
         if {[dict get $state tried] eq ""} {
             set removed [dict merge [dict get $state removed] $left]
@@ -1026,7 +1169,7 @@ proc size::report_file {root spec spec_path result} {
     set complete [complete $sizing [dict get $chosen vread]]
     set text "\n# Sizing of the read stage\n\n"
     append text "This file is written by `bin/pausense size [pausense::relative $root $spec_path]` with the fitted model in model/params.tcl. "
-    append text "Its run swept [pausense::count [dict get $result total] point] by the square law, simulated [pausense::count [llength $tried] candidate] in ngspice in [dict get $result stage_runs] of a fixed count of [pausense::count [dict get $result budget] {stage run}], and made [pausense::count [llength [dict get $result mismatch]] {mismatch run}] of [pausense::count $size::mismatch_samples sample], counted apart. "
+    append text "Its run swept [pausense::count [dict get $result total] point] by the square law, simulated [pausense::count [llength $tried] candidate] in ngspice in [dict get $result stage_runs] of a fixed count of [pausense::count [dict get $result budget] {stage run}], and made [pausense::count [llength [dict get $result mismatch]] {mismatch run}] of [pausense::count $size::mismatch_samples sample] of the column, counted apart. "
     append text "A stage run is one stage simulated at one corner and temperature over every level.\n\n"
 
     append text "## Chosen sizing\n\n| device | W/L (um) |\n|---|---|\n"
@@ -1045,7 +1188,7 @@ proc size::report_file {root spec spec_path result} {
     append text "A batch holds at most $size::candidates candidates, each of its own MN1 and MN2 geometry, and every candidate is simulated at every corner and temperature at V_READ and V_READ plus and minus the trim span, where MN1's saturation and MN2's linear region are judged from the kit model's own V_DSAT with the same margins. "
     append text "The corrections are fitted from the first batch, and every later batch is filtered and ranked with them. "
     append text "Batches go on while the best ngspice objective grows by more than [format %g [expr {100 * $size::improvement}]] % and the count allows, and the best is then refined at V_READ plus and minus [join [lmap move $size::vread_moves {format %g [expr {1000 * $move}]}] { and }] mV and one step of MN2's width, length or both either way. "
-    append text "The best candidate that holds is kept only if a mismatch run of $size::mismatch_samples fixed-seed samples of the single stage at the typical corner meets the spacing target at both level ends. A failed run makes its ratio of measured to predicted sigma a fifth correction, and at most $size::mismatch_attempts runs are made.\n\n"
+    append text "The best candidate that holds is kept only if a mismatch run of $size::mismatch_samples fixed-seed samples of the schematic column of eight rows at the typical corner reaches the same floor at both level ends. A failed run makes its ratio of measured to predicted sigma a fifth correction, and at most $size::mismatch_attempts runs are made.\n\n"
 
     append text "## Corrections\n\n"
     append text "The offsets are the kit's V_DSAT spare less the model's, the least over the candidates of the first batch. The power ratio is the greatest and the step ratio (at the typical corner) the least of the ratios of ngspice over the model, so that each keeps its constraint on the safe side.\n\n"
@@ -1090,18 +1233,29 @@ proc size::report_file {root spec spec_path result} {
     }
 
     append text "\n## Mismatch acceptance\n\n"
-    append text "Each run holds $size::mismatch_samples samples of the single stage at the typical corner and [format %g [reference_temp $spec]] C, in decks of $size::mismatch_deck stages with seeds from $size::mismatch_seed up, one seed a deck. The spacing is the mean smallest step over the sigma at each level end, and the target is [format %g [dict get $spec spacing]].\n\n"
-    append text "| run | MP1 | MN1 | MN2 | V_READ (V) | mean step (nA) | sigma low predicted/measured (nA) | sigma high predicted/measured (nA) | spacing low | spacing high | met |\n|---|---|---|---|---|---|---|---|---|---|---|\n"
+    set levels [dict get $spec levels]
+    set low [format %g [expr {[lindex $levels 0] / 1000.0}]]
+    set high [format %g [expr {[lindex $levels end] / 1000.0}]]
+    append text "Each run holds $size::mismatch_samples samples of the column of eight rows at the typical corner and [format %g [reference_temp $spec]] C, on the candidate's cells as the netlist generator writes them with the replica of design/replica.tcl. "
+    append text "A sample is one ngspice run of the levels testbench with the kit's mismatch sections and a seed of its own, from $size::mismatch_seed up. "
+    append text "Its figures are those of benches/levels.tcl, the smallest of the level steps over the eight rows and row 0's read current at $low and $high kOhm. "
+    append text "The spacing at each end is the mean smallest step over the sigma of row 0's current there, the figure of the stretch rows mc_spacing_sigmas and mc_spacing_sigmas_20k, and it must reach [format %.3f [spacing_floor $spec]], the target of [format %g [dict get $spec spacing]] plus two standard errors of a sigma over $size::mismatch_samples samples. "
+    append text "The worst row holds the smallest step in the most samples. The cost is the user and system time of the run's ngspice processes.\n\n"
+    append text "| run | MP1 | MN1 | MN2 | V_READ (V) | mean smallest step (nA) | worst row (samples) | sigma at $low kOhm predicted/measured (nA) | sigma at $high kOhm predicted/measured (nA) | spacing at $low kOhm | spacing at $high kOhm | met | cost (core-seconds) |\n"
+    append text "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
     foreach run [dict get $result mismatch] {
         set candidate [dict get $run candidate]
         set s [dict get $candidate sizing]
         set p [dict get $candidate predicted]
         set measured [dict get $run measured]
+        set worst [dict get $measured worst_row]
+        set cost [dict get $measured core_seconds]
         append text "| [dict get $run attempt] | [device $s mp1] | [device $s mn1] | [device $s mn2] | [format %g [dict get $candidate vread]] "
-        append text "| [na [dict get $measured mean]] | [na [dict get $p sigma_low]]/[na [dict get $measured sigma_low]] "
+        append text "| [na [dict get $measured mean]] | $worst ([dict get $measured rows $worst] of [dict get $measured samples]) "
+        append text "| [na [dict get $p sigma_low]]/[na [dict get $measured sigma_low]] "
         append text "| [na [dict get $p sigma_high]]/[na [dict get $measured sigma_high]] "
-        append text "| [format %.2f [dict get $measured spacing_low]] | [format %.2f [dict get $measured spacing_high]] "
-        append text "| [expr {[dict get $measured met] ? "yes" : "no"}] |\n"
+        append text "| [format %.3f [dict get $measured spacing_low]] | [format %.3f [dict get $measured spacing_high]] "
+        append text "| [expr {[dict get $measured met] ? "yes" : "no"}] | [expr {$cost eq "" ? "not measured" : [format %.0f $cost]}] |\n"
     }
 
     append text "\n## Chosen sizing by corner\n\n| corner | temperature (C) | model step (nA) | ngspice step (nA) | ratio | ngspice power (uW) | MN2 spare (mV) |\n|---|---|---|---|---|---|---|\n"

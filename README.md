@@ -71,7 +71,7 @@ Every command checks its arguments, the specification and the machine before any
 | command | what it does | writes |
 |---|---|---|
 | pausense fit | ngspice DC sweeps of single sg13_hv_nmos and sg13_hv_pmos devices at every corner and temperature, fitted to the square law with channel-length modulation, body effect and a slope factor for V_DSAT, and the Pelgrom coefficients from 40 fixed-seed mismatch samples | model/params.tcl |
-| pausense size | square-law sweep of MP1's width, MN1's and MN2's width and length and V_READ under the constraints below, then batches of candidates, a refinement and a mismatch acceptance in ngspice | design/sizing.tcl, doc/sizing.md |
+| pausense size | square-law sweep of MP1's width, MN1's and MN2's width and length and V_READ under the constraints below, then batches of candidates, a refinement and a mismatch acceptance on the schematic column in ngspice | design/sizing.tcl, doc/sizing.md |
 | pausense trends | the two sizing sweeps of the reference document, by the equations and in ngspice, with the termination and with an ideal clamp | doc/trends.md |
 | pausense strobe | layout and extraction (signoff extract, with wire resistance) of the column at a count of replica load devices and chain stages, then benches/strobe.sp on the extracted column at every corner and temperature and at the two crossings of transistors against the rppd, and the same with the rppd shorted | design/replica.tcl, doc/strobe.md |
 | pausense verilog | the levels bench on the schematic at every locked corner and temperature, with V_READ, the supply and the body bias stepped, fitted to the read stage's Verilog-A model | views/read_stage_coefficients.va |
@@ -92,7 +92,13 @@ Every command checks its arguments, the specification and the machine before any
 
 A point of the sweep must hold at every corner and temperature: the read power within the budget, MN1 saturated with 50 mV to spare, node B at the highest level 100 mV above MN2's threshold, MN2 linear with 50 mV to spare, and the stage drawable within the area. Points are ranked by the smallest step at the worst corner and temperature, taken over V_READ and V_READ plus and minus the trim span, and area breaks ties. The predicted mismatch spacing at the typical corner must reach the target plus two standard errors of a 300-sample sigma (3.245 for a target of 3). In the ngspice runs MN1's saturation and MN2's linear region are judged from the kit model's own V_DSAT. The compensation device is sized at MN1's length and 0.38 times MN1's width (doc/design_review.rst, kickback study).
 
-Every point of the sweep keeps its numbers, and the constraints are applied afterwards, so that corrections filter the same points again. The search is bounded by 856 stage runs (one stage at one corner and temperature over every level), a three-hundredth of the brute-force grid of the benchmark, and a candidate costs 27 of them (nine points at V_READ and V_READ plus and minus the trim span). The first batch is simulated with the model as fitted. From its candidates pausense fits the least offsets of MN1's and MN2's spare (the kit's V_DSAT against the model's), the greatest ratio of read power and the least ratio of the typical step (ngspice over model), and filters and ranks again. A batch holds at most five candidates, one of each MN1 and MN2 geometry. Batches go on while the best ngspice objective grows by more than 1 % and the count allows, and the best is then refined at V_READ plus and minus 10 and 20 mV and one step of MN2's width, length or both either way. The best candidate that holds is kept only if 300 fixed-seed mismatch samples of the single stage at typical and 27 C reach the spacing target at both level ends. A failed run makes its ratio of measured to predicted sigma a fifth correction, and after two failed runs the search stops with a message that names the spacing row. These mismatch runs are counted apart from the stage runs.
+Every point of the sweep keeps its numbers, and the constraints are applied afterwards, so that corrections filter the same points again. The search is bounded by 856 stage runs (one stage at one corner and temperature over every level), a three-hundredth of the brute-force grid of the benchmark, and a candidate costs 27 of them (nine points at V_READ and V_READ plus and minus the trim span). The first batch is simulated with the model as fitted. From its candidates pausense fits the least offsets of MN1's and MN2's spare (the kit's V_DSAT against the model's), the greatest ratio of read power and the least ratio of the typical step (ngspice over model), and filters and ranks again. A batch holds at most five candidates, one of each MN1 and MN2 geometry. Batches go on while the best ngspice objective grows by more than 1 % and the count allows, and the best is then refined at V_READ plus and minus 10 and 20 mV and one step of MN2's width, length or both either way.
+
+The best candidate that holds is then accepted on the figure that the sign-off judges, that of the stretch rows mc_spacing_sigmas and mc_spacing_sigmas_20k. The netlist generator writes the candidate's cells with the replica of design/replica.tcl into the run folder, and 300 fixed-seed mismatch samples of the schematic column of eight rows are run at typical and 27 C. Each sample is one ngspice run of the levels testbench (benches/levels.sp) with the kit's mismatch sections and a seed of its own, 101 to 400. The deck reads mos_tt_mismatch of cornerMOShv.lib with mm_ok=1 and res_typ of cornerRES.lib for the replica's rppd. The column holds no low-voltage device, so cornerMOSlv.lib is not read. benches/levels.tcl gives the smallest step of each sample over the eight rows and row 0's read current at 5 and 20 kOhm. The mean smallest step over the sigma of row 0's current must reach 3.245 at both ends, the same floor as the prediction. A failed run makes its ratio of measured sigma to the sigma predicted for the single stage a fifth correction, and after two failed runs the search stops with a message that names the spacing row. The mismatch runs are counted apart from the stage runs. doc/sizing.md gives the figures of each, with both sigmas and spacings, the mean smallest step, the row that holds the smallest step in the most samples and the core-seconds of its ngspice runs. A missing or unreadable levels.dat of any sample stops the search.
+
+`tclsh benches/sizing/acceptance.tcl` runs the acceptance alone on design/sizing.tcl or on another sizing, and a second argument sets another first seed. At the committed sizing it gave a mean smallest step of 206.61 nA and sigmas of 35.51 nA at 5 kOhm and 68.46 nA at 20 kOhm, so spacings of 5.818 and 3.018, and the 20 kOhm end misses the floor. Row 7 held the smallest step in 48 of the 300 samples, more than any other row. The run took 288 core-seconds and 148 s under `taskset -c 0,7` with PAUSENSE_JOBS=2 (2026-12-25). The same sizing passed the former acceptance on the single stage with 3.27 sigma at 20 kOhm (section Verification), and the committed design/sizing.tcl and doc/sizing.md were written by that acceptance.
+
+The column figure was compared once with the sign-off's own levels testbench. `signoff sim signoff/read_column.toml levels --schematic --corner typical` (2026-12-25) gave 206.6528 nA for mc_step_mean, 36.83702 nA for mc_sigma_5k and 69.64704 nA for mc_sigma_20k over its 300 samples, and its deck of sample N sets seed N. The acceptance with seeds 1 to 300 (`tclsh benches/sizing/acceptance.tcl design/sizing.tcl 1`, 254 core-seconds) gave 206.65 nA, 36.84 nA and 69.65 nA, spacings of 5.610 and 2.967. In all 300 samples the smallest step, its row and row 0's currents at 5 and 20 kOhm equal those in signoff's post log of the same seed to every printed digit. The acceptance's own seeds draw a set apart from the sign-off's, and the sign-off judges the extracted column, whose step is lower (section Verification).
 
 Every ngspice run has its own folder under build/pausense/ and one thread. Runs and the slices of the sweep are spread over the cores that the process may use, whatever OMP_NUM_THREADS says, and PAUSENSE_JOBS caps them. Progress is printed as points or runs done of planned, at least every 10 seconds of work, and in whole lines at most every 5 s when the output is not a terminal.
 
@@ -201,7 +207,7 @@ Faults are planted by signoff in a copy of the project, each with a patch or bui
 
 mn2_base_size_model is caught. With MN2 at 0.5/0.5 um the schematic's 5 kOhm current at typical and 27 C fell from 15.87 to 10.25 uA, 26.8 steps from the committed model, and the worst error was 40.4 steps (slow, 85 C, 5 kOhm), in `make model-check` on a copy with tests/faults/mn2_base_size.tcl applied (2026-12-24).
 
-The figure scripts, the rule scripts, pausense, the port check of body_tap and the view checks have tcltest tests in tests/, run by `tclsh tests/all.tcl`. The view checks add little to CI. Measured with /usr/bin/time under `taskset -c 6,7` on 2026-12-24, tests/symbol.test took 0.3 core-seconds, `make symbol` and `make lef` under 0.2 each, and `make model-check` 7.9 (18 ngspice runs). With the span warning, tests/verilog.test took 0.7 core-seconds and `make model-check` 12.2 including the compile of the model (`taskset -c 6,7`, 2026-12-24). The mn2_base_size_model fault costs its rebuild of the netlists and layouts (about 1 s) and one `make model-check`. With the views, `.ci/run` on a clean clone took 1292 s on two cores (`taskset -c 6,7`, 2026-12-24), and signoff's faults check caught mn2_base_size_model there (make model-check exited with 2 and printed "outside a quarter step").
+The figure scripts, the rule scripts, pausense, the port check of body_tap and the view checks have tcltest tests in tests/, run by `tclsh tests/all.tcl`. The view checks add little to CI. Measured with /usr/bin/time under `taskset -c 6,7` on 2026-12-24, tests/symbol.test took 0.3 core-seconds, `make symbol` and `make lef` under 0.2 each, and `make model-check` 7.9 (18 ngspice runs). With the span warning, tests/verilog.test took 0.7 core-seconds and `make model-check` 12.2 including the compile of the model (`taskset -c 6,7`, 2026-12-24). The mn2_base_size_model fault costs its rebuild of the netlists and layouts (about 1 s) and one `make model-check`. tests/acceptance.test runs two samples of the column in ngspice and took 1.7 core-seconds (`taskset -c 0,7`, 2026-12-25). With the views, `.ci/run` on a clean clone took 1292 s on two cores (`taskset -c 6,7`, 2026-12-24), and signoff's faults check caught mn2_base_size_model there (make model-check exited with 2 and printed "outside a quarter step").
 
 Figures of `signoff run signoff/read_column.toml` in `.ci/run` on a clean clone of commit 3a7d7ff with an empty HOME, on 2026-12-24, on the extracted column at the sizing of design/sizing.tcl (MN1 6/6, MN2 8/4, V_READ 1.02 V, 5 replica load devices, four chain stages). The datasheet was written from the same run:
 
@@ -221,7 +227,7 @@ Figures of `signoff run signoff/read_column.toml` in `.ci/run` on a clean clone 
 | body_gain (stretch) | at least 10 % | 18.55 % | slow, 0 C, best body bias -0.2 V |
 | strobe_ramp (the project's own stretch row) | at least 0 V | -0.134 V, unmet | slow, 0 C, 10 ns ramp |
 
-Over 300 mismatch samples at typical the mean smallest step is 205.0 nA, the sigma 37.5 nA at 5 kOhm and 72.1 nA at 20 kOhm, so the spacing is 5.47 sigma at 5 kOhm and 2.84 sigma at 20 kOhm, against the stretch target of 3. The 20 kOhm end misses it and is listed in signoff/pending. The sizing's own acceptance run of the single stage (300 samples) gave 3.27 sigma there, and a further run of 1500 single-stage samples gave 3.08 sigma (212.0 nA over 68.9 nA), so the column's step, 3 % lower after extraction, and the noise of a 300-sample sigma (4.1 %) together take it under the target.
+Over 300 mismatch samples at typical the mean smallest step is 205.0 nA, the sigma 37.5 nA at 5 kOhm and 72.1 nA at 20 kOhm, so the spacing is 5.47 sigma at 5 kOhm and 2.84 sigma at 20 kOhm, against the stretch target of 3. The 20 kOhm end misses it and is listed in signoff/pending. The sizing's own acceptance run of the single stage (300 samples) gave 3.27 sigma there, and a further run of 1500 single-stage samples gave 3.08 sigma (212.0 nA over 68.9 nA), so the column's step, 3 % lower after extraction, and the noise of a 300-sample sigma (4.1 %) together take it under the target. pausense size now accepts a sizing on the schematic column, where this sizing misses the floor (section pausense).
 
 The trim_gain and body_gain rows above were taken with the former adapt testbench, which read row 7 only up to 100 mV above the bias, and the present one gives the same worst figures. The testbench columns of the table below come from the present one, `signoff sim signoff/read_column.toml adapt --samples 0`, run in the project's root on 2026-12-24 on the extracted column at the same sizing. At every point and every counted setting row 7 has the smallest step and row 0 draws the most power, so reading every row changes the gain only where the budget ends the search. Row 0 reaches 40 uW at a lower V_READ than row 7, and the best V_READ fell from 1.07 to 1.06 V at fast and 27 C (31.69 to 24.70 %) and from 1.10 to 1.09 V at fast and 85 C (45.51 to 38.95 %). At fast and 0 C the read power of row 0 is 38.0 uW at the bias and 39.6 uW at 1.05 V, and the next setting (1.06 V, 40.22 uW) leaves the budget, so trim_gain stays at 19.45 %, misses 20 % by half a point and stays listed in signoff/pending. The budget ends the search at the three fast points only. At typical and 0 and 27 C and at slow and 0 and 27 C the best V_READ lies inside the span, and at typical and at slow and 85 C it is the supply itself, the upper end (marked "end" in the table, as is a best body bias at -0.3 V). The smallest step peaks at 1.17 and 1.18 V at typical and 0 and 27 C, where it moves from the 5 to 6 kOhm step to the 19 to 20 kOhm step (533.4 nA at 1.18 V and 502.1 nA at 1.20 V, typical and 27 C), and at 1.10 and 1.12 V at slow and 0 and 27 C. A reverse body bias raises MN2's threshold, so the bitline voltage and the step grow, and the best body bias is -0.3 V at seven of the nine points. At slow and 0 C and 27 C the step falls again beyond -0.2 and -0.25 V, because node B at 20 kOhm then nears MN2's threshold. The reference document (section "Reconfigurable READ current resolution") reports 46 % by V_READ scaling and 15 % by a forward body bias of 0.3 V at its typical point. Here a forward body bias lowers the step at every point (149.0 nA at +0.3 V against 206.6 nA at 0 V, typical and 27 C).
 
