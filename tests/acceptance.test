@@ -20,7 +20,8 @@ proc near {value expected} {
 # a candidate whose predicted single-stage spacing at 20 kOhm is given, and column figures
 # of given spacings, at a mean smallest step of 200 nA
 proc stage {predicted} {
-    dict create predicted [dict create sigma_low [expr {200e-9 / 6.0}] sigma_high [expr {200e-9 / $predicted}]]
+    dict create predicted [dict create sigma_low [expr {200e-9 / 6.0}] sigma_high [expr {200e-9 / $predicted}]] \
+        simulated [dict create rows [dict create typical [dict create 27 [dict create min_step 200e-9]]]]
 }
 
 proc column {low high} {
@@ -56,10 +57,25 @@ test acceptance-1.5 {the target itself is under the floor} -body {
     dict get [judged 3.27 5.5 [dict get $spec spacing]] met
 } -result 0
 
-test acceptance-1.6 {the sigma correction is the larger ratio of the column over the single stage} -body {
+test acceptance-1.6 {the spacing correction at each end is the column's spacing over the predicted one} -body {
     set result [judged 4.0 5.0 2.0]
-    format %.3f [dict get $result ratio]
-} -result 2.000
+    list [format %.4f [dict get $result spacing_ratio_low]] [format %.4f [dict get $result spacing_ratio_high]]
+} -result {0.8333 0.5000}
+
+# a step of 200 nA over sigmas of 40 and 50 nA predicts 5 and 4 sigma; the corrections scale
+# each end on its own and the lesser end counts, whichever end is corrected more
+test acceptance-1.7 {the corrected spacing is the lesser end, each end under its own correction} -body {
+    set corrections [dict merge [size::uncorrected] {spacing_ratio_low 0.5 spacing_ratio_high 0.9}]
+    set swapped [dict merge [size::uncorrected] {spacing_ratio_low 0.9 spacing_ratio_high 0.5}]
+    list [format %.3f [size::corrected_spacing 200e-9 40e-9 50e-9 $corrections]] \
+        [format %.3f [size::corrected_spacing 200e-9 40e-9 50e-9 $swapped]] \
+        [format %.3f [size::corrected_spacing 200e-9 50e-9 40e-9 $corrections]]
+} -result {2.500 2.000 2.000}
+
+test acceptance-1.8 {a sigma of zero at either end gives no spacing} -body {
+    list [catch {size::corrected_spacing 200e-9 0 50e-9 [size::uncorrected]}] \
+        [catch {size::corrected_spacing 200e-9 40e-9 0 [size::uncorrected]}]
+} -result {1 1}
 
 # one sample: the smallest step over the rows and its row, whatever order the rows come in
 proc sample {name} {

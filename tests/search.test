@@ -170,7 +170,8 @@ test search-6.2 {no candidate gives no corrections} -body {
 # the mismatch acceptance, at the floor and just under it at either end
 proc measured {mean low high} {
     global spec
-    set candidate [dict create predicted [dict create sigma_low 20e-9 sigma_high 40e-9]]
+    set candidate [dict create predicted [dict create sigma_low 20e-9 sigma_high 40e-9] \
+        simulated [dict create rows [dict create typical [dict create 27 [dict create min_step 160e-9]]]]]
     size::accept $spec $candidate [dict create samples 300 mean $mean sigma_low $low sigma_high $high]
 }
 
@@ -188,10 +189,14 @@ test search-7.3 {just under the floor at the lowest level fails} -body {
     dict get [measured 150e-9 [expr {$at_floor * 1.0001}] 30e-9] met
 } -result 0
 
-test search-7.4 {the sigma correction is the larger ratio of the two ends, in both orders} -body {
-    list [format %.2f [dict get [measured 150e-9 30e-9 40e-9] ratio]] \
-        [format %.2f [dict get [measured 150e-9 20e-9 60e-9] ratio]]
-} -result {1.50 1.50}
+# a stage step of 160 nA over 20 and 40 nA predicts 8 and 4 sigma; the column's 150 nA over
+# 30 and 40 nA gives 5 and 3.75, so the corrections are 0.625 and 0.9375, and swapped sigmas swap them
+test search-7.4 {the spacing correction of each end follows its own end, in both orders} -body {
+    set first [measured 150e-9 30e-9 40e-9]
+    set second [measured 150e-9 40e-9 30e-9]
+    list [format %.5f [dict get $first spacing_ratio_low]] [format %.5f [dict get $first spacing_ratio_high]] \
+        [format %.5f [dict get $second spacing_ratio_low]] [format %.5f [dict get $second spacing_ratio_high]]
+} -result {0.62500 0.93750 0.46875 1.25000}
 
 test search-7.5 {statistics of a single sample fail} -body {
     size::deviation {1e-6}

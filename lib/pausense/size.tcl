@@ -364,7 +364,7 @@ proc size::point {line} {
 
 # no correction, before the first batch
 proc size::uncorrected {} {
-    dict create mn1_offset 0.0 mn2_offset 0.0 power_ratio 1.0 step_ratio 1.0 sigma_ratio 1.0
+    dict create mn1_offset 0.0 mn2_offset 0.0 power_ratio 1.0 step_ratio 1.0 spacing_ratio_low 1.0 spacing_ratio_high 1.0
 }
 
 # the predicted spacing that the sweep asks for: the target plus two standard errors
@@ -453,13 +453,16 @@ proc size::sigmas {devices spec sizing vread} {
     list [sigma $devices $context [lindex $levels 0]] [sigma $devices $context [lindex $levels end]]
 }
 
-# spacing from a step and the predicted sigmas under the corrections
+# spacing from a step and the predicted sigmas under the corrections, the lesser of the two
+# level ends, each end scaled by the column's measured spacing over the predicted one
 proc size::corrected_spacing {step sigma_low sigma_high corrections} {
-    set sigma [expr {max($sigma_low, $sigma_high) * [dict get $corrections sigma_ratio]}]
-    if {$sigma <= 0} {
-        error "a predicted sigma of $sigma A gives no spacing"
+    foreach sigma [list $sigma_low $sigma_high] {
+        if {$sigma <= 0} {
+            error "a predicted sigma of $sigma A gives no spacing"
+        }
     }
-    expr {$step / $sigma}
+    expr {min($step / $sigma_low * [dict get $corrections spacing_ratio_low], \
+        $step / $sigma_high * [dict get $corrections spacing_ratio_high])}
 }
 
 # the next batch: down the ranking, one point of each MN1 and MN2 geometry not yet taken,
@@ -852,8 +855,15 @@ proc size::accept {spec candidate measured} {
     set spacing_high [expr {$mean / [dict get $measured sigma_high]}]
     set ratio_low [expr {[dict get $measured sigma_low] / [dict get $predicted sigma_low]}]
     set ratio_high [expr {[dict get $measured sigma_high] / [dict get $predicted sigma_high]}]
+
+    # the column's spacing over the one that eligible predicts from the stage's ngspice step,
+    # so that the worst row's lower step and the measured sigma both enter the correction
+    set step [reference_step $spec $candidate]
+    set spacing_ratio_low [expr {$spacing_low / ($step / [dict get $predicted sigma_low])}]
+    set spacing_ratio_high [expr {$spacing_high / ($step / [dict get $predicted sigma_high])}]
     dict merge $measured [dict create spacing_low $spacing_low spacing_high $spacing_high \
-        ratio_low $ratio_low ratio_high $ratio_high ratio [expr {max($ratio_low, $ratio_high)}] \
+        ratio_low $ratio_low ratio_high $ratio_high spacing_ratio_low $spacing_ratio_low \
+        spacing_ratio_high $spacing_ratio_high \
         floor $floor met [expr {$spacing_low >= $floor && $spacing_high >= $floor}]]
 }
 
@@ -1033,7 +1043,8 @@ proc size::explore {root devices spec points left folder} {
         }
         set measured [accept $spec $candidate [mismatch $root $spec $candidate [file join $folder mismatch$attempt]]]
         dict lappend state mismatch [dict create attempt $attempt candidate $candidate measured $measured \
-            sigma_ratio [dict get $state corrections sigma_ratio]]
+            spacing_ratios [list [dict get $state corrections spacing_ratio_low] \
+                [dict get $state corrections spacing_ratio_high]]]
         puts stderr "mismatch run $attempt: column spacing [format %.2f [dict get $measured spacing_low]] and\
             [format %.2f [dict get $measured spacing_high]] sigma at the level ends, floor\
             [format %.3f [dict get $measured floor]]"
@@ -1042,7 +1053,8 @@ proc size::explore {root devices spec points left folder} {
             break
         }
         lappend failed $candidate
-        dict set state corrections sigma_ratio [dict get $measured ratio]
+        dict set state corrections spacing_ratio_low [dict get $measured spacing_ratio_low]
+        dict set state corrections spacing_ratio_high [dict get $measured spacing_ratio_high]
     }
 
     set counts "[pausense::count [llength [dict get $state tried]] candidate] in $stage_runs of\
@@ -1188,7 +1200,7 @@ proc size::report_file {root spec spec_path result} {
     append text "A batch holds at most $size::candidates candidates, each of its own MN1 and MN2 geometry, and every candidate is simulated at every corner and temperature at V_READ and V_READ plus and minus the trim span, where MN1's saturation and MN2's linear region are judged from the kit model's own V_DSAT with the same margins. "
     append text "The corrections are fitted from the first batch, and every later batch is filtered and ranked with them. "
     append text "Batches go on while the best ngspice objective grows by more than [format %g [expr {100 * $size::improvement}]] % and the count allows, and the best is then refined at V_READ plus and minus [join [lmap move $size::vread_moves {format %g [expr {1000 * $move}]}] { and }] mV and one step of MN2's width, length or both either way. "
-    append text "The best candidate that holds is kept only if a mismatch run of $size::mismatch_samples fixed-seed samples of the schematic column of eight rows at the typical corner reaches the same floor at both level ends. A failed run makes its ratio of measured to predicted sigma a fifth correction, and at most $size::mismatch_attempts runs are made.\n\n"
+    append text "The best candidate that holds is kept only if a mismatch run of $size::mismatch_samples fixed-seed samples of the schematic column of eight rows at the typical corner reaches the same floor at both level ends. A failed run makes the ratio of the column's spacing to the spacing predicted from the stage's ngspice step, at each level end, a fifth correction, and at most $size::mismatch_attempts runs are made.\n\n"
 
     append text "## Corrections\n\n"
     append text "The offsets are the kit's V_DSAT spare less the model's, the least over the candidates of the first batch. The power ratio is the greatest and the step ratio (at the typical corner) the least of the ratios of ngspice over the model, so that each keeps its constraint on the safe side.\n\n"
@@ -1197,7 +1209,8 @@ proc size::report_file {root spec spec_path result} {
     append text "| MN2 spare offset | [format %.1f [expr {1000 * [dict get $corrections mn2_offset]}]] mV |\n"
     append text "| power ratio | [format %.3f [dict get $corrections power_ratio]] |\n"
     append text "| step ratio | [format %.3f [dict get $corrections step_ratio]] |\n"
-    append text "| sigma ratio | [format %.3f [dict get $corrections sigma_ratio]] |\n\n"
+    append text "| spacing ratio at the lowest level | [format %.3f [dict get $corrections spacing_ratio_low]] |\n"
+    append text "| spacing ratio at the highest level | [format %.3f [dict get $corrections spacing_ratio_high]] |\n\n"
 
     append text "## Batches and refinement\n\n"
     append text "| stage | candidates | points walked | refused by spacing | feasible points | best ngspice objective (nA) | stage runs so far |\n|---|---|---|---|---|---|---|\n"
