@@ -1,0 +1,3 @@
+# example, attempt 1
+
+The change of attempt 1.

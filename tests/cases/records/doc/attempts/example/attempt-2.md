@@ -1,0 +1,3 @@
+# example, attempt 2
+
+The change of attempt 2.

@@ -1,0 +1,3 @@
+# example, attempt 3
+
+The change of attempt 3.

@@ -1,0 +1,3 @@
+# twin
+
+the same text

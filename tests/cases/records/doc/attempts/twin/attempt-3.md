@@ -1,0 +1,1 @@
+# twin, attempt 3
