@@ -94,9 +94,9 @@ A point of the sweep must hold at every corner and temperature: the read power w
 
 Every point of the sweep keeps its numbers, and the constraints are applied afterwards, so that corrections filter the same points again. The search is bounded by 856 stage runs (one stage at one corner and temperature over every level), a three-hundredth of the brute-force grid of the benchmark, and a candidate costs 27 of them (nine points at V_READ and V_READ plus and minus the trim span). The first batch is simulated with the model as fitted. From its candidates pausense fits the least offsets of MN1's and MN2's spare (the kit's V_DSAT against the model's), the greatest ratio of read power and the least ratio of the typical step (ngspice over model), and filters and ranks again. A batch holds at most five candidates, one of each MN1 and MN2 geometry. Batches go on while the best ngspice objective grows by more than 1 % and the count allows, and the best is then refined at V_READ plus and minus 10 and 20 mV and one step of MN2's width, length or both either way.
 
-The best candidate that holds is then accepted on the figure that the sign-off judges, that of the stretch rows mc_spacing_sigmas and mc_spacing_sigmas_20k. The netlist generator writes the candidate's cells with the replica of design/replica.tcl into the run folder, and 300 fixed-seed mismatch samples of the schematic column of eight rows are run at typical and 27 C. Each sample is one ngspice run of the levels testbench (benches/levels.sp) with the kit's mismatch sections and a seed of its own, 101 to 400. The deck reads mos_tt_mismatch of cornerMOShv.lib with mm_ok=1 and res_typ of cornerRES.lib for the replica's rppd. The column holds no low-voltage device, so cornerMOSlv.lib is not read. benches/levels.tcl gives the smallest step of each sample over the eight rows and row 0's read current at 5 and 20 kOhm. The mean smallest step over the sigma of row 0's current must reach 3.245 at both ends, the same floor as the prediction. A failed run makes its ratio of measured sigma to the sigma predicted for the single stage a fifth correction, and after two failed runs the search stops with a message that names the spacing row. The mismatch runs are counted apart from the stage runs. doc/sizing.md gives the figures of each, with both sigmas and spacings, the mean smallest step, the row that holds the smallest step in the most samples and the core-seconds of its ngspice runs. A missing or unreadable levels.dat of any sample stops the search.
+The best candidate that holds is then accepted on the figure that the sign-off judges, that of the stretch rows mc_spacing_sigmas and mc_spacing_sigmas_20k. The netlist generator writes the candidate's cells with the replica of design/replica.tcl into the run folder, and 300 fixed-seed mismatch samples of the schematic column of eight rows are run at typical and 27 C. Each sample is one ngspice run of the levels testbench (benches/levels.sp) with the kit's mismatch sections and a seed of its own, 101 to 400. The deck reads mos_tt_mismatch of cornerMOShv.lib with mm_ok=1 and res_typ of cornerRES.lib for the replica's rppd. The column holds no low-voltage device, so cornerMOSlv.lib is not read. benches/levels.tcl gives the smallest step of each sample over the eight rows and row 0's read current at 5 and 20 kOhm. The mean smallest step over the sigma of row 0's current must reach 3.245 at both ends, the same floor as the prediction. A failed run gives a fifth correction at each level end, the column's spacing over the spacing predicted from the stage's ngspice step and the predicted sigma, so that the lower step of the worst row and the end that fails both enter it, and the lesser of the two corrected spacings counts. After two failed runs the search stops with a message that names the spacing row. The mismatch runs are counted apart from the stage runs. doc/sizing.md gives the figures of each, with both sigmas and spacings, the mean smallest step, the row that holds the smallest step in the most samples and the core-seconds of its ngspice runs. A missing or unreadable levels.dat of any sample stops the search.
 
-`tclsh benches/sizing/acceptance.tcl` runs the acceptance alone on design/sizing.tcl or on another sizing, and a second argument sets another first seed. At the committed sizing it gave a mean smallest step of 206.61 nA and sigmas of 35.51 nA at 5 kOhm and 68.46 nA at 20 kOhm, so spacings of 5.818 and 3.018, and the 20 kOhm end misses the floor. Row 7 held the smallest step in 48 of the 300 samples, more than any other row. The run took 288 core-seconds and 148 s under `taskset -c 0,7` with PAUSENSE_JOBS=2 (2026-12-25). The same sizing passed the former acceptance on the single stage with 3.27 sigma at 20 kOhm (section Verification), and the committed design/sizing.tcl and doc/sizing.md were written by that acceptance.
+`tclsh benches/sizing/acceptance.tcl` runs the acceptance alone on design/sizing.tcl or on another sizing, and a second argument sets another first seed. At the committed sizing it gave a mean smallest step of 206.61 nA and sigmas of 35.51 nA at 5 kOhm and 68.46 nA at 20 kOhm, so spacings of 5.818 and 3.018, and the 20 kOhm end misses the floor. Row 7 held the smallest step in 48 of the 300 samples, more than any other row. The run took 288 core-seconds and 148 s under `taskset -c 0,7` with PAUSENSE_JOBS=2 (2026-12-25). The same sizing passed the former acceptance on the single stage with 3.27 sigma at 20 kOhm (section Verification), and the committed design/sizing.tcl and doc/sizing.md were written by that acceptance. `make size` on the default specification therefore no longer writes the committed files. With the acceptance on the column it chose MP1 4/0.5, MN1 8/6, MN2 8/6 and V_READ 0.93 V (2026-12-25), which met the spacing on the extracted column but failed the binding row read_pattern in the sign-off, so it was not kept (doc/attempts/mc_spacing/attempt-1.md). design/sizing.tcl and doc/sizing.md stay those of the signed column until a sizing passes both, and `make size` changes them. The row pausense:tool:size of signoff/pending says so.
 
 The column figure was compared once with the sign-off's own levels testbench. `signoff sim signoff/read_column.toml levels --schematic --corner typical` (2026-12-25) gave 206.6528 nA for mc_step_mean, 36.83702 nA for mc_sigma_5k and 69.64704 nA for mc_sigma_20k over its 300 samples, and its deck of sample N sets seed N. The acceptance with seeds 1 to 300 (`tclsh benches/sizing/acceptance.tcl design/sizing.tcl 1`, 254 core-seconds) gave 206.65 nA, 36.84 nA and 69.65 nA, spacings of 5.610 and 2.967. In all 300 samples the smallest step, its row and row 0's currents at 5 and 20 kOhm equal those in signoff's post log of the same seed to every printed digit. The acceptance's own seeds draw a set apart from the sign-off's, and the sign-off judges the extracted column, whose step is lower (section Verification).
 
@@ -134,9 +134,9 @@ A fresh machine needs tclsh 8.6 with tcllib, GNU make, patch, Magic, ngspice, KL
     make size    # pausense size on the default specification, then netlists and layouts from its sizing
     make test    # the tests, the rule scripts, the kit's KLayout LVS and the view checks, then signoff on the column and the datasheet in build/datasheet
 
-`make size SPEC=my.tcl` sizes for a specification of one's own, named relative to the project's root, and `make fit`, `make trends` and `make strobe` take SPEC in the same way. `make size` overwrites the tracked files design/sizing.tcl, doc/sizing.md and the netlists in cells/, and `make strobe` overwrites design/replica.tcl, doc/strobe.md and cells/. On the committed state both write the files as they are, so git status stays clean. `make` alone builds the netlists and layouts and runs signoff.
+`make size SPEC=my.tcl` sizes for a specification of one's own, named relative to the project's root, and `make fit`, `make trends` and `make strobe` take SPEC in the same way. `make size` overwrites the tracked files design/sizing.tcl, doc/sizing.md and the netlists in cells/, and `make strobe` overwrites design/replica.tcl, doc/strobe.md and cells/. On the committed state `make strobe` writes its files as they are, so git status stays clean, while `make size` writes another sizing than the signed one (section pausense). `make` alone builds the netlists and layouts and runs signoff.
 
-A fresh clone with an empty HOME, on 2026-12-24, took 267 s for `taskset -c 2,3 make size` and 1014 s for `taskset -c 2,3 make strobe` on two cores. A second fresh clone on five cores (`taskset -c 0-4`) took 115 s and 427 s, and git status was clean after both commands.
+A fresh clone with an empty HOME, on 2026-12-24, took 267 s for `taskset -c 2,3 make size` and 1014 s for `taskset -c 2,3 make strobe` on two cores. A second fresh clone on five cores (`taskset -c 0-4`) took 115 s and 427 s, and git status was clean after both commands, with the former acceptance of pausense size on the single stage.
 
 The Makefile sets PDK=ihp-sg13g2, because the kit's ngspice start-up file reads it, and one OpenMP thread for every ngspice run. Built files go to build/. `.ci/run` installs what it needs, runs `make test` with an empty HOME and prints signoff/pending. It then fails if the run changed a committed file or left a new one that .gitignore does not ignore (`.ci/unchanged.tcl`, which also fails when git is missing).
 

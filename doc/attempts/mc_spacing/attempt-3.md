@@ -2,13 +2,13 @@
 
 ## Change
 
-Attempt 2 showed that MN1's gate area, which the spacing needs, is limited by the wake of v_read. Its source in the locked limits (rvread of 20 kOhm with cvread of 0.5 pF on the pin) charges the MN1 gates of eight rows and the replica, and the pattern testbench reads its first row 300 ns after the source steps up. The sweep of pausense size got the condition that v_read lies within 2 mV of its bias at that read, about a tenth of a step at the 0.05 steps a mV of the signed sizing, taken over one time constant of rvread with cvread and nine MN1 gates at the kit's oxide capacitance of 4.65 fF/um2. For the signed sizing the condition gives 0.58 mV (0.6 mV in the pattern deck at 299 ns) and for attempt 2's MN1 of 10/8 it gives 19.9 mV (14.0 mV in the deck), so it is on the safe side. The acceptance on the column of attempt 1 and the MN1 lengths up to 8 um of attempt 2 stay.
+Attempt 2 showed that MN1's gate area, which the spacing needs, is limited by the wake of v_read. Its source in the locked limits (rvread of 20 kOhm with cvread of 0.5 pF on the pin) charges the MN1 gates of eight rows and the replica, and the pattern testbench reads its first row 300 ns after the source steps up. The sweep of pausense size got the condition that v_read lies within 2 mV of its bias at that read, about a tenth of a step at the 0.05 steps a mV of the signed sizing, taken over one time constant of rvread with cvread and nine MN1 gates at the kit's oxide capacitance of 4.65 fF/um2. For the signed sizing the condition gives 0.58 mV (0.6 mV in the pattern deck at 299 ns) and for attempt 2's MN1 of 10/8 it gives 19.9 mV (14.0 mV in the deck), so it is on the safe side. The acceptance on the column of attempt 1 and the MN1 lengths up to 8 um of attempt 2 stay. The wake condition allows about 46 um2 of MN1 gate at 1.0 V, which falls between the points of the sweep's grid at the signed W/L (6/6 and 8/8), so 7 um was added to MN1's widths and lengths.
 
 ## Runs
 
-`make size` in a clone of the project on 2026-12-25. The first acceptance run, on the signed sizing (MN1 6/6, MN2 8/4, V_READ 1.02 V), gave 5.82 and 3.02 sigma at 5 and 20 kOhm and was refused. The fifth correction then led to MP1 4/0.5, MN1 4/8, MN2 8/4 and V_READ 1.17 V, whose MN1 gate (32 um2) meets the wake condition at a larger overdrive, and its acceptance run gave 5.46 and 3.21 sigma, under the floor of 3.245. pausense size then stopped, as it must after two mismatch runs, with "no candidate met the spacing row (the entry spacing, 3 sigma at both level ends of the column, the stretch rows mc_spacing_sigmas and mc_spacing_sigmas_20k, accepted at 3.245) in its mismatch run after 25 candidates in 675 of 856 stage runs, 2 mismatch runs of 300 samples".
+`make size` in clones of the project on 2026-12-25, twice. The first run had the wake condition without the 7 um grid points. Its first acceptance run, on the signed sizing (MN1 6/6, MN2 8/4, V_READ 1.02 V), gave 5.82 and 3.02 sigma at 5 and 20 kOhm and was refused. The fifth correction then led to MP1 4/0.5, MN1 4/8, MN2 8/4 and V_READ 1.17 V, whose MN1 gate (32 um2) meets the wake condition at a larger overdrive, and its acceptance run gave 5.46 and 3.21 sigma. The second run, the attempt as described above, chose MP1 4/0.5, MN1 6/7, MN2 8/4 and V_READ 1.05 V (42 um2 of MN1 gate, 1.4 mV by the wake condition) first, which gave 5.83 and 3.20 sigma, and then MN1 4/8 at 1.17 V again, 5.46 and 3.21 sigma. Every one of these lay under the floor of 3.245, and both runs stopped, as pausense size must after two mismatch runs, with "no candidate met the spacing row (the entry spacing, 3 sigma at both level ends of the column, the stretch rows mc_spacing_sigmas and mc_spacing_sigmas_20k, accepted at 3.245) in its mismatch run after 26 candidates in 702 of 856 stage runs, 2 mismatch runs of 300 samples" (25 candidates and 675 stage runs in the first run).
 
-The row's best figure of this attempt is the 3.21 sigma of the schematic column at 20 kOhm for MN1 4/8 at 1.17 V. The extracted column has given about 4 % less than the schematic column at the same sizing (2.84 against 2.97 sigma at the signed sizing with the seeds of the sign-off), which would put this candidate near 3.08 sigma, and a V_READ of 1.17 V leaves no trim span under the slow corner's supply of 1.14 V.
+The row's best figure of this attempt is the 3.21 sigma of the schematic column at 20 kOhm for MN1 4/8 at 1.17 V, and 3.20 sigma for MN1 6/7 at 1.05 V. The extracted column has given about 4 % less than the schematic column at the same sizing (2.84 against 2.97 sigma at the signed sizing with the seeds of the sign-off), which would put both near 3.07 sigma, above the target of 3 but under the floor that the acceptance keeps for the noise of a 300-sample sigma. A V_READ of 1.17 V leaves no trim span under the slow corner's supply of 1.14 V.
 
 ## Rows before and after
 
@@ -43,4 +43,4 @@ Not kept, because the search ended without a sizing.
 
 ## Analysis
 
-The 20 kOhm spacing is the mean smallest step over the sigma of the read current at 20 kOhm, which MN1's threshold mismatch sets, since the first-stage current error moves node B in proportion to the resistance. The three attempts show where the area for MN1 runs out. At the signed W/L and V_READ, MN1 must grow from 36 um2 to about 64 um2 to bring the 20 kOhm sigma from 72 to about 57 nA (a Pelgrom estimate in which MN1 carries most of the variance, not simulated), which the stage area allows. Every um2 of MN1 gate is charged through the locked v_read source nine times over, and at 64 um2 the wake condition puts v_read about 9 mV under its bias at the pattern's first read (about 0.45 steps), where the signed sizing leaves 0.6 mV. A smaller W/L at a higher V_READ keeps the gate small (MN1 4/8 at 1.17 V), but the overdrive it needs ends above the slow supply, and it reached only 3.21 sigma on the schematic column. A lower V_READ with a wider MN1 (attempt 1) reached 3.79 sigma on the extracted column but slowed the read past the pattern's read window and cut the body gain to 6.98 %. With the locked source of v_read, the pattern's timing and the read power budget, no sizing of the sweep meets the row without failing a binding row or lowering another stretch row, and the row stays unmet at 2.84 sigma, the figure of the signed sizing. Attempt 1 gave the best figure, 3.79 sigma, at a sizing that was not kept.
+The 20 kOhm spacing is the mean smallest step over the sigma of the read current at 20 kOhm, which MN1's threshold mismatch sets, since the first-stage current error moves node B in proportion to the resistance. The three attempts show where the area for MN1 runs out. At the signed W/L and V_READ, MN1 must grow from 36 um2 to about 64 um2 to bring the 20 kOhm sigma from 72 to about 57 nA (a Pelgrom estimate in which MN1 carries most of the variance, not simulated), which the stage area allows. Every um2 of MN1 gate is charged through the locked v_read source nine times over, and at 64 um2 the wake condition puts v_read about 9 mV under its bias at the pattern's first read (about 0.45 steps), where the signed sizing leaves 0.6 mV. Within the wake condition the best the sweep found were MN1 6/7 at 1.05 V and MN1 4/8 at 1.17 V, with 3.20 and 3.21 sigma on the schematic column, under the floor of 3.245, and the second leaves no trim span under the slow supply. A lower V_READ with a wider MN1 (attempt 1) reached 3.79 sigma on the extracted column but slowed the read past the pattern's read window and cut the body gain to 6.98 %. The sizings that passed the floor (attempts 1 and 2) each failed read_pattern and lowered another stretch row, and within the wake condition no sizing of the sweep passed it. The row therefore stays unmet at 2.84 sigma, the figure of the signed sizing. Attempt 1 gave the best figure, 3.79 sigma, at a sizing that was not kept. MN1 6/7 at 1.05 V, refused by the floor, was not signed off, so whether the extracted column would give 3 sigma there is not known.
