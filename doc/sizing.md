@@ -121,7 +121,7 @@ pausense size ran as described under Method, with its sweep over the full grid, 
 
 | search | stage runs | ngspice processes | wall time (min) | best objective (nA) | MP1 | MN1 | MN2 | V_READ (V) | area (um2) |
 |---|---|---|---|---|---|---|---|---|---|
-| pausense size | 810 | 45 | 2.5  | 152.9 | 4/0.5 | 6/4 | 6/3  | 0.95 | 208.1 |
-| brute-force grid | 256932 | 25695 | 30.3  | 141.8 | 4/0.5 | 8/6 | 4/2  | 0.95 | 248.4 |
+| pausense size | 810 | 45 | 2.6  | 152.9 | 4/0.5 | 6/4 | 6/3  | 0.95 | 208.1 |
+| brute-force grid | 256932 | 25695 | 43.9  | 141.8 | 4/0.5 | 8/6 | 4/2  | 0.95 | 248.4 |
 
-pausense size simulated 30 candidates in 3 batches and 2 refinements, out of 182310 sweep points that met every corrected square-law constraint, and made 1 mismatch runs of 300 samples. 8845 points of the grid held in ngspice. The best objective of pausense size is 1.078 times that of the grid, found with 317 times fewer stage runs. pausense size therefore reaches the grid's best objective within a three-hundredth of its stage runs (856). The sweep of pausense size steps more finely than the grid, so its objective can exceed the grid's. These figures come from the run of 2026-12-24, `PAUSENSE_JOBS=5 tclsh benches/sizing/benchmark.tcl`, whose run folders are build/benchmark/size and build/benchmark/grid.
+pausense size simulated 30 candidates in 3 batches and 2 refinements, out of 182310 sweep points that met every corrected square-law constraint, and made 1 mismatch run of 300 samples. 8845 points of the grid held in ngspice. The best objective of pausense size is 1.078 times that of the grid, found with 317 times fewer stage runs. pausense size therefore reaches the grid's best objective within a three-hundredth of its stage runs (856). The sweep of pausense size steps more finely than the grid, so its objective can exceed the grid's. These figures come from the run of 2026-12-25, `PAUSENSE_JOBS=5 tclsh benches/sizing/benchmark.tcl`, whose run folders are build/benchmark/size and build/benchmark/grid.
