@@ -148,7 +148,18 @@ Only SIGNOFF PASS from `signoff run signoff/read_column.toml` is signed off. SIG
 
 ### Pending rows
 
-signoff/pending holds the rows of the specification, the cells, views and faults that are not met or built, and `.ci/run` prints it. A stretch row gates nothing, so signoff prints an unmet one as missed and goes on. The stretch rows mc_spacing (20 kOhm end), trim_gain (fast and 0 C) and strobe_margin_mc stand in the list with their figures. The project's own stretch row strobe_ramp is unmet as well (section Verification), and the locked list has no key for it, so it is named here and not in signoff/pending. The fault mn2_base_size is not caught, and the rows whose reason starts with 'tool:' stand for checks that signoff cannot make. A [[fault]] has no route for a row out of reach, so while either stands, `signoff run signoff/read_column.toml --release` fails and no release can be cut.
+signoff/pending holds the rows of the specification, the cells, views and faults that are not met or built, and `.ci/run` prints it. A stretch row gates nothing, so signoff prints an unmet one as missed and goes on. The stretch rows mc_spacing (20 kOhm end), trim_gain (fast and 0 C) and strobe_margin_mc stand in the list with their figures, the first two after three recorded attempts each (below). The project's own stretch row strobe_ramp is unmet as well (section Verification), and the locked list has no key for it, so it is named here and not in signoff/pending. The fault mn2_base_size is not caught, and the rows whose reason starts with 'tool:' stand for checks that signoff cannot make. A [[fault]] has no route for a row out of reach, so while either stands, `signoff run signoff/read_column.toml --release` fails and no release can be cut.
+
+### Unmet rows and their attempts
+
+A stretch row that stays unmet gets up to three attempts, each a change of the design or of pausense run through the sign-off, and each recorded in doc/attempts/ROW/attempt-N.md with the change and why, its commands and date, the row's figure at its worst point, every binding and stretch row before and after, and what the next attempt takes from it. An attempt is kept only if every binding row still holds and every stretch row stays at or above the lower of its target and its figure before, and the column is then signed again with its views and figures renewed. signoff reads no records on a stretch row, so tests/records.test (lib/pausense/records.tcl) requires every stretch row of signoff/pending to name three records that exist, are not empty and differ, and fails a row that names two.
+
+| row | attempts | kept | best figure | what holds it |
+|---|---|---|---|---|
+| mc_spacing (20 kOhm) | acceptance on the column; MN1 up to 8 um long; v_read's wake as a constraint of the sweep | none | 3.79 sigma (attempt 1) | MN1's gate area, which the spacing needs, is charged through the locked v_read source, and the pattern's first read comes 300 ns after the source steps up |
+| trim_gain (fast, 0 C) | power judged at the trimmed V_READ; ranking on the trimmed step; V_READ 10 mV lower | none | 43.46 % (attempt 2) | attempts 1 and 2 failed read_pattern and body_gain, and attempt 3 met the row and every binding row but lowered strobe_ramp by 0.65 mV |
+
+Every attempt was signed off in a clone of the project on 2026-12-25 against the sign-off run of `.ci/run` on commit 3a7d7ff, except attempt 3 of mc_spacing, whose search ended without a sizing. strobe_margin_mc has no attempts yet, so records-2.strobe_margin_mc of tests/records.test is a listed miss. Attempt 3 of trim_gain met strobe_margin_mc as well (11.76 %), with a replica of six load devices and one chain stage.
 
 ## Verification
 
