@@ -495,12 +495,12 @@ The change added the route for the unmet rows (an analysis and up to three recor
      - The route for rows out of reach did not match how signoff judges it. out_of_reach must name three existing files of different contents, so one record file for a row makes the row unable to run. signoff reads out_of_reach only on binding rows, so the records of a stretch row go unchecked. A [[fault]] has no out_of_reach, so while mn2_base_size is not caught, and while the rows whose reason starts with 'tool:' stand, `signoff run --release` fails.
      - serious
      - One record file for each attempt (doc/attempts/ROW/attempt-N.md), a test of the project that every unmet stretch row in signoff/pending names three records that exist and differ, and a statement beside the pending list that the fault and the 'tool:' rows block a release. The only way through for the fault is a sizing at least as good on every figure that fails the step row at the base size.
-     - Not covered yet. The records and their test come with the issues "Mismatch spacing and trim gain: acceptance on the row's own figure, and recorded attempts" and "Strobe margin under mismatch and the MN2 base-size fault: recorded attempts". No attempt has been recorded, and the unmet stretch rows mc_spacing, trim_gain and strobe_margin_mc stand in signoff/pending with their figures and no records.
+     - tests/records.test with lib/pausense/records.tcl, which requires three records that exist, are not empty and differ for every stretch row of signoff/pending and fails a row with two (records-1.2). mc_spacing and trim_gain name three records each (doc/attempts/), none of which was kept. strobe_margin_mc has none yet and is a listed miss of the test until the issue "Strobe margin under mismatch and the MN2 base-size fault: recorded attempts" records its attempts, which also holds the fault.
    * - D4
      - The rule for keeping an attempt could not see a stretch row that was already unmet. A cut of the first-stage current by 10 % for the trim gain takes the 20 kOhm spacing from 2.84 to about 2.56 sigma (first order), and a larger MN1 adds gate charge to v_read and can lower strobe_margin_mc without any row noticing.
      - serious
      - Every stretch testbench runs for every attempt, each record gives every binding and stretch row before and after, and an attempt is kept only if every binding row still holds and every stretch row stays at or above the lower of its target and its figure before the attempt.
-     - Not covered yet. The same two issues of attempts apply the rule. Every stretch row is measured in each sign-off run (`signoff run signoff/read_column.toml` prints each one with its least figure), which gives the figures before and after that the records need.
+     - Each record of doc/attempts/ gives every binding and stretch row before and after, from a whole sign-off run of the attempt. The rule refused all six attempts on mc_spacing and trim_gain of 2026-12-25. Attempt 1 of trim_gain met the trim gain (42.60 %) and the spacing (3.745 sigma) while the body gain fell to 4.64 %, and attempt 3 of trim_gain met the trim gain with every binding row but lowered the project's stretch row strobe_ramp by 0.65 mV, which the rule as worded also refuses.
    * - D5
      - The plan allowed CI twice the time of the requirements. The column alone took 1339 to 1567 s on two cores and 2114 s with the 300-sample rows (spec stage 1335 s, faults 678 s), and a sixteen-row column running every row's transients would take about four times the column's strobe cost.
      - serious
