@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 # sample and of a run from made-up levels.dat files, the deck, and two samples in ngspice
 set root [file dirname [file dirname [file normalize [info script]]]]
 configure -tmpdir [file join $root build tests tmp] {*}$argv
-foreach library {common spec runs device model sim sweep size netlist} {
+foreach library {common spec runs device model sim sweep accept size netlist strobe} {
     source [file join $root lib pausense $library.tcl]
 }
 set spec [spec::load [file join $root spec read_path.tcl]]

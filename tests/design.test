@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 # text, so make size and make strobe on the committed state leave git status clean
 set root [file dirname [file dirname [file normalize [info script]]]]
 configure -tmpdir [file join $root build tests tmp] {*}$argv
-foreach library {common spec runs device model sim sweep size netlist strobe} {
+foreach library {common spec runs device model sim sweep accept size netlist strobe} {
     source [file join $root lib pausense $library.tcl]
 }
 set spec_path [file join $root spec read_path.tcl]
@@ -67,8 +67,18 @@ set result [dict create chosen $candidate tried [list $candidate] corrections [s
     batches {{number 1 size 1 walked 3 rejected 2 feasible 10 best 1.45e-7 stage_runs 27}} refinements {} \
     mismatch [list [dict create attempt 1 candidate $candidate measured {samples 300 mean 1.5e-7 sigma_low 3e-8
         sigma_high 4e-8 rows {0 80 7 120} worst_row 7 core_seconds 254.2 spacing_low 5.0 spacing_high 3.75
-        floor 3.245 met 1}]] \
+        spacing_ratio_low 1.0 spacing_ratio_high 0.75 floor 3.245 met 1}]] \
     stopped "the walk found no further candidate" total 100 stage_runs 27 budget 856]
+set figures {min_step {175.0 fast_85} step_sign {1 typical_27} read_power {37.49 fast_0} standby_current {0.429 fast_85}
+    read_time {34.19 slow_0} trim_gain {26.83 fast_0} body_gain {19.90 slow_0} stage_area {284.8 {the layout}}}
+set entry [dict create figures $figures candidate $candidate committed 1 refused {} \
+    met {trim_gain body_gain stage_area mc_spacing} spacing 3.75]
+set limits [accept::limits $root $spec [accept::rows [file join $root signoff read_column.limits.toml]]]
+dict set result judged [list $entry]
+dict set result chosen_entry $entry
+dict set result eligible 0
+dict set result limits $limits
+dict set result floors [accept::floors $limits $figures]
 set point {name typical_0 process tt res typ vdd 1.2 temp 0 locked 1}
 set tried {5/4 {kept 1 reason {} least 11.9 slowest 35.3 short {typical_0 -35.0}}}
 set all {points {typical_0 {settle 31.4 strobe 35.3 margin 11.9 row 7}} short {typical_0 -35.0}}
@@ -91,12 +101,14 @@ test design-2.1 {doc/sizing.md names its command and no date} -body {
     list $failed $first [regexp {Its run swept 100 points} $text] [regexp {`bin/pausense size spec/read_path.tcl`} $text]
 } -result {0 {<!-- written by pausense size from spec/read_path.tcl; do not edit -->} 1 1}
 
-test design-2.3 {doc/sizing.md gives the acceptance on the column with its figures and cost} -body {
+test design-2.3 {doc/sizing.md gives the judged candidates, the floors and the mismatch runs with their figures and cost} -body {
     lassign [lindex [without_clock {size::report_file $root $spec $spec_path $result}] 1] path first text
     list [regexp {Each run holds 300 samples of the column of eight rows at the typical corner and 27 C} $text] \
-        [regexp {must reach 3\.245, the target of 3 plus two standard errors} $text] \
-        [regexp -line {^\| 1 \| 4/0\.5 \| 6/6 \| 8/4 \| 1\.02 \| 150\.0 \| 7 \(120 of 300\) \| 30\.0/30\.0 \| 40\.0/40\.0 \| 5\.000 \| 3\.750 \| yes \| 254 \|$} $text]
-} -result {1 1 1}
+        [regexp {the target of 3 plus two standard errors of a 300-sample sigma, 3\.245} $text] \
+        [regexp -line {^\| 1 \| 4/0\.5 \| 6/6 \| 8/4 \| 1\.02 \| 150\.0 \| 7 \(120 of 300\) \| 30\.0/30\.0 \| 40\.0/40\.0 \| 5\.000 \| 3\.750 \| 1\.000/0\.750 \| yes \| 254 \|$} $text] \
+        [regexp -line {^\| batch 1, committed \| 4/0\.5 \| 6/6 \| 8/4 \| 1\.02 \| 175\.0 \| 1 \| 37\.49 \| 0\.429 \| 34\.19 \| 26\.83 \| 19\.90 \| 284\.8 \| trim_gain, body_gain, stage_area, mc_spacing \| 3\.750 \| chosen \|$} $text] \
+        [regexp -line {^\| trim_gain \| min 20 \| min 20 \|$} $text]
+} -result {1 1 1 1 1}
 
 test design-2.2 {doc/strobe.md names its command and no date} -body {
     lassign [without_clock {strobe::report $root $spec_path 5/4 $tried $all [list $point]}] failed entry

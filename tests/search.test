@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 # mismatch run and the model's predictions are replaced by stand-ins, so no ngspice run
 set root [file dirname [file dirname [file normalize [info script]]]]
 configure -tmpdir [file join $root build tests tmp] {*}$argv
-foreach library {common spec runs device model sim sweep size} {
+foreach library {common spec runs device model sim sweep accept size netlist strobe} {
     source [file join $root lib pausense $library.tcl]
 }
 set spec [spec::load [file join $root spec read_path.tcl]]
@@ -205,7 +205,7 @@ test search-7.5 {statistics of a single sample fail} -body {
 # the search with stand-ins: every sizing of a small grid is a point, and the stand-ins
 # play ngspice as the model's figures shifted by the offsets of the globals below
 set truth [dict create mn2_offset 0.04 mn1_offset -0.03 power_ratio 1.0 step_ratio 1.1 objective_ratio 1.15 \
-    sigma_ratio 1.0 improve 0.0 fail_mismatch 0]
+    sigma_ratio 1.0 improve 0.0 fail_mismatch 0 column {}]
 
 proc synthetic_points {} {
     set points {}
@@ -278,10 +278,41 @@ proc size::mismatch {root spec candidate folder} {
     global truth
     set ratio [dict get $truth sigma_ratio]
     set mean [dict get $candidate simulated rows typical 27 min_step]
+    set common [dict create samples 300 mean $mean worst_row 7 rows {7 300} core_seconds ""]
     if {[dict get $truth fail_mismatch]} {
-        return [dict create samples 300 mean $mean sigma_low [expr {$mean / 10.0}] sigma_high [expr {$mean / 2.9}]]
+        return [dict merge $common [dict create sigma_low [expr {$mean / 10.0}] sigma_high [expr {$mean / 2.9}]]]
     }
-    dict create samples 300 mean $mean sigma_low [expr {25e-9 * $ratio}] sigma_high [expr {45e-9 * $ratio}]
+    dict merge $common [dict create sigma_low [expr {25e-9 * $ratio}] sigma_high [expr {45e-9 * $ratio}]]
+}
+
+# the acceptance on the column: every candidate's figures from its stage run, a smallest step
+# of its worst step and a read power of its power, and the other rows held; overrides sets
+# figures of single candidates, keyed by their sizing and V_READ, and the truth's column those
+# of every candidate
+set overrides {}
+
+proc column_key {candidate} {
+    list [size::key [dict get $candidate sizing]] [format %.3f [dict get $candidate vread]]
+}
+
+proc size::column_rows {root spec pool folder} {
+    global overrides truth
+    lmap candidate $pool {
+        set figures [dict create min_step [list [expr {1e9 * [dict get $candidate simulated worst]}] typical_27] \
+            step_sign {1 typical_27} read_power [list [dict get $candidate simulated power] fast_0] \
+            standby_current {0.4 fast_85} read_time {30 slow_0} trim_gain {25 fast_0} body_gain {20 slow_85} \
+            stage_area {300 {the layout}}]
+        dict for {name value} [dict get $truth column] {
+            dict set figures $name [list $value stand-in]
+        }
+        set key [column_key $candidate]
+        if {[dict exists $overrides $key]} {
+            dict for {name value} [dict get $overrides $key] {
+                dict set figures $name [list $value stand-in]
+            }
+        }
+        dict create figures $figures
+    }
 }
 
 proc search {args} {
@@ -301,7 +332,7 @@ test search-8.1 {the search fits the corrections from its first batch and keeps 
     list [format %.3f [dict get $result corrections mn2_offset]] [format %.3f [dict get $result corrections mn1_offset]] \
         [expr {[dict get $result stage_runs] <= 856}] [llength [dict get $result mismatch]] \
         [dict get $result chosen simulated ok]
-} -result {0.040 -0.030 1 1 1}
+} -result {0.040 -0.030 1 2 1}
 
 test search-8.2 {a batch holds one candidate of each MN1 and MN2 geometry} -body {
     set result [search]
@@ -341,19 +372,28 @@ test search-8.5 {no candidate ever holds: the message names the constraint and t
     set failed [catch {search power_ratio 1.5} message]
     set truth $saved
     list $failed $message
-} -match glob -result {1 {no candidate held in ngspice: the read power within 40 uW failed in * of *; * candidates in * of 856 stage runs, 0 mismatch runs of 300 samples}}
+} -match glob -result {1 {no candidate held in ngspice: the read power within 40 uW failed in * of *; * candidates in * of 856 stage runs}}
 
-test search-8.6 {every candidate fails the mismatch run: the message names the spacing row and the counts} -body {
-    set failed [catch {search fail_mismatch 1} message]
+test search-8.6 {no candidate reaches the spacing target: one is still chosen and written, and the spacing is named} -body {
+    set result [search fail_mismatch 1]
+    set truth $saved
+    set folder [makeDirectory search_written]
+    file mkdir [file join $folder design]
+    set spec_path [file join $root spec read_path.tcl]
+    set entry [dict get $result chosen_entry]
+    pausense::write_files [list [size::sizing_file $folder $spec_path [size::complete [dict get $result chosen sizing] \
+        [dict get $result chosen vread]]]]
+    set report [size::acceptance_section $root $spec $result]
+    list [llength [dict get $result mismatch]] [expr {"mc_spacing" in [dict get $entry met]}] \
+        [format %.3f [dict get $entry spacing]] [file exists [file join $folder design sizing.tcl]] \
+        [string match "*The chosen sizing reached 2.900 at the worse end.*" $report]
+} -result {2 0 2.900 1 1}
+
+test search-8.7 {no candidate holds every row of the column: the message names the row that refused the most} -body {
+    set failed [catch {search column {read_time 46}} message]
     set truth $saved
     list $failed $message
-} -match glob -result {1 {no candidate met the spacing row (the entry spacing, 3 sigma at both level ends of the column, the stretch rows mc_spacing_sigmas and mc_spacing_sigmas_20k, accepted at 3.245) in its mismatch run after * candidates in * of 856 stage runs, 2 mismatch runs of 300 samples}}
-
-test search-8.7 {a sigma correction that leaves no candidate ends the search after one mismatch run} -body {
-    set failed [catch {search sigma_ratio 6.0} message]
-    set truth $saved
-    list $failed $message
-} -match glob -result {1 {no candidate met the spacing row * after * candidates in * of 856 stage runs, 1 mismatch run of 300 samples}}
+} -match glob -result {1 {no candidate held every row of the column: read_time refused * of * candidates; * candidates in * of 856 stage runs}}
 
 test search-8.8 {the count is spent while the batches still improve} -body {
     set size::stage_budget 540
@@ -373,6 +413,6 @@ test search-8.9 {no point survives the filter: the message names the constraint 
     }]
     set failed [catch {size::explore $root $devices $spec $points {undrawable 3 unsolved 1} [makeDirectory search_empty]} message]
     list $failed $message
-} -match glob -result {1 {no candidate to simulate: of 76 points, the constraint that removed the most was MN2 linear with 50 mV to spare (72); all: *; 0 candidates in 0 of 856 stage runs, 0 mismatch runs of 300 samples}}
+} -match glob -result {1 {no candidate to simulate: of 76 points, the constraint that removed the most was MN2 linear with 50 mV to spare (72); all: *; 0 candidates in 0 of 856 stage runs}}
 
 cleanupTests

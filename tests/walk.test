@@ -5,7 +5,7 @@ namespace import ::tcltest::*
 # no ngspice run, since a walk that finds nothing ends the search before its first batch
 set root [file dirname [file dirname [file normalize [info script]]]]
 configure -tmpdir [file join $root build tests tmp] {*}$argv
-foreach library {common spec runs device model sim sweep size} {
+foreach library {common spec runs device model sim sweep accept size} {
     source [file join $root lib pausense $library.tcl]
 }
 set devices [size::devices $root]
@@ -41,7 +41,7 @@ test walk-1.1 {a spacing target of 1000 ends the search before ngspice and names
     set start [clock milliseconds]
     set failed [catch {size::explore $root $devices $far [points 60] {undrawable 30 unsolved 10} $folder} message]
     list $failed $message [expr {[clock milliseconds] - $start < 30000}] [glob -nocomplain -directory $folder *]
-} -match glob -result {1 {no candidate to simulate: of 100 points, the constraint that removed the most was the mismatch spacing (the entry spacing, 1000 sigma, filtered at 1081.79) (60); all: the mismatch spacing * 60, a stage that cannot be drawn within 400 um2 30, MN1 off or node B collapsed at some corner 10, *; 60 points met every other constraint, and the walk refused the 60 that it walked (at most 20000) by the spacing; 0 candidates in 0 of 856 stage runs, 0 mismatch runs of 300 samples} 1 {}}
+} -match glob -result {1 {no candidate to simulate: of 100 points, the constraint that removed the most was the mismatch spacing (the entry spacing, 1000 sigma, filtered at 1081.79) (60); all: the mismatch spacing * 60, a stage that cannot be drawn within 400 um2 30, MN1 off or node B collapsed at some corner 10, *; 60 points met every other constraint, and the walk refused the 60 that it walked (at most 20000) by the spacing; 0 candidates in 0 of 856 stage runs} 1 {}}
 
 test walk-1.2 {the default target picks five geometries from the same points} -body {
     set ranked [lindex [size::filter [points 60] $spec [size::uncorrected]] 0]

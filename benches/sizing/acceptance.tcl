@@ -3,7 +3,7 @@
 # tclsh benches/sizing/acceptance.tcl ?SIZING ?FIRST_SEED??, run from anywhere
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-foreach library {common spec runs device model sim sweep size netlist} {
+foreach library {common spec runs device model sim sweep accept size netlist strobe} {
     source [file join $root lib pausense $library.tcl]
 }
 

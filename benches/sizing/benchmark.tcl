@@ -3,7 +3,7 @@
 # tclsh benches/sizing/benchmark.tcl, run from anywhere
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-foreach library {common spec runs device model sim sweep size netlist} {
+foreach library {common spec runs device model sim sweep accept size netlist strobe} {
     source [file join $root lib pausense $library.tcl]
 }
 
@@ -300,7 +300,7 @@ proc bench::section {spec size grid size_minutes grid_minutes command} {
     append text "The sizing search was compared with a brute-force search in ngspice over the same space. "
     append text "Both ran on spec/benchmark.tcl, which equals spec/read_path.tcl except that the mismatch spacing target is 0.001 sigma. "
     append text "A mismatch run at every grid point is beyond reach, so neither search applied the mismatch constraint, and the benchmark's sizing can differ from the chosen sizing above.\n\n"
-    append text "pausense size ran as described under Method, with its sweep over the full grid, its batches and refinement in ngspice within its count of [dict get $size budget] stage runs, and its mismatch run, which the grid has no counterpart of and which is counted apart. "
+    append text "pausense size ran as described under Method, with its sweep over the full grid, its batches and refinement in ngspice within its count of [dict get $size budget] stage runs, and its acceptance on the schematic column with its mismatch runs, which the grid has no counterpart of and which are counted apart. "
     append text "The brute-force grid holds MP1 widths of [join $mp1_widths {, }] um at [format %g $sweep::mp1_length] um, MN1 widths of [join $mn1_widths {, }] um and lengths of [join $mn1_lengths {, }] um, and MN2 widths of [join $mn2_widths {, }] um and lengths of [join $mn2_lengths {, }] um. "
     append text "V_READ runs from [format %g [lindex $vreads 0]] to [format %g [lindex $vreads end]] V in steps of the trim span ($trim V), so both neighbours of every inner V_READ are grid points and the two ends serve only as neighbours. "
     append text "Of these sizings [dict get $grid sizings] can be drawn within [format %g [dict get $spec area_um2]] um2, and each of them was simulated at every V_READ, corner and temperature, $deck_stages stages a deck. "

@@ -17,11 +17,10 @@ namespace eval size {
     # V_READ moves of the refinement, V
     variable vread_moves {0.01 0.02}
 
-    # mismatch acceptance: samples of the schematic column at the reference corner, one
-    # ngspice run and one seed a sample, first seed, and runs before the search gives up
+    # mismatch runs: samples of the schematic column at the reference corner, one ngspice
+    # run and one seed a sample, and the first seed
     variable mismatch_samples 300
     variable mismatch_seed 101
-    variable mismatch_attempts 2
 
     # resistor section of cornerRES.lib at each process, for the replica's rppd
     variable resistor_sections {tt res_typ ss res_wcs ff res_bcs}
@@ -337,13 +336,22 @@ proc size::main {root spec spec_path} {
     pausense::write_files [list \
         [sizing_file $root $spec_path [complete [dict get $chosen sizing] [dict get $chosen vread]]] \
         [report_file $root $spec $spec_path $result]]
+    set entry [dict get $result chosen_entry]
+    set sizing [dict get $chosen sizing]
+    puts "chosen: MP1 [device $sizing mp1], MN1 [device $sizing mn1], MN2 [device $sizing mn2], V_READ\
+        [format %g [dict get $chosen vread]] V, stretch rows met: [expr {[dict get $entry met] eq "" ? "none" : [join [dict get $entry met] {, }]}]"
+    if {"mc_spacing" ni [dict get $entry met]} {
+        puts "the spacing target of [format %g [dict get $spec spacing]] sigma (accepted at [format %.3f [spacing_floor $spec]])\
+            was not reached: the chosen sizing's column spacing is [format %.3f [dict get $entry spacing]] sigma at the worse level end"
+    }
 }
 
 # sweep, then the search over its points
 proc size::search {root devices spec spec_path folder} {
     file mkdir $folder
+    set committed [committed $root $spec_path]
     lassign [sweep $root $spec_path [file join $folder sweep]] points left
-    return [explore $root $devices $spec $points $left $folder]
+    return [explore $root $devices $spec $points $left $folder $committed]
 }
 
 # one point of the sweep as a dict
@@ -845,8 +853,9 @@ proc size::deviation {values} {
     expr {sqrt($sum / ([llength $values] - 1))}
 }
 
-# the judged acceptance of one mismatch run: both ends at the spacing floor, and the ratio
-# of measured to predicted sigma, the larger of the two ends
+# one mismatch run judged: the spacing at both level ends against the floor of the spacing target,
+# the ratio of measured to predicted sigma at each end, and the column's spacing over the
+# spacing predicted from the stage's ngspice step
 proc size::accept {spec candidate measured} {
     set predicted [dict get $candidate predicted]
     set floor [spacing_floor $spec]
@@ -855,9 +864,6 @@ proc size::accept {spec candidate measured} {
     set spacing_high [expr {$mean / [dict get $measured sigma_high]}]
     set ratio_low [expr {[dict get $measured sigma_low] / [dict get $predicted sigma_low]}]
     set ratio_high [expr {[dict get $measured sigma_high] / [dict get $predicted sigma_high]}]
-
-    # the column's spacing over the one that eligible predicts from the stage's ngspice step,
-    # so that the worst row's lower step and the measured sigma both enter the correction
     set step [reference_step $spec $candidate]
     set spacing_ratio_low [expr {$spacing_low / ($step / [dict get $predicted sigma_low])}]
     set spacing_ratio_high [expr {$spacing_high / ($step / [dict get $predicted sigma_high])}]
@@ -1012,81 +1018,251 @@ proc size::refine {root devices spec folder state_name} {
     }
 }
 
-# batches, refinement and the mismatch acceptance; returns the chosen candidate, every
-# candidate simulated, the corrections, the batches, refinements and mismatch runs, and counts
-proc size::explore {root devices spec points left folder} {
+# batches, refinement and the acceptance on the column; returns the chosen candidate, every
+# candidate simulated, the corrections, the batches, refinements, judged candidates and
+# mismatch runs, and counts. committed is the sizing of design/sizing.tcl as a candidate
+# ({sizing vread}), or empty where none was written for this specification
+proc size::explore {root devices spec points left folder {committed ""}} {
     variable stage_runs
     variable stage_budget
-    variable mismatch_attempts
     variable mismatch_samples
     set stage_runs 0
     set per [expr {3 * [llength [sweep::points $spec]]}]
     puts stderr "search: at most [pausense::count $stage_budget {stage run}] of ngspice, $per a candidate, and at most\
-        [pausense::count $mismatch_attempts {mismatch run}] of [pausense::count $mismatch_samples sample] counted apart"
+        [pausense::count $accept::mismatch_runs {mismatch run}] of [pausense::count $mismatch_samples sample] counted apart"
     set state [dict create corrections [uncorrected] tried {} taken {} cache {} walked 0 batches {} \
-        refinements {} mismatch {} removed {} feasible 0 stopped ""]
+        refinements {} mismatch {} removed {} feasible 0 stopped "" judged {} committed_runs 0]
     set total [expr {[llength $points] + [dict get $left undrawable] + [dict get $left unsolved]}]
 
     batches $root $devices $spec $points $folder state
     refine $root $devices $spec $folder state
 
-    set chosen ""
-    set failed {}
-    for {set attempt 1} {$attempt <= $mismatch_attempts} {incr attempt} {
-        set candidate [best $spec [dict get $state tried] [dict get $state corrections] $failed]
-        if {$candidate eq "" && $attempt > 1} {
-            batches $root $devices $spec $points $folder state
-            set candidate [best $spec [dict get $state tried] [dict get $state corrections] $failed]
+    set counts "[pausense::count [llength [dict get $state tried]] candidate] in $stage_runs of\
+        [pausense::count $stage_budget {stage run}]"
+    if {[dict get $state tried] eq ""} {
+        set removed [dict merge [dict get $state removed] $left]
+        set walk ""
+        if {[dict get $state feasible] > 0} {
+            set walk "; [pausense::count [dict get $state feasible] point] met every other constraint, and the walk refused\
+                the [dict get $state walked] that it walked (at most $size::walk_limit) by the spacing"
         }
-        if {$candidate eq ""} {
-            break
-        }
-        set measured [accept $spec $candidate [mismatch $root $spec $candidate [file join $folder mismatch$attempt]]]
-        dict lappend state mismatch [dict create attempt $attempt candidate $candidate measured $measured \
-            spacing_ratios [list [dict get $state corrections spacing_ratio_low] \
-                [dict get $state corrections spacing_ratio_high]]]
-        puts stderr "mismatch run $attempt: column spacing [format %.2f [dict get $measured spacing_low]] and\
-            [format %.2f [dict get $measured spacing_high]] sigma at the level ends, floor\
-            [format %.3f [dict get $measured floor]]"
-        if {[dict get $measured met]} {
-            set chosen $candidate
-            break
-        }
-        lappend failed $candidate
-        dict set state corrections spacing_ratio_low [dict get $measured spacing_ratio_low]
-        dict set state corrections spacing_ratio_high [dict get $measured spacing_ratio_high]
+        error "no candidate to simulate: [most_removed $spec $removed $total]$walk; $counts"
+    }
+    set held 0
+    foreach candidate [dict get $state tried] {
+        incr held [dict get $candidate simulated ok]
+    }
+    if {$held == 0} {
+        error "no candidate held in ngspice: [most_failed $spec [dict get $state tried]]; $counts"
     }
 
-    set counts "[pausense::count [llength [dict get $state tried]] candidate] in $stage_runs of\
-        [pausense::count $stage_budget {stage run}], [pausense::count [llength [dict get $state mismatch]] {mismatch run}]\
-        of [pausense::count $mismatch_samples sample]"
-    if {$chosen eq ""} {
-        if {[dict get $state mismatch] ne ""} {
-            error "no candidate met the spacing row (the entry spacing, [format %g [dict get $spec spacing]]\
-                sigma at both level ends of the column, the stretch rows mc_spacing_sigmas and\
-                mc_spacing_sigmas_20k, accepted at [format %.3f [spacing_floor $spec]]) in its mismatch run\
-                after $counts"
-        }
-        if {[dict get $state tried] eq ""} {
-            set removed [dict merge [dict get $state removed] $left]
-            set walk ""
-            if {[dict get $state feasible] > 0} {
-                set walk "; [pausense::count [dict get $state feasible] point] met every other constraint, and the walk refused\
-                    the [dict get $state walked] that it walked (at most $size::walk_limit) by the spacing"
-            }
-            error "no candidate to simulate: [most_removed $spec $removed $total]$walk; $counts"
-        }
-        set held 0
-        foreach candidate [dict get $state tried] {
-            incr held [dict get $candidate simulated ok]
-        }
-        if {$held == 0} {
-            error "no candidate held in ngspice: [most_failed $spec [dict get $state tried]]; $counts"
-        }
-        error "no candidate that held in ngspice reached [constraint spacing $spec]; $counts"
-    }
-    return [dict merge $state [dict create chosen $chosen stage_runs $stage_runs budget $stage_budget \
+    acceptance $root $devices $spec $folder state $committed
+    return [dict merge $state [dict create stage_runs $stage_runs budget $stage_budget \
         points [llength $points] total $total left $left]]
+}
+
+# the sizing of design/sizing.tcl as a candidate, where pausense size wrote it from this
+# specification; empty for another specification or where there is none
+proc size::committed {root spec_path} {
+    set path [file join $root design sizing.tcl]
+    if {![file exists $path]} {
+        return ""
+    }
+    set channel [open $path]
+    set first [gets $channel]
+    close $channel
+    if {$first ne "# written by pausense size from [pausense::relative $root $spec_path]; do not edit"} {
+        return ""
+    }
+    set sizing [netlist::read_dict $path sizing]
+    foreach key {mp1_w mp1_l mn1_w mn1_l mn2_w mn2_l v_read} {
+        if {![dict exists $sizing $key] || ![string is double -strict [dict get $sizing $key]]} {
+            error "$path has no number for $key"
+        }
+    }
+    set stage [dict create]
+    foreach key {mp1_w mp1_l mn1_w mn1_l mn2_w mn2_l} {
+        dict set stage $key [format %g [dict get $sizing $key]]
+    }
+    dict create sizing $stage vread [format %.3f [dict get $sizing v_read]]
+}
+
+# every candidate that held in ngspice, and the committed sizing, judged on the schematic
+# column against the rows of the specification; the accepted ones ranked by the stretch
+# rows that they meet and then by their smallest step, and mismatch runs of the first ones
+# of the ranking decide the spacing row. Sets chosen, judged and mismatch in the state.
+proc size::acceptance {root devices spec folder state_name committed} {
+    variable stage_runs
+    variable mismatch_samples
+    upvar 1 $state_name state
+
+    set pool {}
+    foreach candidate [lsort -command [list size::by_ngspice] -decreasing [dict get $state tried]] {
+        if {[dict get $candidate simulated ok]} {
+            lappend pool $candidate
+        }
+    }
+    set committed_at -1
+    if {$committed ne ""} {
+        foreach candidate [dict get $state tried] {
+            if {[same $candidate $committed]} {
+                set committed $candidate
+            }
+        }
+        if {![dict exists $committed simulated]} {
+            # the committed sizing is simulated apart, so the search keeps its count
+            set before $stage_runs
+            set committed [lindex [run_batch $root $devices $spec [list $committed] [file join $folder committed] committed] 0]
+            dict set state committed_runs [expr {$stage_runs - $before}]
+            set stage_runs $before
+        }
+        set committed_at [lsearch -exact [lmap candidate $pool {same $candidate $committed}] 1]
+        if {$committed_at < 0} {
+            lappend pool $committed
+            set committed_at [expr {[llength $pool] - 1}]
+        }
+    }
+
+    set measured [column_rows $root $spec $pool [file join $folder acceptance]]
+    set rows [accept::rows [file join $root $accept::limits]]
+    set limits [accept::limits $root $spec $rows]
+    set floors [accept::floors $limits ""]
+    if {$committed_at >= 0 && [dict exists [lindex $measured $committed_at] figures]} {
+        set floors [accept::floors $limits [dict get [lindex $measured $committed_at] figures]]
+    }
+
+    set judged {}
+    set accepted {}
+    set index 0
+    foreach candidate $pool entry $measured {
+        set entry [dict merge $entry [dict create candidate $candidate committed [expr {$index == $committed_at}]]]
+        if {[dict exists $entry failed]} {
+            dict set entry refused [list [dict get $entry failed]]
+            dict set entry met {}
+        } else {
+            lassign [accept::judge $limits $floors [dict get $entry figures]] refused met
+            dict set entry refused $refused
+            dict set entry met $met
+        }
+        if {[dict get $entry refused] eq ""} {
+            lappend accepted $index
+        }
+        lappend judged $entry
+        incr index
+    }
+    dict set state judged $judged
+    dict set state limits $limits
+    dict set state floors $floors
+    puts stderr "acceptance: [llength $accepted] of [pausense::count [llength $pool] candidate] hold every row of the column"
+    if {$accepted eq ""} {
+        set reasons [dict create]
+        foreach entry $judged {
+            foreach reason [dict get $entry refused] {
+                dict incr reasons [lindex $reason 0]
+            }
+        }
+        set most ""
+        dict for {name count} $reasons {
+            if {$most eq "" || $count > [dict get $reasons $most]} {
+                set most $name
+            }
+        }
+        error "no candidate held every row of the column: $most refused [dict get $reasons $most] of\
+            [pausense::count [llength $pool] candidate]; [pausense::count [llength [dict get $state tried]] candidate]\
+            in $stage_runs of [pausense::count $size::stage_budget {stage run}]"
+    }
+
+    # an accepted committed sizing gives way only to a candidate at least as good on every
+    # stretch row that the column gives; the ranking leaves out the spacing, which only the
+    # mismatch runs give
+    set eligible $accepted
+    if {$committed_at >= 0 && $committed_at in $accepted} {
+        set base [dict get [lindex $judged $committed_at] figures]
+        set eligible [lmap index $accepted {
+            if {$index != $committed_at && ![accept::dominates $limits [dict get [lindex $judged $index] figures] $base]} {
+                continue
+            }
+            set index
+        }]
+    }
+    set ranked [lsort -command [list size::ranked $judged] $eligible]
+    set finalists [lrange $ranked 0 [expr {$accept::mismatch_runs - 1}]]
+    if {$committed_at in $eligible && $committed_at ni $finalists} {
+        lset finalists end $committed_at
+    }
+    foreach index $finalists {
+        set entry [lindex $judged $index]
+        set candidate [dict get $entry candidate]
+        set attempt [expr {[llength [dict get $state mismatch]] + 1}]
+        set run [accept $spec $candidate [mismatch $root $spec $candidate [file join $folder mismatch$attempt]]]
+        dict lappend state mismatch [dict create attempt $attempt candidate $candidate measured $run]
+        puts stderr "mismatch run $attempt: column spacing [format %.2f [dict get $run spacing_low]]\
+            and [format %.2f [dict get $run spacing_high]] sigma at the level ends, floor [format %.3f [dict get $run floor]]"
+        if {[dict get $run met]} {
+            dict lappend entry met mc_spacing
+        }
+        dict set entry spacing [expr {min([dict get $run spacing_low], [dict get $run spacing_high])}]
+        lset judged $index $entry
+    }
+    dict set state judged $judged
+    dict set state eligible $eligible
+    set chosen [lindex [lsort -command [list size::ranked $judged] $finalists] 0]
+    dict set state chosen [dict get [lindex $judged $chosen] candidate]
+    dict set state chosen_entry [lindex $judged $chosen]
+}
+
+# two judged candidates by index, in the order of accept::by_rows
+proc size::ranked {judged a b} {
+    accept::by_rows [lindex $judged $a] [lindex $judged $b]
+}
+
+# the rows of every candidate of a pool on its own schematic column, in the order of the pool:
+# a dict with figures, or with failed naming a run that failed
+proc size::column_rows {root spec pool folder} {
+    variable stage_runs
+    set corners [strobe::corners [file join $root $accept::limits]]
+    set points [accept::points $spec $corners]
+    file delete -force $folder
+    set jobs {}
+    set folders {}
+    set index 0
+    foreach candidate $pool {
+        set run [file join $folder candidate$index]
+        file mkdir $run
+        set cells [column_cells $root $candidate $run]
+        set own [accept::jobs $root $spec $points $cells $run]
+        lappend jobs {*}$own
+        lappend folders [dict keys $own]
+        incr index
+    }
+    set failed [catch {runs::run $jobs "ngspice, acceptance on the column"} message]
+    if {$failed && $runs::failures eq ""} {
+        error $message
+    }
+    set result {}
+    set index 0
+    foreach candidate $pool own $folders {
+        set broken ""
+        foreach run $own {
+            if {$run in $runs::failures} {
+                set broken $run
+                break
+            }
+        }
+        if {$broken ne ""} {
+            lappend result [dict create failed "the run [pausense::relative $root $broken] failed, see its run.log"]
+        } else {
+            set figures [accept::figures $root $spec $points [file join $folder candidate$index]]
+            set area [model::area $root [dict get $candidate sizing]]
+            if {$area eq ""} {
+                error "the layout cannot draw candidate $index"
+            }
+            dict set figures stage_area [list $area "the layout"]
+            lappend result [dict create figures $figures]
+        }
+        incr index
+    }
+    return $result
 }
 
 # design/sizing.tcl as {path first_line text}; the replica and chain are in design/replica.tcl
@@ -1181,7 +1357,7 @@ proc size::report_file {root spec spec_path result} {
     set complete [complete $sizing [dict get $chosen vread]]
     set text "\n# Sizing of the read stage\n\n"
     append text "This file is written by `bin/pausense size [pausense::relative $root $spec_path]` with the fitted model in model/params.tcl. "
-    append text "Its run swept [pausense::count [dict get $result total] point] by the square law, simulated [pausense::count [llength $tried] candidate] in ngspice in [dict get $result stage_runs] of a fixed count of [pausense::count [dict get $result budget] {stage run}], and made [pausense::count [llength [dict get $result mismatch]] {mismatch run}] of [pausense::count $size::mismatch_samples sample] of the column, counted apart. "
+    append text "Its run swept [pausense::count [dict get $result total] point] by the square law, simulated [pausense::count [llength $tried] candidate] in ngspice in [dict get $result stage_runs] of a fixed count of [pausense::count [dict get $result budget] {stage run}], judged [pausense::count [llength [dict get $result judged]] candidate] on the schematic column and made [pausense::count [llength [dict get $result mismatch]] {mismatch run}] of [pausense::count $size::mismatch_samples sample] of the column, both counted apart. "
     append text "A stage run is one stage simulated at one corner and temperature over every level.\n\n"
 
     append text "## Chosen sizing\n\n| device | W/L (um) |\n|---|---|\n"
@@ -1200,7 +1376,8 @@ proc size::report_file {root spec spec_path result} {
     append text "A batch holds at most $size::candidates candidates, each of its own MN1 and MN2 geometry, and every candidate is simulated at every corner and temperature at V_READ and V_READ plus and minus the trim span, where MN1's saturation and MN2's linear region are judged from the kit model's own V_DSAT with the same margins. "
     append text "The corrections are fitted from the first batch, and every later batch is filtered and ranked with them. "
     append text "Batches go on while the best ngspice objective grows by more than [format %g [expr {100 * $size::improvement}]] % and the count allows, and the best is then refined at V_READ plus and minus [join [lmap move $size::vread_moves {format %g [expr {1000 * $move}]}] { and }] mV and one step of MN2's width, length or both either way. "
-    append text "The best candidate that holds is kept only if a mismatch run of $size::mismatch_samples fixed-seed samples of the schematic column of eight rows at the typical corner reaches the same floor at both level ends. A failed run makes the ratio of the column's spacing to the spacing predicted from the stage's ngspice step, at each level end, a fifth correction, and at most $size::mismatch_attempts runs are made.\n\n"
+    append text "Every candidate that holds in ngspice is then judged on the schematic column of eight rows, on its own cells as the netlist generator writes them with the replica of design/replica.tcl, against every row of the specification that such a run gives (section Acceptance on the column). "
+    append text "The corrections are fitted for the walk only, and the spacing ratios stay at one, because the mismatch runs come after the search.\n\n"
 
     append text "## Corrections\n\n"
     append text "The offsets are the kit's V_DSAT spare less the model's, the least over the candidates of the first batch. The power ratio is the greatest and the step ratio (at the typical corner) the least of the ratios of ngspice over the model, so that each keeps its constraint on the safe side.\n\n"
@@ -1209,8 +1386,7 @@ proc size::report_file {root spec spec_path result} {
     append text "| MN2 spare offset | [format %.1f [expr {1000 * [dict get $corrections mn2_offset]}]] mV |\n"
     append text "| power ratio | [format %.3f [dict get $corrections power_ratio]] |\n"
     append text "| step ratio | [format %.3f [dict get $corrections step_ratio]] |\n"
-    append text "| spacing ratio at the lowest level | [format %.3f [dict get $corrections spacing_ratio_low]] |\n"
-    append text "| spacing ratio at the highest level | [format %.3f [dict get $corrections spacing_ratio_high]] |\n\n"
+    append text "\n"
 
     append text "## Batches and refinement\n\n"
     append text "| stage | candidates | points walked | refused by spacing | feasible points | best ngspice objective (nA) | stage runs so far |\n|---|---|---|---|---|---|---|\n"
@@ -1245,31 +1421,7 @@ proc size::report_file {root spec spec_path result} {
         append text "| [expr {[dict get $m ok] ? "yes" : "no"}] | [expr {[same $candidate $chosen] ? "yes" : ""}] |\n"
     }
 
-    append text "\n## Mismatch acceptance\n\n"
-    set levels [dict get $spec levels]
-    set low [format %g [expr {[lindex $levels 0] / 1000.0}]]
-    set high [format %g [expr {[lindex $levels end] / 1000.0}]]
-    append text "Each run holds $size::mismatch_samples samples of the column of eight rows at the typical corner and [format %g [reference_temp $spec]] C, on the candidate's cells as the netlist generator writes them with the replica of design/replica.tcl. "
-    append text "A sample is one ngspice run of the levels testbench with the kit's mismatch sections and a seed of its own, from $size::mismatch_seed up. "
-    append text "Its figures are those of benches/levels.tcl, the smallest of the level steps over the eight rows and row 0's read current at $low and $high kOhm. "
-    append text "The spacing at each end is the mean smallest step over the sigma of row 0's current there, the figure of the stretch rows mc_spacing_sigmas and mc_spacing_sigmas_20k, and it must reach [format %.3f [spacing_floor $spec]], the target of [format %g [dict get $spec spacing]] plus two standard errors of a sigma over $size::mismatch_samples samples. "
-    append text "The worst row holds the smallest step in the most samples. The cost is the user and system time of the run's ngspice processes.\n\n"
-    append text "| run | MP1 | MN1 | MN2 | V_READ (V) | mean smallest step (nA) | worst row (samples) | sigma at $low kOhm predicted/measured (nA) | sigma at $high kOhm predicted/measured (nA) | spacing at $low kOhm | spacing at $high kOhm | met | cost (core-seconds) |\n"
-    append text "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
-    foreach run [dict get $result mismatch] {
-        set candidate [dict get $run candidate]
-        set s [dict get $candidate sizing]
-        set p [dict get $candidate predicted]
-        set measured [dict get $run measured]
-        set worst [dict get $measured worst_row]
-        set cost [dict get $measured core_seconds]
-        append text "| [dict get $run attempt] | [device $s mp1] | [device $s mn1] | [device $s mn2] | [format %g [dict get $candidate vread]] "
-        append text "| [na [dict get $measured mean]] | $worst ([dict get $measured rows $worst] of [dict get $measured samples]) "
-        append text "| [na [dict get $p sigma_low]]/[na [dict get $measured sigma_low]] "
-        append text "| [na [dict get $p sigma_high]]/[na [dict get $measured sigma_high]] "
-        append text "| [format %.3f [dict get $measured spacing_low]] | [format %.3f [dict get $measured spacing_high]] "
-        append text "| [expr {[dict get $measured met] ? "yes" : "no"}] | [expr {$cost eq "" ? "not measured" : [format %.0f $cost]}] |\n"
-    }
+    append text [acceptance_section $root $spec $result]
 
     append text "\n## Chosen sizing by corner\n\n| corner | temperature (C) | model step (nA) | ngspice step (nA) | ratio | ngspice power (uW) | MN2 spare (mV) |\n|---|---|---|---|---|---|---|\n"
     dict for {corner temps} [dict get $chosen simulated rows] {
@@ -1303,4 +1455,101 @@ proc size::report_file {root spec spec_path result} {
         }
     }
     list $path "<!-- written by pausense size from [pausense::relative $root $spec_path]; do not edit -->" $text
+}
+
+# the section of doc/sizing.md on the acceptance: the judged candidates and the mismatch runs
+proc size::acceptance_section {root spec result} {
+    set limits [dict get $result limits]
+    set floors [dict get $result floors]
+    set levels [dict get $spec levels]
+    set low [format %g [expr {[lindex $levels 0] / 1000.0}]]
+    set high [format %g [expr {[lindex $levels end] / 1000.0}]]
+    set text "\n## Acceptance on the column\n\n"
+    append text "Every candidate that holds in ngspice, and the sizing that design/sizing.tcl held before the run where pausense size wrote it from the same specification, is judged on the schematic column of eight rows before anything is written. "
+    append text "At every corner and temperature the levels testbench gives the smallest step over the rows, the sign of the steps and the read power, and the strobe testbench reads row 7 at 20 kOhm, where the later of its settling to half a step and its strobe must come within the pattern testbench's read of [format %g [lindex [dict get $limits read_time] 1]] ns. "
+    append text "The standby testbench runs at the highest temperature, and the adapt testbench gives the trim gain at the candidate's own V_READ and the body gain. The stage area is that of the layout code. "
+    append text "A candidate is refused when it misses a binding row, the read power budget or the read time, or when a stretch row falls under its floor, the lower of its target and the figure of the committed sizing (the target alone where no sizing is committed). "
+    append text "Where the committed sizing is accepted, it gives way only to a candidate whose trim gain, body gain and area are each at least as good as its own. "
+    append text "Those candidates are ranked by the stretch rows whose targets they meet and then by their smallest step. "
+    append text "The first [pausense::count $accept::mismatch_runs candidate] of that ranking, the last of them replaced by the committed sizing where it is not among them, get a mismatch run, whose spacing counts as one more stretch row (mc_spacing) where it reaches the target of [format %g [dict get $spec spacing]] plus two standard errors of a $size::mismatch_samples-sample sigma, [format %.3f [spacing_floor $spec]], at both level ends, and the better of them by the same ranking is chosen. "
+    append text "The spacing is an objective and refuses no candidate.\n\n"
+
+    append text "| row | limit | floor |\n|---|---|---|\n"
+    foreach name [concat $accept::binding read_power read_time $accept::stretch] {
+        lassign [dict get $limits $name] side limit
+        set floor ""
+        if {[dict exists $floors $name]} {
+            set floor "$side [format %.4g [lindex [dict get $floors $name] 1]]"
+        }
+        append text "| $name | $side [format %g $limit] | $floor |\n"
+    }
+
+    append text "\nSteps and standby are in nA, power in uW, read times in ns, gains in % and areas in um2. Each figure is the worst over the corners and temperatures.\n\n"
+    append text "| candidate | MP1 | MN1 | MN2 | V_READ (V) | smallest step | one sign | read power | standby | read time | trim gain | body gain | area | stretch rows met | spacing | verdict |\n"
+    append text "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+    set chosen [dict get $result chosen]
+    set index -1
+    foreach entry [dict get $result judged] {
+        incr index
+        set candidate [dict get $entry candidate]
+        set s [dict get $candidate sizing]
+        set label [dict get $candidate label]
+        if {[dict get $entry committed]} {
+            append label ", committed"
+        }
+        append text "| $label | [device $s mp1] | [device $s mn1] | [device $s mn2] | [format %g [dict get $candidate vread]] "
+        if {[dict exists $entry figures]} {
+            set figures [dict get $entry figures]
+            foreach {name format} {min_step %.1f step_sign %d read_power %.2f standby_current %.3f read_time %.2f
+                    trim_gain %.2f body_gain %.2f stage_area %.1f} {
+                append text "| [format $format [lindex [dict get $figures $name] 0]] "
+            }
+        } else {
+            append text "| | | | | | | | "
+        }
+        set spacing ""
+        if {[dict exists $entry spacing]} {
+            set spacing [format %.3f [dict get $entry spacing]]
+        }
+        set verdict "accepted"
+        if {[dict exists $result eligible] && $index ni [dict get $result eligible]} {
+            set verdict "accepted, not as good as the committed sizing on every stretch row"
+        }
+        if {[dict get $entry refused] ne ""} {
+            set verdict "refused: [join [dict get $entry refused] {; }]"
+        } elseif {[same $candidate $chosen]} {
+            set verdict "chosen"
+        }
+        append text "| [join [dict get $entry met] {, }] | $spacing | $verdict |\n"
+    }
+
+    append text "\n### Mismatch runs\n\n"
+    append text "Each run holds $size::mismatch_samples samples of the column of eight rows at the typical corner and [format %g [reference_temp $spec]] C, on the candidate's cells. "
+    append text "A sample is one ngspice run of the levels testbench with the kit's mismatch sections and a seed of its own, from $size::mismatch_seed up. "
+    append text "Its figures are those of benches/levels.tcl, the smallest of the level steps over the eight rows and row 0's read current at $low and $high kOhm. "
+    append text "The spacing at each end is the mean smallest step over the sigma of row 0's current there, the figure of the stretch rows mc_spacing_sigmas and mc_spacing_sigmas_20k, against the floor of [format %.3f [spacing_floor $spec]]. "
+    append text "The spacing ratio is the column's spacing over the spacing predicted from the stage's ngspice step and the Pelgrom sigma. "
+    append text "The worst row holds the smallest step in the most samples. The cost is the user and system time of the run's ngspice processes.\n\n"
+    append text "| run | MP1 | MN1 | MN2 | V_READ (V) | mean smallest step (nA) | worst row (samples) | sigma at $low kOhm predicted/measured (nA) | sigma at $high kOhm predicted/measured (nA) | spacing at $low kOhm | spacing at $high kOhm | spacing ratio at $low/$high kOhm | met | cost (core-seconds) |\n"
+    append text "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+    foreach run [dict get $result mismatch] {
+        set candidate [dict get $run candidate]
+        set s [dict get $candidate sizing]
+        set p [dict get $candidate predicted]
+        set measured [dict get $run measured]
+        set worst [dict get $measured worst_row]
+        set cost [dict get $measured core_seconds]
+        append text "| [dict get $run attempt] | [device $s mp1] | [device $s mn1] | [device $s mn2] | [format %g [dict get $candidate vread]] "
+        append text "| [na [dict get $measured mean]] | $worst ([dict get $measured rows $worst] of [dict get $measured samples]) "
+        append text "| [na [dict get $p sigma_low]]/[na [dict get $measured sigma_low]] "
+        append text "| [na [dict get $p sigma_high]]/[na [dict get $measured sigma_high]] "
+        append text "| [format %.3f [dict get $measured spacing_low]] | [format %.3f [dict get $measured spacing_high]] "
+        append text "| [format %.3f [dict get $measured spacing_ratio_low]]/[format %.3f [dict get $measured spacing_ratio_high]] "
+        append text "| [expr {[dict get $measured met] ? "yes" : "no"}] | [expr {$cost eq "" ? "not measured" : [format %.0f $cost]}] |\n"
+    }
+    set entry [dict get $result chosen_entry]
+    if {"mc_spacing" ni [dict get $entry met]} {
+        append text "\nNo candidate of the mismatch runs reached the spacing target of [format %g [dict get $spec spacing]] (its floor of [format %.3f [spacing_floor $spec]]) at both level ends. The chosen sizing reached [format %.3f [dict get $entry spacing]] at the worse end.\n"
+    }
+    return $text
 }

@@ -1,0 +1,3 @@
+* a pattern testbench that sets no read time
+.param t_wake=300n
+.end
