@@ -17,6 +17,7 @@ Mload1 vdd_read rep_b vdd_read vdd_read sg13_hv_pmos W=8u L=4u
 Mload2 vdd_read rep_b vdd_read vdd_read sg13_hv_pmos W=8u L=4u
 Mload3 vdd_read rep_b vdd_read vdd_read sg13_hv_pmos W=8u L=4u
 Mload4 vdd_read rep_b vdd_read vdd_read sg13_hv_pmos W=8u L=4u
+Mload5 vdd_read rep_b vdd_read vdd_read sg13_hv_pmos W=8u L=4u
 Mdetector_p detb rep_b vdd_read vdd_read sg13_hv_pmos W=1u L=1u
 Mdetector_n detb rep_b vss vss sg13_hv_nmos W=1u L=1u
 Mgate_p1 xgate_upper detb vdd_read vdd_read sg13_hv_pmos W=2u L=0.45u
@@ -54,8 +55,5 @@ xstage6 vdd_read vss v_readb6 v_read mem_a6 mem_b6 bl body read_stage
 xdriver7 vss v_readb7 v_read mem_b7 row_driver
 xstage7 vdd_read vss v_readb7 v_read mem_a7 mem_b7 bl body read_stage
 xreplica vdd_read vss v_read rep_readb body det rep_read read_replica
-xchain1 vdd_read vss det rep_read rep_readb chain1 strobe_delay
-xchain2 vdd_read vss chain1 rep_read rep_readb chain2 strobe_delay
-xchain3 vdd_read vss chain2 rep_read rep_readb chain3 strobe_delay
-xchain4 vdd_read vss chain3 rep_read rep_readb strobe strobe_delay
+xchain1 vdd_read vss det rep_read rep_readb strobe strobe_delay
 .ends read_column

@@ -17,6 +17,7 @@ Mload1 vdd_read rep_b vdd_read vdd_read sg13_hv_pmos W=8u L=4u
 Mload2 vdd_read rep_b vdd_read vdd_read sg13_hv_pmos W=8u L=4u
 Mload3 vdd_read rep_b vdd_read vdd_read sg13_hv_pmos W=8u L=4u
 Mload4 vdd_read rep_b vdd_read vdd_read sg13_hv_pmos W=8u L=4u
+Mload5 vdd_read rep_b vdd_read vdd_read sg13_hv_pmos W=8u L=4u
 Mdetector_p detb rep_b vdd_read vdd_read sg13_hv_pmos W=1u L=1u
 Mdetector_n detb rep_b vss vss sg13_hv_nmos W=1u L=1u
 Mgate_p1 xgate_upper detb vdd_read vdd_read sg13_hv_pmos W=2u L=0.45u

@@ -8,6 +8,7 @@ xload1 vdd_read rep_b vdd_read vdd_read sg13_hv_pmos w=8u l=4u ng=1 m=1
 xload2 vdd_read rep_b vdd_read vdd_read sg13_hv_pmos w=8u l=4u ng=1 m=1
 xload3 vdd_read rep_b vdd_read vdd_read sg13_hv_pmos w=8u l=4u ng=1 m=1
 xload4 vdd_read rep_b vdd_read vdd_read sg13_hv_pmos w=8u l=4u ng=1 m=1
+xload5 vdd_read rep_b vdd_read vdd_read sg13_hv_pmos w=8u l=4u ng=1 m=1
 xdetector_p detb rep_b vdd_read vdd_read sg13_hv_pmos w=1u l=1u ng=1 m=1
 xdetector_n detb rep_b vss vss sg13_hv_nmos w=1u l=1u ng=1 m=1
 xgate_p1 xgate_upper detb vdd_read vdd_read sg13_hv_pmos w=2u l=0.45u ng=1 m=1

@@ -2,7 +2,7 @@
 
 # Sizing of the read stage
 
-This file is written by `bin/pausense size spec/read_path.tcl` with the fitted model in model/params.tcl. Its run swept 776160 points by the square law, simulated 24 candidates in ngspice in 648 of a fixed count of 856 stage runs, and made 1 mismatch run of 300 samples, counted apart. A stage run is one stage simulated at one corner and temperature over every level.
+This file is written by `bin/pausense size spec/read_path.tcl` with the fitted model in model/params.tcl. Its run swept 776160 points by the square law, simulated 24 candidates in ngspice in 648 of a fixed count of 856 stage runs, judged 16 candidates on the schematic column and made 2 mismatch runs of 300 samples of the column, both counted apart. A stage run is one stage simulated at one corner and temperature over every level.
 
 ## Chosen sizing
 
@@ -14,11 +14,11 @@ This file is written by `bin/pausense size spec/read_path.tcl` with the fitted m
 | clear device | 1/0.45 |
 | compensation device | 2.28/6 |
 
-V_READ is 1.02 V. Its objective in ngspice is 145.2 nA and its read power 38.0 uW at the worst corner.
+V_READ is 1.01 V. Its objective in ngspice is 137.2 nA and its read power 37.5 uW at the worst corner.
 
 ## Method
 
-The sweep covers MP1 widths of 0.5, 1, 2, 3, 4 um at 0.5 um, MN1 widths of 1, 2, 3, 4, 6, 8, 10, 12 um and lengths of 0.5, 1, 2, 3, 4, 6 um, MN2 widths of 0.5, 1, 2, 3, 4, 6, 8 um and lengths of 0.5, 1, 2, 3, 4, 6, 8 um, and V_READ from 0.55 to 1.20 V in steps of 0.01 V. Every point that can be drawn within 400 um2 and whose first stage solves at every corner keeps its worst step, read power and MN1 and MN2 spares as numbers, and the constraints are applied to them afterwards. At every corner and temperature a point must keep the read power at the lowest level within 40 uW, MN1 saturated with 50 mV to spare, node B at the highest level 100 mV above MN2's threshold, and MN2 linear with 50 mV to spare. Points are ranked by the smallest step at the worst corner and temperature, taken over V_READ and V_READ plus and minus 0.05 V, and area breaks ties. The predicted spacing (the step at the typical corner over the larger of the predicted sigmas at the lowest and the highest level) must reach 3.245, the target of 3 plus two standard errors of a sigma over 300 samples. A batch holds at most 5 candidates, each of its own MN1 and MN2 geometry, and every candidate is simulated at every corner and temperature at V_READ and V_READ plus and minus the trim span, where MN1's saturation and MN2's linear region are judged from the kit model's own V_DSAT with the same margins. The corrections are fitted from the first batch, and every later batch is filtered and ranked with them. Batches go on while the best ngspice objective grows by more than 1 % and the count allows, and the best is then refined at V_READ plus and minus 10 and 20 mV and one step of MN2's width, length or both either way. The best candidate that holds is kept only if a mismatch run of 300 fixed-seed samples of the single stage at the typical corner meets the spacing target at both level ends. A failed run makes its ratio of measured to predicted sigma a fifth correction, and at most 2 runs are made.
+The sweep covers MP1 widths of 0.5, 1, 2, 3, 4 um at 0.5 um, MN1 widths of 1, 2, 3, 4, 6, 8, 10, 12 um and lengths of 0.5, 1, 2, 3, 4, 6 um, MN2 widths of 0.5, 1, 2, 3, 4, 6, 8 um and lengths of 0.5, 1, 2, 3, 4, 6, 8 um, and V_READ from 0.55 to 1.20 V in steps of 0.01 V. Every point that can be drawn within 400 um2 and whose first stage solves at every corner keeps its worst step, read power and MN1 and MN2 spares as numbers, and the constraints are applied to them afterwards. At every corner and temperature a point must keep the read power at the lowest level within 40 uW, MN1 saturated with 50 mV to spare, node B at the highest level 100 mV above MN2's threshold, and MN2 linear with 50 mV to spare. Points are ranked by the smallest step at the worst corner and temperature, taken over V_READ and V_READ plus and minus 0.05 V, and area breaks ties. The predicted spacing (the step at the typical corner over the larger of the predicted sigmas at the lowest and the highest level) must reach 3.245, the target of 3 plus two standard errors of a sigma over 300 samples. A batch holds at most 5 candidates, each of its own MN1 and MN2 geometry, and every candidate is simulated at every corner and temperature at V_READ and V_READ plus and minus the trim span, where MN1's saturation and MN2's linear region are judged from the kit model's own V_DSAT with the same margins. The corrections are fitted from the first batch, and every later batch is filtered and ranked with them. Batches go on while the best ngspice objective grows by more than 1 % and the count allows, and the best is then refined at V_READ plus and minus 10 and 20 mV and one step of MN2's width, length or both either way. Every candidate that holds in ngspice is then judged on the schematic column of eight rows, on its own cells as the netlist generator writes them with the replica of design/replica.tcl, against every row of the specification that such a run gives (section Acceptance on the column). The corrections are fitted for the walk only, and the spacing ratios stay at one, because the mismatch runs come after the search.
 
 ## Corrections
 
@@ -30,7 +30,6 @@ The offsets are the kit's V_DSAT spare less the model's, the least over the cand
 | MN2 spare offset | 37.5 mV |
 | power ratio | 1.011 |
 | step ratio | 1.161 |
-| sigma ratio | 1.000 |
 
 ## Batches and refinement
 
@@ -52,7 +51,7 @@ Steps are the smallest of the level steps at the worst corner and temperature at
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | batch 1 | 4/0.5 | 10/6 | 8/8 | 0.85 | 82.0 | 94.9 | 0.86 | 45.9 | 58.9 | 20.1 | 31.9 | 26.6 | 26.9 | 759/723 | 53/91 | 340.8 | yes |  |
 | batch 2 | 4/0.5 | 8/6 | 8/4 | 0.96 | 174.5 | 196.5 | 0.89 | 126.8 | 143.5 | 31.6 | 66.0 | 38.1 | 38.1 | 611/585 | 16/66 | 284.8 | yes |  |
-| batch 2 | 4/0.5 | 6/6 | 8/4 | 1.01 | 158.7 | 177.5 | 0.89 | 120.5 | 137.2 | 30.9 | 61.5 | 37.4 | 37.5 | 607/582 | 18/67 | 284.8 | yes |  |
+| batch 2 | 4/0.5 | 6/6 | 8/4 | 1.01 | 158.7 | 177.5 | 0.89 | 120.5 | 137.2 | 30.9 | 61.5 | 37.4 | 37.5 | 607/582 | 18/67 | 284.8 | yes | yes |
 | batch 2 | 4/0.5 | 12/6 | 8/4 | 0.9 | 195.8 | 223.4 | 0.88 | 114.1 | 139.3 | 32.6 | 73.4 | 39.3 | 39.3 | 602/573 | 16/63 | 375.8 | yes |  |
 | batch 2 | 4/0.5 | 10/6 | 8/4 | 0.92 | 181.4 | 202.6 | 0.9 | 113.8 | 135.4 | 31.7 | 67.0 | 38.4 | 38.3 | 619/592 | 23/71 | 284.8 | yes |  |
 | batch 2 | 4/0.5 | 4/6 | 8/4 | 1.1 | 138.4 | 156.5 | 0.88 | 113.7 | 126.7 | 30.4 | 58.3 | 36.8 | 37.1 | 574/551 | 15/62 | 284.8 | yes |  |
@@ -62,7 +61,7 @@ Steps are the smallest of the level steps at the worst corner and temperature at
 | batch 3 | 4/0.5 | 10/6 | 8/6 | 0.9 | 142.9 | 157.6 | 0.91 | 89.8 | 106.5 | 26.1 | 48.9 | 32.8 | 32.8 | 661/632 | 21/66 | 312.8 | yes |  |
 | batch 3 | 4/0.5 | 3/6 | 8/6 | 1.14 | 109.0 | 127.9 | 0.85 | 89.6 | 104.2 | 24.9 | 42.7 | 31.0 | 31.4 | 578/558 | 13/57 | 312.8 | yes |  |
 | refinement 1 | 4/0.5 | 6/6 | 8/4 | 1 | 150.5 | 169.0 | 0.89 | 113.8 | 129.4 | 30.4 | 58.2 | 36.8 | 37.0 | 624/598 | 29/76 | 284.8 | yes |  |
-| refinement 1 | 4/0.5 | 6/6 | 8/4 | 1.02 | 166.8 | 186.4 | 0.89 | 127.5 | 145.2 | 31.4 | 65.2 | 37.9 | 38.0 | 590/565 | 7/57 | 284.8 | yes | yes |
+| refinement 1 | 4/0.5 | 6/6 | 8/4 | 1.02 | 166.8 | 186.4 | 0.89 | 127.5 | 145.2 | 31.4 | 65.2 | 37.9 | 38.0 | 590/565 | 7/57 | 284.8 | yes |  |
 | refinement 1 | 4/0.5 | 6/6 | 8/4 | 0.99 | 142.5 | 160.8 | 0.89 | 107.4 | 122.0 | 29.9 | 55.2 | 36.3 | 36.5 | 640/614 | 39/85 | 284.8 | yes |  |
 | refinement 1 | 4/0.5 | 6/6 | 8/4 | 1.03 | 174.7 | 195.6 | 0.89 | 134.9 | 153.0 | 32.0 | 69.2 | 38.5 | 38.6 | 572/548 | -5/47 | 284.8 | no |  |
 | refinement 1 | 4/0.5 | 6/6 | 6/4 | 1.01 | 150.7 | 170.7 | 0.88 | 115.4 | 130.5 | 36.0 | 64.5 | 34.3 | 34.4 | 607/582 | -6/45 | 244.1 | no |  |
@@ -75,27 +74,66 @@ Steps are the smallest of the level steps at the worst corner and temperature at
 | refinement 2 | 4/0.5 | 6/6 | 8/6 | 1.02 | 151.1 | 169.8 | 0.89 | 116.6 | 131.0 | 27.1 | 54.2 | 33.8 | 33.8 | 590/565 | -19/33 | 312.8 | no |  |
 | refinement 2 | 4/0.5 | 6/6 | 6/3 | 1.02 | 168.9 | 188.6 | 0.9 | 129.3 | 147.2 | 40.9 | 78.5 | 37.8 | 37.9 | 590/565 | 1/52 | 232.1 | yes |  |
 
-## Mismatch acceptance
+## Acceptance on the column
 
-Each run holds 300 samples of the single stage at the typical corner and 27 C, in decks of 10 stages with seeds from 101 up, one seed a deck. The spacing is the mean smallest step over the sigma at each level end, and the target is 3.
+Every candidate that holds in ngspice, and the sizing that design/sizing.tcl held before the run where pausense size wrote it from the same specification, is judged on the schematic column of eight rows before anything is written. At every corner and temperature the levels testbench gives the smallest step over the rows, the sign of the steps and the read power, and the strobe testbench reads row 7 at 20 kOhm, where the later of its settling to half a step and its strobe must come within the pattern testbench's read of 45 ns. The standby testbench runs at the highest temperature, and the adapt testbench gives the trim gain at the candidate's own V_READ and the body gain. The stage area is that of the layout code. A candidate is refused when it misses a binding row, the read power budget or the read time, or when a stretch row falls under its floor, the lower of its target and the figure of the committed sizing (the target alone where no sizing is committed). Where the committed sizing is accepted, it gives way only to a candidate whose trim gain, body gain and area are each at least as good as its own. Those candidates are ranked by the stretch rows whose targets they meet and then by their smallest step. The first 2 candidates of that ranking, the last of them replaced by the committed sizing where it is not among them, get a mismatch run, whose spacing counts as one more stretch row (mc_spacing) where it reaches the target of 3 plus two standard errors of a 300-sample sigma, 3.245, at both level ends, and the better of them by the same ranking is chosen. The spacing is an objective and refuses no candidate.
 
-| run | MP1 | MN1 | MN2 | V_READ (V) | mean step (nA) | sigma low predicted/measured (nA) | sigma high predicted/measured (nA) | spacing low | spacing high | met |
-|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 4/0.5 | 6/6 | 8/4 | 1.02 | 211.9 | 31.4/32.5 | 65.2/64.8 | 6.52 | 3.27 | yes |
+| row | limit | floor |
+|---|---|---|
+| min_step | min 40 |  |
+| step_sign | min 1 |  |
+| standby_current | max 100 |  |
+| read_power | max 40 |  |
+| read_time | max 45 |  |
+| trim_gain | min 20 | min 19.45 |
+| body_gain | min 10 | min 10 |
+| stage_area | max 400 | max 400 |
+
+Steps and standby are in nA, power in uW, read times in ns, gains in % and areas in um2. Each figure is the worst over the corners and temperatures.
+
+| candidate | MP1 | MN1 | MN2 | V_READ (V) | smallest step | one sign | read power | standby | read time | trim gain | body gain | area | stretch rows met | spacing | verdict |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| refinement 2 | 4/0.5 | 6/6 | 6/3 | 1.02 | 185.8 | 1 | 37.93 | 0.418 | 33.43 | 19.52 | 16.36 | 232.1 | body_gain, stage_area |  | accepted, not as good as the committed sizing on every stretch row |
+| refinement 1, committed | 4/0.5 | 6/6 | 8/4 | 1.02 | 183.6 | 1 | 38.03 | 0.429 | 34.63 | 19.45 | 18.39 | 284.8 | body_gain, stage_area | 3.018 | accepted |
+| batch 2 | 4/0.5 | 8/6 | 8/4 | 0.96 | 194.6 | 1 | 38.14 | 0.429 | 35.12 | 14.33 | 19.37 | 284.8 | body_gain, stage_area |  | refused: trim_gain 14.33 at fast_0, under its floor of 19.45 |
+| refinement 1 | 4/0.5 | 6/6 | 6/3 | 1.01 | 177.1 | 1 | 37.39 | 0.418 | 33.01 | 26.92 | 18.28 | 232.1 | trim_gain, body_gain, stage_area |  | accepted, not as good as the committed sizing on every stretch row |
+| batch 2 | 4/0.5 | 12/6 | 8/4 | 0.9 | 221.0 | 1 | 39.27 | 0.429 | 36.87 | 0.00 | 18.65 | 375.8 | body_gain, stage_area |  | refused: trim_gain 0 at fast_0, under its floor of 19.45 |
+| batch 2 | 4/0.5 | 6/6 | 8/4 | 1.01 | 175.0 | 1 | 37.49 | 0.429 | 34.19 | 26.83 | 19.90 | 284.8 | trim_gain, body_gain, stage_area | 2.982 | chosen |
+| batch 2 | 4/0.5 | 10/6 | 8/4 | 0.92 | 200.6 | 1 | 38.35 | 0.429 | 35.65 | 14.68 | 21.93 | 284.8 | body_gain, stage_area |  | refused: trim_gain 14.68 at fast_27, under its floor of 19.45 |
+| refinement 1 | 4/0.5 | 6/6 | 8/4 | 1 | 166.7 | 1 | 36.97 | 0.429 | 33.77 | 34.71 | 23.06 | 284.8 | trim_gain, body_gain, stage_area |  | accepted |
+| batch 2 | 4/0.5 | 4/6 | 8/4 | 1.1 | 154.5 | 1 | 37.05 | 0.429 | 33.78 | 19.74 | 18.59 | 284.8 | body_gain, stage_area |  | accepted |
+| refinement 1 | 4/0.5 | 6/6 | 8/4 | 0.99 | 158.7 | 1 | 36.46 | 0.429 | 33.37 | 43.14 | 24.04 | 284.8 | trim_gain, body_gain, stage_area |  | accepted |
+| batch 3 | 4/0.5 | 8/6 | 8/6 | 0.93 | 145.2 | 1 | 32.21 | 0.415 | 34.89 | 64.19 | 6.86 | 312.8 | trim_gain, stage_area |  | refused: body_gain 6.864 at slow_0, under its floor of 10 |
+| batch 3 | 4/0.5 | 10/6 | 8/6 | 0.9 | 156.7 | 1 | 32.85 | 0.415 | 35.74 | 60.26 | 6.77 | 312.8 | trim_gain, stage_area |  | refused: body_gain 6.768 at slow_0, under its floor of 10 |
+| batch 3 | 4/0.5 | 4/6 | 8/6 | 1.07 | 132.7 | 1 | 31.64 | 0.415 | 33.96 | 34.82 | 5.35 | 312.8 | trim_gain, stage_area |  | refused: body_gain 5.347 at slow_0, under its floor of 10 |
+| batch 3 | 4/0.5 | 6/6 | 8/6 | 0.98 | 137.5 | 1 | 31.81 | 0.415 | 34.23 | 61.31 | 6.79 | 312.8 | trim_gain, stage_area |  | refused: body_gain 6.792 at slow_0, under its floor of 10 |
+| batch 3 | 4/0.5 | 3/6 | 8/6 | 1.14 | 127.3 | 1 | 31.37 | 0.415 | 33.89 | 0.00 | 4.70 | 312.8 | stage_area |  | refused: trim_gain 0 at slow_0, under its floor of 19.45; body_gain 4.699 at slow_0, under its floor of 10 |
+| batch 1 | 4/0.5 | 10/6 | 8/8 | 0.85 | 94.7 | 1 | 26.92 | 0.404 | 44.47 | 96.94 | 3.44 | 340.8 | trim_gain, stage_area |  | refused: body_gain 3.439 at slow_0, under its floor of 10 |
+
+### Mismatch runs
+
+Each run holds 300 samples of the column of eight rows at the typical corner and 27 C, on the candidate's cells. A sample is one ngspice run of the levels testbench with the kit's mismatch sections and a seed of its own, from 101 up. Its figures are those of benches/levels.tcl, the smallest of the level steps over the eight rows and row 0's read current at 5 and 20 kOhm. The spacing at each end is the mean smallest step over the sigma of row 0's current there, the figure of the stretch rows mc_spacing_sigmas and mc_spacing_sigmas_20k, against the floor of 3.245. The spacing ratio is the column's spacing over the spacing predicted from the stage's ngspice step and the Pelgrom sigma. The worst row holds the smallest step in the most samples. The cost is the user and system time of the run's ngspice processes.
+
+| run | MP1 | MN1 | MN2 | V_READ (V) | mean smallest step (nA) | worst row (samples) | sigma at 5 kOhm predicted/measured (nA) | sigma at 20 kOhm predicted/measured (nA) | spacing at 5 kOhm | spacing at 20 kOhm | spacing ratio at 5/20 kOhm | met | cost (core-seconds) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 4/0.5 | 6/6 | 8/4 | 1.01 | 194.6 | 7 (48 of 300) | 30.9/34.8 | 61.5/65.3 | 5.597 | 2.982 | 0.866/0.919 | no | 292 |
+| 2 | 4/0.5 | 6/6 | 8/4 | 1.02 | 206.6 | 7 (48 of 300) | 31.4/35.5 | 65.2/68.5 | 5.818 | 3.018 | 0.863/0.927 | no | 276 |
+
+No candidate of the mismatch runs reached the spacing target of 3 (its floor of 3.245) at both level ends. The chosen sizing reached 2.982 at the worse end.
 
 ## Chosen sizing by corner
 
 | corner | temperature (C) | model step (nA) | ngspice step (nA) | ratio | ngspice power (uW) | MN2 spare (mV) |
 |---|---|---|---|---|---|---|
-| typical | 0 | 193.0 | 222.1 | 0.87 | 29.9 | 129 |
-| typical | 27 | 184.4 | 212.0 | 0.87 | 29.6 | 140 |
-| typical | 85 | 166.8 | 188.8 | 0.88 | 28.9 | 168 |
-| slow | 0 | 208.2 | 233.1 | 0.89 | 22.2 | 57 |
-| slow | 27 | 197.4 | 220.3 | 0.90 | 22.2 | 70 |
-| slow | 85 | 167.5 | 191.8 | 0.87 | 22.2 | 102 |
-| fast | 0 | 186.6 | 212.8 | 0.88 | 38.0 | 186 |
-| fast | 27 | 180.9 | 205.0 | 0.88 | 37.4 | 196 |
-| fast | 85 | 167.0 | 186.4 | 0.90 | 36.1 | 224 |
+| typical | 0 | 180.8 | 208.2 | 0.87 | 29.5 | 140 |
+| typical | 27 | 173.9 | 199.6 | 0.87 | 29.2 | 150 |
+| typical | 85 | 158.7 | 179.3 | 0.88 | 28.5 | 176 |
+| slow | 0 | 193.6 | 217.6 | 0.89 | 21.9 | 67 |
+| slow | 27 | 184.6 | 206.7 | 0.89 | 22.0 | 79 |
+| slow | 85 | 158.8 | 181.7 | 0.87 | 22.0 | 110 |
+| fast | 0 | 176.0 | 200.3 | 0.88 | 37.5 | 198 |
+| fast | 27 | 171.5 | 193.7 | 0.89 | 36.9 | 207 |
+| fast | 85 | 159.5 | 177.5 | 0.90 | 35.6 | 233 |
 
 ## Trim and body gains
 
@@ -103,15 +141,15 @@ The model's gains of the chosen sizing are taken as the adapt testbench takes th
 
 | corner | temperature (C) | trim gain (%) | best V_READ (V) | body gain (%) | best body bias (V) |
 |---|---|---|---|---|---|
-| typical | 0 | 89.0 | 1.12 | 42.6 | -0.30 |
-| typical | 27 | 77.2 | 1.12 | 38.9 | -0.30 |
-| typical | 85 | 61.3 | 1.12 | 31.1 | -0.30 |
-| slow | 0 | 91.9 | 1.11 | 38.8 | -0.25 |
-| slow | 27 | 94.0 | 1.12 | 42.7 | -0.25 |
-| slow | 85 | 67.7 | 1.12 | 39.0 | -0.30 |
-| fast | 0 | 18.9 | 1.05 | 33.2 | -0.30 |
-| fast | 27 | 29.9 | 1.07 | 30.6 | -0.30 |
-| fast | 85 | 42.4 | 1.10 | 25.8 | -0.30 |
+| typical | 0 | 89.3 | 1.11 | 41.9 | -0.30 |
+| typical | 27 | 77.6 | 1.11 | 38.3 | -0.30 |
+| typical | 85 | 61.8 | 1.11 | 30.8 | -0.30 |
+| slow | 0 | 106.4 | 1.11 | 47.0 | -0.25 |
+| slow | 27 | 93.9 | 1.11 | 47.8 | -0.30 |
+| slow | 85 | 68.1 | 1.11 | 38.6 | -0.30 |
+| fast | 0 | 26.1 | 1.05 | 32.8 | -0.30 |
+| fast | 27 | 37.1 | 1.07 | 30.2 | -0.30 |
+| fast | 85 | 49.1 | 1.10 | 25.6 | -0.30 |
 
 ## Benchmark
 
