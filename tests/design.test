@@ -101,14 +101,15 @@ test design-2.1 {doc/sizing.md names its command and no date} -body {
     list $failed $first [regexp {Its run swept 100 points} $text] [regexp {`bin/pausense size spec/read_path.tcl`} $text]
 } -result {0 {<!-- written by pausense size from spec/read_path.tcl; do not edit -->} 1 1}
 
-test design-2.3 {doc/sizing.md gives the judged candidates, the floors and the mismatch runs with their figures and cost} -body {
+test design-2.3 {doc/sizing.md gives the judged candidates, the floors and the mismatch runs with their figures, and no cost, which moves from run to run} -body {
     lassign [lindex [without_clock {size::report_file $root $spec $spec_path $result}] 1] path first text
     list [regexp {Each run holds 300 samples of the column of eight rows at the typical corner and 27 C} $text] \
         [regexp {the target of 3 plus two standard errors of a 300-sample sigma, 3\.245} $text] \
-        [regexp -line {^\| 1 \| 4/0\.5 \| 6/6 \| 8/4 \| 1\.02 \| 150\.0 \| 7 \(120 of 300\) \| 30\.0/30\.0 \| 40\.0/40\.0 \| 5\.000 \| 3\.750 \| 1\.000/0\.750 \| yes \| 254 \|$} $text] \
+        [regexp -line {^\| 1 \| 4/0\.5 \| 6/6 \| 8/4 \| 1\.02 \| 150\.0 \| 7 \(120 of 300\) \| 30\.0/30\.0 \| 40\.0/40\.0 \| 5\.000 \| 3\.750 \| 1\.000/0\.750 \| yes \|$} $text] \
+        [regexp {core-seconds} $text] \
         [regexp -line {^\| batch 1, committed \| 4/0\.5 \| 6/6 \| 8/4 \| 1\.02 \| 175\.0 \| 1 \| 37\.49 \| 0\.429 \| 34\.19 \| 26\.83 \| 19\.90 \| 284\.8 \| trim_gain, body_gain, stage_area, mc_spacing \| 3\.750 \| chosen \|$} $text] \
         [regexp -line {^\| trim_gain \| min 20 \| min 20 \|$} $text]
-} -result {1 1 1 1 1}
+} -result {1 1 1 0 1 1}
 
 test design-2.2 {doc/strobe.md names its command and no date} -body {
     lassign [without_clock {strobe::report $root $spec_path 5/4 $tried $all [list $point]}] failed entry

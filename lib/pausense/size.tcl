@@ -1197,7 +1197,8 @@ proc size::acceptance {root devices spec folder state_name committed} {
         set run [accept $spec $candidate [mismatch $root $spec $candidate [file join $folder mismatch$attempt]]]
         dict lappend state mismatch [dict create attempt $attempt candidate $candidate measured $run]
         puts stderr "mismatch run $attempt: column spacing [format %.2f [dict get $run spacing_low]]\
-            and [format %.2f [dict get $run spacing_high]] sigma at the level ends, floor [format %.3f [dict get $run floor]]"
+            and [format %.2f [dict get $run spacing_high]] sigma at the level ends, floor [format %.3f [dict get $run floor]],\
+            [expr {[dict get $run core_seconds] eq "" ? "cost not measured" : "[format %.0f [dict get $run core_seconds]] core-seconds"}]"
         if {[dict get $run met]} {
             dict lappend entry met mc_spacing
         }
@@ -1529,23 +1530,22 @@ proc size::acceptance_section {root spec result} {
     append text "Its figures are those of benches/levels.tcl, the smallest of the level steps over the eight rows and row 0's read current at $low and $high kOhm. "
     append text "The spacing at each end is the mean smallest step over the sigma of row 0's current there, the figure of the stretch rows mc_spacing_sigmas and mc_spacing_sigmas_20k, against the floor of [format %.3f [spacing_floor $spec]]. "
     append text "The spacing ratio is the column's spacing over the spacing predicted from the stage's ngspice step and the Pelgrom sigma. "
-    append text "The worst row holds the smallest step in the most samples. The cost is the user and system time of the run's ngspice processes.\n\n"
-    append text "| run | MP1 | MN1 | MN2 | V_READ (V) | mean smallest step (nA) | worst row (samples) | sigma at $low kOhm predicted/measured (nA) | sigma at $high kOhm predicted/measured (nA) | spacing at $low kOhm | spacing at $high kOhm | spacing ratio at $low/$high kOhm | met | cost (core-seconds) |\n"
-    append text "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
+    append text "The worst row holds the smallest step in the most samples. pausense size prints the cost of each run, the user and system time of its ngspice processes, and leaves it out of this file, so that a rerun writes the same text.\n\n"
+    append text "| run | MP1 | MN1 | MN2 | V_READ (V) | mean smallest step (nA) | worst row (samples) | sigma at $low kOhm predicted/measured (nA) | sigma at $high kOhm predicted/measured (nA) | spacing at $low kOhm | spacing at $high kOhm | spacing ratio at $low/$high kOhm | met |\n"
+    append text "|---|---|---|---|---|---|---|---|---|---|---|---|---|\n"
     foreach run [dict get $result mismatch] {
         set candidate [dict get $run candidate]
         set s [dict get $candidate sizing]
         set p [dict get $candidate predicted]
         set measured [dict get $run measured]
         set worst [dict get $measured worst_row]
-        set cost [dict get $measured core_seconds]
         append text "| [dict get $run attempt] | [device $s mp1] | [device $s mn1] | [device $s mn2] | [format %g [dict get $candidate vread]] "
         append text "| [na [dict get $measured mean]] | $worst ([dict get $measured rows $worst] of [dict get $measured samples]) "
         append text "| [na [dict get $p sigma_low]]/[na [dict get $measured sigma_low]] "
         append text "| [na [dict get $p sigma_high]]/[na [dict get $measured sigma_high]] "
         append text "| [format %.3f [dict get $measured spacing_low]] | [format %.3f [dict get $measured spacing_high]] "
         append text "| [format %.3f [dict get $measured spacing_ratio_low]]/[format %.3f [dict get $measured spacing_ratio_high]] "
-        append text "| [expr {[dict get $measured met] ? "yes" : "no"}] | [expr {$cost eq "" ? "not measured" : [format %.0f $cost]}] |\n"
+        append text "| [expr {[dict get $measured met] ? "yes" : "no"}] |\n"
     }
     set entry [dict get $result chosen_entry]
     if {"mc_spacing" ni [dict get $entry met]} {
