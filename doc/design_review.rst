@@ -508,3 +508,48 @@ The change added the route for the unmet rows (an analysis and up to three recor
      - The [spice] options of signoff/read_column.toml and the decks of pausense select KLU. With them `.ci/run` on a clean clone of commit 3a7d7ff took 1011 s on two cores (`taskset -c 0,1`, 2026-12-24), of which signoff's spec stage took 589 s and its faults 312 s, against 2114 s before. Each block of the next release times CI again in its own issue.
 
 Checked and not found faulty: the locked limits of read_column16 equal those of the column with the cell and the far row renamed, and the DAC's rows validate with `signoff validate`. Both were run again here on the copied limits on 2026-12-24 (`signoff validate` on each file, and a comparison of the two limits files with the cell's name replaced, which left only the header, the pattern's wording of sixteen rows and the rows that measure the read stage itself).
+
+Change review of the body-bias generator, the sizing acceptance and the keep rule
+---------------------------------------------------------------------------------
+
+The change moved the body-bias generator ahead of the sixteen-row column and planned it as a switched-capacitor inverter with a held code per corner, made the acceptance of pausense size judge every row of the schematic column before it writes, and narrowed the rule for keeping an attempt to the binding rows and the stretch rows of the locked limits. The reviewer's cases were schematic ngspice runs of the generator's feasibility circuit and of one MN2 behind the termination. Finding D6 came from the review of the landed attempts at the same turn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 30 23
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - D6
+     - The rule for keeping an attempt refused trim-gain attempt 3 (V_READ 1.01 V, replica sized again), which held every binding row, met trim_gain (26.83 %) and strobe_margin_mc (11.76 %) and raised strobe_margin from 11.98 to 14.78 %, because the project's own stretch row strobe_ramp, unmet at -0.134 V against an inverter that stands in for the quantiser, fell by 0.65 mV.
+     - serious
+     - The rule counts every binding row and the stretch rows of the locked limits, and each record reports the project's own stretch rows without their deciding.
+     - Trim-gain attempt 4 (doc/attempts/trim_gain/attempt-4.md), the sizing that `make size` now writes, signed again with its replica; see that record for every row before and after.
+   * - E1
+     - A read moves the held body by 5 to 7 mV. With the body held on a 4 pF tank, node B rising to 0.9 V puts about 25 fC of MN2's depletion charge into the body, and the read current 50 ns later is 57 to 82 nA off a copy on an ideal source, twice that with the replica's MN2, against read_error's 18 nA. A tank alone would need about 40 pF.
+     - serious
+     - A compensation capacitor of about 20 fF from each row's enable and the replica's to the body, sized by pausense bias against read_error, and the column signed again with it.
+     - Not covered yet: the row read_error and a fault that removes the compensation capacitors come with the issues "body_bias, part 1: sizing, schematic and benches of the body-bias generator" and "body_bias, part 2: layout, faults and crossings of the body-bias generator". The generator stands in signoff/pending as body_bias:* and pausense:tool:bias.
+   * - E2
+     - The driver-rail fault passes once the tank is large: with the drivers' low rail joined to the body, 10 pF flying and a 40 pF tank, the ripple, the deepest code and code 0 all stay inside their limits, and read_error is judged against the generator's own settled body.
+     - serious
+     - E1's compensation keeps the tank small, and the row body_accuracy holds the settled body within 2 mV of minus its tap at every code.
+     - Not covered yet: body_accuracy and the driver-rail fault come with the two body_bias issues named under E1.
+   * - E3
+     - The column's rows with the generator had no bench that CI can afford. A switched-capacitor circuit has no DC answer, and min_step_bias and step_sign_bias as transients need 1,152 reads, about 3,900 core-seconds.
+     - serious
+     - Each point is one deck that settles the generator at the held code in a transient and then sweeps the column in DC with the body at the settled voltage, and read_error bounds the difference by a transient of the column with the generator running.
+     - Not covered yet: the bias_column bench and the CI time of the generator come with the issue "body_bias, part 1: sizing, schematic and benches of the body-bias generator".
+   * - E4
+     - A read soon after a code change reads the old body: a change from code 6 to 7 (50 mV) moves the 5 kOhm current by 498 nA, about 2.8 steps, and settling to 1.5 mV takes about 3 us, while wake_time's 2 mV was looser than the plan's 1.5 mV.
+     - moderate
+     - A code change is treated as an enable, and wake_time is the slower of an enable and a one-code change, to within 1.5 mV.
+     - Not covered yet: the row wake_time of the body_bias limits comes with the issue "body_bias, part 1: sizing, schematic and benches of the body-bias generator".
+   * - E5
+     - The acceptance of pausense size could refuse the signed sizing and choose a worse one. A floor at the signed sizing's own spacing refuses it about half the time, since a 300-sample sigma is good to about 4.1 %, and the fixed seed repeats the refusal. A stretch row already met was floored only at its target, so a sizing at 10 % body gain and 400 um2 could win on step against the signed 18.55 % and 284.8 um2.
+     - moderate
+     - The spacing target is an objective and not a filter, and the committed sizing is judged by the same acceptance as a candidate and gives way only to a candidate at least as good on every stretch row. The reviewer's proposal to keep strobe_ramp in the keep rule with a tolerance was not taken, because the signed column misses that row by 134 mV against a stand-in receiver and the quantiser's own rows will judge the power-up strobe.
+     - tests/choice.test (choice-6.1 to choice-6.11: the spacing-best outside the read window, a body gain under 10 %, unequal stretch counts in both orders, no candidate at the spacing target, the committed sizing against a larger step with a lower body gain and against a candidate at least as good on every row) and search-8.6 of tests/search.test. The run of `make size` recorded in doc/sizing.md judged the committed sizing beside 15 candidates.

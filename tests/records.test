@@ -52,11 +52,12 @@ test records-1.9 {a row without a reason and a repeated row fail} -body {
         [catch {records::check $cases [pending "pausense:stretch:a x\npausense:stretch:a y\n"]} message] $message
 } -match glob -result {1 {*a row without a reason: pausense:stretch:example} 1 {*the row pausense:stretch:a is empty or repeated}}
 
-# the project's own list; a row without its three records yet is a listed miss
+# the project's own list; a row without its three records yet is a listed miss. strobe_ramp, the
+# project's own power-up row, is judged against a stand-in receiver and has no attempts
 set own [records::check $root]
-foreach name {mc_spacing trim_gain strobe_margin_mc} {
+foreach name {mc_spacing strobe_ramp} {
     set constraints {}
-    if {$name eq "strobe_margin_mc"} {
+    if {$name eq "strobe_ramp"} {
         set constraints knownMiss
     }
     test records-2.$name "the unmet stretch row $name names three records that exist and differ" \
@@ -69,7 +70,13 @@ foreach name {mc_spacing trim_gain strobe_margin_mc} {
 }
 
 test records-2.every {every stretch row of signoff/pending is one of those above} -body {
-    lsort [lmap name [dict keys $own] {expr {$name in {mc_spacing trim_gain strobe_margin_mc} ? [continue] : $name}}]
+    lsort [lmap name [dict keys $own] {expr {$name in {mc_spacing strobe_ramp} ? [continue] : $name}}]
 } -result {}
+
+# rows met by trim-gain attempt 4 have left the list, and their records stay
+test records-2.met {trim_gain and strobe_margin_mc are met and out of signoff/pending, and trim_gain keeps its four records} -body {
+    list [dict exists $own trim_gain] [dict exists $own strobe_margin_mc] \
+        [llength [glob -nocomplain -directory [file join $root doc attempts trim_gain] attempt-*.md]]
+} -result {0 0 4}
 
 cleanupTests

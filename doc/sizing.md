@@ -85,7 +85,7 @@ Every candidate that holds in ngspice, and the sizing that design/sizing.tcl hel
 | standby_current | max 100 |  |
 | read_power | max 40 |  |
 | read_time | max 45 |  |
-| trim_gain | min 20 | min 19.45 |
+| trim_gain | min 20 | min 20 |
 | body_gain | min 10 | min 10 |
 | stage_area | max 400 | max 400 |
 
@@ -93,31 +93,31 @@ Steps and standby are in nA, power in uW, read times in ns, gains in % and areas
 
 | candidate | MP1 | MN1 | MN2 | V_READ (V) | smallest step | one sign | read power | standby | read time | trim gain | body gain | area | stretch rows met | spacing | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| refinement 2 | 4/0.5 | 6/6 | 6/3 | 1.02 | 185.8 | 1 | 37.93 | 0.418 | 33.43 | 19.52 | 16.36 | 232.1 | body_gain, stage_area |  | accepted, not as good as the committed sizing on every stretch row |
-| refinement 1, committed | 4/0.5 | 6/6 | 8/4 | 1.02 | 183.6 | 1 | 38.03 | 0.429 | 34.63 | 19.45 | 18.39 | 284.8 | body_gain, stage_area | 3.018 | accepted |
-| batch 2 | 4/0.5 | 8/6 | 8/4 | 0.96 | 194.6 | 1 | 38.14 | 0.429 | 35.12 | 14.33 | 19.37 | 284.8 | body_gain, stage_area |  | refused: trim_gain 14.33 at fast_0, under its floor of 19.45 |
-| refinement 1 | 4/0.5 | 6/6 | 6/3 | 1.01 | 177.1 | 1 | 37.39 | 0.418 | 33.01 | 26.92 | 18.28 | 232.1 | trim_gain, body_gain, stage_area |  | accepted, not as good as the committed sizing on every stretch row |
-| batch 2 | 4/0.5 | 12/6 | 8/4 | 0.9 | 221.0 | 1 | 39.27 | 0.429 | 36.87 | 0.00 | 18.65 | 375.8 | body_gain, stage_area |  | refused: trim_gain 0 at fast_0, under its floor of 19.45 |
-| batch 2 | 4/0.5 | 6/6 | 8/4 | 1.01 | 175.0 | 1 | 37.49 | 0.429 | 34.19 | 26.83 | 19.90 | 284.8 | trim_gain, body_gain, stage_area | 2.982 | chosen |
-| batch 2 | 4/0.5 | 10/6 | 8/4 | 0.92 | 200.6 | 1 | 38.35 | 0.429 | 35.65 | 14.68 | 21.93 | 284.8 | body_gain, stage_area |  | refused: trim_gain 14.68 at fast_27, under its floor of 19.45 |
-| refinement 1 | 4/0.5 | 6/6 | 8/4 | 1 | 166.7 | 1 | 36.97 | 0.429 | 33.77 | 34.71 | 23.06 | 284.8 | trim_gain, body_gain, stage_area |  | accepted |
-| batch 2 | 4/0.5 | 4/6 | 8/4 | 1.1 | 154.5 | 1 | 37.05 | 0.429 | 33.78 | 19.74 | 18.59 | 284.8 | body_gain, stage_area |  | accepted |
-| refinement 1 | 4/0.5 | 6/6 | 8/4 | 0.99 | 158.7 | 1 | 36.46 | 0.429 | 33.37 | 43.14 | 24.04 | 284.8 | trim_gain, body_gain, stage_area |  | accepted |
-| batch 3 | 4/0.5 | 8/6 | 8/6 | 0.93 | 145.2 | 1 | 32.21 | 0.415 | 34.89 | 64.19 | 6.86 | 312.8 | trim_gain, stage_area |  | refused: body_gain 6.864 at slow_0, under its floor of 10 |
-| batch 3 | 4/0.5 | 10/6 | 8/6 | 0.9 | 156.7 | 1 | 32.85 | 0.415 | 35.74 | 60.26 | 6.77 | 312.8 | trim_gain, stage_area |  | refused: body_gain 6.768 at slow_0, under its floor of 10 |
-| batch 3 | 4/0.5 | 4/6 | 8/6 | 1.07 | 132.7 | 1 | 31.64 | 0.415 | 33.96 | 34.82 | 5.35 | 312.8 | trim_gain, stage_area |  | refused: body_gain 5.347 at slow_0, under its floor of 10 |
-| batch 3 | 4/0.5 | 6/6 | 8/6 | 0.98 | 137.5 | 1 | 31.81 | 0.415 | 34.23 | 61.31 | 6.79 | 312.8 | trim_gain, stage_area |  | refused: body_gain 6.792 at slow_0, under its floor of 10 |
-| batch 3 | 4/0.5 | 3/6 | 8/6 | 1.14 | 127.3 | 1 | 31.37 | 0.415 | 33.89 | 0.00 | 4.70 | 312.8 | stage_area |  | refused: trim_gain 0 at slow_0, under its floor of 19.45; body_gain 4.699 at slow_0, under its floor of 10 |
-| batch 1 | 4/0.5 | 10/6 | 8/8 | 0.85 | 94.7 | 1 | 26.92 | 0.404 | 44.47 | 96.94 | 3.44 | 340.8 | trim_gain, stage_area |  | refused: body_gain 3.439 at slow_0, under its floor of 10 |
+| refinement 2 | 4/0.5 | 6/6 | 6/3 | 1.02 | 185.8 | 1 | 37.93 | 0.374 | 33.66 | 19.52 | 16.36 | 232.1 | body_gain, stage_area |  | refused: trim_gain 19.52 at fast_0, under its floor of 20 |
+| refinement 1 | 4/0.5 | 6/6 | 8/4 | 1.02 | 183.6 | 1 | 38.03 | 0.385 | 34.81 | 19.45 | 18.39 | 284.8 | body_gain, stage_area |  | refused: trim_gain 19.45 at fast_0, under its floor of 20 |
+| batch 2 | 4/0.5 | 8/6 | 8/4 | 0.96 | 194.6 | 1 | 38.14 | 0.385 | 35.36 | 14.33 | 19.37 | 284.8 | body_gain, stage_area |  | refused: trim_gain 14.33 at fast_0, under its floor of 20 |
+| refinement 1 | 4/0.5 | 6/6 | 6/3 | 1.01 | 177.1 | 1 | 37.39 | 0.374 | 33.17 | 26.92 | 18.28 | 232.1 | trim_gain, body_gain, stage_area |  | accepted, not as good as the committed sizing on every stretch row |
+| batch 2 | 4/0.5 | 12/6 | 8/4 | 0.9 | 221.0 | 1 | 39.27 | 0.385 | 37.30 | 0.00 | 18.65 | 375.8 | body_gain, stage_area |  | refused: trim_gain 0 at fast_0, under its floor of 20 |
+| batch 2, committed | 4/0.5 | 6/6 | 8/4 | 1.01 | 175.0 | 1 | 37.49 | 0.385 | 34.31 | 26.83 | 19.90 | 284.8 | trim_gain, body_gain, stage_area | 2.982 | chosen |
+| batch 2 | 4/0.5 | 10/6 | 8/4 | 0.92 | 200.6 | 1 | 38.35 | 0.385 | 35.93 | 14.68 | 21.93 | 284.8 | body_gain, stage_area |  | refused: trim_gain 14.68 at fast_27, under its floor of 20 |
+| refinement 1 | 4/0.5 | 6/6 | 8/4 | 1 | 166.7 | 1 | 36.97 | 0.385 | 33.84 | 34.71 | 23.06 | 284.8 | trim_gain, body_gain, stage_area | 2.943 | accepted |
+| batch 2 | 4/0.5 | 4/6 | 8/4 | 1.1 | 154.5 | 1 | 37.05 | 0.385 | 34.00 | 19.74 | 18.59 | 284.8 | body_gain, stage_area |  | refused: trim_gain 19.74 at slow_85, under its floor of 20 |
+| refinement 1 | 4/0.5 | 6/6 | 8/4 | 0.99 | 158.7 | 1 | 36.46 | 0.385 | 33.39 | 43.14 | 24.04 | 284.8 | trim_gain, body_gain, stage_area |  | accepted |
+| batch 3 | 4/0.5 | 8/6 | 8/6 | 0.93 | 145.2 | 1 | 32.21 | 0.370 | 34.89 | 64.19 | 6.86 | 312.8 | trim_gain, stage_area |  | refused: body_gain 6.864 at slow_0, under its floor of 10 |
+| batch 3 | 4/0.5 | 10/6 | 8/6 | 0.9 | 156.7 | 1 | 32.85 | 0.370 | 35.84 | 60.26 | 6.77 | 312.8 | trim_gain, stage_area |  | refused: body_gain 6.768 at slow_0, under its floor of 10 |
+| batch 3 | 4/0.5 | 4/6 | 8/6 | 1.07 | 132.7 | 1 | 31.64 | 0.370 | 34.00 | 34.82 | 5.35 | 312.8 | trim_gain, stage_area |  | refused: body_gain 5.347 at slow_0, under its floor of 10 |
+| batch 3 | 4/0.5 | 6/6 | 8/6 | 0.98 | 137.5 | 1 | 31.81 | 0.370 | 34.17 | 61.31 | 6.79 | 312.8 | trim_gain, stage_area |  | refused: body_gain 6.792 at slow_0, under its floor of 10 |
+| batch 3 | 4/0.5 | 3/6 | 8/6 | 1.14 | 127.3 | 1 | 31.37 | 0.370 | 33.92 | 0.00 | 4.70 | 312.8 | stage_area |  | refused: trim_gain 0 at slow_0, under its floor of 20; body_gain 4.699 at slow_0, under its floor of 10 |
+| batch 1 | 4/0.5 | 10/6 | 8/8 | 0.85 | 94.7 | 1 | 26.92 | 0.360 | 44.38 | 96.94 | 3.44 | 340.8 | trim_gain, stage_area |  | refused: body_gain 3.439 at slow_0, under its floor of 10 |
 
 ### Mismatch runs
 
-Each run holds 300 samples of the column of eight rows at the typical corner and 27 C, on the candidate's cells. A sample is one ngspice run of the levels testbench with the kit's mismatch sections and a seed of its own, from 101 up. Its figures are those of benches/levels.tcl, the smallest of the level steps over the eight rows and row 0's read current at 5 and 20 kOhm. The spacing at each end is the mean smallest step over the sigma of row 0's current there, the figure of the stretch rows mc_spacing_sigmas and mc_spacing_sigmas_20k, against the floor of 3.245. The spacing ratio is the column's spacing over the spacing predicted from the stage's ngspice step and the Pelgrom sigma. The worst row holds the smallest step in the most samples. The cost is the user and system time of the run's ngspice processes.
+Each run holds 300 samples of the column of eight rows at the typical corner and 27 C, on the candidate's cells. A sample is one ngspice run of the levels testbench with the kit's mismatch sections and a seed of its own, from 101 up. Its figures are those of benches/levels.tcl, the smallest of the level steps over the eight rows and row 0's read current at 5 and 20 kOhm. The spacing at each end is the mean smallest step over the sigma of row 0's current there, the figure of the stretch rows mc_spacing_sigmas and mc_spacing_sigmas_20k, against the floor of 3.245. The spacing ratio is the column's spacing over the spacing predicted from the stage's ngspice step and the Pelgrom sigma. The worst row holds the smallest step in the most samples. pausense size prints the cost of each run, the user and system time of its ngspice processes, and leaves it out of this file, so that a rerun writes the same text.
 
-| run | MP1 | MN1 | MN2 | V_READ (V) | mean smallest step (nA) | worst row (samples) | sigma at 5 kOhm predicted/measured (nA) | sigma at 20 kOhm predicted/measured (nA) | spacing at 5 kOhm | spacing at 20 kOhm | spacing ratio at 5/20 kOhm | met | cost (core-seconds) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 1 | 4/0.5 | 6/6 | 8/4 | 1.01 | 194.6 | 7 (48 of 300) | 30.9/34.8 | 61.5/65.3 | 5.597 | 2.982 | 0.866/0.919 | no | 292 |
-| 2 | 4/0.5 | 6/6 | 8/4 | 1.02 | 206.6 | 7 (48 of 300) | 31.4/35.5 | 65.2/68.5 | 5.818 | 3.018 | 0.863/0.927 | no | 276 |
+| run | MP1 | MN1 | MN2 | V_READ (V) | mean smallest step (nA) | worst row (samples) | sigma at 5 kOhm predicted/measured (nA) | sigma at 20 kOhm predicted/measured (nA) | spacing at 5 kOhm | spacing at 20 kOhm | spacing ratio at 5/20 kOhm | met |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 4/0.5 | 6/6 | 8/4 | 1.01 | 194.6 | 7 (48 of 300) | 30.9/34.8 | 61.5/65.3 | 5.597 | 2.982 | 0.866/0.919 | no |
+| 2 | 4/0.5 | 6/6 | 8/4 | 1 | 183.2 | 7 (50 of 300) | 30.4/34.1 | 58.2/62.3 | 5.376 | 2.943 | 0.869/0.912 | no |
 
 No candidate of the mismatch runs reached the spacing target of 3 (its floor of 3.245) at both level ends. The chosen sizing reached 2.982 at the worse end.
 
