@@ -14,7 +14,7 @@ The replica is a read stage with its own row driver on rep_readb, whose resistan
 |---|---|---|
 | vdd_read | supply | read supply, 1.2 V +/- 5 % |
 | vss | ground | |
-| v_read | analog input | MN1 gate bias of every row (1.02 V at the present sizing), fed from its bias source through 20 kOhm (rvread) with 0.5 pF from the pin to vss (cvread) |
+| v_read | analog input | MN1 gate bias of every row (1.01 V at the present sizing), fed from its bias source through 20 kOhm (rvread) with 0.5 pF from the pin to vss (cvread) |
 | v_readb0 to v_readb7 | input | row enables, active low |
 | rep_readb | input | replica enable, active low, asserted together with the row enable |
 | mem_a0 to mem_a7, mem_b0 to mem_b7 | analog | the two pins of each row's stored resistance |
@@ -24,7 +24,7 @@ The replica is a read stage with its own row driver on rep_readb, whose resistan
 
 The source of v_read and the bitline load are parameters of every corner of the specification. The DC testbenches draw no current through rvread and leave both out.
 
-The sizing of the read stage and row driver in design/sizing.tcl is written by `pausense size` (MP1 4/0.5 um, MN1 6/6 um, MN2 8/4 um, V_READ 1.02 V, clear device 1/0.45 um, compensation device 2.28/6 um), and doc/sizing.md gives the corrections, batches, refinement and mismatch run of the search that chose it. The replica and the chain in design/replica.tcl (5 load devices of 8/4 um, 4 chain stages) are written by `pausense strobe`. Every reader of the sizing (pausense netlist and strobe, the layout scripts) takes both files.
+The sizing of the read stage and row driver in design/sizing.tcl is written by `pausense size` (MP1 4/0.5 um, MN1 6/6 um, MN2 8/4 um, V_READ 1.01 V, clear device 1/0.45 um, compensation device 2.28/6 um), and doc/sizing.md gives the corrections, batches, refinement, acceptance on the column and mismatch runs of the search that chose it. The replica and the chain in design/replica.tcl (6 load devices of 8/4 um, one chain stage) are written by `pausense strobe`. Every reader of the sizing (pausense netlist and strobe, the layout scripts) takes both files.
 
 ## Views
 
@@ -71,7 +71,7 @@ Every command checks its arguments, the specification and the machine before any
 | command | what it does | writes |
 |---|---|---|
 | pausense fit | ngspice DC sweeps of single sg13_hv_nmos and sg13_hv_pmos devices at every corner and temperature, fitted to the square law with channel-length modulation, body effect and a slope factor for V_DSAT, and the Pelgrom coefficients from 40 fixed-seed mismatch samples | model/params.tcl |
-| pausense size | square-law sweep of MP1's width, MN1's and MN2's width and length and V_READ under the constraints below, then batches of candidates, a refinement and a mismatch acceptance on the schematic column in ngspice | design/sizing.tcl, doc/sizing.md |
+| pausense size | square-law sweep of MP1's width, MN1's and MN2's width and length and V_READ under the constraints below, then batches of candidates and a refinement in ngspice, and an acceptance that judges every candidate against the rows of the specification on the schematic column, with mismatch runs of the column | design/sizing.tcl, doc/sizing.md |
 | pausense trends | the two sizing sweeps of the reference document, by the equations and in ngspice, with the termination and with an ideal clamp | doc/trends.md |
 | pausense strobe | layout and extraction (signoff extract, with wire resistance) of the column at a count of replica load devices and chain stages, then benches/strobe.sp on the extracted column at every corner and temperature and at the two crossings of transistors against the rppd, and the same with the rppd shorted | design/replica.tcl, doc/strobe.md |
 | pausense verilog | the levels bench on the schematic at every locked corner and temperature, with V_READ, the supply and the body bias stepped, fitted to the read stage's Verilog-A model | views/read_stage_coefficients.va |
@@ -94,11 +94,15 @@ A point of the sweep must hold at every corner and temperature: the read power w
 
 Every point of the sweep keeps its numbers, and the constraints are applied afterwards, so that corrections filter the same points again. The search is bounded by 856 stage runs (one stage at one corner and temperature over every level), a three-hundredth of the brute-force grid of the benchmark, and a candidate costs 27 of them (nine points at V_READ and V_READ plus and minus the trim span). The first batch is simulated with the model as fitted. From its candidates pausense fits the least offsets of MN1's and MN2's spare (the kit's V_DSAT against the model's), the greatest ratio of read power and the least ratio of the typical step (ngspice over model), and filters and ranks again. A batch holds at most five candidates, one of each MN1 and MN2 geometry. Batches go on while the best ngspice objective grows by more than 1 % and the count allows, and the best is then refined at V_READ plus and minus 10 and 20 mV and one step of MN2's width, length or both either way.
 
-The best candidate that holds is then accepted on the figure that the sign-off judges, that of the stretch rows mc_spacing_sigmas and mc_spacing_sigmas_20k. The netlist generator writes the candidate's cells with the replica of design/replica.tcl into the run folder, and 300 fixed-seed mismatch samples of the schematic column of eight rows are run at typical and 27 C. Each sample is one ngspice run of the levels testbench (benches/levels.sp) with the kit's mismatch sections and a seed of its own, 101 to 400. The deck reads mos_tt_mismatch of cornerMOShv.lib with mm_ok=1 and res_typ of cornerRES.lib for the replica's rppd. The column holds no low-voltage device, so cornerMOSlv.lib is not read. benches/levels.tcl gives the smallest step of each sample over the eight rows and row 0's read current at 5 and 20 kOhm. The mean smallest step over the sigma of row 0's current must reach 3.245 at both ends, the same floor as the prediction. A failed run gives a fifth correction at each level end, the column's spacing over the spacing predicted from the stage's ngspice step and the predicted sigma, so that the lower step of the worst row and the end that fails both enter it, and the lesser of the two corrected spacings counts. After two failed runs the search stops with a message that names the spacing row. The mismatch runs are counted apart from the stage runs. doc/sizing.md gives the figures of each, with both sigmas and spacings, the mean smallest step, the row that holds the smallest step in the most samples and the core-seconds of its ngspice runs. A missing or unreadable levels.dat of any sample stops the search.
+Every candidate that holds in ngspice is then judged on the schematic column of eight rows before anything is written, together with the committed sizing where design/sizing.tcl was written by pausense size from the same specification (its first line says so). The netlist generator writes each candidate's cells with the replica of design/replica.tcl into a run folder of its own. At the nine points of the specification, each with the rppd section, v_read source and bitline load of the locked corner of the same name, the levels testbench gives the smallest step over the eight rows, the sign of the steps and the read power, the strobe testbench reads row 7 at 20 kOhm, and the adapt testbench gives the trim gain at the candidate's own V_READ and the body gain. The standby testbench runs at the highest temperature, and the stage area is that of the layout code. A candidate is refused when it misses min_step, step_sign or standby_current, when its read power exceeds the specification's budget, when the later of the 20 kOhm level's settling to half a step and its strobe comes after the pattern testbench's read of 45 ns, or when trim_gain, body_gain or stage_area falls past the lower of its target and the committed sizing's figure (the target alone where no sizing is committed). A run of the column that fails refuses its candidate. An accepted committed sizing gives way only to a candidate at least as good on each of those three stretch rows. The rest are ranked by the stretch rows whose targets they meet, then by the larger smallest step.
 
-`tclsh benches/sizing/acceptance.tcl` runs the acceptance alone on design/sizing.tcl or on another sizing, and a second argument sets another first seed. At the committed sizing it gave a mean smallest step of 206.61 nA and sigmas of 35.51 nA at 5 kOhm and 68.46 nA at 20 kOhm, so spacings of 5.818 and 3.018, and the 20 kOhm end misses the floor. Row 7 held the smallest step in 48 of the 300 samples, more than any other row. The run took 288 core-seconds and 148 s under `taskset -c 0,7` with PAUSENSE_JOBS=2 (2026-12-25). The same sizing passed the former acceptance on the single stage with 3.27 sigma at 20 kOhm (section Verification), and the committed design/sizing.tcl and doc/sizing.md were written by that acceptance. `make size` on the default specification therefore no longer writes the committed files. With the acceptance on the column it chose MP1 4/0.5, MN1 8/6, MN2 8/6 and V_READ 0.93 V (2026-12-25), which met the spacing on the extracted column but failed the binding row read_pattern in the sign-off, so it was not kept (doc/attempts/mc_spacing/attempt-1.md). design/sizing.tcl and doc/sizing.md stay those of the signed column until a sizing passes both, and `make size` changes them. The row pausense:tool:size of signoff/pending says so.
+The first two of that ranking get a mismatch run, the second replaced by the committed sizing where it is not among them. A run holds 300 fixed-seed samples of the column at typical and 27 C, each one ngspice run of the levels testbench (benches/levels.sp) with the kit's mismatch sections and a seed of its own, 101 to 400. The deck reads mos_tt_mismatch of cornerMOShv.lib with mm_ok=1 and res_typ of cornerRES.lib for the replica's rppd; the column holds no low-voltage device, so cornerMOSlv.lib is not read. benches/levels.tcl gives the smallest step of each sample over the eight rows and row 0's read current at 5 and 20 kOhm, and the mean smallest step over the sigma of row 0's current is the spacing at each end. Where it reaches 3.245 at both ends, the target of 3 plus two standard errors of a 300-sample sigma, it counts as one more stretch row met (mc_spacing), and the better of the two by the same ranking is written. The spacing refuses no candidate: where neither reaches it, pausense size writes the better one and prints the spacing that it reached. A missing or unreadable levels.dat of any sample stops the search. The runs of the column and the mismatch runs are counted apart from the stage runs. doc/sizing.md gives every judged candidate with its figures and verdict, the floors, and each mismatch run with both sigmas and spacings, the row that holds the smallest step in the most samples and the core-seconds of its ngspice runs.
 
-The column figure was compared once with the sign-off's own levels testbench. `signoff sim signoff/read_column.toml levels --schematic --corner typical` (2026-12-25) gave 206.6528 nA for mc_step_mean, 36.83702 nA for mc_sigma_5k and 69.64704 nA for mc_sigma_20k over its 300 samples, and its deck of sample N sets seed N. The acceptance with seeds 1 to 300 (`tclsh benches/sizing/acceptance.tcl design/sizing.tcl 1`, 254 core-seconds) gave 206.65 nA, 36.84 nA and 69.65 nA, spacings of 5.610 and 2.967. In all 300 samples the smallest step, its row and row 0's currents at 5 and 20 kOhm equal those in signoff's post log of the same seed to every printed digit. The acceptance's own seeds draw a set apart from the sign-off's, and the sign-off judges the extracted column, whose step is lower (section Verification).
+In the run of `make size` on the default specification recorded in doc/sizing.md (2026-12-25), 7 of the 16 candidates judged held every row. The committed sizing at V_READ 1.02 V met two stretch rows (trim gain 19.45 % under its target), and the same devices at 1.01 V met three (trim gain 26.83 %, body gain 19.90 %, area 284.8 um2), so the tool wrote 1.01 V. Neither reached the spacing: 2.982 sigma at 20 kOhm at 1.01 V and 3.018 at 1.02 V. Candidates at 0.99 and 1.00 V were also at least as good on the three stretch rows, with smaller steps. MN2 6/3 at 1.01 V, which met three stretch rows, lowered the body gain to 18.28 % and did not replace the committed sizing, and every candidate with MN2 8/6 fell under a body gain of 10 %.
+
+`tclsh benches/sizing/acceptance.tcl` runs the mismatch run alone on design/sizing.tcl or on another sizing, and a second argument sets another first seed. At the sizing signed before (V_READ 1.02 V) it gave a mean smallest step of 206.61 nA and sigmas of 35.51 nA at 5 kOhm and 68.46 nA at 20 kOhm, so spacings of 5.818 and 3.018. Row 7 held the smallest step in 48 of the 300 samples, more than any other row. The run took 288 core-seconds and 148 s under `taskset -c 0,7` with PAUSENSE_JOBS=2 (2026-12-25). The former acceptance of pausense size took the spacing floor as a filter and refused that sizing, so `make size` wrote MN1 8/6, MN2 8/6 and V_READ 0.93 V, which failed read_pattern in the sign-off (doc/attempts/mc_spacing/attempt-1.md). The acceptance above replaced it.
+
+The column figure was compared once with the sign-off's own levels testbench, at the sizing signed before (V_READ 1.02 V). `signoff sim signoff/read_column.toml levels --schematic --corner typical` (2026-12-25) gave 206.6528 nA for mc_step_mean, 36.83702 nA for mc_sigma_5k and 69.64704 nA for mc_sigma_20k over its 300 samples, and its deck of sample N sets seed N. The acceptance with seeds 1 to 300 (`tclsh benches/sizing/acceptance.tcl design/sizing.tcl 1`, 254 core-seconds) gave 206.65 nA, 36.84 nA and 69.65 nA, spacings of 5.610 and 2.967. In all 300 samples the smallest step, its row and row 0's currents at 5 and 20 kOhm equal those in signoff's post log of the same seed to every printed digit. The acceptance's own seeds draw a set apart from the sign-off's, and the sign-off judges the extracted column, whose step is lower (section Verification).
 
 Every ngspice run has its own folder under build/pausense/ and one thread. Runs and the slices of the sweep are spread over the cores that the process may use, whatever OMP_NUM_THREADS says, and PAUSENSE_JOBS caps them. Progress is printed as points or runs done of planned, at least every 10 seconds of work, and in whole lines at most every 5 s when the output is not a terminal.
 
@@ -134,9 +138,9 @@ A fresh machine needs tclsh 8.6 with tcllib, GNU make, patch, Magic, ngspice, KL
     make size    # pausense size on the default specification, then netlists and layouts from its sizing
     make test    # the tests, the rule scripts, the kit's KLayout LVS and the view checks, then signoff on the column and the datasheet in build/datasheet
 
-`make size SPEC=my.tcl` sizes for a specification of one's own, named relative to the project's root, and `make fit`, `make trends` and `make strobe` take SPEC in the same way. `make size` overwrites the tracked files design/sizing.tcl, doc/sizing.md and the netlists in cells/, and `make strobe` overwrites design/replica.tcl, doc/strobe.md and cells/. On the committed state `make strobe` writes its files as they are, so git status stays clean, while `make size` writes another sizing than the signed one (section pausense). `make` alone builds the netlists and layouts and runs signoff.
+`make size SPEC=my.tcl` sizes for a specification of one's own, named relative to the project's root, and `make fit`, `make trends` and `make strobe` take SPEC in the same way. `make size` overwrites the tracked files design/sizing.tcl, doc/sizing.md and the netlists in cells/, and `make strobe` overwrites design/replica.tcl, doc/strobe.md and cells/. On the committed state `make size` writes its files as they are, so git status stays clean after it (section pausense). `make` alone builds the netlists and layouts and runs signoff.
 
-A fresh clone with an empty HOME, on 2026-12-24, took 267 s for `taskset -c 2,3 make size` and 1014 s for `taskset -c 2,3 make strobe` on two cores. A second fresh clone on five cores (`taskset -c 0-4`) took 115 s and 427 s, and git status was clean after both commands, with the former acceptance of pausense size on the single stage.
+A fresh clone of commit f2b70fa with an empty HOME took 1366 s for `taskset -c 0,1 make size` on two cores (2026-12-25, 2630 core-seconds): the sweep, 648 stage runs of the search, 480 runs of the acceptance on the column and two mismatch runs of 300 samples. It wrote the same design/sizing.tcl as the run in the project's root, and its doc/sizing.md differed only in the cost of the mismatch runs, which doc/sizing.md now leaves out. `make strobe` took 1014 s on two cores and 427 s on five (`taskset -c 2,3` and `taskset -c 0-4`, on fresh clones of 2026-12-24), and its git status was clean there; it was not run again on a clean clone at the present sizing.
 
 The Makefile sets PDK=ihp-sg13g2, because the kit's ngspice start-up file reads it, and one OpenMP thread for every ngspice run. Built files go to build/. `.ci/run` installs what it needs, runs `make test` with an empty HOME and prints signoff/pending. It then fails if the run changed a committed file or left a new one that .gitignore does not ignore (`.ci/unchanged.tcl`, which also fails when git is missing).
 
@@ -148,7 +152,7 @@ Only SIGNOFF PASS from `signoff run signoff/read_column.toml` is signed off. SIG
 
 ### Pending rows
 
-signoff/pending holds the rows of the specification, the cells, views and faults that are not met or built, and `.ci/run` prints it. A stretch row gates nothing, so signoff prints an unmet one as missed and goes on. The stretch rows mc_spacing (20 kOhm end), trim_gain (fast and 0 C) and strobe_margin_mc stand in the list with their figures, the first two after three recorded attempts each (below). The project's own stretch row strobe_ramp is unmet as well (section Verification), and the locked list has no key for it, so it is named here and not in signoff/pending. The fault mn2_base_size is not caught, and the rows whose reason starts with 'tool:' stand for checks that signoff cannot make. A [[fault]] has no route for a row out of reach, so while either stands, `signoff run signoff/read_column.toml --release` fails and no release can be cut.
+signoff/pending holds the rows of the specification, the cells, views and faults that are not met or built, and `.ci/run` prints it. A stretch row gates nothing, so signoff prints an unmet one as missed and goes on. The stretch row mc_spacing (20 kOhm end) stands in the list with its figure after three recorded attempts (below), and so does the project's own stretch row strobe_ramp (section Verification), which has no attempts because its receiver is a stand-in for the quantiser, so records-2.strobe_ramp of tests/records.test, which asks three records of every unmet stretch row, is a listed miss. trim_gain and strobe_margin_mc left the list with trim-gain attempt 4. The fault mn2_base_size is not caught, and the rows whose reason starts with 'tool:' stand for checks that signoff cannot make. A [[fault]] has no route for a row out of reach, so while either stands, `signoff run signoff/read_column.toml --release` fails and no release can be cut.
 
 ### Unmet rows and their attempts
 
@@ -157,9 +161,9 @@ A stretch row that stays unmet gets up to three attempts, each a change of the d
 | row | attempts | kept | best figure | what holds it |
 |---|---|---|---|---|
 | mc_spacing (20 kOhm) | acceptance on the column; MN1 up to 8 um long; v_read's wake as a constraint of the sweep | none | 3.79 sigma (attempt 1) | MN1's gate area, which the spacing needs, is charged through the locked v_read source, and the pattern's first read comes 300 ns after the source steps up |
-| trim_gain (fast, 0 C) | power judged at the trimmed V_READ; ranking on the trimmed step; V_READ 10 mV lower | none | 43.46 % (attempt 2) | attempts 1 and 2 failed read_pattern and body_gain, and attempt 3 met the row and every binding row but lowered strobe_ramp by 0.65 mV |
+| trim_gain (fast, 0 C) | power judged at the trimmed V_READ; ranking on the trimmed step; V_READ 10 mV lower; the sizing of the acceptance on the column | attempt 4 | 26.83 % (attempt 4, met) | attempts 1 and 2 failed read_pattern and body_gain, attempt 3 met the row and every binding row but was refused by the project's own row strobe_ramp, which the rule for keeping an attempt no longer counts (design review, finding D6) |
 
-Every attempt was signed off in a clone of the project on 2026-12-25 against the sign-off run of `.ci/run` on commit 3a7d7ff, except attempt 3 of mc_spacing, whose search ended without a sizing. strobe_margin_mc has no attempts yet, so records-2.strobe_margin_mc of tests/records.test is a listed miss. Attempt 3 of trim_gain met strobe_margin_mc as well (11.76 %), with a replica of six load devices and one chain stage.
+Every attempt was signed off in a clone of the project on 2026-12-25 against the sign-off run of `.ci/run` on commit 3a7d7ff, except attempt 3 of mc_spacing, whose search ended without a sizing. Attempt 4 of trim_gain is the sizing that `make size` writes with the acceptance on the column (MN1 6/6, MN2 8/4, V_READ 1.01 V, the replica sized again to six load devices and one chain stage), signed off on a clean clone of commit 9a29fbd. It held every binding row and met trim_gain (26.83 %) and strobe_margin_mc (11.76 %), so it was kept, and it is the signed column. The rows before and after are in its record.
 
 ## Verification
 
@@ -197,7 +201,7 @@ The same run measures the recovery. Row 7 is read at 20 kOhm from rest, and then
 
 The ramp testbench ramps vdd_read linearly from 0 V, with every row enable and rep_readb following the supply, the source of v_read at 0 V behind rvread and cvread, and the termination and cbl of the pattern testbench on bl. It runs ramps of 10 ns, 100 ns and 1 us, each with a largest step of a hundredth of the ramp and on to 100 ns after the supply has reached its final value. For each ramp it takes the strobe's highest voltage and the supply at that moment. The strobe's receiver, the quantiser, is not built, so an inverter of the chain's gates (sg13_hv_pmos 1/0.45 um and sg13_hv_nmos 0.5/0.45 um, the sizes of design/replica.tcl) stands in for it. Its switching threshold, the input at which its output equals its input, is found by a DC sweep in the same deck at the supply where the strobe peaks, in steps of 10 mV and then of 1 mV. That threshold is used because the receiver runs from the same supply at that moment, and it is the lower one. The threshold at the corner's final supply is printed beside it (receiver_threshold_final_v) and lies 0.2 to 0.35 V higher. strobe_ramp_v is the highest peak over the three ramps, receiver_threshold_v the threshold at its supply, and ramp_headroom_v the least over the ramps of the threshold less the peak. The project's own row strobe_ramp in signoff/read_column.toml holds ramp_headroom_v against 0 V at the nine locked points, and the rows strobe_ramp_peak and strobe_receiver_threshold record the other two figures. strobe_ramp is a stretch row, printed and gating nothing, because its receiver is a stand-in while the quantiser is not designed. tests/ramp.test runs the deck on stand-in columns, one whose strobe is coupled from the supply through 1 pF onto 10 kOhm, where the peak of each ramp is known by hand, and one whose strobe is highest at the end of the slowest ramp, and checks that the receiver's sizes are those of design/replica.tcl.
 
-In `signoff sim signoff/read_column.toml ramp --samples 0`, run in the project's root on 2026-12-24 on the extracted column, the strobe rose to 0.344 V (fast, 85 C) to 0.513 V (slow, 0 C), each time in the 10 ns ramp, at a supply of 0.50 to 0.71 V, while the receiver's threshold at that supply was 0.271 to 0.379 V. ramp_headroom_v was -0.072 to -0.134 V, so strobe_ramp is unmet at all nine points. The 100 ns and 1 us ramps failed as well, by at least 0.018 V (fast, 85 C, 1 us). At typical and 27 C the strobe peaked at 0.441 V at a supply of 0.618 V against a threshold of 0.330 V there and 0.601 V at 1.2 V. The same decks run again with a largest step of a quarter of a hundredth of the ramp gave 0.441 V (typical, 27 C) and 0.513 V (slow, 0 C), within 0.4 mV, and the highest sample of the written waveform and the crossing of the written DC sweep, read apart with awk, gave the printed 0.440723 V and 0.329582 V. A receiver inverter loading the strobe in the transient lowered the peak to 0.423 V at typical and 27 C, still 0.082 V over its threshold. Faster ramps raise the strobe further (0.534 V at 1 ns and 0.483 V at 3 ns, typical and 27 C, outside CI), so the three ramps of the testbench do not bound it. A receiver powered from the ramping supply can therefore see a strobe before the first read, and the quantiser must ignore the strobe until the supply is up (a power-on reset, for example). Its design review takes this case, and until then strobe_ramp stays an unmet stretch row. The locked list of pending rows has no key for it, so it is named in the section Pending rows and not in signoff/pending.
+In `signoff sim signoff/read_column.toml ramp --samples 0`, run in the project's root on 2026-12-24 on the extracted column, the strobe rose to 0.344 V (fast, 85 C) to 0.513 V (slow, 0 C), each time in the 10 ns ramp, at a supply of 0.50 to 0.71 V, while the receiver's threshold at that supply was 0.271 to 0.379 V. ramp_headroom_v was -0.072 to -0.134 V, so strobe_ramp is unmet at all nine points. The 100 ns and 1 us ramps failed as well, by at least 0.018 V (fast, 85 C, 1 us). At typical and 27 C the strobe peaked at 0.441 V at a supply of 0.618 V against a threshold of 0.330 V there and 0.601 V at 1.2 V. The same decks run again with a largest step of a quarter of a hundredth of the ramp gave 0.441 V (typical, 27 C) and 0.513 V (slow, 0 C), within 0.4 mV, and the highest sample of the written waveform and the crossing of the written DC sweep, read apart with awk, gave the printed 0.440723 V and 0.329582 V. A receiver inverter loading the strobe in the transient lowered the peak to 0.423 V at typical and 27 C, still 0.082 V over its threshold. Faster ramps raise the strobe further (0.534 V at 1 ns and 0.483 V at 3 ns, typical and 27 C, outside CI), so the three ramps of the testbench do not bound it. A receiver powered from the ramping supply can therefore see a strobe before the first read, and the quantiser must ignore the strobe until the supply is up (a power-on reset, for example). Its design review takes this case, and until then strobe_ramp stays an unmet stretch row. It stands in signoff/pending as pausense:stretch:strobe_ramp. These figures are of the sizing signed before (V_READ 1.02 V, five replica load devices and four chain stages); at the present sizing the sign-off of commit 9a29fbd gave -0.1347 V at slow and 0 C and -0.0728 V at the best point.
 
 The strobe_mc testbench is the strobe testbench's read of row 7, the far end of the bitline and the worst row at every corner of the extracted column, without the other rows and the kick read. signoff runs it only for the stretch row strobe_margin_mc, in 40 mismatch samples at the fast corner and 0 C, where the replica and the read row mismatch independently.
 
@@ -220,29 +224,29 @@ mn2_base_size_model is caught. With MN2 at 0.5/0.5 um the schematic's 5 kOhm cur
 
 The figure scripts, the rule scripts, pausense, the port check of body_tap and the view checks have tcltest tests in tests/, run by `tclsh tests/all.tcl`. The view checks add little to CI. Measured with /usr/bin/time under `taskset -c 6,7` on 2026-12-24, tests/symbol.test took 0.3 core-seconds, `make symbol` and `make lef` under 0.2 each, and `make model-check` 7.9 (18 ngspice runs). With the span warning, tests/verilog.test took 0.7 core-seconds and `make model-check` 12.2 including the compile of the model (`taskset -c 6,7`, 2026-12-24). The mn2_base_size_model fault costs its rebuild of the netlists and layouts (about 1 s) and one `make model-check`. tests/acceptance.test runs two samples of the column in ngspice and took 1.7 core-seconds (`taskset -c 0,7`, 2026-12-25). With the views, `.ci/run` on a clean clone took 1292 s on two cores (`taskset -c 6,7`, 2026-12-24), and signoff's faults check caught mn2_base_size_model there (make model-check exited with 2 and printed "outside a quarter step").
 
-Figures of `signoff run signoff/read_column.toml` in `.ci/run` on a clean clone of commit 3a7d7ff with an empty HOME, on 2026-12-24, on the extracted column at the sizing of design/sizing.tcl (MN1 6/6, MN2 8/4, V_READ 1.02 V, 5 replica load devices, four chain stages). The datasheet was written from the same run:
+Figures of `make signoff` on a clean clone of commit 9a29fbd (2026-12-25), on the extracted column at the sizing of design/sizing.tcl (MN1 6/6, MN2 8/4, V_READ 1.01 V, 6 replica load devices, one chain stage). The datasheet was written from the same run:
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| min_step | at least 40 nA | 181.4 nA | fast, 85 C |
+| min_step | at least 40 nA | 172.8 nA | fast, 85 C |
 | step_sign | 1 | 1 | every corner and temperature |
 | step_sign_mc | 1 | 1 | 40 samples |
-| read_power | at most 40 uW | 38.0 uW | fast, 0 C |
-| standby_current | at most 100 nA | 0.43 nA | fast, 85 C |
-| strobe_margin | at least 10 % | 11.9 % | fast, 0 C |
-| read_pattern | at most 0 decode errors | 0 (worst read 0.22 steps from its level) | every corner and temperature |
-| strobe_idle (the project's own row) | at most 0.114 V | 0.35 mV | fast, 85 C |
-| strobe_margin_mc (stretch) | at least 10 % | 7.71 %, unmet | fast, 0 C, sample 9 of 40 |
+| read_power | at most 40 uW | 37.4 uW | fast, 0 C |
+| standby_current | at most 100 nA | 0.38 nA | fast, 85 C |
+| strobe_margin | at least 10 % | 14.8 % | fast, 0 C |
+| read_pattern | at most 0 decode errors | 0 | every corner and temperature |
+| strobe_idle (the project's own row) | at most 0.114 V | 0.34 mV | fast, 85 C |
+| strobe_margin_mc (stretch) | at least 10 % | 11.76 % | fast, 0 C, sample 13 of 40 |
 | stage_area (stretch) | at most 400 um2 | 284.8 um2 | read_stage bounding box |
-| trim_gain (stretch) | at least 20 % | 19.45 %, unmet | fast, 0 C, best V_READ 1.05 V |
-| body_gain (stretch) | at least 10 % | 18.55 % | slow, 0 C, best body bias -0.2 V |
-| strobe_ramp (the project's own stretch row) | at least 0 V | -0.134 V, unmet | slow, 0 C, 10 ns ramp |
+| trim_gain (stretch) | at least 20 % | 26.83 % | fast, 0 C |
+| body_gain (stretch) | at least 10 % | 20.54 % | slow, 0 C |
+| strobe_ramp (the project's own stretch row) | at least 0 V | -0.135 V, unmet | slow, 0 C |
 
-Over 300 mismatch samples at typical the mean smallest step is 205.0 nA, the sigma 37.5 nA at 5 kOhm and 72.1 nA at 20 kOhm, so the spacing is 5.47 sigma at 5 kOhm and 2.84 sigma at 20 kOhm, against the stretch target of 3. The 20 kOhm end misses it and is listed in signoff/pending. The sizing's own acceptance run of the single stage (300 samples) gave 3.27 sigma there, and a further run of 1500 single-stage samples gave 3.08 sigma (212.0 nA over 68.9 nA), so the column's step, 3 % lower after extraction, and the noise of a 300-sample sigma (4.1 %) together take it under the target. pausense size now accepts a sizing on the schematic column, where this sizing misses the floor (section pausense).
+Over 300 mismatch samples at typical the mean smallest step is 193.0 nA, the sigma 37.0 nA at 5 kOhm and 67.8 nA at 20 kOhm, so the spacing is 5.21 sigma at 5 kOhm and 2.84 sigma at 20 kOhm, against the stretch target of 3. The 20 kOhm end misses it and is listed in signoff/pending. The acceptance of pausense size gave 2.982 sigma there on the schematic column (doc/sizing.md). At the sizing signed before (V_READ 1.02 V) the sign-off of commit 3a7d7ff gave 205.0 nA, 37.5 nA and 72.1 nA, also 2.84 sigma at 20 kOhm; that sizing's former acceptance run of the single stage (300 samples) gave 3.27 sigma, and a further run of 1500 single-stage samples gave 3.08 sigma (212.0 nA over 68.9 nA).
 
-The trim_gain and body_gain rows above were taken with the former adapt testbench, which read row 7 only up to 100 mV above the bias, and the present one gives the same worst figures. The testbench columns of the table below come from the present one, `signoff sim signoff/read_column.toml adapt --samples 0`, run in the project's root on 2026-12-24 on the extracted column at the same sizing. At every point and every counted setting row 7 has the smallest step and row 0 draws the most power, so reading every row changes the gain only where the budget ends the search. Row 0 reaches 40 uW at a lower V_READ than row 7, and the best V_READ fell from 1.07 to 1.06 V at fast and 27 C (31.69 to 24.70 %) and from 1.10 to 1.09 V at fast and 85 C (45.51 to 38.95 %). At fast and 0 C the read power of row 0 is 38.0 uW at the bias and 39.6 uW at 1.05 V, and the next setting (1.06 V, 40.22 uW) leaves the budget, so trim_gain stays at 19.45 %, misses 20 % by half a point and stays listed in signoff/pending. The budget ends the search at the three fast points only. At typical and 0 and 27 C and at slow and 0 and 27 C the best V_READ lies inside the span, and at typical and at slow and 85 C it is the supply itself, the upper end (marked "end" in the table, as is a best body bias at -0.3 V). The smallest step peaks at 1.17 and 1.18 V at typical and 0 and 27 C, where it moves from the 5 to 6 kOhm step to the 19 to 20 kOhm step (533.4 nA at 1.18 V and 502.1 nA at 1.20 V, typical and 27 C), and at 1.10 and 1.12 V at slow and 0 and 27 C. A reverse body bias raises MN2's threshold, so the bitline voltage and the step grow, and the best body bias is -0.3 V at seven of the nine points. At slow and 0 C and 27 C the step falls again beyond -0.2 and -0.25 V, because node B at 20 kOhm then nears MN2's threshold. The reference document (section "Reconfigurable READ current resolution") reports 46 % by V_READ scaling and 15 % by a forward body bias of 0.3 V at its typical point. Here a forward body bias lowers the step at every point (149.0 nA at +0.3 V against 206.6 nA at 0 V, typical and 27 C).
+The paragraph and table below are of the sizing signed before (V_READ 1.02 V, five replica load devices and four chain stages) and were not run again at the present one, whose worst trim gain is 26.83 % at fast and 0 C (table above, and the datasheet for every point). The testbench columns of the table below come from `signoff sim signoff/read_column.toml adapt --samples 0`, run in the project's root on 2026-12-24 on the extracted column at that sizing. At every point and every counted setting row 7 has the smallest step and row 0 draws the most power, so reading every row changes the gain only where the budget ends the search. Row 0 reaches 40 uW at a lower V_READ than row 7, and the best V_READ fell from 1.07 to 1.06 V at fast and 27 C (31.69 to 24.70 %) and from 1.10 to 1.09 V at fast and 85 C (45.51 to 38.95 %). At fast and 0 C the read power of row 0 is 38.0 uW at the bias and 39.6 uW at 1.05 V, and the next setting (1.06 V, 40.22 uW) leaves the budget, so trim_gain was 19.45 % there and missed 20 % by half a point. At 1.01 V the same limit leaves 40 mV of trim and the row is met (trim-gain attempt 4). The budget ends the search at the three fast points only. At typical and 0 and 27 C and at slow and 0 and 27 C the best V_READ lies inside the span, and at typical and at slow and 85 C it is the supply itself, the upper end (marked "end" in the table, as is a best body bias at -0.3 V). The smallest step peaks at 1.17 and 1.18 V at typical and 0 and 27 C, where it moves from the 5 to 6 kOhm step to the 19 to 20 kOhm step (533.4 nA at 1.18 V and 502.1 nA at 1.20 V, typical and 27 C), and at 1.10 and 1.12 V at slow and 0 and 27 C. A reverse body bias raises MN2's threshold, so the bitline voltage and the step grow, and the best body bias is -0.3 V at seven of the nine points. At slow and 0 C and 27 C the step falls again beyond -0.2 and -0.25 V, because node B at 20 kOhm then nears MN2's threshold. The reference document (section "Reconfigurable READ current resolution") reports 46 % by V_READ scaling and 15 % by a forward body bias of 0.3 V at its typical point. Here a forward body bias lowers the step at every point (149.0 nA at +0.3 V against 206.6 nA at 0 V, typical and 27 C).
 
-pausense size predicts both gains of the chosen sizing by the model, with the same settings and rules (doc/sizing.md, section "Trim and body gains"). The model figures below were written by `make size` on 2026-12-24 at the committed sizing, over the span of the sizing, up to 100 mV above the bias (1.12 V). The testbench figures are from the run above, with the best setting and whether it lies at an end of its search (best_vread_at_end, best_body_at_end).
+pausense size predicts both gains of the chosen sizing by the model, with the same settings and rules (doc/sizing.md, section "Trim and body gains"). The model figures below were written by `make size` on 2026-12-24 at the sizing signed then (V_READ 1.02 V), over the span of the sizing, up to 100 mV above the bias (1.12 V). The testbench figures are from the run above, with the best setting and whether it lies at an end of its search (best_vread_at_end, best_body_at_end).
 
 | point | trim gain, testbench (%) | trim gain, model (%) | body gain, testbench (%) | body gain, model (%) |
 |---|---|---|---|---|
@@ -262,4 +266,4 @@ The overstated body gain comes from the square law of MN2 at zero body bias, not
 
 The comparison takes one deck a point, with MN2 alone and a read stage at 5, 6, 19 and 20 kOhm, both with MN2's body on one source (9 ngspice runs, 0.6 core-seconds). MN2's current must agree with the kit's within 10 %, and its change from 0 V and its threshold change (the model's from vb_over_vt2 of model::level) within a ratio of 0.7 to 1.4. The stage's smallest end step, the least of the steps from 5 to 6 and from 19 to 20 kOhm, must change from 0 V within the same ratio of the kit's change. Every point holds for MN2 alone (at typical and 27 C 8164, 12086 and 14989 nA against 7849, 11609 and 15185 nA, threshold changes of +0.0902 and -0.1068 V against +0.0864 and -0.1015 V). The stage holds at typical and fast within a ratio of 0.88 to 1.26, and at slow under forward bias, while at slow under -0.3 V its change is 3.96, 2.78 and 1.70 times the kit's at 0, 27 and 85 C. Those three cases (model-4.8.4 to model-4.8.6) are listed misses. Three planted bugs in device::threshold, the one place where the model computes a threshold with body bias, must fail the comparison at typical and 27 C: tests/faults/model_body_sign.patch subtracts the body term, tests/faults/threshold_phi_minus.patch takes phi - vsb under the root, and tests/faults/threshold_double_body.patch doubles the body term. Each moves the threshold change outside the ratio at both biases (ratios of -1.044 and -1.053, -1.236 and -0.889, 2.088 and 2.105).
 
-recovery_ns was 15 to 30 ns over the nine points, 30 ns at slow and 85 C, so the pattern's reads are spaced by 30 ns. The worst decoded read lay 0.22 steps under its level (row 7 at 18 kOhm, fast and 0 C), where the strobe comes earliest against the settling. The strobe_margin_mc stretch row is not met. Its least sample gave 7.71 % (sample 9), three of the 40 samples lay under 10 %, and the mean was 11.8 % with a sigma of 1.47 points, near the 8.7 % that the change review estimated from schematic samples (finding C6). The replica moved more than the read row. The strobe delay of the 40 samples had a sigma of 0.220 ns against 0.090 ns for the settling, and in sample 9 the strobe came 0.53 ns before the mean of the samples while the settling came 0.26 ns after it. It is listed in signoff/pending.
+The rest of this paragraph is of the sign-off of commit 3a7d7ff at the sizing signed before (V_READ 1.02 V, five replica load devices and four chain stages). At the present sizing strobe_margin_mc is met: its least sample gave 11.76 % (sample 13 of 40, fast and 0 C, sign-off of commit 9a29fbd). recovery_ns was 15 to 30 ns over the nine points, 30 ns at slow and 85 C, so the pattern's reads are spaced by 30 ns. The worst decoded read lay 0.22 steps under its level (row 7 at 18 kOhm, fast and 0 C), where the strobe comes earliest against the settling. The strobe_margin_mc stretch row was not met there. Its least sample gave 7.71 % (sample 9), three of the 40 samples lay under 10 %, and the mean was 11.8 % with a sigma of 1.47 points, near the 8.7 % that the change review estimated from schematic samples (finding C6). The replica moved more than the read row. The strobe delay of the 40 samples had a sigma of 0.220 ns against 0.090 ns for the settling, and in sample 9 the strobe came 0.53 ns before the mean of the samples while the settling came 0.26 ns after it.

@@ -2,9 +2,9 @@
 
 # read_column datasheet
 
-read_column is the read path of a 4-bit resistive synaptic memory in IHP SG13G2. It holds eight rows of the current-controlled 3T1R read stage with their row drivers on one bitline, and a replica column whose strobe rises when the read row's current has settled. A read asserts one row enable and rep_readb together, and the quantiser samples bl on the rising strobe. MN1's gate is biased at V_READ = 1.02 V, and the chain holds 4 stages.
+read_column is the read path of a 4-bit resistive synaptic memory in IHP SG13G2. It holds eight rows of the current-controlled 3T1R read stage with their row drivers on one bitline, and a replica column whose strobe rises when the read row's current has settled. A read asserts one row enable and rep_readb together, and the quantiser samples bl on the rising strobe. MN1's gate is biased at V_READ = 1.01 V, and the chain holds 1 stage.
 
-Every figure below is taken from the signoff run of read_column, verdict OPEN, inputs 4e3cc719701f (report build/signoff/read_column/report.json and the bench runs beside it). This file is written by pausense datasheet and is not edited.
+Every figure below is taken from the signoff run of read_column, verdict OPEN, inputs 3ffe4a72431f (report build/signoff/read_column/report.json and the bench runs beside it). This file is written by pausense datasheet and is not edited.
 
 ## Ports
 
@@ -32,7 +32,7 @@ Widths and lengths are in um, from design/sizing.tcl and design/replica.tcl.
 | clear device | 1 / 0.45 |
 | compensation device | 2.28 / 6 |
 | replica rppd | 0.5 / 39.11 |
-| replica gate load, each of 5 | 8 / 4 |
+| replica gate load, each of 6 | 8 / 4 |
 
 ## Operating conditions
 
@@ -50,36 +50,36 @@ Each row gives the worst figure of the run and where it occurred. Stretch rows g
 
 | row | limit | worst figure | where | values | status |
 |---|---|---|---|---|---|
-| min_step | at least 40 nA | 181.363 nA | fast, 85 C | 9 values, 181.36 to 228.11 | met |
+| min_step | at least 40 nA | 172.833 nA | fast, 85 C | 9 values, 172.83 to 213.05 | met |
 | step_sign | at least 1 | 1 | typical, 0 C | 9 values, 1 to 1 | met |
 | step_sign_mc | at least 1 | 1 | typical, sample 1 | 40 values, 1 to 1 | met |
-| read_power | at most 40 uW | 37.9662 uW | fast, 0 C | 9 values, 22.123 to 37.966 | met |
-| standby_current | at most 100 nA | 0.427739 nA | fast, 85 C | 3 values, 0.050369 to 0.42774 | met |
-| strobe_margin | at least 10 % | 11.9778 % | fast, 0 C | 72 values, 11.978 to 72.634 | met |
+| read_power | at most 40 uW | 37.4325 uW | fast, 0 C | 9 values, 21.9 to 37.432 | met |
+| standby_current | at most 100 nA | 0.384875 nA | fast, 85 C | 3 values, 0.047549 to 0.38488 | met |
+| strobe_margin | at least 10 % | 14.7799 % | fast, 0 C | 72 values, 14.78 to 67.34 | met |
 | read_pattern | at most 0 | 0 | typical, 0 C | 9 values, 0 to 0 | met |
-| strobe_idle | at most 0.114 V | 0.000346711 V | fast, 85 C | 9 values, 0.00033698 to 0.00034671 | met |
-| mc_step_mean (stretch) | no limit | 204.969 nA | typical, mean of 300 samples | 1 value | measured |
-| mc_sigma_5k (stretch) | no limit | 37.4828 nA | typical, sigma of 300 samples | 1 value | measured |
-| mc_sigma_20k (stretch) | no limit | 72.11 nA | typical, sigma of 300 samples | 1 value | measured |
-| strobe_margin_mc (stretch) | at least 10 % | 7.70539 % | fast, 0 C, sample 9 | 40 values, 7.7054 to 14.79 | not met |
-| trim_gain (stretch) | at least 20 % | 19.4518 % | fast, 0 C | 9 values, 19.452 to 158.23 | not met |
-| body_gain (stretch) | at least 10 % | 18.5473 % | slow, 0 C | 9 values, 18.547 to 33.895 | met |
+| strobe_idle | at most 0.114 V | 0.000343124 V | fast, 85 C | 9 values, 0.00033352 to 0.00034312 | met |
+| mc_step_mean (stretch) | no limit | 192.992 nA | typical, mean of 300 samples | 1 value | measured |
+| mc_sigma_5k (stretch) | no limit | 37.0419 nA | typical, sigma of 300 samples | 1 value | measured |
+| mc_sigma_20k (stretch) | no limit | 67.8366 nA | typical, sigma of 300 samples | 1 value | measured |
+| strobe_margin_mc (stretch) | at least 10 % | 11.7578 % | fast, 0 C, sample 13 | 40 values, 11.758 to 18.29 | met |
+| trim_gain (stretch) | at least 20 % | 26.8254 % | fast, 0 C | 9 values, 26.825 to 174.12 | met |
+| body_gain (stretch) | at least 10 % | 20.5355 % | slow, 0 C | 9 values, 20.535 to 33.886 | met |
 | stage_area (stretch) | at most 400 um2 | 284.76 um2 | the bounding box of read_stage | 1 value | met |
-| strobe_ramp (stretch) | at least 0 V | -0.134095 V | slow, 0 C | 9 values, -0.13409 to -0.072443 | not met |
-| strobe_ramp_peak (stretch) | no limit | 0.456793 V | typical, 0 C | 9 values, 0.34357 to 0.51274 | measured |
+| strobe_ramp (stretch) | at least 0 V | -0.134749 V | slow, 0 C | 9 values, -0.13475 to -0.072811 | not met |
+| strobe_ramp_peak (stretch) | no limit | 0.457387 V | typical, 0 C | 9 values, 0.34394 to 0.5134 | measured |
 | strobe_receiver_threshold (stretch) | no limit | 0.336852 V | typical, 0 C | 9 values, 0.27113 to 0.37865 | measured |
 
-Table from the signoff run of read_column, verdict OPEN, inputs 4e3cc719701f.
+Table from the signoff run of read_column, verdict OPEN, inputs 3ffe4a72431f.
 
 The smallest step at each corner and temperature, in nA:
 
 | corner | 0 C | 27 C | 85 C |
 |---|---|---|---|
-| typical | 216.1 | 206.6 | 184.4 |
-| slow | 228.1 | 215.7 | 188.2 |
-| fast | 206.1 | 198.9 | 181.4 |
+| typical | 202.7 | 194.6 | 175.2 |
+| slow | 213.1 | 202.4 | 178.3 |
+| fast | 194.1 | 188.0 | 172.8 |
 
-Table from the levels runs of the signoff run of read_column, verdict OPEN, inputs 4e3cc719701f.
+Table from the levels runs of the signoff run of read_column, verdict OPEN, inputs 3ffe4a72431f.
 
 ![read current against level](datasheet/current.svg)
 
@@ -91,17 +91,17 @@ Times are taken from the falling edge of rep_readb in the strobe bench, for the 
 
 | corner | temperature | row | settling (ns) | strobe (ns) | margin (%) |
 |---|---|---|---|---|---|
-| typical | 0 C | 7 | 20.28 | 26.19 | 29.2 |
-| typical | 27 C | 7 | 20.42 | 26.89 | 31.7 |
-| typical | 85 C | 7 | 20.91 | 27.91 | 33.5 |
-| slow | 0 C | 7 | 20.63 | 35.33 | 71.2 |
-| slow | 27 C | 7 | 20.79 | 35.34 | 70.0 |
-| slow | 85 C | 7 | 21.30 | 35.31 | 65.8 |
-| fast | 0 C | 7 | 19.76 | 22.12 | 12.0 |
-| fast | 27 C | 7 | 19.92 | 22.62 | 13.6 |
-| fast | 85 C | 7 | 20.49 | 23.21 | 13.3 |
+| typical | 0 C | 7 | 20.68 | 26.60 | 28.6 |
+| typical | 27 C | 7 | 20.77 | 27.32 | 31.5 |
+| typical | 85 C | 7 | 21.17 | 28.35 | 33.9 |
+| slow | 0 C | 7 | 21.07 | 34.99 | 66.1 |
+| slow | 27 C | 7 | 21.17 | 34.99 | 65.3 |
+| slow | 85 C | 7 | 21.59 | 35.01 | 62.2 |
+| fast | 0 C | 7 | 20.05 | 23.01 | 14.8 |
+| fast | 27 C | 7 | 20.19 | 23.48 | 16.3 |
+| fast | 85 C | 7 | 20.69 | 23.97 | 15.8 |
 
-Table from the strobe runs of the signoff run of read_column, verdict OPEN, inputs 4e3cc719701f.
+Table from the strobe runs of the signoff run of read_column, verdict OPEN, inputs 3ffe4a72431f.
 
 ![settling and strobe against corner](datasheet/timing.svg)
 
@@ -111,17 +111,17 @@ The supply is ramped from 0 V in 10 ns, 100 ns and 1 us with every enable follow
 
 | corner | temperature | highest strobe (V) | receiver threshold (V) | headroom (V) |
 |---|---|---|---|---|
-| typical | 0 C | 0.457 | 0.337 | -0.120 |
-| typical | 27 C | 0.441 | 0.330 | -0.111 |
-| typical | 85 C | 0.401 | 0.320 | -0.081 |
-| slow | 0 C | 0.513 | 0.379 | -0.134 |
-| slow | 27 C | 0.497 | 0.378 | -0.119 |
-| slow | 85 C | 0.458 | 0.365 | -0.093 |
-| fast | 0 C | 0.400 | 0.290 | -0.110 |
-| fast | 27 C | 0.384 | 0.288 | -0.096 |
-| fast | 85 C | 0.344 | 0.271 | -0.072 |
+| typical | 0 C | 0.457 | 0.337 | -0.121 |
+| typical | 27 C | 0.441 | 0.330 | -0.112 |
+| typical | 85 C | 0.402 | 0.320 | -0.081 |
+| slow | 0 C | 0.513 | 0.379 | -0.135 |
+| slow | 27 C | 0.498 | 0.378 | -0.120 |
+| slow | 85 C | 0.459 | 0.365 | -0.094 |
+| fast | 0 C | 0.401 | 0.290 | -0.111 |
+| fast | 27 C | 0.385 | 0.288 | -0.097 |
+| fast | 85 C | 0.344 | 0.271 | -0.073 |
 
-Table from the ramp runs of the signoff run of read_column, verdict OPEN, inputs 4e3cc719701f.
+Table from the ramp runs of the signoff run of read_column, verdict OPEN, inputs 3ffe4a72431f.
 
 ## Mismatch
 
@@ -129,15 +129,15 @@ The read current of row 0 was simulated in every mismatch sample at the typical 
 
 | level | samples | mean (nA) | least offset | greatest offset |
 |---|---|---|---|---|
-| 5 kOhm | 300 | 15846.5 | -132.1 | 96.8 |
-| 20 kOhm | 300 | 11941.4 | -186.8 | 185.3 |
+| 5 kOhm | 300 | 15943.7 | -108.6 | 101.0 |
+| 20 kOhm | 300 | 12307.6 | -164.0 | 191.3 |
 
-Table from the mismatch runs of the levels bench in the signoff run of read_column, verdict OPEN, inputs 4e3cc719701f.
+Table from the mismatch runs of the levels bench in the signoff run of read_column, verdict OPEN, inputs 3ffe4a72431f.
 
 | goal | spacing (sigma) |
 |---|---|
-| mc_spacing_sigmas | 5.468 |
-| mc_spacing_sigmas_20k | 2.842 |
+| mc_spacing_sigmas | 5.210 |
+| mc_spacing_sigmas_20k | 2.845 |
 
 ![mismatch spread at both level ends](datasheet/mismatch.svg)
 
@@ -148,13 +148,11 @@ Table from the mismatch runs of the levels bench in the signoff run of read_colu
 | read stage bounding box | 284.8 um2 |
 | column, from views/read_column.lef | 30.66 by 166.19 um |
 
-The read stage's area is from the signoff run of read_column, verdict OPEN, inputs 4e3cc719701f.
+The read stage's area is from the signoff run of read_column, verdict OPEN, inputs 3ffe4a72431f.
 
 ## Unmet rows
 
 | row | reason |
 |---|---|
-| strobe_margin_mc (stretch) | unmet at fast and 0 C: the least of 40 mismatch samples of the extracted column gave 7.71 % (sample 9) against the stretch target of 10 %, and 3 of the 40 samples lay under 10 % (mean 11.8 %); the replica's strobe delay had a sigma of 0.220 ns against 0.090 ns for the settling (signoff run of 2026-12-24 in .ci/run on 33b08f7) |
-| trim_gain (stretch) | unmet at fast and 0 C: 19.45 % at the best V_READ of 1.05 V against the stretch target of 20 %, because 1.06 V takes the read power of row 0 at 5 kOhm to 40.22 uW; 24.7 to 158.2 % at the other eight points, with every row read and V_READ swept up to the supply (signoff sim of the adapt testbench, 2026-12-24) |
-| strobe_ramp (stretch) | not listed in signoff/pending |
-| mc_spacing (stretch) | unmet at 20 kOhm: on the extracted column the mean smallest step of 300 mismatch samples was 204.97 nA over a sigma of 72.11 nA at 20 kOhm, so 2.84 sigma against the stretch target of 3 (5.47 sigma at 5 kOhm); the sizing's own acceptance run of the single stage gave 3.27 over 300 samples and a run of 1500 samples 3.08 (signoff run and pausense size of 2026-12-24) |
+| strobe_ramp (stretch) | unmet at every locked point: the project's own power-up row gives -0.1347 V at slow and 0 C (the strobe peaks at 0.513 V against 0.379 V of the stand-in receiver's threshold at that supply; signoff run of 9a29fbd, 2026-12-25), judged against an inverter that stands in for the quantiser until the quantiser is designed |
+| mc_spacing (stretch) | unmet at 20 kOhm after three attempts: the signed sizing gives 2.84 sigma on the extracted column (192.99 nA over 67.84 nA, 300 samples, signoff run of 9a29fbd, 2026-12-25); the best figure, 3.79 sigma, came from attempt 1 (MN1 8/6, MN2 8/6, V_READ 0.93 V), which read_pattern and body_gain did not let stand; with the locked v_read source and the pattern's 300 ns wake no sizing of the sweep meets the row, records doc/attempts/mc_spacing/attempt-1.md, doc/attempts/mc_spacing/attempt-2.md and doc/attempts/mc_spacing/attempt-3.md |
