@@ -47,13 +47,15 @@ test gains-2.2 {a search without its nominal point is an error} -body {
 } -returnCodes error -result {no step at the nominal setting of 1 V}
 
 # the chosen sizing at typical and 27 C, where the smallest step grows with V_READ and falls
-# with the body bias, so the best points are the top of V_READ and the bottom of the body range
+# with the body bias, so the best points are the top of V_READ (100 mV above the sizing's) and the
+# bottom of the body range
 test gains-3.1 {the model's gains of the chosen sizing at typical and 27 C} -body {
     set spec [spec::load [file join $root spec read_path.tcl]]
     set sizing [netlist::design $root]
     set figures [dict get [size::gains [size::devices $root] $spec $sizing [dict get $sizing v_read]] typical 27.0]
     lassign $figures trim best_vread body best_body
-    list [expr {$trim > 20}] [format %.2f $best_vread] [expr {$body > 10}] [format %.2f $best_body]
-} -result {1 1.12 1 -0.30}
+    list [expr {$trim > 20}] [format %.2f [expr {$best_vread - [dict get $sizing v_read]}]] [expr {$body > 10}] \
+        [format %.2f $best_body]
+} -result {1 0.10 1 -0.30}
 
 cleanupTests
