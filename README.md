@@ -100,6 +100,8 @@ The first two of that ranking get a mismatch run, the second replaced by the com
 
 In the run of `make size` on the default specification recorded in doc/sizing.md (2026-12-25), 7 of the 16 candidates judged held every row. The committed sizing at V_READ 1.02 V met two stretch rows (trim gain 19.45 % under its target), and the same devices at 1.01 V met three (trim gain 26.83 %, body gain 19.90 %, area 284.8 um2), so the tool wrote 1.01 V. Neither reached the spacing: 2.982 sigma at 20 kOhm at 1.01 V and 3.018 at 1.02 V. Candidates at 0.99 and 1.00 V were also at least as good on the three stretch rows, with smaller steps. MN2 6/3 at 1.01 V, which met three stretch rows, lowered the body gain to 18.28 % and did not replace the committed sizing, and every candidate with MN2 8/6 fell under a body gain of 10 %.
 
+The acceptance's figures were compared once with signoff's own testbenches on the same schematic. `signoff sim signoff/read_column.toml adapt strobe levels standby --schematic --samples 0` at the written sizing (2026-12-25, run in the project's root on commit 9a29fbd's design) gave a smallest step of 174.97 nA (fast, 85 C), a read power of 37.494 uW (fast, 0 C), a standby current of 0.3851 nA (fast, 85 C), a latest strobe of 34.314 ns at slow and 85 C with settling at 20.68 ns, a trim gain of 26.826 % (fast, 0 C) and a body gain of 19.895 % (slow, 0 C), against 175.0 nA, 37.49 uW, 0.385 nA, 34.31 ns, 26.83 % and 19.90 % in the acceptance's row of the same sizing (doc/sizing.md), equal to every printed digit. The strobe testbench of the acceptance reads row 7 only, and signoff's, which reads more rows, printed the same strobe_ns.
+
 `tclsh benches/sizing/acceptance.tcl` runs the mismatch run alone on design/sizing.tcl or on another sizing, and a second argument sets another first seed. At the sizing signed before (V_READ 1.02 V) it gave a mean smallest step of 206.61 nA and sigmas of 35.51 nA at 5 kOhm and 68.46 nA at 20 kOhm, so spacings of 5.818 and 3.018. Row 7 held the smallest step in 48 of the 300 samples, more than any other row. The run took 288 core-seconds and 148 s under `taskset -c 0,7` with PAUSENSE_JOBS=2 (2026-12-25). The former acceptance of pausense size took the spacing floor as a filter and refused that sizing, so `make size` wrote MN1 8/6, MN2 8/6 and V_READ 0.93 V, which failed read_pattern in the sign-off (doc/attempts/mc_spacing/attempt-1.md). The acceptance above replaced it.
 
 The column figure was compared once with the sign-off's own levels testbench, at the sizing signed before (V_READ 1.02 V). `signoff sim signoff/read_column.toml levels --schematic --corner typical` (2026-12-25) gave 206.6528 nA for mc_step_mean, 36.83702 nA for mc_sigma_5k and 69.64704 nA for mc_sigma_20k over its 300 samples, and its deck of sample N sets seed N. The acceptance with seeds 1 to 300 (`tclsh benches/sizing/acceptance.tcl design/sizing.tcl 1`, 254 core-seconds) gave 206.65 nA, 36.84 nA and 69.65 nA, spacings of 5.610 and 2.967. In all 300 samples the smallest step, its row and row 0's currents at 5 and 20 kOhm equal those in signoff's post log of the same seed to every printed digit. The acceptance's own seeds draw a set apart from the sign-off's, and the sign-off judges the extracted column, whose step is lower (section Verification).
