@@ -67,6 +67,17 @@ test runs-1.5 {a PAUSENSE_JOBS that is not a count fails} -body {
     list [cores {PAUSENSE_JOBS=0}] [cores {PAUSENSE_JOBS=two}]
 } -result {{1 {PAUSENSE_JOBS is '0', not a count of cores}} {1 {PAUSENSE_JOBS is 'two', not a count of cores}}}
 
+# a leading zero is decimal: 010 is ten cores, capped at two, and 08, which Tcl refuses as
+# octal, is eight; a hexadecimal count is refused
+test runs-1.7 {PAUSENSE_JOBS with a leading zero reads as decimal, a hexadecimal one fails} -body {
+    if {[llength $cpus] < 2} {
+        error "this process may use [llength $cpus] core, and the case needs two"
+    }
+    set two [join [lrange $cpus 0 1] ,]
+    list [cores {PAUSENSE_JOBS=010} $two] [cores {PAUSENSE_JOBS=08} $two] [cores {PAUSENSE_JOBS=01} $two] \
+        [cores {PAUSENSE_JOBS=0x2} $two]
+} -result {{0 2} {0 2} {0 1} {1 {PAUSENSE_JOBS is '0x2', not a count of cores}}}
+
 test runs-1.6 {without nproc the count fails} -body {
     cores [list PATH=[makeDirectory empty_path]]
 } -match glob -result {1 {cannot count the cores with nproc: *}}

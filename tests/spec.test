@@ -36,6 +36,17 @@ proc with {entry value} {
     return [spec::load [variant $name "entry \$text $entry [list $value]"]]
 }
 
+# the message of a variant's error, with the file and line of its entry in front
+proc located {entry value message} {
+    global scratch default
+    set name [string map {" " _ . p - m} "$entry$value"]
+    set channel [open $default]
+    set lines [split [read $channel] \n]
+    close $channel
+    set line [expr {[lsearch -regexp $lines "^$entry "] + 1}]
+    return "[file join $scratch $name.tcl] line $line: $message"
+}
+
 test spec-1.1 {the default specification} -body {
     set spec [spec::load $default]
     list [llength [dict get $spec levels]] [dict get $spec supply] [dict get $spec budget_uw] \
@@ -74,19 +85,19 @@ foreach {number entry good bad message} {
     test spec-2.$number.good "$entry at $good is accepted" -body {
         dict size [with $entry $good]
     } -result 10
-    test spec-2.$number.bad "$entry at $bad is rejected" -body {
+    test spec-2.$number.bad "$entry at $bad is rejected, naming the file and line" -body {
         with $entry $bad
-    } -returnCodes error -result $message
+    } -returnCodes error -result [located $entry $bad $message]
 }
 
 test spec-2.20 {vbl above the supply} -body {
     with termination {1.3 10000}
-} -returnCodes error -result {spec entry termination has vbl 1.3 V, not between 0 and the supply of 1.2 V}
+} -returnCodes error -result [located termination {1.3 10000} {spec entry termination has vbl 1.3 V, not between 0 and the supply of 1.2 V}]
 
 # malformed, missing, unknown and repeated entries
-test spec-3.1 {a missing entry} -body {
+test spec-3.1 {a missing entry names the file} -body {
     spec::load [variant no_budget {regsub -line {^budget .*$} $text {}}]
-} -returnCodes error -result {spec entry budget is missing}
+} -returnCodes error -result "[file join $scratch no_budget.tcl]: spec entry budget is missing"
 
 test spec-3.2 {an unknown entry} -body {
     spec::load [variant unknown {append text "ripple 0.01\n"}]
@@ -98,15 +109,15 @@ test spec-3.3 {an entry given twice} -body {
 
 test spec-3.4 {a value that is not a number} -body {
     with budget forty
-} -returnCodes error -result {spec entry budget: 'forty' is not a number}
+} -returnCodes error -result [located budget forty {spec entry budget: 'forty' is not a number}]
 
 test spec-3.5 {infinity is not a number} -body {
     with supply Inf
-} -returnCodes error -result {spec entry supply: 'Inf' is not a number}
+} -returnCodes error -result [located supply Inf {spec entry supply: 'Inf' is not a number}]
 
 test spec-3.6 {a termination of one value} -body {
     with termination 0.3
-} -returnCodes error -result {spec entry termination takes 2 values, not 1}
+} -returnCodes error -result [located termination 0.3 {spec entry termination takes 2 values, not 1}]
 
 test spec-3.7 {Tcl commands are not entries} -body {
     spec::load [variant command {append text "set supply 3\n"}]
@@ -130,7 +141,7 @@ set plain "but a specification holds plain numbers, one entry a line (levels in 
 
 test spec-3.11 {levels typed in kOhm} -body {
     spec::load [file join $cases levels_kohm.tcl]
-} -returnCodes error -result {spec entry levels holds 5 ohm, outside 100 ohm to 10 Mohm (levels are plain numbers in ohm)}
+} -returnCodes error -match glob -result "[file join $cases levels_kohm.tcl] line * spec entry levels holds 5 ohm, outside 100 ohm to 10 Mohm (levels are plain numbers in ohm)"
 
 test spec-3.12 {an unclosed brace} -body {
     spec::load [file join $cases unclosed_brace.tcl]
@@ -159,7 +170,29 @@ test spec-3.17 {the example of the README} -body {
 
 test spec-3.18 {an empty file misses every entry} -body {
     spec::load [makeFile "" empty.tcl]
-} -returnCodes error -result {spec entry levels is missing}
+} -returnCodes error -match glob -result {*empty.tcl: spec entry levels is missing}
+
+# numbers as written: leading zeros are decimal, and hexadecimal is no number
+test spec-5.1 {a budget of 040 is 40 uW, not octal 32} -body {
+    dict get [with budget 040] budget_uw
+} -result 40.0
+
+test spec-5.2 {a level of 06000 is 6000 ohm, not octal 3072} -body {
+    lrange [dict get [with levels {05000 06000 07000}] levels] 0 end
+} -result {5000.0 6000.0 7000.0}
+
+test spec-5.3 {a supply of 01.2 V and a temperature of 085 C read as written} -body {
+    set spec [spec::load [variant leading {entry [entry $text supply 01.2] temperatures {000 027 085}}]]
+    list [dict get $spec supply] [dict get $spec temperatures]
+} -result {1.2 {0.0 27.0 85.0}}
+
+test spec-5.4 {a hexadecimal budget is refused} -body {
+    with budget 0x28
+} -returnCodes error -result [located budget 0x28 {spec entry budget: '0x28' is not a number}]
+
+test spec-5.5 {a level of 09000, which Tcl refuses as octal, reads as 9000 ohm} -body {
+    lindex [dict get [with levels {05000 09000}] levels] end
+} -result 9000.0
 
 # every command stops on a bad specification before it writes anything
 proc outputs {} {

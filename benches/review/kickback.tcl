@@ -21,10 +21,11 @@ if {[llength $argv] == 1} {
     puts stderr "usage: tclsh benches/review/kickback.tcl ?--chosen? ?JOBS?"
     exit 2
 }
-if {![string is integer -strict $jobs] || $jobs < 1 || $jobs > 5} {
+if {![regexp {^[0-9]+$} $jobs] || [scan $jobs %d] < 1 || [scan $jobs %d] > 5} {
     puts stderr "kickback: JOBS must be 1 to 5, not '$jobs'"
     exit 2
 }
+set jobs [scan $jobs %d]
 
 set sizings {
     probe {mp1_w 2.0 mp1_l 0.5 mn1_w 2.0 mn1_l 2.0 mn2_w 2.0 mn2_l 2.0}

@@ -16,11 +16,11 @@ if {$path eq ""} {
     set path [file join $root design sizing.tcl]
 }
 if {$seed ne ""} {
-    if {![string is integer -strict $seed] || $seed < 1} {
+    if {[catch {pausense::decimal $seed integer} first] || $first < 1} {
         puts stderr "acceptance: the first seed is '$seed', not a positive whole number"
         exit 2
     }
-    set size::mismatch_seed $seed
+    set size::mismatch_seed $first
 }
 
 if {[catch {

@@ -8,6 +8,25 @@ namespace eval pausense {
     variable pending ""
 }
 
+# a number as written in decimal, leading zeros and all; a whole number where integer is asked
+proc pausense::decimal {value {kind double}} {
+    if {$kind eq "integer"} {
+        if {![regexp {^[-+]?[0-9]+$} $value]} {
+            error "'$value' is not a whole decimal number"
+        }
+        scan $value %d number
+        return $number
+    }
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+        error "'$value' is not a decimal number"
+    }
+    scan $value %g number
+    if {$number != $number || abs($number) > 1e300} {
+        error "'$value' is not a finite number"
+    }
+    return [expr {double($number)}]
+}
+
 # generated files go to a temporary name first, and their first line names the command
 proc pausense::write_file {path first_line text} {
     file mkdir [file dirname $path]

@@ -17,9 +17,8 @@ proc runs::cores {} {
         error "cannot count the cores with nproc: $count"
     }
     if {[info exists env(PAUSENSE_JOBS)]} {
-        set jobs $env(PAUSENSE_JOBS)
-        if {![string is integer -strict $jobs] || $jobs < 1} {
-            error "PAUSENSE_JOBS is '$jobs', not a count of cores"
+        if {[catch {pausense::decimal $env(PAUSENSE_JOBS) integer} jobs] || $jobs < 1} {
+            error "PAUSENSE_JOBS is '$env(PAUSENSE_JOBS)', not a count of cores"
         }
         set count [expr {min($jobs, $count)}]
     }

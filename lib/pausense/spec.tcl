@@ -10,12 +10,12 @@ namespace eval spec {
     variable entries {levels supply budget termination corners temperatures spacing area trim}
 }
 
+# read as decimal, whatever its leading zeros; Tcl's own reading takes 040 for octal 32
 proc spec::number {entry value} {
-    if {![string is double -strict $value] || [string match -nocase *inf* $value] \
-            || [string match -nocase *nan* $value]} {
+    if {[catch {pausense::decimal $value} number]} {
         error "spec entry $entry: '$value' is not a number"
     }
-    return [expr {double($value)}]
+    return $number
 }
 
 proc spec::count {entry arguments wanted} {
@@ -41,6 +41,7 @@ proc spec::load {path} {
     }
 
     set raw [dict create]
+    set lines [dict create]
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -61,8 +62,17 @@ proc spec::load {path} {
             error "$path line $number: spec entry $entry is given twice"
         }
         dict set raw $entry $values
+        dict set lines $entry $number
     }
-    return [check $raw]
+
+    # every message of the check starts with the entry it is about
+    if {[catch {check $raw} result]} {
+        if {[regexp {^spec entry (\w+)} $result -> entry] && [dict exists $lines $entry]} {
+            error "$path line [dict get $lines $entry]: $result"
+        }
+        error "$path: $result"
+    }
+    return $result
 }
 
 proc spec::check {raw} {
