@@ -277,6 +277,24 @@ test cli-5.7 {a PDK_ROOT without the kit is named} -body {
         [list PDK_ROOT=$scratch]
 } -result {1 1 1}
 
+# make size lays out the cells after the sizing, so its tools are asked for first
+test cli-5.9 {pausense size without its tools on PATH names ngspice and magic} -body {
+    refused size {"ngspice is not on PATH" "magic is not on PATH" "nothing was run"} [list PATH=[makeDirectory empty_path]]
+} -result {1 1 1}
+
+test cli-5.10 {pausense size without PYTHON_EXE names it} -body {
+    refused size {"PYTHON_EXE is not set" "nothing was run"} {-u PYTHON_EXE}
+} -result {1 1 1}
+
+test cli-5.11 {a PYTHON_EXE without the klayout module is named} -body {
+    set python [file join $scratch python_without_klayout]
+    set channel [open $python w]
+    puts $channel "#!/bin/sh\nexit 1"
+    close $channel
+    file attributes $python -permissions 0755
+    refused size [list "PYTHON_EXE names $python, which has no klayout module"] [list PYTHON_EXE=$python]
+} -result {1 1 1}
+
 test cli-5.8 {pausense netlist needs no kit} -body {
     lindex [pausense [list netlist [file join $cases netlist other.tcl] [file join $scratch no_kit]] {-u PDK_ROOT -u PYTHON_EXE}] 0
 } -result 0

@@ -121,6 +121,16 @@ test progress-2.2 {a slice that fails ends the sweep with its message} -body {
     child "size::sweep [list $project] spec.tcl [list [file join $scratch failing_run]]" {PAUSENSE_JOBS=2}
 } -match glob -result {1 {*sweep slice failed: sweep slice 1: the model is garbled}}
 
+test progress-2.4 {a slice killed by SIGINT names the signal} -body {
+    set project [stand_in interrupted "if {\$slice == 1} {exec kill -INT \[pid\]; after 5000}\n$counting"]
+    child "size::sweep [list $project] spec.tcl [list [file join $scratch interrupted_run]]" {PAUSENSE_JOBS=2}
+} -match glob -result {1 {*sweep slice failed: slice 1 was killed by SIGINT (interrupt) and printed nothing}}
+
+test progress-2.5 {a slice that exits with a status and prints nothing names the status} -body {
+    set project [stand_in silent "if {\$slice == 0} {exit 3}\n$counting"]
+    child "size::sweep [list $project] spec.tcl [list [file join $scratch silent_run]]" {PAUSENSE_JOBS=2}
+} -match glob -result {1 {*sweep slice failed: slice 0 exited with status 3 and printed nothing}}
+
 test progress-2.3 {a slice that writes no count of the points left out fails} -body {
     set project [stand_in uncounted {
         puts "progress $half $half"

@@ -27,6 +27,23 @@ proc pausense::decimal {value {kind double}} {
     return [expr {double($number)}]
 }
 
+# how a child process ended, from the options of its failed close or exec
+proc pausense::ended {options message} {
+    set code [dict get $options -errorcode]
+    switch -- [lindex $code 0] {
+        CHILDKILLED {
+            return "was killed by [lindex $code 2] ([lindex $code 3])"
+        }
+        CHILDSTATUS {
+            return "exited with status [lindex $code 2]"
+        }
+        CHILDSUSP {
+            return "was stopped by [lindex $code 2]"
+        }
+    }
+    return "failed: $message"
+}
+
 # generated files go to a temporary name first, and their first line names the command
 proc pausense::write_file {path first_line text} {
     file mkdir [file dirname $path]
@@ -181,13 +198,16 @@ proc pausense::progress_end {} {
 
 # what a command needs from the machine, checked before it does any work; returns the
 # problems found
-proc pausense::environment {command} {
+proc pausense::environment {command {root ""}} {
     global env
+
+    # make size and make strobe lay the cells out after their runs, with Magic and the
+    # klayout module, so both are asked for before the first run
     set needs {
         fit {pdk ngspice}
-        size {pdk ngspice}
+        size {pdk ngspice python klayout magic}
         trends {pdk ngspice}
-        strobe {pdk ngspice python magic signoff}
+        strobe {pdk ngspice python klayout magic signoff}
         verilog {pdk ngspice}
         netlist {}
     }
@@ -217,10 +237,13 @@ proc pausense::environment {command} {
             lappend problems "PYTHON_EXE is not set"
         } elseif {[auto_execok $env(PYTHON_EXE)] eq ""} {
             lappend problems "PYTHON_EXE names $env(PYTHON_EXE), which cannot be run"
+        } elseif {"klayout" in $wanted && [catch {exec $env(PYTHON_EXE) -c "import klayout.db" 2>@1}]} {
+            lappend problems "PYTHON_EXE names $env(PYTHON_EXE), which has no klayout module"
         }
     }
     set tools [lsearch -all -inline -not -exact $wanted pdk]
     set tools [lsearch -all -inline -not -exact $tools python]
+    set tools [lsearch -all -inline -not -exact $tools klayout]
     if {$tools ne ""} {
         lappend tools env nproc
     }
@@ -229,5 +252,95 @@ proc pausense::environment {command} {
             lappend problems "$tool is not on PATH"
         }
     }
+    if {$root ne "" && [dict exists $pausense::targets $command]} {
+        lappend problems {*}[unwritable $root [dict get $pausense::targets $command]]
+    }
     return $problems
+}
+
+# files and folders that each command writes, a folder with a slash at the end
+namespace eval pausense {
+    variable targets {
+        fit {model/params.tcl build/}
+        size {design/sizing.tcl doc/sizing.md cells/ build/}
+        trends {doc/trends.md build/}
+        strobe {design/replica.tcl doc/strobe.md cells/ build/}
+        verilog {views/read_stage_coefficients.va build/}
+    }
+}
+
+# the targets under root that cannot be written, each with its reason
+proc pausense::unwritable {root targets} {
+    set problems {}
+    foreach target $targets {
+        set folder [expr {[string index $target end] eq "/"}]
+        set path [file join $root [string trimright $target /]]
+        set name [string trimright $target /]
+        if {[file exists $path]} {
+            if {$folder && ![file isdirectory $path]} {
+                lappend problems "cannot write into $name, which is not a folder"
+            } elseif {!$folder && [file isdirectory $path]} {
+                lappend problems "cannot write $name, which is a folder"
+            } elseif {![file writable $path]} {
+                lappend problems "cannot write $name"
+            }
+            continue
+        }
+        set parent [file dirname $path]
+        while {![file exists $parent] && $parent ne [file dirname $parent]} {
+            set parent [file dirname $parent]
+        }
+        if {![file isdirectory $parent] || ![file writable $parent]} {
+            lappend problems "cannot create $name under [pausense::relative $root $parent]"
+        }
+    }
+    return $problems
+}
+
+# one run of a writing command at a time in a tree: the lock holds the pid, the command
+# and the start, and a lock whose process has ended is taken over
+proc pausense::lock {root command} {
+    variable locked
+    set path [file join $root build pausense lock]
+    file mkdir [file dirname $path]
+    for {set attempt 0} {$attempt < 2} {incr attempt} {
+        if {![catch {open $path {WRONLY CREAT EXCL}} channel]} {
+            puts $channel "[pid] $command [clock format [clock seconds] -format {%Y-%m-%d %H:%M:%S}]"
+            close $channel
+            set locked $path
+            return $path
+        }
+        set holder ""
+        if {![catch {open $path} channel]} {
+            set holder [string trim [read $channel]]
+            close $channel
+        }
+        lassign $holder other what
+        set since [lrange $holder 2 end]
+        if {[string is integer -strict $other] && $other != [pid] && [running $other]} {
+            error "another run, pausense $what (pid $other, started $since), holds the lock\
+                [pausense::relative $root $path] of this tree, and the two would share its run folders"
+        }
+        file delete $path
+    }
+    error "cannot take the lock [pausense::relative $root $path]"
+}
+
+proc pausense::unlock {} {
+    variable locked
+    if {[info exists locked]} {
+        file delete $locked
+        unset locked
+    }
+}
+
+# whether a process of pausense with this pid is alive
+proc pausense::running {process} {
+    set path /proc/$process/cmdline
+    if {![file readable $path] || [catch {open $path} channel]} {
+        return 0
+    }
+    set command [read $channel]
+    close $channel
+    expr {[string first pausense $command] >= 0}
 }

@@ -63,7 +63,7 @@ proc size::sweep {root spec_path folder} {
         set out [file join $folder slice$slice.txt]
         set channel [open "|[list [info nameofexecutable] $script $root $spec_path $slice $count $out] 2>@1" r]
         fconfigure $channel -blocking 0
-        dict set slices $channel [dict create out $out done 0 message "" failed 0]
+        dict set slices $channel [dict create slice $slice out $out done 0 message "" failed 0 ended ""]
         fileevent $channel readable [list size::slice_output $channel $planned]
         lappend order $channel
     }
@@ -79,7 +79,11 @@ proc size::sweep {root spec_path folder} {
     foreach channel $order {
         set out [dict get $slices $channel out]
         if {[dict get $slices $channel failed] || ![file readable $out]} {
-            error "sweep slice failed: [string trim [dict get $slices $channel message]]"
+            set message [string trim [dict get $slices $channel message]]
+            if {$message eq ""} {
+                set message "slice [dict get $slices $channel slice] [dict get $slices $channel ended] and printed nothing"
+            }
+            error "sweep slice failed: $message"
         }
         set data [open $out]
         set counted 0
@@ -119,7 +123,11 @@ proc size::slice_output {channel planned} {
     pausense::progress "sweep: $total of [pausense::count $planned point] done" [expr {$total == $planned}]
     if {[eof $channel]} {
         fconfigure $channel -blocking 1
-        dict set slices $channel failed [catch {close $channel}]
+        set failed [catch {close $channel} message options]
+        dict set slices $channel failed $failed
+        if {$failed} {
+            dict set slices $channel ended [pausense::ended $options $message]
+        }
         incr running_slices -1
     }
 }
