@@ -80,7 +80,7 @@ The ramp testbench runs three transients of the whole column, the supply ramped 
 
 Every simulation of the sign-off selects ngspice's KLU solver (options = "klu" in the [spice] table of signoff/read_column.toml), and pausense adds `.options klu` below the title of every deck that it writes (runs::prepare). The strobe deck of the extracted column at typical and 27 C, taken from the sign-off run below, took 28.1 core-seconds with KLU against 47.8 without, both pinned to a core of their own on 2026-12-24, and every margin, settling time and strobe time that it printed was the same to the printed digits. Only strobe_idle_v moved, at 2.9e-10 V, which is the solver's noise.
 
-The table compares two whole sign-off runs of the same design on 2026-12-24, `make signoff` on a clean clone of the commit before KLU and of the commit that selects it, without and with KLU. The second run also ran signoff without address randomisation, which fixes the extracted netlist (README, section Running). Each figure is the worst of the row over its points, as the row judges it, and the last column is the largest relative change of the row at any one point.
+The table compares two whole sign-off runs of the same design on 2026-12-24, `make signoff` on a clean clone of the commit before KLU and of the commit that selects it, without and with KLU. The second run also ran signoff without address randomisation, which fixes the extracted netlist (Verification of the read column, section "Repeatable runs"). Each figure is the worst of the row over its points, as the row judges it, and the last column is the largest relative change of the row at any one point.
 
 | row | limit | worst, without KLU | worst, with KLU | largest change at one point |
 |---|---|---|---|---|
@@ -100,5 +100,12 @@ The table compares two whole sign-off runs of the same design on 2026-12-24, `ma
 | stage_area (stretch) | at most 400 um2 | 284.76 um2 (the bounding box of read_stage) | 284.76 um2 (the bounding box of read_stage) | 0 % |
 | strobe_idle | at most 0.114 V | 0.000346711 V (fast temp=85) | 0.000346711 V (fast temp=85) | 0 % |
 
-The standby current moves because it is a few tens of pA at slow and typical and 85 C, near ngspice's absolute current tolerance of 1 pA. Two runs of the commit before KLU differed there by up to 0.39 % as well. pausense fit wrote model/params.tcl unchanged with KLU (`make fit`, 2026-12-24), and so did `make size` with design/sizing.tcl and doc/sizing.md and `make strobe` with design/replica.tcl and doc/strobe.md, while `make verilog` moved coefficients of the slow corner by amounts that the model check does not see and `make trends` one figure of doc/trends.md by 0.1 nA. With KLU, `.ci/run` on a clean clone of commit 3a7d7ff took 1011 s on two cores (`taskset -c 0,1`, 2026-12-24), spec 589 s and faults 312 s.
+The standby current moves because it is a few tens of pA at slow and typical and 85 C, near ngspice's absolute current tolerance of 1 pA. Two runs of the commit before KLU differed there by up to 0.39 % as well. pausense fit wrote model/params.tcl unchanged with KLU (`make fit`, 2026-12-24), and so did `make size` with design/sizing.tcl and doc/sizing.md and `make strobe` with design/replica.tcl and doc/strobe.md, while `make verilog` moved coefficients of the slow corner by amounts that the model check does not see and `make trends` one figure of doc/trends.md by 0.1 nA. With KLU, `.ci/run` on a clean clone of commit 3a7d7ff with an empty HOME took 1011 s on two cores (`taskset -c 0,1`, 2026-12-24), of which signoff's spec stage took 589 s and its faults 312 s, against 2114 s (spec 1335 s, faults 678 s) measured on a clean clone before KLU, with the 300-sample rows in place.
 
+## Tests and view checks
+
+The view checks add little to CI. Measured with /usr/bin/time under `taskset -c 6,7` on 2026-12-24, tests/symbol.test took 0.3 core-seconds, `make symbol` and `make lef` under 0.2 each, and `make model-check` 7.9 (18 ngspice runs). With the span warning, tests/verilog.test took 0.7 core-seconds and `make model-check` 12.2 including the compile of the model (`taskset -c 6,7`, 2026-12-24). The mn2_base_size_model fault costs its rebuild of the netlists and layouts (about 1 s) and one `make model-check`. tests/acceptance.test runs two samples of the column in ngspice and took 1.7 core-seconds (`taskset -c 0,7`, 2026-12-25). With the views, `.ci/run` on a clean clone took 1292 s on two cores (`taskset -c 6,7`, 2026-12-24), and signoff's faults check caught mn2_base_size_model there (make model-check exited with 2 and printed "outside a quarter step").
+
+## Sizing and strobe runs
+
+A fresh clone of commit f2b70fa with an empty HOME took 1366 s for `taskset -c 0,1 make size` on two cores (2026-12-25, 2630 core-seconds): the sweep, 648 stage runs of the search, 480 runs of the acceptance on the column and two mismatch runs of 300 samples. It wrote the same design/sizing.tcl as the run in the project's root, and its doc/sizing.md differed only in the cost of the mismatch runs, which doc/sizing.md now leaves out. `make strobe` took 1014 s on two cores and 427 s on five (`taskset -c 2,3` and `taskset -c 0-4`, on fresh clones of 2026-12-24), and its git status was clean there; it was not run again on a clean clone at the present sizing.
