@@ -10,9 +10,29 @@ LAYOUT_SOURCES = $(wildcard layout/*.tcl) layout/extblock.py lib/pausense/netlis
 # the specification of fit, size, trends and strobe; empty for spec/read_path.tcl
 SPEC =
 
-.PHONY: all size fit trends strobe verilog model-check netlist layout rules lvs-klayout symbol lef signoff datasheet datasheet-build test unit clean
+.PHONY: all help size fit trends strobe verilog model-check netlist layout rules lvs-klayout symbol lef signoff datasheet datasheet-build test unit clean
 
 all: signoff
+
+help:
+	@echo "make size            pausense size on the specification (SPEC=), then netlists and layouts"
+	@echo "make test            unit tests, rule scripts, KLayout LVS, view checks, signoff and the datasheet in build/"
+	@echo "make fit             fit the square-law device model into model/params.tcl"
+	@echo "make trends          the document's sizing trends into doc/trends.md"
+	@echo "make strobe          replica load and chain from the extracted column, then netlists and layouts"
+	@echo "make verilog         Verilog-A coefficients of the read stage"
+	@echo "make netlist         netlists of every cell in cells/ from the sizing"
+	@echo "make layout          GDS of every cell in build/gds with Magic"
+	@echo "make rules           the rule scripts of rules/ on every built cell"
+	@echo "make lvs-klayout     the kit's KLayout LVS on every cell (LVS_CELLS= for some)"
+	@echo "make symbol          the xschem symbol's testbench against the schematic"
+	@echo "make lef             LEF view of the column in build/views"
+	@echo "make model-check     the Verilog-A model against the levels testbench"
+	@echo "make signoff         signoff run on the column (also make or make all)"
+	@echo "make datasheet       doc/datasheet.md from the last signoff run"
+	@echo "make datasheet-build the datasheet into build/datasheet"
+	@echo "make unit            netlists, layouts and the tcltest files of tests/"
+	@echo "make clean           remove build/"
 
 # the main job: sizing on the specification, then netlists and layouts from it
 size:

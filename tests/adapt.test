@@ -158,4 +158,25 @@ foreach {number name message} {
     } -result {1 1}
 }
 
+# the smallest step is the least magnitude, whichever way the steps run: steps that all rise
+# by 50 and 60 nA give 50 nA, as their mirror that falls does
+source $script
+test adapt-5.1 {steps that all rise give the smallest step of their mirror that falls} -body {
+    set rising [dict create 0 [list 1.2 {{1e-6 100e-9} {1e-6 150e-9} {1e-6 210e-9}}]]
+    set falling [dict create 0 [list 1.2 {{1e-6 210e-9} {1e-6 150e-9} {1e-6 100e-9}}]]
+    lmap rows [list $rising $falling] {
+        set judged [adapt::judge $rows]
+        list [format %.1f [dict get $judged step]] [dict get $judged counted]
+    }
+} -result {{50.0 1} {50.0 1}}
+
+test adapt-5.2 {the least of unequal steps over rows, in both orders of the rows} -body {
+    set first [dict create 0 [list 1.2 {{1e-6 300e-9} {1e-6 240e-9}}] 1 [list 1.2 {{1e-6 300e-9} {1e-6 230e-9}}]]
+    set second [dict create 0 [list 1.2 {{1e-6 300e-9} {1e-6 230e-9}}] 1 [list 1.2 {{1e-6 300e-9} {1e-6 240e-9}}]]
+    lmap rows [list $first $second] {
+        set judged [adapt::judge $rows]
+        list [format %.1f [dict get $judged step]] [dict get $judged step_row]
+    }
+} -result {{60.0 0} {60.0 1}}
+
 cleanupTests

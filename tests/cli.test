@@ -318,6 +318,29 @@ foreach {number name pieces} {
     }
 }
 
+# help of the command and of the Makefile
+test cli-8.1 {pausense --help lists every command with a line each and exits 0} -body {
+    lassign [pausense --help] status output
+    set listed [lmap command {fit size trends strobe verilog netlist datasheet} {
+        regexp -line "^  $command +\\S" $output
+    }]
+    list $status $listed [string match "usage: pausense *" $output]
+} -result {0 {1 1 1 1 1 1 1} 1}
+
+test cli-8.2 {make help lists every target of the Makefile with a line each} -body {
+    lassign [run [list make -s -C $root help]] status output
+    set channel [open [file join $root Makefile]]
+    regexp -line {^\.PHONY:(.*)$} [read $channel] -> phony
+    close $channel
+    set missing {}
+    foreach target $phony {
+        if {$target ni {all help} && ![regexp -line "^make $target +\\S" $output]} {
+            lappend missing $target
+        }
+    }
+    list $status $missing
+} -result {0 {}}
+
 # make with a specification of its own
 test cli-7.1 {make size passes SPEC to pausense size} -body {
     lmap arguments {{SPEC=my.tcl} {}} {

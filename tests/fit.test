@@ -409,6 +409,19 @@ test fit-7.1 {fitted rows in geometry order, written and read back} -setup {
     set fit::geometries $saved
 } -result {1 1 1 1}
 
+# the header names the body biases of the sweep other than zero, in their order
+test fit-7.2 {the written header names the body biases other than 0 V} -body {
+    set text [fit::text {nmos {widths {} lengths {} columns {} pelgrom {} tables {}} pmos {widths {} lengths {} columns {} pelgrom {} tables {}}} {} {} {}]
+    lindex [split $text \n] 2
+} -result {# without body bias, and at V_SB 0.3, 0.6, -0.3 V over both (body)}
+
+test fit-7.3 {the committed model names the same body biases} -body {
+    set channel [open [file join $root model params.tcl]]
+    set lines [split [read $channel] \n]
+    close $channel
+    lindex $lines 3
+} -result {# without body bias, and at V_SB 0.3, 0.6, -0.3 V over both (body)}
+
 # the fitted model in the working tree
 set model_path [file join $root model params.tcl]
 
