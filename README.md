@@ -4,27 +4,9 @@ pausense sizes and signs off the read path of a 4-bit resistive synaptic memory 
 
 ## Design
 
-MP1 connects vdd_read to node A while the row enable v_readb is asserted (low). The stored resistance, one of 16 levels from 5 to 20 kOhm, lies between node A (pin mem_a) and node B (pin mem_b). MN1 sinks the first-stage current from node B with its gate at v_read. MN2 has its gate on node B, its source on vss and its drain on the bitline bl, and it sits in an isolated p-well pocket (nBuLay under the pocket, an NWell guard ring tied to vdd_read) whose body is the separate terminal body. A larger resistance lowers node B, so the bitline current falls by one step for each 1 kOhm level.
+The column read_column holds eight rows of the read stage on one bitline, each with its row driver, and a replica column whose strobe rises when the read row's current has settled. A read asserts one row enable and the replica enable together, the quantiser samples the bitline on the rising strobe, and both enables are then deasserted for at least 30 ns. The column is signed at MP1 4/0.5 um, MN1 6/6 um, MN2 8/4 um and V_READ 1.01 V, written by `pausense size` into design/sizing.tcl, with six replica load devices and one chain stage, written by `pausense strobe` into design/replica.tcl.
 
-MN1's gate is tied to v_read in every row. Each row has a row driver of two sg13_hv_nmos devices. The clear device, from node B to vss with its gate on the row enable, holds node B at vss while the row is deasserted and is off while it is read. A deasserted row therefore has MP1 off, nodes A and B at vss and MN2 off, whatever v_read is, also at power-up with v_read at 0 V. The compensation device has its gate on v_read and its source and drain on the row enable, at MN1's length and about a third of MN1's width. MN1 moves from zero V_DS to saturation as the row is asserted, so part of its channel charge leaves v_read, and the channel of the compensation device, which forms as the enable falls, takes up that charge. The column read_column holds eight rows on one bitline and a replica column that times the strobe.
-
-The replica is a read stage with its own row driver on rep_readb, whose resistance is a kit rppd of 20 kOhm (0.5 by 39.11 um, bar 0), the slowest level. Its MN2 has drain and source on vss and only loads node B. Node B also carries the gate load, sg13_hv_pmos devices of 8/4 um with source, drain and well on vdd_read, so that the rppd times this load carries most of the strobe delay. A detector inverter on node B and a NOR2 with rep_readb give det, and a chain of strobe_delay stages (a NAND2 with rep_read, then a NOR2 with rep_readb) adds the guard band and drives strobe. Every gate of the path is reset by rep_readb, so strobe is low while rep_readb is deasserted and the chain holds no state from the previous read. A read asserts one row enable and rep_readb together, the quantiser samples bl on the rising strobe, and both enables are deasserted. Both enables must then stay deasserted for at least 30 ns before the next read, the largest recovery time over the corners of the specification (slow, 85 C). The replica's node B is cleared through the row driver's 1/0.45 um device under five gate loads, and a read that starts earlier gets an early strobe. The rppd follows the kit's resistor corners (bcs and wcs), while the stored resistance does not, so the guard band covers the fast rppd.
-
-| port | direction | function |
-|---|---|---|
-| vdd_read | supply | read supply, 1.2 V +/- 5 % |
-| vss | ground | |
-| v_read | analog input | MN1 gate bias of every row (1.01 V at the present sizing), fed from its bias source through 20 kOhm (rvread) with 0.5 pF from the pin to vss (cvread) |
-| v_readb0 to v_readb7 | input | row enables, active low |
-| rep_readb | input | replica enable, active low, asserted together with the row enable |
-| mem_a0 to mem_a7, mem_b0 to mem_b7 | analog | the two pins of each row's stored resistance |
-| bl | analog output | bitline, terminated by the quantiser input (0.3 V behind 10 kOhm in every testbench) and loaded by at most 100 fF (cbl) |
-| body | analog input | MN2 body of every row and of the replica, 0 V unless trimmed |
-| strobe | output | rises when the read row's current has settled, low while rep_readb is deasserted |
-
-The source of v_read and the bitline load are parameters of every corner of the specification. The DC testbenches draw no current through rvread and leave both out.
-
-The sizing of the read stage and row driver in design/sizing.tcl is written by `pausense size` (MP1 4/0.5 um, MN1 6/6 um, MN2 8/4 um, V_READ 1.01 V, clear device 1/0.45 um, compensation device 2.28/6 um), and doc/sizing.md gives the corrections, batches, refinement, acceptance on the column and mismatch runs of the search that chose it. The replica and the chain in design/replica.tcl (6 load devices of 8/4 um, one chain stage) are written by `pausense strobe`. Every reader of the sizing (pausense netlist and strobe, the layout scripts) takes both files. The column is signed at this sizing, and the document Verification of the read column, section "Signed figures", gives its figures from `make signoff` on commit 9a29fbd.
+The document Design of the read column gives the circuit, its pins and its sizing, and the document Verification of the read column, section "Signed figures", gives the signed figures.
 
 ## Getting started
 
@@ -40,15 +22,15 @@ The IHP SG13G2 kit must be installed under $PDK_ROOT (as $PDK_ROOT/ihp-sg13g2). 
     make size    # pausense size on the default specification, then netlists and layouts from its sizing
     make test    # the tests, the rule scripts, the kit's KLayout LVS and the view checks, then signoff on the column and the datasheet in build/datasheet
 
-`make size` took 1366 s on two cores (`taskset -c 0,1 make size` on a fresh clone of commit f2b70fa with an empty HOME, 2026-12-25). `.ci/run`, which runs `make test`, took 1011 s on two cores on a clean clone of commit 3a7d7ff with an empty HOME (`taskset -c 0,1`, 2026-12-24). Only a last line reading SIGNOFF PASS from `signoff run signoff/read_column.toml` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row of the specification, cell, view and fault not yet met or built.
+`make size` took 958 s on two cores (`taskset -c 0,1 make size` on a fresh clone of commit 51ce42c with an empty HOME, 2026-12-25), and git status was clean after it. `make help` lists every target and `bin/pausense --help` every command. `.ci/run`, which runs `make test`, took 1011 s on two cores on a clean clone of commit 3a7d7ff with an empty HOME (`taskset -c 0,1`, 2026-12-24). Only a last line reading SIGNOFF PASS from `signoff run signoff/read_column.toml` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row of the specification, cell, view and fault not yet met or built.
 
 Some tests read the netlists in cells/ and the layouts in build/gds, so `make netlist layout` must run before a single test file is run with `tclsh tests/NAME.test`. `tclsh tests/all.tcl` runs every file (`make unit` builds both and then runs it) and lists the cases that fail and stay in under the constraint knownMiss, as the header of tests/all.tcl explains.
 
-`.ci/run` installs what it needs, runs `make test` with an empty HOME and prints signoff/pending. It then fails if the run changed a committed file or left a new one that .gitignore does not ignore (`.ci/unchanged.tcl`, which also fails when git is missing).
+`.ci/run` installs what it needs, runs `make test` in a HOME of its own when none is set (an empty HOME must do) and prints signoff/pending. It then fails if the run changed a committed file or left a new one that .gitignore does not ignore (`.ci/unchanged.tcl`, which also fails when git is missing).
 
 ## Make targets
 
-`make size SPEC=my.tcl` sizes for a specification of one's own, named relative to the project's root, and `make fit`, `make trends` and `make strobe` take SPEC in the same way. `make size` overwrites the tracked files design/sizing.tcl, doc/sizing.md and the netlists in cells/, and `make strobe` overwrites design/replica.tcl, doc/strobe.md and cells/. On the committed state `make size` writes its files as they are, so git status stays clean after it (the document Sizing method, section "Acceptance on the column"). `make` alone builds the netlists and layouts and runs signoff.
+`make size SPEC=my.tcl` sizes for a specification of one's own, named relative to the project's root, and `make fit`, `make trends` and `make strobe` take SPEC in the same way. `make size` overwrites the tracked files design/sizing.tcl, doc/sizing.md and the netlists in cells/, and `make strobe` overwrites design/replica.tcl, doc/strobe.md and cells/. On the committed state `make size` writes its files as they are, so git status stays clean after it (the document Sizing method, section "Acceptance on the column"). `make` alone builds the netlists and layouts and runs signoff. Before its first run a writing command of pausense checks the tools that it and the layout step after it need and that its targets can be written, and it takes the lock build/pausense/lock, so that a second run in the same tree stops at once and names the first. A run that ends releases the lock, and the lock of a run that was killed is taken over.
 
 The Makefile sets PDK=ihp-sg13g2, because the kit's ngspice start-up file reads it, and one OpenMP thread for every ngspice run. Built files go to build/. signoff runs without address randomisation (`setarch -R`), for the reason given in the document Verification of the read column, section "Repeatable runs". The document Testbench cost, section "Sizing and strobe runs", gives the time of `make size` and `make strobe`.
 
@@ -106,4 +88,4 @@ Magic writes the rppd without EXTBlock (111/0), so layout/extblock.py adds it ov
 
 ## Documents
 
-The documents kept in doc/ are Sizing method (doc/sizing_method.md), Views of the read column (doc/views.md), Verification of the read column (doc/verification.md), Testbenches of the read column (doc/testbenches.md), Testbench cost (doc/bench_cost.md), Crossings of the read column (doc/crossings.md) and the Design review (doc/design_review.rst). pausense writes Sizing of the read stage (doc/sizing.md), Strobe timing (doc/strobe.md), Sizing trends of the read stage (doc/trends.md) and the read_column datasheet (doc/datasheet.md). Each attempt on an unmet stretch row has its record in doc/attempts/ROW/attempt-N.md.
+The documents kept in doc/ are Design of the read column (doc/design.md), Sizing method (doc/sizing_method.md), Views of the read column (doc/views.md), Verification of the read column (doc/verification.md), Testbenches of the read column (doc/testbenches.md), Testbench cost (doc/bench_cost.md), Crossings of the read column (doc/crossings.md) and the Design review (doc/design_review.rst). pausense writes Sizing of the read stage (doc/sizing.md), Strobe timing (doc/strobe.md), Sizing trends of the read stage (doc/trends.md) and the read_column datasheet (doc/datasheet.md). Each attempt on an unmet stretch row has its record in doc/attempts/ROW/attempt-N.md.

@@ -64,7 +64,7 @@ With the new timing, `signoff run signoff/read_column.toml --only faults` on 202
 
 The levels testbench is left as it is. Of its 2.3 s, 0.35 s is the reading of the netlist and about 0.24 s goes to each row's sweep of 16 levels, and every level is needed for min_step_na. At 300 mismatch samples its runs take about 11.5 core-minutes.
 
-The kit's KLU solver (`.options klu` in the deck) was tried on 2026-12-24. It cut one levels run to 1.30 s from 2.24 s and one strobe run to 31.7 s from 48.6 s, with the same printed figures at typical and 27 C. A copy of the levels testbench with KLU was then run by `signoff sim` at the nine locked points, each with 40 mismatch samples (369 runs), beside the present testbench. In 42 runs min_step_na differed, in four of them by more than 0.01 nA and at most by 10.9 nA (fast, 27 C, sample 2, where the KLU run read row 3 with steps of 147, 168 and 143 nA against 154, 159 and 162 nA). KLU is therefore not used in any testbench, as the kit's ngspice start-up file also warns that it does not yet work for every simulation.
+The kit's KLU solver (`.options klu` in the deck) was tried on 2026-12-24. It cut one levels run to 1.30 s from 2.24 s and one strobe run to 31.7 s from 48.6 s, with the same printed figures at typical and 27 C. A copy of the levels testbench with KLU was then run by `signoff sim` at the nine locked points, each with 40 mismatch samples (369 runs), beside the present testbench. In 42 runs min_step_na differed, in four of them by more than 0.01 nA and at most by 10.9 nA (fast, 27 C, sample 2, where the KLU run read row 3 with steps of 147, 168 and 143 nA against 154, 159 and 162 nA). KLU was therefore left out of the testbenches at that time, as the kit's ngspice start-up file also warns that it does not yet work for every simulation. It was adopted later for every testbench, and the section "Solver" compares two whole sign-off runs without and with it.
 
 ## Adapt testbench
 
@@ -108,4 +108,4 @@ The view checks add little to CI. Measured with /usr/bin/time under `taskset -c 
 
 ## Sizing and strobe runs
 
-A fresh clone of commit f2b70fa with an empty HOME took 1366 s for `taskset -c 0,1 make size` on two cores (2026-12-25, 2630 core-seconds): the sweep, 648 stage runs of the search, 480 runs of the acceptance on the column and two mismatch runs of 300 samples. It wrote the same design/sizing.tcl as the run in the project's root, and its doc/sizing.md differed only in the cost of the mismatch runs, which doc/sizing.md now leaves out. `make strobe` took 1014 s on two cores and 427 s on five (`taskset -c 2,3` and `taskset -c 0-4`, on fresh clones of 2026-12-24), and its git status was clean there; it was not run again on a clean clone at the present sizing.
+A fresh clone of commit f2b70fa with an empty HOME took 1366 s for `taskset -c 0,1 make size` on two cores (2026-12-25, 2630 core-seconds): the sweep, 648 stage runs of the search, 480 runs of the acceptance on the column and two mismatch runs of 300 samples. It wrote the same design/sizing.tcl as the run in the project's root, and its doc/sizing.md differed only in the cost of the mismatch runs, which doc/sizing.md now leaves out. A fresh clone of commit 51ce42c, which holds the sizing and doc/sizing.md that `make size` wrote, took 958 s for the same command with an empty HOME (2026-12-25, 1824 core-seconds), chose the same sizing and left git status clean. `make strobe` took 1014 s on two cores and 427 s on five (`taskset -c 2,3` and `taskset -c 0-4`, on fresh clones of 2026-12-24), and its git status was clean there; it was not run again on a clean clone at the present sizing.
