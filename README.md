@@ -171,7 +171,7 @@ Every attempt was signed off in a clone of the project on 2026-12-25 against the
 
 signoff/read_column.toml includes the specification, signoff/read_column.limits.toml, lists the six cells and names the testbenches. signoff runs the kit's DRC and LVS, extracts the layouts (the column with wire resistance, parasitics = "rc", the leaf cells with capacitance only) and runs the testbenches on the extracted column at the typical, slow and fast corners and at 0, 27 and 85 C, and in 40 fixed-seed mismatch samples.
 
-The locked corners pair each process with one supply. The document Crossings of the read column gives the levels, standby and strobe testbenches at the other pairings of supply and process and at the crossings of the rppd against the transistors, at the final sizing, run outside CI on 2026-12-24. Every row of those testbenches held there, and the least strobe margin of the crossings, 16.6 % (slow, 1.26 V, 0 C), lies above the 11.98 % of the locked fast corner.
+The locked corners pair each process with one supply. The document Crossings of the read column gives the levels, standby and strobe testbenches at the other pairings of supply and process and at the crossings of the rppd against the transistors, at the present sizing, run outside CI on 2026-12-25. Every row of those testbenches held there, and the least strobe margin of the crossings, 16.2 % (slow, 1.26 V, 0 C), lies above the 14.78 % of the locked fast corner. The smallest step of the crossings, 126.9 nA at slow, 1.26 V and 85 C, lies far above the 40 nA of min_step.
 
 The kit's KLayout LVS deck also runs on every cell, because signoff's Magic extraction separates MN2's pocket by nBuLay alone and passes a pocket without its NWell ring, where KLayout finds MN2's body shorted to vss. `make lvs-klayout` compares each cell's GDS with its CDL view, in the deck's flat mode for a leaf cell and in its deep mode for a cell that places other cells, and leaves each run in build/lvs_klayout/CELL. A cell passes only when the deck's log says that the netlists match. body_tap holds no device, so the deck extracts no circuit from it, and it is reported as skipped.
 
