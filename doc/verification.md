@@ -2,7 +2,7 @@
 
 signoff/read_column.toml includes the specification, signoff/read_column.limits.toml, lists the six cells and names the testbenches. signoff runs the kit's DRC and LVS, extracts the layouts (the column with wire resistance, parasitics = "rc", the leaf cells with capacitance only) and runs the testbenches on the extracted column at the typical, slow and fast corners and at 0, 27 and 85 C, and in 40 fixed-seed mismatch samples. The document Testbenches of the read column gives what each testbench drives and measures.
 
-The locked corners pair each process with one supply. The document Crossings of the read column gives the levels, standby and strobe testbenches at the other pairings of supply and process and at the crossings of the rppd against the transistors, at the final sizing, run outside CI on 2026-12-24. Every row of those testbenches held there, and the least strobe margin of the crossings, 16.6 % (slow, 1.26 V, 0 C), lies above the 11.98 % of the locked fast corner.
+The locked corners pair each process with one supply. The document Crossings of the read column gives the levels, standby and strobe testbenches at the other pairings of supply and process and at the crossings of the rppd against the transistors, at the present sizing, run outside CI on 2026-12-25. Every row of those testbenches held there, and the least strobe margin of the crossings, 16.2 % (slow, 1.26 V, 0 C), lies above the 14.78 % of the locked fast corner. The smallest step of the crossings, 126.9 nA at slow, 1.26 V and 85 C, lies far above the 40 nA of min_step.
 
 ## Signed figures
 
