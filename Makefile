@@ -10,7 +10,7 @@ LAYOUT_SOURCES = $(wildcard layout/*.tcl) layout/extblock.py lib/pausense/netlis
 # the specification of fit, size, trends and strobe; empty for spec/read_path.tcl
 SPEC =
 
-.PHONY: all help size fit trends strobe verilog model-check netlist layout rules lvs-klayout symbol lef signoff datasheet datasheet-build test unit clean
+.PHONY: all help size fit trends strobe verilog model-check netlist layout rules lvs-klayout symbol lef signoff datasheet datasheet-build datasheet-check test unit clean
 
 all: signoff
 
@@ -31,6 +31,7 @@ help:
 	@echo "make signoff         signoff run on the column (also make or make all)"
 	@echo "make datasheet       doc/datasheet.md from the last signoff run"
 	@echo "make datasheet-build the datasheet into build/datasheet"
+	@echo "make datasheet-check the committed datasheet against the one of this sign-off"
 	@echo "make unit            netlists, layouts and the tcltest files of tests/"
 	@echo "make clean           remove build/"
 
@@ -124,10 +125,14 @@ datasheet:
 datasheet-build:
 	bin/pausense datasheet $(REPORT) build/datasheet
 
+# the committed datasheet must be the one of this commit's sign-off
+datasheet-check: datasheet-build
+	bin/datasheet_check
+
 unit: netlist layout
 	tclsh tests/all.tcl
 
-test: unit rules lvs-klayout symbol model-check signoff datasheet-build
+test: unit rules lvs-klayout symbol model-check signoff datasheet-check
 
 clean:
 	rm -rf build

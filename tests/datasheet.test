@@ -6,6 +6,9 @@ configure -tmpdir [file join $root build tests tmp] {*}$argv
 set fixture [file join $root tests fixtures datasheet]
 set cases [file join $root tests cases datasheet]
 set runs [makeDirectory datasheet_runs]
+foreach library {common netlist datasheet} {
+    source [file join $root lib pausense $library.tcl]
+}
 
 # every file under a folder, as paths relative to it
 proc files_under {folder {prefix {}}} {
@@ -194,5 +197,53 @@ test datasheet-5.1 {three arguments are a usage error} -body {
     regsub {\nchild process exited abnormally$} $output {} output
     list $status [string match "usage: pausense *" $output]
 } -result {1 1}
+
+# the committed datasheet against the one of a sign-off
+proc sheet {name run {extra ""} {plots {current step}}} {
+    global scratch_sheets
+    set folder [file join $scratch_sheets $name]
+    file delete -force $folder
+    file mkdir [file join $folder datasheet]
+    set channel [open [file join $folder datasheet.md] w]
+    puts $channel "# read_column\n\nEvery figure is taken from the signoff run of read_column, verdict OPEN, inputs $run.\n$extra"
+    close $channel
+    foreach plot $plots {
+        set channel [open [file join $folder datasheet $plot.svg] w]
+        puts $channel "<svg><text>signoff run of read_column, verdict OPEN, inputs $run</text></svg>"
+        close $channel
+    }
+    return $folder
+}
+set scratch_sheets [makeDirectory sheets]
+
+test datasheet-5.1 {the same run and text agree} -body {
+    datasheet::compare [sheet a 3ffe4a72431f] [sheet b 3ffe4a72431f]
+} -result {}
+
+test datasheet-5.2 {another run is named with both digests, in both orders} -body {
+    list [lindex [datasheet::compare [sheet a 3ffe4a72431f] [sheet b 4356189edd78]] 0] \
+        [lindex [datasheet::compare [sheet a 4356189edd78] [sheet b 3ffe4a72431f]] 0]
+} -result {{datasheet.md names the signoff run of read_column, verdict OPEN, inputs 3ffe4a72431f, and this commit's sign-off is the signoff run of read_column, verdict OPEN, inputs 4356189edd78} {datasheet.md names the signoff run of read_column, verdict OPEN, inputs 4356189edd78, and this commit's sign-off is the signoff run of read_column, verdict OPEN, inputs 3ffe4a72431f}}
+
+test datasheet-5.3 {the same run with another figure names the line} -body {
+    datasheet::compare [sheet a 3ffe4a72431f "| min_step | 172.8 |"] [sheet b 3ffe4a72431f "| min_step | 172.9 |"]
+} -result {{datasheet.md differs from line 4}}
+
+test datasheet-5.4 {a plot missing on either side is named} -body {
+    list [datasheet::compare [sheet a 3ffe4a72431f "" {current}] [sheet b 3ffe4a72431f]] \
+        [datasheet::compare [sheet a 3ffe4a72431f] [sheet b 3ffe4a72431f "" {current}]]
+} -result {{{datasheet/step.svg is not committed}} {{datasheet/step.svg was not written from this sign-off}}}
+
+test datasheet-5.5 {a missing folder fails} -body {
+    datasheet::compare [sheet a 3ffe4a72431f] [file join $scratch_sheets none]
+} -returnCodes error -match glob -result {no datasheet folder *none}
+
+test datasheet-5.6 {a datasheet without a run line differs by its run} -body {
+    set folder [sheet a 3ffe4a72431f]
+    set channel [open [file join $folder datasheet.md] w]
+    puts $channel "garbled"
+    close $channel
+    lindex [datasheet::compare $folder [sheet b 3ffe4a72431f]] 0
+} -result {datasheet.md names the no run, and this commit's sign-off is the signoff run of read_column, verdict OPEN, inputs 3ffe4a72431f}
 
 cleanupTests

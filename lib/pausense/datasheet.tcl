@@ -759,3 +759,56 @@ proc datasheet::main {root report_path out} {
     pausense::write_files $files
     puts "pausense datasheet: wrote [file join $out datasheet.md] and [expr {[llength $plots] / 2}] plots from $shown"
 }
+
+# the committed datasheet against the one written from this commit's sign-off: the same
+# run and the same text, plots included; returns the differences, none when both agree
+proc datasheet::compare {committed built} {
+    set differences {}
+    foreach name [lsort -unique [concat [files_of $committed] [files_of $built]]] {
+        set old [file join $committed $name]
+        set new [file join $built $name]
+        if {![file exists $old]} {
+            lappend differences "$name is not committed"
+            continue
+        }
+        if {![file exists $new]} {
+            lappend differences "$name was not written from this sign-off"
+            continue
+        }
+        set old_text [read_text $old "committed datasheet"]
+        set new_text [read_text $new "datasheet of this sign-off"]
+        if {$old_text eq $new_text} {
+            continue
+        }
+        set old_run [expr {[regexp {signoff run of \S+, verdict \S+, inputs [0-9a-f]+} $old_text run] ? $run : ""}]
+        set new_run [expr {[regexp {signoff run of \S+, verdict \S+, inputs [0-9a-f]+} $new_text run] ? $run : ""}]
+        if {$old_run ne $new_run} {
+            lappend differences "$name names the [expr {$old_run eq "" ? "no run" : $old_run}], and this commit's sign-off is the [expr {$new_run eq "" ? "no run" : $new_run}]"
+            continue
+        }
+        set line 1
+        foreach a [split $old_text \n] b [split $new_text \n] {
+            if {$a ne $b} {
+                break
+            }
+            incr line
+        }
+        lappend differences "$name differs from line $line"
+    }
+    return $differences
+}
+
+# datasheet.md and the plots of datasheet/ under a folder, relative to it
+proc datasheet::files_of {folder} {
+    if {![file isdirectory $folder]} {
+        error "no datasheet folder $folder"
+    }
+    set result {}
+    if {[file exists [file join $folder datasheet.md]]} {
+        lappend result datasheet.md
+    }
+    foreach path [lsort [glob -nocomplain -directory [file join $folder datasheet] *.svg]] {
+        lappend result [file join datasheet [file tail $path]]
+    }
+    return $result
+}

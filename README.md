@@ -20,7 +20,7 @@ A fresh machine needs these tools on its path:
 The IHP SG13G2 kit must be installed under $PDK_ROOT (as $PDK_ROOT/ihp-sg13g2). Then, from the project's root:
 
     make size    # pausense size on the default specification, then netlists and layouts from its sizing
-    make test    # the tests, the rule scripts, the kit's KLayout LVS and the view checks, then signoff on the column and the datasheet in build/datasheet
+    make test    # the tests, the rule scripts, the kit's KLayout LVS and the view checks, then signoff on the column and its datasheet, which must equal doc/datasheet.md
 
 `make size` took 958 s on two cores (`taskset -c 0,1 make size` on a fresh clone of commit 51ce42c with an empty HOME, 2026-12-25), and git status was clean after it. `make help` lists every target and `bin/pausense --help` every command. `.ci/run`, which runs `make test`, took 1011 s on two cores on a clean clone of commit 3a7d7ff with an empty HOME (`taskset -c 0,1`, 2026-12-24). Only a last line reading SIGNOFF PASS from `signoff run signoff/read_column.toml` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row of the specification, cell, view and fault not yet met or built.
 

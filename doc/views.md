@@ -29,6 +29,6 @@ The model was checked by hand at 10 kOhm, typical and 27 C, where only the const
 
 ## Datasheet
 
-The datasheet, doc/datasheet.md with four SVG plots in doc/datasheet/, is generated. `make test` writes it into build/datasheet after `make signoff` (target datasheet-build), so CI fails when the datasheet cannot be written and leaves the committed copy as it is, and `make datasheet REPORT=PATH` takes the report of another run. `pausense datasheet` takes the rows, their worst figures, places and status from the spec check of the report, and it judges nothing anew. The per-point figures of its tables and plots come from the files that signoff leaves beside the report (spec/values.csv, the levels.dat of each levels run, the run.log of each strobe run and the post log of each mismatch sample). A missing or unreadable file, a report without its spec check, a figure that is not a number, an item that cannot be parsed and a count of mismatch samples other than the report's stop it with a message and exit 1, and the old datasheet is kept. The datasheet names its run by the verdict and a digest of the report's inputs. The committed copy was written by `make datasheet` from the report of a .ci/run sign-off on 2026-12-24 (verdict OPEN), and CI writes its own from its run into build/datasheet. That took 0.2 s on one core, and tests/datasheet.test took 2.7 s.
+The datasheet, doc/datasheet.md with four SVG plots in doc/datasheet/, is generated. `make test` writes it into build/datasheet after `make signoff` (target datasheet-build), so CI fails when the datasheet cannot be written and leaves the committed copy as it is, and `make datasheet REPORT=PATH` takes the report of another run. `pausense datasheet` takes the rows, their worst figures, places and status from the spec check of the report, and it judges nothing anew. The per-point figures of its tables and plots come from the files that signoff leaves beside the report (spec/values.csv, the levels.dat of each levels run, the run.log of each strobe run and the post log of each mismatch sample). A missing or unreadable file, a report without its spec check, a figure that is not a number, an item that cannot be parsed and a count of mismatch samples other than the report's stop it with a message and exit 1, and the old datasheet is kept. The datasheet names its run by the verdict and a digest of the report's inputs, the netlists, layouts, LEF, testbenches and fault patches. The layout build clears the dates of every GDS, so a build of the same sources gives the same digest. `make test` then compares the committed copy with the one of its own sign-off (target datasheet-check, bin/datasheet_check), and fails when they name another run or differ in any line or plot, so the committed datasheet is always the one of the commit's sign-off. After a change of the design, `make signoff` and `make datasheet` renew it. That took 0.2 s on one core, and tests/datasheet.test took 2.7 s.
 
 The mean and the least and greatest offsets of the mismatch table are the only figures that the generator computes. tests/datasheet.test compares them on its fixture with the same figures computed apart with Python's statistics module, and on the sign-off run above the generator's mean at 5 kOhm (15846.5 nA) equals the statistics module's mean of the same 300 samples (15846.48 nA), whose standard deviation is signoff's mc_sigma_5k (37.48283 nA).
