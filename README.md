@@ -22,7 +22,7 @@ The IHP SG13G2 kit must be installed under $PDK_ROOT (as $PDK_ROOT/ihp-sg13g2). 
     make size    # pausense size on the default specification, then netlists and layouts from its sizing
     make test    # the tests, the rule scripts, the kit's KLayout LVS and the view checks, then signoff on the column and its datasheet, which must equal doc/datasheet.md
 
-`make size` took 958 s on two cores (`taskset -c 0,1 make size` on a fresh clone of commit 51ce42c with an empty HOME, 2026-12-25), and git status was clean after it. `make help` lists every target and `bin/pausense --help` every command. `.ci/run`, which runs `make test`, took 1011 s on two cores on a clean clone of commit 3a7d7ff with an empty HOME (`taskset -c 0,1`, 2026-12-24). Only a last line reading SIGNOFF PASS from `signoff run signoff/read_column.toml` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row of the specification, cell, view and fault not yet met or built.
+`make size` took 958 s on two cores (`taskset -c 0,1 make size` on a fresh clone of commit 51ce42c with an empty HOME, 2026-12-25), and git status was clean after it. `make help` lists every target and `bin/pausense --help` every command. `.ci/run`, which runs `make test`, took 650 s on two cores on a clean clone of commit 298b844 with an empty HOME (`taskset -c 0,1`, 2026-12-25). Only a last line reading SIGNOFF PASS from `signoff run signoff/read_column.toml` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row of the specification, cell, view and fault not yet met or built.
 
 Some tests read the netlists in cells/ and the layouts in build/gds, so `make netlist layout` must run before a single test file is run with `tclsh tests/NAME.test`. `tclsh tests/all.tcl` runs every file (`make unit` builds both and then runs it) and lists the cases that fail and stay in under the constraint knownMiss, as the header of tests/all.tcl explains.
 
