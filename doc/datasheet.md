@@ -4,7 +4,7 @@
 
 read_column is the read path of a 4-bit resistive synaptic memory in IHP SG13G2. It holds eight rows of the current-controlled 3T1R read stage with their row drivers on one bitline, and a replica column whose strobe rises when the read row's current has settled. A read asserts one row enable and rep_readb together, and the quantiser samples bl on the rising strobe. MN1's gate is biased at V_READ = 1.01 V, and the chain holds 1 stage.
 
-Every figure below is taken from the signoff run of read_column, verdict OPEN, inputs 3ffe4a72431f (report build/signoff/read_column/report.json and the bench runs beside it). This file is written by pausense datasheet and is not edited.
+Every figure below is taken from the signoff run of read_column, verdict OPEN, inputs 9d88c9ad52ae (report build/signoff/read_column/report.json and the bench runs beside it). This file is written by pausense datasheet and is not edited.
 
 ## Ports
 
@@ -69,7 +69,7 @@ Each row gives the worst figure of the run and where it occurred. Stretch rows g
 | strobe_ramp_peak (stretch) | no limit | 0.457387 V | typical, 0 C | 9 values, 0.34394 to 0.5134 | measured |
 | strobe_receiver_threshold (stretch) | no limit | 0.336852 V | typical, 0 C | 9 values, 0.27113 to 0.37865 | measured |
 
-Table from the signoff run of read_column, verdict OPEN, inputs 3ffe4a72431f.
+Table from the signoff run of read_column, verdict OPEN, inputs 9d88c9ad52ae.
 
 The smallest step at each corner and temperature, in nA:
 
@@ -79,7 +79,7 @@ The smallest step at each corner and temperature, in nA:
 | slow | 213.1 | 202.4 | 178.3 |
 | fast | 194.1 | 188.0 | 172.8 |
 
-Table from the levels runs of the signoff run of read_column, verdict OPEN, inputs 3ffe4a72431f.
+Table from the levels runs of the signoff run of read_column, verdict OPEN, inputs 9d88c9ad52ae.
 
 ![read current against level](datasheet/current.svg)
 
@@ -101,7 +101,7 @@ Times are taken from the falling edge of rep_readb in the strobe bench, for the 
 | fast | 27 C | 7 | 20.19 | 23.48 | 16.3 |
 | fast | 85 C | 7 | 20.69 | 23.97 | 15.8 |
 
-Table from the strobe runs of the signoff run of read_column, verdict OPEN, inputs 3ffe4a72431f.
+Table from the strobe runs of the signoff run of read_column, verdict OPEN, inputs 9d88c9ad52ae.
 
 ![settling and strobe against corner](datasheet/timing.svg)
 
@@ -121,7 +121,7 @@ The supply is ramped from 0 V in 10 ns, 100 ns and 1 us with every enable follow
 | fast | 27 C | 0.385 | 0.288 | -0.097 |
 | fast | 85 C | 0.344 | 0.271 | -0.073 |
 
-Table from the ramp runs of the signoff run of read_column, verdict OPEN, inputs 3ffe4a72431f.
+Table from the ramp runs of the signoff run of read_column, verdict OPEN, inputs 9d88c9ad52ae.
 
 ## Mismatch
 
@@ -132,7 +132,7 @@ The read current of row 0 was simulated in every mismatch sample at the typical 
 | 5 kOhm | 300 | 15943.7 | -108.6 | 101.0 |
 | 20 kOhm | 300 | 12307.6 | -164.0 | 191.3 |
 
-Table from the mismatch runs of the levels bench in the signoff run of read_column, verdict OPEN, inputs 3ffe4a72431f.
+Table from the mismatch runs of the levels bench in the signoff run of read_column, verdict OPEN, inputs 9d88c9ad52ae.
 
 | goal | spacing (sigma) |
 |---|---|
@@ -148,7 +148,7 @@ Table from the mismatch runs of the levels bench in the signoff run of read_colu
 | read stage bounding box | 284.8 um2 |
 | column, from views/read_column.lef | 30.66 by 166.19 um |
 
-The read stage's area is from the signoff run of read_column, verdict OPEN, inputs 3ffe4a72431f.
+The read stage's area is from the signoff run of read_column, verdict OPEN, inputs 9d88c9ad52ae.
 
 ## Unmet rows
 
