@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 # the kept rule, the corners, the short and the result reader of pausense strobe; no ngspice run
 set root [file dirname [file dirname [file normalize [info script]]]]
 configure -tmpdir [file join $root build tests tmp] {*}$argv
-foreach library {common runs netlist strobe} {
+foreach library {common runs netlist accept strobe} {
     source [file join $root lib pausense $library.tcl]
 }
 set scratch [makeDirectory strobe_cases]
@@ -52,6 +52,69 @@ test strobe-1.7 {no margins fail} -body {
 test strobe-1.8 {a garbled shorted margin fails} -body {
     strobe::keep {30.0} {-50,0}
 } -returnCodes error -result {the shorted margins hold '-50,0', which is not a number}
+
+# the kept rule under mismatch: every sample must hold the guard
+test strobe-1.9 {every sample at the guard holds, one just under it refuses and is named} -body {
+    list [strobe::keep {30.0} {-50.0} {1 12.0 2 10.0 3 15.0}] [strobe::keep {30.0} {-50.0} {1 12.0 2 9.99 3 15.0}]
+} -result {{1 {}} {0 {margin under mismatch 10.0 % in sample 2, 1 of 3 samples under 10.0 %}}}
+
+test strobe-1.10 {the least sample is found in both orders, and counted} -body {
+    list [strobe::least_sample {1 12.0 2 7.5 3 9.0}] [strobe::least_sample {3 9.0 2 7.5 1 12.0}] \
+        [lindex [strobe::keep {30.0} {-50.0} {1 12.0 2 7.5 3 9.0}] 1]
+} -result {{2 7.5} {2 7.5} {margin under mismatch 7.5 % in sample 2, 2 of 3 samples under 10.0 %}}
+
+test strobe-1.11 {a garbled sample margin fails} -body {
+    strobe::keep {30.0} {-50.0} {1 12.0 2 nan?}
+} -returnCodes error -result {the margins under mismatch hold 'nan?', which is not a number}
+
+test strobe-1.12 {a nominal margin under the guard refuses before the samples} -body {
+    strobe::keep {9.0} {-50.0} {1 12.0}
+} -result {0 {margin 9.0 % under 10.0 %}}
+
+# the point and decks of the mismatch samples, as the row strobe_margin_mc takes them
+test strobe-1.13 {the mismatch point is the row's corner, temperature and count of samples} -body {
+    set point [strobe::mismatch_point [file dirname [file dirname $limits]] [strobe::corners $limits]]
+    list [dict get $point name] [dict get $point process] [dict get $point res] [dict get $point vdd] \
+        [dict get $point temp] [dict get $point samples] [dict get $point params rvread]
+} -result {fast_0 ff bcs 1.26 0 40 20000}
+
+test strobe-1.14 {a row without its count of samples fails} -body {
+    set tree [makeDirectory no_samples $scratch]
+    file mkdir [file join $tree signoff]
+    set channel [open $limits]
+    set text [read $channel]
+    close $channel
+    regsub {(name = "strobe_margin_mc"\n[^\[]*?)samples = 40\n} $text {\1} text
+    set channel [open [file join $tree signoff read_column.limits.toml] w]
+    puts -nonewline $channel $text
+    close $channel
+    strobe::mismatch_point $tree [strobe::corners $limits]
+} -returnCodes error -result {the row strobe_margin_mc of the limits gives no samples}
+
+test strobe-1.15 {a deck of one sample takes the mismatch sections and its seed, and reads row 7} -body {
+    set point [strobe::mismatch_point $root [strobe::corners $limits]]
+    set text [strobe::mismatch_deck $root $point /tmp/column.spice /tmp/bias.spice 13]
+    list [regexp -line {mos_ff_mismatch$} $text] [regexp -line {res_bcs_mismatch$} $text] \
+        [regexp -line {^\.option seed=13$} $text] [regexp -line {^\.temp 0$} $text] \
+        [regexp -line {^rlev7 mem_a7 mem_b7 20k$} $text] [regexp -line {^\.include /tmp/column.spice$} $text]
+} -result {1 1 1 1 1 1}
+
+# what the guard band costs in read time
+proc candidate {least slowest samples {kept 1}} {
+    dict create kept $kept least $least slowest $slowest samples $samples \
+        points [dict create fast_0 [dict create strobe 22.4 settle 20.1] slow_85 [dict create strobe $slowest settle 21.6]]
+}
+
+test strobe-1.16 {the chosen candidate costs its strobe over the settling, and no more when the rule without mismatch keeps it too} -body {
+    set tried [dict create 6/1 [candidate 14.8 35.0 {1 11.8 2 13.0}] 7/1 [candidate 30.0 39.0 {1 28.0 2 29.0}]]
+    strobe::guard_text 6/1 $tried {name fast_0 samples 2}
+} -result {The chosen candidate strobes at 35.00 ns at its slowest point (slow_85), where row 7 of the column settles at 21.60 ns, so the guard band costs 13.40 ns of read time there. Under mismatch at fast_0 its least margin is 11.8 % (sample 1), and 0 of 2 samples lie under 10.0 %. Without the mismatch samples the walk would have kept the same candidate, so they cost no read time.}
+
+test strobe-1.17 {a candidate refused only by its samples gives the read time that the mismatch rule costs} -body {
+    set tried [dict create 5/4 [candidate 11.9 35.3 {1 7.7 2 12.0} 0] 6/1 [candidate 14.8 36.0 {1 11.8 2 13.0}]]
+    set text [strobe::guard_text 6/1 $tried {name fast_0 samples 2}]
+    string range $text [string first "Without" $text] end
+} -result {Without the mismatch samples the walk would have kept 5 load devices and 4 chain stages, whose slowest strobe is 35.30 ns, so the margin under mismatch costs 0.70 ns of read time.}
 
 # corners of the locked limits
 test strobe-2.1 {the locked corners with their resistor sections} -body {
@@ -160,7 +223,7 @@ set walk_figures {
 proc walk {loads stages} {
     global root scratch
     rename strobe::evaluate strobe::evaluate_kept
-    proc strobe::evaluate {root sizing points folder rows} {
+    proc strobe::evaluate {root sizing points folder rows {mismatch ""}} {
         global walk_figures
         set loads [dict get $sizing rep_loads]
         set stages [dict get $sizing chain_stages]

@@ -22,7 +22,7 @@ namespace eval accept {
     variable rounding 1e-9
 }
 
-# [[spec]] rows of the locked limits, a dict of name to {min max stretch}
+# [[spec]] rows of the locked limits, a dict of name to {min max stretch samples corners temps}
 proc accept::rows {path} {
     if {[file isdirectory $path] || ![file readable $path]} {
         error "cannot read the limits $path"
@@ -49,6 +49,22 @@ proc accept::rows {path} {
                     error "$path: a row has stretch = $value"
                 }
                 dict set row stretch [expr {$value eq "true"}]
+            } elseif {[regexp {^samples\s*=\s*(\S+)$} $line -> value]} {
+                if {![regexp {^[0-9]+$} $value] || [scan $value %d] < 1} {
+                    error "$path: a row has samples = $value"
+                }
+                dict set row samples [scan $value %d]
+            } elseif {[regexp {^corners\s*=\s*\[(.*)\]$} $line -> value]} {
+                dict set row corners [regexp -all -inline {\w+} $value]
+            } elseif {[regexp {^at\s*=\s*\{\s*temp\s*=\s*\[([^]]*)\]\s*\}$} $line -> value]} {
+                set temps {}
+                foreach temp [split $value ,] {
+                    if {[catch {pausense::decimal [string trim $temp]} number]} {
+                        error "$path: a row is at temp = $value"
+                    }
+                    lappend temps $number
+                }
+                dict set row temps $temps
             }
         }
         if {![dict exists $row name]} {

@@ -23,6 +23,11 @@ namespace eval strobe {
     variable params {vbl rbl cbl rvread cvread vbody}
     variable limits signoff/read_column.limits.toml
     variable bench benches/strobe.sp
+
+    # the margin under mismatch is judged as the row strobe_margin_mc takes it, with its
+    # corner, temperature and count of samples, one seed a sample from 1 as signoff's
+    variable mismatch_row strobe_margin_mc
+    variable mismatch_bench benches/strobe_mc.sp
 }
 
 # [[corner]] tables of the locked limits: name, process, res, vdd and params
@@ -108,12 +113,17 @@ proc strobe::points {corners temperatures} {
     return $result
 }
 
-# the kept rule: the margin holds at every corner and crossing, and shorting the rppd
-# takes it below the limit at some locked corner, so the strobe follows the resistance
-proc strobe::keep {margins shorted} {
+# the kept rule: the margin holds at every corner and crossing and in every mismatch sample,
+# and shorting the rppd takes it below the limit at some locked corner, so the strobe
+# follows the resistance; no samples where the mismatch runs were not made
+proc strobe::keep {margins shorted {samples ""}} {
     variable guard
     variable shorted_limit
-    foreach {label values} [list margins $margins "shorted margins" $shorted] {
+    set groups [list margins $margins "shorted margins" $shorted]
+    if {$samples ne ""} {
+        lappend groups "margins under mismatch" [dict values $samples]
+    }
+    foreach {label values} $groups {
         if {[llength $values] == 0} {
             error "no $label to judge"
         }
@@ -131,7 +141,98 @@ proc strobe::keep {margins shorted} {
     if {$shorted_least >= $shorted_limit} {
         return [list 0 "shorted margin stays at or above $shorted_limit % (least [format %.1f $shorted_least] %)"]
     }
+    if {$samples ne ""} {
+        lassign [least_sample $samples] sample margin
+        if {$margin < $guard} {
+            set under [llength [lmap value [dict values $samples] {expr {$value < $guard ? 1 : [continue]}}]]
+            return [list 0 "margin under mismatch [format %.1f $margin] % in sample $sample, $under of\
+                [llength [dict values $samples]] samples under $guard %"]
+        }
+    }
     return [list 1 ""]
+}
+
+# the sample of the least margin, as {sample margin}; the first of equal ones
+proc strobe::least_sample {samples} {
+    set least ""
+    dict for {sample margin} $samples {
+        if {$least eq "" || $margin < [lindex $least 1]} {
+            set least [list $sample $margin]
+        }
+    }
+    return $least
+}
+
+# corner, temperature and count of samples of the row strobe_margin_mc
+proc strobe::mismatch_point {root corners} {
+    variable mismatch_row
+    variable limits
+    set rows [accept::rows [file join $root $limits]]
+    if {![dict exists $rows $mismatch_row]} {
+        error "the limits hold no row $mismatch_row"
+    }
+    set row [dict get $rows $mismatch_row]
+    foreach key {samples corners temps} {
+        if {![dict exists $row $key]} {
+            error "the row $mismatch_row of the limits gives no $key"
+        }
+    }
+    if {[llength [dict get $row corners]] != 1 || [llength [dict get $row temps]] != 1} {
+        error "the row $mismatch_row is judged at [dict get $row corners] and [dict get $row temps] C, not at one point"
+    }
+    set name [dict get $row corners]
+    if {![dict exists $corners $name]} {
+        error "the row $mismatch_row is judged at corner $name, which the limits do not hold"
+    }
+    set corner [dict get $corners $name]
+    set temp [dict get $row temps]
+    dict create name ${name}_[format %g $temp] process [dict get $corner process] res [dict get $corner res] \
+        vdd [dict get $corner vdd] temp [format %g $temp] params [dict get $corner params] samples [dict get $row samples]
+}
+
+# the strobe_mc bench on one mismatch sample, with the kit's mismatch sections and its seed
+proc strobe::mismatch_deck {root point netlist bias seed} {
+    variable mismatch_bench
+    global env
+    set path [file join $root $mismatch_bench]
+    if {![file readable $path]} {
+        error "cannot read $mismatch_bench"
+    }
+    set channel [open $path]
+    set body [join [lrange [split [read $channel] \n] 1 end] \n]
+    close $channel
+    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set text "* pausense strobe under mismatch at [dict get $point name], seed $seed\n"
+    append text ".lib [file join $models cornerMOShv.lib] mos_[dict get $point process]_mismatch\n"
+    append text ".lib [file join $models cornerRES.lib] res_[dict get $point res]_mismatch\n"
+    append text ".option seed=$seed\n"
+    append text ".temp [dict get $point temp]\n"
+    append text ".param vdd=[dict get $point vdd]\n"
+    dict for {key value} [dict get $point params] {
+        append text ".param $key=$value\n"
+    }
+    append text ".include $bias\n.include $netlist\n"
+    return "$text$body"
+}
+
+# margins of every mismatch sample of one candidate, a dict of sample to margin, with the
+# slowest strobe of the samples
+proc strobe::mismatch {root point netlist bias folder} {
+    set jobs {}
+    for {set sample 1} {$sample <= [dict get $point samples]} {incr sample} {
+        lappend jobs [file join $folder mismatch sample$sample] [mismatch_deck $root $point $netlist $bias $sample]
+    }
+    runs::run $jobs "strobe under mismatch, [file tail $folder]"
+    set margins [dict create]
+    set slowest ""
+    for {set sample 1} {$sample <= [dict get $point samples]} {incr sample} {
+        set figures [results [file join $folder mismatch sample$sample]]
+        dict set margins $sample [dict get $figures margin]
+        if {$slowest eq "" || [dict get $figures strobe] > $slowest} {
+            set slowest [dict get $figures strobe]
+        }
+    }
+    list $margins $slowest
 }
 
 # the extracted or schematic netlist with the replica's rppd replaced by a short
@@ -259,8 +360,9 @@ proc strobe::build {root sizing folder} {
     return $netlist
 }
 
-# every point on the given rows, and the locked points with the rppd shorted on row 0
-proc strobe::evaluate {root sizing points folder rows} {
+# every point on the given rows, and the locked points with the rppd shorted on row 0; a
+# candidate that holds there is read in the mismatch samples, where a mismatch point is given
+proc strobe::evaluate {root sizing points folder rows {mismatch ""}} {
     set netlist [file join $folder extracted read_column.spice]
     if {![file readable $netlist]} {
         set netlist [build $root $sizing $folder]
@@ -297,6 +399,13 @@ proc strobe::evaluate {root sizing points folder rows} {
         lappend margins [dict get $figures margin]
     }
     set verdict [keep $margins [dict values [dict get $result short]]]
+    dict set result samples {}
+    if {[lindex $verdict 0] && $mismatch ne ""} {
+        lassign [strobe::mismatch $root $mismatch $netlist $bias $folder] samples slowest
+        dict set result samples $samples
+        dict set result mismatch_slowest $slowest
+        set verdict [keep $margins [dict values [dict get $result short]] $samples]
+    }
     dict set result kept [lindex $verdict 0]
     dict set result reason [lindex $verdict 1]
     dict set result least [tcl::mathfunc::min {*}$margins]
@@ -307,7 +416,7 @@ proc strobe::evaluate {root sizing points folder rows} {
 # the kept candidate with the earliest slowest strobe; the walk moves the load one device
 # at a time from its start, then tries one device less with more chain stages.
 # The walk reads the two end rows only, and the chosen candidate is read again on all rows.
-proc strobe::search {root sizing points folder} {
+proc strobe::search {root sizing points folder {mismatch ""}} {
     variable load_range
     variable stage_range
     variable start
@@ -319,12 +428,12 @@ proc strobe::search {root sizing points folder} {
     file delete -force $folder
 
     set evaluate {{loads stages} {
-        upvar 1 tried tried root root sizing sizing points points folder folder
+        upvar 1 tried tried root root sizing sizing points points folder folder mismatch mismatch
         set key $loads/$stages
         if {![dict exists $tried $key]} {
             set candidate [dict replace $sizing rep_loads $loads chain_stages $stages]
             dict set tried $key [strobe::evaluate $root $candidate $points \
-                [file join $folder load${loads}_stages$stages] {0 7}]
+                [file join $folder load${loads}_stages$stages] {0 7} $mismatch]
         }
         dict get $tried $key kept
     }}
@@ -363,6 +472,9 @@ proc strobe::search {root sizing points folder} {
     lassign [split $chosen /] loads stages
     set candidate [dict replace $sizing rep_loads $loads chain_stages $stages]
     set all [strobe::evaluate $root $candidate $points [file join $folder load${loads}_stages$stages] {0 1 2 3 4 5 6 7}]
+    if {[dict exists $tried $chosen samples]} {
+        dict set all samples [dict get $tried $chosen samples]
+    }
     if {![dict get $all kept]} {
         error "$loads load devices and $stages chain stages held on rows 0 and 7 but not on every row: [dict get $all reason]"
     }
@@ -370,14 +482,17 @@ proc strobe::search {root sizing points folder} {
 }
 
 # doc/strobe.md as {path first_line text}
-proc strobe::report {root spec_path chosen tried all points} {
+proc strobe::report {root spec_path chosen tried all points {mismatch ""}} {
     set text "# Strobe timing\n\n"
     append text "The replica's rppd of 20 kOhm charges node B through the extra gate load, and the detector and chain add the guard band. "
     append text "Each candidate below was laid out, extracted with signoff extract and read at 20 kOhm with benches/strobe.sp on rows 0 and 7, the two ends of the bitline, at every locked corner and at the two crossings of transistors against the rppd (ss with bcs, ff with wcs, at the supply of the slow and the fast corner). The chosen candidate was then read again on all eight rows. "
     append text "A candidate is kept when its least margin is at least $strobe::guard % and when, with the rppd shorted, the margin of row 0 falls below $strobe::shorted_limit % at some locked corner. "
+    if {$mismatch ne ""} {
+        append text "A candidate that holds there is read again with benches/strobe_mc.sp in [dict get $mismatch samples] mismatch samples at [dict get $mismatch name] (row 7, the kit's mismatch sections, one seed a sample from 1, as the row $strobe::mismatch_row takes it), and it is kept only if every sample holds $strobe::guard %. "
+    }
     append text "The figures come from the run of `bin/pausense strobe [pausense::relative $root $spec_path]` on the sizing of design/sizing.tcl, whose layouts, extracted netlists, decks and logs are kept in build/pausense/strobe/, one folder a candidate.\n\n"
-    append text "| load devices | chain stages | least margin (%) | slowest strobe (ns) | least shorted margin (%) | kept |\n"
-    append text "|---|---|---|---|---|---|\n"
+    append text "| load devices | chain stages | least margin (%) | slowest strobe (ns) | least shorted margin (%) | least margin under mismatch (%) | kept |\n"
+    append text "|---|---|---|---|---|---|---|\n"
     foreach key [lsort -dictionary [dict keys $tried]] {
         lassign [split $key /] loads stages
         set result [dict get $tried $key]
@@ -385,8 +500,16 @@ proc strobe::report {root spec_path chosen tried all points} {
         if {$key eq $chosen} {
             set verdict "yes, chosen"
         }
+        set under "not run"
+        if {[dict exists $result samples] && [dict get $result samples] ne ""} {
+            lassign [least_sample [dict get $result samples]] sample margin
+            set under "[format %.1f $margin] (sample $sample)"
+        }
         append text "| $loads | $stages | [format %.1f [dict get $result least]] | [format %.1f [dict get $result slowest]]\
-            | [format %.1f [tcl::mathfunc::min {*}[dict values [dict get $result short]]]] | $verdict |\n"
+            | [format %.1f [tcl::mathfunc::min {*}[dict values [dict get $result short]]]] | $under | $verdict |\n"
+    }
+    if {$mismatch ne ""} {
+        append text "\n[guard_text $chosen $tried $mismatch]\n"
     }
     append text "\n## Chosen candidate\n\n"
     append text "| point | settling (ns) | strobe (ns) | margin (%) | worst row | shorted margin (%) |\n"
@@ -404,6 +527,36 @@ proc strobe::report {root spec_path chosen tried all points} {
     }
     list [file join $root doc strobe.md] \
         "<!-- written by pausense strobe from [pausense::relative $root $spec_path]; do not edit -->" "\n$text"
+}
+
+# what the guard band costs in read time: the chosen candidate's settling and strobe at its
+# slowest point, and the earliest slowest strobe that the rule without mismatch would keep
+proc strobe::guard_text {chosen tried mismatch} {
+    set result [dict get $tried $chosen]
+    set slowest ""
+    dict for {name figures} [dict get $result points] {
+        if {$slowest eq "" || [dict get $figures strobe] > [dict get $result points $slowest strobe]} {
+            set slowest $name
+        }
+    }
+    set figures [dict get $result points $slowest]
+    set text "The chosen candidate strobes at [format %.2f [dict get $figures strobe]] ns at its slowest point ($slowest), where row 7 of the column settles at [format %.2f [dict get $figures settle]] ns, so the guard band costs [format %.2f [expr {[dict get $figures strobe] - [dict get $figures settle]}]] ns of read time there. "
+    lassign [least_sample [dict get $result samples]] sample margin
+    set under [llength [lmap value [dict values [dict get $result samples]] {expr {$value < $strobe::guard ? 1 : [continue]}}]]
+    append text "Under mismatch at [dict get $mismatch name] its least margin is [format %.1f $margin] % (sample $sample), and $under of [dict get $mismatch samples] samples lie under $strobe::guard %. "
+    set nominal ""
+    dict for {key other} $tried {
+        set held [expr {[dict get $other kept] || ([dict exists $other samples] && [dict get $other samples] ne "")}]
+        if {$held && ($nominal eq "" || [dict get $other slowest] < [dict get $tried $nominal slowest])} {
+            set nominal $key
+        }
+    }
+    if {$nominal eq $chosen} {
+        append text "Without the mismatch samples the walk would have kept the same candidate, so they cost no read time."
+    } else {
+        append text "Without the mismatch samples the walk would have kept [string map {/ " load devices and "} $nominal] chain stages, whose slowest strobe is [format %.2f [dict get $tried $nominal slowest]] ns, so the margin under mismatch costs [format %.2f [expr {[dict get $result slowest] - [dict get $tried $nominal slowest]}]] ns of read time."
+    }
+    return $text
 }
 
 # design/replica.tcl as {path first_line text}
@@ -424,12 +577,14 @@ proc strobe::replica_file {root spec_path sizing} {
 proc strobe::main {root spec spec_path} {
     variable limits
     set sizing [netlist::design $root]
-    set points [points [corners [file join $root $limits]] [dict get $spec temperatures]]
-    set result [search $root $sizing $points [file join $root build pausense strobe]]
+    set corners [corners [file join $root $limits]]
+    set points [points $corners [dict get $spec temperatures]]
+    set mismatch [mismatch_point $root $corners]
+    set result [search $root $sizing $points [file join $root build pausense strobe] $mismatch]
     set chosen [dict get $result chosen]
     lassign [split $chosen /] loads stages
     pausense::write_files [list \
         [replica_file $root $spec_path [dict replace $sizing rep_loads $loads chain_stages $stages]] \
-        [report $root $spec_path $chosen [dict get $result tried] [dict get $result all] $points]]
+        [report $root $spec_path $chosen [dict get $result tried] [dict get $result all] $points $mismatch]]
     puts "chosen: $loads load devices and $stages chain stages"
 }
