@@ -2,20 +2,22 @@
 
 # Strobe timing
 
-The replica's rppd of 20 kOhm charges node B through the extra gate load, and the detector and chain add the guard band. Each candidate below was laid out, extracted with signoff extract and read at 20 kOhm with benches/strobe.sp on rows 0 and 7, the two ends of the bitline, at every locked corner and at the two crossings of transistors against the rppd (ss with bcs, ff with wcs, at the supply of the slow and the fast corner). The chosen candidate was then read again on all eight rows. A candidate is kept when its least margin is at least 10.0 % and when, with the rppd shorted, the margin of row 0 falls below 10.0 % at some locked corner. The figures come from the run of `bin/pausense strobe spec/read_path.tcl` on the sizing of design/sizing.tcl, whose layouts, extracted netlists, decks and logs are kept in build/pausense/strobe/, one folder a candidate.
+The replica's rppd of 20 kOhm charges node B through the extra gate load, and the detector and chain add the guard band. Each candidate below was laid out, extracted with signoff extract and read at 20 kOhm with benches/strobe.sp on rows 0 and 7, the two ends of the bitline, at every locked corner and at the two crossings of transistors against the rppd (ss with bcs, ff with wcs, at the supply of the slow and the fast corner). The chosen candidate was then read again on all eight rows. A candidate is kept when its least margin is at least 10.0 % and when, with the rppd shorted, the margin of row 0 falls below 10.0 % at some locked corner. A candidate that holds there is read again with benches/strobe_mc.sp in 40 mismatch samples at fast_0 (row 7, the kit's mismatch sections, one seed a sample from 1, as the row strobe_margin_mc takes it), and it is kept only if every sample holds 10.0 %. The figures come from the run of `bin/pausense strobe spec/read_path.tcl` on the sizing of design/sizing.tcl, whose layouts, extracted netlists, decks and logs are kept in build/pausense/strobe/, one folder a candidate.
 
-| load devices | chain stages | least margin (%) | slowest strobe (ns) | least shorted margin (%) | kept |
-|---|---|---|---|---|---|
-| 5 | 1 | -1.5 | 30.9 | -44.9 | no, margin -1.5 % under 10.0 % |
-| 5 | 2 | 0.5 | 32.2 | -42.1 | no, margin 0.5 % under 10.0 % |
-| 5 | 3 | 3.0 | 33.5 | -39.3 | no, margin 3.0 % under 10.0 % |
-| 5 | 4 | 5.8 | 34.9 | -36.5 | no, margin 5.8 % under 10.0 % |
-| 6 | 1 | 14.8 | 35.0 | -37.1 | yes, chosen |
-| 7 | 1 | 29.7 | 39.1 | -29.2 | yes |
-| 8 | 1 | 44.7 | 43.2 | -21.2 | yes |
-| 9 | 1 | 59.7 | 47.2 | -13.1 | yes |
-| 10 | 1 | 74.8 | 51.2 | -4.9 | yes |
-| 11 | 1 | 90.2 | 55.2 | 2.7 | yes |
+| load devices | chain stages | least margin (%) | slowest strobe (ns) | least shorted margin (%) | least margin under mismatch (%) | kept |
+|---|---|---|---|---|---|---|
+| 5 | 1 | -1.5 | 30.9 | -44.9 | not run | no, margin -1.5 % under 10.0 % |
+| 5 | 2 | 0.5 | 32.2 | -42.1 | not run | no, margin 0.5 % under 10.0 % |
+| 5 | 3 | 3.0 | 33.5 | -39.3 | not run | no, margin 3.0 % under 10.0 % |
+| 5 | 4 | 5.8 | 34.9 | -36.5 | not run | no, margin 5.8 % under 10.0 % |
+| 6 | 1 | 14.8 | 35.0 | -37.1 | 11.8 (sample 13) | yes, chosen |
+| 7 | 1 | 29.7 | 39.1 | -29.2 | 26.5 (sample 13) | yes |
+| 8 | 1 | 44.7 | 43.2 | -21.2 | 40.6 (sample 13) | yes |
+| 9 | 1 | 59.7 | 47.2 | -13.1 | 55.1 (sample 13) | yes |
+| 10 | 1 | 74.8 | 51.2 | -4.9 | 70.6 (sample 13) | yes |
+| 11 | 1 | 90.2 | 55.2 | 2.7 | 84.3 (sample 13) | yes |
+
+The chosen candidate strobes at 35.01 ns at its slowest point (slow_85), where row 7 of the column settles at 21.59 ns, so the guard band costs 13.42 ns of read time there. Under mismatch at fast_0 its least margin is 11.8 % (sample 13), and 0 of 40 samples lie under 10.0 %. Without the mismatch samples the walk would have kept the same candidate, so they cost no read time.
 
 ## Chosen candidate
 
