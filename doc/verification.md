@@ -99,7 +99,7 @@ The Makefile runs signoff without address randomisation (`setarch -R`), so that 
 
 ## Pending rows
 
-signoff/pending holds the rows of the specification, the cells, views and faults that are not met or built, and `.ci/run` prints it. A stretch row gates nothing, so signoff prints an unmet one as missed and goes on. The stretch row mc_spacing (20 kOhm end) stands in the list with its figure after three recorded attempts (below), and so does the project's own stretch row strobe_ramp (section "Power-up ramp", and the document Testbenches of the read column, section "Ramp testbench"), which has no attempts because its receiver is a stand-in for the quantiser, so records-2.strobe_ramp of tests/records.test, which asks three records of every unmet stretch row, is a listed miss. trim_gain and strobe_margin_mc left the list with trim-gain attempt 4. The fault mn2_base_size is not caught, and the rows whose reason starts with 'tool:' stand for checks that signoff cannot make. A [[fault]] has no route for a row out of reach, so while either stands, `signoff run signoff/read_column.toml --release` fails and no release can be cut.
+signoff/pending holds the rows of the specification, the cells, views and faults that are not met or built, and `.ci/run` prints it. A stretch row gates nothing, so signoff prints an unmet one as missed and goes on. The stretch row mc_spacing (20 kOhm end) stands in the list with its figure after three recorded attempts (below), and so does the project's own stretch row strobe_ramp (section "Power-up ramp", and the document Testbenches of the read column, section "Ramp testbench"), which has no attempts because its receiver is a stand-in for the quantiser, so records-2.strobe_ramp of tests/records.test, which asks three records of every unmet stretch row, is a listed miss. trim_gain and strobe_margin_mc left the list with trim-gain attempt 4. The fault mn2_base_size is not caught after an analysis and three recorded attempts (below), and the rows whose reason starts with 'tool:' stand for checks that signoff cannot make. A [[fault]] has no route for a row out of reach, so while either stands, `signoff run signoff/read_column.toml --release` fails and no release can be cut.
 
 ## Unmet rows and their attempts
 
@@ -108,6 +108,8 @@ A stretch row that stays unmet gets up to three attempts, each a change of the d
 | row | attempts | kept | best figure | what holds it |
 |---|---|---|---|---|
 | mc_spacing (20 kOhm) | acceptance on the column; MN1 up to 8 um long; v_read's wake as a constraint of the sweep | none | 3.79 sigma (attempt 1) | MN1's gate area, which the spacing needs, is charged through the locked v_read source, and the pattern's first read comes 300 ns after the source steps up |
+| strobe_margin_mc (fast, 0 C) | none needed: met by trim-gain attempt 4, and `pausense strobe` now keeps a replica only if all 40 samples hold 10 % | trim-gain attempt 4 | 11.76 % (sample 13, met) | the replica sized again for V_READ 1.01 V has six load devices and one chain stage |
+| fault mn2_base_size | a sizing at least as good on every figure; MN2 at the largest W/L of the area; every first stage whose base-size step falls under 40 nA | none | 143.1 nA at slow and 85 C, not caught | the fault replaces MN2 whatever its drawn size, so only the first stage sets its step, and every first stage that takes that step under 40 nA gives the column about 41 nA at best (mn2_base_size: analysis) |
 | trim_gain (fast, 0 C) | power judged at the trimmed V_READ; ranking on the trimmed step; V_READ 10 mV lower; the sizing of the acceptance on the column | attempt 4 | 26.83 % (attempt 4, met) | attempts 1 and 2 failed read_pattern and body_gain, attempt 3 met the row and every binding row but was refused by the project's own row strobe_ramp, which the rule for keeping an attempt no longer counts (design review, finding D6) |
 
-Every attempt was signed off in a clone of the project on 2026-12-25 against the sign-off run of `.ci/run` on commit 3a7d7ff, except attempt 3 of mc_spacing, whose search ended without a sizing. Attempt 4 of trim_gain is the sizing that `make size` writes with the acceptance on the column (MN1 6/6, MN2 8/4, V_READ 1.01 V, the replica sized again to six load devices and one chain stage), signed off on a clean clone of commit 9a29fbd. It held every binding row and met trim_gain (26.83 %) and strobe_margin_mc (11.76 %), so it was kept, and it is the signed column. The rows before and after are in its record.
+Every attempt was signed off in a clone of the project on 2026-12-25 against the sign-off run of `.ci/run` on commit 3a7d7ff, except attempt 3 of mc_spacing, whose search ended without a sizing. Attempt 4 of trim_gain is the sizing that `make size` writes with the acceptance on the column (MN1 6/6, MN2 8/4, V_READ 1.01 V, the replica sized again to six load devices and one chain stage), signed off on a clean clone of commit 9a29fbd. It held every binding row and met trim_gain (26.83 %) and strobe_margin_mc (11.76 %), so it was kept, and it is the signed column. The rows before and after are in its record. The attempts on mn2_base_size changed no design, so their rows before and after are those of the sign-off of commit 9a29fbd, and their runs are `tclsh benches/review/mn2_base.tcl` on the sweep of `make size` (2026-12-25).
