@@ -6,7 +6,7 @@ The third attempt takes the conclusion of the second: it looks over every first 
 
 ## Runs
 
-`tclsh benches/review/mn2_base.tcl` (2026-12-25, the sweep of the fresh clone of commit 51ce42c). Of the 4597 first stages that meet the sweep's read power and both spares with some MN2, 2733 give a model step under 40 nA with MN2 at 0.5/0.5. The best of them with its own MN2, MP1 2/0.5, MN1 1/2 and MN2 2/1 at V_READ 0.89 V, gives a worst step of 40.9 nA by the model, at 28.68 uW and 109.4 um2, against 158.7 nA of the signed sizing by the same model. Every first stage that lets the fault fail the step row therefore gives the column a smallest step of about 41 nA at best, a quarter of the signed one and at the edge of the limit, and none was simulated in ngspice.
+`tclsh benches/review/mn2_base.tcl` (2026-12-25, the sweep of the fresh clone of commit 51ce42c). Of the 4597 first stages that meet the sweep's read power and both spares with some MN2, 2733 give a model step under 40 nA with MN2 at 0.5/0.5. The best of them with its own MN2, MP1 2/0.5, MN1 1/2 and MN2 2/1 at V_READ 0.89 V, gives a worst step of 40.9 nA by the model, at 28.68 uW and 109.4 um2, against 158.7 nA of the signed sizing by the same model. By the model, every first stage that lets the fault fail the step row therefore gives the column a smallest step of about 41 nA at best over the corners, a quarter of the signed one and at the edge of the limit, and none of them was simulated in ngspice here. The analysis (mn2_base_size: analysis, runs of 2026-12-25) found in ngspice a narrow region that the model undervalues by about a quarter, short and wide MN2 (8/0.5, 10/0.45, 6/0.5) behind a weaker first stage, where the design reaches 175.6 to 178.3 nA at slow and 85 C while the fault falls under 40 nA, but there the node-B step is smaller than MN2's threshold mismatch, so the mismatch spacing cannot exceed about 1.1 sigma against the signed 2.845, and such a sizing is not as good as the signed one.
 
 No sizing was adopted, because each would weaken the design to catch the fault.
 
