@@ -495,7 +495,7 @@ The change added the route for the unmet rows (an analysis and up to three recor
      - The route for rows out of reach did not match how signoff judges it. out_of_reach must name three existing files of different contents, so one record file for a row makes the row unable to run. signoff reads out_of_reach only on binding rows, so the records of a stretch row go unchecked. A [[fault]] has no out_of_reach, so while mn2_base_size is not caught, and while the rows whose reason starts with 'tool:' stand, `signoff run --release` fails.
      - serious
      - One record file for each attempt (doc/attempts/ROW/attempt-N.md), a test of the project that every unmet stretch row in signoff/pending names three records that exist and differ, and a statement beside the pending list that the fault and the 'tool:' rows block a release. The only way through for the fault is a sizing at least as good on every figure that fails the step row at the base size.
-     - tests/records.test with lib/pausense/records.tcl, which requires three records that exist, are not empty and differ for every stretch row of signoff/pending and fails a row with two (records-1.2). mc_spacing and trim_gain name three records each (doc/attempts/), none of which was kept. strobe_margin_mc has none yet and is a listed miss of the test until the issue "Strobe margin under mismatch and the MN2 base-size fault: recorded attempts" records its attempts, which also holds the fault.
+     - tests/records.test with lib/pausense/records.tcl, which requires three records that exist, are not empty and differ for every stretch row of signoff/pending and fails a row with two (records-1.2). mc_spacing and trim_gain name three records each (doc/attempts/), none of which was kept. strobe_margin_mc is met since trim-gain attempt 4 (11.76 %) and has left the list, and strobe_ramp, the project's own row without attempts, is now the listed miss records-2.strobe_ramp. The fault mn2_base_size has an analysis and three records in doc/attempts/mn2_base_size/, none kept, and stays in signoff/pending.
    * - D4
      - The rule for keeping an attempt could not see a stretch row that was already unmet. A cut of the first-stage current by 10 % for the trim gain takes the 20 kOhm spacing from 2.84 to about 2.56 sigma (first order), and a larger MN1 adds gate charge to v_read and can lower strobe_margin_mc without any row noticing.
      - serious
