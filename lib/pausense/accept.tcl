@@ -12,9 +12,6 @@ namespace eval accept {
     # point of the extracted column
     variable strobe_rows 7
 
-    # parameters of the locked corners that the decks set beside vdd
-    variable params {vbl rbl cbl rvread cvread vbody}
-
     # mismatch runs, on the first candidates of the ranking
     variable mismatch_runs 2
 
@@ -107,7 +104,6 @@ proc accept::read_time {root} {
 # every corner and temperature of the specification, with the section of cornerRES.lib and
 # the bench parameters of the locked corner of the same name
 proc accept::points {spec corners} {
-    variable params
     set result {}
     foreach temp [dict get $spec temperatures] {
         foreach corner [dict get $spec corners] {
@@ -116,10 +112,7 @@ proc accept::points {spec corners} {
             }
             set locked [dict get $corners $corner]
             set where [spec::corner $spec $corner]
-            set values [dict create]
-            foreach key $params {
-                dict set values $key [dict get $locked params $key]
-            }
+            set values [dict get $locked params]
             dict set values vbl [dict get $spec vbl]
             dict set values rbl [dict get $spec rbl]
             lappend result [dict create name ${corner}_[format %g $temp] corner $corner temp $temp \

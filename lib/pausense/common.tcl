@@ -6,6 +6,15 @@ namespace eval pausense {
     variable shown ""
     variable last 0
     variable pending ""
+
+    # files and folders that each writing command writes, a folder with a slash at the end
+    variable targets {
+        fit {model/params.tcl build/}
+        size {design/sizing.tcl doc/sizing.md cells/ build/}
+        trends {doc/trends.md build/}
+        strobe {design/replica.tcl doc/strobe.md cells/ build/}
+        verilog {views/read_stage_coefficients.va build/}
+    }
 }
 
 # a number as written in decimal, leading zeros and all; a whole number where integer is asked
@@ -256,17 +265,6 @@ proc pausense::environment {command {root ""}} {
         lappend problems {*}[unwritable $root [dict get $pausense::targets $command]]
     }
     return $problems
-}
-
-# files and folders that each command writes, a folder with a slash at the end
-namespace eval pausense {
-    variable targets {
-        fit {model/params.tcl build/}
-        size {design/sizing.tcl doc/sizing.md cells/ build/}
-        trends {doc/trends.md build/}
-        strobe {design/replica.tcl doc/strobe.md cells/ build/}
-        verilog {views/read_stage_coefficients.va build/}
-    }
 }
 
 # the targets under root that cannot be written, each with its reason

@@ -1228,7 +1228,6 @@ proc size::ranked {judged a b} {
 # the rows of every candidate of a pool on its own schematic column, in the order of the pool:
 # a dict with figures, or with failed naming a run that failed
 proc size::column_rows {root spec pool folder} {
-    variable stage_runs
     set corners [strobe::corners [file join $root $accept::limits]]
     set points [accept::points $spec $corners]
     file delete -force $folder

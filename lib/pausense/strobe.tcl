@@ -193,7 +193,6 @@ proc strobe::mismatch_point {root corners} {
 # the strobe_mc bench on one mismatch sample, with the kit's mismatch sections and its seed
 proc strobe::mismatch_deck {root point netlist bias seed} {
     variable mismatch_bench
-    global env
     set path [file join $root $mismatch_bench]
     if {![file readable $path]} {
         error "cannot read $mismatch_bench"
@@ -201,18 +200,27 @@ proc strobe::mismatch_deck {root point netlist bias seed} {
     set channel [open $path]
     set body [join [lrange [split [read $channel] \n] 1 end] \n]
     close $channel
+    set text [header "* pausense strobe under mismatch at [dict get $point name], seed $seed" $point $netlist $bias \
+        _mismatch ".option seed=$seed"]
+    return "$text$body"
+}
+
+# title, model sections, temperature, parameters and includes of one strobe deck
+proc strobe::header {title point netlist bias {sections ""} {options ""}} {
+    global env
     set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    set text "* pausense strobe under mismatch at [dict get $point name], seed $seed\n"
-    append text ".lib [file join $models cornerMOShv.lib] mos_[dict get $point process]_mismatch\n"
-    append text ".lib [file join $models cornerRES.lib] res_[dict get $point res]_mismatch\n"
-    append text ".option seed=$seed\n"
+    set text "$title\n"
+    append text ".lib [file join $models cornerMOShv.lib] mos_[dict get $point process]$sections\n"
+    append text ".lib [file join $models cornerRES.lib] res_[dict get $point res]$sections\n"
+    if {$options ne ""} {
+        append text "$options\n"
+    }
     append text ".temp [dict get $point temp]\n"
     append text ".param vdd=[dict get $point vdd]\n"
     dict for {key value} [dict get $point params] {
         append text ".param $key=$value\n"
     }
     append text ".include $bias\n.include $netlist\n"
-    return "$text$body"
 }
 
 # margins of every mismatch sample of one candidate, a dict of sample to margin, with the
@@ -247,7 +255,6 @@ proc strobe::short {text} {
 # the strobe bench on one point, for the given rows
 proc strobe::deck {root point netlist bias rows} {
     variable bench
-    global env
     set channel [open [file join $root $bench]]
     set body [read $channel]
     close $channel
@@ -262,18 +269,7 @@ proc strobe::deck {root point netlist bias rows} {
     if {$count != 1} {
         error "$bench has no kick block before .endc"
     }
-    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-
-    set text "* pausense strobe at [dict get $point name]\n"
-    append text ".lib [file join $models cornerMOShv.lib] mos_[dict get $point process]\n"
-    append text ".lib [file join $models cornerRES.lib] res_[dict get $point res]\n"
-    append text ".temp [dict get $point temp]\n"
-    append text ".param vdd=[dict get $point vdd]\n"
-    dict for {key value} [dict get $point params] {
-        append text ".param $key=$value\n"
-    }
-    append text ".include $bias\n.include $netlist\n"
-    return "$text$body"
+    return "[header "* pausense strobe at [dict get $point name]" $point $netlist $bias]$body"
 }
 
 # least margin over the rows of one run, with the settling and strobe times

@@ -122,13 +122,13 @@ No MN2 size within the stage area of 400 um2 lets the fault fail min_step withou
 
 ## Runs
 
-All runs were made on 2026-12-25 under `taskset -c 6,7`, each ngspice run in a separate folder under /tmp/mn2_review with the kit's .spiceinit, one thread and `.option klu`.
+All runs were made on 2026-12-25 under `taskset -c 6,7`, each ngspice run in a folder of its own outside the project (OUT below) with the kit's .spiceinit, one thread and `.option klu`.
 
 | command | what it ran | points |
 |---|---|---|
 | `tclsh benches/review/mn2_steps.tcl model 8/4 0.5/0.5 2/4 0.5/2 1/4 4/1 6/0.5 8/0.5` | model figures and the slope terms at each size's worst point | nine, worst given |
 | `tclsh benches/review/mn2_steps.tcl scale 8/4`, then `scale 0.5/0.5` | model with beta alone scaled, and the W/L where the smallest step meets 40 nA | nine, worst given |
-| `tclsh benches/review/mn2_steps.tcl stage /tmp/mn2_review/stage 8/4 0.5/0.5 2/4 0.5/2 1/4 0.5/4 4/1 8/1 6/0.5 8/0.5 10/0.45 17.5/0.45` | 108 ngspice runs of benches/review/mn2_steps.sp, one a size and point, beside the model | nine |
-| `tclsh benches/review/mn2_steps.tcl slopes /tmp/mn2_review` | 9 ngspice runs of MN2 alone behind the termination with node B swept, and the search of section "Reach of an MN2 size" on them and on the model | nine |
+| `tclsh benches/review/mn2_steps.tcl stage OUT/stage 8/4 0.5/0.5 2/4 0.5/2 1/4 0.5/4 4/1 8/1 6/0.5 8/0.5 10/0.45 17.5/0.45` | 108 ngspice runs of benches/review/mn2_steps.sp, one a size and point, beside the model | nine |
+| `tclsh benches/review/mn2_steps.tcl slopes OUT` | 9 ngspice runs of MN2 alone behind the termination with node B swept, and the search of section "Reach of an MN2 size" on them and on the model | nine |
 
 The column, its extracted netlist, the mismatch runs and the attempts were not run. The extracted and mismatch figures quoted come from the signoff run of 9a29fbd.
