@@ -4,13 +4,14 @@ export OMP_NUM_THREADS := 1
 
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS = body_tap read_stage row_driver read_replica strobe_delay read_column
-NETLISTS = $(patsubst %,cells/%.spice,$(CELLS)) $(patsubst %,cells/%.cdl,$(CELLS)) cells/bias.spice
+DAC_CELLS = gate_inv gate_nand2 gate_nor2 gate_nor3 dac_decoder vread_dac
+NETLISTS = $(patsubst %,cells/%.spice,$(CELLS) $(DAC_CELLS)) $(patsubst %,cells/%.cdl,$(CELLS)) cells/bias.spice
 LAYOUT_SOURCES = $(wildcard layout/*.tcl) layout/extblock.py lib/pausense/netlist.tcl design/sizing.tcl design/replica.tcl
 
 # the specification of fit, size, trends and strobe; empty for spec/read_path.tcl
 SPEC =
 
-.PHONY: all help size fit trends strobe verilog model-check netlist layout rules lvs-klayout symbol lef signoff datasheet datasheet-build datasheet-check test unit clean
+.PHONY: all help size fit trends strobe dac verilog model-check netlist layout rules lvs-klayout symbol lef signoff signoff-dac datasheet datasheet-build datasheet-check test unit clean
 
 all: signoff
 
@@ -20,6 +21,7 @@ help:
 	@echo "make fit             fit the square-law device model into model/params.tcl"
 	@echo "make trends          the document's sizing trends into doc/trends.md"
 	@echo "make strobe          replica load and chain from the extracted column, then netlists and layouts"
+	@echo "make dac             the V_READ trim DAC from its rows and the last sign-off's adapt runs, then netlists"
 	@echo "make verilog         Verilog-A coefficients of the read stage"
 	@echo "make netlist         netlists of every cell in cells/ from the sizing"
 	@echo "make layout          GDS of every cell in build/gds with Magic"
@@ -29,6 +31,7 @@ help:
 	@echo "make lef             LEF view of the column in build/views"
 	@echo "make model-check     the Verilog-A model against the levels testbench"
 	@echo "make signoff         signoff run on the column (also make or make all)"
+	@echo "make signoff-dac     signoff run on the V_READ trim DAC with the column as its load"
 	@echo "make datasheet       doc/datasheet.md from the last signoff run"
 	@echo "make datasheet-build the datasheet into build/datasheet"
 	@echo "make datasheet-check the committed datasheet against the one of this sign-off"
@@ -53,7 +56,7 @@ strobe:
 
 netlist: $(NETLISTS)
 
-$(NETLISTS) &: lib/pausense/netlist.tcl design/sizing.tcl design/replica.tcl
+$(NETLISTS) &: lib/pausense/netlist.tcl design/sizing.tcl design/replica.tcl design/dac.tcl
 	bin/pausense netlist
 
 layout: build/gds/read_column.gds
@@ -103,6 +106,11 @@ model-check: netlist build/views/read_stage.osdi
 verilog:
 	bin/pausense verilog $(SPEC)
 
+# the DAC takes the best V_READ from the adapt runs of the column's last sign-off
+dac:
+	bin/pausense dac
+	$(MAKE) netlist
+
 # the symbol's testbench netlisted by xschem, its call of read_column against the schematic
 symbol: netlist
 	tclsh lib/pausense/views.tcl symbol views/read_column_tb.sch cells/read_column.spice read_column build/views
@@ -114,6 +122,9 @@ SIGNOFF = setarch $(shell uname -m) -R signoff
 
 signoff: netlist layout lef
 	$(SIGNOFF) run signoff/read_column.toml
+
+signoff-dac: netlist layout
+	$(SIGNOFF) run signoff/vread_dac.toml
 
 # the datasheet from the report of a signoff run, into doc/; make test writes it into
 # build/datasheet instead, so a test run leaves the committed one as it is
@@ -132,7 +143,7 @@ datasheet-check: datasheet-build
 unit: netlist layout
 	tclsh tests/all.tcl
 
-test: unit rules lvs-klayout symbol model-check signoff datasheet-check
+test: unit rules lvs-klayout symbol model-check signoff signoff-dac datasheet-check
 
 clean:
 	rm -rf build

@@ -183,10 +183,10 @@ test acceptance-5.4 {the candidate's cells are those of the netlist generator} -
     set folder [makeDirectory column_cells]
     set cells [size::column_cells $root $candidate $folder]
     set differ {}
-    foreach path [lsort [glob -directory [file join $root cells] *.spice]] {
-        set ours [split [read [set channel [open [file join $cells [file tail $path]]]]] \n]
+    foreach path [lsort [glob -directory $cells *.spice]] {
+        set ours [split [read [set channel [open $path]]] \n]
         close $channel
-        set committed [split [read [set channel [open $path]]] \n]
+        set committed [split [read [set channel [open [file join $root cells [file tail $path]]]]] \n]
         close $channel
         if {[lrange $ours 1 end] ne [lrange $committed 1 end]} {
             lappend differ [file tail $path]

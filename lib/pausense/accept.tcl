@@ -163,7 +163,9 @@ proc accept::deck {root cells bench point {rows ""}} {
     set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
     set text "[lindex $lines 0]\n"
     append text ".lib [file join $models cornerMOShv.lib] mos_[dict get $point process]\n"
+    append text ".lib [file join $models cornerMOSlv.lib] mos_[dict get $point process]\n"
     append text ".lib [file join $models cornerRES.lib] res_[dict get $point res]\n"
+    append text ".lib [file join $models cornerCAP.lib] cap_typ\n"
     append text ".temp [format %g [dict get $point temp]]\n"
     append text ".param vdd=[format %g [dict get $point vdd]]\n"
     dict for {key value} [dict get $point params] {

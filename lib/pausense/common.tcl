@@ -14,6 +14,7 @@ namespace eval pausense {
         trends {doc/trends.md build/}
         strobe {design/replica.tcl doc/strobe.md cells/ build/}
         verilog {views/read_stage_coefficients.va build/}
+        dac {design/dac.tcl doc/dac.md build/}
     }
 }
 
@@ -218,6 +219,7 @@ proc pausense::environment {command {root ""}} {
         trends {pdk ngspice}
         strobe {pdk ngspice python klayout magic signoff}
         verilog {pdk ngspice}
+        dac {pdk ngspice}
         netlist {}
     }
     set problems {}

@@ -248,6 +248,153 @@ proc netlist::write {sizing source out} {
     pausense::write_files $files
 }
 
+# the DAC's keys, written by pausense dac into design/dac.tcl
+namespace eval netlist {
+    variable dac_keys {unit_w unit_l top_segments top_l bottom_segments bottom_l header_w header_l
+        footer_w footer_l selector_w selector_l pulldown_w pulldown_l cout_w cout_l gate_n_w gate_p_w gate_l}
+    variable dac_minimum {
+        unit_w 0.50 unit_l 0.50 top_l 0.50 bottom_l 0.50
+        header_w 0.30 header_l 0.40 footer_w 0.30 footer_l 0.45 pulldown_w 0.30 pulldown_l 0.45
+        selector_w 0.15 selector_l 0.13 cout_w 7.0 cout_l 7.0
+        gate_n_w 0.30 gate_p_w 0.30 gate_l 0.45
+    }
+    variable dac_counts {top_segments 1 bottom_segments 1}
+    variable lv_pmos sg13_lv_pmos
+    variable capacitor cap_cmim
+}
+
+proc netlist::read_dac {path} {
+    variable dac_keys
+    variable dac_minimum
+    variable dac_counts
+    set dac [read_dict $path dac]
+    foreach key $dac_keys {
+        if {![dict exists $dac $key]} {
+            error "$path has no $key"
+        }
+    }
+    dict for {key value} $dac {
+        if {$key ni $dac_keys} {
+            error "$path: $key is not a key of the DAC"
+        }
+        if {[dict exists $dac_counts $key]} {
+            if {![string is integer -strict $value] || $value < [dict get $dac_counts $key]} {
+                error "$path: $key is '$value', not a whole number of at least [dict get $dac_counts $key]"
+            }
+            continue
+        }
+        if {![string is double -strict $value] || [string match -nocase *inf* $value] \
+                || [string match -nocase *nan* $value]} {
+            error "$path: $key is '$value', not a number"
+        }
+        if {$value < [dict get $dac_minimum $key]} {
+            error "$path: $key is $value um, under the kit's minimum of [dict get $dac_minimum $key] um"
+        }
+    }
+    return $dac
+}
+
+# the DAC's cells: the decoder's gates, the 5-to-32 decoder and vread_dac
+proc netlist::dac_cells {dac source} {
+    variable nmos
+    variable pmos
+    variable lv_pmos
+    variable resistor
+    variable capacitor
+    dict with dac {}
+    set cells {}
+
+    lappend cells gate_inv [cell gate_inv "vdd_read vss a y" [list \
+        [device xp $pmos y a vdd_read vdd_read $gate_p_w $gate_l] \
+        [device xn $nmos y a vss vss $gate_n_w $gate_l]] $source]
+    lappend cells gate_nand2 [cell gate_nand2 "vdd_read vss a b y" [list \
+        [device xpa $pmos y a vdd_read vdd_read $gate_p_w $gate_l] \
+        [device xpb $pmos y b vdd_read vdd_read $gate_p_w $gate_l] \
+        [device xna $nmos y a tail vss [expr {2 * $gate_n_w}] $gate_l] \
+        [device xnb $nmos tail b vss vss [expr {2 * $gate_n_w}] $gate_l]] $source]
+    lappend cells gate_nor2 [cell gate_nor2 "vdd_read vss a b y" [list \
+        [device xpa $pmos upper a vdd_read vdd_read [expr {2 * $gate_p_w}] $gate_l] \
+        [device xpb $pmos y b upper vdd_read [expr {2 * $gate_p_w}] $gate_l] \
+        [device xna $nmos y a vss vss $gate_n_w $gate_l] \
+        [device xnb $nmos y b vss vss $gate_n_w $gate_l]] $source]
+    lappend cells gate_nor3 [cell gate_nor3 "vdd_read vss a b c y" [list \
+        [device xpa $pmos upper a vdd_read vdd_read [expr {3 * $gate_p_w}] $gate_l] \
+        [device xpb $pmos middle b upper vdd_read [expr {3 * $gate_p_w}] $gate_l] \
+        [device xpc $pmos y c middle vdd_read [expr {3 * $gate_p_w}] $gate_l] \
+        [device xna $nmos y a vss vss $gate_n_w $gate_l] \
+        [device xnb $nmos y b vss vss $gate_n_w $gate_l] \
+        [device xnc $nmos y c vss vss $gate_n_w $gate_l]] $source]
+
+    # selb<k> is low for code k: true and inverted bits, a NOR2 of bits 0 and 1 and a
+    # NOR3 of bits 2 to 4 predecode, and a NAND2 of the two decodes each selector
+    set body {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend body "xinvert$bit vdd_read vss code$bit codeb$bit gate_inv"
+    }
+    for {set low 0} {$low < 4} {incr low} {
+        set inputs {}
+        for {set bit 0} {$bit < 2} {incr bit} {
+            lappend inputs [expr {($low >> $bit) & 1 ? "codeb$bit" : "code$bit"}]
+        }
+        lappend body "xlow$low vdd_read vss [join $inputs] low$low gate_nor2"
+    }
+    for {set high 0} {$high < 8} {incr high} {
+        set inputs {}
+        for {set bit 0} {$bit < 3} {incr bit} {
+            set index [expr {$bit + 2}]
+            lappend inputs [expr {($high >> $bit) & 1 ? "codeb$index" : "code$index"}]
+        }
+        lappend body "xhigh$high vdd_read vss [join $inputs] high$high gate_nor3"
+    }
+    set selects {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend body "xselect$code vdd_read vss low[expr {$code % 4}] high[expr {$code / 4}] selb$code gate_nand2"
+        lappend selects selb$code
+    }
+    lappend cells dac_decoder [cell dac_decoder "vdd_read vss code0 code1 code2 code3 code4 [join $selects]" $body $source]
+
+    # the string from the header at vdd_read to the footer at vss, tap0 at the top of the
+    # bottom bar and tap31 at the foot of the top bar
+    set body [list "xenable vdd_read vss en enb gate_inv" \
+        [device xheader $pmos top enb vdd_read vdd_read $header_w $header_l]]
+    set upper top
+    for {set segment 0} {$segment < $top_segments} {incr segment} {
+        set lower [expr {$segment == $top_segments - 1 ? "tap31" : "upper[expr {$segment + 1}]"}]
+        lappend body "xtop$segment $upper $lower vss $resistor w=[um $unit_w] l=[um $top_l] b=0"
+        set upper $lower
+    }
+    for {set code 31} {$code > 0} {incr code -1} {
+        lappend body "xunit$code tap$code tap[expr {$code - 1}] vss $resistor w=[um $unit_w] l=[um $unit_l] b=0"
+    }
+    set upper tap0
+    for {set segment 0} {$segment < $bottom_segments} {incr segment} {
+        set lower [expr {$segment == $bottom_segments - 1 ? "bottom" : "lower[expr {$segment + 1}]"}]
+        lappend body "xbottom$segment $upper $lower vss $resistor w=[um $unit_w] l=[um $bottom_l] b=0"
+        set upper $lower
+    }
+    lappend body [device xfooter $nmos bottom en vss vss $footer_w $footer_l]
+
+    # selectors in one NWell at vdd_read; the pull-down holds v_read at vss while disabled
+    for {set code 0} {$code < 32} {incr code} {
+        lappend body [device xselector$code $lv_pmos v_read selb$code tap$code vdd_read $selector_w $selector_l]
+    }
+    lappend body [device xpulldown $nmos v_read enb vss vss $pulldown_w $pulldown_l] \
+        "xcapacitor v_read vss $capacitor w=[um $cout_w] l=[um $cout_l]" \
+        "xdecoder vdd_read vss code0 code1 code2 code3 code4 [join $selects] dac_decoder"
+    lappend cells vread_dac [cell vread_dac "vdd_read vss en code0 code1 code2 code3 code4 v_read" $body $source]
+    return $cells
+}
+
+# cells/*.spice of the DAC; their CDL comes with their layout
+proc netlist::write_dac {dac source out} {
+    set files {}
+    foreach {name content} [dac_cells $dac $source] {
+        lassign $content first text
+        lappend files [list [file join $out $name.spice] $first $text]
+    }
+    pausense::write_files $files
+}
+
 # one line of a cell's body in CDL: kit devices as M and R elements, own cells as X
 proc netlist::cdl_line {line subcells} {
     variable nmos
@@ -321,4 +468,8 @@ proc netlist::main {root arguments} {
     }
     set sizing [read_sizing $path [file join $root design replica.tcl]]
     write $sizing [sources $root $path] $out
+    set dac_path [file join $root design dac.tcl]
+    if {[file exists $dac_path]} {
+        write_dac [read_dac $dac_path] [pausense::relative $root $dac_path] $out
+    }
 }

@@ -1,0 +1,9 @@
+* gate_nor3, written by pausense netlist from design/dac.tcl
+.subckt gate_nor3 vdd_read vss a b c y
+xpa upper a vdd_read vdd_read sg13_hv_pmos w=3u l=0.45u ng=1 m=1
+xpb middle b upper vdd_read sg13_hv_pmos w=3u l=0.45u ng=1 m=1
+xpc y c middle vdd_read sg13_hv_pmos w=3u l=0.45u ng=1 m=1
+xna y a vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xnb y b vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+xnc y c vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 m=1
+.ends gate_nor3

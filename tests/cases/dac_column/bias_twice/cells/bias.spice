@@ -1,0 +1,3 @@
+* bias of the read path
+.param v_read_bias = 1.02
+.param v_read_bias = 1.05

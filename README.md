@@ -8,6 +8,13 @@ The column read_column holds eight rows of the read stage on one bitline, each w
 
 The document Design of the read column gives the circuit, its pins and its sizing, and the document Verification of the read column, section "Signed figures", gives the signed figures.
 
+The V_READ trim DAC vread_dac is the first block of the next release. It drives v_read from a string of 32 rppd taps across vdd_read through one selector a tap, with a 5-to-32 decoder of the project's own gates, and it is sized by `pausense dac` into design/dac.tcl. Each process corner holds one code at 0, 27 and 85 C, chosen by the dac_column testbench and printed in its log. Two rules hold for every user of the DAC:
+
+- The code changes only while every row enable and the replica enable are deasserted.
+- After the DAC is enabled, the first row is asserted only after the wake time (at most 1000 ns). A row asserted earlier reads every level as the largest current while v_read is still low, and the strobe does not flag it.
+
+The DAC is disabled in standby. Its rows are met on its schematic, with the extracted column as its load, and stay in signoff/pending until its layout is drawn. The document Design of the V_READ trim DAC gives the circuit, the rules, the testbenches and the figures.
+
 ## Getting started
 
 A fresh machine needs these tools on its path:
@@ -20,9 +27,9 @@ A fresh machine needs these tools on its path:
 The IHP SG13G2 kit must be installed under $PDK_ROOT (as $PDK_ROOT/ihp-sg13g2). Then, from the project's root:
 
     make size    # pausense size on the default specification, then netlists and layouts from its sizing
-    make test    # the tests, the rule scripts, the kit's KLayout LVS and the view checks, then signoff on the column and its datasheet, which must equal doc/datasheet.md
+    make test    # the tests, the rule scripts, the kit's KLayout LVS and the view checks, then signoff on the column, signoff on the DAC and the column's datasheet, which must equal doc/datasheet.md
 
-`make size` took 958 s on two cores (`taskset -c 0,1 make size` on a fresh clone of commit 51ce42c with an empty HOME, 2026-12-25), and git status was clean after it. `make help` lists every target and `bin/pausense --help` every command. `.ci/run`, which runs `make test`, took 650 s on two cores on a clean clone of commit 298b844 with an empty HOME (`taskset -c 0,1`, 2026-12-25). Only a last line reading SIGNOFF PASS from `signoff run signoff/read_column.toml` is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row of the specification, cell, view and fault not yet met or built.
+`make size` took 958 s on two cores (`taskset -c 0,1 make size` on a fresh clone of commit 51ce42c with an empty HOME, 2026-12-25), and git status was clean after it. `make help` lists every target and `bin/pausense --help` every command. `.ci/run`, which runs `make test`, took 650 s on two cores on a clean clone of commit 298b844 with an empty HOME (`taskset -c 0,1`, 2026-12-25). Only a last line reading SIGNOFF PASS from `signoff run signoff/read_column.toml` or `signoff run signoff/vread_dac.toml` signs that block off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row of the specification, cell, view and fault not yet met or built.
 
 Some tests read the netlists in cells/ and the layouts in build/gds, so `make netlist layout` must run before a single test file is run with `tclsh tests/NAME.test`. `tclsh tests/all.tcl` runs every file (`make unit` builds both and then runs it) and lists the cases that fail and stay in under the constraint knownMiss, as the header of tests/all.tcl explains.
 
@@ -30,7 +37,7 @@ Some tests read the netlists in cells/ and the layouts in build/gds, so `make ne
 
 ## Make targets
 
-`make size SPEC=my.tcl` sizes for a specification of one's own, named relative to the project's root, and `make fit`, `make trends` and `make strobe` take SPEC in the same way. `make size` overwrites the tracked files design/sizing.tcl, doc/sizing.md and the netlists in cells/, and `make strobe` overwrites design/replica.tcl, doc/strobe.md and cells/. On the committed state `make size` writes its files as they are, so git status stays clean after it (the document Sizing method, section "Acceptance on the column"). `make` alone builds the netlists and layouts and runs signoff. Before its first run a writing command of pausense checks the tools that it and the layout step after it need and that its targets can be written, and it takes the lock build/pausense/lock, so that a second run in the same tree stops at once and names the first. A run that ends releases the lock, and the lock of a run that was killed is taken over.
+`make size SPEC=my.tcl` sizes for a specification of one's own, named relative to the project's root, and `make fit`, `make trends` and `make strobe` take SPEC in the same way. `make size` overwrites the tracked files design/sizing.tcl, doc/sizing.md and the netlists in cells/, and `make strobe` overwrites design/replica.tcl, doc/strobe.md and cells/. On the committed state `make size` writes its files as they are, so git status stays clean after it (the document Sizing method, section "Acceptance on the column"). `make dac` writes design/dac.tcl, doc/dac.md and the DAC's netlists from the adapt runs of the column's last sign-off in build/signoff/read_column, so `make signoff` must have run before it, and `make signoff-dac` signs the DAC with the column as its load. `make` alone builds the netlists and layouts and runs signoff on the column. Before its first run a writing command of pausense checks the tools that it and the layout step after it need and that its targets can be written, and it takes the lock build/pausense/lock, so that a second run in the same tree stops at once and names the first. A run that ends releases the lock, and the lock of a run that was killed is taken over.
 
 The Makefile sets PDK=ihp-sg13g2, because the kit's ngspice start-up file reads it, and one OpenMP thread for every ngspice run. Built files go to build/. signoff runs without address randomisation (`setarch -R`), for the reason given in the document Verification of the read column, section "Repeatable runs". The document Testbench cost, section "Sizing and strobe runs", gives the time of `make size` and `make strobe`.
 
@@ -59,8 +66,9 @@ Every command checks its arguments, the specification and the machine before any
 | pausense size | square-law sweep of MP1's width, MN1's and MN2's width and length and V_READ under the constraints of the document Sizing method, then batches of candidates and a refinement in ngspice, and an acceptance that judges every candidate against the rows of the specification on the schematic column, with mismatch runs of the column | design/sizing.tcl, doc/sizing.md |
 | pausense trends | the two sizing sweeps of the reference document, by the equations and in ngspice, with the termination and with an ideal clamp | doc/trends.md |
 | pausense strobe | layout and extraction (signoff extract, with wire resistance) of the column at a count of replica load devices and chain stages, then benches/strobe.sp on the extracted column at every corner and temperature and at the two crossings of transistors against the rppd, and the same with the rppd shorted | design/replica.tcl, doc/strobe.md |
+| pausense dac | the V_READ trim DAC: tap span, total resistance, header, footer, selectors and output capacitor from the rows of signoff/vread_dac.limits.toml and the best V_READ of the adapt runs of the column's last sign-off, with single devices run in ngspice at every corner and temperature, refusing a sizing that misses a row | design/dac.tcl, doc/dac.md |
 | pausense verilog | the levels bench on the schematic at every locked corner and temperature, with V_READ, the supply and the body bias stepped, fitted to the read stage's Verilog-A model | views/read_stage_coefficients.va |
-| pausense netlist | the schematics of every cell from design/sizing.tcl and design/replica.tcl, or from another sizing into another folder, in SPICE and in the CDL that the kit's KLayout LVS deck reads | cells/*.spice, cells/*.cdl, cells/bias.spice |
+| pausense netlist | the schematics of every cell from design/sizing.tcl and design/replica.tcl, or from another sizing into another folder, in SPICE and in the CDL that the kit's KLayout LVS deck reads, and the DAC's cells from design/dac.tcl in SPICE | cells/*.spice, cells/*.cdl, cells/bias.spice |
 | pausense datasheet | the datasheet of the column from the report of a signoff run (build/signoff/read_column/report.json unless another is named) and the bench runs beside it, with the sizing, the locked corners, the LEF and the pending list | doc/datasheet.md, doc/datasheet/*.svg |
 
 The document Sizing method gives the constraints and ranking of the sweep, the search, the acceptance on the column, the mismatch runs and their figures on the default specification, the least device sizes of pausense netlist and the walk of pausense strobe.
@@ -88,4 +96,4 @@ Magic writes the rppd without EXTBlock (111/0), so layout/extblock.py adds it ov
 
 ## Documents
 
-The documents kept in doc/ are Design of the read column (doc/design.md), Sizing method (doc/sizing_method.md), Views of the read column (doc/views.md), Verification of the read column (doc/verification.md), Testbenches of the read column (doc/testbenches.md), Testbench cost (doc/bench_cost.md), Crossings of the read column (doc/crossings.md) and the Design review (doc/design_review.rst). pausense writes Sizing of the read stage (doc/sizing.md), Strobe timing (doc/strobe.md), Sizing trends of the read stage (doc/trends.md) and the read_column datasheet (doc/datasheet.md). Each attempt on an unmet stretch row has its record in doc/attempts/ROW/attempt-N.md.
+The documents kept in doc/ are Design of the read column (doc/design.md), Design of the V_READ trim DAC (doc/vread_dac.md), Sizing method (doc/sizing_method.md), Views of the read column (doc/views.md), Verification of the read column (doc/verification.md), Testbenches of the read column (doc/testbenches.md), Testbench cost (doc/bench_cost.md), Crossings of the read column (doc/crossings.md) and the Design review (doc/design_review.rst). pausense writes Sizing of the read stage (doc/sizing.md), V_READ trim DAC sizing (doc/dac.md), Strobe timing (doc/strobe.md), Sizing trends of the read stage (doc/trends.md) and the read_column datasheet (doc/datasheet.md). Each attempt on an unmet stretch row has its record in doc/attempts/ROW/attempt-N.md.

@@ -109,3 +109,16 @@ The view checks add little to CI. Measured with /usr/bin/time under `taskset -c 
 ## Sizing and strobe runs
 
 A fresh clone of commit f2b70fa with an empty HOME took 1366 s for `taskset -c 0,1 make size` on two cores (2026-12-25, 2630 core-seconds): the sweep, 648 stage runs of the search, 480 runs of the acceptance on the column and two mismatch runs of 300 samples. It wrote the same design/sizing.tcl as the run in the project's root, and its doc/sizing.md differed only in the cost of the mismatch runs, which doc/sizing.md now leaves out. A fresh clone of commit 51ce42c, which holds the sizing and doc/sizing.md that `make size` wrote, took 958 s for the same command with an empty HOME (2026-12-25, 1824 core-seconds), chose the same sizing and left git status clean. `make strobe` took 1014 s on two cores and 427 s on five (`taskset -c 2,3` and `taskset -c 0-4`, on fresh clones of 2026-12-24), and its git status was clean there; it was not run again on a clean clone at the present sizing.
+
+## Testbenches of the V_READ trim DAC
+
+`signoff run signoff/vread_dac.toml` runs the DAC's testbenches at the nine locked points (dac_off at 85 C only), on the DAC's schematic and, where the column is the load, on the column extracted with "rc". Its drc, lvs and pex of the column's cells repeat those of the column's own configuration and took 38 s.
+
+| testbench | analyses | core-seconds a run |
+|---|---|---|
+| dac | 32 operating points and 32 transfer functions of the DAC alone | 31 |
+| dac_off | 32 operating points of the DAC alone | 14 |
+| dac_wake | 32 operating points and three transients to 2 us at a largest step of 2 ns, with the column | 44 |
+| dac_column | 96 DC sweeps of row 7 over 16 levels, then 16 DC sweeps of every row, four operating points and two reads to 80 ns at 50 ps | 127 |
+
+Each figure is the wall time from a run's deck to its log, summed over the runs of one testbench and divided by their number, in `signoff run signoff/vread_dac.toml` of 2026-12-25 pinned to six cores with six runs at once, so the runs shared the machine with each other. The whole run took 348 s there (1635 core-seconds of user time). The decoder's operating points converged only by source stepping at the default gmin, which took 85 s for one run of the dac testbench on one core, and the DAC's decks set gmin to 1e-15. dac_column spends about two thirds of its time choosing the held code, and each of the three runs of a corner makes the same choice.

@@ -1,0 +1,74 @@
+# Design of the V_READ trim DAC
+
+vread_dac drives v_read of the column in place of the stand-in source behind rvread and cvread. It is a string of kit rppd resistors across vdd_read with 32 taps, one sg13_lv_pmos selector from each tap to v_read, and an output capacitor of cap_cmim from v_read to vss. An sg13_hv_pmos header connects the top of the string to vdd_read and an sg13_hv_nmos footer its bottom to vss while the DAC is enabled, so the disabled string draws only leakage. An sg13_hv_nmos pull-down holds v_read at vss while the DAC is disabled, which the column tolerates, because a deasserted row holds node B at vss whatever v_read is. A 5-to-32 decoder of the project's own gates (an inverter for each bit, NOR2 and NOR3 predecoders and one NAND2 for each code) drives the selectors one-hot, so exactly one selector gate is low. The selectors sit in one NWell at vdd_read.
+
+The codes are ratiometric to vdd_read, while the best V_READ of the column is not. A part keeps one code over temperature, so the code is chosen once for each process corner at its locked supply, as a calibration at test would, and held at 0, 27 and 85 C. The held code is the code whose smallest step of the column is the largest over the three temperatures among the codes whose read power stays within 40 uW at every temperature. Power is highest cold, which is why the choice spans the temperatures.
+
+| port | direction | function |
+|---|---|---|
+| vdd_read | supply | read supply, 1.2 V +/- 5 % |
+| vss | ground | |
+| en | input | enable, active high; deasserted in standby |
+| code0 to code4 | input | code, code0 the least significant bit; code 0 gives the lowest v_read |
+| v_read | analog output | MN1 gate bias of every row of the column, at vss while en is deasserted |
+
+## Rules of operation
+
+The code must change only while every row enable and the replica enable are deasserted, because one code step moves the 20 kOhm current by 1.5 to 2.0 steps of the column. After en is asserted, the first row must be asserted only after the wake time (at most 1000 ns, 275 ns at the slowest signed point). A row read while v_read is still low reads every level as the largest current, and the replica's strobe fires early on the same v_read, so nothing flags such a read. The testbench case tests/dac_early.test shows this misread. The DAC must be disabled in standby, so its off current counts in the standby of the read path and its wake time in the first read after standby.
+
+## Sizing
+
+`pausense dac` sizes the DAC from the rows of the locked limits signoff/vread_dac.limits.toml and from the best V_READ that the adapt testbench found in the column's last sign-off, and writes design/dac.tcl, which `pausense netlist` and later the layout read, and doc/dac.md, which gives the sizes and the predicted figures at every corner and temperature.
+
+The taps are placed as fractions of the supply. The lowest code lies 10 mV under its limit (0.95 V) at the highest supply, and the highest code reaches as far towards the best V_READ as a largest step of 0.95 times its limit allows at the highest supply. The best V_READ reaches the supply at typical and at slow, 85 C, so the step and not the best V_READ sets the top tap (0.9798 of the supply, 1.112 V at the slow corner's 1.14 V). The total resistance is the least that keeps the enabled current at 0.85 times its limit where the rppd is lowest (fast, 0 C), about 66.0 kOhm at typical and 27 C. The selectors are then sized so that the string's own resistance at the lowest tap and the selector together stay under 0.85 times the output resistance limit at every point. The header and footer are sized so that their resistance moves a tap by at most one code step over the corners and temperatures, and the top and bottom bars take the rest of their share of the string at typical and 27 C. The output capacitor equals cvread (0.5 pF, 18.3 by 18.3 um), so a read's gate charge moves v_read no more than with the stand-in.
+
+| part | device | size, um |
+|---|---|---|
+| unit, 31 in series, one a code step | rppd | 1 by 1.669 |
+| top bar | rppd | 1 by 2.048 |
+| bottom bar | rppd, 10 in series | 1 by 18.74 |
+| header | sg13_hv_pmos | 20.5/0.45 |
+| footer | sg13_hv_nmos | 9/0.45 |
+| selectors, 32 | sg13_lv_pmos | 5/0.5 |
+| pull-down | sg13_hv_nmos | 1/0.45 |
+| output capacitor | cap_cmim | 18.3 by 18.3 |
+| decoder gates | sg13_hv_nmos and sg13_hv_pmos | NMOS 0.5/0.45, PMOS 1/0.45, series devices wider by their count |
+
+The predictions of pausense dac come from single devices in ngspice and the string's divider. At typical and 27 C they gave the lowest code at 0.8952 V, the highest at 1.1757 V, the largest step 9.05 mV, the output resistance 14.79 kOhm and the enabled current 18.14 uA, and the dac testbench on the schematic gave 0.8940 V, 1.1741 V, 9.04 mV, 15.06 kOhm and 18.11 uA (`signoff run signoff/vread_dac.toml` on the working tree of commit cb859b6 with this DAC, 2026-12-25).
+
+## Testbenches
+
+| testbench | what it runs | figures |
+|---|---|---|
+| dac (benches/dac.sp) | the DAC alone, enabled, an operating point and a transfer function to v_read at each of the 32 codes | monotonic, lowest_code_v, highest_code_v, largest_step_mv, output_resistance_kohm, enabled_current_ua |
+| dac_off (benches/dac_off.sp) | the DAC alone, disabled, an operating point at each code | current_na, the largest over the codes |
+| dac_wake (benches/dac_wake.sp) | the DAC with the extracted column as its load, every enable deasserted, a transient from en at the lowest code, the code nearest the nominal V_READ and the highest code | wake_ns, the slowest of the three to within 1 mV of the settled v_read |
+| dac_column (benches/dac_column.tcl) | the extracted column fed by the DAC, on a supply of its own, with row 7 swept over its levels at every code and at 0, 27 and 85 C for the held code, then every row swept and row 7 read from rest at the code nearest the nominal V_READ and at the held code | held_code, nominal_code, read_power_uw at the held code, margin_pct (the lesser), trim_gain_pct |
+
+dac_column is a command that signoff runs once for each corner and temperature. It chooses the held code on row 7, the far row where the strobe margin is judged, and judges the figures on every row. Each of the three runs of a corner makes the same choice. The decks of the DAC set gmin to 1e-15, because with the default the decoder's operating points converged only by source stepping, which took most of the testbench time.
+
+## Signed figures
+
+The DAC has no layout yet, so its rows hold on its schematic, with the column extracted with "rc" where it is the load, and stand in signoff/pending until the layout of the DAC is drawn. The figures below come from `signoff run signoff/vread_dac.toml` on the working tree of commit cb859b6 with this DAC (2026-12-25). Every row is met on the schematic.
+
+| row | limit | worst | where |
+|---|---|---|---|
+| code_monotonic | 1 | 1 | every point |
+| lowest_code | at most 0.95 V | 0.9387 V | fast, 85 C |
+| highest_code | at least 1.10 V | 1.1122 V | slow, 85 C |
+| largest_code_step | at most 10 mV | 9.654 mV | fast, 0 C |
+| output_resistance | at most 20 kOhm | 17.22 kOhm | slow, 85 C |
+| enabled_current | at most 25 uA | 21.17 uA | fast, 0 C |
+| off_current | at most 10 nA at 85 C | 4.53 nA | fast, 85 C |
+| wake_time | at most 1000 ns | 275.4 ns | slow, 85 C |
+| read_power_dac | at most 40 uW | 39.75 uW | fast, 0 C |
+| strobe_margin_dac | at least 10 % | 12.05 % | fast, 85 C |
+| trim_gain_dac (stretch) | at least 20 % | 23.74 % | fast, 27 C |
+
+| corner | held code | v_read at 27 C | code nearest 1.01 V | smallest step at the held code, 0 / 27 / 85 C | trim gain, 0 / 27 / 85 C |
+|---|---|---|---|---|---|
+| typical | 31 | 1.174 V | 13 | 544.3 / 515.5 / 389.8 nA | 166.5 / 162.6 / 119.9 % |
+| slow | 31 | 1.112 V | 19 | 376.1 / 376.6 / 303.3 nA | 76.0 / 85.1 / 68.8 % |
+| fast | 12 | 1.052 V | 8 (7 at 85 C) | 248.9 / 237.6 / 212.2 nA | 25.7 / 23.7 / 25.5 % |
+
+The fast corner is held back by the read power (39.75 uW at 0 C at code 12), and the slow and typical corners take the highest code. The trim gain was checked by hand at typical and 27 C: 515.541 nA at the held code over 196.313 nA at code 13 is 2.6261, a gain of 162.6 %, as printed.
