@@ -5,8 +5,8 @@ export OMP_NUM_THREADS := 1
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS = body_tap read_stage row_driver read_replica strobe_delay read_column
 DAC_CELLS = gate_inv gate_nand2 gate_nor2 gate_nor3 dac_decoder vread_dac
-NETLISTS = $(patsubst %,cells/%.spice,$(CELLS) $(DAC_CELLS)) $(patsubst %,cells/%.cdl,$(CELLS)) cells/bias.spice
-LAYOUT_SOURCES = $(wildcard layout/*.tcl) layout/extblock.py lib/pausense/netlist.tcl design/sizing.tcl design/replica.tcl
+NETLISTS = $(patsubst %,cells/%.spice,$(CELLS) $(DAC_CELLS)) $(patsubst %,cells/%.cdl,$(CELLS) vread_dac) cells/bias.spice
+LAYOUT_SOURCES = $(wildcard layout/*.tcl) layout/extblock.py lib/pausense/netlist.tcl design/sizing.tcl design/replica.tcl design/dac.tcl
 
 # the specification of fit, size, trends and strobe; empty for spec/read_path.tcl
 SPEC =
@@ -28,7 +28,7 @@ help:
 	@echo "make rules           the rule scripts of rules/ on every built cell"
 	@echo "make lvs-klayout     the kit's KLayout LVS on every cell (LVS_CELLS= for some)"
 	@echo "make symbol          the xschem symbol's testbench against the schematic"
-	@echo "make lef             LEF view of the column in build/views"
+	@echo "make lef             LEF views of the column and the DAC in build/views"
 	@echo "make model-check     the Verilog-A model against the levels testbench"
 	@echo "make signoff         signoff run on the column (also make or make all)"
 	@echo "make signoff-dac     signoff run on the V_READ trim DAC with the column as its load"
@@ -66,7 +66,7 @@ build/gds/read_column.gds: $(LAYOUT_SOURCES)
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl < /dev/null > build/magic.log 2>&1 \
 	    || { tail -30 build/magic.log; exit 1; }
-	"$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module}" layout/extblock.py $(patsubst %,build/gds/%.gds,$(CELLS))
+	"$${PYTHON_EXE:?PYTHON_EXE must name a Python with the klayout module}" layout/extblock.py $(patsubst %,build/gds/%.gds,$(CELLS)) build/gds/vread_dac.gds
 
 # rule scripts of rules/ on every built cell, results in build/rules/CELL
 rules: layout
@@ -93,7 +93,9 @@ build/views/read_column.lef: build/gds/read_column.gds layout/lef.tcl
 	@mkdir -p build/views
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl < /dev/null > build/views/lef.log 2>&1 \
 	    || { tail -30 build/views/lef.log; exit 1; }
-	@test -s $@ || { tail -30 build/views/lef.log; echo "no $@ written"; exit 1; }
+	@for view in build/views/read_column.lef build/views/vread_dac.lef; do \
+	    test -s $$view || { tail -30 build/views/lef.log; echo "no $$view written"; exit 1; }; \
+	done
 
 # the Verilog-A model compiled by OpenVAF, against the levels bench on the schematic
 build/views/read_stage.osdi: views/read_stage.va views/read_stage_coefficients.va
@@ -123,7 +125,7 @@ SIGNOFF = setarch $(shell uname -m) -R signoff
 signoff: netlist layout lef
 	$(SIGNOFF) run signoff/read_column.toml
 
-signoff-dac: netlist layout
+signoff-dac: netlist layout lef
 	$(SIGNOFF) run signoff/vread_dac.toml
 
 # the datasheet from the report of a signoff run, into doc/; make test writes it into

@@ -11,6 +11,9 @@ vcode4 code4 0 0
 
 xdut vdd_read 0 en code0 code1 code2 code3 code4 v_read vread_dac
 
+* 100 nA into v_read for the output resistance, about 1.5 mV at 15 kOhm
+iprobe 0 v_read dc 0
+
 .control
 set numdgt=8
 let supply = @vdd[dc]
@@ -25,14 +28,17 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
     alter vcode$bit dc = $&level
   end
 
-  * the small-signal resistance into v_read, from a transfer function to it
-  tf v(v_read) vdd
-  let resistances[$code] = output_impedance_at_v(v_read)
-  op
-  let levels[$code] = v(v_read)
-  let currents[$code] = -i(vdd)
+  * one sweep of the probe gives the level, the supply current and the resistance, since
+  * its second point starts from the first where a new operating point starts from nothing
+  dc iprobe 0 100n 100n
+  let levels[$code] = v(v_read)[0]
+  let currents[$code] = -i(vdd)[0]
+  let resistances[$code] = (v(v_read)[1] - v(v_read)[0])/100n
+  let level = v(v_read)[0]
+  let current = -i(vdd)[0]
   echo "code $code"
-  print v(v_read) -i(vdd)
+  echo "v(v_read) = $&level"
+  echo "current = $&current"
 end
 
 let monotonic = 1

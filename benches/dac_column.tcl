@@ -12,8 +12,8 @@ namespace eval dac_column {
     variable rows 8
     variable levels {5000 6000 7000 8000 9000 10000 11000 12000 13000 14000 15000 16000 17000 18000 19000 20000}
 
-    # the held code is chosen on the far row, where the strobe margin is judged too
-    variable choice_row 7
+    # the strobe margin is judged on the far row
+    variable far_row 7
     variable limits signoff/vread_dac.limits.toml
 }
 
@@ -30,20 +30,20 @@ proc dac_column::code_lines {code} {
     return $text
 }
 
-# the column and the DAC on separate supplies of the same voltage, so that the column's
-# read power leaves the string's current out
-proc dac_column::circuit {header netlist} {
+# the column, with v_read from the DAC or, where forced is set, from a source of its own;
+# the DAC has a supply of its own, so that the column's read power leaves its current out
+proc dac_column::circuit {header netlist {forced 0}} {
     variable rows
     set text ".include \"$header\"\n.include \"$netlist\"\n"
 
     # a gmin under the default lets the decoder's DC converge without source stepping
     append text ".options gmin=1e-15\n"
-    append text "vdd vdd_read 0 {vdd}\nvdac vdd_dac 0 {vdd}\nvbody body 0 {vbody}\n"
-    append text "ven en 0 {vdd}\n"
-    for {set bit 0} {$bit < 5} {incr bit} {
-        append text "vcode$bit code$bit 0 0\n"
+    append text "vdd vdd_read 0 {vdd}\nvbody body 0 {vbody}\n"
+    if {$forced} {
+        append text "vforce v_read 0 0\n"
+    } else {
+        append text [dac_circuit v_read]
     }
-    append text "xdac vdd_dac 0 en code0 code1 code2 code3 code4 v_read vread_dac\n"
     set enables {}
     set pins_a {}
     set pins_b {}
@@ -60,20 +60,77 @@ proc dac_column::circuit {header netlist} {
     return $text
 }
 
-# the far row swept over its levels at every code and temperature
-proc dac_column::choice_deck {header netlist} {
+proc dac_column::dac_circuit {output} {
+    set text "vdac vdd_dac 0 {vdd}\nven en 0 {vdd}\n"
+    for {set bit 0} {$bit < 5} {incr bit} {
+        append text "vcode$bit code$bit 0 0\n"
+    }
+    append text "xdac vdd_dac 0 en code0 code1 code2 code3 code4 $output vread_dac\n"
+    return $text
+}
+
+# the DAC's output at every code and temperature, unloaded, which is what the column sees
+# at DC since its gates draw no current from v_read
+proc dac_column::output_deck {header netlist} {
     variable temperatures
     variable codes
-    variable choice_row
-    set row $choice_row
-    set text "dac_column choice of the held code\n[circuit $header $netlist]"
+    set text "dac_column outputs of the DAC\n.include \"$header\"\n.include \"$netlist\"\n"
+    append text ".options gmin=1e-15\n[dac_circuit output]"
+    append text ".control\nset numdgt=10\nlet supply = @vdac\[dc\]\nset supply = \"\$&supply\"\n"
+    foreach temp $temperatures {
+        append text "option temp = $temp\n"
+        for {set code 0} {$code < $codes} {incr code} {
+            append text [code_lines $code]
+            append text "op\nlet output_t${temp}_c$code = v(output)\nprint output_t${temp}_c$code\n"
+        }
+    }
+    append text ".endc\n.end\n"
+    return $text
+}
+
+# a dict of temperature to code to output, from the printed values
+proc dac_column::outputs {values} {
+    variable temperatures
+    variable codes
+    set result [dict create]
+    foreach temp $temperatures {
+        for {set code 0} {$code < $codes} {incr code} {
+            set name output_t${temp}_c$code
+            if {![dict exists $values $name] || [llength [dict get $values $name]] != 1} {
+                error "the output run did not print $name once"
+            }
+            dict set result $temp $code [dict get $values $name]
+        }
+    }
+    return $result
+}
+
+# the row that draws the most at the highest code and the lowest temperature, swept over
+# its levels at every code's output and every temperature; the rows differ only by their
+# wiring, so the busiest row at one point is taken as the busiest at every point
+proc dac_column::choice_deck {header netlist outputs} {
+    variable temperatures
+    variable codes
+    variable rows
+    set coldest [lindex [lsort -real $temperatures] 0]
+    set text "dac_column choice of the held code\n[circuit $header $netlist 1]"
     append text ".control\nset numdgt=10\nlet supply = @vdd\[dc\]\nset supply = \"\$&supply\"\n"
+    append text "option temp = $coldest\n"
+    append text "alter vforce dc = [dict get $outputs $coldest [expr {$codes - 1}]]\n"
+    append text "set row = 0\nset most = 0\n"
+    for {set index 0} {$index < $rows} {incr index} {
+        append text "alter vrb$index dc = 0\nop\nlet drawn = \$supply*(-i(vdd) - i(vbl))\n"
+        append text "if drawn gt \$most\n  set most = \"\$&drawn\"\n  set row = $index\nend\n"
+        append text "alter vrb$index dc = \$supply\n"
+    }
+    append text "echo \"choice_row = \$row\"\n"
+    set row {$row}
     append text "alter vrb$row dc = 0\n"
     foreach temp $temperatures {
         append text "option temp = $temp\n"
         for {set code 0} {$code < $codes} {incr code} {
             set name t${temp}_c$code
-            append text [code_lines $code]
+            append text "alter vforce dc = [dict get $outputs $temp $code]\n"
             append text "dc rlev$row 5k 20k 1k\n"
             append text "let bitline = -i(vbl)\nlet drawn = -i(vdd)\n"
             append text "let steps = bitline\[0,14\] - bitline\[1,15\]\n"
@@ -106,6 +163,17 @@ proc dac_column::table {values} {
         }
     }
     return $result
+}
+
+# the row that the choice run swept
+proc dac_column::choice_row {values} {
+    variable rows
+    if {![dict exists $values choice_row] || [llength [dict get $values choice_row]] != 1
+            || ![string is integer -strict [dict get $values choice_row]]
+            || [dict get $values choice_row] < 0 || [dict get $values choice_row] >= $rows} {
+        error "the choice run did not print choice_row once as a row"
+    }
+    return [dict get $values choice_row]
 }
 
 # the code with the largest smallest step over the temperatures among those whose read
@@ -177,7 +245,7 @@ proc dac_column::nearest {table temp nominal} {
 # every row's levels at both codes, and row 7 read from rest at both codes
 proc dac_column::figures_deck {header netlist nominal held} {
     variable rows
-    variable choice_row
+    variable far_row
     set text "dac_column at the nominal and held codes\n[circuit $header $netlist]"
     append text ".control\nset numdgt=10\nlet supply = @vdd\[dc\]\nset supply = \"\$&supply\"\n"
     foreach {tag code} [list nominal $nominal held $held] {
@@ -193,7 +261,7 @@ proc dac_column::figures_deck {header netlist nominal held} {
         }
 
         # the strobe bench's read of the far row at 20 kOhm, the settling against the strobe
-        set row $choice_row
+        set row $far_row
         append text "alter vrb$row dc = 0\nalter vrep dc = 0\n"
         append text "alter rlev$row = 19k\nop\nlet current = -i(vbl)\nset current_19k = \"\$&current\"\n"
         append text "alter rlev$row = 20k\nop\nlet current = -i(vbl)\nset current_20k = \"\$&current\"\n"
@@ -269,17 +337,29 @@ proc dac_column::main {root} {
     set temp [pausense::decimal $env(SIGNOFF_TEMP)]
     set limit [lindex [accept::limit [accept::rows [file join $root $limits]] read_power_dac] 1]
 
+    set output [file join $folder outputs]
+    runs::run [list $output [output_deck $header $netlist]] "output run"
     set choice [file join $folder choice]
-    runs::run [list $choice [choice_deck $header $netlist]] "choice run"
-    set table [table [runs::values $choice]]
+    runs::run [list $choice [choice_deck $header $netlist [outputs [runs::values $output]]]] "choice run"
+    set values [runs::values $choice]
+    set table [table $values]
+    set row [choice_row $values]
     lassign [held $table [expr {$limit / 1e6}]] held holds
     set nominal_bias [nominal_bias $root]
     set nominal [nearest $table $temp $nominal_bias]
-    puts "held code $held ([expr {$holds ? {read power held at every temperature} : {no code holds the read power at every temperature}}]), nominal code $nominal"
+    set reason [expr {$holds ? "read power held at every temperature" : "no code holds the read power at every temperature"}]
+
+    # the crossings hold the code of the locked corner, which PAUSENSE_HELD_CODE gives
+    if {[info exists env(PAUSENSE_HELD_CODE)]} {
+        code_lines $env(PAUSENSE_HELD_CODE)
+        set held $env(PAUSENSE_HELD_CODE)
+        set reason "given by PAUSENSE_HELD_CODE"
+    }
+    puts "held code $held ($reason), nominal code $nominal"
     dict for {at entries} $table {
         lassign [dict get $entries $held] step power vread
-        puts [format "held code at %s C: v_read %.4f V, smallest step %.2f nA on row 7, read power %.3f uW" \
-            $at $vread [expr {$step * 1e9}] [expr {$power * 1e6}]]
+        puts [format "held code at %s C: v_read %.4f V, smallest step %.2f nA and read power %.3f uW on row %d" \
+            $at $vread [expr {$step * 1e9}] [expr {$power * 1e6}] $row]
     }
 
     set run [file join $folder figures]

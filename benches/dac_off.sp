@@ -24,8 +24,9 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   end
   op
   let currents[$code] = -i(vdd)
+  let current = -i(vdd)
   echo "code $code"
-  print v(v_read) -i(vdd)
+  print v(v_read) current
 end
 
 let current_na = 1e9*vecmax(currents)

@@ -83,7 +83,7 @@ foreach code 0 $nearest 31
   let final = v(v_read)
   set final = "$&final"
   alter ven dc = 0
-  tran 1n 2u 0 2n
+  tran 1n 1.2u 0 2n
   let miss = abs(v(v_read) - $final)
   let band = 1m
   if miss[length(miss) - 1] ge band

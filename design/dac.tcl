@@ -3,15 +3,17 @@
 
 set dac [dict create \
     unit_w 1.0 \
-    unit_l 1.669 \
+    unit_l 1.670 \
     top_segments 1 \
-    top_l 2.048 \
+    top_l 2.050 \
     bottom_segments 10 \
     bottom_l 18.740 \
-    header_w 20.5 \
+    header_w 20.510 \
     header_l 0.45 \
-    footer_w 9.0 \
+    header_fingers 7 \
+    footer_w 9.000 \
     footer_l 0.45 \
+    footer_fingers 9 \
     selector_w 5.0 \
     selector_l 0.5 \
     pulldown_w 1 \

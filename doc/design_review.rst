@@ -485,12 +485,12 @@ The change added the route for the unmet rows (an analysis and up to three recor
      - A trim code chosen at each temperature breaks the read power when the part keeps it. At fast and 1.26 V the best code at 85 C (1.10 V, 39.9 uW) drew 42.5 uW at 0 C. A code set at 1.2 V and run at 1.26 V rises with the supply (1.12 V becomes 1.176 V, about 47.6 uW), and a termination 10 % low at bcs takes fast and 0 C to 40.84 uW at 1.05 V. The slow corner at 85 C peaks at about 1.16 V on a 1.14 V supply, which no string across vdd_read reaches.
      - serious
      - One code for each process corner, chosen at its locked supply and held at 0, 27 and 85 C with the read power within 40 uW at every temperature. The binding row read_power_dac is judged at that code, and so are the strobe margin and the trim gain. The supply crossings and the termination at both rppd corners run outside CI with the code held.
-     - Partly covered. signoff/vread_dac.toml includes the DAC's locked limits, and its dac_column testbench chooses one code for each corner over 0, 27 and 85 C with the read power within 40 uW at every temperature, prints it, and judges read_power_dac, strobe_margin_dac and trim_gain_dac at it. On the DAC's schematic with the extracted column every row is met (read power 39.75 uW at fast and 0 C at the held code 12, strobe margin 12.05 % at least, trim gain 23.74 % at least), and the rows stay in signoff/pending until the DAC's layout is drawn. The supply crossings and the termination at both rppd corners with the code held are not run yet and come with the DAC's layout.
+     - Partly covered. signoff/vread_dac.toml includes the DAC's locked limits, and its dac_column testbench chooses one code for each corner over 0, 27 and 85 C with the read power within 40 uW at every temperature on the column's busiest row, prints it, and judges read_power_dac, strobe_margin_dac and trim_gain_dac at it. On the DAC extracted from its layout, with the extracted column as its load, every row is met (read power 39.44 uW at fast and 0 C at the held code 12, strobe margin 10.93 % at least, trim gain 20.65 % at least). The crossings with the code held (Crossings of the read column, section "V_READ trim DAC") found what the finding foresaw: 44.55 uW at typical, 1.26 V and 0 C with code 31, and 40.84 uW at fast and 0 C with the termination 10 % low. Both stay listed in signoff/pending, since a code held from the corner's own supply cannot avoid them.
    * - D2
      - Enable, wake-up and code changes were not sequenced against reads. With v_read at 0 to 0.5 V every level read 17.59 uA at tt and 27 C, about nine steps above the 5 kOhm level, and the replica's strobe fired early on the same v_read, so nothing flagged the read. One code step moves the 20 kOhm current by 1.5 to 2.0 steps. A DAC left on draws about 16.5 uA against the standby limit of 100 nA, and the wake time grows with the load (about 166 fF a row).
      - serious
      - The code changes only while every enable is deasserted, the first row is asserted only after the wake time, and the DAC is disabled in standby, so its off current counts in standby and its wake time in the first read after standby. The README and the datasheet state both rules, and a testbench case shows the misread when the wake time is cut. read_path judges the wake time and the read power again on its real load.
-     - Partly covered. off_current (4.53 nA at most) and wake_time (275.4 ns at most, with the column as the load) are met on the DAC's schematic. The README and the document Design of the V_READ trim DAC state both rules, and tests/dac_early.test asserts row 0 two nanoseconds after the enable and shows every level read alike. The datasheet of the DAC comes with its layout, and the read path is not planned in detail yet.
+     - Partly covered. off_current (3.98 nA at most) and wake_time (291.7 ns at most, with the column as the load) are met on the extracted DAC. The README and the document Design of the V_READ trim DAC state both rules, the datasheet gives the DAC's ports, codes and held codes, and tests/dac_early.test asserts row 0 two nanoseconds after the enable and shows every level read alike (17.58 to 17.69 uA against 15.95 uA settled at 5 kOhm, typical and 27 C). The read path is not planned in detail yet.
    * - D3
      - The route for rows out of reach did not match how signoff judges it. out_of_reach must name three existing files of different contents, so one record file for a row makes the row unable to run. signoff reads out_of_reach only on binding rows, so the records of a stretch row go unchecked. A [[fault]] has no out_of_reach, so while mn2_base_size is not caught, and while the rows whose reason starts with 'tool:' stand, `signoff run --release` fails.
      - serious

@@ -30,7 +30,7 @@ proc build_cell {name args} {
 }
 
 proc build {root cells sizing_path out} {
-    foreach script {draw row logic body_tap read_stage row_driver read_replica strobe_delay read_column} {
+    foreach script {draw row logic body_tap read_stage row_driver read_replica strobe_delay read_column vread_dac} {
         source [file join $root layout $script.tcl]
     }
     foreach library {common netlist} {
@@ -51,6 +51,13 @@ proc build {root cells sizing_path out} {
     set replica [build_cell read_replica $sizing $driver_width $stage_width]
     set stage [build_cell strobe_delay $sizing]
     build_cell read_column $sizing $driver_width $replica $stage
+
+    # the DAC, where design/dac.tcl exists; pausense strobe builds the column alone
+    set dac_path [file join $root design dac.tcl]
+    if {[file exists $dac_path] && ![info exists ::env(PAUSENSE_BUILD)]} {
+        build_cell vread_dac [netlist::read_dac $dac_path] $sizing
+        lappend cells vread_dac
+    }
 
     foreach name $cells {
         load $name

@@ -1,14 +1,14 @@
 # magic -dnull -noconsole -rcfile <kit magicrc> layout/lef.tcl, from the project's root
-# writes build/views/read_column.lef from build/mag/read_column.mag
+# writes build/views/CELL.lef from build/mag/CELL.mag for the column and the DAC
 
 set root [pwd]
 set out [file join $root build views]
 
-proc write_lef {root out} {
+proc write_lef {root out cell} {
     file mkdir $out
     cd [file join $root build mag]
-    load read_column
-    set temporary [file join $out read_column.lef.magic]
+    load $cell
+    set temporary [file join $out $cell.lef.magic]
 
     # -hide covers everything but the pin shapes with one obstruction a layer
     lef write $temporary -hide
@@ -16,13 +16,17 @@ proc write_lef {root out} {
     set text [read $channel]
     close $channel
     file delete $temporary
-    set channel [open [file join $out read_column.lef] w]
-    puts $channel "# written by make lef (Magic lef write -hide, layout/lef.tcl) from the built read_column; do not edit"
+    set channel [open [file join $out $cell.lef] w]
+    puts $channel "# written by make lef (Magic lef write -hide, layout/lef.tcl) from the built $cell; do not edit"
     puts -nonewline $channel $text
     close $channel
 }
 
-if {[catch {write_lef $root $out} message]} {
+if {[catch {
+    foreach cell {read_column vread_dac} {
+        write_lef $root $out $cell
+    }
+} message]} {
     puts stderr "lef failed: $message"
     exit 1
 }

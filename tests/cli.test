@@ -206,7 +206,7 @@ test cli-4.1 {a sizing of its own is written whole, with both files in the first
     gets $channel first
     close $channel
     list $status $output [llength [listing $out]] $first
-} -result {0 {} 38 {* read_stage, written by pausense netlist from tests/cases/netlist/other.tcl and design/replica.tcl}}
+} -result {0 {} 40 {* read_stage, written by pausense netlist from tests/cases/netlist/other.tcl and design/replica.tcl}}
 
 test cli-4.2 {one netlist that cannot be replaced leaves every other as it was} -body {
     set out [file join $scratch blocked]

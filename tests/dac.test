@@ -272,7 +272,7 @@ test dac-5.5 {header and footer take the spread whichever order the points come 
     set forward [dac::design $limits $devices $fractions typical {}]
     set backward [dac::design $limits [reversed $devices] $fractions typical {}]
     list [dict get $forward header_w] [dict get $forward footer_w] [expr {$forward eq $backward}]
-} -result {6.0 3.0 1}
+} -result {6.000 3.000 1}
 
 test dac-5.6 {switches that do not move keep the least width} -body {
     set still [dict map {name temps} $devices {
@@ -280,7 +280,7 @@ test dac-5.6 {switches that do not move keep the least width} -body {
     }]
     set design [dac::design $limits $still $fractions typical {}]
     list [dict get $design header_w] [dict get $design footer_w]
-} -result {1.0 1.0}
+} -result {1.000 1.000}
 
 # a header of 3000 ohm um at every point has no spread, but in the top bar of 1783 ohm
 # it needs 1.68 um, 2.0 on the grid, and 1.5 um would leave the bar negative
@@ -289,7 +289,7 @@ test dac-5.20 {a still header that would outgrow its bar is widened} -body {
         dict map {temp point} $temps {dict replace $point header 3000.0 footer 300.0}
     }]
     dict get [dac::design $limits $still $fractions typical {}] header_w
-} -result 2.0
+} -result 2.000
 
 # 350 ohm units; footer 1500/3 + bottom bar 2 x (300 x 10 + 50) = 6600 ohm below tap 0, header
 # 2800/4 + top bar 300 x 6 + 50 = 2550 ohm above tap 31, 20 kOhm in all
@@ -372,7 +372,7 @@ proc variant {name args} {
 test dac-6.1 {the design written by pausense dac reads} -body {
     set dac [netlist::read_dac [file join $root design dac.tcl]]
     list [dict size $dac] [string is double -strict [dict get $dac unit_l]] [string is integer -strict [dict get $dac bottom_segments]]
-} -result {19 1 1}
+} -result {21 1 1}
 
 test dac-6.2 {a missing key fails} -body {
     netlist::read_dac [variant no_unit_l unit_l -]
@@ -624,10 +624,18 @@ test dac-7.5 {the string runs from the header through the top bar, 31 units from
 
 test dac-7.6 {the inverter makes enb from en, the header takes enb, the footer en and the pull-down enb} -body {
     set lines [dict get $cells vread_dac lines]
-    lmap name {xenable xheader xfooter xpulldown xcapacitor} {
+    lmap name {xenable xheader0 xfooter0 xpulldown xcapacitor} {
         lrange [lsearch -inline -index 0 $lines $name] 1 5
     }
 } -result {{vdd_read vss en enb gate_inv} {top enb vdd_read vdd_read sg13_hv_pmos} {bottom en vss vss sg13_hv_nmos} {v_read enb vss vss sg13_hv_nmos} {v_read vss cap_cmim w=18.3u l=18.3u}}
+
+test dac-7.6.1 {the header and the footer are their fingers in parallel, each a share of the width} -body {
+    set lines [dict get $cells vread_dac lines]
+    set header [lsearch -all -inline -index 0 -glob $lines xheader*]
+    set footer [lsearch -all -inline -index 0 -glob $lines xfooter*]
+    list [llength $header] [lsort -unique [lmap line $header {lrange $line 1 6}]] \
+        [llength $footer] [lsort -unique [lmap line $footer {lrange $line 1 6}]]
+} -result {4 {{top enb vdd_read vdd_read sg13_hv_pmos w=3u}} 6 {{bottom en vss vss sg13_hv_nmos w=1u}}}
 
 proc swapped {cells cell first second} {
     set lines [dict get $cells $cell lines]
@@ -666,15 +674,15 @@ test dac-7.9 {the swap planted in the netlist's text is caught too} -body {
     selection_problems $planted
 } -result {{code 3 selects {tap4}} {code 4 selects {tap3}}}
 
-test dac-7.10 {write_dac writes the six cells, named after their source} -body {
+test dac-7.10 {write_dac writes the six cells and the DAC's CDL, named after their source} -body {
     set out [file join $scratch cells]
     file delete -force $out
     netlist::write_dac $case_dac tests/cases/dac/dac.tcl $out
     set written [lsort [glob -tails -directory $out *]]
-    set texts [lmap name $written {slurp [file join $out $name]}]
+    set texts [lmap name [lsort [glob -tails -directory $out *.spice]] {slurp [file join $out $name]}]
     set read_back [subcircuits $texts]
     list $written [lindex [split [lindex $texts end] \n] 0] [decoder_problems $read_back] [selection_problems $read_back]
-} -result {{dac_decoder.spice gate_inv.spice gate_nand2.spice gate_nor2.spice gate_nor3.spice vread_dac.spice} {* vread_dac, written by pausense netlist from tests/cases/dac/dac.tcl} {} {}}
+} -result {{dac_decoder.spice gate_inv.spice gate_nand2.spice gate_nor2.spice gate_nor3.spice vread_dac.cdl vread_dac.spice} {* vread_dac, written by pausense netlist from tests/cases/dac/dac.tcl} {} {}}
 
 test dac-7.11 {the netlists in cells/ decode every code to its own tap} -constraints cells -body {
     set texts [lmap name {gate_inv gate_nand2 gate_nor2 gate_nor3 dac_decoder vread_dac} {

@@ -295,4 +295,46 @@ test dac_column-6.5 {a bias file that sets v_read_bias twice fails} -body {
     dac_column::nominal_bias [file join $cases bias_twice]
 } -returnCodes error -match glob -result {*bias_twice/cells/bias.spice *v_read_bias*}
 
+
+# the row of the choice
+test dac_column-7.1 {the row that the choice run printed} -body {
+    list [dac_column::choice_row {choice_row 0}] [dac_column::choice_row {choice_row 7}]
+} -result {0 7}
+
+test dac_column-7.2 {a missing, repeated, garbled or outside row fails} -body {
+    lmap values {{} {choice_row {0 0}} {choice_row 0.5} {choice_row 8} {choice_row -1}} {
+        catch {dac_column::choice_row $values}
+    }
+} -result {1 1 1 1 1}
+
+proc outputs_of {step} {
+    set values {}
+    foreach temp {0 27 85} {
+        for {set code 0} {$code < 32} {incr code} {
+            lappend values output_t${temp}_c$code [expr {0.9 + $step * $code + $temp * 1e-5}]
+        }
+    }
+    dac_column::outputs $values
+}
+
+test dac_column-7.3 {the choice deck finds the busiest row at the coldest, highest output and sweeps it at every output} -body {
+    set deck [dac_column::choice_deck header.spice cells.spice [outputs_of 0.01]]
+    list [regexp -all {alter vrb[0-7] dc = 0\nop\n} $deck] [regexp {echo "choice_row = \$row"} $deck] \
+        [regexp -all {dc rlev\$row 5k 20k 1k} $deck] [regexp {option temp = 0\nalter vforce dc = 1.21\n} $deck] \
+        [regexp {xdac} $deck] [regexp -all {alter vforce dc = 1.21085\ndc rlev} $deck]
+} -result {8 1 96 1 0 1}
+
+test dac_column-7.4 {the outputs of every code and temperature, and a missing one fails} -body {
+    set outputs [outputs_of 0.01]
+    set values {}
+    foreach temp {0 27 85} {
+        for {set code 0} {$code < 32} {incr code} {
+            if {$temp != 85 || $code != 9} {
+                lappend values output_t${temp}_c$code 1.0
+            }
+        }
+    }
+    list [dict get $outputs 27 3] [catch {dac_column::outputs $values} message] $message
+} -result {0.93027 1 {the output run did not print output_t85_c9 once}}
+
 cleanupTests

@@ -54,7 +54,7 @@ test design-1.4 {cells/ holds what pausense netlist writes from the design} -bod
         }
     }
     list [llength [glob -directory $out *]] $differ
-} -result {19 {}}
+} -result {20 {}}
 
 # a search result and a strobe result of one candidate, for the documents
 set candidate [dict create sizing {mp1_w 4 mp1_l 0.5 mn1_w 6 mn1_l 6 mn2_w 8 mn2_l 4} vread 1.020 \

@@ -50,6 +50,10 @@ test configured-cells {the cells list under [library], over two lines} -body {
     lvs_klayout::configured [file join $cases library.toml]
 } -result {body_tap read_stage read_column}
 
+test configured-undrawn {cells whose [[cell]] table takes the layout away are left out, before and after a drawn one} -body {
+    lvs_klayout::configured [file join $cases undrawn.toml]
+} -result {vread_dac}
+
 test configured-none {a configuration without a [library] cells list fails} -body {
     lvs_klayout::configured [file join $cases no_library.toml]
 } -returnCodes error -match glob -result {no cells list under *}
@@ -131,8 +135,16 @@ test cdl-multiplier {a MOS with m other than 1 is refused} -body {
     netlist::cdl_line "xload0 vdd_read rep_b vdd_read vdd_read sg13_hv_pmos w=8u l=4u ng=1 m=2" $subcells
 } -returnCodes error -match glob -result {MOS parameters other than *}
 
+test cdl-capacitor {a MIM capacitor is a C element, its top plate first} -body {
+    netlist::cdl_line "xcapacitor v_read vss cap_cmim w=18.3u l=18.3u" $subcells
+} -result {Ccapacitor v_read vss cap_cmim w=18.3u l=18.3u}
+
+test cdl-lv-pmos {a thin-oxide pmos is an M element as the thick-oxide ones} -body {
+    netlist::cdl_line "xselector0 v_read selb0 tap0 vdd_read sg13_lv_pmos w=5u l=0.5u ng=1 m=1" $subcells
+} -result {Mselector0 v_read selb0 tap0 vdd_read sg13_lv_pmos W=5u L=0.5u}
+
 test cdl-unknown {a line of neither kind is refused} -body {
-    netlist::cdl_line "xcap a b cap_cmim w=5u l=5u" $subcells
+    netlist::cdl_line "xcoil a b inductor2 w=5u l=5u" $subcells
 } -returnCodes error -match glob -result {neither a kit device nor an own cell: *}
 
 # CDL files

@@ -195,6 +195,11 @@ proc dac::characterised {values temperatures} {
     return $result
 }
 
+# a length on the 5 nm grid of the layout, so the drawn resistor is the one simulated
+proc dac::on_grid {value} {
+    return [format %.3f [expr {0.005 * round($value / 0.005)}]]
+}
+
 proc dac::round_up {value grid} {
     return [expr {$grid * ceil($value / $grid - 1e-9)}]
 }
@@ -269,6 +274,18 @@ proc dac::design {limits devices fractions typical sizing} {
         set width [expr {max($least_w, $spread / ($switch_share * $step), $highest / ($bar_share * $bar))}]
         dict set widths $switch [round_up $width $grid]
     }
+
+    # the band of gates holds the header in its pmos row and the footer in its nmos row,
+    # as fingers of equal width on the 5 nm grid, so a total may grow by a few nm
+    set strips [dict create header [expr {3 * [dict get $gates gate_p_w]}] footer [expr {2 * [dict get $gates gate_n_w]}]]
+    set fingers [dict create]
+    foreach switch {header footer} {
+        set wanted [dict get $widths $switch]
+        set count [expr {int(ceil($wanted / [dict get $strips $switch] - 1e-9))}]
+        set finger [expr {0.005 * ceil($wanted / $count / 0.005 - 1e-9)}]
+        dict set fingers $switch $count
+        dict set widths $switch [format %.3f [expr {$count * $finger}]]
+    }
     set header_typical [expr {[dict get $nominal header] / [dict get $widths header]}]
     set footer_typical [expr {[dict get $nominal footer] / [dict get $widths footer]}]
 
@@ -276,7 +293,7 @@ proc dac::design {limits devices fractions typical sizing} {
     set per_um [dict get $nominal per_um]
     set ends [dict get $nominal ends]
     set unit_l [expr {($step - $ends) / $per_um}]
-    set design [dict create unit_w $unit_w unit_l [format %.3f $unit_l]]
+    set design [dict create unit_w $unit_w unit_l [on_grid $unit_l]]
     foreach {bar resistance} [list \
             top [expr {(1 - $top) * $total - $header_typical}] \
             bottom [expr {$bottom * $total - $footer_typical}]] {
@@ -288,7 +305,7 @@ proc dac::design {limits devices fractions typical sizing} {
                 $bar $resistance [expr {$bar eq "top" ? "header" : "footer"}]]
         }
         dict set design ${bar}_segments $segments
-        dict set design ${bar}_l [format %.3f $segment_l]
+        dict set design ${bar}_l [on_grid $segment_l]
     }
     if {$unit_l < 0.5} {
         error [format "largest_code_step: a unit of %.0f ohm is shorter than the rppd allows" $step]
@@ -296,7 +313,8 @@ proc dac::design {limits devices fractions typical sizing} {
 
     set side [expr {max($cmim_least, [round_up [expr {sqrt([dict get $corners $typical params cvread] * 1e15 / $cmim_density)}] 0.1])}]
     set design [dict replace $design header_w [dict get $widths header] header_l $switch_l \
-        footer_w [dict get $widths footer] footer_l $switch_l \
+        header_fingers [dict get $fingers header] \
+        footer_w [dict get $widths footer] footer_l $switch_l footer_fingers [dict get $fingers footer] \
         selector_w $selector_w selector_l $selector_l \
         pulldown_w [dict get $pulldown w] pulldown_l [dict get $pulldown l] \
         cout_w $side cout_l $side]
@@ -383,8 +401,8 @@ proc dac::report {limits design predictions fractions best source} {
     append text "| unit, one a code step | rppd | [format %g $unit_w] by [format %g $unit_l] um, [expr {$codes - 1}] in series |\n"
     append text "| top bar | rppd | $top_segments of [format %g $unit_w] by [format %g $top_l] um |\n"
     append text "| bottom bar | rppd | $bottom_segments of [format %g $unit_w] by [format %g $bottom_l] um |\n"
-    append text "| header | sg13_hv_pmos | [format %g $header_w]/[format %g $header_l] um |\n"
-    append text "| footer | sg13_hv_nmos | [format %g $footer_w]/[format %g $footer_l] um |\n"
+    append text "| header | sg13_hv_pmos | [format %g $header_w]/[format %g $header_l] um in $header_fingers fingers |\n"
+    append text "| footer | sg13_hv_nmos | [format %g $footer_w]/[format %g $footer_l] um in $footer_fingers fingers |\n"
     append text "| selectors, $codes | sg13_lv_pmos | [format %g $selector_w]/[format %g $selector_l] um |\n"
     append text "| pull-down | sg13_hv_nmos | [format %g $pulldown_w]/[format %g $pulldown_l] um |\n"
     append text "| output capacitor | cap_cmim | [format %g $cout_w] by [format %g $cout_l] um |\n\n"

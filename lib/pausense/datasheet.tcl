@@ -5,6 +5,8 @@ source [file join [file dirname [file dirname [file dirname [file normalize [inf
 namespace eval datasheet {
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     variable corners {typical slow fast}
+    variable dac vread_dac
+    variable code_temperature 27
     variable colours {#1f5fa8 #c0392b #2e8b3a #8e44ad #d68910 #17808a #6b4f2a #555555 #b03a7a}
 }
 
@@ -24,8 +26,8 @@ proc datasheet::read_text {path what} {
 }
 
 # report.json of one signoff run, with its spec check
-proc datasheet::report {path} {
-    set text [read_text $path "signoff report"]
+proc datasheet::report {path {what "signoff report"}} {
+    set text [read_text $path $what]
     if {[catch {json::json2dict $text} report]} {
         error "$path is not a JSON report: $report"
     }
@@ -94,7 +96,9 @@ proc datasheet::rows {report path} {
             }
         }
         set name [dict get $item name]
-        if {$name eq "corners"} {
+
+        # signoff's checks of the corners and of the pending list
+        if {$name eq "corners" || [string match pending/* $name]} {
             continue
         }
         set row [dict create name $name stretch 0]
@@ -254,6 +258,235 @@ proc datasheet::strobe_row {path} {
     return $least
 }
 
+# half a unit in the last printed digit of a number
+proc datasheet::half_digit {text} {
+    if {![regexp {^[-+]?[0-9]*\.?([0-9]*)(?:[eE]([-+]?[0-9]+))?$} $text -> decimals exponent]} {
+        error "$text is not a number"
+    }
+    set exponent [expr {$exponent eq "" ? 0 : [scan $exponent %d]}]
+    return [expr {0.5 * 10.0 ** ($exponent - [string length $decimals])}]
+}
+
+# v_read at each of the 32 codes of a dac run log, in V
+proc datasheet::dac_codes {path} {
+    set text [read_text $path "run log of the dac bench"]
+    set printed [dict create]
+    set figures [dict create]
+    set code ""
+    foreach line [split $text \n] {
+        set line [string trimright $line]
+        if {[regexp {^code ([0-9]+)$} $line -> code]} {
+            set code [scan $code %d]
+            if {$code > 31} {
+                error "$path prints code $code, which the five code inputs cannot give"
+            }
+            if {[dict exists $printed $code]} {
+                error "$path prints code $code twice"
+            }
+        } elseif {$code ne "" && [regexp {^v\(v_read\) = (\S+)$} $line -> value]} {
+            if {![is_number $value]} {
+                error "$path gives v(v_read) = $value for code $code"
+            }
+            dict set printed $code $value
+            set code ""
+        } elseif {[regexp {^(lowest_code_v|highest_code_v|enabled_current_ua) = (\S+)$} $line -> name value]} {
+            if {![is_number $value]} {
+                error "$path gives $name = $value"
+            }
+            dict set figures $name $value
+        }
+    }
+    foreach name {lowest_code_v highest_code_v enabled_current_ua} {
+        if {![dict exists $figures $name]} {
+            error "$path gives no $name"
+        }
+    }
+
+    # codes 0 and 31 must give the bench's own lowest_code_v and highest_code_v
+    set levels {}
+    for {set code 0} {$code < 32} {incr code} {
+        if {![dict exists $printed $code]} {
+            error "$path gives no v(v_read) for code $code"
+        }
+        lappend levels [dict get $printed $code]
+    }
+    foreach {code name} {0 lowest_code_v 31 highest_code_v} {
+        set figure [dict get $figures $name]
+        set level [lindex $levels $code]
+        if {abs($level - $figure) > [half_digit $figure] + 1e-7} {
+            error "$path gives v_read [format %.7f $level] V at code $code,\
+                more than its last digit from $name = $figure"
+        }
+    }
+    return $levels
+}
+
+# a dac_column command log: its held and nominal codes, and v_read at the held code by temperature
+proc datasheet::held_code {path} {
+    set text [read_text $path "command log of the dac_column bench"]
+    set result [dict create]
+    foreach name {held_code nominal_code} {
+        if {![regexp -line "^$name = (\\S+)\\s*$" $text -> value]} {
+            error "$path gives no $name"
+        }
+        if {![regexp {^[0-9]+$} $value] || [scan $value %d] > 31} {
+            error "$path gives $name = $value, which is not a code"
+        }
+        dict set result $name [scan $value %d]
+    }
+    set levels {}
+    foreach {-> temperature value} [regexp -all -line -inline {^held code at (\S+) C: v_read (\S+) V,} $text] {
+        if {![is_number $temperature] || ![is_number $value]} {
+            error "$path gives v_read $value V at the held code at $temperature C"
+        }
+        lappend levels [list $temperature $value]
+    }
+    dict set result levels $levels
+    return $result
+}
+
+# the section of the V_READ trim DAC from its report: a dict of its run, text and plots
+proc datasheet::dac_section {report_path pending v_read} {
+    variable corners
+    variable dac
+    variable code_temperature
+    set report [report $report_path "signoff report of $dac"]
+    if {[dict get $report name] ne $dac} {
+        error "$report_path is the report of [dict get $report name], not of $dac"
+    }
+    set folder [file dirname $report_path]
+    set shown $report_path
+    regexp {(?:^|/)(build/signoff/[^/]+/report\.json)$} $report_path -> shown
+    set run [run_name $report]
+    set rows [rows $report $report_path]
+    set values_path [file join $folder spec values.csv]
+    set values [values $values_path]
+    if {![dict exists $values trim_gain_dac]} {
+        error "$values_path holds no value of the row trim_gain_dac"
+    }
+    set temperatures {}
+    foreach pair [dict get $values trim_gain_dac] {
+        if {[regexp {temp=(\S+)$} [lindex $pair 0] -> temperature] && $temperature ni $temperatures} {
+            lappend temperatures $temperature
+        }
+    }
+    set temperatures [lsort -real $temperatures]
+    if {$temperatures eq ""} {
+        error "$values_path holds no temperature of the row trim_gain_dac"
+    }
+    set plots {}
+
+    # v_read against code
+    set levels {}
+    set series {}
+    foreach corner $corners {
+        set path [file join [run_folder $folder dac "$corner temp=$code_temperature"] run.log]
+        set corner_levels [dac_codes $path]
+        lappend levels $corner_levels
+        set points {}
+        set code 0
+        foreach level $corner_levels {
+            lappend points [list $code $level]
+            incr code
+        }
+        lappend series [list $corner $points]
+    }
+    set code_rows {}
+    for {set code 0} {$code < 32} {incr code} {
+        lappend code_rows [list $code {*}[lmap corner_levels $levels {format %.4f [lindex $corner_levels $code]}]]
+    }
+    lappend plots dac_code.svg [svg "v_read of $dac against code at $code_temperature C" "code" "v_read (V)" \
+        $series $run {{0 0} {8 8} {16 16} {24 24} {31 31}}]
+
+    # held code of each corner
+    set held_rows {}
+    foreach corner $corners {
+        set held {}
+        set nominal {}
+        set corner_levels {}
+        foreach temperature $temperatures {
+            set path [file join [run_folder $folder dac_column "$corner temp=$temperature"] command.log]
+            set log [held_code $path]
+            lappend held "[dict get $log held_code] at $temperature C"
+            lappend nominal [dict get $log nominal_code]
+            set level ""
+            foreach pair [dict get $log levels] {
+                if {[lindex $pair 0] == $temperature} {
+                    set level [lindex $pair 1]
+                }
+            }
+            if {$level eq ""} {
+                error "$path gives no v_read at the held code at $temperature C"
+            }
+            lappend corner_levels [format %.4f $level]
+        }
+        if {[llength [lsort -unique [lmap entry $held {lindex $entry 0}]]] > 1} {
+            error "the dac_column runs of $corner hold different codes: [join $held {, }]"
+        }
+        lappend held_rows [list $corner [lindex $held 0 0] {*}$corner_levels [join $nominal " / "]]
+    }
+
+    # trim gain against temperature
+    set series {}
+    set gain_rows {}
+    foreach corner $corners {
+        set points {}
+        set line [list $corner]
+        foreach temperature $temperatures {
+            set gain [value_at $values trim_gain_dac "$corner temp=$temperature" $values_path]
+            lappend points [list $temperature $gain]
+            lappend line [format %.1f $gain]
+        }
+        lappend series [list $corner $points]
+        lappend gain_rows $line
+    }
+    lappend plots dac_gain.svg [svg "Trim gain of $dac against temperature" "temperature (C)" \
+        "trim gain (%)" $series $run]
+
+    lassign [spec_table $rows $pending $dac] spec_rows unmet
+    set port_rows {
+        {vdd_read supply "read supply"}
+        {vss ground "ground"}
+        {en input "enable, active high, deasserted in standby"}
+        {"code0 to code4" input "code, code0 the least significant bit; code 0 gives the lowest v_read"}
+        {v_read "analog output" "MN1 gate bias of every row of the column, at vss while en is deasserted"}
+    }
+    set degrees [lmap temperature $temperatures {string cat $temperature " C"}]
+    set spoken [expr {[llength $degrees] > 1 ? "[join [lrange $temperatures 0 end-1] {, }] and [lindex $temperatures end] C" : [lindex $degrees 0]}]
+
+    set text [string cat "## V_READ trim DAC\n\n" \
+        "$dac drives v_read of the column from a string of 32 rppd taps across vdd_read, " \
+        "through one selector a tap that a 5-to-32 decoder chooses, with an output capacitor to vss. " \
+        "Each process corner holds one code at every temperature. " \
+        "The code changes only while every row enable and the replica enable are deasserted, " \
+        "and after en is asserted the first row is asserted only after the wake time.\n\n" \
+        "Every figure of this section is taken from the $run (report $shown and the bench runs beside it).\n\n" \
+        "### Ports\n\n" [table {port direction function} $port_rows] "\n\n" \
+        "### Specification\n\n" \
+        "Each row gives the worst figure of the run and where it occurred. Stretch rows gate nothing.\n\n" \
+        [table {row limit "worst figure" where values status} $spec_rows] "\n\n" \
+        "Table from the $run.\n\n" \
+        "### Codes\n\n" \
+        "v_read of the enabled DAC without load at each code at $code_temperature C, in V, " \
+        "with each corner at its supply of the operating conditions.\n\n" \
+        [table [concat code $corners] $code_rows] "\n\n" \
+        "Table from the dac runs of the $run.\n\n" \
+        "!\[v_read against code\](datasheet/dac_code.svg)\n\n" \
+        "### Held codes\n\n" \
+        "Each corner holds one code at $spoken, chosen at its supply by the dac_column bench with the column as the load. " \
+        "The nominal code is the code whose v_read lies nearest V_READ = $v_read V at each temperature, " \
+        "and the trim gain is the gain in the column's smallest step from the nominal code to the held code.\n\n" \
+        [table [list corner "held code" {*}[lmap degree $degrees {string cat "v_read at " $degree " (V)"}] \
+            "nominal code at [join $temperatures { / }] C"] $held_rows] "\n\n" \
+        "The trim gain at each corner and temperature, in %:\n\n" \
+        [table [concat corner $degrees] $gain_rows] "\n\n" \
+        "Tables from the dac_column runs of the $run.\n\n" \
+        "!\[trim gain against temperature\](datasheet/dac_gain.svg)\n\n" \
+        "### Unmet rows\n\n" \
+        [expr {$unmet eq "" ? "Every row of the DAC's run is met.\n" : "[table {row reason} $unmet]\n"}]]
+    return [dict create run $run shown $shown text $text plots $plots]
+}
+
 # the corners of the locked limits: a list of dicts of name, process, res and vdd
 proc datasheet::limit_corners {path} {
     set text [read_text $path "limits file"]
@@ -314,8 +547,8 @@ proc datasheet::pending {path} {
     return $rows
 }
 
-proc datasheet::pending_reason {pending name} {
-    foreach key [list read_column:spec:$name pausense:stretch:$name] {
+proc datasheet::pending_reason {pending name {block read_column}} {
+    foreach key [list $block:spec:$name pausense:stretch:$name] {
         if {[dict exists $pending $key]} {
             return [dict get $pending $key]
         }
@@ -491,8 +724,39 @@ proc datasheet::histogram {numbers width} {
     return $points
 }
 
+# the rows of a specification table and the unmet rows with their reasons, of one block
+proc datasheet::spec_table {rows pending block} {
+    set spec_rows {}
+    set unmet {}
+    foreach row $rows {
+        set name [dict get $row name]
+        set label [expr {[dict get $row stretch] ? "$name (stretch)" : $name}]
+        set status [expr {[dict get $row met] ? ([dict exists $row limits] && [dict get $row limits] eq "no limit" ? "measured" : "met") : "not met"}]
+        if {[dict exists $row worst]} {
+            set figure [string trim "[format %.6g [dict get $row worst]] [dict get $row unit]"]
+            set spread [expr {[dict get $row count] > 1 ? "[dict get $row count] values, [format %.6g [dict get $row least]] to [format %.6g [dict get $row greatest]]" : "1 value"}]
+            set bar [dict get $row limits]
+            if {$bar ne "no limit" && [dict get $row unit] ne ""} {
+                append bar " " [dict get $row unit]
+            }
+            lappend spec_rows [list $label $bar $figure [where_text [dict get $row where]] $spread $status]
+        } else {
+            lappend spec_rows [list $label "see reason" "not measured" "nowhere" "none" $status]
+        }
+        if {![dict get $row met]} {
+            set reason [pending_reason $pending $name $block]
+            if {$reason eq ""} {
+                set reason [expr {[dict exists $row reason] ? [dict get $row reason] : "not listed in signoff/pending"}]
+            }
+            lappend unmet [list $label $reason]
+        }
+    }
+    return [list $spec_rows $unmet]
+}
+
 proc datasheet::main {root report_path out} {
     variable corners
+    variable dac
     set report_path [file normalize $report_path]
     set report [report $report_path]
     set signoff_folder [file dirname $report_path]
@@ -507,6 +771,10 @@ proc datasheet::main {root report_path out} {
     set limit_corners [limit_corners [file join $root signoff read_column.limits.toml]]
     set pending [pending [file join $root signoff pending]]
     lassign [lef_size [file join $root views read_column.lef]] column_width column_height
+
+    # the DAC's report in the sibling folder of the column's
+    set dac_path [file join [file dirname $signoff_folder] $dac report.json]
+    set dac_part [dac_section $dac_path $pending [dict get $sizing v_read]]
 
     # points of the levels bench
     set temperatures {}
@@ -626,31 +894,7 @@ proc datasheet::main {root report_path out} {
         "samples" $series $run]
 
     # specification table
-    set spec_rows {}
-    set unmet {}
-    foreach row $rows {
-        set name [dict get $row name]
-        set label [expr {[dict get $row stretch] ? "$name (stretch)" : $name}]
-        set status [expr {[dict get $row met] ? ([dict exists $row limits] && [dict get $row limits] eq "no limit" ? "measured" : "met") : "not met"}]
-        if {[dict exists $row worst]} {
-            set figure [string trim "[format %.6g [dict get $row worst]] [dict get $row unit]"]
-            set spread [expr {[dict get $row count] > 1 ? "[dict get $row count] values, [format %.6g [dict get $row least]] to [format %.6g [dict get $row greatest]]" : "1 value"}]
-            set bar [dict get $row limits]
-            if {$bar ne "no limit" && [dict get $row unit] ne ""} {
-                append bar " " [dict get $row unit]
-            }
-            lappend spec_rows [list $label $bar $figure [where_text [dict get $row where]] $spread $status]
-        } else {
-            lappend spec_rows [list $label "see reason" "not measured" "nowhere" "none" $status]
-        }
-        if {![dict get $row met]} {
-            set reason [pending_reason $pending $name]
-            if {$reason eq ""} {
-                set reason [expr {[dict exists $row reason] ? [dict get $row reason] : "not listed in signoff/pending"}]
-            }
-            lappend unmet [list $label $reason]
-        }
-    }
+    lassign [spec_table $rows $pending read_column] spec_rows unmet
 
     foreach key [dict keys $pending] {
         if {[regexp {^pausense:stretch:(.+)$} $key -> name] && $name ni [lmap one $rows {dict get $one name}]} {
@@ -705,7 +949,9 @@ proc datasheet::main {root report_path out} {
         "and a replica column whose strobe rises when the read row's current has settled. " \
         "A read asserts one row enable and rep_readb together, and the quantiser samples bl on the rising strobe. " \
         "MN1's gate is biased at V_READ = [dict get $sizing v_read] V, and the chain holds [pausense::count [dict get $replica chain_stages] stage].\n\n" \
-        "Every figure below is taken from the $run (report $shown and the bench runs beside it). " \
+        "Every figure below is taken from the $run (report $shown and the bench runs beside it), " \
+        "and those of the section V_READ trim DAC from the [dict get $dac_part run] " \
+        "(report [dict get $dac_part shown] and the bench runs beside it). " \
         "This file is written by pausense datasheet and is not edited.\n\n" \
         "## Ports\n\n" [table {port direction function} $port_rows] "\n\n" \
         "## Sizing\n\n" "Widths and lengths are in um, from design/sizing.tcl and design/replica.tcl.\n\n" \
@@ -748,16 +994,19 @@ proc datasheet::main {root report_path out} {
             [list "column, from views/read_column.lef" "[format %.2f $column_width] by [format %.2f $column_height] um"]]] "\n\n" \
         "The read stage's area is from the $run.\n\n" \
         "## Unmet rows\n\n" \
-        [expr {$unmet eq "" ? "Every row of the run is met.\n" : "[table {row reason} $unmet]\n"}]]
+        [expr {$unmet eq "" ? "Every row of the run is met.\n" : "[table {row reason} $unmet]\n"}] "\n" \
+        [dict get $dac_part text]]
+    lappend plots {*}[dict get $dac_part plots]
 
+    set sources "$shown and [dict get $dac_part shown]"
     set files [list [list [file join $out datasheet.md] \
-        "<!-- written by pausense datasheet from $shown -->" "\n$text"]]
+        "<!-- written by pausense datasheet from $sources -->" "\n$text"]]
     foreach {name svg} $plots {
         lappend files [list [file join $out datasheet $name] \
-            "<!-- written by pausense datasheet from $shown -->" $svg]
+            "<!-- written by pausense datasheet from $sources -->" $svg]
     }
     pausense::write_files $files
-    puts "pausense datasheet: wrote [file join $out datasheet.md] and [expr {[llength $plots] / 2}] plots from $shown"
+    puts "pausense datasheet: wrote [file join $out datasheet.md] and [expr {[llength $plots] / 2}] plots from $sources"
 }
 
 # the committed datasheet against the one written from this commit's sign-off: the same
@@ -780,8 +1029,8 @@ proc datasheet::compare {committed built} {
         if {$old_text eq $new_text} {
             continue
         }
-        set old_run [expr {[regexp {signoff run of \S+, verdict \S+, inputs [0-9a-f]+} $old_text run] ? $run : ""}]
-        set new_run [expr {[regexp {signoff run of \S+, verdict \S+, inputs [0-9a-f]+} $new_text run] ? $run : ""}]
+        set old_run [runs_of $old_text]
+        set new_run [runs_of $new_text]
         if {$old_run ne $new_run} {
             lappend differences "$name names the [expr {$old_run eq "" ? "no run" : $old_run}], and this commit's sign-off is the [expr {$new_run eq "" ? "no run" : $new_run}]"
             continue
@@ -796,6 +1045,17 @@ proc datasheet::compare {committed built} {
         lappend differences "$name differs from line $line"
     }
     return $differences
+}
+
+# the runs that a datasheet or plot names, in order and each once
+proc datasheet::runs_of {text} {
+    set result {}
+    foreach run [regexp -all -inline {signoff run of \S+, verdict \S+, inputs [0-9a-f]+} $text] {
+        if {$run ni $result} {
+            lappend result $run
+        }
+    }
+    return [join $result " and the "]
 }
 
 # datasheet.md and the plots of datasheet/ under a folder, relative to it

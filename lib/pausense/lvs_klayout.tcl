@@ -52,6 +52,15 @@ proc lvs_klayout::configured {path} {
     if {$cells eq ""} {
         error "empty cells list in $path"
     }
+
+    # a [[cell]] table with layout = "" names a cell that is not drawn on its own
+    foreach block [lrange [split [string map [list {[[cell]]} \x01] $text] \x01] 1 end] {
+        set block [lindex [split [string map [list {[[} \x02] $block] \x02] 0]
+        if {[regexp -line {^\s*name\s*=\s*"(\w+)"\s*$} $block -> name]
+                && [regexp -line {^\s*layout\s*=\s*""\s*$} $block]} {
+            set cells [lsearch -all -inline -not -exact $cells $name]
+        }
+    }
     return $cells
 }
 

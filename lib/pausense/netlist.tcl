@@ -251,14 +251,15 @@ proc netlist::write {sizing source out} {
 # the DAC's keys, written by pausense dac into design/dac.tcl
 namespace eval netlist {
     variable dac_keys {unit_w unit_l top_segments top_l bottom_segments bottom_l header_w header_l
-        footer_w footer_l selector_w selector_l pulldown_w pulldown_l cout_w cout_l gate_n_w gate_p_w gate_l}
+        header_fingers footer_w footer_l footer_fingers selector_w selector_l pulldown_w pulldown_l
+        cout_w cout_l gate_n_w gate_p_w gate_l}
     variable dac_minimum {
         unit_w 0.50 unit_l 0.50 top_l 0.50 bottom_l 0.50
         header_w 0.30 header_l 0.40 footer_w 0.30 footer_l 0.45 pulldown_w 0.30 pulldown_l 0.45
         selector_w 0.15 selector_l 0.13 cout_w 7.0 cout_l 7.0
         gate_n_w 0.30 gate_p_w 0.30 gate_l 0.45
     }
-    variable dac_counts {top_segments 1 bottom_segments 1}
+    variable dac_counts {top_segments 1 bottom_segments 1 header_fingers 1 footer_fingers 1}
     variable lv_pmos sg13_lv_pmos
     variable capacitor cap_cmim
 }
@@ -355,8 +356,12 @@ proc netlist::dac_cells {dac source} {
 
     # the string from the header at vdd_read to the footer at vss, tap0 at the top of the
     # bottom bar and tap31 at the foot of the top bar
-    set body [list "xenable vdd_read vss en enb gate_inv" \
-        [device xheader $pmos top enb vdd_read vdd_read $header_w $header_l]]
+    # header and footer in parallel fingers, as the band draws them
+    set body [list "xenable vdd_read vss en enb gate_inv"]
+    for {set finger 0} {$finger < $header_fingers} {incr finger} {
+        lappend body [device xheader$finger $pmos top enb vdd_read vdd_read \
+            [format %.3f [expr {$header_w / $header_fingers}]] $header_l]
+    }
     set upper top
     for {set segment 0} {$segment < $top_segments} {incr segment} {
         set lower [expr {$segment == $top_segments - 1 ? "tap31" : "upper[expr {$segment + 1}]"}]
@@ -372,7 +377,10 @@ proc netlist::dac_cells {dac source} {
         lappend body "xbottom$segment $upper $lower vss $resistor w=[um $unit_w] l=[um $bottom_l] b=0"
         set upper $lower
     }
-    lappend body [device xfooter $nmos bottom en vss vss $footer_w $footer_l]
+    for {set finger 0} {$finger < $footer_fingers} {incr finger} {
+        lappend body [device xfooter$finger $nmos bottom en vss vss \
+            [format %.3f [expr {$footer_w / $footer_fingers}]] $footer_l]
+    }
 
     # selectors in one NWell at vdd_read; the pull-down holds v_read at vss while disabled
     for {set code 0} {$code < 32} {incr code} {
@@ -385,17 +393,20 @@ proc netlist::dac_cells {dac source} {
     return $cells
 }
 
-# cells/*.spice of the DAC; their CDL comes with their layout
+# cells/*.spice and cells/*.cdl of the DAC
 proc netlist::write_dac {dac source out} {
+    set cells [dac_cells $dac $source]
     set files {}
-    foreach {name content} [dac_cells $dac $source] {
+    foreach {name content} $cells {
         lassign $content first text
         lappend files [list [file join $out $name.spice] $first $text]
     }
+    lappend files [list [file join $out vread_dac.cdl] \
+        "* vread_dac for the kit's KLayout LVS, written by pausense netlist from $source" [cdl $cells vread_dac]]
     pausense::write_files $files
 }
 
-# one line of a cell's body in CDL: kit devices as M and R elements, own cells as X
+# one line of a cell's body in CDL: kit devices as M, R and C elements, own cells as X
 proc netlist::cdl_line {line subcells} {
     variable nmos
     variable pmos
@@ -411,7 +422,7 @@ proc netlist::cdl_line {line subcells} {
     }
 
     set model [lindex $words 5]
-    if {$model in [list $nmos $pmos]} {
+    if {$model in [list $nmos $pmos $netlist::lv_pmos]} {
         set parameters [lrange $words 6 end]
         if {![regexp {^w=(\S+) l=(\S+) ng=1 m=1$} [join $parameters] -> w l]} {
             error "MOS parameters other than w, l, ng=1 and m=1: $line"
@@ -420,6 +431,9 @@ proc netlist::cdl_line {line subcells} {
     }
     if {[lindex $words 4] eq $resistor} {
         return "R[string range $name 1 end] [join [lrange $words 1 end]]"
+    }
+    if {[lindex $words 3] eq $netlist::capacitor} {
+        return "C[string range $name 1 end] [join [lrange $words 1 end]]"
     }
     error "neither a kit device nor an own cell: $line"
 }

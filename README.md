@@ -91,6 +91,7 @@ Every leaf cell is drawn in Magic Tcl from the sizing, and the column is tiled b
 | read_replica | a row of row driver and read stage on rep_readb, the rppd, the gate load in one NWell, and the detector, NOR2 and rep_read inverter in a gate band | layout/read_replica.tcl, layout/logic.tcl |
 | strobe_delay | one chain stage, NAND2 and NOR2, abutting the gate band and its neighbour | layout/strobe_delay.tcl |
 | read_column | eight rows of row driver and read stage, odd rows mirrored so that rails and rings are shared, and the replica with the chain above row 7 | layout/read_column.tcl |
+| vread_dac | a band of the decoder's gates with the footer, pull-down and header, 24 metal3 tracks of the code, its inverse, the predecoded lines and the enables under it, one slice of 3.2 um a code (NAND2, lv PMOS selector in a shared NWell, unit of the rppd string), the bottom bar in upright segments, and the cap_cmim right of the band | layout/vread_dac.tcl, layout/logic.tcl |
 
 Magic writes the rppd without EXTBlock (111/0), so layout/extblock.py adds it over the resistor in every GDS that holds one. Neighbouring rows merge their guard rings. The merged NWell band is kept under 2.99 um, because the kit's DRC deck generates nBuLay under wider NWell, which would then sit closer than 1.5 um to the pockets (NBL.b).
 

@@ -56,10 +56,43 @@ The rppd of the replica follows the kit's resistor corner, while the stored resi
 
 Both stay well above the locked fast corner. That corner pairs the fast rppd with fast transistors at the high supply and strobes earliest, 23.01 ns at 0 C against 27.66 ns for ff with wcs and 32.65 ns for ss with bcs, while the settling of these three points at 0 C lies between 19.90 and 21.09 ns.
 
+## V_READ trim DAC
+
+The DAC's testbenches were run at the crossings with the code of each corner held as the locked runs chose it (31 at typical and slow, 12 at fast), which `PAUSENSE_HELD_CODE` gives to the dac_column testbench. Each process corner was run at the other end of the supply range, typical at both ends, with `PAUSENSE_HELD_CODE=CODE signoff sim signoff/vread_dac.toml dac dac_off dac_wake dac_column --corner CORNER --at vdd=V --at temp=0,27,85` on 2026-12-25, on the DAC extracted with "rc" from the layout of this change. The figures are the worst of the three temperatures.
+
+| row | typical, 1.14 V | typical, 1.26 V | slow, 1.26 V | fast, 1.14 V |
+|---|---|---|---|---|
+| code_monotonic | 1 | 1 | 1 | 1 |
+| lowest_code (at most 0.95 V) | 0.8430 V | 0.9331 V | 0.9358 V | 0.8400 V |
+| highest_code (at least 1.10 V) | 1.1139 V | 1.2339 V | 1.2331 V | 1.1147 V |
+| largest_code_step (at most 10 mV) | 8.84 mV | 9.81 mV | 9.70 mV | 8.97 mV |
+| output_resistance (at most 20 kOhm) | 16.13 kOhm | 15.61 kOhm | 17.02 kOhm | 14.61 kOhm |
+| enabled_current (at most 25 uA) | 17.00 uA | 18.87 uA | 17.23 uA | 18.80 uA |
+| off_current (at most 10 nA, 85 C) | 2.20 nA | 2.53 nA | 2.00 nA | 3.46 nA |
+| wake_time (at most 1000 ns) | 265.9 ns | 259.8 ns | 281.3 ns | 243.1 ns |
+| read_power_dac (at most 40 uW) | 29.34 uW | 44.55 uW, missed | 38.08 uW | 28.02 uW |
+| strobe_margin_dac (at least 10 %) | 48.53 % | 12.14 % | 15.01 % | 11.41 % |
+| trim_gain_dac (stretch, at least 20 %) | 70.21 % | 185.96 % | 190.82 % | -33.64 %, missed |
+
+The codes are ratiometric to vdd_read, so a held code follows the supply. Typical transistors at 1.26 V with code 31 draw 44.55 uW at 0 C, because v_read rises from 1.174 to 1.234 V, and fast transistors at 1.14 V with code 12 read at about 0.95 V, under the nominal V_READ, so the held code gives a third less step than the code nearest 1.01 V at that supply. Both follow from holding a code that was chosen at the corner's own supply, as the design review's finding D1 foresaw, and no change of the DAC removes them. A calibration at the supply of use would. Both misses stay listed in signoff/pending.
+
+The termination of the bitline was run at both resistor corners, 10 % low (9 kOhm, as bcs) and 10 % high (11 kOhm, as wcs), at every locked corner with the held code, with `PAUSENSE_HELD_CODE=CODE signoff sim signoff/vread_dac.toml dac_column --corner CORNER --at rbl=R --at temp=0,27,85` on 2026-12-25.
+
+| corner | termination | read_power_dac | strobe_margin_dac | trim_gain_dac |
+|---|---|---|---|---|
+| typical | 9 kOhm | 37.07 uW | 27.40 % | 122.0 % |
+| typical | 11 kOhm | 35.96 uW | 20.82 % | 128.0 % |
+| slow | 9 kOhm | 24.87 uW | 60.93 % | 61.92 % |
+| slow | 11 kOhm | 24.26 uW | 52.33 % | 73.29 % |
+| fast | 9 kOhm | 40.84 uW, missed | 13.32 % | 20.44 % |
+| fast | 11 kOhm | 38.17 uW | 8.84 %, missed | 20.83 % |
+
+The fast corner at 0 C draws 40.84 uW with the termination 10 % low, the figure that finding D1 gave. With the termination 10 % high, row 7 at the code nearest the nominal V_READ (code 8) settled later than its strobe allows and kept 8.84 % of margin, while the held code kept 24.79 %. That read is the column's own at its nominal bias, with the DAC in place of the stand-in source, so the miss belongs to the column's guard band against a high termination, which the column's crossings did not cover. Both misses stay listed in signoff/pending.
+
 ## Former sizing
 
 The crossings of the former sizing (V_READ 1.02 V, 5 replica load devices and four chain stages, with the same transistors) were run with the same commands on 2026-12-24 and held every row. Their smallest step was 133.7 nA (slow, 1.26 V, 85 C) and their least strobe margin 16.6 % (slow, 1.26 V, 0 C).
 
 ## Not run
 
-The pattern, adapt and ramp testbenches and the mismatch rows were not run at the crossings, and the strobe testbench was not run at typical transistors at 1.14 or 1.26 V. No block stopped working or missed a row at the crossings that were run, so nothing was mended and nothing is listed in signoff/pending for them.
+The pattern, adapt and ramp testbenches and the mismatch rows were not run at the crossings, the column's own testbenches were not run with the termination at its resistor corners, and the strobe testbench was not run at typical transistors at 1.14 or 1.26 V. No block stopped working or missed a row at the crossings that were run, so nothing was mended and nothing is listed in signoff/pending for them.

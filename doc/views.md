@@ -6,6 +6,7 @@ The column has four views beside its schematic and layout.
 |---|---|---|
 | xschem symbol | views/read_column.sym, placed by the testbench views/read_column_tb.sch | `make symbol` |
 | LEF | views/read_column.lef, written by `make lef` | signoff's lef and rebuilt checks |
+| LEF of the DAC | views/vread_dac.lef, written by `make lef` | signoff's lef and rebuilt checks in signoff/vread_dac.toml |
 | Verilog-A | views/read_stage.va with views/read_stage_coefficients.va, compiled by OpenVAF | `make model-check` |
 | datasheet | doc/datasheet.md with its plots in doc/datasheet/, written by `make datasheet` from a signoff run | tests/datasheet.test |
 
@@ -15,7 +16,7 @@ The symbol's pins are listed in the port order of the schematic's subcircuit. `m
 
 ## LEF
 
-The LEF is written by Magic (`lef write -hide`, layout/lef.tcl) from the built column. Every pin is the labelled piece of metal of its net, on the layer of the label, and every drawn layer is covered by obstructions over the whole cell except around the pins. Pin directions and uses follow the port table (vdd_read power, vss ground, the analog ports analog). signoff's lef check judges the size (30.66 by 166.19 um), that each of the 31 pins lies on metal of its own net and that no metal lies outside a pin or an obstruction, and the rebuilt check requires the committed LEF to equal the one built from the present layout. Both passed in `signoff run signoff/read_column.toml --only lef,rebuilt` on 2026-12-24. Neither judges the antenna areas that Magic writes, the pin directions and uses, nor whether a router can reach a pin through the obstructions.
+The LEF is written by Magic (`lef write -hide`, layout/lef.tcl) from the built column. Every pin is the labelled piece of metal of its net, on the layer of the label, and every drawn layer is covered by obstructions over the whole cell except around the pins. Pin directions and uses follow the port table (vdd_read power, vss ground, the analog ports analog). signoff's lef check judges the size (30.66 by 166.19 um), that each of the 31 pins lies on metal of its own net and that no metal lies outside a pin or an obstruction, and the rebuilt check requires the committed LEF to equal the one built from the present layout. Both passed in `signoff run signoff/read_column.toml --only lef,rebuilt` on 2026-12-24. The same script writes views/vread_dac.lef from the built DAC (213.02 by 45.1 um, 9 pins), which signoff/vread_dac.toml judges in the same way. Neither judges the antenna areas that Magic writes, the pin directions and uses, nor whether a router can reach a pin through the obstructions.
 
 ## Verilog-A model
 
