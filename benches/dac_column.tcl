@@ -10,7 +10,6 @@ namespace eval dac_column {
     variable temperatures {0 27 85}
     variable codes 32
     variable rows 8
-    variable levels {5000 6000 7000 8000 9000 10000 11000 12000 13000 14000 15000 16000 17000 18000 19000 20000}
 
     # the strobe margin is judged on the far row
     variable far_row 7

@@ -8,7 +8,7 @@ namespace eval dac {
 
     # targets of the sizing as fractions of each limit, and the distance kept from the
     # range limits, V
-    variable margin {step 0.95 current 0.85 resistance 0.85 wake 0.5 edge 0.010}
+    variable margin {step 0.95 current 0.85 resistance 0.85 edge 0.010}
 
     # the header's and the footer's resistance may move a tap by at most this share of a
     # code step over the corners and temperatures
@@ -227,14 +227,10 @@ proc dac::design {limits devices fractions typical sizing} {
 
     # total resistance: the enabled current at the target where the rppd is lowest
     set nominal [dict get $devices $typical 27]
-    set lowest_ratio 1.0
-    set highest_ratio 1.0
     set current_least 0.0
     dict for {name temps} $devices {
         dict for {temp point} $temps {
             set ratio [expr {double([dict get $point per_um]) / [dict get $nominal per_um]}]
-            set lowest_ratio [expr {min($lowest_ratio, $ratio)}]
-            set highest_ratio [expr {max($highest_ratio, $ratio)}]
             set vdd [dict get $corners $name vdd]
             set needed [expr {$vdd / ([dict get $margin current] * [dict get $limits current]) / $ratio}]
             set current_least [expr {max($current_least, $needed)}]

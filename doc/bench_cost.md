@@ -112,13 +112,13 @@ A fresh clone of commit f2b70fa with an empty HOME took 1366 s for `taskset -c 0
 
 ## Testbenches of the V_READ trim DAC
 
-`signoff run signoff/vread_dac.toml` runs the DAC's testbenches at the nine locked points (dac_off at 85 C only), on the DAC's schematic and, where the column is the load, on the column extracted with "rc". Its drc, lvs and pex of the column's cells repeat those of the column's own configuration and took 38 s.
+`signoff run signoff/vread_dac.toml` runs the DAC's testbenches at the nine locked points (dac_off at 85 C only), on the DAC extracted with "rc" and, where the column is the load, on the column extracted with "rc". Its drc, lvs and pex repeat those of the column's cells and add the DAC's, 13 s in all.
 
 | testbench | analyses | core-seconds a run |
 |---|---|---|
-| dac | 32 operating points and 32 transfer functions of the DAC alone | 31 |
-| dac_off | 32 operating points of the DAC alone | 14 |
-| dac_wake | 32 operating points and three transients to 2 us at a largest step of 2 ns, with the column | 44 |
-| dac_column | 96 DC sweeps of row 7 over 16 levels, then 16 DC sweeps of every row, four operating points and two reads to 80 ns at 50 ps | 127 |
+| dac | 32 two-point sweeps of a 100 nA probe into v_read, one a code | 37 |
+| dac_off | 32 operating points of the disabled DAC | 34 |
+| dac_wake | 32 operating points and three transients to 1.2 us at a largest step of 2 ns, with the column | 62 |
+| dac_column | 96 operating points of the DAC alone, 96 DC sweeps of one row over 16 levels with v_read from a source, then 16 DC sweeps of every row, four operating points and two reads to 80 ns at 50 ps with the DAC in place | 177 |
 
-Each figure is the wall time from a run's deck to its log, summed over the runs of one testbench and divided by their number, in `signoff run signoff/vread_dac.toml` of 2026-12-25 pinned to six cores with six runs at once, so the runs shared the machine with each other. The whole run took 348 s there (1635 core-seconds of user time). The decoder's operating points converged only by source stepping at the default gmin, which took 85 s for one run of the dac testbench on one core, and the DAC's decks set gmin to 1e-15. dac_column spends about two thirds of its time choosing the held code, and each of the three runs of a corner makes the same choice.
+Each figure is the wall time from a run's first deck to its last log, summed over the runs of one testbench and divided by their number, in the `make signoff-dac` of 2026-12-25 pinned to six cores with six runs at once, whose report the datasheet names. Its spec stage took 499 s there and its faults 197 s. Every operating point of the extracted DAC needs dynamic gmin stepping, about a second each, which makes most of the cost of dac_off and of the DAC's outputs in dac_column. The schematic decoder converged only by source stepping at the default gmin (85 s for one run of the dac testbench on one core), so the DAC's decks set gmin to 1e-15. The dac testbench took 71 s a run with an operating point and a transfer function a code, and the probe sweep gives the same output resistance (15.516 kOhm at typical and 27 C) in half the analyses. dac_column took about 240 s of choice a run with the DAC in the circuit against 110 s with its outputs applied from a source.

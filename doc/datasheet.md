@@ -1,10 +1,10 @@
-<!-- written by pausense datasheet from build/signoff/read_column/report.json -->
+<!-- written by pausense datasheet from build/signoff/read_column/report.json and build/signoff/vread_dac/report.json -->
 
 # read_column datasheet
 
 read_column is the read path of a 4-bit resistive synaptic memory in IHP SG13G2. It holds eight rows of the current-controlled 3T1R read stage with their row drivers on one bitline, and a replica column whose strobe rises when the read row's current has settled. A read asserts one row enable and rep_readb together, and the quantiser samples bl on the rising strobe. MN1's gate is biased at V_READ = 1.01 V, and the chain holds 1 stage.
 
-Every figure below is taken from the signoff run of read_column, verdict OPEN, inputs 9d88c9ad52ae (report build/signoff/read_column/report.json and the bench runs beside it). This file is written by pausense datasheet and is not edited.
+Every figure below is taken from the signoff run of read_column, verdict OPEN, inputs 9d88c9ad52ae (report build/signoff/read_column/report.json and the bench runs beside it), and those of the section V_READ trim DAC from the signoff run of vread_dac, verdict OPEN, inputs a3ee44852f9e (report build/signoff/vread_dac/report.json and the bench runs beside it). This file is written by pausense datasheet and is not edited.
 
 ## Ports
 
@@ -156,3 +156,108 @@ The read stage's area is from the signoff run of read_column, verdict OPEN, inpu
 |---|---|
 | strobe_ramp (stretch) | unmet at every locked point: the project's own power-up row gives -0.1347 V at slow and 0 C (the strobe peaks at 0.513 V against 0.379 V of the stand-in receiver's threshold at that supply; signoff run of 9a29fbd, 2026-12-25), judged against an inverter that stands in for the quantiser until the quantiser is designed |
 | mc_spacing (stretch) | unmet at 20 kOhm after three attempts: the signed sizing gives 2.84 sigma on the extracted column (192.99 nA over 67.84 nA, 300 samples, signoff run of 9a29fbd, 2026-12-25); the best figure, 3.79 sigma, came from attempt 1 (MN1 8/6, MN2 8/6, V_READ 0.93 V), which read_pattern and body_gain did not let stand; with the locked v_read source and the pattern's 300 ns wake no sizing of the sweep meets the row, records doc/attempts/mc_spacing/attempt-1.md, doc/attempts/mc_spacing/attempt-2.md and doc/attempts/mc_spacing/attempt-3.md |
+
+## V_READ trim DAC
+
+vread_dac drives v_read of the column from a string of 32 rppd taps across vdd_read, through one selector a tap that a 5-to-32 decoder chooses, with an output capacitor to vss. Each process corner holds one code at every temperature. The code changes only while every row enable and the replica enable are deasserted, and after en is asserted the first row is asserted only after the wake time.
+
+Every figure of this section is taken from the signoff run of vread_dac, verdict OPEN, inputs a3ee44852f9e (report build/signoff/vread_dac/report.json and the bench runs beside it).
+
+### Ports
+
+| port | direction | function |
+|---|---|---|
+| vdd_read | supply | read supply |
+| vss | ground | ground |
+| en | input | enable, active high, deasserted in standby |
+| code0 to code4 | input | code, code0 the least significant bit; code 0 gives the lowest v_read |
+| v_read | analog output | MN1 gate bias of every row of the column, at vss while en is deasserted |
+
+### Specification
+
+Each row gives the worst figure of the run and where it occurred. Stretch rows gate nothing.
+
+| row | limit | worst figure | where | values | status |
+|---|---|---|---|---|---|
+| code_monotonic | at least 1 | 1 | typical, 0 C | 9 values, 1 to 1 | met |
+| lowest_code | at most 0.95 V | 0.929684 V | fast, 85 C | 9 values, 0.84245 to 0.92968 | met |
+| highest_code | at least 1.1 V | 1.1128 V | slow, 85 C | 9 values, 1.1128 to 1.2356 | met |
+| largest_code_step | at most 10 mV | 9.95075 mV | fast, 0 C | 9 values, 8.6334 to 9.9507 | met |
+| output_resistance | at most 20 kOhm | 17.6953 kOhm | slow, 85 C | 9 values, 13.786 to 17.695 | met |
+| enabled_current | at most 25 uA | 20.8436 uA | fast, 0 C | 9 values, 15.275 to 20.844 | met |
+| off_current | at most 10 nA | 3.98409 nA | fast, 85 C | 3 values, 1.7546 to 3.9841 | met |
+| wake_time | at most 1000 ns | 291.704 ns | slow, 85 C | 9 values, 230.97 to 291.7 | met |
+| read_power_dac | at most 40 uW | 39.441 uW | fast, 0 C | 9 values, 24.289 to 39.441 | met |
+| strobe_margin_dac | at least 10 % | 10.9341 % | fast, 0 C | 9 values, 10.934 to 59.015 | met |
+| trim_gain_dac (stretch) | at least 20 % | 20.6507 % | fast, 85 C | 9 values, 20.651 to 173.36 | met |
+
+Table from the signoff run of vread_dac, verdict OPEN, inputs a3ee44852f9e.
+
+### Codes
+
+v_read of the enabled DAC without load at each code at 27 C, in V, with each corner at its supply of the operating conditions.
+
+| code | typical | slow | fast |
+|---|---|---|---|
+| 0 | 0.8864 | 0.8433 | 0.9279 |
+| 1 | 0.8957 | 0.8520 | 0.9378 |
+| 2 | 0.9050 | 0.8607 | 0.9477 |
+| 3 | 0.9143 | 0.8694 | 0.9576 |
+| 4 | 0.9235 | 0.8781 | 0.9675 |
+| 5 | 0.9328 | 0.8868 | 0.9774 |
+| 6 | 0.9421 | 0.8955 | 0.9874 |
+| 7 | 0.9514 | 0.9042 | 0.9973 |
+| 8 | 0.9607 | 0.9129 | 1.0072 |
+| 9 | 0.9700 | 0.9216 | 1.0171 |
+| 10 | 0.9793 | 0.9303 | 1.0270 |
+| 11 | 0.9886 | 0.9390 | 1.0369 |
+| 12 | 0.9979 | 0.9477 | 1.0468 |
+| 13 | 1.0072 | 0.9564 | 1.0567 |
+| 14 | 1.0165 | 0.9651 | 1.0667 |
+| 15 | 1.0258 | 0.9738 | 1.0766 |
+| 16 | 1.0351 | 0.9825 | 1.0865 |
+| 17 | 1.0444 | 0.9912 | 1.0964 |
+| 18 | 1.0537 | 0.9999 | 1.1063 |
+| 19 | 1.0630 | 1.0086 | 1.1162 |
+| 20 | 1.0723 | 1.0173 | 1.1261 |
+| 21 | 1.0816 | 1.0260 | 1.1361 |
+| 22 | 1.0909 | 1.0347 | 1.1460 |
+| 23 | 1.1002 | 1.0434 | 1.1559 |
+| 24 | 1.1095 | 1.0521 | 1.1658 |
+| 25 | 1.1188 | 1.0608 | 1.1757 |
+| 26 | 1.1281 | 1.0695 | 1.1856 |
+| 27 | 1.1374 | 1.0782 | 1.1955 |
+| 28 | 1.1467 | 1.0869 | 1.2054 |
+| 29 | 1.1560 | 1.0956 | 1.2153 |
+| 30 | 1.1652 | 1.1043 | 1.2253 |
+| 31 | 1.1745 | 1.1130 | 1.2352 |
+
+Table from the dac runs of the signoff run of vread_dac, verdict OPEN, inputs a3ee44852f9e.
+
+![v_read against code](datasheet/dac_code.svg)
+
+### Held codes
+
+Each corner holds one code at 0, 27 and 85 C, chosen at its supply by the dac_column bench with the column as the load. The nominal code is the code whose v_read lies nearest V_READ = 1.01 V at each temperature, and the trim gain is the gain in the column's smallest step from the nominal code to the held code.
+
+| corner | held code | v_read at 0 C (V) | v_read at 27 C (V) | v_read at 85 C (V) | nominal code at 0 / 27 / 85 C |
+|---|---|---|---|---|---|
+| typical | 31 | 1.1749 | 1.1745 | 1.1739 | 13 / 13 / 13 |
+| slow | 31 | 1.1131 | 1.1130 | 1.1128 | 19 / 19 / 19 |
+| fast | 12 | 1.0465 | 1.0468 | 1.0476 | 8 / 8 / 8 |
+
+The trim gain at each corner and temperature, in %:
+
+| corner | 0 C | 27 C | 85 C |
+|---|---|---|---|
+| typical | 173.4 | 170.1 | 125.2 |
+| slow | 78.5 | 87.7 | 71.4 |
+| fast | 26.7 | 24.7 | 20.7 |
+
+Tables from the dac_column runs of the signoff run of vread_dac, verdict OPEN, inputs a3ee44852f9e.
+
+![trim gain against temperature](datasheet/dac_gain.svg)
+
+### Unmet rows
+
+Every row of the DAC's run is met.

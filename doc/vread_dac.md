@@ -14,7 +14,7 @@ The codes are ratiometric to vdd_read, while the best V_READ of the column is no
 
 ## Rules of operation
 
-The code must change only while every row enable and the replica enable are deasserted, because one code step moves the 20 kOhm current by 1.5 to 2.0 steps of the column. After en is asserted, the first row must be asserted only after the wake time (at most 1000 ns, 275 ns at the slowest signed point). A row read while v_read is still low reads every level as the largest current, and the replica's strobe fires early on the same v_read, so nothing flags such a read. The testbench case tests/dac_early.test shows this misread. The DAC must be disabled in standby, so its off current counts in the standby of the read path and its wake time in the first read after standby.
+The code must change only while every row enable and the replica enable are deasserted, because one code step moves the 20 kOhm current by 1.5 to 2.0 steps of the column. After en is asserted, the first row must be asserted only after the wake time (at most 1000 ns, 291.7 ns at the slowest signed point). A row read while v_read is still low reads every level as the largest current, and the replica's strobe fires early on the same v_read, so nothing flags such a read. The testbench case tests/dac_early.test shows this misread. The DAC must be disabled in standby, so its off current counts in the standby of the read path and its wake time in the first read after standby.
 
 ## Sizing
 
@@ -34,7 +34,7 @@ The taps are placed as fractions of the supply. The lowest code lies 10 mV under
 | output capacitor | cap_cmim | 18.3 by 18.3 |
 | decoder gates | sg13_hv_nmos and sg13_hv_pmos | NMOS 0.5/0.45, PMOS 1/0.45, series devices wider by their count |
 
-The predictions of pausense dac come from single devices in ngspice and the string's divider. At typical and 27 C they gave the lowest code at 0.8952 V, the highest at 1.1757 V, the largest step 9.05 mV, the output resistance 14.79 kOhm and the enabled current 18.14 uA, and the dac testbench on the schematic gave 0.8940 V, 1.1741 V, 9.04 mV, 15.06 kOhm and 18.11 uA (`signoff run signoff/vread_dac.toml` on the working tree of commit cb859b6 with this DAC, 2026-12-25).
+The predictions of pausense dac come from single devices in ngspice and the string's divider. At typical and 27 C they gave the lowest code at 0.8952 V, the highest at 1.1757 V, the largest step 9.05 mV, the output resistance 14.79 kOhm and the enabled current 18.14 uA. The dac testbench gave 0.8940 V, 1.1741 V, 9.04 mV, 15.06 kOhm and 18.11 uA on the DAC's schematic (a signoff run of 2026-12-25 before the layout), and 0.8864 V, 1.1745 V, 9.30 mV, 15.52 kOhm and 17.86 uA on the DAC extracted with "rc" (the run of the section Signed figures).
 
 ## Layout
 
@@ -55,7 +55,7 @@ dac_column is a command that signoff runs once for each corner and temperature. 
 
 ## Signed figures
 
-The figures below come from `signoff run signoff/vread_dac.toml` in the project's root on 2026-12-25, on the sources of commit @@COMMIT@@, with the DAC extracted with "rc" from its layout and the column extracted with "rc" as its load. Every row is met, and the verdict is SIGNOFF OPEN only for the listed items of signoff/pending (the body_tap LVS of the column, which signoff cannot judge, and the fault dac_footer_on).
+The figures below come from `make signoff-dac` in the project's root on 2026-12-25, the run that the datasheet names, with the DAC extracted with "rc" from its layout and the column extracted with "rc" as its load. Every row is met, and the verdict is SIGNOFF OPEN only for the listed items of signoff/pending (the body_tap LVS of the column, which signoff cannot judge, and the fault dac_footer_on).
 
 | row | limit | worst | where |
 |---|---|---|---|
