@@ -16,6 +16,14 @@ namespace eval dac_column {
     variable limits signoff/vread_dac.limits.toml
 }
 
+# a value that a run printed once
+proc dac_column::printed {values name run} {
+    if {![dict exists $values $name] || [llength [dict get $values $name]] != 1} {
+        error "the $run run did not print $name once"
+    }
+    return [dict get $values $name]
+}
+
 # alter lines that set the five code inputs to one code
 proc dac_column::code_lines {code} {
     variable codes
@@ -94,11 +102,7 @@ proc dac_column::outputs {values} {
     set result [dict create]
     foreach temp $temperatures {
         for {set code 0} {$code < $codes} {incr code} {
-            set name output_t${temp}_c$code
-            if {![dict exists $values $name] || [llength [dict get $values $name]] != 1} {
-                error "the output run did not print $name once"
-            }
-            dict set result $temp $code [dict get $values $name]
+            dict set result $temp $code [printed $values output_t${temp}_c$code output]
         }
     }
     return $result
@@ -150,14 +154,7 @@ proc dac_column::table {values} {
     set result [dict create]
     foreach temp $temperatures {
         for {set code 0} {$code < $codes} {incr code} {
-            set entry {}
-            foreach figure {step power vread} {
-                set name ${figure}_t${temp}_c$code
-                if {![dict exists $values $name] || [llength [dict get $values $name]] != 1} {
-                    error "the choice run did not print $name once"
-                }
-                lappend entry [dict get $values $name]
-            }
+            set entry [lmap figure {step power vread} {printed $values ${figure}_t${temp}_c$code choice}]
             dict set result $temp $code $entry
         }
     }
@@ -290,24 +287,14 @@ proc dac_column::figures_deck {header netlist nominal held} {
 proc dac_column::figures {values} {
     variable rows
     set result [dict create]
-    foreach name {margin_nominal margin_held} {
-        if {![dict exists $values $name] || [llength [dict get $values $name]] != 1} {
-            error "the figures run did not print $name once"
-        }
-    }
+    set margins [lmap name {margin_nominal margin_held} {printed $values $name figures}]
     foreach tag {nominal held} {
         set smallest ""
         set power ""
         for {set row 0} {$row < $rows} {incr row} {
-            foreach figure {step power} {
-                set name ${figure}_${tag}_r$row
-                if {![dict exists $values $name] || [llength [dict get $values $name]] != 1} {
-                    error "the figures run did not print $name once"
-                }
-            }
-            set step [dict get $values step_${tag}_r$row]
+            set step [printed $values step_${tag}_r$row figures]
+            set drawn [printed $values power_${tag}_r$row figures]
             set smallest [expr {$smallest eq "" ? $step : min($smallest, $step)}]
-            set drawn [dict get $values power_${tag}_r$row]
             set power [expr {$power eq "" ? $drawn : max($power, $drawn)}]
         }
         dict set result step_$tag $smallest
@@ -317,7 +304,7 @@ proc dac_column::figures {values} {
     if {$nominal <= 0} {
         error "the smallest step at the nominal code is [expr {$nominal * 1e9}] nA, so no trim gain can be taken"
     }
-    dict set result margin [expr {min([dict get $values margin_nominal], [dict get $values margin_held])}]
+    dict set result margin [tcl::mathfunc::min {*}$margins]
     dict set result gain [expr {100.0 * ([dict get $result step_held] / $nominal - 1)}]
     return $result
 }

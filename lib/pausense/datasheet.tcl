@@ -169,6 +169,20 @@ proc datasheet::values {path} {
     return $table
 }
 
+# the temperatures at which a row of the values table was judged, lowest first
+proc datasheet::temperatures {values row path} {
+    set result {}
+    foreach pair [dict get $values $row] {
+        if {[regexp {temp=(\S+)$} [lindex $pair 0] -> temperature] && $temperature ni $result} {
+            lappend result $temperature
+        }
+    }
+    if {$result eq ""} {
+        error "$path holds no temperature of the row $row"
+    }
+    return [lsort -real $result]
+}
+
 # the values of one row at one corner and temperature, or of every sample
 proc datasheet::value_at {table row where path} {
     if {![dict exists $table $row]} {
@@ -364,16 +378,7 @@ proc datasheet::dac_section {report_path pending v_read} {
     if {![dict exists $values trim_gain_dac]} {
         error "$values_path holds no value of the row trim_gain_dac"
     }
-    set temperatures {}
-    foreach pair [dict get $values trim_gain_dac] {
-        if {[regexp {temp=(\S+)$} [lindex $pair 0] -> temperature] && $temperature ni $temperatures} {
-            lappend temperatures $temperature
-        }
-    }
-    set temperatures [lsort -real $temperatures]
-    if {$temperatures eq ""} {
-        error "$values_path holds no temperature of the row trim_gain_dac"
-    }
+    set temperatures [temperatures $values trim_gain_dac $values_path]
     set plots {}
 
     # v_read against code
@@ -777,16 +782,7 @@ proc datasheet::main {root report_path out} {
     set dac_part [dac_section $dac_path $pending [dict get $sizing v_read]]
 
     # points of the levels bench
-    set temperatures {}
-    foreach pair [dict get $values min_step] {
-        if {[regexp {temp=(\S+)$} [lindex $pair 0] -> temperature] && $temperature ni $temperatures} {
-            lappend temperatures $temperature
-        }
-    }
-    set temperatures [lsort -real $temperatures]
-    if {$temperatures eq ""} {
-        error "$values_path holds no temperature of the row min_step"
-    }
+    set temperatures [temperatures $values min_step $values_path]
     set plots {}
 
     # read current against level
