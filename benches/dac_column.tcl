@@ -84,11 +84,18 @@ proc dac_column::output_deck {header netlist} {
     set text "dac_column outputs of the DAC\n.include \"$header\"\n.include \"$netlist\"\n"
     append text ".options gmin=1e-15\n[dac_circuit output]"
     append text ".control\nset numdgt=10\nlet supply = @vdac\[dc\]\nset supply = \"\$&supply\"\n"
+
+    # four codes a sweep of the two low bits, each point starting from the last, since an
+    # operating point of the extracted DAC from nothing needs gmin stepping
     foreach temp $temperatures {
         append text "option temp = $temp\n"
-        for {set code 0} {$code < $codes} {incr code} {
-            append text [code_lines $code]
-            append text "op\nlet output_t${temp}_c$code = v(output)\nprint output_t${temp}_c$code\n"
+        for {set base 0} {$base < $codes} {incr base 4} {
+            append text [code_lines $base]
+            append text "dc vcode0 0 \$supply \$supply vcode1 0 \$supply \$supply\n"
+            for {set low 0} {$low < 4} {incr low} {
+                set name output_t${temp}_c[expr {$base + $low}]
+                append text "let $name = v(output)\[$low\]\nprint $name\n"
+            }
         }
     }
     append text ".endc\n.end\n"

@@ -337,4 +337,13 @@ test dac_column-7.4 {the outputs of every code and temperature, and a missing on
     list [dict get $outputs 27 3] [catch {dac_column::outputs $values} message] $message
 } -result {0.93027 1 {the output run did not print output_t85_c9 once}}
 
+
+test dac_column-7.5 {the output deck sweeps the two low bits from each fourth code and names every code once} -body {
+    set deck [dac_column::output_deck header.spice cells.spice]
+    set names [regexp -all -inline {print (output_t\d+_c\d+)} $deck]
+    list [regexp -all {dc vcode0 0 \$supply \$supply vcode1 0 \$supply \$supply} $deck] \
+        [llength [lsort -unique [lmap {match name} $names {set name}]]] \
+        [regexp {let output_t85_c31 = v\(output\)\[3\]} $deck] [regexp {\nop\n} $deck]
+} -result {24 96 1 0}
+
 cleanupTests
