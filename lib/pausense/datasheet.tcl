@@ -169,6 +169,25 @@ proc datasheet::values {path} {
     return $table
 }
 
+# a row of the values table at every corner and temperature: plot series of
+# {corner {{temperature value} ...}} and table rows of the corner and its values
+proc datasheet::by_temperature {values row corners temperatures path} {
+    set series {}
+    set lines {}
+    foreach corner $corners {
+        set points {}
+        set line [list $corner]
+        foreach temperature $temperatures {
+            set value [value_at $values $row "$corner temp=$temperature" $path]
+            lappend points [list $temperature $value]
+            lappend line [format %.1f $value]
+        }
+        lappend series [list $corner $points]
+        lappend lines $line
+    }
+    return [list $series $lines]
+}
+
 # the temperatures at which a row of the values table was judged, lowest first
 proc datasheet::temperatures {values row path} {
     set result {}
@@ -432,19 +451,7 @@ proc datasheet::dac_section {report_path pending v_read} {
     }
 
     # trim gain against temperature
-    set series {}
-    set gain_rows {}
-    foreach corner $corners {
-        set points {}
-        set line [list $corner]
-        foreach temperature $temperatures {
-            set gain [value_at $values trim_gain_dac "$corner temp=$temperature" $values_path]
-            lappend points [list $temperature $gain]
-            lappend line [format %.1f $gain]
-        }
-        lappend series [list $corner $points]
-        lappend gain_rows $line
-    }
+    lassign [by_temperature $values trim_gain_dac $corners $temperatures $values_path] series gain_rows
     lappend plots dac_gain.svg [svg "Trim gain of $dac against temperature" "temperature (C)" \
         "trim gain (%)" $series $run]
 
@@ -798,19 +805,7 @@ proc datasheet::main {root report_path out} {
         "bitline current (uA)" $series $run]
 
     # smallest step against temperature
-    set series {}
-    set step_rows {}
-    foreach corner $corners {
-        set points {}
-        set line [list $corner]
-        foreach temperature $temperatures {
-            set step [value_at $values min_step "$corner temp=$temperature" $values_path]
-            lappend points [list $temperature $step]
-            lappend line [format %.1f $step]
-        }
-        lappend series [list $corner $points]
-        lappend step_rows $line
-    }
+    lassign [by_temperature $values min_step $corners $temperatures $values_path] series step_rows
     lappend plots step.svg [svg "Smallest step of the column against temperature" "temperature (C)" \
         "smallest step (nA)" $series $run]
 
