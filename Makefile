@@ -11,7 +11,7 @@ LAYOUT_SOURCES = $(wildcard layout/*.tcl) layout/extblock.py lib/pausense/netlis
 # the specification of fit, size, trends and strobe; empty for spec/read_path.tcl
 SPEC =
 
-.PHONY: all help size fit trends strobe dac verilog model-check netlist layout rules lvs-klayout symbol lef signoff signoff-dac datasheet datasheet-build datasheet-check test unit clean
+.PHONY: all help size fit trends strobe dac verilog model-check netlist layout rules lvs-klayout symbol lef signoff signoff-crossings signoff-dac datasheet datasheet-build datasheet-check test unit clean
 
 all: signoff
 
@@ -31,6 +31,7 @@ help:
 	@echo "make lef             LEF views of the column and the DAC in build/views"
 	@echo "make model-check     the Verilog-A model against the levels testbench"
 	@echo "make signoff         signoff run on the column (also make or make all)"
+	@echo "make signoff-crossings signoff run on the column's strobe at the crossings of rppd and transistors"
 	@echo "make signoff-dac     signoff run on the V_READ trim DAC with the column as its load"
 	@echo "make datasheet       doc/datasheet.md from the last signoff run"
 	@echo "make datasheet-build the datasheet into build/datasheet"
@@ -128,6 +129,10 @@ signoff: netlist layout lef
 signoff-dac: netlist layout lef
 	$(SIGNOFF) run signoff/vread_dac.toml
 
+# the strobe testbench at the crossings of the replica's rppd against the transistors
+signoff-crossings: netlist layout
+	$(SIGNOFF) run signoff/read_column_crossings.toml
+
 # the datasheet from the report of a signoff run, into doc/; make test writes it into
 # build/datasheet instead, so a test run leaves the committed one as it is
 REPORT = build/signoff/read_column/report.json
@@ -145,7 +150,7 @@ datasheet-check: datasheet-build
 unit: netlist layout
 	tclsh tests/all.tcl
 
-test: unit rules lvs-klayout symbol model-check signoff signoff-dac datasheet-check
+test: unit rules lvs-klayout symbol model-check signoff signoff-crossings signoff-dac datasheet-check
 
 clean:
 	rm -rf build
