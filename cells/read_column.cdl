@@ -55,5 +55,7 @@ xstage6 vdd_read vss v_readb6 v_read mem_a6 mem_b6 bl body read_stage
 xdriver7 vss v_readb7 v_read mem_b7 row_driver
 xstage7 vdd_read vss v_readb7 v_read mem_a7 mem_b7 bl body read_stage
 xreplica vdd_read vss v_read rep_readb body det rep_read read_replica
-xchain1 vdd_read vss det rep_read rep_readb strobe strobe_delay
+xchain1 vdd_read vss det rep_read rep_readb chain1 strobe_delay
+xchain2 vdd_read vss chain1 rep_read rep_readb chain2 strobe_delay
+xchain3 vdd_read vss chain2 rep_read rep_readb strobe strobe_delay
 .ends read_column

@@ -6,4 +6,4 @@ set replica [dict create \
     rep_loads 6 rep_load_w 8 rep_load_l 4 \
     det_w 1 det_l 1 \
     logic_n_w 0.5 logic_p_w 1 logic_l 0.45 \
-    chain_stages 1]
+    chain_stages 3]

@@ -553,3 +553,21 @@ The change moved the body-bias generator ahead of the sixteen-row column and pla
      - moderate
      - The spacing target is an objective and not a filter, and the committed sizing is judged by the same acceptance as a candidate and gives way only to a candidate at least as good on every stretch row. The reviewer's proposal to keep strobe_ramp in the keep rule with a tolerance was not taken, because the signed column misses that row by 134 mV against a stand-in receiver and the quantiser's own rows will judge the power-up strobe.
      - tests/choice.test (choice-6.1 to choice-6.11: the spacing-best outside the read window, a body gain under 10 %, unequal stretch counts in both orders, no candidate at the spacing target, the committed sizing against a larger step with a lower body gain and against a candidate at least as good on every row) and search-8.6 of tests/search.test. The run of `make size` recorded in doc/sizing.md judged the committed sizing beside 15 candidates.
+
+Faults found after sign-off
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 33 9 30 23
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - F1
+     - Slow transistors, low rppd, 1.26 V: strobe margin 3.3 % (0 C).
+     - serious
+     - Three chain stages; pausense strobe judges both rppd crossings at both supply ends.
+     - signoff/read_column_crossings.toml and its fault chain_one_stage.

@@ -112,7 +112,7 @@ test datasheet-1.4 {the unmet rows carry the reason of the pending list, and say
     set unmet [section $text "Unmet rows"]
     list [string match "*| strobe_margin_mc (stretch) | not listed in signoff/pending |*" $unmet] \
         [string match "*| trim_gain (stretch) | not listed in signoff/pending |*" $unmet] \
-        [string match "*| mc_spacing (stretch) | unmet at 20 kOhm*" $unmet] \
+        [string match "*| mc_spacing (stretch) | not settled at 20 kOhm*" $unmet] \
         [string match "*| strobe_ramp (stretch) | unmet at every locked point*" $unmet] [string match "*min_step*" $unmet]
 } -result {1 1 1 1 0}
 

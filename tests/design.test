@@ -112,10 +112,12 @@ test design-2.3 {doc/sizing.md gives the judged candidates, the floors and the m
 } -result {1 1 1 0 1 1}
 
 test design-2.2 {doc/strobe.md names its command and no date} -body {
-    lassign [without_clock {strobe::report $root $spec_path 5/4 $tried $all [list $point]}] failed entry
+    set crossings [dict create slow_bcs_high {process ss res bcs vdd 1.26}]
+    lassign [without_clock {strobe::report $root $spec_path 5/4 $tried $all [list $point] $crossings}] failed entry
     lassign $entry path first text
-    list $failed $first [regexp {run of `bin/pausense strobe spec/read_path.tcl`} $text]
-} -result {0 {<!-- written by pausense strobe from spec/read_path.tcl; do not edit -->} 1}
+    list $failed $first [regexp {run of `bin/pausense strobe spec/read_path.tcl`} $text] \
+        [regexp {the row strobe_margin_crossings of signoff/read_column_crossings.toml names \(ss with bcs at 1.26 V\)} $text]
+} -result {0 {<!-- written by pausense strobe from spec/read_path.tcl; do not edit -->} 1 1}
 
 # first lines of the generated files of the project
 test design-3.1 {every generated file names the command that wrote it, and none a date} -body {

@@ -125,12 +125,46 @@ test strobe-2.1 {the locked corners with their resistor sections} -body {
     }
 } -result {{typical tt typ 1.2 20000} {slow ss wcs 1.14 20000} {fast ff bcs 1.26 20000}}
 
-test strobe-2.2 {every corner and both crossings at every temperature} -body {
-    set points [strobe::points [strobe::corners $limits] {0 27 85}]
+test strobe-2.2 {every corner and the four crossings at every temperature} -body {
+    set points [strobe::points [strobe::corners $limits] [strobe::crossings $root] {0 27 85}]
     list [llength $points] [llength [lsearch -all [lmap point $points {dict get $point locked}] 1]] \
-        [lmap point [lrange $points 0 4] {list [dict get $point name] [dict get $point process] \
-            [dict get $point res] [dict get $point vdd]}]
-} -result {15 9 {{typical_0 tt typ 1.2} {slow_0 ss wcs 1.14} {fast_0 ff bcs 1.26} {slow_bcs_0 ss bcs 1.14} {fast_wcs_0 ff wcs 1.26}}}
+        [lmap point [lrange $points 0 6] {list [dict get $point name] [dict get $point process] \
+            [dict get $point res] [dict get $point vdd] [dict get $point locked]}]
+} -result {21 9 {{typical_0 tt typ 1.2 1} {slow_0 ss wcs 1.14 1} {fast_0 ff bcs 1.26 1} {slow_bcs_low_0 ss bcs 1.14 0} {slow_bcs_high_0 ss bcs 1.26 0} {fast_wcs_low_0 ff wcs 1.14 0} {fast_wcs_high_0 ff wcs 1.26 0}}}
+
+# the crossings: the corners that the row of the crossings configuration names
+proc crossings_tree {name text} {
+    global scratch
+    set tree [file join $scratch $name]
+    file mkdir [file join $tree signoff]
+    set channel [open [file join $tree signoff read_column_crossings.toml] w]
+    puts -nonewline $channel $text
+    close $channel
+    return $tree
+}
+
+set corner_text "\[\[corner\]\]\nname = \"slow_bcs_high\"\nprocess = \"ss\"\nres = \"bcs\"\nvdd = 1.26\ntemp = 27\nparams = {vbl = 0.3, rbl = 10000, cbl = 1e-13, rvread = 20000, cvread = 5e-13, vbody = 0}\n"
+
+test strobe-2.7 {a corner followed by a table of one bracket ends there, and the row's corners come in its order} -body {
+    set tree [crossings_tree ordered "$corner_text\[library\]\ncells = \[\"read_column\"\]\n\[\[spec\]\]\nname = \"strobe_margin_crossings\"\ncorners = \[\"slow_bcs_high\"\]\n"]
+    dict map {name corner} [strobe::crossings $tree] {list [dict get $corner process] [dict get $corner res] [dict get $corner vdd]}
+} -result {slow_bcs_high {ss bcs 1.26}}
+
+test strobe-2.8 {a configuration without the row fails} -body {
+    strobe::crossings [crossings_tree norow $corner_text]
+} -returnCodes error -result {signoff/read_column_crossings.toml holds no row strobe_margin_crossings}
+
+test strobe-2.9 {a row that names a corner the configuration does not hold fails} -body {
+    strobe::crossings [crossings_tree nocorner "$corner_text\[\[spec\]\]\nname = \"strobe_margin_crossings\"\ncorners = \[\"slow_bcs_high\", \"fast_wcs_low\"\]\n"]
+} -returnCodes error -result {the row strobe_margin_crossings names corner fast_wcs_low, which signoff/read_column_crossings.toml does not hold}
+
+test strobe-2.10 {a row without corners fails} -body {
+    strobe::crossings [crossings_tree nocorners "$corner_text\[\[spec\]\]\nname = \"strobe_margin_crossings\"\n"]
+} -returnCodes error -result {the row strobe_margin_crossings of signoff/read_column_crossings.toml names no corners}
+
+test strobe-2.11 {a missing configuration fails} -body {
+    strobe::crossings [file join $scratch no_tree]
+} -returnCodes error -match glob -result {cannot read the limits *read_column_crossings.toml}
 
 test strobe-2.3 {missing limits fail} -body {
     strobe::corners [file join $scratch none.toml]
@@ -199,14 +233,14 @@ test strobe-4.4 {a run that printed nan fails} -body {
 
 # the deck
 test strobe-5.1 {the deck reads the bench for the given rows at the point's models} -body {
-    set point [lindex [strobe::points [strobe::corners $limits] {85}] 3]
+    set point [lindex [strobe::points [strobe::corners $limits] [strobe::crossings $root] {85}] 4]
     set text [strobe::deck $root $point /tmp/column.spice /tmp/bias.spice 0]
     list [regexp -line {^foreach index 0$} $text] [regexp -line {mos_ss$} $text] [regexp -line {res_bcs$} $text] \
         [regexp -line {^\.temp 85$} $text] [regexp -line {^\.param rvread=20000$} $text] [regexp -line {^\.include /tmp/column.spice$} $text]
 } -result {1 1 1 1 1 1}
 
 test strobe-5.2 {the deck leaves out the kick runs and keeps the settling measure of every read} -body {
-    set point [lindex [strobe::points [strobe::corners $limits] {0}] 2]
+    set point [lindex [strobe::points [strobe::corners $limits] [strobe::crossings $root] {0}] 2]
     set text [strobe::deck $root $point /tmp/column.spice /tmp/bias.spice {0 7}]
     list [regexp -line {^foreach index 0 7$} $text] [regexp {kick_ratio|rvread = 1m} $text] \
         [regexp -line {^\s*meas tran settled when miss=band cross=last} $text] [regexp {\n\.endc\n\.end\n?$} $text]

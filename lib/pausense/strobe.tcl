@@ -14,11 +14,11 @@ namespace eval strobe {
     # with each run would make a rerun on the same sizing try other candidates.
     variable start {11 1}
 
-    # transistors against the replica's rppd, at the supply of the named corner
-    variable crossings {
-        slow_bcs {process ss res bcs corner slow}
-        fast_wcs {process ff res wcs corner fast}
-    }
+    # transistors against the replica's rppd: the corners that the row strobe_margin_crossings
+    # of the crossings configuration names, slow transistors with the low rppd and fast ones
+    # with the high rppd at both ends of the supply range
+    variable crossings_config signoff/read_column_crossings.toml
+    variable crossings_row strobe_margin_crossings
 
     variable params {vbl rbl cbl rvread cvread vbody}
     variable limits signoff/read_column.limits.toml
@@ -43,7 +43,11 @@ proc strobe::corners {path} {
     set result [dict create]
     set blocks [lrange [split [string map [list {[[corner]]} \x01] $text] \x01] 1 end]
     foreach block $blocks {
-        set block [lindex [split [string map [list {[[} \x02] $block] \x02] 0]
+        # a corner ends where the next table starts
+        set end [string first "\n\[" $block]
+        if {$end >= 0} {
+            set block [string range $block 0 $end]
+        }
         set corner [dict create res typ]
         foreach line [split $block \n] {
             set line [string trim $line]
@@ -89,28 +93,53 @@ proc strobe::corners {path} {
     return $result
 }
 
+# the corners that the row strobe_margin_crossings of the crossings configuration names, in
+# its order, as the corners of the locked limits
+proc strobe::crossings {root} {
+    variable crossings_config
+    variable crossings_row
+    set path [file join $root $crossings_config]
+    set rows [accept::rows $path]
+    if {![dict exists $rows $crossings_row]} {
+        error "$crossings_config holds no row $crossings_row"
+    }
+    set row [dict get $rows $crossings_row]
+    if {![dict exists $row corners] || [llength [dict get $row corners]] == 0} {
+        error "the row $crossings_row of $crossings_config names no corners"
+    }
+    set corners [corners $path]
+    set result [dict create]
+    foreach name [dict get $row corners] {
+        if {![dict exists $corners $name]} {
+            error "the row $crossings_row names corner $name, which $crossings_config does not hold"
+        }
+        dict set result $name [dict get $corners $name]
+    }
+    return $result
+}
+
 # every locked corner and every crossing at every temperature
-proc strobe::points {corners temperatures} {
-    variable crossings
+proc strobe::points {corners crossings temperatures} {
     set result {}
     foreach temp $temperatures {
-        dict for {name corner} $corners {
-            lappend result [dict create name ${name}_[format %g $temp] process [dict get $corner process] \
-                res [dict get $corner res] vdd [dict get $corner vdd] temp $temp \
-                params [dict get $corner params] locked 1]
-        }
-        dict for {name crossing} $crossings {
-            set base [dict get $crossing corner]
-            if {![dict exists $corners $base]} {
-                error "the crossing $name takes its supply from corner $base, which the limits do not hold"
+        foreach {group locked} [list $corners 1 $crossings 0] {
+            dict for {name corner} $group {
+                lappend result [dict create name ${name}_[format %g $temp] process [dict get $corner process] \
+                    res [dict get $corner res] vdd [dict get $corner vdd] temp $temp \
+                    params [dict get $corner params] locked $locked]
             }
-            set corner [dict get $corners $base]
-            lappend result [dict create name ${name}_[format %g $temp] process [dict get $crossing process] \
-                res [dict get $crossing res] vdd [dict get $corner vdd] temp $temp \
-                params [dict get $corner params] locked 0]
         }
     }
     return $result
+}
+
+# the crossings in words, as "ss with bcs at 1.14 V, ..."
+proc strobe::crossing_words {crossings} {
+    set words {}
+    dict for {name corner} $crossings {
+        lappend words "[dict get $corner process] with [dict get $corner res] at [format %g [dict get $corner vdd]] V"
+    }
+    join $words ", "
 }
 
 # the kept rule: the margin holds at every corner and crossing and in every mismatch sample,
@@ -478,10 +507,10 @@ proc strobe::search {root sizing points folder {mismatch ""}} {
 }
 
 # doc/strobe.md as {path first_line text}
-proc strobe::report {root spec_path chosen tried all points {mismatch ""}} {
+proc strobe::report {root spec_path chosen tried all points crossings {mismatch ""}} {
     set text "# Strobe timing\n\n"
     append text "The replica's rppd of 20 kOhm charges node B through the extra gate load, and the detector and chain add the guard band. "
-    append text "Each candidate below was laid out, extracted with signoff extract and read at 20 kOhm with benches/strobe.sp on rows 0 and 7, the two ends of the bitline, at every locked corner and at the two crossings of transistors against the rppd (ss with bcs, ff with wcs, at the supply of the slow and the fast corner). The chosen candidate was then read again on all eight rows. "
+    append text "Each candidate below was laid out, extracted with signoff extract and read at 20 kOhm with benches/strobe.sp on rows 0 and 7, the two ends of the bitline, at every locked corner and at the crossings of transistors against the rppd that the row $strobe::crossings_row of $strobe::crossings_config names ([crossing_words $crossings]). The chosen candidate was then read again on all eight rows. "
     append text "A candidate is kept when its least margin is at least $strobe::guard % and when, with the rppd shorted, the margin of row 0 falls below $strobe::shorted_limit % at some locked corner. "
     if {$mismatch ne ""} {
         append text "A candidate that holds there is read again with benches/strobe_mc.sp in [dict get $mismatch samples] mismatch samples at [dict get $mismatch name] (row 7, the kit's mismatch sections, one seed a sample from 1, as the row $strobe::mismatch_row takes it), and it is kept only if every sample holds $strobe::guard %. "
@@ -574,13 +603,14 @@ proc strobe::main {root spec spec_path} {
     variable limits
     set sizing [netlist::design $root]
     set corners [corners [file join $root $limits]]
-    set points [points $corners [dict get $spec temperatures]]
+    set crossings [crossings $root]
+    set points [points $corners $crossings [dict get $spec temperatures]]
     set mismatch [mismatch_point $root $corners]
     set result [search $root $sizing $points [file join $root build pausense strobe] $mismatch]
     set chosen [dict get $result chosen]
     lassign [split $chosen /] loads stages
     pausense::write_files [list \
         [replica_file $root $spec_path [dict replace $sizing rep_loads $loads chain_stages $stages]] \
-        [report $root $spec_path $chosen [dict get $result tried] [dict get $result all] $points $mismatch]]
+        [report $root $spec_path $chosen [dict get $result tried] [dict get $result all] $points $crossings $mismatch]]
     puts "chosen: $loads load devices and $stages chain stages"
 }

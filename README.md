@@ -4,7 +4,7 @@ pausense sizes and signs off the read path of a 4-bit resistive synaptic memory 
 
 ## Design
 
-The column read_column holds eight rows of the read stage on one bitline, each with its row driver, and a replica column whose strobe rises when the read row's current has settled. A read asserts one row enable and the replica enable together, the quantiser samples the bitline on the rising strobe, and both enables are then deasserted for at least 30 ns. The column is signed at MP1 4/0.5 um, MN1 6/6 um, MN2 8/4 um and V_READ 1.01 V, written by `pausense size` into design/sizing.tcl, with six replica load devices and one chain stage, written by `pausense strobe` into design/replica.tcl.
+The column read_column holds eight rows of the read stage on one bitline, each with its row driver, and a replica column whose strobe rises when the read row's current has settled. A read asserts one row enable and the replica enable together, the quantiser samples the bitline on the rising strobe, and both enables are then deasserted for at least 30 ns. The column is signed at MP1 4/0.5 um, MN1 6/6 um, MN2 8/4 um and V_READ 1.01 V, written by `pausense size` into design/sizing.tcl, with six replica load devices and three chain stages, written by `pausense strobe` into design/replica.tcl.
 
 The document Design of the read column gives the circuit, its pins and its sizing, and the document Verification of the read column, section "Signed figures", gives the signed figures.
 
@@ -65,7 +65,7 @@ Every command checks its arguments, the specification and the machine before any
 | pausense fit | ngspice DC sweeps of single sg13_hv_nmos and sg13_hv_pmos devices at every corner and temperature, fitted to the square law with channel-length modulation, body effect and a slope factor for V_DSAT, and the Pelgrom coefficients from 40 fixed-seed mismatch samples | model/params.tcl |
 | pausense size | square-law sweep of MP1's width, MN1's and MN2's width and length and V_READ under the constraints of the document Sizing method, then batches of candidates and a refinement in ngspice, and an acceptance that judges every candidate against the rows of the specification on the schematic column, with mismatch runs of the column | design/sizing.tcl, doc/sizing.md |
 | pausense trends | the two sizing sweeps of the reference document, by the equations and in ngspice, with the termination and with an ideal clamp | doc/trends.md |
-| pausense strobe | layout and extraction (signoff extract, with wire resistance) of the column at a count of replica load devices and chain stages, then benches/strobe.sp on the extracted column at every corner and temperature and at the two crossings of transistors against the rppd, and the same with the rppd shorted | design/replica.tcl, doc/strobe.md |
+| pausense strobe | layout and extraction (signoff extract, with wire resistance) of the column at a count of replica load devices and chain stages, then benches/strobe.sp on the extracted column at every corner and temperature and at the crossings of transistors against the rppd that signoff/read_column_crossings.toml names (each rppd crossing at both ends of the supply range), and the same with the rppd shorted | design/replica.tcl, doc/strobe.md |
 | pausense dac | the V_READ trim DAC: tap span, total resistance, header, footer, selectors and output capacitor from the rows of signoff/vread_dac.limits.toml and the best V_READ of the adapt runs of the column's last sign-off, with single devices run in ngspice at every corner and temperature, refusing a sizing that misses a row | design/dac.tcl, doc/dac.md |
 | pausense verilog | the levels bench on the schematic at every locked corner and temperature, with V_READ, the supply and the body bias stepped, fitted to the read stage's Verilog-A model | views/read_stage_coefficients.va |
 | pausense netlist | the schematics of every cell from design/sizing.tcl and design/replica.tcl, or from another sizing into another folder, in SPICE and in the CDL that the kit's KLayout LVS deck reads, and the DAC's cells from design/dac.tcl in SPICE | cells/*.spice, cells/*.cdl, cells/bias.spice |

@@ -23,7 +23,7 @@ With both testbenches and the compensation_removed fault in place, `.ci/run` on 
 
 ## Strobe testbench timing
 
-Both enables fall at 2 ns and every read stops at 80 ns. The stop was chosen at the former sizing (MN1 8/6, MN2 8/6, 11 replica load devices, one chain stage), whose slowest strobe came 53.0 ns after assertion (slow, 85 C). At the present sizing the slowest strobe comes 35.3 ns after assertion (doc/strobe.md), so the stop leaves 45 ns. A strobe that has not risen by the stop fails the measure t_strobe. When the current is still outside the half-step band at the stop, its band is moved below zero, so the measure settled finds no crossing and fails, also where the current had entered the band and left it again. Since the settling is the last crossing of the band and the current must be inside the band at the stop, every read shows the current staying inside the band from the settling past the strobe. signoff voids a run whose measure fails. Copies of the testbench stopped at 40 ns (before the strobe) and at 33 ns (before the settling) were run by signoff sim at typical and 27 C, and both runs were voided ("the measure t_strobe found nothing" and "the measure t_strobe, settled found nothing").
+Both enables fall at 2 ns and every read stops at 80 ns. The stop was chosen at the former sizing (MN1 8/6, MN2 8/6, 11 replica load devices, one chain stage), whose slowest strobe came 53.0 ns after assertion (slow, 85 C). At the present sizing the slowest strobe comes 37.7 ns after assertion (slow, 85 C, doc/strobe.md), so the stop leaves 42 ns. A strobe that has not risen by the stop fails the measure t_strobe. When the current is still outside the half-step band at the stop, its band is moved below zero, so the measure settled finds no crossing and fails, also where the current had entered the band and left it again. Since the settling is the last crossing of the band and the current must be inside the band at the stop, every read shows the current staying inside the band from the settling past the strobe. signoff voids a run whose measure fails. Copies of the testbench stopped at 40 ns (before the strobe) and at 33 ns (before the settling) were run by signoff sim at typical and 27 C, and both runs were voided ("the measure t_strobe found nothing" and "the measure t_strobe, settled found nothing").
 
 The reads are taken with a largest step of 50 ps. Rows 0 and 7 were read at slow and 85 C and at fast and 0 C, and row 7 at typical and 27 C, with largest steps from 20 to 100 ps. At 100 ps the replica's node B crossed half the supply 11 ps late (typical, 27 C) and the strobe came up to 22 ps late, which moved the margin by up to 0.06 points, while 50 ps kept every figure within 5 ps of the former timing.
 

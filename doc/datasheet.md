@@ -2,9 +2,9 @@
 
 # read_column datasheet
 
-read_column is the read path of a 4-bit resistive synaptic memory in IHP SG13G2. It holds eight rows of the current-controlled 3T1R read stage with their row drivers on one bitline, and a replica column whose strobe rises when the read row's current has settled. A read asserts one row enable and rep_readb together, and the quantiser samples bl on the rising strobe. MN1's gate is biased at V_READ = 1.01 V, and the chain holds 1 stage.
+read_column is the read path of a 4-bit resistive synaptic memory in IHP SG13G2. It holds eight rows of the current-controlled 3T1R read stage with their row drivers on one bitline, and a replica column whose strobe rises when the read row's current has settled. A read asserts one row enable and rep_readb together, and the quantiser samples bl on the rising strobe. MN1's gate is biased at V_READ = 1.01 V, and the chain holds 3 stages.
 
-Every figure below is taken from the signoff run of read_column, verdict OPEN, inputs 9d88c9ad52ae (report build/signoff/read_column/report.json and the bench runs beside it), and those of the section V_READ trim DAC from the signoff run of vread_dac, verdict OPEN, inputs a3ee44852f9e (report build/signoff/vread_dac/report.json and the bench runs beside it). This file is written by pausense datasheet and is not edited.
+Every figure below is taken from the signoff run of read_column, verdict OPEN, inputs 897a8a39b2f3 (report build/signoff/read_column/report.json and the bench runs beside it), and those of the section V_READ trim DAC from the signoff run of vread_dac, verdict OPEN, inputs ca65fa38767a (report build/signoff/vread_dac/report.json and the bench runs beside it). This file is written by pausense datasheet and is not edited.
 
 ## Ports
 
@@ -54,22 +54,22 @@ Each row gives the worst figure of the run and where it occurred. Stretch rows g
 | step_sign | at least 1 | 1 | typical, 0 C | 9 values, 1 to 1 | met |
 | step_sign_mc | at least 1 | 1 | typical, sample 1 | 40 values, 1 to 1 | met |
 | read_power | at most 40 uW | 37.4325 uW | fast, 0 C | 9 values, 21.9 to 37.432 | met |
-| standby_current | at most 100 nA | 0.384875 nA | fast, 85 C | 3 values, 0.047549 to 0.38488 | met |
-| strobe_margin | at least 10 % | 14.7799 % | fast, 0 C | 72 values, 14.78 to 67.34 | met |
+| standby_current | at most 100 nA | 0.41368 nA | fast, 85 C | 3 values, 0.049648 to 0.41368 | met |
+| strobe_margin | at least 10 % | 20.4354 % | fast, 0 C | 72 values, 20.435 to 79.808 | met |
 | read_pattern | at most 0 | 0 | typical, 0 C | 9 values, 0 to 0 | met |
-| strobe_idle | at most 0.114 V | 0.000343124 V | fast, 85 C | 9 values, 0.00033352 to 0.00034312 | met |
-| mc_step_mean (stretch) | no limit | 192.992 nA | typical, mean of 300 samples | 1 value | measured |
-| mc_sigma_5k (stretch) | no limit | 37.0419 nA | typical, sigma of 300 samples | 1 value | measured |
-| mc_sigma_20k (stretch) | no limit | 67.8366 nA | typical, sigma of 300 samples | 1 value | measured |
-| strobe_margin_mc (stretch) | at least 10 % | 11.7578 % | fast, 0 C, sample 13 | 40 values, 11.758 to 18.29 | met |
+| strobe_idle | at most 0.114 V | 0.000342932 V | fast, 85 C | 9 values, 0.00033333 to 0.00034293 | met |
+| mc_step_mean (stretch) | no limit | 193.09 nA | typical, mean of 300 samples | 1 value | measured |
+| mc_sigma_5k (stretch) | no limit | 33.5903 nA | typical, sigma of 300 samples | 1 value | measured |
+| mc_sigma_20k (stretch) | no limit | 59.6509 nA | typical, sigma of 300 samples | 1 value | measured |
+| strobe_margin_mc (stretch) | at least 10 % | 17.0985 % | fast, 0 C, sample 32 | 40 values, 17.099 to 24.244 | met |
 | trim_gain (stretch) | at least 20 % | 26.8254 % | fast, 0 C | 9 values, 26.825 to 174.12 | met |
 | body_gain (stretch) | at least 10 % | 20.5355 % | slow, 0 C | 9 values, 20.535 to 33.886 | met |
 | stage_area (stretch) | at most 400 um2 | 284.76 um2 | the bounding box of read_stage | 1 value | met |
-| strobe_ramp (stretch) | at least 0 V | -0.134749 V | slow, 0 C | 9 values, -0.13475 to -0.072811 | not met |
-| strobe_ramp_peak (stretch) | no limit | 0.457387 V | typical, 0 C | 9 values, 0.34394 to 0.5134 | measured |
+| strobe_ramp (stretch) | at least 0 V | -0.134153 V | slow, 0 C | 9 values, -0.13415 to -0.072463 | not met |
+| strobe_ramp_peak (stretch) | no limit | 0.456841 V | typical, 0 C | 9 values, 0.34359 to 0.5128 | measured |
 | strobe_receiver_threshold (stretch) | no limit | 0.336852 V | typical, 0 C | 9 values, 0.27113 to 0.37865 | measured |
 
-Table from the signoff run of read_column, verdict OPEN, inputs 9d88c9ad52ae.
+Table from the signoff run of read_column, verdict OPEN, inputs 897a8a39b2f3.
 
 The smallest step at each corner and temperature, in nA:
 
@@ -79,7 +79,7 @@ The smallest step at each corner and temperature, in nA:
 | slow | 213.1 | 202.4 | 178.3 |
 | fast | 194.1 | 188.0 | 172.8 |
 
-Table from the levels runs of the signoff run of read_column, verdict OPEN, inputs 9d88c9ad52ae.
+Table from the levels runs of the signoff run of read_column, verdict OPEN, inputs 897a8a39b2f3.
 
 ![read current against level](datasheet/current.svg)
 
@@ -91,17 +91,17 @@ Times are taken from the falling edge of rep_readb in the strobe bench, for the 
 
 | corner | temperature | row | settling (ns) | strobe (ns) | margin (%) |
 |---|---|---|---|---|---|
-| typical | 0 C | 7 | 20.68 | 26.60 | 28.6 |
-| typical | 27 C | 7 | 20.77 | 27.32 | 31.5 |
-| typical | 85 C | 7 | 21.17 | 28.35 | 33.9 |
-| slow | 0 C | 7 | 21.07 | 34.99 | 66.1 |
-| slow | 27 C | 7 | 21.17 | 34.99 | 65.3 |
-| slow | 85 C | 7 | 21.59 | 35.01 | 62.2 |
-| fast | 0 C | 7 | 20.05 | 23.01 | 14.8 |
-| fast | 27 C | 7 | 20.19 | 23.48 | 16.3 |
-| fast | 85 C | 7 | 20.69 | 23.97 | 15.8 |
+| typical | 0 C | 7 | 20.68 | 28.24 | 36.6 |
+| typical | 27 C | 7 | 20.77 | 29.00 | 39.7 |
+| typical | 85 C | 7 | 21.17 | 30.12 | 42.3 |
+| slow | 0 C | 7 | 21.07 | 37.60 | 78.5 |
+| slow | 27 C | 7 | 21.17 | 37.62 | 77.7 |
+| slow | 85 C | 7 | 21.59 | 37.65 | 74.4 |
+| fast | 0 C | 7 | 20.05 | 24.14 | 20.4 |
+| fast | 27 C | 7 | 20.19 | 24.66 | 22.1 |
+| fast | 85 C | 7 | 20.70 | 25.25 | 22.0 |
 
-Table from the strobe runs of the signoff run of read_column, verdict OPEN, inputs 9d88c9ad52ae.
+Table from the strobe runs of the signoff run of read_column, verdict OPEN, inputs 897a8a39b2f3.
 
 ![settling and strobe against corner](datasheet/timing.svg)
 
@@ -111,17 +111,17 @@ The supply is ramped from 0 V in 10 ns, 100 ns and 1 us with every enable follow
 
 | corner | temperature | highest strobe (V) | receiver threshold (V) | headroom (V) |
 |---|---|---|---|---|
-| typical | 0 C | 0.457 | 0.337 | -0.121 |
-| typical | 27 C | 0.441 | 0.330 | -0.112 |
-| typical | 85 C | 0.402 | 0.320 | -0.081 |
-| slow | 0 C | 0.513 | 0.379 | -0.135 |
-| slow | 27 C | 0.498 | 0.378 | -0.120 |
-| slow | 85 C | 0.459 | 0.365 | -0.094 |
-| fast | 0 C | 0.401 | 0.290 | -0.111 |
-| fast | 27 C | 0.385 | 0.288 | -0.097 |
-| fast | 85 C | 0.344 | 0.271 | -0.073 |
+| typical | 0 C | 0.457 | 0.337 | -0.120 |
+| typical | 27 C | 0.441 | 0.330 | -0.111 |
+| typical | 85 C | 0.401 | 0.320 | -0.081 |
+| slow | 0 C | 0.513 | 0.379 | -0.134 |
+| slow | 27 C | 0.497 | 0.378 | -0.119 |
+| slow | 85 C | 0.458 | 0.365 | -0.094 |
+| fast | 0 C | 0.400 | 0.290 | -0.110 |
+| fast | 27 C | 0.384 | 0.288 | -0.096 |
+| fast | 85 C | 0.344 | 0.271 | -0.072 |
 
-Table from the ramp runs of the signoff run of read_column, verdict OPEN, inputs 9d88c9ad52ae.
+Table from the ramp runs of the signoff run of read_column, verdict OPEN, inputs 897a8a39b2f3.
 
 ## Mismatch
 
@@ -129,15 +129,15 @@ The read current of row 0 was simulated in every mismatch sample at the typical 
 
 | level | samples | mean (nA) | least offset | greatest offset |
 |---|---|---|---|---|
-| 5 kOhm | 300 | 15943.7 | -108.6 | 101.0 |
-| 20 kOhm | 300 | 12307.6 | -164.0 | 191.3 |
+| 5 kOhm | 300 | 15938.9 | -102.5 | 89.8 |
+| 20 kOhm | 300 | 12296.7 | -201.6 | 201.8 |
 
-Table from the mismatch runs of the levels bench in the signoff run of read_column, verdict OPEN, inputs 9d88c9ad52ae.
+Table from the mismatch runs of the levels bench in the signoff run of read_column, verdict OPEN, inputs 897a8a39b2f3.
 
 | goal | spacing (sigma) |
 |---|---|
-| mc_spacing_sigmas | 5.210 |
-| mc_spacing_sigmas_20k | 2.845 |
+| mc_spacing_sigmas | 5.748 |
+| mc_spacing_sigmas_20k | 3.237 |
 
 ![mismatch spread at both level ends](datasheet/mismatch.svg)
 
@@ -148,20 +148,20 @@ Table from the mismatch runs of the levels bench in the signoff run of read_colu
 | read stage bounding box | 284.8 um2 |
 | column, from views/read_column.lef | 30.66 by 166.19 um |
 
-The read stage's area is from the signoff run of read_column, verdict OPEN, inputs 9d88c9ad52ae.
+The read stage's area is from the signoff run of read_column, verdict OPEN, inputs 897a8a39b2f3.
 
 ## Unmet rows
 
 | row | reason |
 |---|---|
-| strobe_ramp (stretch) | unmet at every locked point: the project's own power-up row gives -0.1347 V at slow and 0 C (the strobe peaks at 0.513 V against 0.379 V of the stand-in receiver's threshold at that supply; signoff run of 9a29fbd, 2026-12-25), judged against an inverter that stands in for the quantiser until the quantiser is designed |
-| mc_spacing (stretch) | unmet at 20 kOhm after three attempts: the signed sizing gives 2.84 sigma on the extracted column (192.99 nA over 67.84 nA, 300 samples, signoff run of 9a29fbd, 2026-12-25); the best figure, 3.79 sigma, came from attempt 1 (MN1 8/6, MN2 8/6, V_READ 0.93 V), which read_pattern and body_gain did not let stand; with the locked v_read source and the pattern's 300 ns wake no sizing of the sweep meets the row, records doc/attempts/mc_spacing/attempt-1.md, doc/attempts/mc_spacing/attempt-2.md and doc/attempts/mc_spacing/attempt-3.md |
+| strobe_ramp (stretch) | unmet at every locked point: the project's own power-up row gives -0.1342 V at slow and 0 C (the strobe peaks at 0.513 V against 0.379 V of the stand-in receiver's threshold at that supply; the sign-off run that the datasheet names, 2026-12-25), judged against an inverter that stands in for the quantiser until the quantiser is designed |
+| mc_spacing (stretch) | not settled at 20 kOhm after three attempts: the signed read stages gave 2.84 sigma on the extracted column (192.99 nA over 67.84 nA, 300 samples, signoff run of 9a29fbd, 2026-12-25) and 3.24 sigma (193.09 nA over 59.65 nA) in the sign-off run that the datasheet names, whose draw of 300 samples moved with the chain stages added to the column while the read stages stayed the same, so two draws lie on both sides of the target and the acceptance of pausense size gave 2.982 sigma on the schematic column; the best figure, 3.79 sigma, came from attempt 1 (MN1 8/6, MN2 8/6, V_READ 0.93 V), which read_pattern and body_gain did not let stand; with the locked v_read source and the pattern's 300 ns wake no sizing of the sweep meets the row, records doc/attempts/mc_spacing/attempt-1.md, doc/attempts/mc_spacing/attempt-2.md and doc/attempts/mc_spacing/attempt-3.md |
 
 ## V_READ trim DAC
 
 vread_dac drives v_read of the column from a string of 32 rppd taps across vdd_read, through one selector a tap that a 5-to-32 decoder chooses, with an output capacitor to vss. Each process corner holds one code at every temperature. The code changes only while every row enable and the replica enable are deasserted, and after en is asserted the first row is asserted only after the wake time.
 
-Every figure of this section is taken from the signoff run of vread_dac, verdict OPEN, inputs a3ee44852f9e (report build/signoff/vread_dac/report.json and the bench runs beside it).
+Every figure of this section is taken from the signoff run of vread_dac, verdict OPEN, inputs ca65fa38767a (report build/signoff/vread_dac/report.json and the bench runs beside it).
 
 ### Ports
 
@@ -188,10 +188,10 @@ Each row gives the worst figure of the run and where it occurred. Stretch rows g
 | off_current | at most 10 nA | 3.98409 nA | fast, 85 C | 3 values, 1.7546 to 3.9841 | met |
 | wake_time | at most 1000 ns | 291.704 ns | slow, 85 C | 9 values, 230.97 to 291.7 | met |
 | read_power_dac | at most 40 uW | 39.441 uW | fast, 0 C | 9 values, 24.289 to 39.441 | met |
-| strobe_margin_dac | at least 10 % | 10.9341 % | fast, 0 C | 9 values, 10.934 to 59.015 | met |
+| strobe_margin_dac | at least 10 % | 16.4257 % | fast, 0 C | 9 values, 16.426 to 70.894 | met |
 | trim_gain_dac (stretch) | at least 20 % | 20.6507 % | fast, 85 C | 9 values, 20.651 to 173.36 | met |
 
-Table from the signoff run of vread_dac, verdict OPEN, inputs a3ee44852f9e.
+Table from the signoff run of vread_dac, verdict OPEN, inputs ca65fa38767a.
 
 ### Codes
 
@@ -232,7 +232,7 @@ v_read of the enabled DAC without load at each code at 27 C, in V, with each cor
 | 30 | 1.1652 | 1.1043 | 1.2253 |
 | 31 | 1.1745 | 1.1130 | 1.2352 |
 
-Table from the dac runs of the signoff run of vread_dac, verdict OPEN, inputs a3ee44852f9e.
+Table from the dac runs of the signoff run of vread_dac, verdict OPEN, inputs ca65fa38767a.
 
 ![v_read against code](datasheet/dac_code.svg)
 
@@ -254,7 +254,7 @@ The trim gain at each corner and temperature, in %:
 | slow | 78.5 | 87.7 | 71.4 |
 | fast | 26.7 | 24.7 | 20.7 |
 
-Tables from the dac_column runs of the signoff run of vread_dac, verdict OPEN, inputs a3ee44852f9e.
+Tables from the dac_column runs of the signoff run of vread_dac, verdict OPEN, inputs ca65fa38767a.
 
 ![trim gain against temperature](datasheet/dac_gain.svg)
 

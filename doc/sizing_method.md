@@ -58,4 +58,4 @@ pausense netlist refuses a sizing value that is not a number and a width or leng
 
 ## Replica and chain
 
-pausense strobe keeps a count of load devices and chain stages only when the margin (strobe delay over the settling time of the 20 kOhm level to half a step, less one) is at least 10 % at every corner, temperature and crossing, and when the margin with the rppd shorted falls below 10 % at some locked corner, which a replica that follows the resistance must show. A candidate that holds there is then read in the mismatch samples of the stretch row strobe_margin_mc, at its corner and temperature (fast, 0 C) and in its count of samples (40), with the strobe_mc testbench, the kit's mismatch sections and one seed a sample from 1, as signoff reads them, and it is kept only if every sample holds 10 %. doc/strobe.md gives the least sample of every candidate and what the guard band costs in read time. In the run of `make strobe` on 2026-12-25 at the present sizing, the chosen six load devices and one chain stage gave 11.7578 % in their least sample (sample 13, settling 20.0607 ns, strobe 22.4194 ns), the same to every printed digit as sample 13 of strobe_margin_mc in `make signoff` on commit 9a29fbd, and every candidate that held the nominal margin held it in all 40 samples, so the samples cost no read time. The walk starts from 11 load devices and one chain stage, whatever the replica in place, so that a rerun on the same sizing tries the same candidates. It moves the load by one device at a time, then tries one device fewer with more chain stages, and keeps the candidate whose strobe is earliest at its slowest point. The corners and the v_read source and bitline load come from the locked limits, signoff/read_column.limits.toml.
+pausense strobe keeps a count of load devices and chain stages only when the margin (strobe delay over the settling time of the 20 kOhm level to half a step, less one) is at least 10 % at every corner, temperature and crossing, and when the margin with the rppd shorted falls below 10 % at some locked corner, which a replica that follows the resistance must show. A candidate that holds there is then read in the mismatch samples of the stretch row strobe_margin_mc, at its corner and temperature (fast, 0 C) and in its count of samples (40), with the strobe_mc testbench, the kit's mismatch sections and one seed a sample from 1, as signoff reads them, and it is kept only if every sample holds 10 %. doc/strobe.md gives the least sample of every candidate and what the guard band costs in read time. In the run of `make strobe` on 2026-12-25 at the present sizing, the chosen six load devices and three chain stages gave 17.0989 % in their least sample (sample 32, settling 20.0514 ns, strobe 23.48 ns), against 17.0985 % for sample 32 of strobe_margin_mc in the sign-off run that the datasheet names, and every candidate that held the nominal margin held it in all 40 samples, so the samples cost no read time. The walk starts from 11 load devices and one chain stage, whatever the replica in place, so that a rerun on the same sizing tries the same candidates. It moves the load by one device at a time, then tries one device fewer with more chain stages, and keeps the candidate whose strobe is earliest at its slowest point. The corners and the v_read source and bitline load come from the locked limits, signoff/read_column.limits.toml, and the crossings of the rppd against the transistors from the corners that the row strobe_margin_crossings of signoff/read_column_crossings.toml names: slow transistors with the low rppd (bcs) and fast ones with the high rppd (wcs), each at 1.14 and at 1.26 V. The locked fast corner strobes earliest, but slow transistors with the low rppd at 1.26 V settle 3.1 ns later than it at 0 C while their strobe comes only 1.6 ns later (doc/strobe.md), so that crossing has the least margin, and it sets the count of chain stages, whose delay follows the transistors.

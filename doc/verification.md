@@ -2,11 +2,11 @@
 
 signoff/read_column.toml includes the specification, signoff/read_column.limits.toml, lists the six cells and names the testbenches. signoff runs the kit's DRC and LVS, extracts the layouts (the column with wire resistance, parasitics = "rc", the leaf cells with capacitance only) and runs the testbenches on the extracted column at the typical, slow and fast corners and at 0, 27 and 85 C, and in 40 fixed-seed mismatch samples. The document Testbenches of the read column gives what each testbench drives and measures.
 
-The locked corners pair each process with one supply. The document Crossings of the read column gives the levels, standby and strobe testbenches at the other pairings of supply and process and at the crossings of the rppd against the transistors, at the present sizing, run outside CI on 2026-12-25. Every row of those testbenches held there, and the least strobe margin of the crossings, 16.2 % (slow, 1.26 V, 0 C), lies above the 14.78 % of the locked fast corner. The smallest step of the crossings, 126.9 nA at slow, 1.26 V and 85 C, lies far above the 40 nA of min_step.
+The locked corners pair each process with one supply. signoff/read_column_crossings.toml, which `make signoff-crossings` runs in CI after the column's sign-off, holds the strobe testbench to the 10 % of strobe_margin at the crossings of the replica's rppd against the transistors, slow transistors with the low rppd (bcs) and fast ones with the high rppd (wcs), each at 1.14 and at 1.26 V and at 0, 27 and 85 C. Slow transistors with the low rppd at 1.26 V and 0 C have the least strobe margin of every corner, crossing and temperature, 11.18 % (row 7), below the 20.44 % of the locked fast corner at 0 C; its fault chain_one_stage, the chain cut back to one stage, fails that row. The document Crossings of the read column gives these figures and the levels, standby and strobe testbenches at the other pairings of supply and process, run outside CI on 2026-12-25, where every row held. The smallest step of the crossings, 126.9 nA at slow, 1.26 V and 85 C, lies far above the 40 nA of min_step.
 
 ## Signed figures
 
-Figures of `make signoff` on a clean clone of commit 9a29fbd (2026-12-25), on the extracted column at the sizing of design/sizing.tcl (MN1 6/6, MN2 8/4, V_READ 1.01 V, 6 replica load devices, one chain stage). The datasheet was written from the same run:
+Figures of `make signoff` and `make signoff-crossings` on 2026-12-25 in the project's root, the run that the datasheet names (read_column inputs 897a8a39b2f3), on the extracted column at the sizing of design/sizing.tcl (MN1 6/6, MN2 8/4, V_READ 1.01 V, 6 replica load devices, three chain stages). The datasheet was written from the same run:
 
 | row | limit | worst figure | where |
 |---|---|---|---|
@@ -14,21 +14,22 @@ Figures of `make signoff` on a clean clone of commit 9a29fbd (2026-12-25), on th
 | step_sign | 1 | 1 | every corner and temperature |
 | step_sign_mc | 1 | 1 | 40 samples |
 | read_power | at most 40 uW | 37.4 uW | fast, 0 C |
-| standby_current | at most 100 nA | 0.38 nA | fast, 85 C |
-| strobe_margin | at least 10 % | 14.8 % | fast, 0 C |
+| standby_current | at most 100 nA | 0.41 nA | fast, 85 C |
+| strobe_margin | at least 10 % | 20.4 % | fast, 0 C |
 | read_pattern | at most 0 decode errors | 0 | every corner and temperature |
 | strobe_idle (the project's own row) | at most 0.114 V | 0.34 mV | fast, 85 C |
-| strobe_margin_mc (stretch) | at least 10 % | 11.76 % | fast, 0 C, sample 13 of 40 |
+| strobe_margin_crossings (the project's own row, signoff/read_column_crossings.toml) | at least 10 % | 11.18 % | slow transistors, low rppd (bcs), 1.26 V, 0 C |
+| strobe_margin_mc (stretch) | at least 10 % | 17.10 % | fast, 0 C, sample 32 of 40 |
 | stage_area (stretch) | at most 400 um2 | 284.8 um2 | read_stage bounding box |
 | trim_gain (stretch) | at least 20 % | 26.83 % | fast, 0 C |
 | body_gain (stretch) | at least 10 % | 20.54 % | slow, 0 C |
-| strobe_ramp (the project's own stretch row) | at least 0 V | -0.135 V, unmet | slow, 0 C |
+| strobe_ramp (the project's own stretch row) | at least 0 V | -0.134 V, unmet | slow, 0 C |
 
-Over 300 mismatch samples at typical the mean smallest step is 193.0 nA, the sigma 37.0 nA at 5 kOhm and 67.8 nA at 20 kOhm, so the spacing is 5.21 sigma at 5 kOhm and 2.84 sigma at 20 kOhm, against the stretch target of 3. The 20 kOhm end misses it and is listed in signoff/pending. The acceptance of pausense size gave 2.982 sigma there on the schematic column (doc/sizing.md). At the sizing signed before (V_READ 1.02 V) the sign-off of commit 3a7d7ff gave 205.0 nA, 37.5 nA and 72.1 nA, also 2.84 sigma at 20 kOhm; that sizing's former acceptance run of the single stage (300 samples) gave 3.27 sigma, and a further run of 1500 single-stage samples gave 3.08 sigma (212.0 nA over 68.9 nA).
+Over 300 mismatch samples at typical the mean smallest step is 193.1 nA, the sigma 33.6 nA at 5 kOhm and 59.7 nA at 20 kOhm, so the spacing is 5.75 sigma at 5 kOhm and 3.24 sigma at 20 kOhm, against the stretch target of 3. The read stages are those of the sign-off before, which gave 193.0 nA, 37.0 nA and 67.8 nA, 2.84 sigma at 20 kOhm. The read current of the levels testbench does not pass through the chain, so the sigmas moved with the draw of the samples, which changed with the column's devices, and two draws of 300 samples of the same read stages lie on both sides of the target; the row stays listed in signoff/pending. The acceptance of pausense size gave 2.982 sigma there on the schematic column (doc/sizing.md). At the sizing signed before (V_READ 1.02 V) the sign-off of commit 3a7d7ff gave 205.0 nA, 37.5 nA and 72.1 nA, also 2.84 sigma at 20 kOhm; that sizing's former acceptance run of the single stage (300 samples) gave 3.27 sigma, and a further run of 1500 single-stage samples gave 3.08 sigma (212.0 nA over 68.9 nA).
 
 ## Recovery and strobe margin in mismatch
 
-The rest of this paragraph is of the sign-off of commit 3a7d7ff at the sizing signed before (V_READ 1.02 V, five replica load devices and four chain stages). At the present sizing strobe_margin_mc is met: its least sample gave 11.76 % (sample 13 of 40, fast and 0 C, sign-off of commit 9a29fbd). recovery_ns was 15 to 30 ns over the nine points, 30 ns at slow and 85 C, so the pattern's reads are spaced by 30 ns. The worst decoded read lay 0.22 steps under its level (row 7 at 18 kOhm, fast and 0 C), where the strobe comes earliest against the settling. The strobe_margin_mc stretch row was not met there. Its least sample gave 7.71 % (sample 9), three of the 40 samples lay under 10 %, and the mean was 11.8 % with a sigma of 1.47 points, near the 8.7 % that the change review estimated from schematic samples (finding C6). The replica moved more than the read row. The strobe delay of the 40 samples had a sigma of 0.220 ns against 0.090 ns for the settling, and in sample 9 the strobe came 0.53 ns before the mean of the samples while the settling came 0.26 ns after it.
+The rest of this paragraph is of the sign-off of commit 3a7d7ff at the sizing signed before (V_READ 1.02 V, five replica load devices and four chain stages). At the present sizing strobe_margin_mc is met: its least sample gave 17.10 % (sample 32 of 40, fast and 0 C, in the sign-off run that the datasheet names). recovery_ns was 15 to 30 ns over the nine points, 30 ns at slow and 85 C, so the pattern's reads are spaced by 30 ns. The worst decoded read lay 0.22 steps under its level (row 7 at 18 kOhm, fast and 0 C), where the strobe comes earliest against the settling. The strobe_margin_mc stretch row was not met there. Its least sample gave 7.71 % (sample 9), three of the 40 samples lay under 10 %, and the mean was 11.8 % with a sigma of 1.47 points, near the 8.7 % that the change review estimated from schematic samples (finding C6). The replica moved more than the read row. The strobe delay of the 40 samples had a sigma of 0.220 ns against 0.090 ns for the settling, and in sample 9 the strobe came 0.53 ns before the mean of the samples while the settling came 0.26 ns after it.
 
 ## Trim and body gains
 
@@ -56,7 +57,7 @@ The comparison takes one deck a point, with MN2 alone and a read stage at 5, 6, 
 
 ## Power-up ramp
 
-In `signoff sim signoff/read_column.toml ramp --samples 0`, run in the project's root on 2026-12-24 on the extracted column, the strobe rose to 0.344 V (fast, 85 C) to 0.513 V (slow, 0 C), each time in the 10 ns ramp, at a supply of 0.50 to 0.71 V, while the receiver's threshold at that supply was 0.271 to 0.379 V. ramp_headroom_v was -0.072 to -0.134 V, so strobe_ramp is unmet at all nine points. The 100 ns and 1 us ramps failed as well, by at least 0.018 V (fast, 85 C, 1 us). At typical and 27 C the strobe peaked at 0.441 V at a supply of 0.618 V against a threshold of 0.330 V there and 0.601 V at 1.2 V. The same decks run again with a largest step of a quarter of a hundredth of the ramp gave 0.441 V (typical, 27 C) and 0.513 V (slow, 0 C), within 0.4 mV, and the highest sample of the written waveform and the crossing of the written DC sweep, read apart with awk, gave the printed 0.440723 V and 0.329582 V. A receiver inverter loading the strobe in the transient lowered the peak to 0.423 V at typical and 27 C, still 0.082 V over its threshold. Faster ramps raise the strobe further (0.534 V at 1 ns and 0.483 V at 3 ns, typical and 27 C, outside CI), so the three ramps of the testbench do not bound it. A receiver powered from the ramping supply can therefore see a strobe before the first read, and the quantiser must ignore the strobe until the supply is up (a power-on reset, for example). Its design review takes this case, and until then strobe_ramp stays an unmet stretch row. It stands in signoff/pending as pausense:stretch:strobe_ramp. These figures are of the sizing signed before (V_READ 1.02 V, five replica load devices and four chain stages); at the present sizing the sign-off of commit 9a29fbd gave -0.1347 V at slow and 0 C and -0.0728 V at the best point.
+In `signoff sim signoff/read_column.toml ramp --samples 0`, run in the project's root on 2026-12-24 on the extracted column, the strobe rose to 0.344 V (fast, 85 C) to 0.513 V (slow, 0 C), each time in the 10 ns ramp, at a supply of 0.50 to 0.71 V, while the receiver's threshold at that supply was 0.271 to 0.379 V. ramp_headroom_v was -0.072 to -0.134 V, so strobe_ramp is unmet at all nine points. The 100 ns and 1 us ramps failed as well, by at least 0.018 V (fast, 85 C, 1 us). At typical and 27 C the strobe peaked at 0.441 V at a supply of 0.618 V against a threshold of 0.330 V there and 0.601 V at 1.2 V. The same decks run again with a largest step of a quarter of a hundredth of the ramp gave 0.441 V (typical, 27 C) and 0.513 V (slow, 0 C), within 0.4 mV, and the highest sample of the written waveform and the crossing of the written DC sweep, read apart with awk, gave the printed 0.440723 V and 0.329582 V. A receiver inverter loading the strobe in the transient lowered the peak to 0.423 V at typical and 27 C, still 0.082 V over its threshold. Faster ramps raise the strobe further (0.534 V at 1 ns and 0.483 V at 3 ns, typical and 27 C, outside CI), so the three ramps of the testbench do not bound it. A receiver powered from the ramping supply can therefore see a strobe before the first read, and the quantiser must ignore the strobe until the supply is up (a power-on reset, for example). Its design review takes this case, and until then strobe_ramp stays an unmet stretch row. It stands in signoff/pending as pausense:stretch:strobe_ramp. These figures are of the sizing signed before (V_READ 1.02 V, five replica load devices and four chain stages); at the present sizing the sign-off run that the datasheet names gave -0.1342 V at slow and 0 C and -0.0725 V at the best point.
 
 ## KLayout LVS
 
@@ -108,8 +109,9 @@ A stretch row that stays unmet gets up to three attempts, each a change of the d
 | row | attempts | kept | best figure | what holds it |
 |---|---|---|---|---|
 | mc_spacing (20 kOhm) | acceptance on the column; MN1 up to 8 um long; v_read's wake as a constraint of the sweep | none | 3.79 sigma (attempt 1) | MN1's gate area, which the spacing needs, is charged through the locked v_read source, and the pattern's first read comes 300 ns after the source steps up |
-| strobe_margin_mc (fast, 0 C) | none needed: met by trim-gain attempt 4, and `pausense strobe` now keeps a replica only if all 40 samples hold 10 % | trim-gain attempt 4 | 11.76 % (sample 13, met) | the replica sized again for V_READ 1.01 V has six load devices and one chain stage |
+| strobe_margin_mc (fast, 0 C) | none needed: met by trim-gain attempt 4, and `pausense strobe` now keeps a replica only if all 40 samples hold 10 % | trim-gain attempt 4 | 17.10 % (sample 32, met) | the replica has six load devices and three chain stages, which strobe_margin_crossings attempt 1 chose |
+| strobe_margin_crossings (slow transistors, low rppd, 1.26 V, 0 C; the project's own row) | three chain stages, chosen by `pausense strobe` judging both rppd crossings at both ends of the supply | attempt 1 | 11.18 % (met) | the chain's delay follows the transistors, so its stages carry the guard band that slow transistors need against the low rppd |
 | fault mn2_base_size | a sizing at least as good on every figure; MN2 at the largest W/L of the area; every first stage whose base-size step falls under 40 nA | none | 143.1 nA at slow and 85 C, not caught | the fault replaces MN2 whatever its drawn size, so only the first stage sets its step, and every first stage that takes that step under 40 nA gives the column about 41 nA at best (mn2_base_size: analysis) |
 | trim_gain (fast, 0 C) | power judged at the trimmed V_READ; ranking on the trimmed step; V_READ 10 mV lower; the sizing of the acceptance on the column | attempt 4 | 26.83 % (attempt 4, met) | attempts 1 and 2 failed read_pattern and body_gain, attempt 3 met the row and every binding row but was refused by the project's own row strobe_ramp, which the rule for keeping an attempt no longer counts (design review, finding D6) |
 
-Every attempt was signed off in a clone of the project on 2026-12-25 against the sign-off run of `.ci/run` on commit 3a7d7ff, except attempt 3 of mc_spacing, whose search ended without a sizing. Attempt 4 of trim_gain is the sizing that `make size` writes with the acceptance on the column (MN1 6/6, MN2 8/4, V_READ 1.01 V, the replica sized again to six load devices and one chain stage), signed off on a clean clone of commit 9a29fbd. It held every binding row and met trim_gain (26.83 %) and strobe_margin_mc (11.76 %), so it was kept, and it is the signed column. The rows before and after are in its record. The attempts on mn2_base_size changed no design, so their rows before and after are those of the sign-off of commit 9a29fbd, and their runs are `tclsh benches/review/mn2_base.tcl` on the sweep of `make size` (2026-12-25).
+Every attempt on mc_spacing, trim_gain and mn2_base_size was signed off in a clone of the project on 2026-12-25 against the sign-off run of `.ci/run` on commit 3a7d7ff, except attempt 3 of mc_spacing, whose search ended without a sizing. Attempt 4 of trim_gain is the sizing that `make size` writes with the acceptance on the column (MN1 6/6, MN2 8/4, V_READ 1.01 V, the replica sized again to six load devices and one chain stage), signed off on a clean clone of commit 9a29fbd. It held every binding row and met trim_gain (26.83 %) and strobe_margin_mc (11.76 %), so it was kept, and it is the signed column with the replica that it chose; attempt 1 of strobe_margin_crossings later added two chain stages. The rows before and after are in its record. The attempts on mn2_base_size changed no design, so their rows before and after are those of the sign-off of commit 9a29fbd, and their runs are `tclsh benches/review/mn2_base.tcl` on the sweep of `make size` (2026-12-25). Attempt 1 of strobe_margin_crossings was signed off in the project's root on 2026-12-25 (make signoff, make signoff-crossings and make signoff-dac, the runs that the datasheet names) against the runs that the datasheet of commit 28af200 names and a run of signoff/read_column_crossings.toml on commit a57dbd2.

@@ -68,7 +68,7 @@ The figures below come from `make signoff-dac` in the project's root on 2026-12-
 | off_current | at most 10 nA at 85 C | 3.98 nA | fast, 85 C |
 | wake_time | at most 1000 ns | 291.7 ns | slow, 85 C |
 | read_power_dac | at most 40 uW | 39.44 uW | fast, 0 C |
-| strobe_margin_dac | at least 10 % | 10.93 % | fast, 0 C |
+| strobe_margin_dac | at least 10 % | 16.43 % | fast, 0 C |
 | trim_gain_dac (stretch) | at least 20 % | 20.65 % | fast, 85 C |
 
 | corner | held code | v_read at 27 C | code nearest 1.01 V | smallest step at the held code, 0 / 27 / 85 C | trim gain, 0 / 27 / 85 C |
