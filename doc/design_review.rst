@@ -485,7 +485,7 @@ The change added the route for the unmet rows (an analysis and up to three recor
      - A trim code chosen at each temperature breaks the read power when the part keeps it. At fast and 1.26 V the best code at 85 C (1.10 V, 39.9 uW) drew 42.5 uW at 0 C. A code set at 1.2 V and run at 1.26 V rises with the supply (1.12 V becomes 1.176 V, about 47.6 uW), and a termination 10 % low at bcs takes fast and 0 C to 40.84 uW at 1.05 V. The slow corner at 85 C peaks at about 1.16 V on a 1.14 V supply, which no string across vdd_read reaches.
      - serious
      - One code for each process corner, chosen at its locked supply and held at 0, 27 and 85 C with the read power within 40 uW at every temperature. The binding row read_power_dac is judged at that code, and so are the strobe margin and the trim gain. The supply crossings and the termination at both rppd corners run outside CI with the code held.
-     - Partly covered. signoff/vread_dac.toml includes the DAC's locked limits, and its dac_column testbench chooses one code for each corner over 0, 27 and 85 C with the read power within 40 uW at every temperature on the column's busiest row, prints it, and judges read_power_dac, strobe_margin_dac and trim_gain_dac at it. On the DAC extracted from its layout, with the extracted column as its load, every row is met (read power 39.44 uW at fast and 0 C at the held code 12, strobe margin 10.93 % at least, trim gain 20.65 % at least). The crossings with the code held (Crossings of the read column, section "V_READ trim DAC") found what the finding foresaw: 44.55 uW at typical, 1.26 V and 0 C with code 31, and 40.84 uW at fast and 0 C with the termination 10 % low. Both stay listed in signoff/pending, since a code held from the corner's own supply cannot avoid them.
+     - Partly covered. signoff/vread_dac.toml includes the DAC's locked limits, and its dac_column testbench chooses one code for each corner over 0, 27 and 85 C with the read power within 40 uW at every temperature on the column's busiest row, prints it, and judges read_power_dac, strobe_margin_dac and trim_gain_dac at it. On the DAC extracted from its layout, with the extracted column as its load, every row is met (read power 39.44 uW at fast and 0 C at the held code 12, strobe margin 16.43 % at least, trim gain 20.65 % at least). The crossings with the code held (Crossings of the read column, section "V_READ trim DAC") found what the finding foresaw: 44.55 uW at typical, 1.26 V and 0 C with code 31, and 40.84 uW at fast and 0 C with the termination 10 % low. Both stay listed in signoff/pending, since a code held from the corner's own supply cannot avoid them.
    * - D2
      - Enable, wake-up and code changes were not sequenced against reads. With v_read at 0 to 0.5 V every level read 17.59 uA at tt and 27 C, about nine steps above the 5 kOhm level, and the replica's strobe fired early on the same v_read, so nothing flagged the read. One code step moves the 20 kOhm current by 1.5 to 2.0 steps. A DAC left on draws about 16.5 uA against the standby limit of 100 nA, and the wake time grows with the load (about 166 fF a row).
      - serious
