@@ -571,3 +571,8 @@ Faults found after sign-off
      - serious
      - Three chain stages; pausense strobe judges both rppd crossings at both supply ends.
      - signoff/read_column_crossings.toml and its fault chain_one_stage.
+   * - F2
+     - Reads soon after a code change or at the lowest codes fail; the Verilog-A view misses extracted rows.
+     - moderate
+     - Rules and the view's limits stated.
+     - README, Design of the V_READ trim DAC, Views of the read column, datasheet.

@@ -299,6 +299,13 @@ test datasheet-6.5 {a DAC at least row just past its limit is not met} -body {
     list $status [line [section $text "V_READ trim DAC"] "| strobe_margin_dac |"]
 } -result {0 {| strobe_margin_dac | at least 10 % | 9.999 % | fast, 0 C | 9 values, 9.999 to 59.017 | not met |}}
 
+test datasheet-6.6 {the DAC's paragraph gives the wait after a code change and the codes that reads are specified at} -body {
+    lassign [datasheet base] status output text
+    set section [section $text "V_READ trim DAC"]
+    list $status [string match "*After a code change, as after en is asserted, the first row is asserted only after the wake time; a read sooner after a change across the code range is failing.*" $section] \
+        [string match "*Reads are specified at the held code and at the code nearest the nominal V_READ. At the lowest codes the strobe comes before the 20 kOhm level has settled, so reads there are failing.*" $section]
+} -result {0 1 1}
+
 test datasheet-6.6 {a DAC stretch row just past its limit is not met} -body {
     lassign [datasheet dac_stretch_past_limit] status output text
     list $status [line [section $text "V_READ trim DAC"] "| trim_gain_dac (stretch) |"]

@@ -471,7 +471,11 @@ proc datasheet::dac_section {report_path pending v_read} {
         "through one selector a tap that a 5-to-32 decoder chooses, with an output capacitor to vss. " \
         "Each process corner holds one code at every temperature. " \
         "The code changes only while every row enable and the replica enable are deasserted, " \
-        "and after en is asserted the first row is asserted only after the wake time.\n\n" \
+        "and after en is asserted the first row is asserted only after the wake time. " \
+        "After a code change, as after en is asserted, the first row is asserted only after the wake time; " \
+        "a read sooner after a change across the code range is failing. " \
+        "Reads are specified at the held code and at the code nearest the nominal V_READ. " \
+        "At the lowest codes the strobe comes before the 20 kOhm level has settled, so reads there are failing.\n\n" \
         "Every figure of this section is taken from the $run (report $shown and the bench runs beside it).\n\n" \
         "### Ports\n\n" [table {port direction function} $port_rows] "\n\n" \
         "### Specification\n\n" \

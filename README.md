@@ -8,10 +8,11 @@ The column read_column holds eight rows of the read stage on one bitline, each w
 
 The document Design of the read column gives the circuit, its pins and its sizing, and the document Verification of the read column, section "Signed figures", gives the signed figures.
 
-The V_READ trim DAC vread_dac is the first block of the next release. It drives v_read from a string of 32 rppd taps across vdd_read through one selector a tap, with a 5-to-32 decoder of the project's own gates, and it is sized by `pausense dac` into design/dac.tcl. Each process corner holds one code at 0, 27 and 85 C, chosen by the dac_column testbench and printed in its log. Two rules hold for every user of the DAC:
+The V_READ trim DAC vread_dac is the first block of the next release. It drives v_read from a string of 32 rppd taps across vdd_read through one selector a tap, with a 5-to-32 decoder of the project's own gates, and it is sized by `pausense dac` into design/dac.tcl. Each process corner holds one code at 0, 27 and 85 C, chosen by the dac_column testbench and printed in its log. Three rules hold for every user of the DAC:
 
 - The code changes only while every row enable and the replica enable are deasserted.
-- After the DAC is enabled, the first row is asserted only after the wake time (at most 1000 ns). A row asserted earlier reads every level as the largest current while v_read is still low, and the strobe does not flag it.
+- After the DAC is enabled, the first row is asserted only after the wake time (at most 1000 ns). A row asserted earlier reads every level as the largest current while v_read is still low, and the strobe does not flag it. After a code change, as after en is asserted, the first row is asserted only after the wake time; a read sooner after a change across the code range is failing.
+- Reads are specified at the held code and at the code nearest the nominal V_READ. At the lowest codes the strobe comes before the 20 kOhm level has settled, so reads there are failing.
 
 The DAC is disabled in standby. Its rows are met on its schematic, with the extracted column as its load, and stay in signoff/pending until its layout is drawn. The document Design of the V_READ trim DAC gives the circuit, the rules, the testbenches and the figures.
 

@@ -159,7 +159,7 @@ The read stage's area is from the signoff run of read_column, verdict OPEN, inpu
 
 ## V_READ trim DAC
 
-vread_dac drives v_read of the column from a string of 32 rppd taps across vdd_read, through one selector a tap that a 5-to-32 decoder chooses, with an output capacitor to vss. Each process corner holds one code at every temperature. The code changes only while every row enable and the replica enable are deasserted, and after en is asserted the first row is asserted only after the wake time.
+vread_dac drives v_read of the column from a string of 32 rppd taps across vdd_read, through one selector a tap that a 5-to-32 decoder chooses, with an output capacitor to vss. Each process corner holds one code at every temperature. The code changes only while every row enable and the replica enable are deasserted, and after en is asserted the first row is asserted only after the wake time. After a code change, as after en is asserted, the first row is asserted only after the wake time; a read sooner after a change across the code range is failing. Reads are specified at the held code and at the code nearest the nominal V_READ. At the lowest codes the strobe comes before the 20 kOhm level has settled, so reads there are failing.
 
 Every figure of this section is taken from the signoff run of vread_dac, verdict OPEN, inputs ca65fa38767a (report build/signoff/vread_dac/report.json and the bench runs beside it).
 

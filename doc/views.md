@@ -22,7 +22,7 @@ The LEF is written by Magic (`lef write -hide`, layout/lef.tcl) from the built c
 
 The Verilog-A model gives the bitline current of one read stage behind the locked termination (0.3 V behind 10 kOhm), as a current from bl to vss. Its terminals are bl, vss, vdd_read, v_read and body, which it only senses, and its parameters are the stored resistance r_mem and the corner (0 typical, 1 slow, 2 fast). The current at the corner's own supply, the nominal V_READ and zero body bias is a polynomial of degree 4 in the resistance, (R - 12.5 kOhm) / 7.5 kOhm. The gains to V_READ and to the body bias, each with a square term, and to the supply are polynomials of degree 2 in the same variable. Every coefficient is a quadratic in the temperature through 0, 27 and 85 C. `pausense verilog` (`make verilog`) runs the levels bench on the schematic of cells/ at every locked corner and temperature, and again with V_READ 50 mV up and down, the supply 24 mV up and the body 100 mV up and down, and writes the coefficients of row 0 to views/read_stage_coefficients.va, which the model includes. The fit took 54 ngspice runs and 73 core-seconds (`make verilog` under `taskset -c 6,7`, 2026-12-24).
 
-`make model-check` compiles the model with OpenVAF and runs it in ngspice beside the levels bench on the schematic at the three corners and 0, 27 and 85 C. Every level of every row must lie within a quarter of the smallest step of the bench at the same point. On the committed sizing (`make model-check`, 2026-12-24) the worst error was 0.007 steps (slow, 27 C, row 1, 6 kOhm). `tclsh lib/pausense/views.tcl model build/views/read_stage.osdi INPUT OFFSET` runs the same comparison with one input (v_read, vdd or vbody) moved by the offset in the bench and the model alike, and CI does not run it. At the edges of the fitted span it gave a worst error over the nine points of 0.081 steps at V_READ 50 mV up, 0.052 steps at 50 mV down, 0.024 steps at +0.1 V and 0.029 steps at -0.1 V of body bias. Outside the span the error grows quickly, to 0.242 steps at V_READ 60 mV down and to 0.355 and 0.284 steps at +0.2 and -0.2 V of body bias (all at slow or fast and 0 C, 2026-12-24). The model holds only behind the locked termination, because the bitline voltage is not one of its inputs.
+`make model-check` compiles the model with OpenVAF and runs it in ngspice beside the levels bench on the schematic at the three corners and 0, 27 and 85 C. Every level of every row must lie within a quarter of the smallest step of the bench at the same point. On the committed sizing (`make model-check`, 2026-12-24) the worst error was 0.007 steps (slow, 27 C, row 1, 6 kOhm). `tclsh lib/pausense/views.tcl model build/views/read_stage.osdi INPUT OFFSET` runs the same comparison with one input (v_read, vdd or vbody) moved by the offset in the bench and the model alike, and CI does not run it. At the edges of the fitted span it gave a worst error over the nine points of 0.081 steps at V_READ 50 mV up, 0.052 steps at 50 mV down, 0.024 steps at +0.1 V and 0.029 steps at -0.1 V of body bias. Outside the span the error grows quickly, to 0.242 steps at V_READ 60 mV down and to 0.355 and 0.284 steps at +0.2 and -0.2 V of body bias (all at slow or fast and 0 C, 2026-12-24). The model holds only behind the locked termination, because the bitline voltage is not one of its inputs. The model holds the schematic's read stage only; the rows of the extracted column draw less, most at the far rows, and lie more than a quarter step from it, so levels and thresholds of the laid-out column are taken from the extracted column.
 
 The model warns when V_READ or the body bias leaves the span of its fit, V_READ within 50 mV of the nominal (0.97 to 1.07 V) and the body from -0.1 to +0.1 V. The generator derives the span from its steps and writes it into the coefficients (vread_low, vread_high, body_low, body_high), so the span follows a refit. ngspice prints the warning with the instance name, for example `OSDI(debug) nstage0: read_stage: body bias of 0.2 V lies outside the fitted span of -0.1 to 0.1 V`. It is printed once for each instance when its input enters the region outside, in an operating point, a DC sweep or a transient, and again only after the input has come back into the span and left it once more. ngspice keeps no variable of the model from one evaluation to the next, so two internal flag nodes for each input carry that state. The warning comes at the second Newton iteration outside, and no input is judged while source stepping scales the sources, because both the first iteration after a step and the scaled sources would otherwise give a false warning. The supply is not judged. tests/verilog.test compiles the model and requires, at typical and 27 C, no warning 5 mV inside each bound and one warning 5 mV outside each bound, one warning for a DC sweep of V_READ across the upper bound, two for a transient that takes the body out of the span twice, and none under forced source stepping at the nominal point.
 

@@ -14,7 +14,7 @@ The codes are ratiometric to vdd_read, while the best V_READ of the column is no
 
 ## Rules of operation
 
-The code must change only while every row enable and the replica enable are deasserted, because one code step moves the 20 kOhm current by 1.5 to 2.0 steps of the column. After en is asserted, the first row must be asserted only after the wake time (at most 1000 ns, 291.7 ns at the slowest signed point). A row read while v_read is still low reads every level as the largest current, and the replica's strobe fires early on the same v_read, so nothing flags such a read. The testbench case tests/dac_early.test shows this misread. The DAC must be disabled in standby, so its off current counts in the standby of the read path and its wake time in the first read after standby.
+The code must change only while every row enable and the replica enable are deasserted, because one code step moves the 20 kOhm current by 1.5 to 2.0 steps of the column. After en is asserted, the first row must be asserted only after the wake time (at most 1000 ns, 291.7 ns at the slowest signed point). After a code change, as after en is asserted, the first row is asserted only after the wake time; a read sooner after a change across the code range is failing. A row read while v_read is still low reads every level as the largest current, and the replica's strobe fires early on the same v_read, so nothing flags such a read. The testbench case tests/dac_early.test shows this misread. The DAC must be disabled in standby, so its off current counts in the standby of the read path and its wake time in the first read after standby. Reads are specified at the held code and at the code nearest the nominal V_READ. At the lowest codes the strobe comes before the 20 kOhm level has settled, so reads there are failing.
 
 ## Sizing
 
