@@ -14,7 +14,7 @@ The V_READ trim DAC vread_dac is the first block of the next release. It drives 
 - After the DAC is enabled, the first row is asserted only after the wake time (at most 1000 ns). A row asserted earlier reads every level as the largest current while v_read is still low, and the strobe does not flag it. After a code change, as after en is asserted, the first row is asserted only after the wake time; a read sooner after a change across the code range is failing.
 - Reads are specified at the held code and at the code nearest the nominal V_READ. At the lowest codes the strobe comes before the 20 kOhm level has settled, so reads there are failing.
 
-The DAC is disabled in standby. Its rows are met on its schematic, with the extracted column as its load, and stay in signoff/pending until its layout is drawn. The document Design of the V_READ trim DAC gives the circuit, the rules, the testbenches and the figures.
+The DAC is disabled in standby. Its rows are met on the DAC extracted from its layout, with the extracted column as its load (`make signoff-dac`). The document Design of the V_READ trim DAC gives the circuit, the rules, the testbenches and the figures.
 
 ## Getting started
 
