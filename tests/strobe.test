@@ -162,6 +162,10 @@ test strobe-2.10 {a row without corners fails} -body {
     strobe::crossings [crossings_tree nocorners "$corner_text\[\[spec\]\]\nname = \"strobe_margin_crossings\"\n"]
 } -returnCodes error -result {the row strobe_margin_crossings of signoff/read_column_crossings.toml names no corners}
 
+test strobe-2.12 {a crossing named as a locked corner fails} -body {
+    strobe::points [strobe::corners $limits] [dict create fast {process ff res wcs vdd 1.14 params {}}] {0}
+} -returnCodes error -result {the crossing fast has the name of a locked corner, so their points would share names}
+
 test strobe-2.11 {a missing configuration fails} -body {
     strobe::crossings [file join $scratch no_tree]
 } -returnCodes error -match glob -result {cannot read the limits *read_column_crossings.toml}

@@ -120,6 +120,11 @@ proc strobe::crossings {root} {
 
 # every locked corner and every crossing at every temperature
 proc strobe::points {corners crossings temperatures} {
+    foreach name [dict keys $crossings] {
+        if {[dict exists $corners $name]} {
+            error "the crossing $name has the name of a locked corner, so their points would share names"
+        }
+    }
     set result {}
     foreach temp $temperatures {
         foreach {group locked} [list $corners 1 $crossings 0] {
