@@ -62,7 +62,7 @@ The rppd of the replica follows the kit's resistor corner, while the stored resi
 | ff, wcs, 1.14 V | 95.9 % | 96.2 % | 90.1 % |
 | ff, wcs, 1.26 V | 44.7 % | 46.3 % | 45.9 % |
 
-Slow transistors with the low rppd at 1.26 V have the least strobe margin of every corner, crossing and temperature, 11.18 % at 0 C. The low rppd and the high supply bring the replica's strobe early there (25.77 ns after assertion), while slow transistors settle the 20 kOhm level of row 7 late (23.18 ns). The locked fast corner strobes earlier (24.14 ns at 0 C) but settles at 20.05 ns. The chain's delay follows the transistors, and its three stages carry the guard band that this crossing needs. The run `signoff sim signoff/read_column_crossings.toml strobe --corner slow_bcs_high --at vdd=1.2,1.23,1.26 --at temp=0,13 --samples 0` gave the margin inside the supply range and between 0 and 27 C; it falls steadily as the supply rises and rises with the temperature, so the ends bound it:
+Slow transistors with the low rppd at 1.26 V have the least strobe margin of every corner, crossing and temperature, 11.18 % at 0 C. The low rppd and the high supply bring the replica's strobe early there (25.77 ns after assertion), while slow transistors settle the 20 kOhm level of row 7 late (23.18 ns). The locked fast corner strobes earlier (24.14 ns at 0 C) but settles at 20.05 ns. The chain's delay follows the transistors, and its three stages carry the guard band that this crossing needs. The run `signoff sim signoff/read_column_crossings.toml strobe --corner slow_bcs_high --at vdd=1.2,1.23,1.26 --at temp=0,13 --samples 0` gave the margin inside the supply range and between 0 and 27 C. At these points it fell steadily as the supply rose and rose with the temperature, which puts the least margin at the corner of the range that the row judges (1.26 V, 0 C):
 
 | supply (V) | 0 C | 13 C |
 |---|---|---|
