@@ -93,22 +93,22 @@ Steps and standby are in nA, power in uW, read times in ns, gains in % and areas
 
 | candidate | MP1 | MN1 | MN2 | V_READ (V) | smallest step | one sign | read power | standby | read time | trim gain | body gain | area | stretch rows met | spacing | verdict |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| refinement 2 | 4/0.5 | 6/6 | 6/3 | 1.02 | 185.8 | 1 | 37.93 | 0.374 | 33.66 | 19.52 | 16.36 | 232.1 | body_gain, stage_area |  | refused: trim_gain 19.52 at fast_0, under its floor of 20 |
-| refinement 1 | 4/0.5 | 6/6 | 8/4 | 1.02 | 183.6 | 1 | 38.03 | 0.385 | 34.81 | 19.45 | 18.39 | 284.8 | body_gain, stage_area |  | refused: trim_gain 19.45 at fast_0, under its floor of 20 |
-| batch 2 | 4/0.5 | 8/6 | 8/4 | 0.96 | 194.6 | 1 | 38.14 | 0.385 | 35.36 | 14.33 | 19.37 | 284.8 | body_gain, stage_area |  | refused: trim_gain 14.33 at fast_0, under its floor of 20 |
-| refinement 1 | 4/0.5 | 6/6 | 6/3 | 1.01 | 177.1 | 1 | 37.39 | 0.374 | 33.17 | 26.92 | 18.28 | 232.1 | trim_gain, body_gain, stage_area |  | accepted, not as good as the committed sizing on every stretch row |
-| batch 2 | 4/0.5 | 12/6 | 8/4 | 0.9 | 221.0 | 1 | 39.27 | 0.385 | 37.30 | 0.00 | 18.65 | 375.8 | body_gain, stage_area |  | refused: trim_gain 0 at fast_0, under its floor of 20 |
-| batch 2, committed | 4/0.5 | 6/6 | 8/4 | 1.01 | 175.0 | 1 | 37.49 | 0.385 | 34.31 | 26.83 | 19.90 | 284.8 | trim_gain, body_gain, stage_area | 2.982 | chosen |
-| batch 2 | 4/0.5 | 10/6 | 8/4 | 0.92 | 200.6 | 1 | 38.35 | 0.385 | 35.93 | 14.68 | 21.93 | 284.8 | body_gain, stage_area |  | refused: trim_gain 14.68 at fast_27, under its floor of 20 |
-| refinement 1 | 4/0.5 | 6/6 | 8/4 | 1 | 166.7 | 1 | 36.97 | 0.385 | 33.84 | 34.71 | 23.06 | 284.8 | trim_gain, body_gain, stage_area | 2.943 | accepted |
-| batch 2 | 4/0.5 | 4/6 | 8/4 | 1.1 | 154.5 | 1 | 37.05 | 0.385 | 34.00 | 19.74 | 18.59 | 284.8 | body_gain, stage_area |  | refused: trim_gain 19.74 at slow_85, under its floor of 20 |
-| refinement 1 | 4/0.5 | 6/6 | 8/4 | 0.99 | 158.7 | 1 | 36.46 | 0.385 | 33.39 | 43.14 | 24.04 | 284.8 | trim_gain, body_gain, stage_area |  | accepted |
-| batch 3 | 4/0.5 | 8/6 | 8/6 | 0.93 | 145.2 | 1 | 32.21 | 0.370 | 34.89 | 64.19 | 6.86 | 312.8 | trim_gain, stage_area |  | refused: body_gain 6.864 at slow_0, under its floor of 10 |
-| batch 3 | 4/0.5 | 10/6 | 8/6 | 0.9 | 156.7 | 1 | 32.85 | 0.370 | 35.84 | 60.26 | 6.77 | 312.8 | trim_gain, stage_area |  | refused: body_gain 6.768 at slow_0, under its floor of 10 |
-| batch 3 | 4/0.5 | 4/6 | 8/6 | 1.07 | 132.7 | 1 | 31.64 | 0.370 | 34.00 | 34.82 | 5.35 | 312.8 | trim_gain, stage_area |  | refused: body_gain 5.347 at slow_0, under its floor of 10 |
-| batch 3 | 4/0.5 | 6/6 | 8/6 | 0.98 | 137.5 | 1 | 31.81 | 0.370 | 34.17 | 61.31 | 6.79 | 312.8 | trim_gain, stage_area |  | refused: body_gain 6.792 at slow_0, under its floor of 10 |
-| batch 3 | 4/0.5 | 3/6 | 8/6 | 1.14 | 127.3 | 1 | 31.37 | 0.370 | 33.92 | 0.00 | 4.70 | 312.8 | stage_area |  | refused: trim_gain 0 at slow_0, under its floor of 20; body_gain 4.699 at slow_0, under its floor of 10 |
-| batch 1 | 4/0.5 | 10/6 | 8/8 | 0.85 | 94.7 | 1 | 26.92 | 0.360 | 44.38 | 96.94 | 3.44 | 340.8 | trim_gain, stage_area |  | refused: body_gain 3.439 at slow_0, under its floor of 10 |
+| refinement 2 | 4/0.5 | 6/6 | 6/3 | 1.02 | 185.8 | 1 | 37.93 | 0.403 | 36.31 | 19.52 | 16.36 | 232.1 | body_gain, stage_area |  | refused: trim_gain 19.52 at fast_0, under its floor of 20 |
+| refinement 1 | 4/0.5 | 6/6 | 8/4 | 1.02 | 183.6 | 1 | 38.03 | 0.415 | 37.46 | 19.45 | 18.39 | 284.8 | body_gain, stage_area |  | refused: trim_gain 19.45 at fast_0, under its floor of 20 |
+| batch 2 | 4/0.5 | 8/6 | 8/4 | 0.96 | 194.6 | 1 | 38.14 | 0.415 | 38.01 | 14.33 | 19.37 | 284.8 | body_gain, stage_area |  | refused: trim_gain 14.33 at fast_0, under its floor of 20 |
+| refinement 1 | 4/0.5 | 6/6 | 6/3 | 1.01 | 177.1 | 1 | 37.39 | 0.403 | 35.82 | 26.92 | 18.28 | 232.1 | trim_gain, body_gain, stage_area |  | accepted, not as good as the committed sizing on every stretch row |
+| batch 2 | 4/0.5 | 12/6 | 8/4 | 0.9 | 221.0 | 1 | 39.27 | 0.415 | 39.95 | 0.00 | 18.65 | 375.8 | body_gain, stage_area |  | refused: trim_gain 0 at fast_0, under its floor of 20 |
+| batch 2, committed | 4/0.5 | 6/6 | 8/4 | 1.01 | 175.0 | 1 | 37.49 | 0.415 | 36.96 | 26.83 | 19.90 | 284.8 | trim_gain, body_gain, stage_area | 2.982 | chosen |
+| batch 2 | 4/0.5 | 10/6 | 8/4 | 0.92 | 200.6 | 1 | 38.35 | 0.415 | 38.58 | 14.68 | 21.93 | 284.8 | body_gain, stage_area |  | refused: trim_gain 14.68 at fast_27, under its floor of 20 |
+| refinement 1 | 4/0.5 | 6/6 | 8/4 | 1 | 166.7 | 1 | 36.97 | 0.415 | 36.49 | 34.71 | 23.06 | 284.8 | trim_gain, body_gain, stage_area | 2.943 | accepted |
+| batch 2 | 4/0.5 | 4/6 | 8/4 | 1.1 | 154.5 | 1 | 37.05 | 0.415 | 36.58 | 19.74 | 18.59 | 284.8 | body_gain, stage_area |  | refused: trim_gain 19.74 at slow_85, under its floor of 20 |
+| refinement 1 | 4/0.5 | 6/6 | 8/4 | 0.99 | 158.7 | 1 | 36.46 | 0.415 | 36.04 | 43.14 | 24.04 | 284.8 | trim_gain, body_gain, stage_area |  | accepted |
+| batch 3 | 4/0.5 | 8/6 | 8/6 | 0.93 | 145.2 | 1 | 32.21 | 0.400 | 37.54 | 64.19 | 6.86 | 312.8 | trim_gain, stage_area |  | refused: body_gain 6.864 at slow_0, under its floor of 10 |
+| batch 3 | 4/0.5 | 10/6 | 8/6 | 0.9 | 156.7 | 1 | 32.85 | 0.400 | 38.48 | 60.26 | 6.77 | 312.8 | trim_gain, stage_area |  | refused: body_gain 6.768 at slow_0, under its floor of 10 |
+| batch 3 | 4/0.5 | 4/6 | 8/6 | 1.07 | 132.7 | 1 | 31.64 | 0.400 | 36.58 | 34.82 | 5.35 | 312.8 | trim_gain, stage_area |  | refused: body_gain 5.347 at slow_0, under its floor of 10 |
+| batch 3 | 4/0.5 | 6/6 | 8/6 | 0.98 | 137.5 | 1 | 31.81 | 0.400 | 36.82 | 61.31 | 6.79 | 312.8 | trim_gain, stage_area |  | refused: body_gain 6.792 at slow_0, under its floor of 10 |
+| batch 3 | 4/0.5 | 3/6 | 8/6 | 1.14 | 127.3 | 1 | 31.37 | 0.400 | 36.50 | 0.00 | 4.70 | 312.8 | stage_area |  | refused: trim_gain 0 at slow_0, under its floor of 20; body_gain 4.699 at slow_0, under its floor of 10 |
+| batch 1 | 4/0.5 | 10/6 | 8/8 | 0.85 | 94.7 | 1 | 26.92 | 0.390 | 44.38 | 96.94 | 3.44 | 340.8 | trim_gain, stage_area |  | refused: body_gain 3.439 at slow_0, under its floor of 10 |
 
 ### Mismatch runs
 
