@@ -122,3 +122,7 @@ A fresh clone of commit f2b70fa with an empty HOME took 1366 s for `taskset -c 0
 | dac_column | 24 DC sweeps of the DAC alone over its two low code bits (96 outputs), 96 DC sweeps of one row over 16 levels with v_read from a source, then 16 DC sweeps of every row, four operating points and two reads to 80 ns at 50 ps with the DAC in place | 177 with 96 operating points for the outputs |
 
 Each figure is the wall time from a run's first deck to its last log, summed over the runs of one testbench and divided by their number, in the `make signoff-dac` of 2026-12-25 pinned to six cores with six runs at once, whose report the datasheet names. Its spec stage took 499 s there and its faults 197 s. Every operating point of the extracted DAC needs dynamic gmin stepping, about a second each, which makes most of the cost of dac_off and of the DAC's outputs in dac_column. The schematic decoder converged only by source stepping at the default gmin (85 s for one run of the dac testbench on one core), so the DAC's decks set gmin to 1e-15. The dac testbench took 71 s a run with an operating point and a transfer function a code, and the probe sweep gives the same output resistance (15.516 kOhm at typical and 27 C) in half the analyses. dac_column took about 240 s of choice a run with the DAC in the circuit against 110 s with its outputs applied from a source. Its outputs were then taken in sweeps of the two low code bits, each point starting from the last: a run at fast and 0 C took 34 s for them against 96 to 111 s with an operating point a code in the run above, with the same figures (`signoff sim signoff/vread_dac.toml dac_column --corner fast --at temp=0` on 2026-12-25, one run on six cores). The decks of dac, dac_off and dac_wake still take an operating point a code, and the same sweeps would shorten them.
+
+## Crossings configuration
+
+`make signoff-crossings` runs the strobe testbench on the extracted column at four corners and three temperatures (12 runs, at the cost of the strobe testbench in the table above), and the fault chain_one_stage builds the column again with one chain stage and runs the same 12. In `.ci/run` on a clean clone of commit 215a35e on two cores (2026-12-25) the configuration took 280 s: spec 142 s, faults 121 s, and DRC, LVS and extraction of the column 17 s. In the project's root on eight cores (`make signoff-crossings`, 2026-12-25) it took 111 s of wall time and 630 core-seconds.
