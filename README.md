@@ -30,7 +30,7 @@ The IHP SG13G2 kit must be installed under $PDK_ROOT (as $PDK_ROOT/ihp-sg13g2). 
     make size    # pausense size on the default specification, then netlists and layouts from its sizing
     make test    # the tests, the rule scripts, the kit's KLayout LVS and the view checks, then signoff on the column, signoff on the DAC and the column's datasheet, which must equal doc/datasheet.md
 
-`make size` took 958 s on two cores (`taskset -c 0,1 make size` on a fresh clone of commit 51ce42c with an empty HOME, 2026-12-25), and git status was clean after it. `make help` lists every target and `bin/pausense --help` every command. `.ci/run`, which runs `make test`, took 2667 s on two cores on a clean clone of commit 215a35e with an empty HOME (`taskset -c 0,1`, 2026-12-25), of which the DAC's sign-off took 1453 s (spec 1041 s, faults 388 s), the column's 816 s (spec 541 s, faults 251 s) and the crossings' 280 s (spec 142 s, faults 121 s). Only a last line reading SIGNOFF PASS from `signoff run signoff/read_column.toml` together with `signoff run signoff/read_column_crossings.toml`, or from `signoff run signoff/vread_dac.toml`, signs that block off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row of the specification, cell, view and fault not yet met or built.
+`make size` took 958 s on two cores (`taskset -c 0,1 make size` on a fresh clone of commit 51ce42c with an empty HOME, 2026-12-25), and git status was clean after it. `make help` lists every target and `bin/pausense --help` every command. `.ci/run`, which runs `make test`, took 2667 s on two cores on a clean clone of commit 215a35e with an empty HOME (`taskset -c 0,1`, 2026-12-25), of which the DAC's sign-off took 1453 s (spec 1041 s, faults 388 s), the column's 816 s (spec 541 s, faults 251 s) and the crossings' 280 s (spec 142 s, faults 121 s). `make signoff-crossings` runs `signoff run signoff/read_column_crossings.toml`, which holds the column's strobe testbench to the strobe_margin limit at the crossings of the replica's rppd against the transistors (slow transistors with the low rppd, fast ones with the high rppd) at both ends of the supply range, points that the locked corners leave out, and prints the margin in 40 mismatch samples at the crossing of least margin as a stretch row. Only a last line reading SIGNOFF PASS from `signoff run signoff/read_column.toml` together with `signoff run signoff/read_column_crossings.toml`, or from `signoff run signoff/vread_dac.toml`, signs that block off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which holds every row of the specification, cell, view and fault not yet met or built.
 
 Some tests read the netlists in cells/ and the layouts in build/gds, so `make netlist layout` must run before a single test file is run with `tclsh tests/NAME.test`. `tclsh tests/all.tcl` runs every file (`make unit` builds both and then runs it) and lists the cases that fail and stay in under the constraint knownMiss, as the header of tests/all.tcl explains.
 

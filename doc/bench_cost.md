@@ -125,4 +125,4 @@ Each figure is the wall time from a run's first deck to its last log, summed ove
 
 ## Crossings configuration
 
-`make signoff-crossings` runs the strobe testbench on the extracted column at four corners and three temperatures (12 runs, at the cost of the strobe testbench in the table above), and the fault chain_one_stage builds the column again with one chain stage and runs the same 12. In `.ci/run` on a clean clone of commit 215a35e on two cores (2026-12-25) the configuration took 280 s: spec 142 s, faults 121 s, and DRC, LVS and extraction of the column 17 s. In the project's root on eight cores (`make signoff-crossings`, 2026-12-25) it took 111 s of wall time and 630 core-seconds.
+`make signoff-crossings` runs the strobe testbench on the extracted column at four corners and three temperatures (12 runs, at the cost of the strobe testbench in the table above), and the fault chain_one_stage builds the column again with one chain stage and runs the same 12. In `.ci/run` on a clean clone of commit 215a35e on two cores (2026-12-25) the configuration took 280 s: spec 142 s, faults 121 s, and DRC, LVS and extraction of the column 17 s. In the project's root on eight cores (`make signoff-crossings`, 2026-12-25) it took 111 s of wall time and 630 core-seconds. The stretch row strobe_margin_mc_crossings, added after that CI run, reads the strobe_mc testbench in 40 mismatch samples at one point (about 4.4 core-seconds a sample, table above), about 90 s more on two cores; with it `taskset -c 2-7 make signoff-crossings` took 107 s of wall time (spec 66 s, faults 40 s) on 2026-12-25.

@@ -70,6 +70,8 @@ Slow transistors with the low rppd at 1.26 V have the least strobe margin of eve
 | 1.23 | 19.9 % | 21.2 % |
 | 1.26 | 11.18 % | 12.9 % |
 
+The nominal margin of 11.18 % at that crossing leaves little for mismatch. The stretch row strobe_margin_mc_crossings of the same configuration reads row 7 with the strobe_mc testbench in 40 fixed-seed mismatch samples there (ss, bcs, 1.26 V, 0 C), as the specification's strobe_margin_mc does at the locked fast corner. In `make signoff-crossings` on 2026-12-25 the margin ran from 6.71 % (sample 13) to 15.27 %, with a mean of 10.81 %, and 12 of the 40 samples lay under 10 %. No row of the specification takes mismatch at this crossing, so the miss is printed as a stretch row and listed in signoff/pending under pausense:crossings:*.
+
 ## V_READ trim DAC
 
 The DAC's testbenches were run at the crossings with the code of each corner held as the locked runs chose it (31 at typical and slow, 12 at fast), which `PAUSENSE_HELD_CODE` gives to the dac_column testbench. Each process corner was run at the other end of the supply range, typical at both ends, with `PAUSENSE_HELD_CODE=CODE signoff sim signoff/vread_dac.toml dac dac_off dac_wake dac_column --corner CORNER --at vdd=V --at temp=0,27,85` on 2026-12-25, on the DAC extracted with "rc" from its layout and the column with one chain stage. The dac_column testbench, whose strobe margin follows the column's chain, was run again on the column with three chain stages with `PAUSENSE_HELD_CODE=CODE signoff sim signoff/vread_dac.toml dac_column --corner CORNER --at vdd=V --at temp=0,27,85` on 2026-12-25, and strobe_margin_dac below is of that run; its read power and trim gain came out as before to the printed digits. The dac, dac_off and dac_wake testbenches were not run again, since neither the DAC nor the column's load on v_read changed, and their figures at the locked corners in the datasheet's sign-off equal those of the sign-off before. The figures are the worst of the three temperatures.

@@ -2,7 +2,7 @@
 
 signoff/read_column.toml includes the specification, signoff/read_column.limits.toml, lists the six cells and names the testbenches. signoff runs the kit's DRC and LVS, extracts the layouts (the column with wire resistance, parasitics = "rc", the leaf cells with capacitance only) and runs the testbenches on the extracted column at the typical, slow and fast corners and at 0, 27 and 85 C, and in 40 fixed-seed mismatch samples. The document Testbenches of the read column gives what each testbench drives and measures.
 
-The locked corners pair each process with one supply. signoff/read_column_crossings.toml, which `make signoff-crossings` runs in CI after the column's sign-off, holds the strobe testbench to the 10 % of strobe_margin at the crossings of the replica's rppd against the transistors, slow transistors with the low rppd (bcs) and fast ones with the high rppd (wcs), each at 1.14 and at 1.26 V and at 0, 27 and 85 C. Slow transistors with the low rppd at 1.26 V and 0 C have the least strobe margin of every corner, crossing and temperature, 11.18 % (row 7), below the 20.44 % of the locked fast corner at 0 C; its fault chain_one_stage, the chain cut back to one stage, fails that row. The document Crossings of the read column gives these figures and the levels, standby and strobe testbenches at the other pairings of supply and process, run outside CI on 2026-12-25, where every row held. The smallest step of the crossings, 126.9 nA at slow, 1.26 V and 85 C, lies far above the 40 nA of min_step.
+The locked corners pair each process with one supply. signoff/read_column_crossings.toml, which `make signoff-crossings` runs in CI after the column's sign-off, holds the strobe testbench to the 10 % of strobe_margin at the crossings of the replica's rppd against the transistors, slow transistors with the low rppd (bcs) and fast ones with the high rppd (wcs), each at 1.14 and at 1.26 V and at 0, 27 and 85 C. Slow transistors with the low rppd at 1.26 V and 0 C have the least strobe margin of every corner, crossing and temperature, 11.18 % (row 7), below the 20.44 % of the locked fast corner at 0 C; its fault chain_one_stage, the chain cut back to one stage, fails that row. In 40 mismatch samples at that crossing the margin runs from 6.71 to 15.27 % (the configuration's stretch row strobe_margin_mc_crossings, listed in signoff/pending as unmet). The document Crossings of the read column gives these figures and the levels, standby and strobe testbenches at the other pairings of supply and process, run outside CI on 2026-12-25, where every row held. The smallest step of the crossings, 126.9 nA at slow, 1.26 V and 85 C, lies far above the 40 nA of min_step.
 
 ## Signed figures
 

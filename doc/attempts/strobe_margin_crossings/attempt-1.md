@@ -19,6 +19,7 @@ Each figure is the worst of its row over its corners and temperatures.
 | row | kind | limit | before | after |
 |---|---|---|---|---|
 | strobe_margin_crossings (the project's own row) | binding in its configuration | at least 10 % | 3.285 % (ss, bcs, 1.26 V, 0 C) | 11.18 % (ss, bcs, 1.26 V, 0 C) |
+| strobe_margin_mc_crossings (the project's own row, added after the attempt and run on its layout) | stretch | at least 10 % | not measured | 6.71 % (sample 13 of 40; 12 samples under 10 %) |
 | min_step | binding | at least 40 nA | 172.83 nA | 172.83 nA |
 | step_sign | binding | at least 1 | 1 | 1 |
 | step_sign_mc | binding | at least 1 | 1 | 1 |
