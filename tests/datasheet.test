@@ -106,15 +106,16 @@ test datasheet-1.3 {the run is named in the text and in every plot} -body {
 } -result {1 {1 1 1 1}}
 
 # the fixture's report misses strobe_margin_mc and trim_gain, which the project's signoff/pending
-# no longer lists since the column was signed again, while it lists mc_spacing and strobe_ramp
+# no longer lists since the column was signed again, nor mc_spacing since the column with three
+# chain stages was signed, while it lists strobe_ramp
 test datasheet-1.4 {the unmet rows carry the reason of the pending list, and say so where it has none} -body {
     lassign [datasheet base] status output text
     set unmet [section $text "Unmet rows"]
     list [string match "*| strobe_margin_mc (stretch) | not listed in signoff/pending |*" $unmet] \
         [string match "*| trim_gain (stretch) | not listed in signoff/pending |*" $unmet] \
-        [string match "*| mc_spacing (stretch) | not settled at 20 kOhm*" $unmet] \
+        [string match "*mc_spacing*" $unmet] \
         [string match "*| strobe_ramp (stretch) | unmet at every locked point*" $unmet] [string match "*min_step*" $unmet]
-} -result {1 1 1 1 0}
+} -result {1 1 0 1 0}
 
 test datasheet-1.5 {the power-up table gives the strobe, the threshold and the headroom at each point} -body {
     lassign [datasheet base] status output text

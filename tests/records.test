@@ -55,7 +55,7 @@ test records-1.9 {a row without a reason and a repeated row fail} -body {
 # the project's own list; a row without its three records yet is a listed miss. strobe_ramp, the
 # project's own power-up row, is judged against a stand-in receiver and has no attempts
 set own [records::check $root]
-foreach name {mc_spacing strobe_ramp} {
+foreach name {strobe_ramp} {
     set constraints {}
     if {$name eq "strobe_ramp"} {
         set constraints knownMiss
@@ -70,7 +70,7 @@ foreach name {mc_spacing strobe_ramp} {
 }
 
 test records-2.every {every stretch row of signoff/pending is one of those above} -body {
-    lsort [lmap name [dict keys $own] {expr {$name in {mc_spacing strobe_ramp} ? [continue] : $name}}]
+    lsort [lmap name [dict keys $own] {expr {$name in {strobe_ramp} ? [continue] : $name}}]
 } -result {}
 
 # rows met by trim-gain attempt 4 have left the list, and their records stay
@@ -78,5 +78,12 @@ test records-2.met {trim_gain and strobe_margin_mc are met and out of signoff/pe
     list [dict exists $own trim_gain] [dict exists $own strobe_margin_mc] \
         [llength [glob -nocomplain -directory [file join $root doc attempts trim_gain] attempt-*.md]]
 } -result {0 0 4}
+
+# mc_spacing is met since the sign-off of the column with three chain stages, and its three
+# records of the attempts stay
+test records-2.met_spacing {mc_spacing is out of signoff/pending and keeps its three records} -body {
+    list [dict exists $own mc_spacing] \
+        [llength [glob -nocomplain -directory [file join $root doc attempts mc_spacing] attempt-*.md]]
+} -result {0 3}
 
 cleanupTests

@@ -111,4 +111,4 @@ The supply crossings of the former sizing (V_READ 1.02 V, 5 replica load devices
 
 ## Not run
 
-The pattern, adapt and ramp testbenches and the mismatch rows were not run at the crossings, and the column's own testbenches were not run with the termination at its resistor corners. At the crossings that were run every row of the column holds, and the DAC's misses above stay listed in signoff/pending.
+The pattern, adapt and ramp testbenches and the mismatch rows were not run at the crossings, except the strobe margin in 40 mismatch samples at slow transistors with the low rppd, 1.26 V and 0 C (section "Replica rppd against the transistors"), and the column's own testbenches were not run with the termination at its resistor corners. At the crossings that were run every row of the column holds, and the DAC's misses above stay listed in signoff/pending.

@@ -155,7 +155,6 @@ The read stage's area is from the signoff run of read_column, verdict OPEN, inpu
 | row | reason |
 |---|---|
 | strobe_ramp (stretch) | unmet at every locked point: the project's own power-up row gives -0.1342 V at slow and 0 C (the strobe peaks at 0.513 V against 0.379 V of the stand-in receiver's threshold at that supply; the sign-off run that the datasheet names, 2026-12-25), judged against an inverter that stands in for the quantiser until the quantiser is designed |
-| mc_spacing (stretch) | not settled at 20 kOhm after three attempts: the signed read stages gave 2.84 sigma on the extracted column (192.99 nA over 67.84 nA, 300 samples, signoff run of 9a29fbd, 2026-12-25) and 3.24 sigma (193.09 nA over 59.65 nA) in the sign-off run that the datasheet names, whose draw of 300 samples moved with the chain stages added to the column while the read stages stayed the same, so two draws lie on both sides of the target and the acceptance of pausense size gave 2.982 sigma on the schematic column; the best figure, 3.79 sigma, came from attempt 1 (MN1 8/6, MN2 8/6, V_READ 0.93 V), which read_pattern and body_gain did not let stand; with the locked v_read source and the pattern's 300 ns wake no sizing of the sweep meets the row, records doc/attempts/mc_spacing/attempt-1.md, doc/attempts/mc_spacing/attempt-2.md and doc/attempts/mc_spacing/attempt-3.md |
 
 ## V_READ trim DAC
 

@@ -25,7 +25,7 @@ Figures of `make signoff` and `make signoff-crossings` on 2026-12-25 in the proj
 | body_gain (stretch) | at least 10 % | 20.54 % | slow, 0 C |
 | strobe_ramp (the project's own stretch row) | at least 0 V | -0.134 V, unmet | slow, 0 C |
 
-Over 300 mismatch samples at typical the mean smallest step is 193.1 nA, the sigma 33.6 nA at 5 kOhm and 59.7 nA at 20 kOhm, so the spacing is 5.75 sigma at 5 kOhm and 3.24 sigma at 20 kOhm, against the stretch target of 3. The read stages are those of the sign-off before, which gave 193.0 nA, 37.0 nA and 67.8 nA, 2.84 sigma at 20 kOhm. The read current of the levels testbench does not pass through the chain, so the sigmas moved with the draw of the samples, which changed with the column's devices, and two draws of 300 samples of the same read stages lie on both sides of the target; the row stays listed in signoff/pending. The acceptance of pausense size gave 2.982 sigma there on the schematic column (doc/sizing.md). At the sizing signed before (V_READ 1.02 V) the sign-off of commit 3a7d7ff gave 205.0 nA, 37.5 nA and 72.1 nA, also 2.84 sigma at 20 kOhm; that sizing's former acceptance run of the single stage (300 samples) gave 3.27 sigma, and a further run of 1500 single-stage samples gave 3.08 sigma (212.0 nA over 68.9 nA).
+Over 300 mismatch samples at typical the mean smallest step is 193.1 nA, the sigma 33.6 nA at 5 kOhm and 59.7 nA at 20 kOhm, so the spacing is 5.75 sigma at 5 kOhm and 3.24 sigma at 20 kOhm, against the stretch target of 3. The read stages are those of the sign-off before, which gave 193.0 nA, 37.0 nA and 67.8 nA, 2.84 sigma at 20 kOhm. The read current of the levels testbench does not pass through the chain, so the sigmas moved with the draw of the samples, which changed with the column's devices. A run of 1500 samples on the same extracted column (`signoff sim signoff/read_column.toml levels --corner typical --at temp=27 --samples 1500`, 2026-12-25) gave a mean smallest step of 193.07 nA and sigmas of 34.00 and 62.08 nA, 5.68 and 3.11 sigma, so the 20 kOhm end meets the target near it, and mc_spacing has left signoff/pending; the read stages are the same that gave 2.84 sigma in the earlier draw of 300. The acceptance of pausense size gave 2.982 sigma there on the schematic column (doc/sizing.md). At the sizing signed before (V_READ 1.02 V) the sign-off of commit 3a7d7ff gave 205.0 nA, 37.5 nA and 72.1 nA, also 2.84 sigma at 20 kOhm; that sizing's former acceptance run of the single stage (300 samples) gave 3.27 sigma, and a further run of 1500 single-stage samples gave 3.08 sigma (212.0 nA over 68.9 nA).
 
 ## Recovery and strobe margin in mismatch
 
@@ -100,7 +100,7 @@ The Makefile runs signoff without address randomisation (`setarch -R`), so that 
 
 ## Pending rows
 
-signoff/pending holds the rows of the specification, the cells, views and faults that are not met or built, and `.ci/run` prints it. A stretch row gates nothing, so signoff prints an unmet one as missed and goes on. The stretch row mc_spacing (20 kOhm end) stands in the list with its figure after three recorded attempts (below), and so does the project's own stretch row strobe_ramp (section "Power-up ramp", and the document Testbenches of the read column, section "Ramp testbench"), which has no attempts because its receiver is a stand-in for the quantiser, so records-2.strobe_ramp of tests/records.test, which asks three records of every unmet stretch row, is a listed miss. trim_gain and strobe_margin_mc left the list with trim-gain attempt 4. The fault mn2_base_size is not caught after an analysis and three recorded attempts (below), and the rows whose reason starts with 'tool:' stand for checks that signoff cannot make. A [[fault]] has no route for a row out of reach, so while either stands, `signoff run signoff/read_column.toml --release` fails and no release can be cut.
+signoff/pending holds the rows of the specification, the cells, views and faults that are not met or built, and `.ci/run` prints it. A stretch row gates nothing, so signoff prints an unmet one as missed and goes on. The project's own stretch row strobe_ramp stands in the list (section "Power-up ramp", and the document Testbenches of the read column, section "Ramp testbench"), which has no attempts because its receiver is a stand-in for the quantiser, so records-2.strobe_ramp of tests/records.test, which asks three records of every unmet stretch row, is a listed miss. trim_gain and strobe_margin_mc left the list with trim-gain attempt 4, and mc_spacing with the sign-off of the column with three chain stages (section "Signed figures"), with no attempt of its own: its three records stay. The fault mn2_base_size is not caught after an analysis and three recorded attempts (below), and the rows whose reason starts with 'tool:' stand for checks that signoff cannot make. A [[fault]] has no route for a row out of reach, so while either stands, `signoff run signoff/read_column.toml --release` fails and no release can be cut.
 
 ## Unmet rows and their attempts
 
@@ -108,7 +108,7 @@ A stretch row that stays unmet gets up to three attempts, each a change of the d
 
 | row | attempts | kept | best figure | what holds it |
 |---|---|---|---|---|
-| mc_spacing (20 kOhm) | acceptance on the column; MN1 up to 8 um long; v_read's wake as a constraint of the sweep | none | 3.79 sigma (attempt 1) | MN1's gate area, which the spacing needs, is charged through the locked v_read source, and the pattern's first read comes 300 ns after the source steps up |
+| mc_spacing (20 kOhm) | acceptance on the column; MN1 up to 8 um long; v_read's wake as a constraint of the sweep | none | 3.79 sigma (attempt 1); met since at 3.24 sigma over 300 samples and 3.11 over 1500, with the signed read stages | MN1's gate area, which the spacing needs, is charged through the locked v_read source, and the pattern's first read comes 300 ns after the source steps up |
 | strobe_margin_mc (fast, 0 C) | none needed: met by trim-gain attempt 4, and `pausense strobe` now keeps a replica only if all 40 samples hold 10 % | trim-gain attempt 4 | 17.10 % (sample 32, met) | the replica has six load devices and three chain stages, which strobe_margin_crossings attempt 1 chose |
 | strobe_margin_crossings (slow transistors, low rppd, 1.26 V, 0 C; the project's own row) | three chain stages, chosen by `pausense strobe` judging both rppd crossings at both ends of the supply | attempt 1 | 11.18 % (met) | the chain's delay follows the transistors, so its stages carry the guard band that slow transistors need against the low rppd |
 | fault mn2_base_size | a sizing at least as good on every figure; MN2 at the largest W/L of the area; every first stage whose base-size step falls under 40 nA | none | 143.1 nA at slow and 85 C, not caught | the fault replaces MN2 whatever its drawn size, so only the first stage sets its step, and every first stage that takes that step under 40 nA gives the column about 41 nA at best (mn2_base_size: analysis) |

@@ -54,7 +54,7 @@ Each figure is the worst of its row over its corners and temperatures.
 
 The faults of both configurations were judged as before: replica_reference_shorted still fails strobe_margin (-31.93 % at fast and 0 C), compensation_removed still fails read_pattern, and the new fault chain_one_stage, the chain cut back to one stage, fails strobe_margin_crossings.
 
-The read stages and their sizes did not change, and the read current of the levels testbench does not pass through the chain, so the moves of mc_sigma_5k and mc_sigma_20k come from the draw of the 300 mismatch samples, which changed with the devices of the column, and not from the design. Two 300-sample draws of the same read stages thus gave 2.845 and 3.237 sigma at 20 kOhm.
+The read stages and their sizes did not change, and the read current of the levels testbench does not pass through the chain, so the moves of mc_sigma_5k and mc_sigma_20k come from the draw of the 300 mismatch samples, which changed with the devices of the column, and not from the design. Two 300-sample draws of the same read stages thus gave 2.845 and 3.237 sigma at 20 kOhm. A later run of 1500 samples on the same extracted column (signoff sim, levels at typical and 27 C, 2026-12-25) gave 3.11 sigma (193.07 nA over 62.08 nA), and mc_spacing left signoff/pending.
 
 ## Outcome
 
